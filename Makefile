@@ -94,3 +94,4 @@ clean-variant:
 test:
 	$(CARGO) test --release --locked
 	bash tests/extract_check.sh
+	bash tests/ci_jobs.sh
