@@ -19,7 +19,7 @@ fn point(corner: &str) -> Point {
 }
 
 fn hand_devices() -> Devices {
-    Devices::read(&case("hand/models")).unwrap()
+    Devices::read_parameters(&case("hand/models")).unwrap()
 }
 
 fn scaler<'a>(devices: &'a Devices, corner: &str) -> Scaler<'a> {

@@ -76,7 +76,6 @@ fn sample_devices() -> Devices {
 }
 
 #[test]
-#[ignore = "listed miss: level 1 gives buf_1 cell_rise -0.8 % at tt_100C_1v80 where the kit and ngspice grow"]
 fn buf_1_and_inv_1_cell_rise_move_apart_when_hot() {
     eprintln!("cell_rise at 10 ps and 0.5 fF from tt_025C_1v80 to tt_100C_1v80, sign from the kit's own tables");
     let devices = sample_devices();
@@ -417,6 +416,124 @@ fn missing_and_garbled_inputs_fail() {
     let mut run = base();
     run.corner = "tt_150C_1v80".to_string();
     fails(&run, &["no corner tt_150C_1v80"]);
+}
+
+/// The sample fits in a scratch folder, each passed through its own edit
+fn edited_fits(folder: &str, edit: impl Fn(&str, String) -> String) -> PathBuf {
+    let dir = scratch(folder);
+    std::fs::create_dir_all(&dir).unwrap();
+    for device in ["nfet_01v8", "pfet_01v8_hvt"] {
+        let text = std::fs::read_to_string(case(&format!("sample/models/{device}.toml"))).unwrap();
+        std::fs::write(dir.join(format!("{device}.toml")), edit(device, text)).unwrap();
+    }
+    dir
+}
+
+/// A fit's target check rewritten to the given result
+fn with_check(text: &str, holds: &str, worst_pct: &str, corner: &str) -> String {
+    let lines: Vec<String> = text
+        .lines()
+        .map(|line| match line.split_once(" = ").map(|(key, _)| key) {
+            Some("target_holds") => format!("target_holds = {holds}"),
+            Some("target_worst_pct") => format!("target_worst_pct = {worst_pct}"),
+            Some("target_worst_corner") => format!("target_worst_corner = \"{corner}\""),
+            _ => line.to_string(),
+        })
+        .collect();
+    assert_ne!(lines.join("\n"), text.trim_end(), "the fit has no target check to rewrite");
+    lines.join("\n") + "\n"
+}
+
+#[test]
+fn sample_fits_passed_their_own_check() {
+    eprintln!("the sample fits from make model carry a passed target check");
+    for device in ["nfet_01v8", "pfet_01v8_hvt"] {
+        let path = case(&format!("sample/models/{device}.toml"));
+        let text = std::fs::read_to_string(&path).unwrap();
+        let first = text.lines().next().unwrap();
+        eprintln!("  {device}: {first}");
+        assert!(first.contains("make model (lastcorner fit)"), "{first}");
+        let fit: toml::Table = toml::from_str(&text).unwrap();
+        let check = fit["check"].as_table().unwrap();
+        eprintln!("  {device}: {} % at {}", check["target_worst_pct"], check["target_worst_corner"]);
+        assert_eq!(check["target_holds"].as_bool(), Some(true), "{device}");
+    }
+    let devices = sample_devices();
+    assert_eq!((devices.rise.polarity.as_str(), devices.fall.polarity.as_str()), ("P", "N"));
+}
+
+#[test]
+fn command_line_refuses_a_fit_that_failed_its_check() {
+    eprintln!("lastcorner scale with an N fit whose target check failed");
+    let models = edited_fits("failed_check", |device, text| match device {
+        "nfet_01v8" => with_check(&text, "false", "-3.533145831405693", "tt_n40C_1v95"),
+        _ => text,
+    });
+    let out = scratch("cli_failed_check.lib");
+    let run = Command::new(env!("CARGO_BIN_EXE_lastcorner"))
+        .args(["scale", "--stages"])
+        .arg(sample("inv_1", "stages.toml"))
+        .arg("--lib")
+        .arg(sample("inv_1", "lib"))
+        .arg("--models")
+        .arg(&models)
+        .args(["--corner", "tt_025C_1v95", "--limits", LIMITS, "--out"])
+        .arg(&out)
+        .output()
+        .unwrap();
+    let error = String::from_utf8_lossy(&run.stderr);
+    eprintln!("  exit {:?}: {}", run.status.code(), error.trim());
+    assert!(!run.status.success(), "a fit that failed its check was scaled");
+    for part in ["failed_check/nfet_01v8.toml", "nfet_01v8 ", "tt_n40C_1v95", "-3.53 %"] {
+        assert!(error.contains(part), "{part} missing from: {error}");
+    }
+    assert!(!out.exists(), "a refused run wrote {}", out.display());
+}
+
+#[test]
+fn fits_without_a_passed_check_fail() {
+    eprintln!("failed, missing and garbled target checks, and the hand fits");
+    let base = |models: PathBuf| {
+        let mut run = job("inv_1", "tt_125C_1v60", "unchecked.lib");
+        run.models = models;
+        run
+    };
+
+    // both fits failed, as the earlier sample fits did
+    let models = edited_fits("both_failed", |device, text| match device {
+        "nfet_01v8" => with_check(&text, "false", "-3.533145831405693", "tt_n40C_1v95"),
+        _ => with_check(&text, "false", "-5.228004515856455", "tt_n40C_1v95"),
+    });
+    fails(&base(models), &["nfet_01v8 ", "-3.53 %", "pfet_01v8_hvt ", "-5.23 %", "tt_n40C_1v95"]);
+
+    // a check that claims to hold past the fit's bound
+    let models = edited_fits("past_bound", |device, text| match device {
+        "pfet_01v8_hvt" => with_check(&text, "true", "3.01", "tt_125C_1v95"),
+        _ => text,
+    });
+    fails(&base(models), &["past_bound/pfet_01v8_hvt.toml", "+3.01 %", "tt_125C_1v95"]);
+
+    // no check section, no result and a garbled result
+    let models = edited_fits("no_check", |_, text| text.split("[check]").next().unwrap().to_string());
+    fails(&base(models), &["no_check/nfet_01v8.toml", "no_check/pfet_01v8_hvt.toml", "[check]"]);
+    let models = edited_fits("no_result", |device, text| match device {
+        "nfet_01v8" => text.lines().filter(|l| !l.starts_with("target_holds")).collect::<Vec<_>>().join("\n"),
+        _ => text,
+    });
+    fails(&base(models), &["no_result/nfet_01v8.toml", "target_holds"]);
+    let models = edited_fits("garbled_result", |device, text| match device {
+        "nfet_01v8" => with_check(&text, "\"yes\"", "-1.0", "tt_n40C_1v60"),
+        _ => text,
+    });
+    fails(&base(models), &["garbled_result/nfet_01v8.toml", "target_holds"]);
+    let models = edited_fits("garbled_error", |device, text| match device {
+        "nfet_01v8" => with_check(&text, "true", "\"-1.0\"", "tt_n40C_1v60"),
+        _ => text,
+    });
+    fails(&base(models), &["garbled_error/nfet_01v8.toml", "target_worst_pct"]);
+
+    // the hand fits were never checked
+    fails(&base(case("hand/models")), &["hand/models/pfet_01v8_hvt.toml", "hand/models/nfet_01v8.toml", "[check]"]);
 }
 
 #[test]

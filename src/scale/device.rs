@@ -3,7 +3,9 @@
 use std::path::Path;
 
 use serde::Deserialize;
+use toml::Spanned;
 
+use crate::model::flow::{within, TARGET_BOUND};
 use crate::spice::Edge;
 
 /// Device of the falling stages of the hd cells
@@ -37,6 +39,50 @@ struct FitFile {
     parameters: Parameters,
 }
 
+/// The fit's own comparison of tau with ngspice at the target corners
+#[derive(Deserialize)]
+struct TargetCheck {
+    target_holds: Option<Spanned<toml::Value>>,
+    target_worst_pct: Option<Spanned<toml::Value>>,
+    target_worst_corner: Option<Spanned<toml::Value>>,
+}
+
+#[derive(Deserialize)]
+struct CheckedFile {
+    device: Option<Spanned<toml::Value>>,
+    check: Option<Spanned<TargetCheck>>,
+}
+
+fn line_of(text: &str, offset: usize) -> usize {
+    text.as_bytes()[..offset.min(text.len())].iter().filter(|b| **b == b'\n').count() + 1
+}
+
+/// Entries of one section of a fit file, each of which must be there and of its type
+struct Entries<'a> {
+    text: &'a str,
+    file: &'a str,
+    /// Where a missing entry is reported
+    section: String,
+}
+
+impl Entries<'_> {
+    fn get<T>(
+        &self,
+        value: &Option<Spanned<toml::Value>>,
+        name: &str,
+        kind: &str,
+        pick: impl Fn(&toml::Value) -> Option<T>,
+    ) -> Result<T, String> {
+        let Some(value) = value else {
+            return Err(format!("{}: {} has no {name}, so the fit is refused", self.file, self.section));
+        };
+        pick(value.get_ref()).ok_or_else(|| {
+            let line = line_of(self.text, value.span().start);
+            format!("{}:{line}: {name} is {}, not {kind}, so the fit is refused", self.file, value.get_ref())
+        })
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Device {
     pub file: String,
@@ -47,12 +93,60 @@ pub struct Device {
 }
 
 impl Device {
+    /// Read a fit of `lastcorner fit`, which must have passed its own target check
     pub fn read(path: &Path) -> Result<Device, String> {
+        let file = path.display().to_string();
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{file}: {e}"))?;
+        Device::parse_fit(&text, &file)
+    }
+
+    /// Read the parameters alone, for fits written by hand that no check was run on
+    pub fn read_parameters(path: &Path) -> Result<Device, String> {
         let file = path.display().to_string();
         let text = std::fs::read_to_string(path).map_err(|e| format!("{file}: {e}"))?;
         Device::parse(&text, &file)
     }
 
+    /// Parse a fit and refuse it unless its target check can be read and passed
+    pub fn parse_fit(text: &str, file: &str) -> Result<Device, String> {
+        let device = Device::parse(text, file)?;
+        let fit: CheckedFile = toml::from_str(text).map_err(|e| format!("{file}: {}", e.to_string().trim_end()))?;
+
+        // read the target check
+        let Some(check) = fit.check else {
+            return Err(format!(
+                "{file}: no [check] section, so the fit's target check cannot be read and the fit is refused"
+            ));
+        };
+        let top = Entries { text, file, section: "the file".to_string() };
+        let name = top.get(&fit.device, "device", "a device name", |v| v.as_str().map(str::to_string))?;
+        let section = format!("[check] of {name} at line {}", line_of(text, check.span().start));
+        let entries = Entries { text, file, section };
+        let check = check.get_ref();
+        let holds = entries.get(&check.target_holds, "target_holds", "true or false", toml::Value::as_bool)?;
+        let worst = entries.get(&check.target_worst_pct, "target_worst_pct", "a finite number", |v| {
+            v.as_float().or_else(|| v.as_integer().map(|i| i as f64)).filter(|x| x.is_finite())
+        })?;
+        let corner = entries.get(&check.target_worst_corner, "target_worst_corner", "a corner name", |v| {
+            v.as_str().map(str::to_string)
+        })?;
+
+        // refuse a failed check, and a passed one whose worst error is past the bound
+        let bound = TARGET_BOUND * 100.0;
+        if !holds {
+            return Err(format!(
+                "{file}: {name} failed its target check, {worst:+.2} % at {corner} against {bound:.1} %, so the fit is refused"
+            ));
+        }
+        if !within(worst / 100.0, TARGET_BOUND) {
+            return Err(format!(
+                "{file}: {name} claims its target check held, but its worst error is {worst:+.2} % at {corner} against {bound:.1} %"
+            ));
+        }
+        Ok(device)
+    }
+
+    /// Parse the parameters of equations 6 and 7 without the fit's target check
     pub fn parse(text: &str, file: &str) -> Result<Device, String> {
         let fit: FitFile = toml::from_str(text).map_err(|e| format!("{file}: {}", e.to_string().trim_end()))?;
 
@@ -142,11 +236,25 @@ impl Devices {
         Ok(Devices { rise, fall })
     }
 
-    /// Read the two fits of the hd cells from a folder of fits
+    /// Read the two fits of the hd cells from a folder of fits, each with a passed target check
     pub fn read(folder: &Path) -> Result<Devices, String> {
-        let rise = Device::read(&folder.join(format!("{RISE_DEVICE}.toml")))?;
-        let fall = Device::read(&folder.join(format!("{FALL_DEVICE}.toml")))?;
-        Devices::new(rise, fall)
+        Devices::read_with(folder, Device::read)
+    }
+
+    /// Read the parameters of two fits written by hand
+    pub fn read_parameters(folder: &Path) -> Result<Devices, String> {
+        Devices::read_with(folder, Device::read_parameters)
+    }
+
+    fn read_with(folder: &Path, read: fn(&Path) -> Result<Device, String>) -> Result<Devices, String> {
+        let rise = read(&folder.join(format!("{RISE_DEVICE}.toml")));
+        let fall = read(&folder.join(format!("{FALL_DEVICE}.toml")));
+
+        // report both refused fits at once
+        match (rise, fall) {
+            (Ok(rise), Ok(fall)) => Devices::new(rise, fall),
+            (rise, fall) => Err([rise.err(), fall.err()].into_iter().flatten().collect::<Vec<_>>().join("\n")),
+        }
     }
 
     pub fn for_edge(&self, edge: Edge) -> &Device {
@@ -238,6 +346,68 @@ alpha = 1.5
             eprintln!("  {error}");
             assert!(error.starts_with("fit.toml") && error.contains(what), "{error}");
         }
+    }
+
+    fn checked(holds: &str, worst_pct: &str, corner: &str) -> String {
+        format!(
+            "device = \"nfet_01v8\"\n{FIT}[check]\ntarget_worst_pct = {worst_pct}\ntarget_worst_corner = \"{corner}\"\ntarget_bound_pct = 3.0\ntarget_holds = {holds}\n"
+        )
+    }
+
+    #[test]
+    fn failed_target_check_is_refused() {
+        eprintln!("check a fit whose target check failed is refused with its device, corner and error");
+        let error = Device::parse_fit(&checked("false", "-3.533145831405693", "tt_n40C_1v95"), "n.toml").unwrap_err();
+        eprintln!("  {error}");
+        for part in ["n.toml", "nfet_01v8 ", "tt_n40C_1v95", "-3.53 %"] {
+            assert!(error.contains(part), "{part} missing from: {error}");
+        }
+        assert!(Device::parse_fit(&checked("false", "0.5", "tt_n40C_1v60"), "n.toml").is_err());
+        assert!(Device::parse_fit(&checked("true", "-1.6191747036315762", "tt_n40C_1v60"), "n.toml").is_ok());
+    }
+
+    #[test]
+    fn passed_check_must_lie_within_the_bound() {
+        eprintln!("check a passed target check on both sides of 3 % in both directions");
+        for worst in ["3.0", "-3.0", "2.99"] {
+            assert!(Device::parse_fit(&checked("true", worst, "tt_125C_1v95"), "n.toml").is_ok(), "{worst}");
+        }
+        for worst in ["3.01", "-3.01"] {
+            let error = Device::parse_fit(&checked("true", worst, "tt_125C_1v95"), "n.toml").unwrap_err();
+            eprintln!("  {error}");
+            assert!(error.contains(&format!("{:+.2} %", worst.parse::<f64>().unwrap())), "{error}");
+        }
+    }
+
+    #[test]
+    fn unreadable_checks_are_refused() {
+        eprintln!("check a missing or garbled target check is refused with the file name");
+        let good = checked("true", "-1.5", "tt_n40C_1v60");
+        for (broken, what) in [
+            (good.split("[check]").next().unwrap().to_string(), "[check]"),
+            (good.replace("target_holds = true\n", ""), "target_holds"),
+            (good.replace("target_holds = true", "target_holds = \"yes\""), "target_holds"),
+            (good.replace("target_holds = true", "target_holds = 1"), "target_holds"),
+            (good.replace("target_worst_pct = -1.5\n", ""), "target_worst_pct"),
+            (good.replace("target_worst_pct = -1.5", "target_worst_pct = \"-1.5\""), "target_worst_pct"),
+            (good.replace("target_worst_pct = -1.5", "target_worst_pct = nan"), "target_worst_pct"),
+            (good.replace("target_worst_corner = \"tt_n40C_1v60\"\n", ""), "target_worst_corner"),
+            (good.replace("device = \"nfet_01v8\"\n", ""), "device"),
+            (good.replace("[check]", "[check"), "line"),
+        ] {
+            let error = Device::parse_fit(&broken, "fit.toml").unwrap_err();
+            eprintln!("  {error}");
+            assert!(error.starts_with("fit.toml") && error.contains(what), "{what}: {error}");
+        }
+    }
+
+    #[test]
+    fn hand_parameters_parse_without_a_check() {
+        eprintln!("check the parameters of a hand fit parse while the checked reading refuses them");
+        assert!(Device::parse(FIT, "hand.toml").is_ok());
+        let error = Device::parse_fit(FIT, "hand.toml").unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.starts_with("hand.toml") && error.contains("[check]"), "{error}");
     }
 
     #[test]
