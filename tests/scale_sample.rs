@@ -576,3 +576,24 @@ fn command_line_scales_and_refuses_a_bad_law() {
     assert!(!bad.status.success());
     assert!(String::from_utf8_lossy(&bad.stderr).contains("linear"));
 }
+
+#[test]
+fn fit_of_another_device_is_refused() {
+    eprintln!("a passed fit of pfet_01v8 saved as the fit of pfet_01v8_hvt");
+    let models = edited_fits("renamed_fit", |device, text| match device {
+        "pfet_01v8_hvt" => text.replace("device = \"pfet_01v8_hvt\"", "device = \"pfet_01v8\""),
+        _ => text,
+    });
+    let error = Devices::read(&models).unwrap_err();
+    eprintln!("  {error}");
+    assert!(error.contains("pfet_01v8_hvt.toml") && error.contains("fit is of pfet_01v8,"), "{error}");
+
+    eprintln!("the same for the N fit, saved under the name of its low-threshold twin");
+    let models = edited_fits("renamed_n_fit", |device, text| match device {
+        "nfet_01v8" => text.replace("device = \"nfet_01v8\"", "device = \"nfet_01v8_lvt\""),
+        _ => text,
+    });
+    let error = Devices::read(&models).unwrap_err();
+    eprintln!("  {error}");
+    assert!(error.contains("nfet_01v8.toml") && error.contains("nfet_01v8_lvt"), "{error}");
+}

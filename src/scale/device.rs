@@ -86,6 +86,8 @@ impl Entries<'_> {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Device {
     pub file: String,
+    /// Device named by a fit of `lastcorner fit`; hand-written parameters have none
+    pub name: Option<String>,
     pub polarity: String,
     pub edge: Edge,
     pub calibration: Calibration,
@@ -143,7 +145,7 @@ impl Device {
                 "{file}: {name} claims its target check held, but its worst error is {worst:+.2} % at {corner} against {bound:.1} %"
             ));
         }
-        Ok(device)
+        Ok(Device { name: Some(name), ..device })
     }
 
     /// Parse the parameters of equations 6 and 7 without the fit's target check
@@ -190,6 +192,7 @@ impl Device {
         }
         Ok(Device {
             file: file.to_string(),
+            name: None,
             polarity: fit.polarity,
             edge,
             calibration: fit.calibration,
@@ -238,7 +241,19 @@ impl Devices {
 
     /// Read the two fits of the hd cells from a folder of fits, each with a passed target check
     pub fn read(folder: &Path) -> Result<Devices, String> {
-        Devices::read_with(folder, Device::read)
+        let devices = Devices::read_with(folder, Device::read)?;
+
+        // a fit copied under another device's name is refused
+        for (device, expected) in [(&devices.rise, RISE_DEVICE), (&devices.fall, FALL_DEVICE)] {
+            if device.name.as_deref() != Some(expected) {
+                return Err(format!(
+                    "{}: the fit is of {}, but the scaler reads this file as the fit of {expected}",
+                    device.file,
+                    device.name.as_deref().unwrap_or("no named device")
+                ));
+            }
+        }
+        Ok(devices)
     }
 
     /// Read the parameters of two fits written by hand
