@@ -39,9 +39,15 @@ Findings
      - A test that scales buf_1 cell_rise and clkbuf_8 cell_fall to
        tt_100C_1v80 and expects the kit's sign of change. The sign-off arcs
        items of buf_1 at the scaled corners.
-     - The stage record is built and is written beside each fragment. The
-       scaling that uses it, the sign test and the sign-off items are not
-       built yet.
+     - The stage record is built and written beside each fragment, and
+       level 1 scales each arc stage by stage from it. The sign test scales
+       buf_1 and inv_1 cell_rise from tt_025C_1v80 to tt_100C_1v80 at 10 ps
+       and 0.5 fF and passes on the fits of ``make model`` (buf_1 +0.37 %
+       against the kit's +4.79 %, inv_1 -8.35 % against -5.04 %, in a run of
+       ``cargo test --release --test scale_sample`` at commit 02d9331). It
+       passes on the sign alone, by a thin margin. clkbuf_8 is not built, so
+       its cell_fall is not in the test. The sign-off items of buf_1 at the
+       scaled corners are not built yet.
    * - 2
      - Equation 5 of the paper, worked with the device threshold, leaves a
        negative output term.
