@@ -7,6 +7,7 @@ use std::time::Duration;
 use clap::{Parser, Subcommand};
 
 use lastcorner::characterize::{cell, header::Corner, join};
+use lastcorner::files::refuse_overwrite;
 use lastcorner::liberty;
 use lastcorner::model::{flow, report};
 use lastcorner::scale;
@@ -145,6 +146,7 @@ enum LibCommand {
     /// Options go before the edits.
     Edit {
         file: PathBuf,
+        /// Output file, which may be the input; written beside it and renamed into place
         #[arg(long)]
         out: PathBuf,
         #[arg(long)]
@@ -155,6 +157,7 @@ enum LibCommand {
     /// Keep named cells, pins or arcs; the header is kept whole
     Subset {
         file: PathBuf,
+        /// Output file, which must not be the input, because the cells left out would be lost
         #[arg(long)]
         out: PathBuf,
         #[arg(long)]
@@ -170,6 +173,9 @@ enum LibCommand {
         arcs: Vec<String>,
     },
     /// Write one library per cell as CELL.lib in a folder and print their paths in file order
+    ///
+    /// Every part is written to a temporary file first, and the parts are renamed into place only
+    /// when all were written, so a failed split leaves no part and no earlier part is replaced.
     Split {
         file: PathBuf,
         #[arg(long)]
@@ -249,6 +255,10 @@ enum LibCommand {
 fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
         Command::Characterize { cell, pin, netlist, kit_lib, lef, limits, corner, cache, out } => {
+            refuse_overwrite(
+                &[&out.with_extension("lib"), &out.with_extension("stages.toml")],
+                &[&netlist, &kit_lib, &lef, &limits],
+            )?;
             let corner = Corner::from_limits(&limits, &corner)?;
             let job = cell::Job { cell, pin, netlist, kit_lib, lef, corner, cache, out };
             let report = cell::run(&job)?;
@@ -258,9 +268,11 @@ fn run(cli: Cli) -> Result<(), String> {
             println!("{}", join::join(&cell, &parts, &kit_lib, &out)?);
         }
         Command::Merge { out, fragments } => {
+            let inputs: Vec<&Path> = fragments.iter().map(PathBuf::as_path).collect();
+            refuse_overwrite(&[&out], &inputs)?;
             let mut read = Vec::new();
             for path in &fragments {
-                read.push((path.display().to_string(), liberty::parse_file(path).map_err(|e| e.to_string())?));
+                read.push((path.display().to_string(), liberty::read_own(path)?));
             }
             let Some((_, first)) = read.first() else {
                 return Err("merge needs at least one fragment".to_string());
@@ -268,7 +280,7 @@ fn run(cli: Cli) -> Result<(), String> {
             let mut header = first.clone();
             header.items.retain(|item| !matches!(item, liberty::Item::Group(g) if g.kind == "cell"));
             let merged = liberty::merge(header, read).map_err(|e| e.to_string())?;
-            liberty::write_file(&out, &merged).map_err(|e| format!("{}: {e}", out.display()))?;
+            liberty::write_own(&out, &merged)?;
             println!("{}: {} fragments merged", out.display(), fragments.len());
         }
         Command::Fit { devices, cache, out, report: report_path } => {
@@ -329,6 +341,13 @@ fn run(cli: Cli) -> Result<(), String> {
             );
         }
         Command::Scale { stages, lib, models, corner, limits, out, slew_law, measure, cache } => {
+            let fits = std::fs::read_dir(&models)
+                .and_then(|entries| entries.map(|entry| entry.map(|entry| entry.path())).collect::<Result<Vec<_>, _>>())
+                .map_err(|e| format!("{}: {e}", models.display()))?;
+            let mut inputs = vec![lib.as_path(), stages.as_path(), limits.as_path()];
+            inputs.extend(measure.as_deref());
+            inputs.extend(fits.iter().map(PathBuf::as_path));
+            refuse_overwrite(&[&out], &inputs)?;
             let law = scale::SlewLaw::parse(&slew_law)?;
             let job = scale::Job { stages, lib, models, corner, limits, out, law, measure, cache };
             println!("{}", scale::run(&job)?);
@@ -394,6 +413,7 @@ fn run_lib(command: LibCommand) -> Result<(), String> {
         }
         LibCommand::Subset { file, out, lenient, cells, pins, arcs } => {
             let arcs = arcs.iter().map(|arc| liberty::Path::parse(arc).map_err(|e| e.to_string())).collect::<Result<_, _>>()?;
+            refuse_overwrite(&[&out], &[&file])?;
             let keep = liberty::Keep { cells, pins, arcs };
             let library = read(&file, lenient)?;
             let kept = liberty::subset(&library, &keep).map_err(|e| format!("{}: {e}", file.display()))?;
@@ -410,11 +430,16 @@ fn run_lib(command: LibCommand) -> Result<(), String> {
                 );
             }
             let parts = liberty::split(&library).map_err(|e| format!("{}: {e}", file.display()))?;
-            std::fs::create_dir_all(&out_dir).map_err(|e| format!("{}: {e}", out_dir.display()))?;
             let extension = if gzip { "lib.gz" } else { "lib" };
-            for (name, part) in &parts {
-                let path = out_dir.join(format!("{name}.{extension}"));
-                liberty::write_file(&path, part).map_err(|e| e.to_string())?;
+            let files: Vec<(PathBuf, &liberty::Group)> =
+                parts.iter().map(|(name, part)| (out_dir.join(format!("{name}.{extension}")), part)).collect();
+            let outputs: Vec<&Path> = files.iter().map(|(path, _)| path.as_path()).collect();
+            refuse_overwrite(&outputs, &[&file])?;
+
+            // write every part or none
+            std::fs::create_dir_all(&out_dir).map_err(|e| format!("{}: {e}", out_dir.display()))?;
+            liberty::write_files(&files).map_err(|e| format!("{e}, so no part is written"))?;
+            for path in &outputs {
                 println!("{}", path.display());
             }
             eprintln!("{}: {} cells split into {}", file.display(), parts.len(), out_dir.display());
@@ -430,6 +455,10 @@ fn run_lib(command: LibCommand) -> Result<(), String> {
         LibCommand::Roundtrip { files, lenient, own, written_dir, written, result, keep_written, sta, sta_script, sta_seconds } => {
             if files.len() > 1 && (result.is_some() || written.is_some()) {
                 return Err("--result and --written take one file".to_string());
+            }
+            if let Some(path) = &result {
+                let inputs: Vec<&Path> = files.iter().map(PathBuf::as_path).collect();
+                refuse_overwrite(&[path], &inputs)?;
             }
             let run = liberty::sta::StaRun { program: sta, script: sta_script, limit: Duration::from_secs(sta_seconds) };
             let mut failed = 0;
@@ -464,6 +493,10 @@ fn run_lib(command: LibCommand) -> Result<(), String> {
             }
         }
         LibCommand::RoundtripReport { results, known, out, command, found, excluded, jobs, wall, split_merge } => {
+            let mut inputs: Vec<&Path> = results.iter().map(PathBuf::as_path).collect();
+            inputs.push(&known);
+            inputs.extend(split_merge.as_deref());
+            refuse_overwrite(&[&out], &inputs)?;
             let known_text = std::fs::read_to_string(&known).map_err(|e| format!("{}: {e}", known.display()))?;
             let known = liberty::roundtrip::read_known(&known_text, &known.display().to_string())?;
             let entries: Vec<liberty::roundtrip::Entry> = results

@@ -74,3 +74,54 @@ fn missing_part_file_fails() {
     assert!(join("sky130_fd_sc_hd__nand2_1", &[case("absent.lib")], &kit_lib(), &out).is_err());
     assert!(join("sky130_fd_sc_hd__nand2_1", &[], &kit_lib(), &out).is_err());
 }
+
+#[test]
+fn garbled_table_value_names_file_and_line() {
+    eprintln!("nand2_1 from a B part with a garbled table value");
+    let out = scratch("garbled");
+    let error = join("sky130_fd_sc_hd__nand2_1", &[case("A.lib"), case("B_bad_number.lib")], &kit_lib(), &out)
+        .unwrap_err();
+    eprintln!("  {error}");
+    assert!(error.contains("B_bad_number.lib:25:"), "{error}");
+    assert!(error.contains("values row 2 entry 2 is not a number: '0.0249x0500532'"), "{error}");
+    assert!(!out.with_extension("lib").exists(), "a refused join left a library behind");
+}
+
+#[test]
+fn output_over_a_part_or_the_kit_is_refused() {
+    let folder = scratch("inputs").parent().unwrap().to_path_buf();
+    let mut parts = Vec::new();
+    for name in ["A", "B"] {
+        for extension in ["lib", "stages.toml"] {
+            std::fs::copy(case(&format!("{name}.{extension}")), folder.join(format!("{name}.{extension}"))).unwrap();
+        }
+        parts.push(folder.join(format!("{name}.lib")));
+    }
+    let kit = folder.join("kit.lib");
+    std::fs::copy(kit_lib(), &kit).unwrap();
+    std::fs::create_dir_all(folder.join("sub")).unwrap();
+    let snapshot = || -> Vec<Vec<u8>> {
+        ["A.lib", "A.stages.toml", "B.lib", "B.stages.toml", "kit.lib"]
+            .iter()
+            .map(|name| std::fs::read(folder.join(name)).unwrap())
+            .collect()
+    };
+    let before = snapshot();
+
+    for (out, input) in [("B", "B.lib"), ("sub/../A", "A.lib"), ("kit", "kit.lib")] {
+        eprintln!("join --out {out}");
+        let out = folder.join(out);
+        let error = join("sky130_fd_sc_hd__nand2_1", &parts, &kit, &out).unwrap_err();
+        eprintln!("  {error}");
+        let output = out.with_extension("lib").display().to_string();
+        let input = folder.join(input).display().to_string();
+        assert!(error.contains(&output) && error.contains(&input), "{error}");
+        assert!(error.contains("would overwrite the input"), "{error}");
+        assert_eq!(snapshot(), before, "a refused join changed an input");
+    }
+
+    eprintln!("join --out beside the parts under a new name");
+    join("sky130_fd_sc_hd__nand2_1", &parts, &kit, &folder.join("joined")).unwrap();
+    assert_eq!(snapshot(), before);
+    std::fs::remove_dir_all(&folder).unwrap();
+}

@@ -334,3 +334,264 @@ fn subset_split_and_merge() {
     assert!(!folder.join("refused.lib").exists());
     fs::remove_dir_all(&folder).unwrap();
 }
+
+fn scale_case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/scale/sample")
+        .join(name)
+}
+
+fn limits() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/lastcorner.limits.toml")
+}
+
+/// Bytes of every file in a folder, by name
+fn contents(folder: &Path) -> Vec<(String, Vec<u8>)> {
+    names(folder)
+        .into_iter()
+        .map(|name| {
+            let path = folder.join(&name);
+            let bytes = if path.is_file() { fs::read(&path).unwrap() } else { Vec::new() };
+            (name, bytes)
+        })
+        .collect()
+}
+
+/// Run a command that must refuse to write over an input, and check that no file changed
+fn refused(args: &[&str], folder: &Path, output: &str, input: &str) {
+    let before = contents(folder);
+    let error = fails(args);
+    assert!(
+        error.contains(output) && error.contains(input),
+        "the refusal must name {} and {}: {}",
+        output,
+        input,
+        error
+    );
+    assert!(error.contains("would overwrite the input"), "{}", error);
+    assert_eq!(contents(folder), before, "a refused command changed a file");
+}
+
+#[test]
+fn scale_refuses_an_output_that_is_an_input() {
+    let folder = scratch("scale-inputs");
+    let lib = folder.join("inv_1.lib");
+    let stages = folder.join("inv_1.stages.toml");
+    fs::copy(scale_case("sky130_fd_sc_hd__inv_1.lib"), &lib).unwrap();
+    fs::copy(scale_case("sky130_fd_sc_hd__inv_1.stages.toml"), &stages).unwrap();
+    fs::create_dir(folder.join("sub")).unwrap();
+    fs::hard_link(&lib, folder.join("alias.lib")).unwrap();
+    let models_folder = folder.join("models");
+    fs::create_dir(&models_folder).unwrap();
+    for entry in fs::read_dir(scale_case("models")).unwrap() {
+        let entry = entry.unwrap();
+        fs::copy(entry.path(), models_folder.join(entry.file_name())).unwrap();
+    }
+    let fit = models_folder.join("nfet_01v8.toml");
+    assert!(fit.is_file(), "the sample models hold no nfet_01v8.toml");
+    let models = text(&models_folder);
+    let limits = text(&limits());
+
+    for output in [
+        text(&lib),
+        text(&folder.join("sub/../inv_1.lib")),
+        text(&folder.join("alias.lib")),
+        text(&stages),
+        text(&folder.join("./sub/../inv_1.stages.toml")),
+        text(&fit),
+    ] {
+        let input = if output.ends_with("nfet_01v8.toml") {
+            text(&fit)
+        } else if output.ends_with("toml") {
+            text(&stages)
+        } else {
+            text(&lib)
+        };
+        eprintln!("check scale --out {} is refused", output);
+        refused(
+            &[
+                "scale", "--stages", &text(&stages), "--lib", &text(&lib), "--models", &models,
+                "--limits", &limits, "--corner", "tt_100C_1v80", "--out", &output,
+            ],
+            &folder,
+            &output,
+            &input,
+        );
+    }
+
+    eprintln!("check scale still writes a new output beside its inputs");
+    let out = folder.join("inv_1.tt_100C_1v80.lib");
+    succeeds(&[
+        "scale", "--stages", &text(&stages), "--lib", &text(&lib), "--models", &models,
+        "--limits", &limits, "--corner", "tt_100C_1v80", "--out", &text(&out),
+    ]);
+    assert!(read(&out).attr("nom_temperature").is_some());
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn merge_refuses_an_output_among_its_fragments() {
+    let folder = scratch("merge-inputs");
+    let first = folder.join("inv.lib");
+    let second = folder.join("pair.lib");
+    fs::copy(case("fragment_inv.lib"), &first).unwrap();
+    fs::copy(case("fragment_pair.lib"), &second).unwrap();
+    fs::create_dir(folder.join("sub")).unwrap();
+
+    for (output, input) in [
+        (text(&second), text(&second)),
+        (text(&folder.join("sub/../inv.lib")), text(&first)),
+    ] {
+        eprintln!("check merge --out {} is refused", output);
+        refused(&["merge", "--out", &output, &text(&first), &text(&second)], &folder, &output, &input);
+    }
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn split_and_subset_refuse_to_write_over_their_input() {
+    let folder = scratch("split-inputs");
+    let source = folder.join("sky130_fd_sc_hd__buf_1.lib");
+    fs::copy(case("fragment_pair.lib"), &source).unwrap();
+
+    eprintln!("check split refuses a part whose path is the input, before any part is written");
+    refused(
+        &["lib", "split", &text(&source), "--out-dir", &text(&folder)],
+        &folder,
+        &text(&source),
+        &text(&source),
+    );
+    fs::create_dir(folder.join("sub")).unwrap();
+    refused(
+        &["lib", "split", &text(&source), "--out-dir", &text(&folder.join("sub/.."))],
+        &folder,
+        &text(&folder.join("sub/../sky130_fd_sc_hd__buf_1.lib")),
+        &text(&source),
+    );
+
+    eprintln!("check subset refuses to write over its input");
+    refused(
+        &["lib", "subset", &text(&source), "--out", &text(&source), "--cell", "sky130_fd_sc_hd__buf_1"],
+        &folder,
+        &text(&source),
+        &text(&source),
+    );
+
+    eprintln!("check fmt and edit still rewrite a file in place");
+    let copy = folder.join("copy.lib");
+    fs::copy(case("small.lib"), &copy).unwrap();
+    succeeds(&["lib", "fmt", &text(&copy), "--out", &text(&copy)]);
+    succeeds(&[
+        "lib", "edit", &text(&copy), "--out", &text(&copy),
+        "set", "cell(sky130_fd_sc_hd__inv_1)/area", "4.0",
+    ]);
+    let edited = read(&copy);
+    assert_eq!(edited.group("cell", "sky130_fd_sc_hd__inv_1").unwrap().attr("area"), Some("4.0"));
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn characterize_and_reports_refuse_to_write_over_an_input() {
+    let folder = scratch("other-inputs");
+    let kit = folder.join("kit.lib");
+    fs::copy(case("small.lib"), &kit).unwrap();
+    let known = folder.join("known.txt");
+    fs::write(&known, "# no known misses\n").unwrap();
+    let result = folder.join("small.toml");
+    fs::write(&result, "file = \"small.lib\"\n").unwrap();
+
+    eprintln!("check characterize refuses OUT.lib equal to the kit Liberty");
+    refused(
+        &[
+            "characterize", "--cell", "sky130_fd_sc_hd__inv_1", "--pin", "A",
+            "--netlist", &text(&folder.join("absent.spice")), "--kit-lib", &text(&kit),
+            "--lef", &text(&folder.join("absent.lef")), "--limits", &text(&limits()),
+            "--out", &text(&folder.join("kit")),
+        ],
+        &folder,
+        &text(&folder.join("kit.lib")),
+        &text(&kit),
+    );
+
+    eprintln!("check roundtrip refuses a result file that is the Liberty file it checks");
+    refused(
+        &["lib", "roundtrip", &text(&kit), "--result", &text(&kit), "--written", &text(&folder.join("copy.lib"))],
+        &folder,
+        &text(&kit),
+        &text(&kit),
+    );
+
+    eprintln!("check roundtrip-report refuses a report over the known misses");
+    refused(
+        &["lib", "roundtrip-report", &text(&result), "--known", &text(&known), "--out", &text(&known)],
+        &folder,
+        &text(&known),
+        &text(&known),
+    );
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn split_writes_every_part_or_none() {
+    let folder = scratch("split-all");
+    let parts = folder.join("parts");
+    fs::create_dir(&parts).unwrap();
+
+    eprintln!("check a split whose second part meets a folder leaves no part and no temporary file");
+    let blocked = parts.join("sky130_fd_sc_hd__buf_1.lib");
+    fs::create_dir(&blocked).unwrap();
+    let output = lastcorner(&["lib", "split", &text(&case("fragment_pair.lib")), "--out-dir", &text(&parts)]);
+    assert!(!output.status.success(), "split passed with a folder in the way");
+    let error = String::from_utf8(output.stderr).unwrap();
+    assert!(error.contains(&text(&blocked)), "{}", error);
+    assert!(output.stdout.is_empty(), "split listed parts it did not write");
+    assert_eq!(names(&parts), vec!["sky130_fd_sc_hd__buf_1.lib"]);
+    assert!(names(&blocked).is_empty());
+
+    eprintln!("check an earlier split is left whole when a later one fails");
+    fs::remove_dir(&blocked).unwrap();
+    succeeds(&["lib", "split", &text(&case("fragment_pair.lib")), "--out-dir", &text(&parts)]);
+    let before = contents(&parts);
+    assert_eq!(before.len(), 2);
+    let gzip_blocked = parts.join("sky130_fd_sc_hd__buf_1.lib.gz");
+    fs::create_dir(&gzip_blocked).unwrap();
+    fails(&["lib", "split", "--gzip", &text(&case("fragment_pair.lib")), "--out-dir", &text(&parts)]);
+    fs::remove_dir(&gzip_blocked).unwrap();
+    assert_eq!(contents(&parts), before);
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn table_numbers_are_checked_by_writers_and_kept_by_fmt() {
+    let folder = scratch("numbers");
+    let garbled = case("fragment_bad_number.lib");
+
+    eprintln!("check fmt keeps a garbled table value and writes the file back byte for byte");
+    let copy = folder.join("copy.lib");
+    succeeds(&["lib", "fmt", &text(&garbled), "--out", &text(&copy)]);
+    assert_eq!(fs::read(&copy).unwrap(), fs::read(&garbled).unwrap());
+
+    eprintln!("check merge refuses it with the file, the line and the value");
+    let merged = folder.join("merged.lib");
+    let error = fails(&["merge", "--out", &text(&merged), &text(&case("fragment_inv.lib")), &text(&garbled)]);
+    assert!(error.contains("fragment_bad_number.lib:21:"), "{}", error);
+    assert!(error.contains("values row 2 entry 1 is not a number: '0.0249x0500532'"), "{}", error);
+    assert!(!merged.exists());
+
+    eprintln!("check scale refuses a garbled template index in its calibration fragment");
+    let scaled = folder.join("scaled.lib");
+    let error = fails(&[
+        "scale",
+        "--stages", &text(&scale_case("sky130_fd_sc_hd__inv_1.stages.toml")),
+        "--lib", &text(&case("inv_1_bad_template.lib")),
+        "--models", &text(&scale_case("models")),
+        "--limits", &text(&limits()),
+        "--corner", "tt_100C_1v80",
+        "--out", &text(&scaled),
+    ]);
+    assert!(error.contains("inv_1_bad_template.lib:43:"), "{}", error);
+    assert!(error.contains("index_2 row 1 entry 2 is not a number: '0.1000x00000'"), "{}", error);
+    assert!(!scaled.exists());
+    assert_eq!(names(&folder), vec!["copy.lib"]);
+    fs::remove_dir_all(&folder).unwrap();
+}

@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 
 use crate::characterize::cell::{CellView, StagesFile};
 use crate::characterize::header::num;
+use crate::files::refuse_overwrite;
 use crate::liberty::{self, quote, unquote, Group, Item};
 
 fn arg(group: &Group) -> String {
@@ -25,6 +26,15 @@ pub fn join(cell: &str, parts: &[PathBuf], kit_lib: &Path, out: &Path) -> Result
     if parts.is_empty() {
         return Err(format!("{cell}: no part fragments to join"));
     }
+
+    // refuse outputs over the parts, their stages or the kit
+    let lib_path = out.with_extension("lib");
+    let stages_path = out.with_extension("stages.toml");
+    let part_stages: Vec<PathBuf> = parts.iter().map(|part| part.with_extension("stages.toml")).collect();
+    let mut inputs: Vec<&Path> = parts.iter().chain(&part_stages).map(PathBuf::as_path).collect();
+    inputs.push(kit_lib);
+    refuse_overwrite(&[&lib_path, &stages_path], &inputs)?;
+
     let kit_file = kit_lib.display().to_string();
     let kit = liberty::parse_file(kit_lib).map_err(|e| e.to_string())?;
     let view = CellView::read(&kit, cell, &kit_file)?;
@@ -34,7 +44,7 @@ pub fn join(cell: &str, parts: &[PathBuf], kit_lib: &Path, out: &Path) -> Result
     let mut stages: Option<StagesFile> = None;
     for part in parts {
         let file = part.display().to_string();
-        let library = liberty::parse_file(part).map_err(|e| e.to_string())?;
+        let library = liberty::read_own(part)?;
         match &header {
             None => header = Some((file.clone(), header_items(&library))),
             Some((first, items)) => {
@@ -138,8 +148,7 @@ pub fn join(cell: &str, parts: &[PathBuf], kit_lib: &Path, out: &Path) -> Result
     let mut library = Group { kind: "library".to_string(), args: Vec::new(), items: header, line: 0 };
     library.args = liberty::parse_file(&parts[0]).map_err(|e| e.to_string())?.args;
     library.items.push(Item::Group(joined));
-    let lib_path = out.with_extension("lib");
-    liberty::write_file(&lib_path, &library).map_err(|e| format!("{}: {e}", lib_path.display()))?;
-    stages.expect("at least one part").write(&out.with_extension("stages.toml"))?;
+    liberty::write_own(&lib_path, &library)?;
+    stages.expect("at least one part").write(&stages_path)?;
     Ok(format!("{cell}: {} arcs joined from {} parts into {}", found.len(), parts.len(), quote(&lib_path.display().to_string())))
 }

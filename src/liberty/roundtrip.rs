@@ -156,12 +156,7 @@ impl Check {
         }
 
         // Refuse a copy that would replace the original
-        let original = fs::canonicalize(&self.source).ok();
-        let copy = fs::canonicalize(folder)
-            .ok()
-            .zip(self.written.file_name())
-            .map(|(folder, name)| folder.join(name));
-        if original.is_some() && original == copy {
+        if crate::files::same_file(&self.written, &self.source) {
             result.write_error = Some(format!(
                 "the copy {} would replace the original",
                 self.written.display()

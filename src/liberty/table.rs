@@ -229,7 +229,7 @@ fn check_index(name: &str, index: &[f64]) -> Result<(), String> {
 }
 
 /// Rows of comma-separated numbers
-fn numbers(complex: &Complex) -> Result<Vec<Vec<f64>>, String> {
+pub(super) fn numbers(complex: &Complex) -> Result<Vec<Vec<f64>>, String> {
     let mut rows = Vec::with_capacity(complex.args.len());
     for (row, arg) in complex.args.iter().enumerate() {
         let text = unquote(arg).replace("\\\r\n", " ").replace("\\\n", " ");

@@ -2,7 +2,7 @@
 
 use std::fs::{self, File};
 use std::io::{self, BufWriter, Write};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use flate2::write::GzEncoder;
 use flate2::Compression;
@@ -25,15 +25,74 @@ pub fn write_to<W: Write>(out: &mut W, group: &Group) -> io::Result<()> {
 
 /// Write through a temporary file, gzipped for .gz
 pub fn write_file(path: &Path, group: &Group) -> io::Result<()> {
-    let named =
-        |error: io::Error| io::Error::new(error.kind(), format!("{}: {}", path.display(), error));
+    let temporary = write_temporary(path, group)?;
+    fs::rename(&temporary, path).map_err(|error| {
+        let _ = fs::remove_file(&temporary);
+        named(path, error)
+    })
+}
 
+/// Write every library or none. All go to temporary files beside their targets first, and
+/// they are renamed only when every one was written.
+pub fn write_files(files: &[(PathBuf, &Group)]) -> io::Result<()> {
+    let discard = |temporaries: &[PathBuf]| {
+        for temporary in temporaries {
+            let _ = fs::remove_file(temporary);
+        }
+    };
+
+    // Write every temporary file
+    let mut temporaries = Vec::with_capacity(files.len());
+    for (path, group) in files {
+        match write_temporary(path, group) {
+            Ok(temporary) => temporaries.push(temporary),
+            Err(error) => {
+                discard(&temporaries);
+                return Err(error);
+            }
+        }
+    }
+
+    // Refuse a target that a rename cannot replace
+    for (path, _) in files {
+        if fs::symlink_metadata(path).is_ok_and(|meta| meta.is_dir()) {
+            discard(&temporaries);
+            return Err(named(
+                path,
+                io::Error::new(io::ErrorKind::IsADirectory, "is a folder, not a file"),
+            ));
+        }
+    }
+
+    // Rename them all. A rename that still fails takes back the files this call created,
+    // but a file that replaced an older one keeps its new text.
+    let mut created = Vec::new();
+    for (index, (path, _)) in files.iter().enumerate() {
+        let existed = fs::symlink_metadata(path).is_ok();
+        if let Err(error) = fs::rename(&temporaries[index], path) {
+            discard(&temporaries[index..]);
+            discard(&created);
+            return Err(named(path, error));
+        }
+        if !existed {
+            created.push(path.clone());
+        }
+    }
+    Ok(())
+}
+
+fn named(path: &Path, error: io::Error) -> io::Error {
+    io::Error::new(error.kind(), format!("{}: {}", path.display(), error))
+}
+
+/// Write a library to a temporary file beside its target and flush it to disk
+fn write_temporary(path: &Path, group: &Group) -> io::Result<PathBuf> {
     // Place the temporary file beside the target
     let file_name = path.file_name().ok_or_else(|| {
-        named(io::Error::new(
-            io::ErrorKind::InvalidInput,
-            "path names no file",
-        ))
+        named(
+            path,
+            io::Error::new(io::ErrorKind::InvalidInput, "path names no file"),
+        )
     })?;
     let folder = match path.parent() {
         Some(parent) if !parent.as_os_str().is_empty() => parent,
@@ -45,7 +104,7 @@ pub fn write_file(path: &Path, group: &Group) -> io::Result<()> {
         std::process::id()
     ));
 
-    // Stream, flush to disk, then rename over the target
+    // Stream and flush to disk
     let gzip = path.extension().is_some_and(|extension| extension == "gz");
     let result = (|| {
         let file = BufWriter::with_capacity(1 << 20, File::create(&temporary)?);
@@ -61,13 +120,15 @@ pub fn write_file(path: &Path, group: &Group) -> io::Result<()> {
             file
         };
         let file = file.into_inner().map_err(|error| error.into_error())?;
-        file.sync_all()?;
-        fs::rename(&temporary, path)
+        file.sync_all()
     })();
-    if result.is_err() {
-        let _ = fs::remove_file(&temporary);
+    match result {
+        Ok(()) => Ok(temporary),
+        Err(error) => {
+            let _ = fs::remove_file(&temporary);
+            Err(named(path, error))
+        }
     }
-    result.map_err(named)
 }
 
 /// Ten significant digits, fixed from 1e-6 to 1e10
@@ -188,6 +249,55 @@ mod tests {
         let missing = folder.join("no_such_folder").join("out.lib");
         let error = write_file(&missing, &library).unwrap_err();
         assert!(error.to_string().contains("no_such_folder"), "{}", error);
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn writes_every_file_or_none() {
+        let folder = std::env::temp_dir().join(format!("lastcorner-write-all-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        fs::create_dir_all(&folder).unwrap();
+        let library = parse_str("library (x) { a : 1; }", "case.lib").unwrap();
+        let names = || -> Vec<String> {
+            let mut names: Vec<_> = fs::read_dir(&folder)
+                .unwrap()
+                .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+                .collect();
+            names.sort();
+            names
+        };
+        let targets = ["a.lib", "b.lib.gz", "c.lib"];
+        let files = |targets: &[&str]| -> Vec<(PathBuf, &Group)> {
+            targets.iter().map(|name| (folder.join(name), &library)).collect()
+        };
+
+        eprintln!("check a folder at the first or the last target leaves no file and names it");
+        for blocked in ["a.lib", "c.lib"] {
+            fs::create_dir(folder.join(blocked)).unwrap();
+            let error = write_files(&files(&targets)).unwrap_err();
+            eprintln!("  {}", error);
+            assert!(error.to_string().starts_with(&folder.join(blocked).display().to_string()), "{}", error);
+            assert_eq!(names(), vec![blocked.to_string()]);
+            fs::remove_dir(folder.join(blocked)).unwrap();
+        }
+
+        eprintln!("check a target in a missing folder fails before any rename");
+        let error = write_files(&files(&["a.lib", "missing/b.lib"])).unwrap_err();
+        assert!(error.to_string().contains("missing"), "{}", error);
+        assert!(names().is_empty());
+
+        eprintln!("check all files are written, and a failed second call leaves the first whole");
+        write_files(&files(&targets)).unwrap();
+        assert_eq!(names(), targets);
+        let before: Vec<Vec<u8>> = targets.iter().map(|name| fs::read(folder.join(name)).unwrap()).collect();
+        let other = parse_str("library (y) { a : 2; }", "other.lib").unwrap();
+        fs::create_dir(folder.join("d.lib")).unwrap();
+        let mut changed: Vec<(PathBuf, &Group)> = targets.iter().map(|name| (folder.join(name), &other)).collect();
+        changed.push((folder.join("d.lib"), &other));
+        assert!(write_files(&changed).is_err());
+        let after: Vec<Vec<u8>> = targets.iter().map(|name| fs::read(folder.join(name)).unwrap()).collect();
+        assert_eq!(after, before);
+        assert_eq!(names(), vec!["a.lib", "b.lib.gz", "c.lib", "d.lib"]);
         fs::remove_dir_all(&folder).unwrap();
     }
 }

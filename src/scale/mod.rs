@@ -51,7 +51,7 @@ pub fn run(job: &Job) -> Result<String, String> {
     let devices = Devices::read(&job.models)?;
     let calibration_point = Point::of(&calibration);
     devices.check_calibration(calibration_point.vdd, calibration_point.theta, &calibration.name)?;
-    let fragment = liberty::parse_file(&job.lib).map_err(|e| e.to_string())?;
+    let fragment = liberty::read_own(&job.lib)?;
     let header = KitHeader::read(&fragment, &lib_file)?;
 
     // scale and write
@@ -65,7 +65,7 @@ pub fn run(job: &Job) -> Result<String, String> {
     let scaled = scaler.scale(&stages, &stages_file)?;
     let (library, summary) =
         library::scaled_library(&fragment, &lib_file, &stages, &scaled, &calibration, &corner, job.law)?;
-    liberty::write_file(&job.out, &library).map_err(|e| e.to_string())?;
+    liberty::write_own(&job.out, &library)?;
 
     // report
     let fallbacks: usize = scaled.iter().flat_map(|a| &a.edges).map(|e| e.fallbacks).sum();

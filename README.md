@@ -55,6 +55,10 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 
 `make roundtrip` runs the round trip over every Liberty file under `$PDK_ROOT` and `$FLOW_HOME/platforms` and writes `reports/roundtrip.md`. `make roundtrip-ci` runs the fixed list in `config/roundtrip_ci.txt`, one file of each family and the largest ccsnoise file. Every command reads strictly by default. `--lenient` lets a line end stand for the `;` that ends an attribute, as OpenSTA's reader allows and as many kit files need.
 
+If you name one of a command's inputs as its output, the command refuses and writes nothing. Paths are compared as files, so `./x/../a.lib` and a link to `a.lib` are caught as `a.lib`. `lib fmt` and `lib edit` may rewrite their input in place, because the whole file is read first and the new text is renamed over it. `lib split` writes every part to a temporary file and renames the parts only when all were written, so a failed split leaves no part behind.
+
+The toolkit keeps every value as written, so `lib fmt` writes a garbled number back as it found it. The commands that write the project's own libraries (`characterize`, `join`, `merge` and `scale`) refuse an entry of `index_1`, `index_2`, `index_3` or `values` that is not a number. An entry read from a file is reported with its file, line and value, and an entry computed by the command with its table.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine. `signoff run signoff/lastcorner-sample.toml` judges the CI sample and `signoff run signoff/lastcorner.toml` the full library. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the list says what is not built yet.
