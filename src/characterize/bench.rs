@@ -231,7 +231,7 @@ impl Bench {
         );
         let version = spice::ngspice_version().map_err(|e| e.to_string())?;
         let key = self.cache.key(&self.deck, &self.corner.name, &version, &point).map_err(|e| e.to_string())?;
-        let measures = match self.cache.get(&key) {
+        let measures = match self.cache.get(&key).map_err(|e| e.to_string())? {
             Some(found) => {
                 self.cached += 1;
                 found

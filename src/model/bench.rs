@@ -268,7 +268,7 @@ impl DeviceBench {
             .key(&self.dc, PROCESS, &self.version, &point)
             .map_err(|e| e.to_string())?;
 
-        let values = match self.cache.get(&key) {
+        let values = match self.cache.get(&key).map_err(|e| e.to_string())? {
             Some(found) => {
                 self.cached += 1;
                 found
@@ -361,7 +361,7 @@ impl DeviceBench {
                 .key(&self.tau, PROCESS, &self.version, &key_point)
                 .map_err(|e| e.to_string())?;
 
-            let values = match self.cache.get(&key) {
+            let values = match self.cache.get(&key).map_err(|e| e.to_string())? {
                 Some(found) => {
                     self.cached += 1;
                     found

@@ -13,7 +13,7 @@ use super::engine::SETUP_COMMANDS;
 use super::error::SpiceError;
 use super::ffi;
 
-const FORMAT: &str = "lastcorner spice cache 1";
+const FORMAT: &str = "lastcorner spice cache 2";
 
 #[derive(Debug, Clone, PartialEq, Eq, Hash)]
 pub struct Key(String);
@@ -79,31 +79,31 @@ impl Cache {
         self.dir.join(format!("{}.txt", key.0))
     }
 
-    /// Stored results, or `None` when the entry is missing, unreadable or
-    /// garbled.
-    pub fn get(&self, key: &Key) -> Option<BTreeMap<String, f64>> {
+    /// Stored results, or `None` when there is no entry. An entry that cannot be
+    /// read, is garbled or fails its checksum is an error, never a miss, because
+    /// running the point again would hide whatever damaged it.
+    pub fn get(&self, key: &Key) -> Result<Option<BTreeMap<String, f64>>, SpiceError> {
         let path = self.path(key);
-        let text = match fs::read_to_string(&path) {
-            Ok(text) => text,
-            Err(error) if error.kind() == io::ErrorKind::NotFound => return None,
-            Err(error) => {
-                eprintln!(
-                    "cache: {} unreadable ({error}), counted as a miss",
-                    path.display()
-                );
-                return None;
-            }
+        let fault = |line: usize, message: String| SpiceError::CacheEntry {
+            path: path.clone(),
+            line,
+            message,
         };
-        match parse_entry(&text) {
-            Ok(values) => Some(values),
-            Err((line, message)) => {
-                eprintln!(
-                    "cache: {}:{line}: {message}, counted as a miss",
-                    path.display()
-                );
-                None
-            }
-        }
+        let bytes = match fs::read(&path) {
+            Ok(bytes) => bytes,
+            Err(error) if error.kind() == io::ErrorKind::NotFound => return Ok(None),
+            Err(error) => return Err(fault(0, format!("cannot be read: {error}"))),
+        };
+        let text = String::from_utf8(bytes).map_err(|error| {
+            let line = 1 + error.as_bytes()[..error.utf8_error().valid_up_to()]
+                .iter()
+                .filter(|byte| **byte == b'\n')
+                .count();
+            fault(line, "not UTF-8 text".to_string())
+        })?;
+        parse_entry(&text, key)
+            .map(Some)
+            .map_err(|(line, message)| fault(line, message))
     }
 
     /// Store results through a temporary file in the same folder.
@@ -125,6 +125,7 @@ impl Cache {
             text.push_str(&format!("{name} {value:e}\n"));
         }
         text.push_str(&format!(".end {}\n", values.len()));
+        text.push_str(&format!(".sum {}\n", checksum(key, &text)));
 
         let path = self.path(key);
         let temporary = self
@@ -147,13 +148,40 @@ fn valid_name(name: &str) -> bool {
     !name.is_empty() && !name.starts_with('.') && !name.chars().any(char::is_whitespace)
 }
 
-fn parse_entry(text: &str) -> Result<BTreeMap<String, f64>, (usize, String)> {
+/// blake3 over the key and the entry's text up to its checksum line, so an
+/// entry copied under another key's name fails as surely as an edited one
+fn checksum(key: &Key, body: &str) -> String {
+    let mut hasher = blake3::Hasher::new();
+    for field in [key.0.as_bytes(), body.as_bytes()] {
+        hasher.update(&(field.len() as u64).to_le_bytes());
+        hasher.update(field);
+    }
+    hasher.finalize().to_hex().to_string()
+}
+
+fn parse_entry(text: &str, key: &Key) -> Result<BTreeMap<String, f64>, (usize, String)> {
+    let lines = text.lines().count();
+
+    // split off the checksum line
+    if !text.ends_with('\n') {
+        return Err((lines, "last line has no newline, so the entry is cut short".to_string()));
+    }
+    let body_end = text[..text.len() - 1].rfind('\n').map_or(0, |at| at + 1);
+    let (body, last) = (&text[..body_end], text[body_end..].trim_end_matches('\n'));
+    let Some(stored) = last.strip_prefix(".sum ") else {
+        return Err((lines, format!("no .sum line at the end, found {last:?}")));
+    };
+    if stored.len() != 64 || !stored.bytes().all(|byte| matches!(byte, b'0'..=b'9' | b'a'..=b'f')) {
+        return Err((lines, format!("checksum {stored:?} is not 64 hex digits")));
+    }
+
+    // read the results
     let mut values = BTreeMap::new();
     let mut count = None;
-    for (index, line) in text.lines().enumerate() {
+    for (index, line) in body.lines().enumerate() {
         let number = index + 1;
         if count.is_some() {
-            return Err((number, "text after the .end line".to_string()));
+            return Err((number, "text between the .end and .sum lines".to_string()));
         }
         let fields: Vec<&str> = line.split_whitespace().collect();
         let [name, value] = fields[..] else {
@@ -180,16 +208,24 @@ fn parse_entry(text: &str) -> Result<BTreeMap<String, f64>, (usize, String)> {
         }
     }
     match count {
-        Some(expected) if expected == values.len() => Ok(values),
-        Some(expected) => Err((
-            text.lines().count(),
-            format!(
-                ".end counts {expected} results but {} were read",
-                values.len()
-            ),
-        )),
-        None => Err((text.lines().count(), "no .end line".to_string())),
+        Some(expected) if expected != values.len() => {
+            return Err((
+                lines - 1,
+                format!(".end counts {expected} results but {} were read", values.len()),
+            ))
+        }
+        Some(_) => {}
+        None => return Err((lines, "no .end line before the .sum line".to_string())),
     }
+
+    // check the content against its key
+    if stored != checksum(key, body) {
+        return Err((
+            lines,
+            "checksum does not match the key and content, so the entry was edited, damaged or stored under another key".to_string(),
+        ));
+    }
+    Ok(values)
 }
 
 /// Identity of the ngspice setup for cache keys, read without starting the
@@ -268,22 +304,68 @@ pub(crate) fn spiceinit_path() -> Option<PathBuf> {
 mod tests {
     use super::*;
 
+    fn key(text: &str) -> Key {
+        Key(blake3::hash(text.as_bytes()).to_hex().to_string())
+    }
+
+    /// Body with its checksum line, as `put` writes it
+    fn sealed(key: &Key, body: &str) -> String {
+        format!("{body}.sum {}\n", checksum(key, body))
+    }
+
     #[test]
     fn entry_round_trip() {
-        let text = "delay 1.25e-11\nslew 3e-11\n.end 2\n";
-        let values = parse_entry(text).expect("entry parses");
+        eprintln!("check a sealed entry reads back");
+        let point = key("point");
+        let text = sealed(&point, "delay 1.25e-11\nslew 3e-11\n.end 2\n");
+        let values = parse_entry(&text, &point).expect("entry parses");
         assert_eq!(values["delay"], 1.25e-11);
         assert_eq!(values["slew"], 3e-11);
     }
 
     #[test]
     fn entry_faults() {
-        assert!(parse_entry("delay 1e-11\n").is_err());
-        assert!(parse_entry("delay 1e-11\n.end 2\n").is_err());
-        assert!(parse_entry("delay x\n.end 1\n").is_err());
-        assert!(parse_entry("delay NaN\n.end 1\n").is_err());
-        assert!(parse_entry("delay 1 2\n.end 1\n").is_err());
-        assert!(parse_entry("delay 1\ndelay 2\n.end 2\n").is_err());
-        assert!(parse_entry("delay 1\n.end 1\nslew 2\n").is_err());
+        eprintln!("check garbled bodies fail even with a checksum that matches");
+        let point = key("point");
+        for body in [
+            "delay 1e-11\n",
+            "delay 1e-11\n.end 2\n",
+            "delay x\n.end 1\n",
+            "delay NaN\n.end 1\n",
+            "delay 1 2\n.end 1\n",
+            "delay 1\ndelay 2\n.end 2\n",
+            "delay 1\n.end 1\nslew 2\n",
+            "",
+        ] {
+            let error = parse_entry(&sealed(&point, body), &point).unwrap_err();
+            eprintln!("  {body:?}: line {}: {}", error.0, error.1);
+        }
+    }
+
+    #[test]
+    fn checksum_faults() {
+        eprintln!("check the checksum line against key and content");
+        let point = key("point");
+        let body = "delay 6.825e-11\n.end 1\n";
+        let good = sealed(&point, body);
+        let hex = checksum(&point, body);
+        assert!(parse_entry(&good, &point).is_ok());
+
+        let cases = [
+            ("edited number", good.replace("6.825e-11", "1.825e-11"), point.clone(), "checksum does not match"),
+            ("other key", good.clone(), key("other point"), "checksum does not match"),
+            ("no checksum", body.to_string(), point.clone(), "no .sum line"),
+            ("short checksum", good.replace(&hex, &hex[..63]), point.clone(), "not 64 hex digits"),
+            ("upper case checksum", good.replace(&hex, &hex.to_uppercase()), point.clone(), "not 64 hex digits"),
+            ("cut before the newline", good[..good.len() - 1].to_string(), point.clone(), "cut short"),
+            ("cut inside the checksum", good[..good.len() - 20].to_string(), point.clone(), "cut short"),
+            ("text after the checksum", format!("{good}slew 1e-11\n"), point.clone(), "no .sum line"),
+            ("checksum twice", format!("{good}{}", good.lines().last().unwrap()) + "\n", point.clone(), "between the .end and .sum"),
+        ];
+        for (what, text, key, message) in cases {
+            let (line, found) = parse_entry(&text, &key).unwrap_err();
+            eprintln!("  {what}: line {line}: {found}");
+            assert!(found.contains(message), "{what}: {found}");
+        }
     }
 }

@@ -18,6 +18,12 @@ pub enum SpiceError {
         path: PathBuf,
         error: io::Error,
     },
+    /// A cache entry that is unreadable, garbled or fails its checksum; line 0 is the whole file
+    CacheEntry {
+        path: PathBuf,
+        line: usize,
+        message: String,
+    },
     Load {
         deck: String,
         message: String,
@@ -64,6 +70,12 @@ impl fmt::Display for SpiceError {
                 write!(f, "{source}:{line}: {message}")
             }
             SpiceError::Io { path, error } => write!(f, "{}: {error}", path.display()),
+            SpiceError::CacheEntry { path, line: 0, message } => {
+                write!(f, "cache entry {}: {message}; remove it to simulate the point again", path.display())
+            }
+            SpiceError::CacheEntry { path, line, message } => {
+                write!(f, "cache entry {}:{line}: {message}; remove it to simulate the point again", path.display())
+            }
             SpiceError::Load { deck, message } => {
                 write!(f, "deck {deck}: ngspice could not load it: {message}")
             }

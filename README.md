@@ -33,7 +33,7 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `make scale` | `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` for the nine scaled corners, by level 1 only (not signed off yet) |
 | `make scale-measure` | scaled entries of inv_1 and buf_1 against direct ngspice runs at two corners |
 
-`VARIANT=sample` (the default) holds the cells that CI builds. `VARIANT=full` holds all twelve cells of the design. ngspice results are cached in `build/cache/` under a hash of the deck with every included model and netlist file, the corner and the ngspice version, so a changed extraction or model file is simulated again.
+`VARIANT=sample` (the default) holds the cells that CI builds. `VARIANT=full` holds all twelve cells of the design. ngspice results are cached in `build/cache/` under a hash of the deck with every included model and netlist file, the corner and the ngspice version, so a changed extraction or model file is simulated again. Each entry ends with a blake3 checksum over its key and its content. An entry that was edited, cut short or copied under another key's name stops the run with an error that names the file, and you remove that file to simulate the point again.
 
 ## Commands
 
