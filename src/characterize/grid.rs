@@ -278,6 +278,82 @@ mod tests {
     }
 
     #[test]
+    fn bilinear_off_centre_in_last_cell() {
+        eprintln!("bilinear against values worked by hand, off the centre of the last cell");
+        let x = [0.01, 0.5, 1.5];
+        let y = [0.0005, 0.02, 0.18];
+        let values = [[1.0, 4.0, 9.0], [2.0, 5.0, 3.0], [6.0, 8.0, 7.0]];
+        // take the last cell's corners in the order refine passes them
+        let (i, j) = (1, 1);
+        let corners = [values[i][j], values[i][j + 1], values[i + 1][j], values[i + 1][j + 1]];
+        // corners 5, 3, 8 and 7, one quarter and three quarters along each axis
+        for (xp, yp, expected) in [(0.75, 0.14, 4.4375), (1.25, 0.06, 6.9375)] {
+            let found = bilinear(xp, yp, x[i], x[i + 1], y[j], y[j + 1], corners);
+            eprintln!("  ({xp}, {yp}): {found} against {expected}");
+            assert!((found - expected).abs() <= 1e-12, "({xp}, {yp}): {found} against {expected}");
+        }
+    }
+
+    #[test]
+    fn miss_keeps_the_larger_in_both_orders() {
+        eprintln!("the worst of two unequal misses is kept whichever comes first");
+        for order in [[1.5, 2.5], [2.5, 1.5]] {
+            let mut miss = Miss::default();
+            for (table, ratio) in order.into_iter().enumerate() {
+                miss.update(ratio, table, (ratio, ratio), ratio, 0.0);
+            }
+            assert_eq!(miss.ratio, 2.5, "{order:?}");
+            assert_eq!(miss.at, (2.5, 2.5), "{order:?}");
+        }
+    }
+
+    /// Two kinks at the middles of intervals 2 to 3 and 7 to 8 of an axis, with
+    /// midpoint errors of first / 2 and second / 2 against values near 15 to 20
+    fn two_kinks(at: f64, first: f64, second: f64) -> f64 {
+        10.0 + first * (at - 2.5).abs() + second * (at - 7.5).abs()
+    }
+
+    #[test]
+    fn larger_miss_gains_the_point_in_both_orders() {
+        // one point short of the cap, so a single point is added and the other miss is kept
+        let axis: Vec<f64> = (0..MAX_POINTS - 1).map(|k| k as f64).collect();
+        let short = vec![0.0, 1.0];
+        for (first, second, gained, kept) in [(1.0, 2.0, 7.5, (2.0, 3.0)), (2.0, 1.0, 2.5, (7.0, 8.0))] {
+            for along_slew in [true, false] {
+                eprintln!("kinks of {first} and {second}, along slew {along_slew}");
+                let (x, y) = if along_slew { (axis.clone(), short.clone()) } else { (short.clone(), axis.clone()) };
+                let grid = refine::<_, String>(&names(), x, y, TOLERANCE, |s, c| {
+                    Ok(vec![two_kinks(if along_slew { s } else { c }, first, second)])
+                })
+                .unwrap();
+                let (refined, other, name) = if along_slew { (&grid.x, &grid.y, "index_1") } else { (&grid.y, &grid.x, "index_2") };
+                assert_eq!(other, &short);
+                assert_eq!(refined.len(), MAX_POINTS);
+                assert!(refined.contains(&gained), "{refined:?}");
+                assert_eq!(grid.misses.len(), 1);
+                assert_eq!((grid.misses[0].axis, grid.misses[0].interval), (name, kept), "{}", grid.misses[0]);
+            }
+        }
+    }
+
+    #[test]
+    fn load_curved_table_gains_load_points_only() {
+        eprintln!("a quadratic load dependence adds load points only");
+        let x = geometric(0.01, 1.5, 7);
+        let y = geometric(0.0005, 0.18, 7);
+        let table = |s: f64, c: f64| 0.02 + 0.3 * s + 4.0 * c * c;
+        let grid = refine::<_, String>(&names(), x.clone(), y.clone(), TOLERANCE, |s, c| Ok(vec![table(s, c)])).unwrap();
+        assert_eq!(grid.x, x);
+        assert!(grid.y.len() > y.len(), "{:?}", grid.y);
+        assert!(grid.misses.is_empty());
+        for j in 0..grid.y.len() - 1 {
+            let ym = 0.5 * (grid.y[j] + grid.y[j + 1]);
+            let interpolated = 0.5 * (grid.values[0][0][j] + grid.values[0][0][j + 1]);
+            assert!(TOLERANCE.allows(interpolated, table(grid.x[0], ym)));
+        }
+    }
+
+    #[test]
     fn curved_table_gains_points() {
         eprintln!("a quadratic slew dependence adds slew points only");
         let x = geometric(0.01, 1.5, 7);

@@ -315,6 +315,27 @@ mod tests {
     }
 
     #[test]
+    fn interpolates_off_centre_in_last_interval() {
+        eprintln!("check lookup off the cell centre, with unequal fractions on the two axes");
+        let table = grid();
+        close(
+            table.lookup(3.5, 25.0),
+            10.8125,
+            "last intervals, 3/4 along index_1 and 1/4 along index_2",
+        );
+        close(
+            table.lookup(2.5, 35.0),
+            11.8125,
+            "last intervals, 1/4 along index_1 and 3/4 along index_2",
+        );
+        close(
+            table.lookup(1.25, 17.5),
+            3.3125,
+            "first intervals, 1/4 along index_1 and 3/4 along index_2",
+        );
+    }
+
+    #[test]
     fn extrapolates_both_ways() {
         eprintln!("check linear extrapolation outside the grid");
         let table = grid();
