@@ -275,7 +275,7 @@ fn run(cli: Cli) -> Result<(), String> {
             let run = flow::fit_devices(&devices, &cache)?;
             for fit in &run.fits {
                 let name = fit.device.name;
-                let file = report::DeviceFile::from_fit(fit);
+                let file = report::DeviceFile::from_fit(fit)?;
                 report::write_atomic(&out.join(format!("{name}.toml")), &file.to_text()?)?;
                 report::write_atomic(&out.join(format!("{name}.fit.txt")), &report::lmfit_text(fit))?;
                 println!(

@@ -47,7 +47,7 @@ fn hd_devices_against_ngspice() {
     let mut outcomes = Vec::new();
     for fit in &run.fits {
         let name = fit.device.name;
-        let worst = fit.worst_target();
+        let worst = fit.worst_target().unwrap();
         outcomes.push(Outcome {
             name: format!("targets {name}"),
             holds: fit.targets_hold(),

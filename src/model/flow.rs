@@ -88,15 +88,16 @@ impl DeviceFit {
         self.taus.iter().find(|entry| entry.point == point)
     }
 
-    pub fn worst_target(&self) -> &TargetCheck {
-        worst(&self.targets)
+    pub fn worst_target(&self) -> Result<&TargetCheck, String> {
+        worst(&self.targets).map_err(|e| format!("{}: fitted {}: {e}", self.device.name, self.device.tau_name()))
     }
 
     pub fn targets_hold(&self) -> bool {
-        within(self.worst_target().error, TARGET_BOUND)
+        matches!(self.worst_target(), Ok(worst) if within(worst.error, TARGET_BOUND))
     }
 
-    /// A missed target of a device that is not a contrast, naming the corner and error
+    /// A missed target of a device that is not a contrast, or a target of any
+    /// device whose error is not finite, naming the corner and error
     pub fn target_failure(&self) -> Option<String> {
         target_failure(self.device, &self.targets)
     }
@@ -119,9 +120,14 @@ pub fn within(error: f64, bound: f64) -> bool {
     error.is_finite() && error.abs() <= bound
 }
 
-/// The worst target of a device that misses the bound and is not a contrast
+/// The worst target of a device that misses the bound and is not a contrast.
+/// A target without a finite error fails a contrast device too, because it is
+/// a broken measurement or model rather than a miss.
 pub fn target_failure(device: &Device, targets: &[TargetCheck]) -> Option<String> {
-    let worst = worst(targets);
+    let worst = match worst(targets) {
+        Ok(worst) => worst,
+        Err(error) => return Some(format!("{}: fitted {}: {error}", device.name, device.tau_name())),
+    };
     if device.contrast || within(worst.error, TARGET_BOUND) {
         return None;
     }
@@ -135,15 +141,27 @@ pub fn target_failure(device: &Device, targets: &[TargetCheck]) -> Option<String
     ))
 }
 
-/// The target with the largest error magnitude, the first of equals
-pub fn worst(targets: &[TargetCheck]) -> &TargetCheck {
-    let mut chosen = &targets[0];
-    for target in &targets[1..] {
+/// The target with the largest error magnitude, the first of equals. An error
+/// that is not finite anywhere in the list fails, naming its corner, because
+/// it cannot be ranked against the others.
+pub fn worst(targets: &[TargetCheck]) -> Result<&TargetCheck, String> {
+    if let Some(broken) = targets.iter().find(|target| !target.error.is_finite()) {
+        return Err(format!(
+            "target error at {} is {} (model {:e} s against {:e} s measured)",
+            broken.point.corner(),
+            broken.error,
+            broken.model,
+            broken.measured
+        ));
+    }
+    let (first, rest) = targets.split_first().ok_or("no target corners to check")?;
+    let mut chosen = first;
+    for target in rest {
         if target.error.abs() > chosen.error.abs() {
             chosen = target;
         }
     }
-    chosen
+    Ok(chosen)
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -364,8 +382,12 @@ pub fn fit_devices(names: &[String], cache_dir: &Path) -> Result<FitRun, String>
             on_current[device.name],
             swing_integrals[device.name],
         )?;
+        let worst = match fit.worst_target() {
+            Ok(worst) => format!("worst target {:+.2} % at {}", worst.error * 100.0, worst.point.corner()),
+            Err(error) => error,
+        };
         eprintln!(
-            "devices: {} {} {:.3} ps, V_T0 {:.4} V, delta {:.3} mV/K, Xk {:.3}, alpha {:.3}, worst target {:+.2} % at {}",
+            "devices: {} {} {:.3} ps, V_T0 {:.4} V, delta {:.3} mV/K, Xk {:.3}, alpha {:.3}, {worst}",
             device.name,
             device.tau_name(),
             fit.model.fixed.tau_nom * 1e12,
@@ -373,8 +395,6 @@ pub fn fit_devices(names: &[String], cache_dir: &Path) -> Result<FitRun, String>
             fit.model.delta * 1e3,
             fit.model.xk,
             fit.model.alpha,
-            fit.worst_target().error * 100.0,
-            fit.worst_target().point.corner()
         );
         fits.push(fit);
     }
@@ -543,11 +563,38 @@ mod tests {
     fn worst_target_in_both_orders() {
         let cold = target(-40.0, -0.031);
         let hot = target(125.0, 0.02);
-        assert_eq!(worst(&[cold.clone(), hot.clone()]).point.temp, -40.0);
-        assert_eq!(worst(&[hot.clone(), cold.clone()]).point.temp, -40.0);
+        assert_eq!(worst(&[cold.clone(), hot.clone()]).unwrap().point.temp, -40.0);
+        assert_eq!(worst(&[hot.clone(), cold.clone()]).unwrap().point.temp, -40.0);
         let larger_hot = target(125.0, 0.05);
-        assert_eq!(worst(&[cold.clone(), larger_hot.clone()]).point.temp, 125.0);
-        assert_eq!(worst(&[larger_hot, cold]).point.temp, 125.0);
+        assert_eq!(worst(&[cold.clone(), larger_hot.clone()]).unwrap().point.temp, 125.0);
+        assert_eq!(worst(&[larger_hot, cold]).unwrap().point.temp, 125.0);
+        assert!(worst(&[]).is_err());
+    }
+
+    #[test]
+    fn non_finite_target_fails_in_any_position() {
+        eprintln!("check a NaN or infinite target error fails first, last and alone");
+        let n = device::find("nfet_01v8").unwrap();
+        let contrast = device::find("nfet_01v8_lvt").unwrap();
+        for bad in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+            let broken = target(100.0, bad);
+            let finite = [target(-40.0, 0.001), target(25.0, -0.002)];
+            let lists = [
+                vec![broken.clone(), finite[0].clone(), finite[1].clone()],
+                vec![finite[0].clone(), finite[1].clone(), broken.clone()],
+                vec![finite[0].clone(), broken.clone(), finite[1].clone()],
+                vec![broken.clone()],
+            ];
+            for targets in lists {
+                let error = worst(&targets).unwrap_err();
+                eprintln!("  {error}");
+                assert!(error.contains("tt_100C_1v80"), "{error}");
+                for device in [n, contrast] {
+                    let failure = target_failure(device, &targets).expect("a non-finite target fails");
+                    assert!(failure.contains(device.name) && failure.contains("tt_100C_1v80"), "{failure}");
+                }
+            }
+        }
     }
 
     #[test]

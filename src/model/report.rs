@@ -117,12 +117,12 @@ pub struct CheckSection {
 }
 
 impl DeviceFile {
-    pub fn from_fit(fit: &DeviceFit) -> DeviceFile {
+    pub fn from_fit(fit: &DeviceFit) -> Result<DeviceFile, String> {
         let device = fit.device;
         let fixed = fit.model.fixed;
         let report = &fit.report;
-        let worst = fit.worst_target();
-        DeviceFile {
+        let worst = fit.worst_target()?;
+        Ok(DeviceFile {
             device: device.name.to_string(),
             model: device.model(),
             polarity: device.polarity.to_string(),
@@ -169,7 +169,7 @@ impl DeviceFile {
                 integral_holds: fit.integral_holds(),
                 contrast: fit.device.contrast,
             },
-        }
+        })
     }
 
     pub fn to_text(&self) -> Result<String, String> {
@@ -652,11 +652,11 @@ pub fn devices_markdown(run: &FitRun) -> String {
     let mut row = "| worst |".to_string();
     for fit in &run.fits {
         let role = if fit.device.contrast { " (contrast)" } else { "" };
-        row.push_str(&format!(
-            " {:+.2} {}{role} |",
-            fit.worst_target().error * 100.0,
-            holds(fit.targets_hold())
-        ));
+        let worst = match fit.worst_target() {
+            Ok(worst) => format!("{:+.2}", worst.error * 100.0),
+            Err(_) => "not finite".to_string(),
+        };
+        row.push_str(&format!(" {worst} {}{role} |", holds(fit.targets_hold())));
     }
     let _ = writeln!(text, "{row}\n");
     let point_header = header.replacen("| corner |", "| point |", 1);

@@ -19,6 +19,9 @@ pub fn fit_line(x: &[f64], y: &[f64]) -> Result<Line, String> {
     if let Some(index) = x.iter().zip(y).position(|(a, b)| !a.is_finite() || !b.is_finite()) {
         return Err(format!("load {index} has a value that is not finite"));
     }
+    if let Some(index) = y.iter().position(|b| *b == 0.0) {
+        return Err(format!("load {index} has a transition of zero, so its deviation from the line has no size"));
+    }
     let n = x.len() as f64;
     let mean_x = x.iter().sum::<f64>() / n;
     let mean_y = y.iter().sum::<f64>() / n;
@@ -89,5 +92,15 @@ mod tests {
         assert!(tau_from_transitions(&[2.0, 4.0], &[2.0, 1.0], 2.0).is_err());
         assert!(tau_from_transitions(&[2.0, 4.0], &[1.0, 2.0], 0.99).is_err());
         assert!(tau_from_transitions(&[2.0, 4.0], &[1.0, 2.0], 1.0).is_ok());
+    }
+
+    #[test]
+    fn zero_transition_fails_first_and_last() {
+        // the line passes through each zero, so its deviation would be 0 / 0
+        let ratios = [2.0, 4.0, 6.0];
+        for transitions in [[0.0, 20e-12, 40e-12], [40e-12, 20e-12, 0.0]] {
+            let error = fit_line(&ratios, &transitions).unwrap_err();
+            assert!(error.contains("zero"), "{error}");
+        }
     }
 }

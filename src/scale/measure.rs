@@ -75,15 +75,23 @@ pub fn points(rows: usize, columns: usize) -> Vec<(usize, usize)> {
     chosen
 }
 
-/// Entry of the largest relative error; the first of a tie
-pub fn worst(comparisons: &[Comparison]) -> Option<&Comparison> {
+/// Entry of the largest relative error; the first of a tie. An entry whose
+/// relative error is not finite fails, naming the entry, because it cannot be
+/// ranked against the others.
+pub fn worst(comparisons: &[Comparison]) -> Result<Option<&Comparison>, String> {
+    if let Some(c) = comparisons.iter().find(|c| !c.error_pct().is_finite()) {
+        return Err(format!(
+            "{} {} at {} ns and {} pF: scaled {:e} ns against {:e} ns simulated has no finite relative error",
+            c.arc, c.table, c.slew, c.load, c.scaled, c.simulated
+        ));
+    }
     let mut found: Option<&Comparison> = None;
     for comparison in comparisons {
         if found.is_none_or(|f| comparison.error_pct().abs() > f.error_pct().abs()) {
             found = Some(comparison);
         }
     }
-    found
+    Ok(found)
 }
 
 /// Markdown table of the comparisons
@@ -245,15 +253,29 @@ mod tests {
         eprintln!("check the worst entry is found in either order");
         let small = comparison(0.101, 0.1);
         let large = comparison(0.09, 0.1);
-        assert_eq!(worst(&[small.clone(), large.clone()]), Some(&large));
-        assert_eq!(worst(&[large.clone(), small.clone()]), Some(&large));
-        assert_eq!(worst(&[]), None);
+        assert_eq!(worst(&[small.clone(), large.clone()]), Ok(Some(&large)));
+        assert_eq!(worst(&[large.clone(), small.clone()]), Ok(Some(&large)));
+        assert_eq!(worst(&[]), Ok(None));
 
         // equal sizes keep the first
         let large = comparison(0.375, 0.5);
         let other = comparison(0.625, 0.5);
-        assert_eq!(worst(&[large.clone(), other.clone()]), Some(&large));
-        assert_eq!(worst(&[other.clone(), large]), Some(&other));
+        assert_eq!(worst(&[large.clone(), other.clone()]), Ok(Some(&large)));
+        assert_eq!(worst(&[other.clone(), large]), Ok(Some(&other)));
+    }
+
+    #[test]
+    fn non_finite_error_fails_in_any_position() {
+        eprintln!("check an entry without a finite relative error fails first and last");
+        let small = comparison(0.101, 0.1);
+        let large = comparison(0.09, 0.1);
+        for broken in [comparison(0.0, 0.0), comparison(0.01, 0.0)] {
+            eprintln!("  {} % error", broken.error_pct());
+            for list in [[broken.clone(), small.clone(), large.clone()], [small.clone(), large.clone(), broken.clone()]] {
+                let error = worst(&list).unwrap_err();
+                assert!(error.contains("A -> Y cell_rise at 0.01 ns and 0.0005 pF"), "{error}");
+            }
+        }
     }
 
     #[test]

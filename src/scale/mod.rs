@@ -89,7 +89,7 @@ pub fn run(job: &Job) -> Result<String, String> {
         let limits = measure::Limits::read(&job.limits)?;
         let comparisons = measure::simulate(&library, &job.out.display().to_string(), netlist, &corner, &job.cache)?;
         report.push(measure::report(&corner.name, &comparisons, &limits));
-        if let Some(worst) = measure::worst(&comparisons) {
+        if let Some(worst) = measure::worst(&comparisons)? {
             report.push(format!(
                 "worst: {} {} at {} ns and {} pF, {:+.2} % ({:+.2} ps)",
                 worst.arc,
