@@ -770,7 +770,21 @@ fn worst_line_deviation(run: &FitRun) -> f64 {
     run.fits
         .iter()
         .flat_map(|fit| fit.taus.iter().map(|entry| entry.line.worst_deviation))
-        .fold(0.0, f64::max)
+        .fold(0.0, greatest)
+}
+
+/// Greater of two figures; a NaN is kept, so that it shows in the report instead of being dropped
+fn greatest(a: f64, b: f64) -> f64 {
+    if a.is_nan() || b.is_nan() {
+        f64::NAN
+    } else {
+        a.max(b)
+    }
+}
+
+/// Lesser of two figures, keeping a NaN as `greatest` does
+fn least(a: f64, b: f64) -> f64 {
+    -greatest(-a, -b)
 }
 
 /// Least and greatest change of C_IN from its calibration value over every run
@@ -779,7 +793,7 @@ fn cin_spread(run: &FitRun) -> (f64, f64) {
     for fit in &run.fits {
         for entry in &fit.taus {
             let change = entry.cin / fit.cin_nom - 1.0;
-            spread = (spread.0.min(change), spread.1.max(change));
+            spread = (least(spread.0, change), greatest(spread.1, change));
         }
     }
     spread
@@ -822,6 +836,19 @@ pub fn inversion_markdown(run: &InversionRun) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn greatest_and_least_keep_a_nan_in_both_orders() {
+        eprintln!("report figures keep a NaN instead of dropping it");
+        assert_eq!(greatest(1.0, 2.0), 2.0);
+        assert_eq!(greatest(2.0, 1.0), 2.0);
+        assert_eq!(least(1.0, 2.0), 1.0);
+        assert_eq!(least(2.0, 1.0), 1.0);
+        for (a, b) in [(f64::NAN, 1.0), (1.0, f64::NAN)] {
+            assert!(greatest(a, b).is_nan() && least(a, b).is_nan());
+        }
+        assert!([0.3, f64::NAN, 0.1].into_iter().fold(0.0, greatest).is_nan());
+    }
 
     fn sample_file() -> DeviceFile {
         DeviceFile {
