@@ -342,3 +342,129 @@ for the part that it concerns, whether that part is built or not.
        cell fails when an arc of the cell's function is missing.
      - Built, with tests of the join on a missing part, a repeated part and
        parts whose headers differ.
+
+Repairs from a clean-clone run
+==============================
+
+These faults were found by running the landed project from a clean clone.
+Each fix is at its cause, each has a test that failed before the fix, and
+none of them eases a bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 6 24 22 18 13
+
+   * - \#
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - CI ran the flow one job at a time.
+     - high
+     - ``.ci/run`` exported OMP_NUM_THREADS=1 before it called ``nproc``,
+       and GNU nproc honours that variable, so every CI run so far ran
+       ``make -j1``. The sample step of commit feb8632 took 1432 s on two
+       cores, the sum of its jobs' wall times.
+     - ``.ci/jobs`` counts the cores with ``env -u OMP_NUM_THREADS nproc``,
+       ``.ci/run`` calls it before it sets the variable, and the CI log
+       prints the job count.
+     - ``tests/ci_jobs.sh`` in ``make test``, with the variable unset, 1
+       and 3.
+     - Built.
+   * - R2
+     - The scaler read fits whose own target check had failed.
+     - high
+     - The committed test fits said ``target_holds = false`` (-3.53 % for
+       nfet_01v8 and -5.23 % for pfet_01v8_hvt at tt_n40C_1v95), and
+       ``lastcorner scale`` read them and exited 0.
+     - The scaler reads the fit's ``[check]`` and refuses a failed check,
+       one past the bound, a missing or garbled check, and a fit whose
+       device is not the one its file name says, naming the file, device,
+       corner and error. The test fits were copied again from ``make
+       model``. Fits with round numbers for the hand-worked tests are read
+       for their parameters alone.
+     - Unit tests in ``src/scale/device.rs`` and tests in
+       ``tests/scale_sample.rs``.
+     - Built.
+   * - R3
+     - The buf_1 sign test was ignored with no pending row.
+     - medium
+     - It failed on the rejected fits (buf_1 cell_rise -0.80 % against the
+       kit's +4.79 %).
+     - Run again on the fits of ``make model``.
+     - ``buf_1_and_inv_1_cell_rise_move_apart_when_hot``.
+     - Passes (buf_1 +0.37 %, inv_1 -8.35 %), see row 1.
+   * - R4
+     - An output that is one of the inputs was overwritten.
+     - high
+     - ``lastcorner scale --out`` equal to ``--lib``, to the stages file or
+       to a fit wrote Liberty over it and exited 0. A fragment of
+       ``merge``, a part of ``join`` or ``lib split``, the input of ``lib
+       subset`` and the result of ``lib roundtrip`` could be overwritten
+       the same way.
+     - Every command that writes compares each output with its inputs as
+       files (device and inode, or the canonical folder and name) and
+       refuses with both paths before anything is written. ``lib fmt`` and
+       ``lib edit`` may rewrite their input in place through a temporary
+       file.
+     - ``tests/liberty_commands.rs`` and ``tests/join.rs``, which also check
+       that the inputs keep their bytes.
+     - Built.
+   * - R5
+     - An edited cache entry was replayed.
+     - high
+     - A stored 68.25 ps edited to 18.25 ps was replayed and the run exited
+       0. A garbled or unreadable entry was counted as a miss and run again.
+     - Each entry ends with a blake3 checksum over its key and its text. An
+       entry that is unreadable, garbled, cut short, has no checksum or
+       fails it is an error naming the entry. The cache format number was
+       raised, so older entries are never read.
+     - ``tests/spice_cache.rs`` and the unit tests of the cache.
+     - Built.
+   * - R6
+     - The refinement's tests passed with its worst picks reversed.
+     - medium
+     - ``max_by`` turned into ``min_by`` and the axis decision forced to one
+       side passed every test. ``bilinear`` was tested only at cell centres.
+     - Tests only.
+     - Two misses of unequal size in both orders along each axis, a table
+       curved along load only, ``bilinear`` and the Liberty lookup off the
+       grid in both axes and in the last interval on tables whose corners
+       all differ. Each reversal was tried once on the source and failed
+       at least one of them before it was undone.
+     - Built.
+   * - R7
+     - A NaN target error that is not the first was never picked.
+     - high
+     - ``worst()`` compared with ``>``, which is false for a NaN, so a fit
+       with one NaN target after the first was judged as holding.
+     - A non-finite error anywhere is an error naming its corner. The
+       scaler's worst entry, the line fit of tau and the least and greatest
+       figures of the device report keep or refuse a NaN the same way.
+     - NaN and infinity first, in the middle, last and alone.
+     - Built.
+   * - R8
+     - A failed ``lib split`` left its earlier parts behind.
+     - medium
+     - A folder at the path of a later part left the first part written and
+       exited 1.
+     - Every part is written to a temporary file beside its target, and all
+       are renamed only when every one was written.
+     - ``split_writes_every_part_or_none`` and a unit test of the writer.
+     - Built.
+   * - R9
+     - A table entry that is no number was written into a library.
+     - medium
+     - ``merge`` of a fragment holding ``0.0249x0500532`` in ``values``
+       exited 0, and OpenSTA warned on the merged library.
+     - The parser keeps the text, so ``lib fmt`` gives the file back byte
+       for byte. ``characterize``, ``join``, ``merge`` and ``scale`` check
+       every entry of ``index_1``, ``index_2``, ``index_3`` and ``values``
+       and name the file, line, row, entry and value.
+     - Committed cases under ``tests/cases/liberty`` and
+       ``tests/cases/join``. What ``characterize`` writes is checked by a
+       unit test only.
+     - Built.
