@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use crate::characterize::arcs::{self, Arc, Sense};
-use crate::characterize::bench::{Bench, Stimulus, Transient};
+use crate::characterize::bench::{Bench, NodeEdge, Stimulus, Transient};
 use crate::characterize::function::Function;
 use crate::characterize::grid::{self, TOLERANCE};
 use crate::characterize::header::{self, attr, group, num, text, Corner, KitHeader, MAX_TRANSITION};
@@ -179,35 +179,53 @@ fn table_values(point: &Point, sense: Sense) -> [f64; 4] {
     [rising.output().delay, falling.output().delay, rising.output().slew, falling.output().slew]
 }
 
-struct ArcRun<'a> {
+/// Transients of one arc, each side state probing its own stage chain
+pub struct ArcRun<'a> {
     bench: &'a mut Bench,
     arc: &'a Arc,
-    nodes: Vec<String>,
+    /// Stage chain of each side state for a rising and a falling input
+    chains: Vec<[Vec<String>; 2]>,
     load_pin: String,
     other_loads: Vec<(String, f64)>,
 }
 
-impl ArcRun<'_> {
-    fn stimulus(&self, state: &BTreeMap<String, bool>, edge: Edge, slew: f64, load: f64, charge: bool) -> Stimulus {
+impl<'a> ArcRun<'a> {
+    /// Chains of every side state, with the other outputs at the smallest load
+    pub fn new(bench: &'a mut Bench, arc: &'a Arc, subckt: &Subckt, outputs: &[String]) -> Result<ArcRun<'a>, String> {
+        let mut chains = Vec::new();
+        for state in &arc.side_states {
+            let rise = subckt.stage_nets(&arc.related_pin, &arc.output, &state.values, Edge::Rise)?;
+            let fall = subckt.stage_nets(&arc.related_pin, &arc.output, &state.values, Edge::Fall)?;
+            chains.push([rise, fall]);
+        }
+        let other_loads = outputs.iter().filter(|o| **o != arc.output).map(|o| (o.clone(), FIRST_LOAD)).collect();
+        Ok(ArcRun { bench, arc, chains, load_pin: arc.output.clone(), other_loads })
+    }
+
+    fn stimulus(&self, state: usize, edge: Edge, slew: f64, load: f64) -> Stimulus {
         let mut loads = self.other_loads.clone();
         loads.push((self.load_pin.clone(), load));
+        let chain = match edge {
+            Edge::Rise => &self.chains[state][0],
+            Edge::Fall => &self.chains[state][1],
+        };
         Stimulus {
             pin: self.arc.related_pin.clone(),
             edge,
             slew,
             loads,
-            state: state.clone(),
-            nodes: self.nodes.clone(),
-            charge,
+            state: self.arc.side_states[state].values.clone(),
+            nodes: chain.clone(),
+            charge: false,
         }
     }
 
     /// Both edges of every side state, and the index of the slowest per table
     fn point(&mut self, slew: f64, load: f64) -> Result<(Vec<Point>, [usize; 4], [f64; 4]), String> {
         let mut points = Vec::new();
-        for state in &self.arc.side_states {
-            let rise = self.bench.transient(&self.stimulus(&state.values, Edge::Rise, slew, load, false))?;
-            let fall = self.bench.transient(&self.stimulus(&state.values, Edge::Fall, slew, load, false))?;
+        for state in 0..self.arc.side_states.len() {
+            let rise = self.bench.transient(&self.stimulus(state, Edge::Rise, slew, load))?;
+            let fall = self.bench.transient(&self.stimulus(state, Edge::Fall, slew, load))?;
             points.push(Point { rise, fall });
         }
 
@@ -226,6 +244,35 @@ impl ArcRun<'_> {
         }
         Ok((points, chosen, values))
     }
+
+    /// Stage delays and slews of one input edge at one entry, from the side state that its delay
+    /// table takes there
+    pub fn stages(&mut self, slew: f64, load: f64, input_edge: Edge) -> Result<Vec<NodeEdge>, String> {
+        let (points, chosen, _) = self.point(slew, load)?;
+        let table = match (input_edge, self.arc.side_states[0].sense) {
+            (Edge::Rise, Sense::Positive) | (Edge::Fall, Sense::Negative) => 0,
+            _ => 1,
+        };
+        let transient = match input_edge {
+            Edge::Rise => &points[chosen[table]].rise,
+            Edge::Fall => &points[chosen[table]].fall,
+        };
+        Ok(stage_delays(transient))
+    }
+}
+
+/// Delay of each net from the crossing of the net before it
+pub fn stage_delays(transient: &Transient) -> Vec<NodeEdge> {
+    let mut previous = 0.0;
+    transient
+        .nodes
+        .iter()
+        .map(|node| {
+            let stage = NodeEdge { delay: node.delay - previous, ..node.clone() };
+            previous = node.delay;
+            stage
+        })
+        .collect()
 }
 
 /// Largest load at which the output slew of the fastest input stays within the limit
@@ -295,10 +342,7 @@ pub fn run(job: &Job) -> Result<String, String> {
     let mut report = Vec::new();
 
     for arc in &arcs {
-        let nodes = subckt.stage_nets(&arc.related_pin, &arc.output)?;
-        let other_loads: Vec<(String, f64)> =
-            outputs.iter().filter(|o| **o != arc.output).map(|o| (o.clone(), FIRST_LOAD)).collect();
-        let mut run = ArcRun { bench: &mut bench, arc, nodes: nodes.clone(), load_pin: arc.output.clone(), other_loads };
+        let mut run = ArcRun::new(&mut bench, arc, &subckt, &outputs)?;
         let last_load = largest_load(&mut run, MAX_TRANSITION)?;
         eprintln!("{} {} -> {}: largest load {:.4} pF", job.cell, arc.related_pin, arc.output, last_load);
         let load_limit = max_load.entry(arc.output.clone()).or_insert(last_load);
@@ -331,24 +375,14 @@ pub fn run(job: &Job) -> Result<String, String> {
 
         // stage tables of the slowest state at every entry
         let mut edges = Vec::new();
-        let sense = arc.side_states[0].sense;
         for input_edge in [Edge::Rise, Edge::Fall] {
-            let table = match (input_edge, sense) {
-                (Edge::Rise, Sense::Positive) | (Edge::Fall, Sense::Negative) => 0,
-                _ => 1,
-            };
             let mut per_stage: Vec<StageTable> = Vec::new();
             let mut output_edge = None;
             for (i, &slew) in refined.x.iter().enumerate() {
                 for (j, &load) in refined.y.iter().enumerate() {
-                    let (points, chosen, _) = run.point(slew, load)?;
-                    let transient = match input_edge {
-                        Edge::Rise => &points[chosen[table]].rise,
-                        Edge::Fall => &points[chosen[table]].fall,
-                    };
+                    let entry = run.stages(slew, load, input_edge)?;
                     if per_stage.is_empty() {
-                        per_stage = transient
-                            .nodes
+                        per_stage = entry
                             .iter()
                             .map(|n| StageTable {
                                 node: n.node.clone(),
@@ -357,25 +391,27 @@ pub fn run(job: &Job) -> Result<String, String> {
                                 slew: vec![vec![0.0; refined.y.len()]; refined.x.len()],
                             })
                             .collect();
-                        output_edge = Some(transient.output().edge);
+                        output_edge = entry.last().map(|n| n.edge);
                     }
-                    let mut previous = 0.0;
-                    for (stage, node) in per_stage.iter_mut().zip(&transient.nodes) {
-                        if stage.edge != edge_name(node.edge) {
-                            return Err(format!(
-                                "{}: net {} switches both ways across the grid of {} -> {}",
-                                job.cell, node.node, arc.related_pin, arc.output
-                            ));
-                        }
-                        stage.delay[i][j] = node.delay - previous;
+                    same_chain(&per_stage, &entry).map_err(|e| {
+                        format!(
+                            "{}: {} -> {} ({}) {} input: {e}",
+                            job.cell,
+                            arc.related_pin,
+                            arc.output,
+                            arc.timing_sense,
+                            edge_name(input_edge)
+                        )
+                    })?;
+                    for (stage, node) in per_stage.iter_mut().zip(&entry) {
+                        stage.delay[i][j] = node.delay;
                         stage.slew[i][j] = node.slew;
-                        previous = node.delay;
                     }
                 }
             }
             edges.push(EdgeStages {
                 input: edge_name(input_edge).to_string(),
-                output: edge_name(output_edge.expect("a grid has points")).to_string(),
+                output: edge_name(output_edge.ok_or_else(|| format!("{}: an empty grid", job.cell))?).to_string(),
                 stages: per_stage,
             });
         }
@@ -401,7 +437,7 @@ pub fn run(job: &Job) -> Result<String, String> {
 
     // pin capacitance from the first arc's first side state
     let arc = &arcs[0];
-    let nodes = subckt.stage_nets(&arc.related_pin, &arc.output)?;
+    let nodes = subckt.stage_nets(&arc.related_pin, &arc.output, &arc.side_states[0].values, Edge::Rise)?;
     let loads: Vec<(String, f64)> = outputs.iter().map(|o| (o.clone(), FIRST_LOAD)).collect();
     let (rise_capacitance, fall_capacitance) =
         bench.pin_capacitance(&job.pin, &arc.side_states[0].values, &nodes, &loads, CAPACITANCE_SLEW)?;
@@ -454,6 +490,25 @@ pub fn run(job: &Job) -> Result<String, String> {
     Ok(report.join("\n"))
 }
 
+/// Check that an entry holds the chain of the first entry, switching the same way
+fn same_chain(tables: &[StageTable], entry: &[NodeEdge]) -> Result<(), String> {
+    let first: Vec<&str> = tables.iter().map(|t| t.node.as_str()).collect();
+    let this: Vec<&str> = entry.iter().map(|n| n.node.as_str()).collect();
+    if first != this {
+        return Err(format!(
+            "the slowest side states have the stage chains {} and {}, which one stage table cannot hold",
+            first.join(" -> "),
+            this.join(" -> ")
+        ));
+    }
+    for (table, node) in tables.iter().zip(entry) {
+        if table.edge != edge_name(node.edge) {
+            return Err(format!("net {} switches both ways across the grid", node.node));
+        }
+    }
+    Ok(())
+}
+
 pub fn edge_name(edge: Edge) -> &'static str {
     match edge {
         Edge::Rise => "rise",
@@ -479,3 +534,51 @@ pub fn pg_pins() -> Vec<Group> {
     ]
 }
 
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn node(name: &str, edge: Edge, delay: f64) -> NodeEdge {
+        NodeEdge { node: name.into(), edge, delay, slew: 0.02 }
+    }
+
+    fn table(name: &str, edge: &str) -> StageTable {
+        StageTable { node: name.into(), edge: edge.into(), delay: Vec::new(), slew: Vec::new() }
+    }
+
+    #[test]
+    fn stage_delays_start_at_the_crossing_before() {
+        eprintln!("stage delays from the crossings of a three-stage chain");
+        let transient = Transient {
+            nodes: vec![node("a", Edge::Fall, 0.02), node("b", Edge::Rise, 0.05), node("X", Edge::Fall, 0.2)],
+            charge: None,
+        };
+        let delays: Vec<f64> = stage_delays(&transient).iter().map(|s| s.delay).collect();
+        assert_eq!(delays.len(), 3);
+        for (found, expected) in delays.iter().zip([0.02, 0.03, 0.15]) {
+            assert!((found - expected).abs() < 1e-12, "{delays:?}");
+        }
+    }
+
+    #[test]
+    fn one_table_holds_one_chain() {
+        eprintln!("entries with the same chain, another chain and a net switching the other way");
+        let tables = [table("a_76_199#", "fall"), table("X", "rise")];
+        let same = [node("a_76_199#", Edge::Fall, 0.1), node("X", Edge::Rise, 0.2)];
+        assert!(same_chain(&tables, &same).is_ok());
+
+        let longer =
+            [node("a_505_21#", Edge::Fall, 0.05), node("a_76_199#", Edge::Fall, 0.1), node("X", Edge::Rise, 0.2)];
+        let error = same_chain(&tables, &longer).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("a_76_199# -> X and a_505_21# -> a_76_199# -> X"), "{error}");
+        let tables_long = [table("a_505_21#", "fall"), table("a_76_199#", "fall"), table("X", "rise")];
+        let error = same_chain(&tables_long, &same).unwrap_err();
+        assert!(error.contains("a_505_21# -> a_76_199# -> X and a_76_199# -> X"), "{error}");
+
+        let flipped = [node("a_76_199#", Edge::Rise, 0.1), node("X", Edge::Fall, 0.2)];
+        let error = same_chain(&tables, &flipped).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("net a_76_199# switches both ways"), "{error}");
+    }
+}

@@ -4,6 +4,8 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
 use std::path::Path;
 
+use crate::spice::Edge;
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Device {
     pub name: String,
@@ -18,6 +20,8 @@ pub struct Device {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Subckt {
     pub name: String,
+    /// File the subcircuit was read from
+    pub file: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
 }
@@ -38,6 +42,9 @@ impl fmt::Display for NetlistError {
 impl std::error::Error for NetlistError {}
 
 pub const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
+
+/// Steps the search for conducting paths may take before it stops
+pub const PATH_STEPS: usize = 100_000;
 
 pub fn is_supply(net: &str) -> bool {
     SUPPLIES.contains(&net)
@@ -91,6 +98,7 @@ impl Subckt {
                 }
                 inside = Some(Subckt {
                     name: words[1].to_string(),
+                    file: file.to_string(),
                     ports: words[2..].iter().map(|w| w.to_string()).collect(),
                     devices: Vec::new(),
                 });
@@ -128,98 +136,254 @@ impl Subckt {
         found.ok_or_else(|| error(0, format!("no subcircuit {cell}")))
     }
 
-    /// Channel-connected groups: nets joined through source and drain, supplies excluded
-    pub fn groups(&self) -> Vec<Group> {
-        let mut parent: BTreeMap<String, String> = BTreeMap::new();
-        fn root(parent: &mut BTreeMap<String, String>, net: &str) -> String {
-            let mut current = net.to_string();
-            loop {
-                let next = parent.entry(current.clone()).or_insert_with(|| current.clone()).clone();
-                if next == current {
-                    return current;
-                }
-                current = next;
-            }
-        }
-
-        // join drain and source nets
-        for device in &self.devices {
-            let ends: Vec<&str> = [device.drain.as_str(), device.source.as_str()]
-                .into_iter()
-                .filter(|net| !is_supply(net))
-                .collect();
-            for net in &ends {
-                root(&mut parent, net);
-            }
-            if ends.len() == 2 {
-                let a = root(&mut parent, ends[0]);
-                let b = root(&mut parent, ends[1]);
-                if a != b {
-                    parent.insert(a, b);
-                }
-            }
-        }
-
-        // collect nets and gates of each group
-        let mut by_root: BTreeMap<String, Group> = BTreeMap::new();
-        let nets: Vec<String> = parent.keys().cloned().collect();
-        for net in nets {
-            let top = root(&mut parent, &net);
-            by_root.entry(top).or_default().nets.insert(net);
-        }
-        for device in &self.devices {
-            for net in [&device.drain, &device.source] {
-                if is_supply(net) {
-                    continue;
-                }
-                let top = root(&mut parent, net);
-                if let Some(group) = by_root.get_mut(&top) {
-                    group.gates.insert(device.gate.clone());
-                }
-            }
-        }
-        by_root.into_values().collect()
+    fn channels(&self) -> Result<Vec<Channel>, String> {
+        self.devices
+            .iter()
+            .map(|device| device.channel().map_err(|e| format!("{}:{}: {e}", self.file, device.line)))
+            .collect()
     }
 
-    /// Nets that lie on a path from the input to the output, in stage order
-    pub fn stage_nets(&self, input: &str, output: &str) -> Result<Vec<String>, String> {
-        let groups = self.groups();
+    /// Nets on the drain or source of a device, supplies excluded
+    fn channel_nets(&self) -> BTreeSet<String> {
+        self.devices
+            .iter()
+            .flat_map(|d| [&d.drain, &d.source])
+            .filter(|net| !is_supply(net))
+            .cloned()
+            .collect()
+    }
 
-        // breadth first from the input through gates
-        let mut previous: BTreeMap<String, String> = BTreeMap::new();
-        let mut frontier = vec![input.to_string()];
-        let mut seen: BTreeSet<String> = BTreeSet::new();
-        seen.insert(input.to_string());
-        while !frontier.is_empty() && !seen.contains(output) {
-            let mut next = Vec::new();
-            for net in &frontier {
-                for group in groups.iter().filter(|g| g.gates.contains(net)) {
-                    for driven in &group.nets {
-                        if seen.insert(driven.clone()) {
-                            previous.insert(driven.clone(), net.clone());
-                            next.push(driven.clone());
+    /// Level of every channel net with the inputs held, by switch-level evaluation. A net is high
+    /// when devices that are on join it to VPWR and low when they join it to VGND.
+    pub fn levels(&self, inputs: &BTreeMap<String, bool>) -> Result<BTreeMap<String, Level>, String> {
+        let channels = self.channels()?;
+        let nets = self.channel_nets();
+
+        // check that every gate has a level and no input drives a channel
+        for device in &self.devices {
+            for end in [&device.drain, &device.source] {
+                if inputs.contains_key(end) {
+                    return Err(format!(
+                        "{}:{}: input {end} lies on the channel of {}, which the switch-level evaluation does not take",
+                        self.file, device.line, device.name
+                    ));
+                }
+            }
+            let gate = &device.gate;
+            if rail_level(gate).is_none() && !inputs.contains_key(gate) && !nets.contains(gate) {
+                return Err(format!("{}:{}: gate {gate} of {} has no level", self.file, device.line, device.name));
+            }
+        }
+
+        // evaluate every net again until no level changes
+        let mut levels: BTreeMap<String, Level> = nets.iter().map(|n| (n.clone(), Level::Floating)).collect();
+        let mut changed = Vec::new();
+        for _ in 0..nets.len() + 2 {
+            let on = self.conducting(&channels, inputs, &levels);
+            let next: BTreeMap<String, Level> = nets.iter().map(|n| (n.clone(), self.reach(n, &on))).collect();
+            changed = nets.iter().filter(|n| next[*n] != levels[*n]).cloned().collect();
+            if changed.is_empty() {
+                return self.check_levels(inputs, levels);
+            }
+            levels = next;
+        }
+        Err(format!("the levels of {} do not settle, as in a loop of feedback", changed.join(", ")))
+    }
+
+    /// A net that fights is an error, and so is a floating net that drives a gate or a port. A
+    /// net whose neighbours all have levels is named first, because it is the cause of the others.
+    fn check_levels(
+        &self,
+        inputs: &BTreeMap<String, bool>,
+        levels: BTreeMap<String, Level>,
+    ) -> Result<BTreeMap<String, Level>, String> {
+        let mut faults = Vec::new();
+        for (net, level) in &levels {
+            let driven = self.ports.contains(net) || self.devices.iter().any(|d| d.gate == *net);
+            let message = match level {
+                Level::Fight => format!("net {net} is joined to both VPWR and VGND"),
+                Level::Floating if driven => format!("net {net} floats, joined to neither VPWR nor VGND"),
+                _ => continue,
+            };
+            let gates_known = self
+                .devices
+                .iter()
+                .filter(|d| d.drain == *net || d.source == *net)
+                .all(|d| matches!(gate_level(&d.gate, inputs, &levels), Level::Low | Level::High));
+            faults.push((!gates_known, message));
+        }
+        faults.sort();
+        match faults.into_iter().next() {
+            Some((_, message)) => Err(message),
+            None => Ok(levels),
+        }
+    }
+
+    /// Whether each device is on
+    fn conducting(
+        &self,
+        channels: &[Channel],
+        inputs: &BTreeMap<String, bool>,
+        levels: &BTreeMap<String, Level>,
+    ) -> Vec<bool> {
+        self.devices
+            .iter()
+            .zip(channels)
+            .map(|(device, channel)| channel.conducts(gate_level(&device.gate, inputs, levels)))
+            .collect()
+    }
+
+    /// Supplies that devices which are on join a net to
+    fn reach(&self, net: &str, on: &[bool]) -> Level {
+        let (mut high, mut low) = (false, false);
+        let mut seen: BTreeSet<&str> = BTreeSet::from([net]);
+        let mut frontier = vec![net];
+        while let Some(current) = frontier.pop() {
+            for (device, _) in self.devices.iter().zip(on).filter(|(_, on)| **on) {
+                let other = match (device.drain == current, device.source == current) {
+                    (true, _) => device.source.as_str(),
+                    (_, true) => device.drain.as_str(),
+                    _ => continue,
+                };
+                match rail_level(other) {
+                    Some(true) => high = true,
+                    Some(false) => low = true,
+                    None if is_supply(other) => {}
+                    None => {
+                        if seen.insert(other) {
+                            frontier.push(other);
                         }
                     }
                 }
             }
-            frontier = next;
         }
-        if !seen.contains(output) {
-            return Err(format!("no path of stages from {input} to {output} in {}", self.name));
+        match (high, low) {
+            (true, true) => Level::Fight,
+            (true, false) => Level::High,
+            (false, true) => Level::Low,
+            (false, false) => Level::Floating,
+        }
+    }
+
+    /// Devices on any simple path of on devices from a net to a rail
+    fn path_devices(&self, net: &str, rail: &str, on: &[bool], steps: usize) -> Result<BTreeSet<usize>, String> {
+        let mut found = BTreeSet::new();
+        let mut path = vec![net.to_string()];
+        let mut budget = steps;
+        self.search(rail, on, &mut path, &mut found, &mut budget)?;
+        Ok(found)
+    }
+
+    fn search(
+        &self,
+        rail: &str,
+        on: &[bool],
+        path: &mut Vec<String>,
+        found: &mut BTreeSet<usize>,
+        budget: &mut usize,
+    ) -> Result<bool, String> {
+        let net = path.last().expect("a path holds its start").clone();
+        let mut reached = false;
+        for (index, device) in self.devices.iter().enumerate() {
+            if !on[index] {
+                continue;
+            }
+            let other = match (device.drain == net, device.source == net) {
+                (true, _) => &device.source,
+                (_, true) => &device.drain,
+                _ => continue,
+            };
+            *budget = budget
+                .checked_sub(1)
+                .ok_or_else(|| format!("the search for paths from {} to {rail} runs past its steps", path[0]))?;
+            if other == rail {
+                found.insert(index);
+                reached = true;
+            } else if !is_supply(other) && !path.contains(other) {
+                path.push(other.clone());
+                if self.search(rail, on, path, found, budget)? {
+                    found.insert(index);
+                    reached = true;
+                }
+                path.pop();
+            }
+        }
+        Ok(reached)
+    }
+
+    /// Output nets of the stages that carry an edge of `pin` to `output` with the other inputs
+    /// held at `state`, in order and ending with the output. Each switching net is traced back to
+    /// the gate that turned on a device of its path to the new rail, which is the previous stage.
+    pub fn stage_nets(
+        &self,
+        pin: &str,
+        output: &str,
+        state: &BTreeMap<String, bool>,
+        edge: Edge,
+    ) -> Result<Vec<String>, String> {
+        let held: Vec<String> = state.iter().map(|(p, v)| format!("{p}={}", u8::from(*v))).collect();
+        let context = format!(
+            "{}: {pin} {} with {}",
+            self.name,
+            if edge == Edge::Rise { "rising" } else { "falling" },
+            if held.is_empty() { "no side inputs".to_string() } else { held.join(" ") }
+        );
+        if state.contains_key(pin) {
+            return Err(format!("{context}: {pin} is both the switching pin and a side input"));
         }
 
-        // walk back from the output
-        let mut path = vec![output.to_string()];
-        let mut current = output.to_string();
-        while let Some(before) = previous.get(&current) {
-            if before == input {
+        // evaluate the levels before and after the edge
+        let mut inputs_before = state.clone();
+        inputs_before.insert(pin.to_string(), edge == Edge::Fall);
+        let mut inputs_after = state.clone();
+        inputs_after.insert(pin.to_string(), edge == Edge::Rise);
+        let before = self.levels(&inputs_before).map_err(|e| format!("{context}, before the edge: {e}"))?;
+        let after = self.levels(&inputs_after).map_err(|e| format!("{context}, after the edge: {e}"))?;
+        let channels = self.channels()?;
+        let on_after = self.conducting(&channels, &inputs_after, &after);
+
+        // walk back from the output to the switching pin
+        let mut chain = vec![output.to_string()];
+        let mut net = output.to_string();
+        loop {
+            let level = after
+                .get(&net)
+                .ok_or_else(|| format!("{context}: net {net} lies on no channel"))?;
+            if before.get(&net) == Some(level) {
+                return Err(format!("{context}: net {net} does not switch"));
+            }
+            let rail = if *level == Level::High { "VPWR" } else { "VGND" };
+            let devices =
+                self.path_devices(&net, rail, &on_after, PATH_STEPS).map_err(|e| format!("{context}: {e}"))?;
+            if devices.is_empty() {
+                return Err(format!("{context}: no path of devices that are on joins net {net} to {rail}"));
+            }
+            let turned_on: BTreeSet<&String> = devices
+                .iter()
+                .map(|&index| &self.devices[index].gate)
+                .filter(|gate| gate_level(gate, &inputs_before, &before) != gate_level(gate, &inputs_after, &after))
+                .collect();
+            let previous = match turned_on.len() {
+                1 => turned_on.into_iter().next().expect("one gate").clone(),
+                0 => return Err(format!("{context}: no gate that switched turns on the path from net {net} to {rail}")),
+                _ => {
+                    return Err(format!(
+                        "{context}: the path from net {net} to {rail} is turned on by more than one gate ({})",
+                        turned_on.into_iter().cloned().collect::<Vec<_>>().join(", ")
+                    ))
+                }
+            };
+            if previous == pin {
                 break;
             }
-            path.push(before.clone());
-            current = before.clone();
+            if chain.contains(&previous) {
+                return Err(format!("{context}: net {previous} drives itself through {net}"));
+            }
+            chain.push(previous.clone());
+            net = previous;
         }
-        path.reverse();
-        Ok(path)
+        chain.reverse();
+        Ok(chain)
     }
 
     pub fn count_by_model(&self) -> BTreeMap<String, usize> {
@@ -231,10 +395,57 @@ impl Subckt {
     }
 }
 
-#[derive(Debug, Clone, Default, PartialEq)]
-pub struct Group {
-    pub nets: BTreeSet<String>,
-    pub gates: BTreeSet<String>,
+/// Logic level of a net in the switch-level evaluation
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Level {
+    Low,
+    High,
+    /// Joined to neither supply
+    Floating,
+    /// Joined to both supplies
+    Fight,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Channel {
+    N,
+    P,
+}
+
+impl Channel {
+    fn conducts(self, gate: Level) -> bool {
+        matches!((self, gate), (Channel::N, Level::High) | (Channel::P, Level::Low))
+    }
+}
+
+impl Device {
+    fn channel(&self) -> Result<Channel, String> {
+        if self.model.contains("nfet") {
+            Ok(Channel::N)
+        } else if self.model.contains("pfet") {
+            Ok(Channel::P)
+        } else {
+            Err(format!("device {} has model {}, neither an nfet nor a pfet", self.name, self.model))
+        }
+    }
+}
+
+/// Level of a supply that devices can pull a net to
+fn rail_level(net: &str) -> Option<bool> {
+    match net {
+        "VPWR" => Some(true),
+        "VGND" => Some(false),
+        _ => None,
+    }
+}
+
+fn gate_level(gate: &str, inputs: &BTreeMap<String, bool>, levels: &BTreeMap<String, Level>) -> Level {
+    let fixed = rail_level(gate).or_else(|| inputs.get(gate).copied());
+    match fixed {
+        Some(true) => Level::High,
+        Some(false) => Level::Low,
+        None => levels.get(gate).copied().unwrap_or(Level::Floating),
+    }
 }
 
 #[cfg(test)]
@@ -253,19 +464,167 @@ C0 X A 0.1f
 .ends
 ";
 
-    #[test]
-    fn buffer_has_two_stages() {
-        eprintln!("stages of a two-stage buffer");
-        let cell = Subckt::parse(BUFFER, "buf.spice", "sky130_fd_sc_hd__buf_1").unwrap();
-        assert_eq!(cell.devices.len(), 4);
-        assert_eq!(cell.stage_nets("A", "X").unwrap(), vec!["a_27_47#".to_string(), "X".to_string()]);
+    fn buffer() -> Subckt {
+        Subckt::parse(BUFFER, "buf.spice", "sky130_fd_sc_hd__buf_1").unwrap()
+    }
+
+    fn held(pins: &[(&str, bool)]) -> BTreeMap<String, bool> {
+        pins.iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
     }
 
     #[test]
-    fn missing_path_fails() {
-        eprintln!("no path from an unconnected pin");
-        let cell = Subckt::parse(BUFFER, "buf.spice", "sky130_fd_sc_hd__buf_1").unwrap();
-        assert!(cell.stage_nets("B", "X").is_err());
+    fn buffer_has_two_stages() {
+        eprintln!("stages of a two-stage buffer on both edges");
+        let cell = buffer();
+        assert_eq!(cell.devices.len(), 4);
+        for edge in [Edge::Rise, Edge::Fall] {
+            let chain = cell.stage_nets("A", "X", &BTreeMap::new(), edge).unwrap();
+            eprintln!("  A {edge:?}: {chain:?}");
+            assert_eq!(chain, vec!["a_27_47#".to_string(), "X".to_string()]);
+        }
+    }
+
+    #[test]
+    fn levels_follow_the_input() {
+        eprintln!("switch-level evaluation of the buffer with A low and high");
+        let cell = buffer();
+        let low = cell.levels(&held(&[("A", false)])).unwrap();
+        assert_eq!((low["a_27_47#"], low["X"]), (Level::High, Level::Low));
+        let high = cell.levels(&held(&[("A", true)])).unwrap();
+        assert_eq!((high["a_27_47#"], high["X"]), (Level::Low, Level::High));
+    }
+
+    #[test]
+    fn unconnected_pin_does_not_switch() {
+        eprintln!("no chain from a pin that gates nothing");
+        let error = buffer().stage_nets("B", "X", &held(&[("A", true)]), Edge::Rise).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("net X does not switch"), "{error}");
+        assert!(error.contains("B rising with A=1"), "{error}");
+    }
+
+    #[test]
+    fn floating_net_is_named() {
+        eprintln!("a buffer without its first pull-up leaves a_27_47# floating");
+        let garbled = BUFFER.replace("X1 VPWR A a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15\n", "");
+        let cell = Subckt::parse(&garbled, "garbled.spice", "sky130_fd_sc_hd__buf_1").unwrap();
+        assert_eq!(cell.devices.len(), 3);
+        let error = cell.stage_nets("A", "X", &BTreeMap::new(), Edge::Rise).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("before the edge: net a_27_47# floats"), "{error}");
+        let error = cell.stage_nets("A", "X", &BTreeMap::new(), Edge::Fall).unwrap_err();
+        assert!(error.contains("after the edge: net a_27_47# floats"), "{error}");
+    }
+
+    #[test]
+    fn floating_cause_is_named_in_either_order() {
+        eprintln!("the floating first stage is named whether it sorts before or after X");
+        let garbled = BUFFER.replace("X1 VPWR A a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15\n", "");
+        for (name, net) in [("after X", "a_27_47#"), ("before X", "B1")] {
+            let renamed = garbled.replace("a_27_47#", net);
+            let cell = Subckt::parse(&renamed, "garbled.spice", "sky130_fd_sc_hd__buf_1").unwrap();
+            let error = cell.levels(&held(&[("A", false)])).unwrap_err();
+            eprintln!("  {name}: {error}");
+            assert_eq!(error, format!("net {net} floats, joined to neither VPWR nor VGND"));
+        }
+    }
+
+    #[test]
+    fn path_search_stops_past_its_steps() {
+        eprintln!("the pull-up of X takes one step");
+        let cell = buffer();
+        let inputs = held(&[("A", true)]);
+        let levels = cell.levels(&inputs).unwrap();
+        let on = cell.conducting(&cell.channels().unwrap(), &inputs, &levels);
+        assert_eq!(cell.path_devices("X", "VPWR", &on, 1).unwrap(), BTreeSet::from([3]));
+        let error = cell.path_devices("X", "VPWR", &on, 0).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("runs past its steps"), "{error}");
+    }
+
+    #[test]
+    fn ring_does_not_settle() {
+        eprintln!("a ring of three inverters with a pull-down on n1 never settles");
+        let ring = "\
+.subckt ring B VGND VNB VPB VPWR n1
+X0 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 n1 n3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+X2 n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+X4 n3 n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X5 n3 n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+.ends
+";
+        let cell = Subckt::parse(ring, "ring.spice", "ring").unwrap();
+        let error = cell.levels(&held(&[("B", true)])).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("do not settle"), "{error}");
+    }
+
+    #[test]
+    fn fight_is_named() {
+        eprintln!("a pull-down that is always on fights the first pull-up");
+        let garbled = BUFFER.replace(".ends", "X4 a_27_47# VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends");
+        let cell = Subckt::parse(&garbled, "garbled.spice", "sky130_fd_sc_hd__buf_1").unwrap();
+        let error = cell.stage_nets("A", "X", &BTreeMap::new(), Edge::Rise).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("net a_27_47# is joined to both VPWR and VGND"), "{error}");
+    }
+
+    #[test]
+    fn side_input_without_level_fails() {
+        eprintln!("a gate whose input has no level");
+        let cell = Subckt::parse(NAND_OF_BUFFER, "nand.spice", "nand_of_buffer").unwrap();
+        let error = cell.levels(&BTreeMap::new()).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.starts_with("nand.spice:2: gate A of X0"), "{error}");
+    }
+
+    /// Y is the nand of A and of A through two inverters, so both turn on the pull-down of Y
+    const NAND_OF_BUFFER: &str = "\
+.subckt nand_of_buffer A VGND VNB VPB VPWR Y
+X0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+X2 n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+X4 Y A stack VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X5 stack n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X6 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+X7 Y n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+.ends
+";
+
+    #[test]
+    fn two_gates_turning_on_one_path_fail() {
+        eprintln!("a pull-down turned on by both A and n2");
+        let cell = Subckt::parse(NAND_OF_BUFFER, "nand.spice", "nand_of_buffer").unwrap();
+        let error = cell.stage_nets("A", "Y", &BTreeMap::new(), Edge::Rise).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("net Y to VGND is turned on by more than one gate (A, n2)"), "{error}");
+
+        // on the falling edge both pull-ups turn on, in parallel
+        let error = cell.stage_nets("A", "Y", &BTreeMap::new(), Edge::Fall).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("net Y to VPWR is turned on by more than one gate (A, n2)"), "{error}");
+    }
+
+    #[test]
+    fn stack_net_may_float() {
+        eprintln!("the stack net of a held-off pull-down floats without an error");
+        let cell = Subckt::parse(NAND_OF_BUFFER, "nand.spice", "nand_of_buffer").unwrap();
+        let levels = cell.levels(&held(&[("A", false)])).unwrap();
+        assert_eq!(levels["stack"], Level::Floating);
+        assert_eq!(levels["Y"], Level::High);
+    }
+
+    #[test]
+    fn other_devices_fail() {
+        eprintln!("a device that is neither an nfet nor a pfet");
+        let garbled = BUFFER.replace(".ends", "X4 a_27_47# A VGND VNB sky130_fd_pr__res_generic_po w=0.42\n.ends");
+        let cell = Subckt::parse(&garbled, "garbled.spice", "sky130_fd_sc_hd__buf_1").unwrap();
+        let error = cell.levels(&held(&[("A", true)])).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.starts_with("garbled.spice:9: device X4 "), "{error}");
     }
 
     #[test]

@@ -148,7 +148,6 @@ pub fn simulate(
                     Table::from_group(group, file).map_err(|e| e.to_string())
                 })
                 .collect::<Result<_, _>>()?;
-            let nodes = subckt.stage_nets(&related, &output)?;
             let mut loads: Vec<(String, f64)> =
                 outputs.iter().filter(|o| **o != output).map(|o| (o.clone(), FIRST_LOAD)).collect();
             loads.push((output.clone(), 0.0));
@@ -162,6 +161,7 @@ pub fn simulate(
                 let mut candidates = vec![Vec::new(); TABLES.len()];
                 for state in &arc.side_states {
                     let mut run = |edge: Edge| {
+                        let nodes = subckt.stage_nets(&related, &output, &state.values, edge)?;
                         let stimulus = Stimulus {
                             pin: related.clone(),
                             edge,

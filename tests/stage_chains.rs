@@ -1,0 +1,127 @@
+// Stage chains of the sample cells
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use lastcorner::characterize::cell::CellView;
+use lastcorner::characterize::netlist::Subckt;
+use lastcorner::liberty::{self, Group};
+use lastcorner::spice::Edge;
+
+const FIXTURES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/fixtures/stages");
+const PREFIX: &str = "sky130_fd_sc_hd__";
+
+/// Chain of every part of every arc: cell, related pin, timing sense and stage outputs
+const CHAINS: [(&str, &str, &str, &[&str]); 13] = [
+    ("inv_1", "A", "negative_unate", &["Y"]),
+    ("buf_1", "A", "positive_unate", &["a_27_47#", "X"]),
+    ("nand2_1", "A", "negative_unate", &["Y"]),
+    ("nand2_1", "B", "negative_unate", &["Y"]),
+    ("nor2_1", "A", "negative_unate", &["Y"]),
+    ("nor2_1", "B", "negative_unate", &["Y"]),
+    ("a21o_1", "A1", "positive_unate", &["a_81_21#", "X"]),
+    ("a21o_1", "A2", "positive_unate", &["a_81_21#", "X"]),
+    ("a21o_1", "B1", "positive_unate", &["a_81_21#", "X"]),
+    ("mux2_1", "A0", "positive_unate", &["a_76_199#", "X"]),
+    ("mux2_1", "A1", "positive_unate", &["a_76_199#", "X"]),
+    ("mux2_1", "S", "positive_unate", &["a_76_199#", "X"]),
+    ("mux2_1", "S", "negative_unate", &["a_505_21#", "a_76_199#", "X"]),
+];
+
+fn kit() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the process kits");
+    PathBuf::from(root).join("sky130A/libs.ref/sky130_fd_sc_hd")
+}
+
+fn kit_liberty() -> Group {
+    let path = kit().join("lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+    eprintln!("read {}", path.display());
+    liberty::parse_file(&path).unwrap_or_else(|e| panic!("{e}"))
+}
+
+fn schematic(cell: &str) -> Subckt {
+    let path = kit().join("spice/sky130_fd_sc_hd.spice");
+    Subckt::read(&path, &format!("{PREFIX}{cell}")).unwrap_or_else(|e| panic!("{e}"))
+}
+
+fn extracted(cell: &str) -> Subckt {
+    let path = Path::new(FIXTURES).join(format!("{PREFIX}{cell}.spice"));
+    Subckt::read(&path, &format!("{PREFIX}{cell}")).unwrap_or_else(|e| panic!("{e}"))
+}
+
+fn state(pins: &[(&str, bool)]) -> BTreeMap<String, bool> {
+    pins.iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
+}
+
+/// Check the chain of every side state and input edge of every arc part of a cell
+fn check_cell(kit: &Group, cell: &str, netlist: &Subckt) -> usize {
+    let view = CellView::read(kit, &format!("{PREFIX}{cell}"), "kit Liberty").unwrap();
+    let mut parts = 0;
+    for arc in view.arcs().unwrap() {
+        let expected = CHAINS
+            .iter()
+            .find(|(c, pin, sense, _)| *c == cell && *pin == arc.related_pin && *sense == arc.timing_sense)
+            .unwrap_or_else(|| panic!("{cell} {} ({}) has no expected chain", arc.related_pin, arc.timing_sense))
+            .3;
+        for side in &arc.side_states {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let chain = netlist.stage_nets(&arc.related_pin, &arc.output, &side.values, edge).unwrap();
+                eprintln!(
+                    "  {cell} {} {edge:?} with {:?} ({}): {}",
+                    arc.related_pin,
+                    side.values,
+                    arc.timing_sense,
+                    chain.join(" -> ")
+                );
+                assert_eq!(chain, expected, "{cell} {} {edge:?} with {:?}", arc.related_pin, side.values);
+            }
+        }
+        parts += 1;
+    }
+    parts
+}
+
+#[test]
+fn sample_cells_name_their_chains() {
+    let kit = kit_liberty();
+    let cells = ["inv_1", "buf_1", "nand2_1", "nor2_1", "a21o_1", "mux2_1"];
+    for (source, read) in [("kit schematic", schematic as fn(&str) -> Subckt), ("extracted", extracted)] {
+        eprintln!("chains of the {source} netlists");
+        let parts: usize = cells.iter().map(|cell| check_cell(&kit, cell, &read(cell))).sum();
+        assert_eq!(parts, CHAINS.len(), "arc parts of the sample cells");
+    }
+}
+
+#[test]
+fn mux_select_follows_the_sensitised_path() {
+    for (source, netlist) in [("kit schematic", schematic("mux2_1")), ("extracted", extracted("mux2_1"))] {
+        eprintln!("mux2_1 S chains of the {source} netlist");
+
+        // S gates the mux node directly on the A1 pull-down and the A0 pull-up
+        for edge in [Edge::Rise, Edge::Fall] {
+            let chain = netlist.stage_nets("S", "X", &state(&[("A0", false), ("A1", true)]), edge).unwrap();
+            eprintln!("  S {edge:?} with A0=0 A1=1: {}", chain.join(" -> "));
+            assert_eq!(chain, ["a_76_199#", "X"]);
+        }
+
+        // the other side turns on through the S inverter
+        for edge in [Edge::Rise, Edge::Fall] {
+            let chain = netlist.stage_nets("S", "X", &state(&[("A0", true), ("A1", false)]), edge).unwrap();
+            eprintln!("  S {edge:?} with A0=1 A1=0: {}", chain.join(" -> "));
+            assert_eq!(chain, ["a_505_21#", "a_76_199#", "X"]);
+        }
+    }
+}
+
+#[test]
+fn mux_without_inverter_pull_up_names_the_floating_net() {
+    eprintln!("mux2_1 with the pull-up of the S inverter removed");
+    let path = Path::new(FIXTURES).join(format!("{PREFIX}mux2_1.spice"));
+    let text = std::fs::read_to_string(&path).unwrap();
+    let pull_up = text.lines().find(|l| l.starts_with("X1 a_505_21# S VPWR VPB")).expect("pull-up of the S inverter");
+    let garbled = text.replace(&format!("{pull_up}\n"), "");
+    let netlist = Subckt::parse(&garbled, "garbled_mux2_1.spice", &format!("{PREFIX}mux2_1")).unwrap();
+    let error = netlist.stage_nets("S", "X", &state(&[("A0", true), ("A1", false)]), Edge::Rise).unwrap_err();
+    eprintln!("  {error}");
+    assert!(error.contains("S rising with A0=1 A1=0, before the edge: net a_505_21# floats"), "{error}");
+}

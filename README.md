@@ -33,6 +33,8 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `make scale` | `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` for the nine scaled corners, by level 1 only (not signed off yet) |
 | `make scale-measure` | scaled entries of inv_1 and buf_1 against direct ngspice runs at two corners |
 
+`CELL.stages.toml` holds the delay and 20-80 % slew of every stage of each arc, and the scaler works on these. The stages are the nets that switch on the sensitised path from the related pin to the output. They are found by a switch-level evaluation of the extracted netlist before and after the input edge, with the side inputs held, so the S arc of mux2_1 with A0 high and A1 low runs through the S inverter (a_505_21#) and with A0 low and A1 high it does not. `lastcorner characterize` stops with an error that names the net when a net floats or is joined to both supplies in that evaluation, when two switching gates turn on one path, or when the slowest side states of one table run through different stages.
+
 `VARIANT=sample` (the default) holds the cells that CI builds. `VARIANT=full` holds all twelve cells of the design. ngspice results are cached in `build/cache/` under a hash of the deck with every included model and netlist file, the corner and the ngspice version, so a changed extraction or model file is simulated again.
 
 ## Commands
