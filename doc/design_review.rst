@@ -468,3 +468,25 @@ none of them eases a bound.
        ``tests/cases/join``. What ``characterize`` writes is checked by a
        unit test only.
      - Built.
+   * - R10
+     - Stage chains took the shortest path, and stage crossings were only
+       summed.
+     - high
+     - The S arc of mux2_1 with A0 high and A1 low switches the S inverter
+       (a_505_21#) before the mux node a_76_199#, but the breadth-first walk
+       left the inverter out. Delay moved from one stage to another still
+       added up to the fragment's delay, and nothing compared a stage with a
+       second simulation.
+     - The chain is found by a switch-level evaluation of the extracted
+       netlist before and after the input edge, for each side state and
+       edge, and each state's transient probes its own chain. A floating or
+       fighting net, a path turned on by two switching gates, or one table
+       whose slowest states run through different chains stops the
+       characteriser with an error.
+     - ``tests/stage_chains.rs`` names each stage of every arc of the six
+       path cells, on the kit schematic and on the extraction.
+       ``tests/stage_crossings.rs`` compares the stage delays and slews of
+       buf_1 at 10 ps and 18.5 fF with a separate ``ngspice -b`` run within
+       2 % (worst 0.07 %, in a run of that test at commit 68660b4).
+     - Built. The finder stops on the S1 arcs of mux4_1 and has no level
+       for the enable of ebufn_4, and both stand in the pending list.
