@@ -38,7 +38,7 @@ One job is one cell and related pin. Transients are the ngspice runs of the job.
 | mux2_1 A1 | 10 by 10 | 181 | 739 | 189 |
 | mux2_1 S | 10 by 10, both senses | 362 | 739 | 198 |
 
-The figures come from the CI run of commit 3f08901, two jobs at a time on two cores. A point of a cell with several side states takes two transients per state. The pin capacitance adds two transients per job.
+The figures come from the CI run of commit 3f08901 on two cores. That run made one job at a time, because `.ci/run` counted the cores after it had set OMP_NUM_THREADS=1, which GNU nproc honours, so each job's wall time is its own and the step took their sum. A point of a cell with several side states takes two transients per state. The pin capacitance adds two transients per job.
 
 ## Interpolation between index points
 
@@ -76,4 +76,4 @@ The figures come from the CI run of commit 3f08901. Every miss is cell_fall of a
 | sign-off of the sample | 11 | 7 |
 | whole run | 1835 | 1859 |
 
-Both are CI runs on two cores from an empty cache. Commit 8dbcc74 added the device fits and the scaler's tests to CI. The plan's budget of 45 minutes for the whole run holds, and the characterisation of the sample takes about 23 to 26 minutes against the plan's 20.
+Both are CI runs on two cores from an empty cache, and both ran `make -j1` for the reason given under Characterisation jobs. Commit 8dbcc74 added the device fits and the scaler's tests to CI. The plan's budget of 45 minutes for the whole run holds, and the characterisation of the sample takes about 23 to 26 minutes against the plan's 20.
