@@ -25,20 +25,20 @@ One job is one cell and related pin. Transients are the ngspice runs of the job.
 
 | job | grid | points simulated | transients | wall (s) |
 |---|---|---|---|---|
-| inv_1 A | 15 by 15 | 607 | 1222 | 95 |
-| nand2_1 A | 15 by 15 | 542 | 1092 | 114 |
-| nand2_1 B | 15 by 15 | 527 | 1062 | 116 |
-| nor2_1 A | 15 by 14 | 496 | 1001 | 113 |
-| nor2_1 B | 15 by 15 | 581 | 1171 | 125 |
-| a21o_1 A1 | 10 by 10 | 181 | 370 | 64 |
-| a21o_1 A2 | 10 by 10 | 181 | 370 | 70 |
-| a21o_1 B1 | 11 by 10 | 213 | 1298 | 226 |
-| buf_1 A | 10 by 10 | 181 | 370 | 47 |
-| mux2_1 A0 | 10 by 10 | 181 | 739 | 189 |
-| mux2_1 A1 | 10 by 10 | 181 | 739 | 189 |
-| mux2_1 S | 10 by 10, both senses | 362 | 739 | 198 |
+| inv_1 A | 15 by 15 | 607 | 1222 | 62 |
+| nand2_1 A | 15 by 15 | 542 | 1092 | 72 |
+| nand2_1 B | 15 by 15 | 527 | 1062 | 61 |
+| nor2_1 A | 15 by 14 | 496 | 1001 | 57 |
+| nor2_1 B | 15 by 15 | 581 | 1171 | 61 |
+| a21o_1 A1 | 10 by 10 | 181 | 370 | 33 |
+| a21o_1 A2 | 10 by 10 | 181 | 370 | 29 |
+| a21o_1 B1 | 11 by 10 | 213 | 1298 | 96 |
+| buf_1 A | 10 by 10 | 181 | 370 | 22 |
+| mux2_1 A0 | 10 by 10 | 181 | 739 | 74 |
+| mux2_1 A1 | 10 by 10 | 181 | 739 | 77 |
+| mux2_1 S | 10 by 10, both senses | 362 | 739 | 79 |
 
-The figures come from the CI run of commit 3f08901 on two cores. That run made one job at a time, because `.ci/run` counted the cores after it had set OMP_NUM_THREADS=1, which GNU nproc honours, so each job's wall time is its own and the step took their sum. A point of a cell with several side states takes two transients per state. The pin capacitance adds two transients per job.
+The figures come from the CI run of commit 48895cf on two cores, two jobs at a time (its log prints `=== jobs: 2`). The grids, points and transients are the same as in the CI run of commit 3f08901. That run made one job at a time, because `.ci/run` counted the cores after it had set OMP_NUM_THREADS=1, which GNU nproc honours, so its sample step took the sum of the jobs' wall times. A point of a cell with several side states takes two transients per state. The pin capacitance adds two transients per job.
 
 ## Interpolation between index points
 
@@ -65,15 +65,16 @@ The figures come from the CI run of commit 3f08901. Every miss is cell_fall of a
 
 ## CI time
 
-| step | commit 3f08901 (s) | commit 8dbcc74 (s) |
-|---|---|---|
-| build | 122 | 145 |
-| tests (`make test`) | 125 | 203 |
-| round trip of the CI list | 23 | 22 |
-| characterisation of the sample | 1552 | 1389 |
-| device fits (`make model`) | not in CI yet | 91 |
-| `signoff validate` of the full configuration | 2 | 2 |
-| sign-off of the sample | 11 | 7 |
-| whole run | 1835 | 1859 |
+| step | commit 3f08901 (s) | commit 8dbcc74 (s) | commit 48895cf (s) |
+|---|---|---|---|
+| make jobs | 1 | 1 | 2 |
+| build | 122 | 145 | 76 |
+| tests (`make test`) | 125 | 203 | 130 |
+| round trip of the CI list | 23 | 22 | 9 |
+| characterisation of the sample | 1552 | 1389 | 368 |
+| device fits (`make model`) | not in CI yet | 91 | 37 |
+| `signoff validate` of the full configuration | 2 | 2 | 1 |
+| sign-off of the sample | 11 | 7 | 5 |
+| whole run | 1835 | 1859 | 627 |
 
-Both are CI runs on two cores from an empty cache, and both ran `make -j1` for the reason given under Characterisation jobs. Commit 8dbcc74 added the device fits and the scaler's tests to CI. The plan's budget of 45 minutes for the whole run holds, and the characterisation of the sample takes about 23 to 26 minutes against the plan's 20.
+All three are CI runs on two cores (`taskset -c 0,1`) from an empty cache. The first two ran `make -j1` for the reason given under Characterisation jobs, and commit 48895cf, which counts the cores without OMP_NUM_THREADS, ran two jobs at a time. Commit 8dbcc74 added the device fits and the scaler's tests to CI. The sample step of commit 48895cf took 368 s, half the 723 s sum of its jobs' wall times. Each of its jobs also ran about a third faster than the same job of commit 3f08901 (inv_1 A took 62 s against 95 s with the same 1222 transients), and the build and fit steps likewise, so the job count alone does not account for the whole gain. The whole run took 10.5 minutes against the plan's budget of 45.
