@@ -7,8 +7,10 @@ was written. Each finding is listed with its severity, a failing case worked
 on the kit's tables and netlists or with ngspice, and the fix that was taken
 into the design. Each row names the test or run that covers it in this
 project, or says that it is not built yet. The later tables hold what the
-first build found and the cases of a second reading of the plan. The scaling follows the model of *Temperature Dependence in Low
-Power CMOS UDSM Process* (sections 2 and 3), called the paper below.
+first build found, the review of level-2 scaling, the cases of a second
+reading of the plan and the repairs from a clean-clone run. The scaling
+follows the model of *Temperature Dependence in Low Power CMOS UDSM
+Process* (sections 2 and 3), called the paper below.
 
 Findings
 ========
@@ -280,6 +282,108 @@ Findings of the first build
        added it to the Makefile, with the fits of ``make model``.
      - Level 1 is built and tested against equations 5 and 7 worked by hand.
        Level 2 is not built yet.
+
+Review of level-2 scaling
+=========================
+
+Level 1 was built and measured (row 15), so the plan gained a level-2 law,
+an accuracy gate and new fault targets. One reviewer who had no part in
+them read the requirements, the plan and the results of a probe of the
+law, and worked cases through them from the probe's stored runs. All five
+findings were taken into the plan. The figures in the failing cases are
+the probe's, not this project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 6 24 22 18 13
+
+   * - \#
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - L1
+     - The gate would leave out nearly every path arc, so the timed path
+       could never run.
+     - high
+     - With the probe's form a gate grid point misses for inv_1 at 9 of 9
+       target corners (cell_fall at 1.5 ns and 0.5 fF, tt_125C_1v95: -23.8
+       ps against -30.0 ps), nand2_1 at 9 of 9 and buf_1 at 7 of 9. The
+       grid's corners lay outside the residual's fit range (30 ps to 1.4 ns,
+       0.7 to 120 fF): 0.6 % of entries missed inside it and 14 % to 18 %
+       at the grid's corners. Time scaling reads the calibration table at
+       1.5 ns / 0.812 = 1.85 ns.
+     - Fit slews and loads span each arc's own index range at the fit
+       corners, the calibration stages run out to the longest ramp that
+       time scaling reads, and the timed path is timed on the scaler's whole
+       output and judged against ngspice at the path level.
+     - ``make scale-audit`` per arc and corner, and the timed path's own
+       check.
+     - Not built yet.
+   * - L2
+     - The residual was made weaker so that a fault shows.
+     - high
+     - The residual that vanishes at zero slew held 98.4 % of entries and 2
+       of 27 arc and corner pairs at every grid corner and centre, the full
+       basis 99.1 % and 15 of 27. Under the full basis, refitted, the
+       delta_P fault still moves inv_1 cell_rise at tt_n40C_1v95 to 2.02
+       times the bound at 10 ps and 0.5 fF, a gate point.
+     - The full basis. Each fault fails wherever it does on its named arc.
+     - The three scaling faults as ``[[fault]]`` entries, with the full
+       basis.
+     - Not built yet.
+   * - L3
+     - The faults named arcs that the clean build leaves out, and a
+       rebuild's gate would drop the damaged arc.
+     - high
+     - Under the slew-only basis inv_1 is left out at tt_n40C_1v95
+       (cell_rise at 10 ps and 0.5 fF: 25.8 ps against 23.4 ps) and at
+       tt_n40C_1v60. The sign-off has no arcs item for an arc that is not
+       written, so a fault aimed there could never trip, and a gate that
+       leaves the arc out passes the faulted copy too.
+     - A fault names an arc that the clean build writes, and its command
+       runs the gate on that arc and corner in strict mode, which fails
+       instead of leaving the arc out. A CI test fails when a fault's named
+       arc stands in the pending list.
+     - The faults check and that CI test.
+     - Not built yet.
+   * - L4
+     - The cap of 15 points would stop the sample build, and the budget
+       split overruns.
+     - high
+     - inv_1 cell_fall misses the 1.5 % or 0.5 ps midpoint bound by 1.35
+       times at 15 points (38.68 ps against 39.48 ps), nand2_1 by 1.10. A
+       rule that stops writes no library, and carrying on gives 3 % + 2.0 %
+       + 0.5 % = 5.5 %.
+     - The cap is set from run time, not from the bound. A table that still
+       misses is written and listed, and the gate and the audit judge the
+       interpolated value between points, so the model's and the
+       interpolation's errors are measured together.
+     - The refinement's own test at the cap, and the between-point items of
+       the gate and the audit.
+     - Partly built. The refinement writes a table that misses at the cap
+       and lists it (row 13), and its tests are in
+       ``src/characterize/grid.rs`` (row R6). The cap is still 15 points an
+       axis, not one set from measured run time, and the gate and the
+       audit are not built yet.
+   * - L5
+     - Arcs that pass a 13-point gate still break the bound elsewhere.
+     - high
+     - Under the full basis, inv_1 at tt_025C_1v95 passes every gate grid
+       point but misses 11 entries (cell_fall at 1.5 ns and 4.71 fF: 41.7
+       ps against 36.6 ps), and inv_1 at tt_n40C_1v95, nand2_1 at
+       tt_n40C_1v95 and tt_125C_1v60 and buf_1 at tt_025C_1v95 likewise.
+       The inv_1 misses follow the zero crossing of cell_fall along the 1.5
+       ns row, which moves with the corner.
+     - The whole-table audit decides which arcs are written. Its verdicts
+       are committed with a hash of the scaled values they judged, CI fails
+       when a written arc's hash differs, and the 13-point gate stays in CI
+       as a spot check.
+     - ``reports/verdicts/VARIANT.toml`` against the build in CI, and the
+       gate.
+     - Not built yet.
 
 Cases from a second review
 ==========================
