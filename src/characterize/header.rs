@@ -260,4 +260,93 @@ impl Corner {
         }
         Err(format!("{file}: no corner {name}"))
     }
+
+    /// A corner of the limits file, or one named by the kit's pattern, such as
+    /// tt_n45C_1v55 or tt_110C_1v85, for the fit and audit corners that no
+    /// limits file lists
+    pub fn resolve(path: &std::path::Path, name: &str) -> Result<Corner, String> {
+        match Corner::from_limits(path, name) {
+            Ok(corner) => Ok(corner),
+            Err(listed) => Corner::from_name(name).map_err(|named| format!("{listed}, and {named}")),
+        }
+    }
+
+    /// Process, temperature and supply read from a name of the kit's pattern
+    pub fn from_name(name: &str) -> Result<Corner, String> {
+        let refuse = || format!("corner name {name:?} is not of the form tt_n40C_1v60 or tt_125C_1v95");
+        let mut parts = name.split('_');
+        let (Some(process), Some(temp), Some(vdd), None) = (parts.next(), parts.next(), parts.next(), parts.next()) else {
+            return Err(refuse());
+        };
+        if !["tt", "ss", "ff", "sf", "fs"].contains(&process) {
+            return Err(refuse());
+        }
+
+        // temperature: three digits, or n for a minus sign and two or three, then C
+        let temp = temp.strip_suffix('C').ok_or_else(refuse)?;
+        let (sign, digits, widths) = match temp.strip_prefix('n') {
+            Some(rest) => (-1.0, rest, 2..=3),
+            None => (1.0, temp, 3..=3),
+        };
+        if !widths.contains(&digits.len()) || !digits.bytes().all(|b| b.is_ascii_digit()) {
+            return Err(refuse());
+        }
+        let temp = sign * digits.parse::<f64>().map_err(|_| refuse())?;
+
+        // supply: one digit, v, two digits
+        let (volts, hundredths) = vdd.split_once('v').ok_or_else(refuse)?;
+        if volts.len() != 1 || hundredths.len() != 2 || !(volts.to_string() + hundredths).bytes().all(|b| b.is_ascii_digit()) {
+            return Err(refuse());
+        }
+        let vdd: f64 = format!("{volts}.{hundredths}").parse().map_err(|_| refuse())?;
+        if vdd <= 0.0 {
+            return Err(refuse());
+        }
+        Ok(Corner { name: name.to_string(), process: process.to_string(), vdd, temp })
+    }
+}
+
+#[cfg(test)]
+mod corner_tests {
+    use super::*;
+
+    #[test]
+    fn corner_names_give_supply_and_temperature() {
+        eprintln!("corner names of the kit's pattern");
+        for (name, vdd, temp) in [
+            ("tt_n45C_1v55", 1.55, -45.0),
+            ("tt_130C_2v00", 2.0, 130.0),
+            ("tt_000C_1v65", 1.65, 0.0),
+            ("tt_110C_1v85", 1.85, 110.0),
+            ("tt_025C_1v80", 1.8, 25.0),
+        ] {
+            let corner = Corner::from_name(name).unwrap();
+            eprintln!("  {name}: {} V, {} C", corner.vdd, corner.temp);
+            assert_eq!((corner.process.as_str(), corner.vdd, corner.temp), ("tt", vdd, temp), "{name}");
+        }
+    }
+
+    #[test]
+    fn garbled_corner_names_fail() {
+        eprintln!("names off the pattern are refused");
+        for name in [
+            "", "tt", "tt_25C_1v80", "tt_025_1v80", "tt_025C_180", "tt_025C_1v8", "tt_025C_01v80", "xx_025C_1v80",
+            "tt_m40C_1v80", "tt_n4C_1v80", "tt_n0400C_1v80", "tt_025C_1v80_extra", "tt_0x5C_1v80", "tt_025C_0v00", "nokit_025C_1v80",
+        ] {
+            let error = Corner::from_name(name).unwrap_err();
+            assert!(error.contains("is not of the form"), "{name}: {error}");
+        }
+    }
+
+    #[test]
+    fn limits_corner_comes_first() {
+        eprintln!("a corner of the limits file is read from it, another by its name");
+        let limits = std::path::Path::new("signoff/lastcorner.limits.toml");
+        let listed = Corner::resolve(limits, "tt_n40C_1v60").unwrap();
+        assert_eq!((listed.vdd, listed.temp), (1.6, -40.0));
+        let named = Corner::resolve(limits, "tt_060C_1v70").unwrap();
+        assert_eq!((named.vdd, named.temp), (1.7, 60.0));
+        let error = Corner::resolve(limits, "tt_sixtyC_1v70").unwrap_err();
+        assert!(error.contains("no corner tt_sixtyC_1v70") && error.contains("not of the form"), "{error}");
+    }
 }

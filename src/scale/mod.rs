@@ -47,7 +47,7 @@ pub fn run(job: &Job) -> Result<String, String> {
     // read the inputs
     let stages = StagesFile::read(&job.stages)?;
     let calibration = Corner::from_limits(&job.limits, &stages.corner)?;
-    let corner = Corner::from_limits(&job.limits, &job.corner)?;
+    let corner = Corner::resolve(&job.limits, &job.corner)?;
     let devices = Devices::read(&job.models)?;
     let calibration_point = Point::of(&calibration);
     devices.check_calibration(calibration_point.vdd, calibration_point.theta, &calibration.name)?;
