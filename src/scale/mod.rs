@@ -1,5 +1,6 @@
 //! Scaling to other corners
 pub mod device;
+pub mod level2;
 pub mod library;
 pub mod measure;
 pub mod stage;
