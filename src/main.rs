@@ -6,7 +6,7 @@ use std::time::Duration;
 
 use clap::{Parser, Subcommand};
 
-use lastcorner::characterize::{cell, header::Corner, join};
+use lastcorner::characterize::{cell, header::Corner, join, threshold};
 use lastcorner::files::refuse_overwrite;
 use lastcorner::liberty;
 use lastcorner::model::{flow, report};
@@ -112,6 +112,37 @@ enum Command {
         measure: Option<PathBuf>,
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
+    },
+    /// Switching threshold V_M and crossover current I_M of every stage, from DC sweeps
+    Threshold {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        pin: String,
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Kit Liberty that gives the functions
+        #[arg(long)]
+        kit_lib: PathBuf,
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        /// Corner of the limits file, given once for each corner
+        #[arg(long)]
+        corner: Vec<String>,
+        /// Supply of a corner outside the limits file (V), paired in order with --temp
+        #[arg(long)]
+        vdd: Vec<f64>,
+        /// Temperature of a corner outside the limits file (C), paired in order with --vdd
+        #[arg(long, allow_negative_numbers = true)]
+        temp: Vec<f64>,
+        /// Corner that l = ln(I_M,cal / I_M) is taken against
+        #[arg(long, default_value = "tt_025C_1v80")]
+        calibration: String,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
+        /// TOML file of every figure
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Print the input pins of cells as make variables
     Pins {
@@ -351,6 +382,15 @@ fn run(cli: Cli) -> Result<(), String> {
             let law = scale::SlewLaw::parse(&slew_law)?;
             let job = scale::Job { stages, lib, models, corner, limits, out, law, measure, cache };
             println!("{}", scale::run(&job)?);
+        }
+        Command::Threshold { cell, pin, netlist, kit_lib, limits, corner, vdd, temp, calibration, cache, out } => {
+            if let Some(path) = &out {
+                refuse_overwrite(&[path], &[&netlist, &kit_lib, &limits])?;
+            }
+            let corners = threshold::corners(&limits, &corner, &vdd, &temp)?;
+            let calibration = Corner::from_limits(&limits, &calibration)?;
+            let job = threshold::Job { cell, pin, netlist, kit_lib, calibration, corners, cache, out };
+            println!("{}", threshold::run(&job)?);
         }
         Command::Pins { kit_lib, cells } => {
             let file = kit_lib.display().to_string();

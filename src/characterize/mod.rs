@@ -7,3 +7,4 @@ pub mod grid;
 pub mod header;
 pub mod join;
 pub mod netlist;
+pub mod threshold;

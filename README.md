@@ -48,6 +48,7 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `lastcorner fit` | sweep the devices in ngspice and fit tau, V_T0, delta, Xk and alpha of equation 7 |
 | `lastcorner scale` | scale a calibration fragment to a target corner stage by stage, with equations 5 and 7 |
 | `lastcorner inversion` | find the supply at which each device's current is the same at two temperatures |
+| `lastcorner threshold` | find the switching threshold V_M and crossover current I_M of every stage of a pin's arcs from DC sweeps, at any supply and temperature (`doc/method.md`) |
 | `lastcorner lib fmt` | parse a Liberty file and write it back with a fixed layout |
 | `lastcorner lib edit` | set, add or delete attributes and groups by path, such as `cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing[related_pin=A]` |
 | `lastcorner lib subset` | keep named cells, pins or arcs |

@@ -1,0 +1,72 @@
+# Method
+
+## Switching threshold and crossover current
+
+Level 2 of the scaler needs two figures for every stage of an arc, at the calibration corner and at each target corner. The switching threshold V_M is the input voltage at which the stage's output equals its input. The crossover current I_M is the current that the stage draws from the supply at V_M, through its own pull networks only. The residual takes l = ln(I_M,cal / I_M) of the last stage. `lastcorner threshold` finds V_M and I_M from DC sweeps of the extracted netlist:
+
+```
+lastcorner threshold --cell sky130_fd_sc_hd__buf_1 --pin A \
+    --netlist build/sample/extract/sky130_fd_sc_hd__buf_1.spice --kit-lib $KIT_LIB \
+    --limits signoff/lastcorner.limits.toml --corner tt_n40C_1v60 --corner tt_125C_1v95 \
+    --cache build/cache --out sky130_fd_sc_hd__buf_1.A.thresholds.toml
+```
+
+`--corner` names a corner of the limits file and can be given more than once. A supply and temperature outside that file, such as a fit corner of the residual, is given as `--vdd 1.55 --temp -45`, one `--temp` for each `--vdd`, and is named in the kit's spelling (`tt_n45C_1v55`). The calibration corner (`--calibration`, tt_025C_1v80 by default) is always swept, because l is taken against it. The command prints one table a corner and writes every figure to the TOML file of `--out`.
+
+| column | meaning |
+|---|---|
+| arc | related pin, output and timing sense of the arc part |
+| side inputs | the side state, such as `B=1` |
+| input edge | edge of the related pin |
+| stage | output net of the stage |
+| input | net that drives the stage, the related pin or the stage before |
+| V_M (V) | input voltage at which the stage's output equals its input |
+| I_M (uA) | current from the stage's own VPWR at V_M |
+| l | ln(I_M at the calibration corner / I_M) |
+
+### Stage settings
+
+The stages of each arc part, side state and input edge are the ones that the characteriser finds by switch-level evaluation. Each stage is swept in a setting of its own:
+
+| stage | swept net | held inputs |
+|---|---|---|
+| first | the related pin | the side inputs at their state |
+| every later one | the output of the stage before, through a DC source on that net | the side inputs, and the related pin at its level after the edge |
+
+The source on an internal net overrides the stage before it, which then drives its current into the source. This does not change V_M of the stage being swept, and that current is not counted, because the stage before stays on the shared supply. Settings that are the same for two parts or edges are swept once, so the first stage is one setting for both edges and every later stage is one setting for each level of the related pin.
+
+### The stage's own current
+
+All stages of a cell share VPWR in the extracted netlist, so the supply current of the cell is not the current of one stage. For each setting the deck holds a copy of the cell's subcircuit in which the devices of the stage's channel-connected group (every device joined to the stage's output through drains and sources, up to the supplies) have their VPWR and VGND terminals moved to supply nets of their own. These nets are driven by sources of their own, and I_M is the current of the stage's VPWR source. The body ties stay on the shared VPB and VNB. The internal input and output of the stage are made ports of the copy, so the sweep source and the measurement reach them. The copies are written into the deck itself, so the cache key covers them as ngspice reads them.
+
+At V_M the current that a stage draws from its own VPWR must come back through its own VGND, because no other DC path joins its nets. The bench checks both currents and stops with an error that names the stage when they differ by more than 1 % of the larger, which would mean that a device of another stage or a resistor joins the stage's nets. A device with its channel on a body tie and a resistor on a net of the stage are refused before any run, because their current would not be measured.
+
+### Sweep and measurement
+
+All settings of a cell and pin are copies in one deck (`decks/threshold.sp`) on one swept source, so one DC sweep from 0 V to the supply in 1 mV steps gives every stage at one corner. The device models are loaded once for all corners, and each corner sets the supply with `alterparam` and the temperature with `option temp`. V_M is interpolated linearly where the output less the input changes sign, and I_M is the stage's supply current interpolated at the same point. A stage whose output does not cross its input, crosses it more than once, or rises through it (a stage that does not invert) stops the run with an error that names the stage and corner. A sweep that ngspice cannot load or run stops the run with the deck's name, and no figures file is written. Results are cached under the deck, the ngspice build, the supply, the temperature and the step.
+
+### Runs at a target corner
+
+The runs whose results the scaler reads are listed below. The DC sweep of `lastcorner threshold` is the only one made at a target corner, and it is an operating-point sweep with no time axis. None of the runs made at a target corner for the scaler is a transient.
+
+| run | corners | analysis | state |
+|---|---|---|---|
+| calibration stages, `lastcorner characterize` | tt_025C_1v80 | transient | built |
+| device fits, `lastcorner fit` | the fit's sweep points, none of them a target corner | DC and transient | built |
+| switching threshold and crossover current, `lastcorner threshold` | tt_025C_1v80 and every target corner | DC sweep | built |
+| residual fit | 1.55, 1.70 and 2.00 V by -45, 60 and 130 C, none of them a target corner | transient | not built yet |
+
+The checks that judge scaled tables (the device fit's target check, `make scale-measure`, the sign-off, and the audit and gate of level 2 once built) do simulate transients at target corners. Their results are compared with the scaled tables and never enter them. The device fit's target check reaches the scaler only as a pass or a fail.
+
+### Checks
+
+`tests/threshold.rs` compares the DC figures with separate ngspice runs:
+
+| test | compares | bound |
+|---|---|---|
+| inv_1 threshold against a slow ramp | V_M with the input voltage where the output crosses the input of a 100 ns ramp (`tests/cases/threshold/inv_1_ramp_*.sp`), on each edge at tt_025C_1v80 and tt_125C_1v95, and the middle of both edges at tt_n40C_1v60 | 5 mV |
+| inv_1 on each edge at tt_n40C_1v60 | the same at tt_n40C_1v60 on each edge, a listed miss (ignored) | 5 mV |
+| inv_1 crossover current | I_M at tt_025C_1v80 and tt_n40C_1v60, and their ratio, with the architecture's 6.9 uA and 0.33 uA | 5 % |
+| buf_1 stage currents | V_M and I_M of each stage with a separate inverter of the stage's own devices on a supply of its own (`tests/cases/threshold/buf_1_inverters.sp`), and the sum of both stages' currents, which must miss | 1 mV, 1 % |
+
+At tt_n40C_1v60 the output of inv_1 lags a 100 ns ramp by tens of millivolts of input, on the rising edge above V_M and on the falling edge below it, so a single edge there is no measure of the DC threshold.
