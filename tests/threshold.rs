@@ -208,7 +208,7 @@ fn inv_1_threshold_against_a_slow_ramp() {
 }
 
 #[test]
-#[ignore = "listed miss: at tt_n40C_1v60 the output of inv_1 lags a 100 ns ramp, crossing it +26.8 mV rising and -24.2 mV falling from the DC V_M of 0.6789 V, against 5 mV"]
+#[ignore = "listed miss: at tt_n40C_1v60 the output of inv_1 lags a 100 ns ramp, crossing it +26.76 mV rising and -24.19 mV falling from the DC V_M of 0.6789 V, against 5 mV"]
 fn inv_1_threshold_on_each_edge_at_tt_n40c_1v60() {
     eprintln!("inv_1 V_M from DC against each edge of a 100 ns ramp at tt_n40C_1v60");
     let name = "tt_n40C_1v60";
