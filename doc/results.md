@@ -63,6 +63,39 @@ The figures come from the CI run of commit 3f08901. Every miss is cell_fall of a
 
 `tests/pincap.rs` measures inv_1 pin A of the kit's schematic netlist by charge over swing in the arc bench, and again by charging the pin with a constant 10 uA current (`decks/pincap.sp`) between 5 % and 95 % of the swing. In a run of `cargo test --release --test pincap` at commit 8dbcc74 the two gave 2.056 fF and 2.098 fF. The test fails outside 15 %, which a factor of 2 or a swapped edge would be.
 
+## Switching thresholds and crossover currents
+
+`lastcorner threshold` (`doc/method.md`) was run on the netlists of `tests/fixtures/stages/`, which are copies of the sample extraction, at commit 548c5d5. Each cell and pin was one run at tt_025C_1v80, tt_n40C_1v60 and tt_125C_1v95, under `taskset -c 2-7` from an empty cache. Every stage gave the same figures for a rising and a falling input, and the second stage of buf_1 the same with A held high or low, so each stage appears once. l is ln(I_M at tt_025C_1v80 / I_M).
+
+| cell | pin | side inputs | stage | input | tt_025C_1v80 V_M (V) | I_M (uA) | tt_n40C_1v60 V_M (V) | I_M (uA) | l | tt_125C_1v95 V_M (V) | I_M (uA) | l |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | none | Y | A | 0.7972 | 6.910 | 0.6789 | 0.3350 | 3.026 | 0.8966 | 24.68 | -1.273 |
+| buf_1 | A | none | a_27_47# | A | 0.8031 | 5.628 | 0.6880 | 0.2848 | 2.984 | 0.8979 | 19.71 | -1.253 |
+| buf_1 | A | none | X | a_27_47# | 0.8031 | 5.628 | 0.6880 | 0.2848 | 2.984 | 0.8979 | 19.71 | -1.253 |
+| nand2_1 | A | B=1 | Y | A | 0.8036 | 6.512 | 0.6792 | 0.3331 | 2.973 | 0.9238 | 21.81 | -1.209 |
+| nand2_1 | B | A=1 | Y | B | 0.7986 | 6.819 | 0.6791 | 0.3340 | 3.016 | 0.9010 | 24.21 | -1.267 |
+
+The two stages of buf_1 have devices of the same widths and lengths, so their figures are equal. At every stage and corner the current drawn from the stage's own VPWR and the current returned to its own VGND agreed within 0.0004 %.
+
+| job | DC sweeps | wall (s) |
+|---|---|---|
+| inv_1 A | 3 | 5.3 |
+| buf_1 A | 3 | 6.5 |
+| nand2_1 A | 3 | 5.0 |
+| nand2_1 B | 3 | 4.9 |
+
+Most of each job is the load of the device models. buf_1 A took 4.9 s at tt_025C_1v80 alone and 8.2 s at all ten corners, so each further corner costs about 0.4 s.
+
+A run of `cargo test --release --test threshold -- --include-ignored` at commit 70e8992 compared these figures with separate ngspice runs. At tt_n40C_1v60 the output of inv_1 lags the 100 ns ramp on each edge, so that case misses and is kept as a listed miss. The middle of both edges there lies within 1.3 mV of the DC figure.
+
+| check | DC figure | separate run | distance |
+|---|---|---|---|
+| inv_1 V_M at tt_025C_1v80 against a 100 ns ramp, rising and falling | 0.79722 V | 0.80013 V and 0.79433 V | +2.92 mV and -2.88 mV |
+| inv_1 V_M at tt_125C_1v95, the same | 0.89662 V | 0.89808 V and 0.89515 V | +1.47 mV and -1.47 mV |
+| inv_1 V_M at tt_n40C_1v60, the same (listed miss) | 0.67890 V | 0.70567 V and 0.65471 V | +26.76 mV and -24.19 mV |
+| each buf_1 stage at tt_025C_1v80 against an inverter of its own devices | 0.80315 V, 5.6282 uA | 0.80315 V, 5.6283 uA | +0.001 mV, -0.002 % |
+| inv_1 I_M at tt_025C_1v80 and tt_n40C_1v60 against the architecture | 6.9097 uA, 0.3350 uA, ratio 20.62 | 6.9 uA, 0.33 uA, ratio 20.91 | +0.14 %, +1.52 %, -1.36 % |
+
 ## CI time
 
 | step | commit 3f08901 (s) | commit 8dbcc74 (s) |
