@@ -39,7 +39,7 @@ The source on an internal net overrides the stage before it, which then drives i
 
 All stages of a cell share VPWR in the extracted netlist, so the supply current of the cell is not the current of one stage. For each setting the deck holds a copy of the cell's subcircuit in which the devices of the stage's channel-connected group (every device joined to the stage's output through drains and sources, up to the supplies) have their VPWR and VGND terminals moved to supply nets of their own. These nets are driven by sources of their own, and I_M is the current of the stage's VPWR source. The body ties stay on the shared VPB and VNB. The internal input and output of the stage are made ports of the copy, so the sweep source and the measurement reach them. The copies are written into the deck itself, so the cache key covers them as ngspice reads them.
 
-At V_M the current that a stage draws from its own VPWR must come back through its own VGND, because no other DC path joins its nets. The bench checks both currents and stops with an error that names the stage when they differ by more than 1 % of the larger, which would mean that a device of another stage or a resistor joins the stage's nets. A device with its channel on a body tie and a resistor on a net of the stage are refused before any run, because their current would not be measured.
+At V_M the current that a stage draws from its own VPWR must come back through its own VGND, because no other DC path joins its nets. The bench checks both currents and stops with an error that names the stage when they differ by more than 1 % of the larger, which would mean that current enters or leaves the stage's nets by another path, such as a device left out of its group. A device with its channel on a body tie and a resistor on a net of the stage are refused before any run, because their current would not be measured.
 
 ### Sweep and measurement
 
