@@ -4,6 +4,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::characterize::cell::{ArcStages, EdgeStages, StageTable};
+use crate::characterize::threshold::{PartRecord, ThresholdFile};
 use crate::scale::device::Device;
 use crate::scale::stage::{edge_of, entry, Point, ScaledEdge};
 use crate::spice::Edge;
@@ -63,6 +64,72 @@ fn check_calibration(device: &Device, calibration: Point) -> Result<(), String> 
 pub struct StageThreshold {
     pub calibration: f64,
     pub target: f64,
+}
+
+/// Switching thresholds of one edge's stages at the calibration corner and at a
+/// target, and l of the last stage at the target, from the DC sweeps of
+/// `lastcorner threshold`
+pub fn thresholds_of(
+    file: &ThresholdFile,
+    source: &str,
+    target: &str,
+    arc: &ArcStages,
+    edge: &EdgeStages,
+) -> Result<(Vec<StageThreshold>, f64), String> {
+    let calibration = record(file, source, &file.calibration, arc, edge)?;
+    let found = record(file, source, target, arc, edge)?;
+    let thresholds = calibration
+        .stage
+        .iter()
+        .zip(&found.stage)
+        .map(|(c, t)| StageThreshold { calibration: c.vm_v, target: t.vm_v })
+        .collect();
+    let last = found.stage.last().ok_or_else(|| format!("{source}: a part at {target} has no stages"))?;
+    Ok((thresholds, last.l))
+}
+
+fn record<'a>(
+    file: &'a ThresholdFile,
+    source: &str,
+    corner: &str,
+    arc: &ArcStages,
+    edge: &EdgeStages,
+) -> Result<&'a PartRecord, String> {
+    let at = format!(
+        "{source}: arc {} -> {} ({}), input {}, at {corner}",
+        arc.related_pin, arc.output, arc.timing_sense, edge.input
+    );
+    let record = file
+        .corner
+        .iter()
+        .find(|c| c.name == corner)
+        .ok_or_else(|| format!("{source}: no sweep at {corner}"))?;
+    let nets: Vec<&str> = edge.stages.iter().map(|s| s.node.as_str()).collect();
+    let parts: Vec<&PartRecord> = record
+        .part
+        .iter()
+        .filter(|p| {
+            p.related_pin == arc.related_pin
+                && p.output == arc.output
+                && p.timing_sense == arc.timing_sense
+                && p.input_edge == edge.input
+        })
+        .collect();
+    let matching: Vec<&PartRecord> =
+        parts.iter().copied().filter(|p| p.stage.iter().map(|s| s.net.as_str()).eq(nets.iter().copied())).collect();
+    match matching[..] {
+        [one] => Ok(one),
+        [] => Err(format!(
+            "{at}: no side state has the stages {} ({} parts of the arc swept)",
+            nets.join(" -> "),
+            parts.len()
+        )),
+        _ => Err(format!(
+            "{at}: {} side states run through the stages {}, and the stages file holds one record for all of them",
+            matching.len(),
+            nets.join(" -> ")
+        )),
+    }
 }
 
 /// Offset of a stage's threshold crossing from the 50 % point of a full-swing ramp:
@@ -428,6 +495,68 @@ mod tests {
         eprintln!("a swapped sign of the threshold term misses the hand value by more than 0.1 %");
         let swapped = delay_1 + der_p * d_2 + tau_2 * (0.86 / 1.6 - 0.5) - tau_2 * (0.95 / 1.8 - 0.5);
         assert!(((swapped - expected) / expected).abs() > 1e-3);
+    }
+
+    fn sweeps(nets: &[&str], sides: &[&str]) -> ThresholdFile {
+        use crate::characterize::threshold::{CornerRecord, StageRecord};
+        let corner = |name: &str, vm: f64, l: f64| CornerRecord {
+            name: name.to_string(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 25.0,
+            part: sides
+                .iter()
+                .map(|side| PartRecord {
+                    output: "X".into(),
+                    related_pin: "A".into(),
+                    timing_sense: "positive_unate".into(),
+                    side: side.to_string(),
+                    input_edge: "rise".into(),
+                    stage: nets
+                        .iter()
+                        .enumerate()
+                        .map(|(k, net)| StageRecord {
+                            net: net.to_string(),
+                            input: "A".into(),
+                            vm_v: vm + 0.01 * k as f64,
+                            im_ua: 5.0,
+                            ground_ua: 5.0,
+                            l: l + k as f64,
+                        })
+                        .collect(),
+                })
+                .collect(),
+        };
+        ThresholdFile {
+            cell: "sky130_fd_sc_hd__buf_1".into(),
+            pin: "A".into(),
+            calibration: "tt_025C_1v80".into(),
+            sweep_step_v: 0.001,
+            corner: vec![corner("tt_025C_1v80", 0.80, 0.0), corner("tt_n40C_1v60", 0.70, 3.0)],
+        }
+    }
+
+    #[test]
+    fn thresholds_follow_the_stage_nets() {
+        eprintln!("each stage takes its own V_M at both corners, and l of the last stage");
+        let arc = buffer();
+        let file = sweeps(&["a_27_47#", "X"], &["none"]);
+        let (found, l) = thresholds_of(&file, "t.toml", "tt_n40C_1v60", &arc, &arc.edges[0]).unwrap();
+        assert_eq!(found, vec![
+            StageThreshold { calibration: 0.80, target: 0.70 },
+            StageThreshold { calibration: 0.81, target: 0.71 }
+        ]);
+        assert_eq!(l, 4.0);
+
+        eprintln!("a missing corner, other stages and two side states on one record fail");
+        let error = thresholds_of(&file, "t.toml", "tt_125C_1v95", &arc, &arc.edges[0]).unwrap_err();
+        assert!(error.contains("no sweep at tt_125C_1v95"), "{error}");
+        let other = sweeps(&["X"], &["none"]);
+        let error = thresholds_of(&other, "t.toml", "tt_n40C_1v60", &arc, &arc.edges[0]).unwrap_err();
+        assert!(error.contains("no side state has the stages a_27_47# -> X"), "{error}");
+        let two = sweeps(&["a_27_47#", "X"], &["B=0", "B=1"]);
+        let error = thresholds_of(&two, "t.toml", "tt_n40C_1v60", &arc, &arc.edges[0]).unwrap_err();
+        assert!(error.contains("2 side states"), "{error}");
     }
 
     #[test]
