@@ -112,6 +112,12 @@ enum Command {
         measure: Option<PathBuf>,
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
+        /// 1 (equations 5 and 7 alone) or 2 (the level-2 law)
+        #[arg(long, default_value_t = 1)]
+        level: u8,
+        /// Switching thresholds of `lastcorner threshold`, one file for each related pin (level 2)
+        #[arg(long)]
+        thresholds: Vec<PathBuf>,
     },
     /// Switching threshold V_M and crossover current I_M of every stage, from DC sweeps
     Threshold {
@@ -371,16 +377,17 @@ fn run(cli: Cli) -> Result<(), String> {
                 run.effort.runs, run.effort.cached, run.effort.deck_loads, run.effort.seconds
             );
         }
-        Command::Scale { stages, lib, models, corner, limits, out, slew_law, measure, cache } => {
+        Command::Scale { stages, lib, models, corner, limits, out, slew_law, measure, cache, level, thresholds } => {
             let fits = std::fs::read_dir(&models)
                 .and_then(|entries| entries.map(|entry| entry.map(|entry| entry.path())).collect::<Result<Vec<_>, _>>())
                 .map_err(|e| format!("{}: {e}", models.display()))?;
             let mut inputs = vec![lib.as_path(), stages.as_path(), limits.as_path()];
             inputs.extend(measure.as_deref());
             inputs.extend(fits.iter().map(PathBuf::as_path));
+            inputs.extend(thresholds.iter().map(PathBuf::as_path));
             refuse_overwrite(&[&out], &inputs)?;
             let law = scale::SlewLaw::parse(&slew_law)?;
-            let job = scale::Job { stages, lib, models, corner, limits, out, law, measure, cache };
+            let job = scale::Job { stages, lib, models, corner, limits, out, law, measure, cache, level, thresholds };
             println!("{}", scale::run(&job)?);
         }
         Command::Threshold { cell, pin, netlist, kit_lib, limits, corner, vdd, temp, calibration, cache, out } => {

@@ -77,6 +77,8 @@ fn measured_entry_matches_a_batch_run() {
         law: SlewLaw::Derate,
         measure: Some(netlist.clone()),
         cache: dir.join("cache"),
+        level: 1,
+        thresholds: Vec::new(),
     };
     let report = scale::run(&job).unwrap();
     let (_, delay) = row(&report, "cell_fall");

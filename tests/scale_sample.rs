@@ -41,6 +41,8 @@ fn job(cell: &str, corner: &str, out: &str) -> scale::Job {
         law: SlewLaw::Derate,
         measure: None,
         cache: scratch("cache"),
+        level: 1,
+        thresholds: Vec::new(),
     }
 }
 
@@ -302,7 +304,7 @@ fn power_is_left_out() {
     };
     let scaled = scaler.scale(&stages, "inv_1").unwrap();
     let (library, summary) =
-        library::scaled_library(&fragment, "inv_1.lib", &stages, &scaled, &calibration, &target, SlewLaw::Derate)
+        library::scaled_library(&fragment, "inv_1.lib", &stages, &scaled, &calibration, &target, "calibration level 1, slew law derate")
             .unwrap();
     assert_eq!(summary.power_removed, 3);
     assert_eq!(power_items(&library), 0);
@@ -330,6 +332,7 @@ fn extrapolated_corners_are_marked() {
         ("tt_n41C_1v80", true),
         ("tt_025C_1v59", true),
         ("tt_025C_1v96", true),
+        ("tt_150C_1v80", true),
     ] {
         let mut run = job("inv_1", name, &format!("inv_1_{name}.lib"));
         run.limits = case("limits_outside.toml");
@@ -414,8 +417,8 @@ fn missing_and_garbled_inputs_fail() {
 
     // a corner that the limits do not list
     let mut run = base();
-    run.corner = "tt_150C_1v80".to_string();
-    fails(&run, &["no corner tt_150C_1v80"]);
+    run.corner = "tt_hotC_1v80".to_string();
+    fails(&run, &["no corner tt_hotC_1v80", "not of the form"]);
 }
 
 /// The sample fits in a scratch folder, each passed through its own edit

@@ -3,7 +3,7 @@
 use crate::characterize::cell::{ArcStages, StagesFile};
 use crate::characterize::header::{num, Corner};
 use crate::liberty::{format_number, quote, unquote, Group, Item, Table};
-use crate::scale::stage::{entry, ScaledArc, ScaledEdge, SlewLaw};
+use crate::scale::stage::{entry, ScaledArc, ScaledEdge};
 
 pub const LOWEST_TEMPERATURE: f64 = -40.0;
 pub const HIGHEST_TEMPERATURE: f64 = 125.0;
@@ -37,12 +37,11 @@ pub fn extrapolation(corner: &Corner) -> Option<String> {
 }
 
 /// Header comment of a scaled library
-pub fn comment(calibration: &Corner, corner: &Corner, law: SlewLaw) -> String {
+pub fn comment(calibration: &Corner, corner: &Corner, method: &str) -> String {
     let mut text = format!(
-        "Scaled by lastcorner from {} to {} stage by stage with the model of Temperature Dependence in Low Power CMOS UDSM Process (calibration level 1, slew law {}). Leakage and internal power are not scaled and are left out.",
+        "Scaled by lastcorner from {} to {} stage by stage with the model of Temperature Dependence in Low Power CMOS UDSM Process ({method}). Leakage and internal power are not scaled and are left out.",
         calibration.name,
         corner.name,
-        law.name()
     );
     if let Some(extrapolated) = extrapolation(corner) {
         text.push(' ');
@@ -66,7 +65,7 @@ pub fn scaled_library(
     scaled: &[ScaledArc],
     calibration: &Corner,
     corner: &Corner,
-    law: SlewLaw,
+    method: &str,
 ) -> Result<(Group, Summary), String> {
     let mut library = fragment.clone();
     if library.kind != "library" {
@@ -76,7 +75,7 @@ pub fn scaled_library(
 
     // rename and restate the corner
     library.args = vec![quote(&format!("lastcorner__{}", corner.name))];
-    library.set_attr("comment", &quote(&comment(calibration, corner, law)));
+    library.set_attr("comment", &quote(&comment(calibration, corner, method)));
     library.set_attr("nom_voltage", &num(corner.vdd));
     library.set_attr("nom_temperature", &num(corner.temp));
     let conditions = library

@@ -9,6 +9,7 @@ use std::path::PathBuf;
 
 use crate::characterize::cell::StagesFile;
 use crate::characterize::header::{Corner, KitHeader};
+use crate::characterize::threshold;
 use crate::liberty;
 
 pub use device::{Device, Devices};
@@ -25,6 +26,10 @@ pub struct Job {
     /// Extracted netlist to simulate at the target for a comparison
     pub measure: Option<PathBuf>,
     pub cache: PathBuf,
+    /// 1 for the paper's equations alone, 2 for the level-2 law
+    pub level: u8,
+    /// DC sweeps of `lastcorner threshold`, one file for each related pin (level 2)
+    pub thresholds: Vec<PathBuf>,
 }
 
 /// Full swing over slew of the stage thresholds, which must match the driver ramp
@@ -38,6 +43,61 @@ pub fn ramp_per_slew(header: &KitHeader, file: &str) -> Result<f64, String> {
         ));
     }
     Ok(from_thresholds)
+}
+
+/// Every arc of a stages file by the level-2 law
+fn scale_level2(
+    job: &Job,
+    stages: &StagesFile,
+    source: &str,
+    calibration: Point,
+    corner: &Corner,
+    ramp: f64,
+) -> Result<(Vec<ScaledArc>, usize), String> {
+    stage::check(stages, source)?;
+
+    // fits of every network that a stage names
+    let mut names = Vec::new();
+    for stage in stages.arc.iter().flat_map(|a| &a.edges).flat_map(|e| &e.stages) {
+        names.push(level2::network_of(stage).map_err(|e| format!("{source}: {e}"))?);
+    }
+    let networks = level2::Networks::read(&job.models, names.iter().map(String::as_str), calibration)?;
+
+    // switching thresholds, one file for each related pin
+    let mut sweeps = Vec::new();
+    for path in &job.thresholds {
+        let file = threshold::ThresholdFile::read(path)?;
+        if file.cell != stages.cell {
+            return Err(format!("{}: sweeps of {}, but the stages are of {}", path.display(), file.cell, stages.cell));
+        }
+        sweeps.push((path.display().to_string(), file));
+    }
+
+    let law = level2::Law { networks: &networks, calibration, target: Point::of(corner), ramp_per_slew: ramp };
+    let mut arcs = Vec::new();
+    let mut outside = 0;
+    for arc in &stages.arc {
+        let (sweep_file, sweep) = sweeps
+            .iter()
+            .find(|(_, file)| file.pin == arc.related_pin)
+            .ok_or_else(|| format!("no switching thresholds of pin {} of {} were given", arc.related_pin, stages.cell))?;
+        let mut edges = Vec::new();
+        for edge in &arc.edges {
+            let (thresholds, _) = level2::thresholds_of(sweep, sweep_file, &corner.name, arc, edge)?;
+            let (scaled, count) = law.scale_edge(arc, edge, &thresholds).map_err(|e| {
+                format!("{source}: arc {} -> {} ({}): {e}", arc.related_pin, arc.output, arc.timing_sense)
+            })?;
+            outside += count;
+            edges.push(scaled);
+        }
+        arcs.push(ScaledArc {
+            output: arc.output.clone(),
+            related_pin: arc.related_pin.clone(),
+            timing_sense: arc.timing_sense.clone(),
+            edges,
+        });
+    }
+    Ok((arcs, outside))
 }
 
 /// Scale one fragment to one corner and write it
@@ -56,29 +116,40 @@ pub fn run(job: &Job) -> Result<String, String> {
     let header = KitHeader::read(&fragment, &lib_file)?;
 
     // scale and write
-    let scaler = Scaler {
-        devices: &devices,
-        calibration: calibration_point,
-        target: Point::of(&corner),
-        ramp_per_slew: ramp_per_slew(&header, &lib_file)?,
-        law: job.law,
+    let ramp = ramp_per_slew(&header, &lib_file)?;
+    let (scaled, method, outside) = match job.level {
+        1 => {
+            let scaler = Scaler {
+                devices: &devices,
+                calibration: calibration_point,
+                target: Point::of(&corner),
+                ramp_per_slew: ramp,
+                law: job.law,
+            };
+            let method = format!("calibration level 1, slew law {}", job.law.name());
+            (scaler.scale(&stages, &stages_file)?, method, 0)
+        }
+        2 => {
+            let (scaled, outside) = scale_level2(job, &stages, &stages_file, calibration_point, &corner, ramp)?;
+            (scaled, "level 2".to_string(), outside)
+        }
+        other => return Err(format!("level {other} is neither 1 nor 2")),
     };
-    let scaled = scaler.scale(&stages, &stages_file)?;
     let (library, summary) =
-        library::scaled_library(&fragment, &lib_file, &stages, &scaled, &calibration, &corner, job.law)?;
+        library::scaled_library(&fragment, &lib_file, &stages, &scaled, &calibration, &corner, &method)?;
     liberty::write_own(&job.out, &library)?;
 
     // report
     let fallbacks: usize = scaled.iter().flat_map(|a| &a.edges).map(|e| e.fallbacks).sum();
     let mut report = vec![format!(
-        "{}: {} at {} from {}, {} tables, slew law {}, {} stage columns fitted on their two largest ramps, {} power items left out",
+        "{}: {} at {} from {}, {} tables, {method}, {} stage columns fitted on their two largest ramps, {} stage entries read outside their calibration ramps, {} power items left out",
         job.out.display(),
         stages.cell,
         corner.name,
         calibration.name,
         summary.tables,
-        job.law.name(),
         fallbacks,
+        outside,
         summary.power_removed
     )];
     if let Some(extrapolated) = library::extrapolation(&corner) {
