@@ -47,6 +47,9 @@ ifeq ($(filter test clean-variant binary roundtrip roundtrip-ci roundtrip-check 
 include $(BUILD)/pins.mk
 endif
 
+# level-2 rules need the pins of each cell
+include mk/level2.mk
+
 # one job per cell and related pin, each in its own run folder
 define part_rule
 $(CAL_DIR)/parts/$(PREFIX)$(1)/$(2).lib: $(BUILD)/extract/$(PREFIX)$(1).spice $(LASTCORNER) signoff/lastcorner.limits.toml

@@ -64,3 +64,4 @@ $(foreach corner,$(SCALE_CORNERS),$(foreach cell,$(CHAR_CELLS),$(eval $(call sca
 $(foreach corner,$(SCALE_CORNERS),$(eval $(call scale_merge_rule,$(corner))))
 $(foreach cell,$(SCALE_MEASURE_CELLS),$(foreach corner,$(SCALE_MEASURE_CORNERS), \
 	$(foreach law,$(SCALE_MEASURE_LAWS),$(eval $(call scale_measure_rule,$(cell),$(corner),$(law))))))
+

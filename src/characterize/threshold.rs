@@ -618,7 +618,7 @@ pub fn corners(limits: &Path, names: &[String], supplies: &[f64], temperatures: 
     }
     let mut corners = Vec::new();
     for name in names {
-        corners.push(Corner::from_limits(limits, name)?);
+        corners.push(Corner::resolve(limits, name)?);
     }
     for (vdd, temp) in supplies.iter().zip(temperatures) {
         corners.push(corner_at(*vdd, *temp)?);

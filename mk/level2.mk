@@ -1,0 +1,28 @@
+# Level-2 scaling
+
+# The switching threshold of every stage at every corner that level 2
+# reads (the calibration, target, fit and audit corners), one DC sweep file for
+# each cell and related pin
+SCALE_LEVEL2_CELLS ?= inv_1 buf_1 nand2_1
+SCALE_FIT_CORNERS := $(foreach vdd,1v55 1v70 2v00,$(foreach temp,n45 060 130,tt_$(temp)C_$(vdd)))
+SCALE_OFFSET_CORNERS := tt_000C_1v65 tt_110C_1v85
+THRESHOLD_DIR := $(BUILD)/threshold
+THRESHOLD_CORNERS := $(SCALE_CORNERS) $(SCALE_FIT_CORNERS) $(SCALE_OFFSET_CORNERS)
+threshold_files = $(foreach pin,$(PINS_$(PREFIX)$(1)),$(THRESHOLD_DIR)/$(PREFIX)$(1).$(pin).toml)
+
+.PHONY: thresholds
+thresholds: $(foreach cell,$(SCALE_LEVEL2_CELLS),$(call threshold_files,$(cell)))
+
+define threshold_rule
+$(THRESHOLD_DIR)/$(PREFIX)$(1).$(2).toml: $(BUILD)/extract/$(PREFIX)$(1).spice $(SCALE_LIMITS) $(LASTCORNER)
+	@mkdir -p $$(@D) $(BUILD)/run/threshold/$(1)/$(2)
+	@echo "threshold $(1) $(2)"
+	@cd $(BUILD)/run/threshold/$(1)/$(2) && OMP_NUM_THREADS=1 $(abspath $(LASTCORNER)) threshold \
+		--cell $(PREFIX)$(1) --pin $(2) --netlist $(abspath $(BUILD)/extract/$(PREFIX)$(1).spice) \
+		--kit-lib $(KIT_LIB) --limits $(abspath $(SCALE_LIMITS)) $(addprefix --corner ,$(THRESHOLD_CORNERS)) \
+		--cache $(abspath $(SCALE_CACHE)) --out $(abspath $$@) > report.txt 2> threshold.log \
+		|| { tail -20 threshold.log; exit 1; }
+	@tail -1 $(BUILD)/run/threshold/$(1)/$(2)/report.txt
+endef
+
+$(foreach cell,$(SCALE_LEVEL2_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)),$(eval $(call threshold_rule,$(cell),$(pin)))))
