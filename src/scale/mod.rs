@@ -2,6 +2,7 @@
 pub mod device;
 pub mod library;
 pub mod measure;
+pub mod residual;
 pub mod stage;
 
 use std::path::PathBuf;
