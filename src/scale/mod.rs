@@ -3,6 +3,7 @@ pub mod device;
 pub mod level2;
 pub mod library;
 pub mod measure;
+pub mod residual;
 pub mod stage;
 
 use std::path::PathBuf;
