@@ -118,6 +118,9 @@ enum Command {
         /// Switching thresholds of `lastcorner threshold`, one file for each related pin (level 2)
         #[arg(long)]
         thresholds: Vec<PathBuf>,
+        /// Residual fits of `lastcorner residual` (level 2)
+        #[arg(long)]
+        residual: Option<PathBuf>,
     },
     /// Switching threshold V_M and crossover current I_M of every stage, from DC sweeps
     Threshold {
@@ -377,7 +380,7 @@ fn run(cli: Cli) -> Result<(), String> {
                 run.effort.runs, run.effort.cached, run.effort.deck_loads, run.effort.seconds
             );
         }
-        Command::Scale { stages, lib, models, corner, limits, out, slew_law, measure, cache, level, thresholds } => {
+        Command::Scale { stages, lib, models, corner, limits, out, slew_law, measure, cache, level, thresholds, residual } => {
             let fits = std::fs::read_dir(&models)
                 .and_then(|entries| entries.map(|entry| entry.map(|entry| entry.path())).collect::<Result<Vec<_>, _>>())
                 .map_err(|e| format!("{}: {e}", models.display()))?;
@@ -385,9 +388,10 @@ fn run(cli: Cli) -> Result<(), String> {
             inputs.extend(measure.as_deref());
             inputs.extend(fits.iter().map(PathBuf::as_path));
             inputs.extend(thresholds.iter().map(PathBuf::as_path));
+            inputs.extend(residual.as_deref());
             refuse_overwrite(&[&out], &inputs)?;
             let law = scale::SlewLaw::parse(&slew_law)?;
-            let job = scale::Job { stages, lib, models, corner, limits, out, law, measure, cache, level, thresholds };
+            let job = scale::Job { stages, lib, models, corner, limits, out, law, measure, cache, level, thresholds, residual };
             println!("{}", scale::run(&job)?);
         }
         Command::Threshold { cell, pin, netlist, kit_lib, limits, corner, vdd, temp, calibration, cache, out } => {

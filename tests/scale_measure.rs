@@ -79,6 +79,7 @@ fn measured_entry_matches_a_batch_run() {
         cache: dir.join("cache"),
         level: 1,
         thresholds: Vec::new(),
+        residual: None,
     };
     let report = scale::run(&job).unwrap();
     let (_, delay) = row(&report, "cell_fall");

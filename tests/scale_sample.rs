@@ -43,6 +43,7 @@ fn job(cell: &str, corner: &str, out: &str) -> scale::Job {
         cache: scratch("cache"),
         level: 1,
         thresholds: Vec::new(),
+        residual: None,
     }
 }
 

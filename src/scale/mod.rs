@@ -1,5 +1,6 @@
 //! Scaling to other corners
 pub mod device;
+pub mod calibrate;
 pub mod level2;
 pub mod library;
 pub mod measure;
@@ -31,6 +32,8 @@ pub struct Job {
     pub level: u8,
     /// DC sweeps of `lastcorner threshold`, one file for each related pin (level 2)
     pub thresholds: Vec<PathBuf>,
+    /// Fitted residual of `lastcorner residual` (level 2)
+    pub residual: Option<PathBuf>,
 }
 
 /// Full swing over slew of the stage thresholds, which must match the driver ramp
@@ -74,6 +77,19 @@ fn scale_level2(
         sweeps.push((path.display().to_string(), file));
     }
 
+    // residual fits of the cell, if given
+    let residual = match &job.residual {
+        None => None,
+        Some(path) => {
+            let limits = measure::Limits::read(&job.limits)?;
+            let file = residual::ResidualFile::read(path, &limits)?;
+            if file.cell != stages.cell {
+                return Err(format!("{}: residual of {}, but the stages are of {}", path.display(), file.cell, stages.cell));
+            }
+            Some(file)
+        }
+    };
+
     let law = level2::Law { networks: &networks, calibration, target: Point::of(corner), ramp_per_slew: ramp };
     let mut arcs = Vec::new();
     let mut outside = 0;
@@ -84,10 +100,34 @@ fn scale_level2(
             .ok_or_else(|| format!("no switching thresholds of pin {} of {} were given", arc.related_pin, stages.cell))?;
         let mut edges = Vec::new();
         for edge in &arc.edges {
-            let (thresholds, _) = level2::thresholds_of(sweep, sweep_file, &corner.name, arc, edge)?;
-            let (scaled, count) = law.scale_edge(arc, edge, &thresholds).map_err(|e| {
+            let (thresholds, l) = level2::thresholds_of(sweep, sweep_file, &corner.name, arc, edge)?;
+            let (mut scaled, count) = law.scale_edge(arc, edge, &thresholds).map_err(|e| {
                 format!("{source}: arc {} -> {} ({}): {e}", arc.related_pin, arc.output, arc.timing_sense)
             })?;
+
+            // add the residual of each table
+            if let Some(file) = &residual {
+                let (delay_table, slew_table) = calibrate::tables_of(edge)?;
+                for (i, &slew) in arc.index_1.iter().enumerate() {
+                    for (j, &load) in arc.index_2.iter().enumerate() {
+                        let at = |table: &str| {
+                            calibrate::residual_at(&file.fits, arc, edge, table, slew, load, corner.vdd, corner.temp, l)
+                        };
+                        scaled.delay[i][j] += at(&delay_table)?;
+                        scaled.slew[i][j] += at(&slew_table)?;
+                        if !(scaled.slew[i][j] > 0.0) {
+                            return Err(format!(
+                                "{source}: arc {} -> {}, input {}: slew {} ns with its residual at {}",
+                                arc.related_pin,
+                                arc.output,
+                                edge.input,
+                                scaled.slew[i][j],
+                                stage::entry(arc, i, j)
+                            ));
+                        }
+                    }
+                }
+            }
             outside += count;
             edges.push(scaled);
         }
@@ -132,7 +172,11 @@ pub fn run(job: &Job) -> Result<String, String> {
         }
         2 => {
             let (scaled, outside) = scale_level2(job, &stages, &stages_file, calibration_point, &corner, ramp)?;
-            (scaled, "level 2".to_string(), outside)
+            let method = match job.residual {
+                Some(_) => "level 2",
+                None => "level 2 without its residual",
+            };
+            (scaled, method.to_string(), outside)
         }
         other => return Err(format!("level {other} is neither 1 nor 2")),
     };
