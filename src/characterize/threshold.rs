@@ -1067,9 +1067,11 @@ X3 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
         assert_eq!(names, ["tt_n40C_1v60", "tt_n45C_1v55", "tt_130C_2v00"]);
         assert_eq!((found[1].vdd, found[1].temp, found[1].process.as_str()), (1.55, -45.0, "tt"));
 
-        let error = corners(&limits, &["tt_n45C_1v80".to_string()], &[], &[]).unwrap_err();
+        let named = corners(&limits, &["tt_n45C_1v80".to_string()], &[], &[]).unwrap();
+        assert_eq!((named[0].vdd, named[0].temp), (1.8, -45.0));
+        let error = corners(&limits, &["tt_n45X_1v80".to_string()], &[], &[]).unwrap_err();
         eprintln!("  {error}");
-        assert!(error.ends_with("lastcorner.limits.toml: no corner tt_n45C_1v80"), "{error}");
+        assert!(error.contains("lastcorner.limits.toml: no corner tt_n45X_1v80"), "{error}");
         assert!(corners(&limits, &[], &[1.55], &[]).unwrap_err().contains("each --vdd takes one --temp"));
         assert!(corners(&limits, &[], &[], &[]).unwrap_err().starts_with("no corner"));
         assert!(corners(&limits, &[], &[0.0], &[25.0]).unwrap_err().contains("not a positive number"));
