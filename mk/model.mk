@@ -1,6 +1,9 @@
 # Device fits and inversion voltages
 
-MODEL_DEVICES ?= nfet_01v8 pfet_01v8 pfet_01v8_hvt nfet_01v8_lvt pfet_01v8_lvt
+# The two-device stacks are fitted beside the devices. The three-device stacks
+# are left out, because their slowest outputs need two to four times the
+# transient window at every point, which made the fit take 200 s against 63 s.
+MODEL_DEVICES ?= nfet_01v8 pfet_01v8 pfet_01v8_hvt nfet_01v8_lvt pfet_01v8_lvt nfet_01v8_x2 pfet_01v8_hvt_x2
 MODEL_DIR ?= build/model
 MODEL_CACHE ?= build/cache
 MODEL_LASTCORNER ?= target/release/lastcorner
@@ -10,8 +13,8 @@ MODEL_FITS := $(MODEL_DEVICES:%=$(MODEL_DIR)/%.toml)
 
 model: $(MODEL_FITS) $(MODEL_DIR)/devices.md $(MODEL_DIR)/inversion.md
 
-# One process fits every device, because each transient holds the test
-# structures of all of them. It runs in a folder of its own, so that no
+# One process fits every device and stack, because each transient holds the
+# test structures of all of them. It runs in a folder of its own, so that no
 # .spiceinit of the checkout is read. A missed target of a device that is
 # not a contrast makes the fit exit non-zero after it has written its files,
 # so the stamp stays old and make stops.
@@ -40,8 +43,16 @@ $(MODEL_DIR)/inversion.md: $(MODEL_LASTCORNER) mk/model.mk
 	sed 's/^/  /' report.txt; \
 	echo "  inversion: wall $$(( $$(date +%s) - start )) s"
 
-# refresh the committed copies
+# refresh the committed copies, naming the commit of the code that made them
 model-reports: $(MODEL_DIR)/devices.md $(MODEL_DIR)/inversion.md
 	@mkdir -p reports
-	cp $(MODEL_DIR)/devices.md reports/devices.md
-	cp $(MODEL_DIR)/inversion.md reports/inversion.md
+	@commit=$$(git rev-parse --short HEAD) || { echo "model-reports: no git commit to name"; exit 1; }; \
+	git diff --quiet HEAD -- src decks mk Makefile Cargo.toml Cargo.lock || commit="$$commit with uncommitted changes"; \
+	for report in devices inversion; do \
+		{ head -n 1 $(MODEL_DIR)/$$report.md; \
+		  echo "<!-- copied by make model-reports from a build at commit $$commit -->"; \
+		  tail -n +2 $(MODEL_DIR)/$$report.md; } > reports/$$report.md.partial \
+		&& mv reports/$$report.md.partial reports/$$report.md \
+		&& echo "reports/$$report.md: commit $$commit" \
+		|| exit 1; \
+	done

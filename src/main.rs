@@ -64,7 +64,7 @@ enum Command {
     },
     /// Fit tau, delta, Xk and alpha of devices over the supply and temperature sweep
     Fit {
-        /// Devices without the sky130_fd_pr__ prefix, such as nfet_01v8
+        /// Devices without the sky130_fd_pr__ prefix, such as nfet_01v8, or stacks such as nfet_01v8_x2
         #[arg(required = true)]
         devices: Vec<String>,
         #[arg(long, default_value = "build/cache")]

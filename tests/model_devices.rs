@@ -1,11 +1,14 @@
-// Device fit and inversion voltage against ngspice
+// Device and stack fits and inversion voltage against ngspice
 
 use std::collections::BTreeMap;
 
 use lastcorner::model::bench::DeviceBench;
+use lastcorner::model::device::Polarity;
 use lastcorner::model::flow::{self, HAND_BOUND, INTEGRAL_BOUND, INVERSION_BOUND, TARGET_BOUND};
 use lastcorner::model::inversion::Crossing;
 use lastcorner::model::points::CALIBRATION;
+use lastcorner::model::report::{self, DeviceFile};
+use lastcorner::scale;
 use lastcorner::spice::Cache;
 
 struct Outcome {
@@ -18,7 +21,10 @@ struct Outcome {
 #[test]
 fn hd_devices_against_ngspice() {
     let scratch = std::env::temp_dir().join(format!("lastcorner-devices-{}", std::process::id()));
-    let names: Vec<String> = ["nfet_01v8", "pfet_01v8_hvt"].iter().map(|s| s.to_string()).collect();
+    let names: Vec<String> = ["nfet_01v8", "pfet_01v8_hvt", "nfet_01v8_x2", "pfet_01v8_hvt_x2"]
+        .iter()
+        .map(|s| s.to_string())
+        .collect();
 
     println!("devices: a device the models do not hold fails");
     let error = flow::devices(&["nfet_01v8_hvt".to_string()]).unwrap_err();
@@ -37,12 +43,14 @@ fn hd_devices_against_ngspice() {
     );
     drop(bench);
 
-    println!("devices: sweep, fit and checks of nfet_01v8 and pfet_01v8_hvt");
+    println!("devices: sweep, fit and checks of {}", names.join(", "));
     let run = flow::fit_devices(&names, &scratch).unwrap();
     println!(
         "devices: {} ngspice runs, {} cached, {:.1} s",
         run.effort.runs, run.effort.cached, run.effort.seconds
     );
+    let fitted: Vec<&str> = run.fits.iter().map(|fit| fit.device.name).collect();
+    assert_eq!(fitted, names, "a device or stack is missing from the fit");
 
     let mut outcomes = Vec::new();
     for fit in &run.fits {
@@ -67,19 +75,51 @@ fn hd_devices_against_ngspice() {
                 INTEGRAL_BOUND * 100.0
             ),
         });
-        if let Some(holds) = fit.hand_holds() {
-            outcomes.push(Outcome {
+        match fit.hand_holds() {
+            Some(holds) => outcomes.push(Outcome {
                 name: format!("C V / I_on {name}"),
                 holds,
                 figure: format!("{:+.1} % (bound {} %)", fit.hand.error * 100.0, HAND_BOUND * 100.0),
+            }),
+            None => println!("devices: C V / I_on {name}: {:+.1} % (no bound)", fit.hand.error * 100.0),
+        }
+
+        // write the fit file, read it back and hand it to the scaler's checked reader
+        let path = scratch.join("model").join(format!("{name}.toml"));
+        let text = DeviceFile::from_fit(fit).and_then(|file| file.to_text()).unwrap();
+        report::write_atomic(&path, &text).unwrap();
+        let read = DeviceFile::read(&path).unwrap();
+        assert_eq!((read.device.as_str(), read.series), (name, fit.device.series));
+        let checked = scale::device::Device::parse_fit(&text, &path.display().to_string());
+        outcomes.push(Outcome {
+            name: format!("scaler reads {name}.toml"),
+            holds: checked.is_ok(),
+            figure: checked.err().unwrap_or_else(|| "accepted".to_string()),
+        });
+
+        // a stack is slower than its device, and faster than its devices one after another
+        if fit.device.is_stack() {
+            let single = run
+                .fits
+                .iter()
+                .find(|other| other.device.name == fit.device.element)
+                .expect("the stack's device is fitted beside it");
+            let penalty = fit.model.fixed.tau_nom / single.model.fixed.tau_nom;
+            outcomes.push(Outcome {
+                name: format!("stack penalty {name}"),
+                holds: penalty > 1.0 && penalty < f64::from(fit.device.series),
+                figure: format!(
+                    "tau {penalty:.3} times that of {} (between 1 and {})",
+                    single.device.name, fit.device.series
+                ),
             });
         }
     }
 
     for inversion in &run.inversions {
         let name = inversion.device.name;
-        match (name, &inversion.second_run) {
-            ("nfet_01v8", Some(second)) => outcomes.push(Outcome {
+        match (inversion.device.polarity, &inversion.second_run) {
+            (Polarity::N, Some(second)) => outcomes.push(Outcome {
                 name: format!("second run {name}"),
                 holds: second.holds(),
                 figure: format!(
@@ -89,7 +129,7 @@ fn hd_devices_against_ngspice() {
                     INVERSION_BOUND * 100.0
                 ),
             }),
-            ("pfet_01v8_hvt", None) => outcomes.push(Outcome {
+            (Polarity::P, None) => outcomes.push(Outcome {
                 name: format!("none below {name}"),
                 holds: inversion.crossings.iter().all(|c| matches!(c, Crossing::NoneBelow(_))),
                 figure: inversion

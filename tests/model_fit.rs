@@ -268,10 +268,10 @@ fn fit_files_read_back() {
     assert_eq!(file.calibration.theta, 298.15);
 
     let faults = [
-        ("garbled_number.toml", 23),
-        ("unknown_field.toml", 18),
-        ("missing_xk.toml", 16),
-        ("missing_extracted.toml", 16),
+        ("garbled_number.toml", 24),
+        ("unknown_field.toml", 19),
+        ("missing_xk.toml", 17),
+        ("missing_extracted.toml", 17),
     ];
     for (name, line) in faults {
         println!("fit file: {name} fails at line {line}");
@@ -282,4 +282,29 @@ fn fit_files_read_back() {
     println!("fit file: a missing file fails");
     let error = DeviceFile::read(&Path::new(CASES).join("no_such_device.toml")).unwrap_err();
     assert!(error.contains("no_such_device.toml"), "{error}");
+}
+
+#[test]
+fn stack_fit_files_read_back() {
+    println!("fit file: a stack's file reads, and the scaler's checked reader takes it");
+    let path = Path::new(CASES).join("nfet_01v8_x2.toml");
+    let file = DeviceFile::read(&path).unwrap();
+    assert_eq!((file.device.as_str(), file.series), ("nfet_01v8_x2", 2));
+    assert_eq!(file.model, "sky130_fd_pr__nfet_01v8");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let checked = lastcorner::scale::device::Device::parse_fit(&text, "nfet_01v8_x2.toml").unwrap();
+    assert_eq!(checked.name.as_deref(), Some("nfet_01v8_x2"));
+
+    let faults = [
+        ("stack_without_series.toml", "series"),
+        ("stack_garbled_series.toml", "stack_garbled_series.toml:4:"),
+        ("stack_wrong_series.toml", "stack_wrong_series.toml:4: series is 3, but nfet_01v8_x2 has 2"),
+        ("stack_zero_series.toml", "stack_zero_series.toml:4: series is 0"),
+    ];
+    for (name, expected) in faults {
+        println!("fit file: {name} fails");
+        let error = DeviceFile::read(&Path::new(CASES).join(name)).unwrap_err();
+        println!("  {error}");
+        assert!(error.contains(name) && error.contains(expected), "{error}");
+    }
 }

@@ -91,6 +91,12 @@ pub struct TauRun {
     pub transitions: BTreeMap<String, Vec<f64>>,
 }
 
+/// A finished transient's figures, or the first output that has not settled
+enum Measured {
+    Values(BTreeMap<String, f64>),
+    Unsettled(String),
+}
+
 #[derive(Debug, Clone, Copy, PartialEq)]
 enum Loaded {
     Dc,
@@ -117,6 +123,28 @@ fn model_line(device: &Device) -> String {
     format!("{} w={} l={}", device.model(), device.width, device.length)
 }
 
+/// Instance lines of a pull network from its output side down to its rail. A
+/// stack's devices are numbered from the output, `{instance}_1` first, and
+/// share one gate and one bulk, as in the cells.
+fn pull_network(
+    device: &Device,
+    instance: &str,
+    [drain, gate, rail, bulk]: [&str; 4],
+    internal: impl Fn(u32) -> String,
+) -> Vec<String> {
+    let model = model_line(device);
+    if device.series == 1 {
+        return vec![format!("{instance} {drain} {gate} {rail} {bulk} {model}")];
+    }
+    (1..=device.series)
+        .map(|position| {
+            let upper = if position == 1 { drain.to_string() } else { internal(position - 1) };
+            let lower = if position == device.series { rail.to_string() } else { internal(position) };
+            format!("{instance}_{position} {upper} {gate} {lower} {bulk} {model}")
+        })
+        .collect()
+}
+
 fn dc_text(devices: &[&'static Device], models: &str) -> String {
     let mut duts = Vec::new();
     for device in devices {
@@ -133,9 +161,12 @@ fn dc_text(devices: &[&'static Device], models: &str) -> String {
             "Bdrain_{name} drain_{name} 0 V='{sign}(drain_gain*v(sweep)+drain_offset)'"
         ));
         duts.push(format!("Vsource_{name} source_{name} 0 0"));
-        duts.push(format!(
-            "X{name} drain_{name} gate_{name} source_{name} source_{name} {}",
-            model_line(device)
+        let source = format!("source_{name}");
+        duts.extend(pull_network(
+            device,
+            &format!("X{name}"),
+            [&format!("drain_{name}"), &format!("gate_{name}"), &source, &source],
+            |position| format!("mid{position}_{name}"),
         ));
     }
     let names: Vec<&str> = devices.iter().map(|device| device.name).collect();
@@ -154,10 +185,17 @@ fn tau_text(devices: &[&'static Device], models: &str) -> String {
         let (n, p) = device.structure();
         loads.push(format!(".param cin_{name}={FIRST_CIN:e}"));
         structures.push(String::new());
-        structures.push(format!("* {name}, with {} as its partner", device.partner));
+        if device.is_stack() {
+            structures.push(format!(
+                "* {name}, {} {} in series with every gate on the input, with {} as its partner",
+                device.series, device.element, device.partner
+            ));
+        } else {
+            structures.push(format!("* {name}, with {} as its partner", device.partner));
+        }
         structures.push(format!(".subckt inverter_{name} in out vdd"));
-        structures.push(format!("Xn out in 0 0 {}", model_line(n)));
-        structures.push(format!("Xp out in vdd vdd {}", model_line(p)));
+        structures.extend(pull_network(n, "Xn", ["out", "in", "0", "0"], |position| format!("n{position}")));
+        structures.extend(pull_network(p, "Xp", ["out", "in", "vdd", "vdd"], |position| format!("p{position}")));
         structures.push(".ends".to_string());
         structures.push(format!(
             "Vsense_{name} sense_{name} 0 pwl(0 0 'rise_at' 0 'rise_at+edge' 'vdd' 'fall_at' 'vdd' 'fall_at+edge' 0)"
@@ -369,13 +407,13 @@ impl DeviceBench {
                 None => {
                     self.run(Loaded::Tau, &params, point.temp, TRAN_MAX_POINTS)?;
                     match self.measure(point, RISE_AT + window)? {
-                        Some(values) => {
+                        Measured::Values(values) => {
                             self.cache.put(&key, &values).map_err(|e| format!("cache: {e}"))?;
                             values
                         }
-                        None => {
+                        Measured::Unsettled(output) => {
                             eprintln!(
-                                "{TAU_NAME}: an output has not settled within {:.1} ns at {}, attempt {}",
+                                "{TAU_NAME}: an output has not settled within {:.1} ns at {}, attempt {} (first: {output})",
                                 window * 1e9,
                                 point.label(),
                                 attempt + 1
@@ -394,8 +432,8 @@ impl DeviceBench {
         ))
     }
 
-    /// Measure a finished transient, or None when an output has not settled
-    fn measure(&self, point: Point, fall_at: f64) -> Result<Option<BTreeMap<String, f64>>, String> {
+    /// Measure a finished transient, or name the first output that has not settled
+    fn measure(&self, point: Point, fall_at: f64) -> Result<Measured, String> {
         let engine = self.engine.as_ref().expect("a run came first");
         let vdd = point.vdd;
         let mut values = BTreeMap::new();
@@ -446,7 +484,10 @@ impl DeviceBench {
                     Edge::Rise => (0.0, vdd),
                 };
                 if (start_level - start_rail).abs() > SETTLED * vdd || (end_level - end_rail).abs() > SETTLED * vdd {
-                    return Ok(None);
+                    return Ok(Measured::Unsettled(format!(
+                        "{} of {name} at load {m}, from {start_level:.3} V to {end_level:.3} V",
+                        device.edge_name()
+                    )));
                 }
                 let slew = output
                     .slew(
@@ -460,7 +501,7 @@ impl DeviceBench {
                 values.insert(format!("transition:{name}:{m}"), slew / SLEW_TO_SWING);
             }
         }
-        Ok(Some(values))
+        Ok(Measured::Values(values))
     }
 
     fn unpack(&self, values: &BTreeMap<String, f64>) -> Result<TauRun, String> {
@@ -513,6 +554,51 @@ mod tests {
         assert!(dc.contains("Bgate_pfet_01v8_hvt gate_pfet_01v8_hvt 0 V='-(gate_gain*v(sweep)+gate_offset)'"));
         assert!(!dc.contains('{'), "unfilled template field in\n{dc}");
         assert!(!text.contains('{'), "unfilled template field in\n{text}");
+    }
+
+    #[test]
+    fn stack_decks_name_the_series_connection() {
+        eprintln!("stack structures: every device of the series connection, from the output to the rail");
+        let devices = vec![find("nfet_01v8_x3").unwrap(), find("pfet_01v8_hvt_x2").unwrap()];
+        let text = tau_text(&devices, "models.lib");
+        let n_stack = [
+            ".subckt inverter_nfet_01v8_x3 in out vdd",
+            "Xn_1 out in n1 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+            "Xn_2 n1 in n2 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+            "Xn_3 n2 in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+            "Xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+            ".ends",
+        ]
+        .join("\n");
+        let p_stack = [
+            ".subckt inverter_pfet_01v8_hvt_x2 in out vdd",
+            "Xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+            "Xp_1 out in p1 vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+            "Xp_2 p1 in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+            ".ends",
+        ]
+        .join("\n");
+        assert!(text.contains(&n_stack), "no three-device N stack in\n{text}");
+        assert!(text.contains(&p_stack), "no two-device P stack in\n{text}");
+        assert!(text.contains("* nfet_01v8_x3, 3 nfet_01v8 in series with every gate on the input"));
+        assert!(text.contains("Cload_pfet_01v8_hvt_x2_10 out_pfet_01v8_hvt_x2_10 0 '10*cin_pfet_01v8_hvt_x2'"));
+
+        let dc = dc_text(&devices, "models.lib");
+        let n_dc = [
+            "Xnfet_01v8_x3_1 drain_nfet_01v8_x3 gate_nfet_01v8_x3 mid1_nfet_01v8_x3 source_nfet_01v8_x3 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+            "Xnfet_01v8_x3_2 mid1_nfet_01v8_x3 gate_nfet_01v8_x3 mid2_nfet_01v8_x3 source_nfet_01v8_x3 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+            "Xnfet_01v8_x3_3 mid2_nfet_01v8_x3 gate_nfet_01v8_x3 source_nfet_01v8_x3 source_nfet_01v8_x3 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+        ]
+        .join("\n");
+        assert!(dc.contains(&n_dc), "no three-device N stack in\n{dc}");
+        assert!(dc.contains(
+            "Xpfet_01v8_hvt_x2_2 mid1_pfet_01v8_hvt_x2 gate_pfet_01v8_hvt_x2 source_pfet_01v8_hvt_x2 source_pfet_01v8_hvt_x2 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"
+        ));
+        assert!(!dc.contains('{') && !text.contains('{'), "unfilled template field");
+
+        // a single device keeps its one line
+        let single = pull_network(find("nfet_01v8").unwrap(), "Xn", ["out", "in", "0", "0"], |_| unreachable!());
+        assert_eq!(single, vec!["Xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15".to_string()]);
     }
 
     #[test]

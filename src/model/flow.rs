@@ -657,6 +657,70 @@ mod tests {
         assert!(swing_integral(&drain[..10], &current, 1.8).is_err());
     }
 
+    /// Fit of a device or stack on tau from a known model, with the given
+    /// on-current at the calibration point
+    fn synthetic_fit(name: &str, on_current: f64) -> DeviceFit {
+        let device = device::find(name).unwrap();
+        let truth = Model {
+            fixed: fit::Fixed {
+                vdd_nom: CALIBRATION.vdd,
+                theta_nom: CALIBRATION.theta(),
+                tau_nom: 9.7e-12,
+            },
+            vt_nom: 1.05,
+            delta: 0.4e-3,
+            xk: 0.8,
+            alpha: 0.95,
+        };
+        let line = Line {
+            slope: 0.0,
+            intercept: 0.0,
+            worst_deviation: 0.0,
+        };
+        let taus = points::tau_points()
+            .into_iter()
+            .map(|point| TauPoint {
+                point,
+                tau: truth.tau(point.vdd, point.theta()).unwrap(),
+                line,
+                cin: 2.3e-15,
+            })
+            .collect();
+        let thresholds = THRESHOLD_TEMPS.iter().map(|temp| (*temp, 0.65 - 0.7e-3 * (temp - 25.0))).collect();
+        fit_one(device, thresholds, taus, 2.3e-15, on_current, 9.7e-12 * 0.6 / (2.3e-15 / device.symmetry())).unwrap()
+    }
+
+    #[test]
+    fn stack_hand_check_takes_one_device_share() {
+        eprintln!("C V / I_on of a stack: C_IN over the stack's symmetry factor, with the bound on N stacks only");
+        let symmetry = (2.0 * 0.65 + 1.0) / 0.65;
+        let capacitance = 2.3e-15 / symmetry;
+
+        // on-currents that put C V / I_on just inside and just past 20 % below tau
+        let at_error = |error: f64| capacitance * CALIBRATION.vdd * (1.0 + error) / 9.7e-12;
+        let inside = synthetic_fit("nfet_01v8_x2", at_error(0.1999));
+        eprintln!("  nfet_01v8_x2 at +19.99 %: {:+.3} %", inside.hand.error * 100.0);
+        assert!((inside.hand.capacitance - capacitance).abs() < 1e-27);
+        assert!((inside.hand.error - 0.1999).abs() < 1e-9, "{}", inside.hand.error);
+        assert_eq!(inside.hand_holds(), Some(true));
+        assert!(inside.integral_holds(), "{}", inside.hand.integral_error);
+        let past = synthetic_fit("nfet_01v8_x2", at_error(0.2001));
+        assert_eq!(past.hand_holds(), Some(false));
+        let below = synthetic_fit("nfet_01v8_x2", at_error(-0.2001));
+        assert_eq!(below.hand_holds(), Some(false));
+
+        // a P stack reports its figure without a bound
+        let p = synthetic_fit("pfet_01v8_hvt_x2", 1e-4);
+        assert_eq!(p.hand_holds(), None);
+        assert!((p.hand.capacitance - 2.3e-15 / 2.65).abs() < 1e-27);
+
+        // an exact model meets every target, and a stack's miss fails as a device's does
+        assert!(inside.targets_hold() && inside.target_failure().is_none());
+        let stack = device::find("nfet_01v8_x2").unwrap();
+        let failure = target_failure(stack, &[target(25.0, 0.01), target(-40.0, -0.0301)]).unwrap();
+        assert!(failure.contains("nfet_01v8_x2") && failure.contains("-3.01 %"), "{failure}");
+    }
+
     #[test]
     fn second_run_bound_edges() {
         let run = |difference: f64| SecondRun {

@@ -8,7 +8,7 @@ use std::path::Path;
 use serde::{Deserialize, Serialize};
 
 use crate::model::bench::{FIRST_WINDOW, INPUT_EDGE, LOAD_RATIOS, TIME_STEP};
-use crate::model::device::Device;
+use crate::model::device::{self, Device};
 use crate::model::fit::{vt_bound, FitReport, ALPHA_BOUND, DELTA_BOUND, NAMES, VT_HEADROOM, XK_BOUND};
 use crate::model::flow::{
     DeviceFit, DeviceInversion, Effort, FitRun, InversionRun, HAND_BOUND, INTEGRAL_BOUND, INVERSION_BOUND, PAIRS,
@@ -52,6 +52,8 @@ pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
 pub struct DeviceFile {
     pub device: String,
     pub model: String,
+    /// Devices of the model in series, 1 for a single device
+    pub series: u32,
     pub polarity: String,
     /// Output edge the device sets, "fall" or "rise"
     pub edge: String,
@@ -125,6 +127,7 @@ impl DeviceFile {
         Ok(DeviceFile {
             device: device.name.to_string(),
             model: device.model(),
+            series: device.series,
             polarity: device.polarity.to_string(),
             edge: device.edge_name().to_string(),
             width_um: device.width,
@@ -180,7 +183,7 @@ impl DeviceFile {
     /// Read a fit file, naming the file and line of any fault
     pub fn read(path: &Path) -> Result<DeviceFile, String> {
         let text = fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-        toml::from_str(&text).map_err(|error: toml::de::Error| match error.span() {
+        let file: DeviceFile = toml::from_str(&text).map_err(|error: toml::de::Error| match error.span() {
             Some(span) => {
                 let line = text.as_bytes()[..span.start.min(text.len())]
                     .iter()
@@ -190,7 +193,25 @@ impl DeviceFile {
                 format!("{}:{line}: {}", path.display(), error.message())
             }
             None => format!("{}: {}", path.display(), error.message()),
-        })
+        })?;
+
+        // check the series count, against the device table where it knows the device
+        let at = match text.lines().position(|line| line.split('=').next().map(str::trim) == Some("series")) {
+            Some(index) => format!("{}:{}", path.display(), index + 1),
+            None => path.display().to_string(),
+        };
+        if file.series == 0 {
+            return Err(format!("{at}: series is 0, but a pull network holds at least one device"));
+        }
+        if let Some(known) = device::find(&file.device) {
+            if known.series != file.series {
+                return Err(format!(
+                    "{at}: series is {}, but {} has {} in series in the device table",
+                    file.series, file.device, known.series
+                ));
+            }
+        }
+        Ok(file)
     }
 }
 
@@ -399,6 +420,41 @@ fn missing_n_hvt(text: &mut String) {
     );
 }
 
+/// The paragraph on stacks, with each stack's tau over that of its own device
+/// where the run holds both
+fn stack_method(text: &mut String, run: &FitRun) {
+    let stacks: Vec<&DeviceFit> = run.fits.iter().filter(|fit| fit.device.is_stack()).collect();
+    if stacks.is_empty() {
+        return;
+    }
+    let names: Vec<String> = stacks.iter().map(|fit| fit.device.name.to_string()).collect();
+    let _ = writeln!(
+        text,
+        "The stacks {} are pull networks of devices in series, named after their device and count. A stack takes the place of the single device in the same test structure, and its partner stays a single device. Every gate of the stack is on the one fast input, so all its devices turn on together and each sees the source and body bias that the series connection itself sets. Their devices have the widths of the cells' own stacks, those of nand2_1 for N and of nor2_1 for P, as the parameter table gives them. Like the single devices, the stacks are given no diffusion areas, so their internal nodes hold the devices' intrinsic capacitance alone.\n",
+        spoken_list(&names)
+    );
+    let mut ratios = Vec::new();
+    for fit in &stacks {
+        if let Some(single) = run.fits.iter().find(|other| other.device.name == fit.device.element) {
+            ratios.push(format!(
+                "{:.3} for {} ({} in series)",
+                fit.model.fixed.tau_nom / single.model.fixed.tau_nom,
+                fit.device.name,
+                fit.device.series
+            ));
+        }
+    }
+    let penalty = if ratios.is_empty() {
+        String::new()
+    } else {
+        format!(" At {} it is {}.", CALIBRATION.corner(), spoken_list(&ratios))
+    };
+    let _ = writeln!(
+        text,
+        "The symmetry factor of a stack is the structure's gate area over that of one of its devices, (k W_N + W_P) / W_N for an N stack of k devices and (W_N + k W_P) / W_P for a P stack. A stack is taken as one device of width W whose conduction factor the series connection lowers, and its tau over that of its own device is the stack's current penalty, between 1 and k.{penalty}\n"
+    );
+}
+
 /// reports/devices.md
 pub fn devices_markdown(run: &FitRun) -> String {
     let names = device_names(run.fits.iter().map(|fit| fit.device));
@@ -423,6 +479,7 @@ pub fn devices_markdown(run: &FitRun) -> String {
         cin_spread(run).0 * 100.0,
         cin_spread(run).1 * 100.0
     );
+    stack_method(&mut text, run);
     let _ = writeln!(
         text,
         "V_T is the extrapolated saturation threshold, the tangent to the square root of Id against Vgs at its steepest point with Vds = {:.2} V, taken as a magnitude for P devices. The extracted delta is the least-squares slope of V_T against temperature in kelvin through the extracted V_Tnom at 25 C.\n",
@@ -455,10 +512,11 @@ pub fn devices_markdown(run: &FitRun) -> String {
         let (vt, delta, xk, alpha) = (parameter("V_T0"), parameter("delta"), parameter("Xk"), parameter("alpha"));
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {}/{} | {} | {:.3} | {:.3} ± {:.3} | {:.2} ± {:.2} | {:.3} ± {:.3} | {:.3} ± {:.3} | {:.4} | {:.3} ± {:.3} |",
+            "| {} | {} | {} | {}{}/{} | {} | {:.3} | {:.3} ± {:.3} | {:.2} ± {:.2} | {:.3} ± {:.3} | {:.3} ± {:.3} | {:.4} | {:.3} ± {:.3} |",
             fit.device.name,
             if fit.device.in_cells { "yes" } else { "no" },
             fit.device.partner,
+            if fit.device.is_stack() { format!("{} x ", fit.device.series) } else { String::new() },
             fit.device.width,
             fit.device.length,
             fit.device.tau_name(),
@@ -691,7 +749,7 @@ pub fn devices_markdown(run: &FitRun) -> String {
     let _ = writeln!(text, "## tau by hand\n");
     let _ = writeln!(
         text,
-        "tau at {} is set against two figures from DC runs. C is the device's share of C_IN, which is C_IN over the symmetry factor. The first figure is C V / I_on with I_on at Vgs = Vds = {:.2} V, and its bound of {} % applies to tau_N. Over the 20 % to 80 % swing the current of a P device falls further below I_on, so its rows carry no bound. The second figure is C over 0.6 times the integral of dV / Id over the same swing with Vgs = {:.2} V, which is the transition of a device that follows its DC characteristic. Its bound of {} % applies to every device.\n",
+        "tau at {} is set against two figures from DC runs. C is the device's share of C_IN, which is C_IN over the symmetry factor, and for a stack the share of one of its devices. The first figure is C V / I_on with I_on at Vgs = Vds = {:.2} V, through the whole stack for a stack, and its bound of {} % applies to tau_N of devices and stacks. Over the 20 % to 80 % swing the current of a P device or P stack falls further below I_on, so its rows carry no bound. The second figure is C over 0.6 times the integral of dV / Id over the same swing with Vgs = {:.2} V, which is the transition of a device that follows its DC characteristic. Its bound of {} % applies to every device.\n",
         CALIBRATION.corner(),
         CALIBRATION.vdd,
         HAND_BOUND * 100.0,
@@ -854,6 +912,7 @@ mod tests {
         DeviceFile {
             device: "nfet_01v8".into(),
             model: "sky130_fd_pr__nfet_01v8".into(),
+            series: 1,
             polarity: "N".into(),
             edge: "fall".into(),
             width_um: 0.65,
@@ -899,6 +958,44 @@ mod tests {
                 contrast: false,
             },
         }
+    }
+
+    #[test]
+    fn stack_file_round_trip_and_scaler_reads_it() {
+        eprintln!("a stack's fit file reads back, the scaler's checked reader takes it, and a wrong count fails");
+        let mut file = sample_file();
+        file.device = "pfet_01v8_hvt_x2".into();
+        file.model = "sky130_fd_pr__pfet_01v8_hvt".into();
+        file.series = 2;
+        file.polarity = "P".into();
+        file.edge = "rise".into();
+        file.width_um = 1.0;
+        file.partner = "nfet_01v8".into();
+        file.symmetry = 2.65;
+        file.parameters.vt_nom_v = 1.17;
+        file.check.target_worst_pct = -2.48;
+        file.check.target_holds = true;
+        file.check.on_current_result = "no bound".into();
+        let text = file.to_text().unwrap();
+        assert!(text.contains("\nseries = 2\n"), "{text}");
+        let folder = std::env::temp_dir().join(format!("lastcorner-stack-file-{}", std::process::id()));
+        let path = folder.join("pfet_01v8_hvt_x2.toml");
+        write_atomic(&path, &text).unwrap();
+        assert_eq!(DeviceFile::read(&path).unwrap(), file);
+        let checked = crate::scale::device::Device::parse_fit(&text, "pfet_01v8_hvt_x2.toml").unwrap();
+        assert_eq!(checked.name.as_deref(), Some("pfet_01v8_hvt_x2"));
+        assert_eq!(checked.edge, crate::spice::Edge::Rise);
+
+        // a count that differs from the table's, in either direction, names the line
+        let line = text.lines().position(|l| l == "series = 2").unwrap() + 1;
+        for count in [1, 3] {
+            write_atomic(&path, &text.replace("series = 2", &format!("series = {count}"))).unwrap();
+            let error = DeviceFile::read(&path).unwrap_err();
+            eprintln!("  {error}");
+            let expected = format!("pfet_01v8_hvt_x2.toml:{line}: series is {count}, but pfet_01v8_hvt_x2 has 2");
+            assert!(error.contains(&expected), "{error}");
+        }
+        let _ = fs::remove_dir_all(&folder);
     }
 
     #[test]

@@ -1,6 +1,7 @@
 # fit file without its vt_extracted_v line
 device = "nfet_01v8"
 model = "sky130_fd_pr__nfet_01v8"
+series = 1
 polarity = "N"
 edge = "fall"
 width_um = 0.65

@@ -1,6 +1,7 @@
 # fit file for the reader tests, written by hand in the layout of lastcorner fit
 device = "nfet_01v8"
 model = "sky130_fd_pr__nfet_01v8"
+series = 1
 polarity = "N"
 edge = "fall"
 width_um = 0.65

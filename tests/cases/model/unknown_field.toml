@@ -1,6 +1,7 @@
 # fit file with a field the reader does not know
 device = "nfet_01v8"
 model = "sky130_fd_pr__nfet_01v8"
+series = 1
 polarity = "N"
 edge = "fall"
 width_um = 0.65

@@ -2,7 +2,7 @@
 
 lastcorner writes Liberty timing for sky130_fd_sc_hd cells at the supply and temperature corners that an automotive team signs off at. You characterise each cell once at tt_025C_1v80 with ngspice on its Magic extraction. lastcorner then fits the temperature and supply model of *Temperature Dependence in Low Power CMOS UDSM Process* to the N and P devices and scales every delay and slew table stage by stage to the other corners. The libraries are read by OpenSTA and Yosys and are checked against fresh ngspice runs at every corner.
 
-The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1. The device fits are built, and `reports/devices.md` gives them. Scaling and the other cells are not built yet, and `signoff/pending` lists each of them.
+The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1. The device fits are built, with the two-device pull networks of nand2_1 and nor2_1 fitted as devices of their own, and `reports/devices.md` gives them. `doc/device-fits.md` describes the stacks. Scaling and the other cells are not built yet, and `signoff/pending` lists each of them.
 
 ## On a fresh machine
 
@@ -29,7 +29,7 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `make extract` | `build/VARIANT/extract/CELL.spice`, flat Magic extraction with capacitance, checked against the kit's schematic |
 | `make characterize` | `build/VARIANT/cells/tt_025C_1v80/CELL.lib` and `CELL.stages.toml` |
 | `make library` | `build/VARIANT/lib/tt_025C_1v80/lastcorner__tt_025C_1v80.lib` |
-| `make model` | `build/model/DEVICE.toml` for the scaler, and the device and inversion reports |
+| `make model` | `build/model/NAME.toml` for each device and stack, and the device and inversion reports |
 | `make scale` | `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` for the nine scaled corners, by level 1 only (not signed off yet) |
 | `make scale-measure` | scaled entries of inv_1 and buf_1 against direct ngspice runs at two corners |
 
@@ -45,7 +45,7 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `lastcorner join` | join the parts of one cell, failing if an arc of the cell's function is missing |
 | `lastcorner merge` | merge cell fragments of one corner into a library |
 | `lastcorner pins` | print the input pins of cells as make variables |
-| `lastcorner fit` | sweep the devices in ngspice and fit tau, V_T0, delta, Xk and alpha of equation 7 |
+| `lastcorner fit` | sweep the devices and stacks in ngspice and fit tau, V_T0, delta, Xk and alpha of equation 7 |
 | `lastcorner scale` | scale a calibration fragment to a target corner stage by stage, with equations 5 and 7 |
 | `lastcorner inversion` | find the supply at which each device's current is the same at two temperatures |
 | `lastcorner lib fmt` | parse a Liberty file and write it back with a fixed layout |
