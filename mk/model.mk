@@ -1,8 +1,9 @@
 # Device fits and inversion voltages
 
 # The two-device stacks are fitted beside the devices. The three-device stacks
-# are left out, because their slowest outputs need two to four times the
-# transient window at every point, which made the fit take 200 s against 63 s.
+# are left out, because the rising output of pfet_01v8_hvt_x3 needs two to four
+# times the transient window at every point. With them the fit took 174 s
+# against 55 s (doc/device-fits.md).
 MODEL_DEVICES ?= nfet_01v8 pfet_01v8 pfet_01v8_hvt nfet_01v8_lvt pfet_01v8_lvt nfet_01v8_x2 pfet_01v8_hvt_x2
 MODEL_DIR ?= build/model
 MODEL_CACHE ?= build/cache

@@ -310,8 +310,12 @@ fn run(cli: Cli) -> Result<(), String> {
             }
             report::write_atomic(&report_path, &report::devices_markdown(&run))?;
             println!(
-                "fit: {} ngspice runs, {} cached, {} deck loads, {:.1} s",
-                run.effort.runs, run.effort.cached, run.effort.deck_loads, run.effort.seconds
+                "fit: {} ngspice runs, {} cached, {} deck loads, {} longer windows, {:.1} s",
+                run.effort.runs,
+                run.effort.cached,
+                run.effort.deck_loads,
+                run.effort.longer_windows,
+                run.effort.seconds
             );
 
             // fail on a missed target of a device that is not a contrast

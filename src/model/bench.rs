@@ -117,6 +117,8 @@ pub struct DeviceBench {
     pub cached: usize,
     /// Deck loads, each of which reads the device models
     pub deck_loads: usize,
+    /// Transients run again with a longer window, because an output had not settled
+    pub longer_windows: usize,
 }
 
 fn model_line(device: &Device) -> String {
@@ -253,6 +255,7 @@ impl DeviceBench {
             runs: 0,
             cached: 0,
             deck_loads: 0,
+            longer_windows: 0,
         })
     }
 
@@ -419,6 +422,7 @@ impl DeviceBench {
                                 attempt + 1
                             );
                             window *= 2.0;
+                            self.longer_windows += 1;
                             continue;
                         }
                     }

@@ -198,6 +198,7 @@ pub struct Effort {
     pub runs: usize,
     pub cached: usize,
     pub deck_loads: usize,
+    pub longer_windows: usize,
     pub seconds: f64,
 }
 
@@ -403,6 +404,7 @@ pub fn fit_devices(names: &[String], cache_dir: &Path) -> Result<FitRun, String>
         runs: bench.runs,
         cached: bench.cached,
         deck_loads: bench.deck_loads,
+        longer_windows: bench.longer_windows,
         seconds: start.elapsed().as_secs_f64(),
     };
     Ok(FitRun {
@@ -541,6 +543,7 @@ pub fn inversion_devices(names: &[String], cache_dir: &Path) -> Result<Inversion
         runs: bench.runs,
         cached: bench.cached,
         deck_loads: bench.deck_loads,
+        longer_windows: bench.longer_windows,
         seconds: start.elapsed().as_secs_f64(),
     };
     Ok(InversionRun { inversions, effort })

@@ -7,7 +7,7 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
-use crate::model::bench::{FIRST_WINDOW, INPUT_EDGE, LOAD_RATIOS, TIME_STEP};
+use crate::model::bench::{FIRST_WINDOW, INPUT_EDGE, LOAD_RATIOS, SETTLED, TIME_STEP};
 use crate::model::device::{self, Device};
 use crate::model::fit::{vt_bound, FitReport, ALPHA_BOUND, DELTA_BOUND, NAMES, VT_HEADROOM, XK_BOUND};
 use crate::model::flow::{
@@ -337,6 +337,7 @@ fn effort_table(text: &mut String, effort: &Effort) {
     let _ = writeln!(text, "| ngspice runs | {} |", effort.runs);
     let _ = writeln!(text, "| points answered by the cache | {} |", effort.cached);
     let _ = writeln!(text, "| deck loads with the device models | {} |", effort.deck_loads);
+    let _ = writeln!(text, "| transients run again with a longer window | {} |", effort.longer_windows);
     let _ = writeln!(text, "| wall time | {:.1} s |", effort.seconds);
 }
 
@@ -647,10 +648,10 @@ pub fn devices_markdown(run: &FitRun) -> String {
         .map(|fit| fit.device.name)
         .collect();
     let verdict = if missing.is_empty() {
-        "Every device holds the bound.".to_string()
+        "Every device and stack holds the bound.".to_string()
     } else {
         format!(
-            "{} of {} devices miss it ({}). A negative error means that the model predicts a faster transition than ngspice, which is optimistic for timing.",
+            "{} of {} devices and stacks miss it ({}). A negative error means that the model predicts a faster transition than ngspice, which is optimistic for timing.",
             missing.len(),
             run.fits.len(),
             missing.join(", ")
@@ -814,10 +815,11 @@ pub fn devices_markdown(run: &FitRun) -> String {
     let _ = writeln!(text, "## Runs\n");
     let _ = writeln!(
         text,
-        "The sweep ran in one process on one thread. It holds {} transients, each {:.0} ns long with a {:.0} ps step, and the DC sweeps of the thresholds, the on-current, the output characteristic and the inversion search.\n",
+        "The sweep ran in one process on one thread. It holds {} transients, each {:.0} ns long with a {:.0} ps step, and the DC sweeps of the thresholds, the on-current, the output characteristic and the inversion search. A transient in which an output has not come within {:.0} % of its rail runs again with twice the time between input edges, and the table counts those runs.\n",
         crate::model::points::tau_points().len() + 1,
         2.0 * FIRST_WINDOW * 1e9,
-        TIME_STEP * 1e12
+        TIME_STEP * 1e12,
+        SETTLED * 100.0
     );
     effort_table(&mut text, &run.effort);
     text
