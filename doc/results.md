@@ -59,6 +59,21 @@ The figures come from the CI run of commit 3f08901. Every miss is cell_fall of a
 
 `reports/devices.md` and `reports/inversion.md` give the fitted parameters, tau beside the model at the nine target corners and the inversion voltages, from `make model-reports`. In the CI run of commit 8dbcc74 the fit made 36 ngspice runs in 92 s, and the worst tau error at a target corner, which the fit does not use, was -2.37 % (pfet_01v8_hvt at tt_n40C_1v60) against the bound of 3 %.
 
+### Stacks
+
+The pull networks of two and three devices in series are fitted as devices (`doc/device-fits.md`). `make model` fits the two-device stacks, and the committed reports come from its run at commit b8876cc. The three-device stacks come from one `lastcorner fit` of all nine names at commit 71acf74. In that run tau_nom of the other seven differs from the `make model` figures by 0.01 % at most.
+
+| stack | tau_nom (ps) | V_T0 (V) | delta (mV/K) | Xk | alpha | worst target error | C V / I_on | tau over its device's |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8_x2 | 9.700 | 1.053 | 0.39 | 0.798 | 0.955 | -1.31 % at tt_n40C_1v60 | +16.6 %, holds 20 % | 1.701 |
+| pfet_01v8_hvt_x2 | 39.306 | 1.175 | 1.08 | 0.164 | 0.980 | -2.48 % at tt_n40C_1v60 | +21.0 %, no bound | 1.804 |
+| nfet_01v8_x3 | 13.842 | 1.040 | 0.43 | 0.872 | 1.016 | -1.14 % at tt_n40C_1v60 | +16.4 %, holds 20 % | 2.428 |
+| pfet_01v8_hvt_x3 | 56.400 | 1.165 | 1.13 | 0.200 | 1.032 | -2.52 % at tt_n40C_1v60 | +17.1 %, no bound | 2.589 |
+
+Every stack holds the target bound of 3 %, and every swing integral agrees with tau within 0.04 % against the bound of 0.5 %.
+
+The times below were taken on six cores shared with other jobs (`taskset -c 2-7`), each run on one thread from an empty cache of its own. `make -j1 model` of the five devices, with the binary of commit 48895cf, took 34.0 s, 34.2 s and 35.8 s, and 60.2 s in a first run while the cores were busier. With the two-device stacks it took 53.9 s at commit b8876cc and 54.0 s to 57.3 s in five runs at commit 71acf74. Three of its transients (1.50 V at 25 C and -40 C, 1.60 V at -40 C) run again with a 4 ns window, because the rise of pfet_01v8_hvt_x2 at the heaviest loads has not settled within 2 ns. The fit of all nine names took 173.6 s, with every one of the 19 transients run again for pfet_01v8_hvt_x3. `tests/model_devices.rs`, which fits the two stacks beside nfet_01v8 and pfet_01v8_hvt, took 41.5 s and 43.2 s against 23.0 s for the two devices alone. CI is therefore expected to grow by about 20 s in `make model` and 20 s in `make test`, which no CI run has measured yet.
+
 ## Pin capacitance against a second simulation
 
 `tests/pincap.rs` measures inv_1 pin A of the kit's schematic netlist by charge over swing in the arc bench, and again by charging the pin with a constant 10 uA current (`decks/pincap.sp`) between 5 % and 95 % of the swing. In a run of `cargo test --release --test pincap` at commit 8dbcc74 the two gave 2.056 fF and 2.098 fF. The test fails outside 15 %, which a factor of 2 or a swapped edge would be.
