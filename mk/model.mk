@@ -3,7 +3,7 @@
 # The two-device stacks are fitted beside the devices. The three-device stacks
 # are left out, because the rising output of pfet_01v8_hvt_x3 needs two to four
 # times the transient window at every point. With them the fit took 174 s
-# against 55 s (doc/device-fits.md).
+# against 55 s (doc/results.md).
 MODEL_DEVICES ?= nfet_01v8 pfet_01v8 pfet_01v8_hvt nfet_01v8_lvt pfet_01v8_lvt nfet_01v8_x2 pfet_01v8_hvt_x2
 MODEL_DIR ?= build/model
 MODEL_CACHE ?= build/cache
