@@ -64,7 +64,7 @@ enum Command {
     },
     /// Fit tau, delta, Xk and alpha of devices over the supply and temperature sweep
     Fit {
-        /// Devices without the sky130_fd_pr__ prefix, such as nfet_01v8
+        /// Devices without the sky130_fd_pr__ prefix, such as nfet_01v8, or stacks such as nfet_01v8_x2
         #[arg(required = true)]
         devices: Vec<String>,
         #[arg(long, default_value = "build/cache")]
@@ -350,8 +350,12 @@ fn run(cli: Cli) -> Result<(), String> {
             }
             report::write_atomic(&report_path, &report::devices_markdown(&run))?;
             println!(
-                "fit: {} ngspice runs, {} cached, {} deck loads, {:.1} s",
-                run.effort.runs, run.effort.cached, run.effort.deck_loads, run.effort.seconds
+                "fit: {} ngspice runs, {} cached, {} deck loads, {} longer windows, {:.1} s",
+                run.effort.runs,
+                run.effort.cached,
+                run.effort.deck_loads,
+                run.effort.longer_windows,
+                run.effort.seconds
             );
 
             // fail on a missed target of a device that is not a contrast
