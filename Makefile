@@ -70,6 +70,7 @@ $(CAL_DIR)/$(PREFIX)$(1).lib: $(foreach pin,$(PINS_$(PREFIX)$(1)),$(CAL_DIR)/par
 endef
 
 $(foreach cell,$(CHAR_CELLS),$(eval $(call cell_rule,$(cell))))
+include mk/audit.mk
 
 characterize: $(foreach cell,$(CHAR_CELLS),$(CAL_DIR)/$(PREFIX)$(cell).lib)
 

@@ -6,11 +6,11 @@ use std::time::Duration;
 
 use clap::{Parser, Subcommand};
 
-use lastcorner::characterize::{cell, header::Corner, join};
+use lastcorner::characterize::{cell, fit_runs, header::Corner, join};
 use lastcorner::files::refuse_overwrite;
 use lastcorner::liberty;
 use lastcorner::model::{flow, report};
-use lastcorner::scale;
+use lastcorner::scale::{self, audit};
 
 #[derive(Parser)]
 #[command(name = "lastcorner", version, about = "Liberty corners for sky130_fd_sc_hd from one ngspice characterisation")]
@@ -112,6 +112,71 @@ enum Command {
         measure: Option<PathBuf>,
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
+    },
+    /// Simulate the fit points of one cell and related pin at the corners of the residual fit
+    FitRuns {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        pin: String,
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Kit Liberty that gives functions, units and thresholds
+        #[arg(long)]
+        kit_lib: PathBuf,
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        /// Calibration stages file, whose index ranges the fit points span
+        #[arg(long)]
+        stages: PathBuf,
+        /// Fit corner by the kit's name pattern, such as tt_n45C_1v55; give it once for each corner
+        #[arg(long = "corner", required = true)]
+        corners: Vec<String>,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Compare every entry of scaled fragments of one cell and related pin with direct runs at their corner
+    Audit {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        pin: String,
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Kit Liberty that gives functions, units and thresholds
+        #[arg(long)]
+        kit_lib: PathBuf,
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        #[arg(long)]
+        corner: String,
+        /// LEVEL=FRAGMENT, once for each level, such as 1=build/sample/scaled/level1/tt_n40C_1v60/CELL.lib
+        #[arg(long = "scaled", required = true)]
+        scaled: Vec<String>,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Merge audit parts into the verdicts file and the audit report
+    AuditReport {
+        #[arg(required = true)]
+        parts: Vec<PathBuf>,
+        #[arg(long)]
+        out_verdicts: PathBuf,
+        #[arg(long)]
+        out_report: PathBuf,
+        /// Limits file whose corners are the target corners
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        /// Command named in both files
+        #[arg(long, default_value = "make scale-audit")]
+        command: String,
+        /// Commit of the tree that made the parts
+        #[arg(long)]
+        commit: String,
     },
     /// Print the input pins of cells as make variables
     Pins {
@@ -352,6 +417,32 @@ fn run(cli: Cli) -> Result<(), String> {
             let job = scale::Job { stages, lib, models, corner, limits, out, law, measure, cache };
             println!("{}", scale::run(&job)?);
         }
+        Command::FitRuns { cell, pin, netlist, kit_lib, limits, stages, corners, cache, out } => {
+            refuse_overwrite(&[&out], &[&netlist, &kit_lib, &limits, &stages])?;
+            let job = fit_runs::Job { cell, pin, netlist, kit_lib, limits, stages, corners, cache, out };
+            println!("{}", fit_runs::run(&job)?);
+        }
+        Command::Audit { cell, pin, netlist, kit_lib, limits, corner, scaled, cache, out } => {
+            let scaled = scaled.iter().map(|s| audit::parse_scaled(s)).collect::<Result<Vec<_>, _>>()?;
+            let mut inputs = vec![netlist.as_path(), kit_lib.as_path(), limits.as_path()];
+            inputs.extend(scaled.iter().map(|(_, path)| path.as_path()));
+            refuse_overwrite(&[&out], &inputs)?;
+            let job = audit::Job { cell, pin, netlist, kit_lib, limits, corner, scaled, cache, out };
+            let part = audit::run(&job)?;
+            audit::write_part(&part, &job.out)?;
+            println!("{}", audit::summary(&part));
+        }
+        Command::AuditReport { parts, out_verdicts, out_report, limits, command, commit } => {
+            let mut inputs: Vec<&Path> = parts.iter().map(PathBuf::as_path).collect();
+            inputs.push(&limits);
+            refuse_overwrite(&[&out_verdicts, &out_report], &inputs)?;
+            if commit.trim().is_empty() {
+                return Err("--commit is empty".to_string());
+            }
+            let targets = target_corners(&limits)?;
+            let run = audit::report::Run { command, commit, targets };
+            println!("{}", audit::report::run(&parts, &run, &out_verdicts, &out_report)?);
+        }
         Command::Pins { kit_lib, cells } => {
             let file = kit_lib.display().to_string();
             let kit = liberty::parse_file(&kit_lib).map_err(|e| e.to_string())?;
@@ -363,6 +454,18 @@ fn run(cli: Cli) -> Result<(), String> {
         Command::Lib { command } => run_lib(command)?,
     }
     Ok(())
+}
+
+/// Corner names of the limits file in its order
+fn target_corners(limits: &Path) -> Result<Vec<String>, String> {
+    let file = limits.display().to_string();
+    let text = std::fs::read_to_string(limits).map_err(|e| format!("{file}: {e}"))?;
+    let table: toml::Table = toml::from_str(&text).map_err(|e| format!("{file}: {e}"))?;
+    let corners = table.get("corner").and_then(|c| c.as_array()).ok_or_else(|| format!("{file}: no [[corner]] table"))?;
+    corners
+        .iter()
+        .map(|c| c.get("name").and_then(|n| n.as_str()).map(str::to_string).ok_or_else(|| format!("{file}: a corner has no name")))
+        .collect()
 }
 
 fn mode(lenient: bool) -> liberty::Mode {

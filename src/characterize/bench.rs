@@ -65,8 +65,14 @@ pub struct Bench {
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     deck: Deck,
+    netlist: PathBuf,
+    models: PathBuf,
     cache: Cache,
     engine: Option<Engine>,
+    /// Corner of the deck that the engine holds
+    loaded: Option<Corner>,
+    /// Whether a run has set the supply and temperature of another corner
+    moved: bool,
     pub transients: usize,
     pub cached: usize,
     /// Scale of the settling window, doubled for good when a point does not settle
@@ -90,6 +96,46 @@ pub fn models_path() -> Result<PathBuf, String> {
     Ok(path)
 }
 
+/// The arc deck of a cell at one corner
+fn arc_deck(
+    cell: &str,
+    netlist: &Path,
+    models: &Path,
+    ports: &[String],
+    inputs: &[String],
+    outputs: &[String],
+    corner: &Corner,
+) -> Deck {
+    let mut params = Vec::new();
+    let mut sources = Vec::new();
+    for pin in inputs {
+        let key = pin.to_ascii_lowercase();
+        params.push(format!(".param lo_{key}=0 hi_{key}=0"));
+        sources.push(format!("V{pin} {pin} 0 pwl(0 'lo_{key}*vdd' 'start' 'lo_{key}*vdd' 'start+ramp' 'hi_{key}*vdd')"));
+    }
+    let loads: Vec<String> = outputs
+        .iter()
+        .map(|pin| {
+            let key = pin.to_ascii_lowercase();
+            params.push(format!(".param load_{key}=1f"));
+            format!("Cload_{pin} {pin} 0 'load_{key}'")
+        })
+        .collect();
+    let text = ARC_DECK
+        .replace("{cell}", cell)
+        .replace("{corner}", &corner.name)
+        .replace("{models}", &models.display().to_string())
+        .replace("{process}", &corner.process)
+        .replace("{netlist}", &netlist.display().to_string())
+        .replace("{temp}", &format!("{}", corner.temp))
+        .replace("{vdd}", &format!("{}", corner.vdd))
+        .replace("{params}", &params.join("\n"))
+        .replace("{inputs}", &sources.join("\n"))
+        .replace("{loads}", &loads.join("\n"))
+        .replace("{ports}", &ports.join(" "));
+    Deck { name: format!("decks/arc.sp for {cell}"), text, dir: PathBuf::from(".") }
+}
+
 impl Bench {
     pub fn new(
         cell: &str,
@@ -103,39 +149,7 @@ impl Bench {
     ) -> Result<Bench, String> {
         let models = models_path()?;
         let netlist = std::fs::canonicalize(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
-
-        // fill the template
-        let mut params = Vec::new();
-        let mut sources = Vec::new();
-        for pin in inputs {
-            let key = pin.to_ascii_lowercase();
-            params.push(format!(".param lo_{key}=0 hi_{key}=0"));
-            sources.push(format!(
-                "V{pin} {pin} 0 pwl(0 'lo_{key}*vdd' 'start' 'lo_{key}*vdd' 'start+ramp' 'hi_{key}*vdd')"
-            ));
-        }
-        let loads: Vec<String> = outputs
-            .iter()
-            .map(|pin| {
-                let key = pin.to_ascii_lowercase();
-                params.push(format!(".param load_{key}=1f"));
-                format!("Cload_{pin} {pin} 0 'load_{key}'")
-            })
-            .collect();
-        let text = ARC_DECK
-            .replace("{cell}", cell)
-            .replace("{corner}", &corner.name)
-            .replace("{models}", &models.display().to_string())
-            .replace("{process}", &corner.process)
-            .replace("{netlist}", &netlist.display().to_string())
-            .replace("{temp}", &format!("{}", corner.temp))
-            .replace("{vdd}", &format!("{}", corner.vdd))
-            .replace("{params}", &params.join("\n"))
-            .replace("{inputs}", &sources.join("\n"))
-            .replace("{loads}", &loads.join("\n"))
-            .replace("{ports}", &ports.join(" "));
-        let deck = Deck { name: format!("decks/arc.sp for {cell}"), text, dir: PathBuf::from(".") };
-
+        let deck = arc_deck(cell, &netlist, &models, ports, inputs, outputs, corner);
         Ok(Bench {
             cell: cell.to_string(),
             corner: corner.clone(),
@@ -144,12 +158,33 @@ impl Bench {
             inputs: inputs.to_vec(),
             outputs: outputs.to_vec(),
             deck,
+            netlist,
+            models,
             cache,
             engine: None,
+            loaded: None,
+            moved: false,
             transients: 0,
             cached: 0,
             settle_scale: 1.0,
         })
+    }
+
+    /// Move the bench to another corner of the same process. The engine keeps
+    /// the deck it has loaded and takes the new supply by `alterparam` and the
+    /// temperature by `option temp` before each run, because loading the
+    /// device models again costs seconds. Points are cached under the deck of
+    /// the new corner, as a bench started there would cache them.
+    pub fn set_corner(&mut self, corner: &Corner) -> Result<(), String> {
+        if corner.process != self.corner.process {
+            return Err(format!(
+                "{}: the bench holds the {} models and cannot move to {} of process {}",
+                self.cell, self.corner.process, corner.name, corner.process
+            ));
+        }
+        self.deck = arc_deck(&self.cell, &self.netlist, &self.models, &self.ports, &self.inputs, &self.outputs, corner);
+        self.corner = corner.clone();
+        Ok(())
     }
 
     /// Rise and fall capacitance of an input by charge over swing (pF)
@@ -184,8 +219,18 @@ impl Bench {
             let mut engine = Engine::start().map_err(|e| e.to_string())?;
             engine.load(&self.deck).map_err(|e| e.to_string())?;
             self.engine = Some(engine);
+            self.loaded = Some(self.corner.clone());
         }
         Ok(self.engine.as_mut().expect("engine just started"))
+    }
+
+    /// Supply and temperature to set on the loaded deck. Once set, they are set
+    /// on every run, because `alterparam` outlasts the reset.
+    fn corner_settings(&mut self) -> Option<(f64, f64)> {
+        if self.loaded.as_ref().is_some_and(|loaded| *loaded != self.corner) {
+            self.moved = true;
+        }
+        self.moved.then_some((self.corner.vdd, self.corner.temp))
     }
 
     /// Parameters of one stimulus, in a fixed order
@@ -275,12 +320,22 @@ impl Bench {
 
         for attempt in 0..=SETTLE_RETRIES {
             let stop = START + ramp + settle;
-            let engine = self.engine()?;
+            self.engine()?;
+            let moved = self.corner_settings();
+            let engine = self.engine.as_mut().expect("engine started");
             let step = (stop / 1000.0).min(ramp / 10.0).max(1e-5);
             let mut borrowed: Vec<(&str, f64)> = names.iter().map(|(n, v)| (n.as_str(), *v)).collect();
             borrowed.push(("tstep", step * 1e-9));
             borrowed.push(("tstop", stop * 1e-9));
+            if let Some((supply, _)) = moved {
+                borrowed.push(("vdd", supply));
+            }
             engine.set_params(&borrowed).map_err(|e| e.to_string())?;
+
+            // the reset in set_params restores the deck's .temp, so set it after
+            if let Some((_, temp)) = moved {
+                engine.command(&format!("option temp={temp}")).map_err(|e| e.to_string())?;
+            }
             engine.run_with_retries(MAX_POINTS, CONVERGE_RETRIES).map_err(|e| e.to_string())?;
             self.transients += 1;
             let engine = self.engine.as_ref().expect("engine started");

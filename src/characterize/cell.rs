@@ -245,6 +245,11 @@ impl<'a> ArcRun<'a> {
         Ok((points, chosen, values))
     }
 
+    /// The four table values at one entry, each from its slowest side state, in the order of TABLES
+    pub fn values(&mut self, slew: f64, load: f64) -> Result<[f64; 4], String> {
+        self.point(slew, load).map(|(_, _, values)| values)
+    }
+
     /// Stage delays and slews of one input edge at one entry, from the side state that its delay
     /// table takes there
     pub fn stages(&mut self, slew: f64, load: f64, input_edge: Edge) -> Result<Vec<NodeEdge>, String> {

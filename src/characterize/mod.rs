@@ -2,6 +2,7 @@
 pub mod arcs;
 pub mod bench;
 pub mod cell;
+pub mod fit_runs;
 pub mod function;
 pub mod grid;
 pub mod header;

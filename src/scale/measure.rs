@@ -62,6 +62,20 @@ impl Comparison {
     pub fn holds(&self, limits: &Limits) -> bool {
         self.error_pct().abs() <= limits.percent || self.error_ps().abs() <= limits.picoseconds
     }
+
+    /// Error as a multiple of the larger of the two bounds, so an entry holds up to 1.
+    /// A simulated zero takes the picosecond bound alone.
+    pub fn times_bound(&self, limits: &Limits) -> f64 {
+        let picoseconds = self.error_ps().abs() / limits.picoseconds;
+        let percent = if self.simulated != 0.0 {
+            self.error_pct().abs() / limits.percent
+        } else if self.scaled == self.simulated {
+            0.0
+        } else {
+            f64::INFINITY
+        };
+        picoseconds.min(percent)
+    }
 }
 
 /// Smallest and largest slew and load, and the middle of both axes
@@ -88,6 +102,24 @@ pub fn worst(comparisons: &[Comparison]) -> Result<Option<&Comparison>, String> 
     let mut found: Option<&Comparison> = None;
     for comparison in comparisons {
         if found.is_none_or(|f| comparison.error_pct().abs() > f.error_pct().abs()) {
+            found = Some(comparison);
+        }
+    }
+    Ok(found)
+}
+
+/// Entry furthest outside the bound, or nearest to it when all hold; the first
+/// of a tie. An entry whose scaled or simulated figure is not finite fails.
+pub fn worst_against<'a>(comparisons: &'a [Comparison], limits: &Limits) -> Result<Option<&'a Comparison>, String> {
+    if let Some(c) = comparisons.iter().find(|c| !(c.scaled.is_finite() && c.simulated.is_finite())) {
+        return Err(format!(
+            "{} {} at {} ns and {} pF: scaled {:e} ns against {:e} ns simulated is not a finite pair",
+            c.arc, c.table, c.slew, c.load, c.scaled, c.simulated
+        ));
+    }
+    let mut found: Option<&Comparison> = None;
+    for comparison in comparisons {
+        if found.is_none_or(|f| comparison.times_bound(limits) > f.times_bound(limits)) {
             found = Some(comparison);
         }
     }
@@ -262,6 +294,67 @@ mod tests {
         let other = comparison(0.625, 0.5);
         assert_eq!(worst(&[large.clone(), other.clone()]), Ok(Some(&large)));
         assert_eq!(worst(&[other.clone(), large]), Ok(Some(&other)));
+    }
+
+    #[test]
+    fn holds_on_both_sides_of_the_simulated_figure() {
+        eprintln!("check the 5 % or 2 ps rule above and below the simulated figure");
+        let cases = [
+            // 5 % of 0.1 ns is 5 ps
+            (0.1049999, 0.1, true),
+            (0.10501, 0.1, false),
+            (0.0950001, 0.1, true),
+            (0.09499, 0.1, false),
+            // 2 ps of 0.01 ns is 20 %
+            (0.0119999, 0.01, true),
+            (0.01201, 0.01, false),
+            (0.0080001, 0.01, true),
+            (0.00799, 0.01, false),
+            // a negative delay, measured against its size
+            (-0.0104999, -0.01, true),
+            (-0.01201, -0.01, false),
+            (-0.00799, -0.01, false),
+            // a simulated zero holds on the picoseconds alone
+            (0.0019999, 0.0, true),
+            (-0.00201, 0.0, false),
+            (0.0, 0.0, true),
+        ];
+        for (scaled, simulated, holds) in cases {
+            let c = comparison(scaled, simulated);
+            let times = c.times_bound(&LIMITS);
+            eprintln!("  {scaled} against {simulated}: {times:.4} times the bound");
+            assert_eq!(c.holds(&LIMITS), holds, "{scaled} against {simulated}");
+            assert_eq!(times <= 1.0, holds, "{scaled} against {simulated}: {times}");
+        }
+    }
+
+    #[test]
+    fn worst_against_the_bound_in_both_orders() {
+        eprintln!("check the entry furthest outside the bound is found in either order");
+
+        // 8 % of 0.1 ns (1.6 times) outranks 40 % of 0.01 ns (2 ps over a 4 ps error, 2 times)
+        let relative = comparison(0.108, 0.1);
+        let absolute = comparison(0.014, 0.01);
+        assert_eq!(worst_against(&[relative.clone(), absolute.clone()], &LIMITS), Ok(Some(&absolute)));
+        assert_eq!(worst_against(&[absolute.clone(), relative.clone()], &LIMITS), Ok(Some(&absolute)));
+
+        // below the bound the nearer one is named, and the simulated zero counts on picoseconds
+        let near = comparison(0.0, 0.0019);
+        let far = comparison(0.1004, 0.1);
+        assert_eq!(worst_against(&[near.clone(), far.clone()], &LIMITS), Ok(Some(&near)));
+        assert_eq!(worst_against(&[far.clone(), near.clone()], &LIMITS), Ok(Some(&near)));
+        let zero = comparison(0.003, 0.0);
+        assert_eq!(worst_against(&[zero.clone(), relative.clone()], &LIMITS), Ok(Some(&relative)));
+        assert_eq!(worst_against(&[relative.clone(), zero.clone()], &LIMITS), Ok(Some(&relative)));
+        assert_eq!(worst_against(&[], &LIMITS), Ok(None));
+
+        // a figure that is not finite fails wherever it stands
+        for broken in [comparison(f64::NAN, 0.1), comparison(0.1, f64::INFINITY)] {
+            for list in [[broken.clone(), relative.clone()], [relative.clone(), broken.clone()]] {
+                let error = worst_against(&list, &LIMITS).unwrap_err();
+                assert!(error.contains("A -> Y cell_rise"), "{error}");
+            }
+        }
     }
 
     #[test]

@@ -1,4 +1,5 @@
 //! Scaling to other corners
+pub mod audit;
 pub mod device;
 pub mod library;
 pub mod measure;

@@ -1,0 +1,340 @@
+// Fit runs at the corners of the residual fit
+
+use std::path::PathBuf;
+
+use serde::{Deserialize, Serialize};
+
+use crate::characterize::arcs::Arc;
+use crate::characterize::bench::Bench;
+use crate::characterize::cell::{write_atomic, ArcRun, CellView, StagesFile};
+use crate::characterize::header::{Corner, KitHeader};
+use crate::characterize::netlist::Subckt;
+use crate::liberty;
+use crate::spice::Cache;
+
+/// Slews and loads an axis
+pub const AXIS_POINTS: usize = 5;
+/// Nearest an interior point comes to an index point, as a share of the index
+/// interval that holds it on a log scale
+pub const INDEX_MARGIN: f64 = 0.25;
+
+pub struct Job {
+    pub cell: String,
+    pub pin: String,
+    pub netlist: PathBuf,
+    pub kit_lib: PathBuf,
+    pub limits: PathBuf,
+    pub stages: PathBuf,
+    pub corners: Vec<String>,
+    pub cache: PathBuf,
+    pub out: PathBuf,
+}
+
+/// One point at one corner, with the four table values of the slowest side states (ns)
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct FitRun {
+    pub corner: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub slew: f64,
+    pub load: f64,
+    pub cell_rise: f64,
+    pub cell_fall: f64,
+    pub rise_transition: f64,
+    pub fall_transition: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct FitArc {
+    pub output: String,
+    pub related_pin: String,
+    pub timing_sense: String,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub run: Vec<FitRun>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct FitRunsFile {
+    pub cell: String,
+    pub pin: String,
+    /// Corner of the stages file whose index ranges the points span
+    pub calibration: String,
+    pub arc: Vec<FitArc>,
+}
+
+impl FitRunsFile {
+    pub fn read(path: &std::path::Path) -> Result<FitRunsFile, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+        toml::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))
+    }
+}
+
+/// Five points that span an index: its two ends, and three between them at
+/// the quarter points of the log range. An interior point that falls near an
+/// index point is moved along its interval, on a log scale, to at least
+/// INDEX_MARGIN of the interval from either end.
+pub fn axis(index: &[f64], name: &str) -> Result<Vec<f64>, String> {
+    if index.len() < 2 {
+        return Err(format!("{name} has {} points, and a fit axis needs two at least", index.len()));
+    }
+    if let Some(bad) = index.iter().find(|v| !(v.is_finite() && **v > 0.0)) {
+        return Err(format!("{name} holds {bad}, and a fit axis needs positive points"));
+    }
+    if let Some(k) = index.windows(2).position(|pair| pair[1] <= pair[0]) {
+        return Err(format!("{name} does not rise at entry {}", k + 2));
+    }
+    let (first, last) = (index[0], index[index.len() - 1]);
+    let span = (last / first).ln();
+    let mut points = vec![first];
+
+    // quarter points, kept off the index
+    for quarter in 1..AXIS_POINTS - 1 {
+        let nominal = first * (span * quarter as f64 / (AXIS_POINTS - 1) as f64).exp();
+        let upper = index.partition_point(|p| *p <= nominal).clamp(1, index.len() - 1);
+        let (low, high) = (index[upper - 1], index[upper]);
+        let width = (high / low).ln();
+        let share = ((nominal / low).ln() / width).clamp(INDEX_MARGIN, 1.0 - INDEX_MARGIN);
+        points.push(low * (width * share).exp());
+    }
+    points.push(last);
+
+    // the clamp can put two points on one spot only on a degenerate index
+    if let Some(k) = points.windows(2).position(|pair| pair[1] <= pair[0]) {
+        return Err(format!("{name}: fit points {} and {} coincide, from {index:?}", k + 1, k + 2));
+    }
+    Ok(points)
+}
+
+/// A corner name of the fit, which must be none of the limits file's corners
+fn fit_corner(limits: &std::path::Path, name: &str) -> Result<Corner, String> {
+    if Corner::from_limits(limits, name).is_ok() {
+        return Err(format!(
+            "{name} is a corner of {}, and the fit runs stay off the calibration and target corners",
+            limits.display()
+        ));
+    }
+    Corner::resolve(limits, name)
+}
+
+/// The stages file's arc that matches an arc of the kit's functions
+fn stages_arc<'a>(stages: &'a StagesFile, arc: &Arc, file: &str) -> Result<&'a crate::characterize::cell::ArcStages, String> {
+    stages
+        .arc
+        .iter()
+        .find(|a| a.output == arc.output && a.related_pin == arc.related_pin && a.timing_sense == arc.timing_sense)
+        .ok_or_else(|| {
+            format!("{file}: no arc {} -> {} ({}) of {}", arc.related_pin, arc.output, arc.timing_sense, stages.cell)
+        })
+}
+
+pub fn run(job: &Job) -> Result<String, String> {
+    // read the inputs and the corners before any run
+    let kit_file = job.kit_lib.display().to_string();
+    let stages_file = job.stages.display().to_string();
+    let kit = liberty::parse_file(&job.kit_lib).map_err(|e| e.to_string())?;
+    let header = KitHeader::read(&kit, &kit_file)?;
+    let view = CellView::read(&kit, &job.cell, &kit_file)?;
+    if !view.inputs.contains(&job.pin) {
+        return Err(format!("{kit_file}: {} is not an input of {}", job.pin, job.cell));
+    }
+    let stages = StagesFile::read(&job.stages)?;
+    if stages.cell != job.cell {
+        return Err(format!("{stages_file}: stages of {}, not of {}", stages.cell, job.cell));
+    }
+    if job.corners.is_empty() {
+        return Err("fit runs need one corner at least".to_string());
+    }
+    let mut corners = Vec::new();
+    for name in &job.corners {
+        if corners.iter().any(|c: &Corner| c.name == *name) {
+            return Err(format!("corner {name} is named twice"));
+        }
+        corners.push(fit_corner(&job.limits, name)?);
+    }
+    let arcs: Vec<Arc> = view.arcs()?.into_iter().filter(|a| a.related_pin == job.pin).collect();
+    if arcs.is_empty() {
+        return Err(format!("{kit_file}: pin {} of {} has no timing arc", job.pin, job.cell));
+    }
+    let mut axes = Vec::new();
+    for arc in &arcs {
+        let found = stages_arc(&stages, arc, &stages_file)?;
+        let label = format!("{stages_file}: {} -> {}", arc.related_pin, arc.output);
+        axes.push((axis(&found.index_1, &format!("{label} index_1"))?, axis(&found.index_2, &format!("{label} index_2"))?));
+    }
+    let subckt = Subckt::read(&job.netlist, &job.cell).map_err(|e| e.to_string())?;
+    for pin in view.inputs.iter().chain(view.outputs.iter().map(|(o, _)| o)) {
+        if !subckt.ports.contains(pin) {
+            return Err(format!("{}: no port {pin} on {}", job.netlist.display(), job.cell));
+        }
+    }
+    let outputs: Vec<String> = view.outputs.iter().map(|(o, _)| o.clone()).collect();
+    let cache = Cache::open(&job.cache).map_err(|e| format!("{}: {e}", job.cache.display()))?;
+    let mut bench =
+        Bench::new(&job.cell, &job.netlist, &subckt.ports, &view.inputs, &outputs, &corners[0], &header.thresholds, cache)?;
+
+    // every corner on one engine, each arc at every slew and load
+    let mut fit_arcs: Vec<FitArc> = arcs
+        .iter()
+        .zip(&axes)
+        .map(|(arc, (slews, loads))| FitArc {
+            output: arc.output.clone(),
+            related_pin: arc.related_pin.clone(),
+            timing_sense: arc.timing_sense.clone(),
+            slews: slews.clone(),
+            loads: loads.clone(),
+            run: Vec::new(),
+        })
+        .collect();
+    for corner in &corners {
+        bench.set_corner(corner)?;
+        for (arc, fit) in arcs.iter().zip(fit_arcs.iter_mut()) {
+            let mut run = ArcRun::new(&mut bench, arc, &subckt, &outputs)?;
+            for &slew in &fit.slews {
+                for &load in &fit.loads {
+                    let values = run.values(slew, load).map_err(|e| {
+                        format!("{} {} -> {} at {} ({slew} ns, {load} pF): {e}", job.cell, arc.related_pin, arc.output, corner.name)
+                    })?;
+                    fit.run.push(FitRun {
+                        corner: corner.name.clone(),
+                        vdd: corner.vdd,
+                        temp: corner.temp,
+                        slew,
+                        load,
+                        cell_rise: values[0],
+                        cell_fall: values[1],
+                        rise_transition: values[2],
+                        fall_transition: values[3],
+                    });
+                }
+            }
+        }
+        eprintln!("{} {} at {}: {} transients run so far", job.cell, job.pin, corner.name, bench.transients);
+    }
+
+    // write the file and the report
+    let file = FitRunsFile { cell: job.cell.clone(), pin: job.pin.clone(), calibration: stages.corner.clone(), arc: fit_arcs };
+    let text = toml::to_string(&file).map_err(|e| format!("{}: {e}", job.out.display()))?;
+    let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
+    write_atomic(
+        &job.out,
+        &format!(
+            "# Written by lastcorner fit-runs --cell {} --pin {} from ngspice runs of {} at {}\n{text}",
+            job.cell,
+            job.pin,
+            job.netlist.display(),
+            names.join(" ")
+        ),
+    )?;
+    let mut report = Vec::new();
+    for fit in &file.arc {
+        let list = |values: &[f64], unit: f64| values.iter().map(|v| format!("{:.4}", v * unit)).collect::<Vec<_>>().join(" ");
+        report.push(format!(
+            "{} -> {} {}: {} corners by {} points, slews {} ns, loads {} fF",
+            fit.related_pin,
+            fit.output,
+            fit.timing_sense,
+            corners.len(),
+            fit.slews.len() * fit.loads.len(),
+            list(&fit.slews, 1.0),
+            list(&fit.loads, 1e3)
+        ));
+    }
+    report.push(format!("{} transients run, {} points from the cache", bench.transients, bench.cached));
+    Ok(report.join("\n"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Log distance from a point to the nearest index point, over the interval that holds it
+    fn margin(index: &[f64], point: f64) -> f64 {
+        let upper = index.partition_point(|p| *p <= point).clamp(1, index.len() - 1);
+        let (low, high) = (index[upper - 1], index[upper]);
+        let share = (point / low).ln() / (high / low).ln();
+        share.min(1.0 - share)
+    }
+
+    fn check_axis(index: &[f64]) -> Vec<f64> {
+        let points = axis(index, "index_1").unwrap();
+        eprintln!("  {index:?}\n    -> {points:?}");
+        assert_eq!(points.len(), AXIS_POINTS);
+        assert_eq!(points[0], index[0]);
+        assert_eq!(points[AXIS_POINTS - 1], index[index.len() - 1]);
+        for point in &points[1..AXIS_POINTS - 1] {
+            assert!(!index.contains(point), "{point} is an index point");
+            let kept = margin(index, *point);
+            assert!(kept >= INDEX_MARGIN - 1e-12, "{point} lies {kept} of its interval from an index point");
+        }
+        assert!(points.windows(2).all(|pair| pair[1] > pair[0]), "{points:?} does not rise");
+        points
+    }
+
+    #[test]
+    fn geometric_axis() {
+        eprintln!("fit points on the 15-point geometric load axis of inv_1");
+        let first: f64 = 0.0005;
+        let last: f64 = 0.1415;
+        let index: Vec<f64> = (0..15).map(|k| first * (last / first).powf(k as f64 / 14.0)).collect();
+        let points = check_axis(&index);
+
+        // quarter points 3.5 and 10.5 steps in stay, and the middle one lands on index point 7
+        // and moves a quarter step to one side, which rounding decides
+        let step = (last / first).ln() / 14.0;
+        let steps: Vec<f64> = points[1..4].iter().map(|p| (p / first).ln() / step).collect();
+        eprintln!("  steps from the first point: {steps:?}");
+        assert!((steps[0] - 3.5).abs() < 1e-9 && (steps[2] - 10.5).abs() < 1e-9, "{steps:?}");
+        assert!((steps[1] - 6.75).abs() < 1e-9 || (steps[1] - 7.25).abs() < 1e-9, "{steps:?}");
+    }
+
+    #[test]
+    fn uneven_axes() {
+        eprintln!("fit points on uneven axes");
+
+        // slew axis of the characteriser, with its knee
+        check_axis(&[
+            0.01, 0.020378879061397598, 0.04110247106138583, 0.08130131637405005, 0.15544760504194388,
+            0.2187394291564041, 0.2820312532708643, 0.3798105186612937, 0.47758978405172303, 0.6134867272,
+            0.7493836703528931, 0.9215172457, 1.0936508210092395, 1.2968254105046197, 1.5,
+        ]);
+
+        // one long interval holds all three quarter points, the first of them clamped
+        let points = check_axis(&[1.0, 2.0, 1000.0]);
+        let wanted = 2.0 * (500.0f64.ln() * INDEX_MARGIN).exp();
+        assert!((points[1] / wanted - 1.0).abs() < 1e-12, "{} against {wanted}", points[1]);
+
+        // a quarter point that lands on an index point is moved off it
+        let on = 0.0005 * (200.0f64).powf(0.25);
+        let points = check_axis(&[0.0005, on * 0.999, on, on * 1.5, 0.1]);
+        assert!(points[1] > on * 0.999 && points[1] < on * 1.5, "{points:?}");
+
+        // two points: the quarter points stay
+        let points = check_axis(&[0.01, 1.5]);
+        let wanted = 0.01 * 150.0f64.powf(0.5);
+        assert!((points[2] / wanted - 1.0).abs() < 1e-12, "{} against {wanted}", points[2]);
+    }
+
+    #[test]
+    fn bad_axes_fail() {
+        eprintln!("axes that cannot give five fit points");
+        for index in [vec![], vec![0.01], vec![0.0, 0.1], vec![0.1, 0.05], vec![0.01, 0.01, 0.1], vec![0.01, f64::NAN]] {
+            let error = axis(&index, "index_2").unwrap_err();
+            eprintln!("  {index:?}: {error}");
+            assert!(error.starts_with("index_2"), "{error}");
+        }
+    }
+
+    #[test]
+    fn limits_corners_are_refused() {
+        eprintln!("a fit corner must not be a calibration or target corner");
+        let limits = std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/lastcorner.limits.toml"));
+        for listed in ["tt_025C_1v80", "tt_n40C_1v60", "tt_125C_1v95"] {
+            let error = fit_corner(limits, listed).unwrap_err();
+            assert!(error.contains("stay off"), "{error}");
+        }
+        let corner = fit_corner(limits, "tt_n45C_1v55").unwrap();
+        assert_eq!((corner.vdd, corner.temp), (1.55, -45.0));
+        assert!(fit_corner(limits, "tt_sixtyC_1v70").is_err());
+    }
+}

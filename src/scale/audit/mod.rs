@@ -1,0 +1,558 @@
+// Whole-table audit of scaled fragments against direct runs
+
+pub mod report;
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use serde::{Deserialize, Serialize};
+
+use crate::characterize::arcs::Arc;
+use crate::characterize::bench::Bench;
+use crate::characterize::cell::{write_atomic, ArcRun, CellView, TABLES};
+use crate::characterize::header::{Corner, KitHeader};
+use crate::characterize::netlist::Subckt;
+use crate::liberty::{self, unquote, Group, Table};
+use crate::scale::measure::{self, Comparison, Limits};
+use crate::spice::Cache;
+
+/// Upper ends of the slew bands of the report (ns); the last band is open
+pub const SLEW_BANDS: [f64; 2] = [0.08, 0.5];
+/// Lower ends of the second and third load bands (pF)
+pub const LOAD_BANDS: [f64; 2] = [0.0033, 0.020];
+
+pub struct Job {
+    pub cell: String,
+    pub pin: String,
+    pub netlist: PathBuf,
+    pub kit_lib: PathBuf,
+    pub limits: PathBuf,
+    pub corner: String,
+    /// Level name and scaled fragment
+    pub scaled: Vec<(String, PathBuf)>,
+    pub cache: PathBuf,
+    pub out: PathBuf,
+}
+
+/// The tables of one arc as a fragment writes them
+#[derive(Debug, Clone)]
+pub struct ArcTables {
+    pub arc: Arc,
+    /// Tables in the order of TABLES
+    pub tables: Vec<Table>,
+    pub hash: String,
+}
+
+/// Worst entry of a table
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Worst {
+    pub slew: f64,
+    pub load: f64,
+    pub scaled: f64,
+    pub simulated: f64,
+    pub error_pct: f64,
+    pub error_ps: f64,
+    pub times_bound: f64,
+}
+
+/// Entries and misses by slew band (rows) and load band (columns)
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct Bands {
+    pub entries: [[usize; 3]; 3],
+    pub misses: [[usize; 3]; 3],
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct TableVerdict {
+    pub table: String,
+    pub entries: usize,
+    pub within: usize,
+    pub verdict: String,
+    pub worst: Worst,
+    pub bands: Bands,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct ArcVerdict {
+    pub output: String,
+    pub related_pin: String,
+    pub timing_sense: String,
+    pub level: String,
+    pub fragment: String,
+    /// blake3 of the arc's values as written, see values_hash
+    pub hash: String,
+    pub tables: Vec<TableVerdict>,
+}
+
+impl ArcVerdict {
+    pub fn name(&self) -> String {
+        format!("{} -> {} ({})", self.related_pin, self.output, self.timing_sense)
+    }
+}
+
+/// One cell, pin and corner, every level
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Part {
+    pub cell: String,
+    pub pin: String,
+    pub corner: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub bound_pct: f64,
+    pub bound_ps: f64,
+    pub transients: usize,
+    pub cached: usize,
+    pub arc: Vec<ArcVerdict>,
+}
+
+impl Part {
+    pub fn read(path: &Path) -> Result<Part, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+        toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e.to_string().trim_end()))
+    }
+}
+
+/// Slew band 0 holds inputs up to 80 ps, band 2 those slower than 0.5 ns
+pub fn slew_band(slew: f64) -> usize {
+    SLEW_BANDS.iter().position(|top| slew <= *top).unwrap_or(SLEW_BANDS.len())
+}
+
+/// Load band 0 holds loads below 3.3 fF, band 2 those above 20 fF
+pub fn load_band(load: f64) -> usize {
+    match LOAD_BANDS {
+        [low, _] if load < low => 0,
+        [_, high] if load <= high => 1,
+        _ => 2,
+    }
+}
+
+/// blake3 of the values of an arc's four tables in the order of TABLES. Each
+/// table gives its name, then one line per row with the entries as the file
+/// spells them, blanks and line continuations removed and joined by commas,
+/// so the layout of the file does not count and the spelling of every number does.
+pub fn values_hash(groups: &[&Group]) -> Result<String, String> {
+    let mut hasher = blake3::Hasher::new();
+    for (name, group) in TABLES.iter().zip(groups) {
+        let values = group.complex("values").ok_or_else(|| format!("{name} has no values"))?;
+        hasher.update(name.as_bytes());
+        hasher.update(b"\n");
+        for row in &values.args {
+            let text = unquote(row).replace("\\\r\n", " ").replace("\\\n", " ");
+            let entries: Vec<&str> = text.split(',').map(str::trim).collect();
+            hasher.update(entries.join(",").as_bytes());
+            hasher.update(b"\n");
+        }
+    }
+    Ok(hasher.finalize().to_hex().to_string())
+}
+
+fn attr_number(group: &Group, name: &str, file: &str) -> Result<f64, String> {
+    let item = group.attr_item(name).ok_or_else(|| format!("{file}: the library has no {name}"))?;
+    liberty::parse_number(unquote(&item.value))
+        .ok_or_else(|| format!("{file}:{}: {name} is not a number: {}", item.line, item.value))
+}
+
+/// The arcs' tables of one scaled fragment, checked against the cell and the corner
+pub fn fragment_tables(library: &Group, file: &str, cell: &str, arcs: &[Arc], corner: &Corner) -> Result<Vec<ArcTables>, String> {
+    let cells: Vec<&Group> = library.groups("cell").collect();
+    let names: Vec<&str> = cells.iter().map(|c| c.name().unwrap_or_default()).collect();
+    let found = match cells.as_slice() {
+        [one] if one.name() == Some(cell) => *one,
+        _ => return Err(format!("{file}: a fragment of {cell} must hold that cell alone, and it holds {names:?}")),
+    };
+
+    // the corner of the fragment
+    let (vdd, temp) = (attr_number(library, "nom_voltage", file)?, attr_number(library, "nom_temperature", file)?);
+    if (vdd - corner.vdd).abs() > 1e-9 || (temp - corner.temp).abs() > 1e-9 {
+        return Err(format!(
+            "{file}: the fragment is at {vdd} V and {temp} C, and the corner {} at {} V and {} C",
+            corner.name, corner.vdd, corner.temp
+        ));
+    }
+
+    let mut all = Vec::new();
+    for arc in arcs {
+        let label = format!("{} -> {} ({})", arc.related_pin, arc.output, arc.timing_sense);
+        let pin = found.group("pin", &arc.output).ok_or_else(|| format!("{file}: {cell} has no pin {}", arc.output))?;
+        let timings: Vec<&Group> = pin
+            .groups("timing")
+            .filter(|t| {
+                t.attr_str("related_pin").as_deref() == Some(arc.related_pin.as_str())
+                    && t.attr_str("timing_sense").as_deref() == Some(arc.timing_sense.as_str())
+            })
+            .collect();
+        let timing = match timings.as_slice() {
+            [one] => *one,
+            [] => return Err(format!("{file}:{}: pin {} has no timing {label}", pin.line, arc.output)),
+            [_, second, ..] => return Err(format!("{file}:{}: a second timing {label}", second.line)),
+        };
+
+        // four tables on one index
+        let mut groups = Vec::new();
+        let mut tables: Vec<Table> = Vec::new();
+        for name in TABLES {
+            let group = match timing.groups(name).collect::<Vec<_>>().as_slice() {
+                [one] => *one,
+                [] => return Err(format!("{file}:{}: timing {label} has no {name}", timing.line)),
+                [_, second, ..] => return Err(format!("{file}:{}: a second {name} in {label}", second.line)),
+            };
+            let table = Table::from_group(group, file).map_err(|e| e.to_string())?;
+            if table.is_1d() {
+                return Err(format!("{file}:{}: {name} of {label} has no index_2", group.line));
+            }
+            if let Some(first) = tables.first() {
+                if first.index_1 != table.index_1 || first.index_2 != table.index_2 {
+                    return Err(format!("{file}:{}: {name} of {label} has another index than {}", group.line, TABLES[0]));
+                }
+            }
+            groups.push(group);
+            tables.push(table);
+        }
+        let hash = values_hash(&groups).map_err(|e| format!("{file}: {label}: {e}"))?;
+        all.push(ArcTables { arc: arc.clone(), tables, hash });
+    }
+    Ok(all)
+}
+
+/// Verdict of one table against the direct values, keyed by the bits of slew and load
+pub fn judge_table(
+    name: &str,
+    label: &str,
+    table: &Table,
+    direct: &BTreeMap<(u64, u64), [f64; 4]>,
+    column: usize,
+    limits: &Limits,
+) -> Result<TableVerdict, String> {
+    let mut comparisons = Vec::new();
+    let mut bands = Bands::default();
+    for (i, &slew) in table.index_1.iter().enumerate() {
+        for (j, &load) in table.index_2.iter().enumerate() {
+            let simulated = direct
+                .get(&(slew.to_bits(), load.to_bits()))
+                .ok_or_else(|| format!("{label}: no direct run at {slew} ns and {load} pF"))?[column];
+            let comparison = Comparison {
+                arc: label.to_string(),
+                table: name.to_string(),
+                slew,
+                load,
+                scaled: table.values[i][j],
+                simulated,
+            };
+            let (row, band) = (slew_band(slew), load_band(load));
+            bands.entries[row][band] += 1;
+            if !comparison.holds(limits) {
+                bands.misses[row][band] += 1;
+            }
+            comparisons.push(comparison);
+        }
+    }
+    let worst = measure::worst_against(&comparisons, limits)?.ok_or_else(|| format!("{label}: {name} is empty"))?;
+    let within = comparisons.iter().filter(|c| c.holds(limits)).count();
+    Ok(TableVerdict {
+        table: name.to_string(),
+        entries: comparisons.len(),
+        within,
+        verdict: if within == comparisons.len() { "pass" } else { "miss" }.to_string(),
+        worst: Worst {
+            slew: worst.slew,
+            load: worst.load,
+            scaled: worst.scaled,
+            simulated: worst.simulated,
+            error_pct: worst.error_pct(),
+            error_ps: worst.error_ps(),
+            times_bound: worst.times_bound(limits),
+        },
+        bands,
+    })
+}
+
+/// Level and fragment of a LEVEL=FRAGMENT argument
+pub fn parse_scaled(text: &str) -> Result<(String, PathBuf), String> {
+    match text.split_once('=') {
+        Some((level, path)) if !level.trim().is_empty() && !path.is_empty() => {
+            Ok((level.trim().to_string(), PathBuf::from(path)))
+        }
+        _ => Err(format!("--scaled {text:?} is not LEVEL=FRAGMENT")),
+    }
+}
+
+/// Read and check every input, then simulate every index point once and judge each level
+pub fn run(job: &Job) -> Result<Part, String> {
+    let kit_file = job.kit_lib.display().to_string();
+    let kit = liberty::parse_file(&job.kit_lib).map_err(|e| e.to_string())?;
+    let header = KitHeader::read(&kit, &kit_file)?;
+    let view = CellView::read(&kit, &job.cell, &kit_file)?;
+    if !view.inputs.contains(&job.pin) {
+        return Err(format!("{kit_file}: {} is not an input of {}", job.pin, job.cell));
+    }
+    let arcs: Vec<Arc> = view.arcs()?.into_iter().filter(|a| a.related_pin == job.pin).collect();
+    if arcs.is_empty() {
+        return Err(format!("{kit_file}: pin {} of {} has no timing arc", job.pin, job.cell));
+    }
+    let corner = Corner::resolve(&job.limits, &job.corner)?;
+    let limits = Limits::read(&job.limits)?;
+
+    // scaled fragments
+    if job.scaled.is_empty() {
+        return Err("the audit needs one scaled fragment at least".to_string());
+    }
+    let mut levels: Vec<(String, String, Vec<ArcTables>)> = Vec::new();
+    for (level, path) in &job.scaled {
+        if levels.iter().any(|(l, _, _)| l == level) {
+            return Err(format!("level {level} is given twice"));
+        }
+        let file = path.display().to_string();
+        let library = liberty::read_own(path)?;
+        levels.push((level.clone(), file.clone(), fragment_tables(&library, &file, &job.cell, &arcs, &corner)?));
+    }
+
+    // the extracted cell on the characteriser's bench
+    let subckt = Subckt::read(&job.netlist, &job.cell).map_err(|e| e.to_string())?;
+    for pin in view.inputs.iter().chain(view.outputs.iter().map(|(o, _)| o)) {
+        if !subckt.ports.contains(pin) {
+            return Err(format!("{}: no port {pin} on {}", job.netlist.display(), job.cell));
+        }
+    }
+    let outputs: Vec<String> = view.outputs.iter().map(|(o, _)| o.clone()).collect();
+    let cache = Cache::open(&job.cache).map_err(|e| format!("{}: {e}", job.cache.display()))?;
+    let mut bench =
+        Bench::new(&job.cell, &job.netlist, &subckt.ports, &view.inputs, &outputs, &corner, &header.thresholds, cache)?;
+
+    let mut verdicts = Vec::new();
+    for (k, arc) in arcs.iter().enumerate() {
+        let label = format!("{} -> {} ({})", arc.related_pin, arc.output, arc.timing_sense);
+
+        // every index point of every level, each simulated once
+        let mut direct: BTreeMap<(u64, u64), [f64; 4]> = BTreeMap::new();
+        let mut run = ArcRun::new(&mut bench, arc, &subckt, &outputs)?;
+        for (_, _, tables) in &levels {
+            let table = &tables[k].tables[0];
+            for &slew in &table.index_1 {
+                for &load in &table.index_2 {
+                    let key = (slew.to_bits(), load.to_bits());
+                    if direct.contains_key(&key) {
+                        continue;
+                    }
+                    let values = run
+                        .values(slew, load)
+                        .map_err(|e| format!("{} {label} at {} ({slew} ns, {load} pF): {e}", job.cell, corner.name))?;
+                    direct.insert(key, values);
+                }
+            }
+        }
+        eprintln!("{} {label} at {}: {} points, {} transients run so far", job.cell, corner.name, direct.len(), bench.transients);
+
+        // judge each level
+        for (level, file, tables) in &levels {
+            let found = &tables[k];
+            let mut judged = Vec::new();
+            for (column, (name, table)) in TABLES.iter().zip(&found.tables).enumerate() {
+                judged.push(judge_table(name, &label, table, &direct, column, &limits)?);
+            }
+            verdicts.push(ArcVerdict {
+                output: arc.output.clone(),
+                related_pin: arc.related_pin.clone(),
+                timing_sense: arc.timing_sense.clone(),
+                level: level.clone(),
+                fragment: file.clone(),
+                hash: found.hash.clone(),
+                tables: judged,
+            });
+        }
+    }
+    Ok(Part {
+        cell: job.cell.clone(),
+        pin: job.pin.clone(),
+        corner: corner.name.clone(),
+        vdd: corner.vdd,
+        temp: corner.temp,
+        bound_pct: limits.percent,
+        bound_ps: limits.picoseconds,
+        transients: bench.transients,
+        cached: bench.cached,
+        arc: verdicts,
+    })
+}
+
+/// Write a part with its first line naming the command
+pub fn write_part(part: &Part, path: &Path) -> Result<(), String> {
+    let text = toml::to_string(part).map_err(|e| format!("{}: {e}", path.display()))?;
+    write_atomic(
+        path,
+        &format!("# Written by lastcorner audit --cell {} --pin {} --corner {} from direct ngspice runs\n{text}", part.cell, part.pin, part.corner),
+    )
+}
+
+/// One line of the part for each arc, level and table
+pub fn summary(part: &Part) -> String {
+    let mut lines = Vec::new();
+    for arc in &part.arc {
+        for table in &arc.tables {
+            lines.push(format!(
+                "level {} {} {} at {}: {} of {} within {} % or {} ps, {}; worst {:+.2} % ({:+.2} ps, {:.2} times the bound) at {} ns and {} pF",
+                arc.level,
+                arc.name(),
+                table.table,
+                part.corner,
+                table.within,
+                table.entries,
+                part.bound_pct,
+                part.bound_ps,
+                table.verdict,
+                table.worst.error_pct,
+                table.worst.error_ps,
+                table.worst.times_bound,
+                table.worst.slew,
+                table.worst.load
+            ));
+        }
+    }
+    lines.push(format!("{} transients run, {} points from the cache", part.transients, part.cached));
+    lines.join("\n")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterize::arcs::{SideState, Sense};
+
+    const CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/audit");
+
+    fn inv_arc() -> Arc {
+        Arc {
+            output: "Y".into(),
+            related_pin: "A".into(),
+            timing_sense: "negative_unate".into(),
+            side_states: vec![SideState { values: BTreeMap::new(), sense: Sense::Negative }],
+        }
+    }
+
+    fn corner(name: &str) -> Corner {
+        Corner::from_name(name).unwrap()
+    }
+
+    fn read_case(name: &str) -> Result<Vec<ArcTables>, String> {
+        let path = Path::new(CASES).join(name);
+        let library = liberty::read_own(&path)?;
+        fragment_tables(&library, name, "sky130_fd_sc_hd__inv_1", &[inv_arc()], &corner("tt_n40C_1v60"))
+    }
+
+    fn read_text(text: &str) -> Result<Vec<ArcTables>, String> {
+        let library = liberty::parse_str(text, "edited.lib").map_err(|e| e.to_string())?;
+        liberty::check_numbers(&library, "edited.lib").map_err(|e| e.to_string())?;
+        fragment_tables(&library, "edited.lib", "sky130_fd_sc_hd__inv_1", &[inv_arc()], &corner("tt_n40C_1v60"))
+    }
+
+    fn case_text() -> String {
+        std::fs::read_to_string(Path::new(CASES).join("inv_1_tt_n40C_1v60_corners.lib")).unwrap()
+    }
+
+    #[test]
+    fn fragment_reads() {
+        eprintln!("the case fragments give one arc of four tables on one index");
+        for (name, rows, columns) in [("inv_1_tt_n40C_1v60.lib", 1, 1), ("inv_1_tt_n40C_1v60_corners.lib", 2, 3)] {
+            let arcs = read_case(name).unwrap();
+            assert_eq!(arcs.len(), 1);
+            assert_eq!(arcs[0].tables.len(), 4);
+            for table in &arcs[0].tables {
+                assert_eq!((table.index_1.len(), table.index_2.len()), (rows, columns), "{name}");
+            }
+            eprintln!("  {name}: hash {}", arcs[0].hash);
+        }
+    }
+
+    #[test]
+    fn hash_follows_values_not_layout() {
+        eprintln!("the hash changes with one value's spelling and not with the layout");
+        let text = case_text();
+        let first = read_text(&text).unwrap()[0].hash.clone();
+
+        // one value of cell_fall spelled otherwise, and then changed
+        let value = "0.05160592029";
+        assert_eq!(text.matches(value).count(), 1, "{value} must stand once in the case");
+        let respelled = read_text(&text.replace(value, "0.051605920290")).unwrap()[0].hash.clone();
+        assert_ne!(first, respelled);
+        let changed = read_text(&text.replace(value, "0.05160592030")).unwrap()[0].hash.clone();
+        assert_ne!(first, changed);
+
+        // blanks, indentation and line continuations
+        let relaid = text.replace(", ", ",  ").replace("    ", "\t").replace("\", \\\n", "\",\\\n   ");
+        assert_ne!(relaid, text);
+        assert_eq!(read_text(&relaid).unwrap()[0].hash, first);
+        let formatted = liberty::write(&liberty::parse_str(&text, "case.lib").unwrap());
+        assert_eq!(read_text(&formatted).unwrap()[0].hash, first);
+
+        // the index of all four tables is not part of it
+        let index = text.replace("0.0005000000000, 0.01150995378", "0.0005000000000, 0.01250995378");
+        assert_ne!(index, text);
+        assert_eq!(read_text(&index).unwrap()[0].hash, first);
+    }
+
+    #[test]
+    fn broken_fragments_fail() {
+        eprintln!("a missing table, a garbled number, another cell, another corner and an odd index fail");
+        let text = case_text();
+        let cases = [
+            ("missing table", text.replacen("rise_transition (", "rise_slew (", 1), "has no rise_transition"),
+            ("garbled number", text.replacen("0.05160592029", "0.0516x592029", 1), "is not a number"),
+            ("other cell", text.replace("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"), "must hold that cell alone"),
+            ("other corner", text.replace("nom_temperature : -40.0000000000", "nom_temperature : 125.0000000000"), "is at 1.6 V and 125 C"),
+            ("no timing", text.replace("negative_unate", "positive_unate"), "has no timing A -> Y (negative_unate)"),
+            (
+                "another index",
+                text.replacen("0.0005000000000, 0.01150995378", "0.0005000000000, 0.01250995378", 1),
+                "has another index than cell_rise",
+            ),
+        ];
+        for (what, edited, expected) in cases {
+            assert_ne!(edited, text, "{what}: the edit did not apply");
+            let error = read_text(&edited).map(|_| ()).unwrap_err();
+            eprintln!("  {what}: {error}");
+            assert!(error.contains(expected), "{what}: {error}");
+            assert!(error.starts_with("edited.lib"), "{what}: {error}");
+        }
+
+        // a file that does not parse
+        let error = read_case("garbled.lib").map(|_| ()).unwrap_err();
+        eprintln!("  garbled file: {error}");
+        assert!(error.contains("garbled.lib:"), "{error}");
+    }
+
+    #[test]
+    fn bands_split_at_their_edges() {
+        eprintln!("slew and load bands on both sides of each edge");
+        assert_eq!([0.01, 0.08, 0.0801, 0.5, 0.5001, 1.5].map(slew_band), [0, 0, 1, 1, 2, 2]);
+        assert_eq!([0.0005, 0.00329, 0.0033, 0.020, 0.0201, 0.14].map(load_band), [0, 0, 1, 1, 2, 2]);
+    }
+
+    #[test]
+    fn tables_are_judged_entry_by_entry() {
+        eprintln!("one table against direct values, with one entry past the bound");
+        let table = Table { index_1: vec![0.01, 1.0], index_2: vec![0.001, 0.05], values: vec![vec![0.1, 0.2], vec![0.3, 0.4]] };
+        let mut direct = BTreeMap::new();
+        direct.insert((0.01f64.to_bits(), 0.001f64.to_bits()), [0.1, 0.0, 0.0, 0.0]);
+        direct.insert((0.01f64.to_bits(), 0.05f64.to_bits()), [0.2049, 0.0, 0.0, 0.0]);
+        direct.insert((1.0f64.to_bits(), 0.001f64.to_bits()), [0.33, 0.0, 0.0, 0.0]);
+        direct.insert((1.0f64.to_bits(), 0.05f64.to_bits()), [0.41, 0.0, 0.0, 0.0]);
+        let limits = Limits { percent: 5.0, picoseconds: 2.0 };
+        let verdict = judge_table("cell_rise", "A -> Y", &table, &direct, 0, &limits).unwrap();
+        assert_eq!((verdict.entries, verdict.within, verdict.verdict.as_str()), (4, 3, "miss"));
+        assert_eq!((verdict.worst.slew, verdict.worst.load, verdict.worst.simulated), (1.0, 0.001, 0.33));
+        assert_eq!(verdict.bands.misses, [[0, 0, 0], [0, 0, 0], [1, 0, 0]]);
+        assert_eq!(verdict.bands.entries, [[1, 0, 1], [0, 0, 0], [1, 0, 1]]);
+
+        // an entry with no direct run fails
+        direct.remove(&(1.0f64.to_bits(), 0.05f64.to_bits()));
+        let error = judge_table("cell_rise", "A -> Y", &table, &direct, 0, &limits).unwrap_err();
+        assert!(error.contains("no direct run at 1 ns and 0.05 pF"), "{error}");
+    }
+
+    #[test]
+    fn scaled_arguments() {
+        eprintln!("LEVEL=FRAGMENT arguments");
+        assert_eq!(parse_scaled("2=a/b=c.lib").unwrap(), ("2".to_string(), PathBuf::from("a/b=c.lib")));
+        for bad in ["a.lib", "=a.lib", "1=", " =a.lib"] {
+            assert!(parse_scaled(bad).is_err(), "{bad}");
+        }
+    }
+}
