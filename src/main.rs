@@ -440,7 +440,7 @@ fn run(cli: Cli) -> Result<(), String> {
                 return Err("--commit is empty".to_string());
             }
             let targets = target_corners(&limits)?;
-            let run = audit::report::Run { command, commit, targets };
+            let run = audit::report::Run { command, commit, targets, verdicts: out_verdicts.display().to_string() };
             println!("{}", audit::report::run(&parts, &run, &out_verdicts, &out_report)?);
         }
         Command::Pins { kit_lib, cells } => {

@@ -185,6 +185,11 @@ fn audit_entry_agrees_with_a_second_run() {
                 misses.push(format!("{what} {name}"));
             }
         }
+
+        // the moved bench runs the very circuit that a bench loaded at the corner runs
+        if (moved[t] - audited).abs() > 1e-9 * audited.abs() {
+            misses.push(format!("moved bench {name} differs from the audit by {:e}", moved[t] - audited));
+        }
     }
     assert!(misses.is_empty(), "outside {} % of the second run: {misses:?}", BOUND * 100.0);
 }

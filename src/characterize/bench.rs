@@ -174,7 +174,9 @@ impl Bench {
     /// the deck it has loaded and takes the new supply by `alterparam` and the
     /// temperature by `option temp` before each run, because loading the
     /// device models again costs seconds. Points are cached under the deck of
-    /// the new corner, as a bench started there would cache them.
+    /// the new corner, as a bench started there would cache them, and the
+    /// settling window starts again from its first length, because a longer
+    /// window also lengthens the time step and moves the figures by up to 0.07 %.
     pub fn set_corner(&mut self, corner: &Corner) -> Result<(), String> {
         if corner.process != self.corner.process {
             return Err(format!(
@@ -184,6 +186,7 @@ impl Bench {
         }
         self.deck = arc_deck(&self.cell, &self.netlist, &self.models, &self.ports, &self.inputs, &self.outputs, corner);
         self.corner = corner.clone();
+        self.settle_scale = 1.0;
         Ok(())
     }
 

@@ -278,6 +278,8 @@ pub fn parse_scaled(text: &str) -> Result<(String, PathBuf), String> {
 
 /// Read and check every input, then simulate every index point once and judge each level
 pub fn run(job: &Job) -> Result<Part, String> {
+    let corner = Corner::resolve(&job.limits, &job.corner)?;
+    let limits = Limits::read(&job.limits)?;
     let kit_file = job.kit_lib.display().to_string();
     let kit = liberty::parse_file(&job.kit_lib).map_err(|e| e.to_string())?;
     let header = KitHeader::read(&kit, &kit_file)?;
@@ -289,8 +291,6 @@ pub fn run(job: &Job) -> Result<Part, String> {
     if arcs.is_empty() {
         return Err(format!("{kit_file}: pin {} of {} has no timing arc", job.pin, job.cell));
     }
-    let corner = Corner::resolve(&job.limits, &job.corner)?;
-    let limits = Limits::read(&job.limits)?;
 
     // scaled fragments
     if job.scaled.is_empty() {
@@ -545,6 +545,27 @@ mod tests {
         direct.remove(&(1.0f64.to_bits(), 0.05f64.to_bits()));
         let error = judge_table("cell_rise", "A -> Y", &table, &direct, 0, &limits).unwrap_err();
         assert!(error.contains("no direct run at 1 ns and 0.05 pF"), "{error}");
+    }
+
+    #[test]
+    fn unknown_corner_fails_first() {
+        eprintln!("a corner that is neither in the limits file nor of the kit's pattern stops the audit");
+        for name in ["tt_sixtyC_1v70", "nokit_025C_1v80"] {
+            let job = Job {
+                cell: "sky130_fd_sc_hd__inv_1".into(),
+                pin: "A".into(),
+                netlist: PathBuf::from("missing.spice"),
+                kit_lib: PathBuf::from("missing.lib"),
+                limits: PathBuf::from(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/lastcorner.limits.toml")),
+                corner: name.into(),
+                scaled: vec![("1".into(), Path::new(CASES).join("inv_1_tt_n40C_1v60.lib"))],
+                cache: std::env::temp_dir().join("lastcorner-audit-unused-cache"),
+                out: std::env::temp_dir().join("lastcorner-audit-unused.toml"),
+            };
+            let error = run(&job).map(|_| ()).unwrap_err();
+            eprintln!("  {error}");
+            assert!(error.contains(&format!("no corner {name}")) && error.contains("not of the form"), "{error}");
+        }
     }
 
     #[test]

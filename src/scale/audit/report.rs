@@ -38,11 +38,20 @@ pub struct VerdictsFile {
     pub verdict: Vec<Verdict>,
 }
 
+impl VerdictsFile {
+    pub fn read(path: &Path) -> Result<VerdictsFile, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+        toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e.to_string().trim_end()))
+    }
+}
+
 pub struct Run {
     pub command: String,
     pub commit: String,
     /// Corners of the limits file in its order; any other corner is an off-set corner
     pub targets: Vec<String>,
+    /// Verdicts file, as the report names it
+    pub verdicts: String,
 }
 
 /// Everything the parts hold, keyed for the report
@@ -178,8 +187,8 @@ An entry holds when it is within {} % or {} ps of the direct run, and an arc hol
     }
     out.push(String::new());
     out.push(format!(
-        "The {} jobs ran {} transients and read {} points from the cache. `reports/verdicts/` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level.",
-        merged.parts, merged.transients, merged.cached
+        "The {} jobs ran {} transients and read {} points from the cache. `{}` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level.",
+        merged.parts, merged.transients, merged.cached, run.verdicts
     ));
 
     for level in &levels {
@@ -217,14 +226,18 @@ An entry holds when it is within {} % or {} ps of the direct run, and an arc hol
         out.push(format!("| cell | table | {} |", corners.join(" | ")));
         out.push(format!("|---|---|{}", "---|".repeat(corners.len())));
         for cell in &cells {
-            for (t, table) in TABLES.iter().enumerate() {
+            for (t, table) in TABLES.iter().enumerate().map(|(t, name)| (Some(t), *name)).chain([(None, "all four")]) {
                 let mut row = format!("| {} | {table} |", short(cell));
                 for corner in &corners {
                     let (mut within, mut entries) = (0, 0);
                     for ((c, _, k, l), tables) in &merged.tables {
                         if c == cell && k == corner && l == level {
-                            within += tables[t].within;
-                            entries += tables[t].entries;
+                            let chosen = match t {
+                                Some(t) => &tables[t..=t],
+                                None => &tables[..],
+                            };
+                            within += chosen.iter().map(|v| v.within).sum::<usize>();
+                            entries += chosen.iter().map(|v| v.entries).sum::<usize>();
                         }
                     }
                     row.push_str(&format!(" {} |", share(within, entries)));
@@ -317,7 +330,10 @@ pub fn run(parts: &[PathBuf], run: &Run, verdicts_path: &Path, report_path: &Pat
     let report = markdown(&merged, run);
 
     // both files or neither
-    let temporary = |path: &Path| path.with_extension("partial");
+    if crate::files::same_file(verdicts_path, report_path) {
+        return Err(format!("{} is named for both the verdicts and the report", verdicts_path.display()));
+    }
+    let temporary = |path: &Path| PathBuf::from(format!("{}.partial", path.display()));
     for (path, text) in [(verdicts_path, &verdicts), (report_path, &report)] {
         if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
             std::fs::create_dir_all(parent).map_err(|e| format!("{}: {e}", parent.display()))?;
@@ -394,7 +410,12 @@ mod tests {
     }
 
     fn run() -> Run {
-        Run { command: "make scale-audit".into(), commit: "0000000".into(), targets: vec!["tt_n40C_1v60".into()] }
+        Run {
+            command: "make scale-audit".into(),
+            commit: "0000000".into(),
+            targets: vec!["tt_n40C_1v60".into()],
+            verdicts: "reports/verdicts/sample.toml".into(),
+        }
     }
 
     #[test]
@@ -428,6 +449,30 @@ mod tests {
     }
 
     #[test]
+    fn files_are_written_together_or_not_at_all() {
+        eprintln!("a garbled part leaves the files of the run before untouched");
+        let dir = std::env::temp_dir().join(format!("lastcorner-audit-report-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let good = dir.join("good.toml");
+        crate::scale::audit::write_part(&part("tt_n40C_1v60", "1", [0.5; 4]), &good).unwrap();
+        let (verdicts, report) = (dir.join("verdicts.toml"), dir.join("report.md"));
+        eprintln!("  {}", super::run(&[good.clone()], &run(), &verdicts, &report).unwrap());
+        let written = VerdictsFile::read(&verdicts).unwrap();
+        assert_eq!((written.commit.as_str(), written.verdict.len()), ("0000000", 1));
+        let before = (std::fs::read(&verdicts).unwrap(), std::fs::read(&report).unwrap());
+
+        let garbled = dir.join("garbled.toml");
+        std::fs::write(&garbled, "cell = \"sky130_fd_sc_hd__inv_1\"\npin = \n").unwrap();
+        for parts in [vec![good.clone(), garbled.clone()], vec![good.clone(), dir.join("missing.toml")]] {
+            let error = super::run(&parts, &run(), &verdicts, &report).unwrap_err();
+            eprintln!("  {error}");
+            assert!(error.contains(&parts[1].display().to_string()), "{error}");
+            assert_eq!((std::fs::read(&verdicts).unwrap(), std::fs::read(&report).unwrap()), before);
+        }
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    #[test]
     fn report_counts_levels_and_corners() {
         eprintln!("report of two levels at a target and an off-set corner");
         let parts = [
@@ -443,6 +488,7 @@ mod tests {
         assert!(text.contains("At the target corners 93.8 % of entries hold (15 of 16), and 0 of 1 arc and corner pairs"), "{text}");
         assert!(text.contains("At the off-set corners 100.0 % of entries hold (16 of 16), and 1 of 1 pairs"), "{text}");
         assert!(text.contains("| inv_1 | cell_rise | 75.0 | 100.0 |"), "{text}");
+        assert!(text.contains("| inv_1 | all four | 93.8 | 100.0 |"), "{text}");
         assert!(text.contains("| up to 80 ps | 1 of 32 (3.1 %) |"), "{text}");
         assert!(text.contains("The 3 jobs ran 30 transients and read 6 points"), "{text}");
         assert!(text.contains("## Level 2"), "{text}");

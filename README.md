@@ -32,8 +32,21 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `make model` | `build/model/DEVICE.toml` for the scaler, and the device and inversion reports |
 | `make scale` | `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` for the nine scaled corners, by level 1 only (not signed off yet) |
 | `make scale-measure` | scaled entries of inv_1 and buf_1 against direct ngspice runs at two corners |
+| `make fit-runs` | `build/VARIANT/fitruns/CELL.PIN.fitruns.toml`, the transients that the residual of level 2 is fitted on |
+| `make scale-audit` | every entry of the scaled fragments against direct ngspice runs, `reports/verdicts/VARIANT.toml` and `reports/scale-audit.md` |
 
 `CELL.stages.toml` holds the delay and 20-80 % slew of every stage of each arc, and the scaler works on these. The stages are the nets that switch on the sensitised path from the related pin to the output. They are found by a switch-level evaluation of the extracted netlist before and after the input edge, with the side inputs held, so the S arc of mux2_1 with A0 high and A1 low runs through the S inverter (a_505_21#) and with A0 low and A1 high it does not. `lastcorner characterize` stops with an error that names the net when a net floats or is joined to both supplies in that evaluation, when two switching gates turn on one path, or when the slowest side states of one table run through different stages.
+
+`make fit-runs` simulates inv_1, buf_1 and nand2_1 at the nine fit corners, which are 1.55, 1.70 and 2.00 V by -45, 60 and 130 C. None of them is a corner of the limits file, and `lastcorner fit-runs` refuses one that is. Each arc runs at five slews by five loads. These are the smallest and largest index points of each axis of its calibration table and three points between them, at the quarter points of the axis on a log scale. A point that lands within a quarter of its index interval (on a log scale) of an index point is moved to that distance, so no fit point lies on the grid. One job is one cell and related pin. It loads the device models once and moves its bench from corner to corner by setting the supply parameter and `option temp`. At one entry of inv_1 at tt_n40C_1v60 (`tests/audit_entry.rs`), the moved bench, a bench loaded at that corner and a separate `ngspice -b` run agree within 0.01 %.
+
+`make scale-audit` runs every index point of every table of the audited cells (`SCALE_AUDIT_CELLS`, inv_1, buf_1 and nand2_1 by default) at the nine target corners and at tt_000C_1v65 and tt_110C_1v85, which are neither target nor fit corners. The runs use the characteriser's bench on the extracted netlist, with every side state of each arc, and each table takes the slowest of them. Each scaled level (`SCALE_AUDIT_LEVELS`, 1 and 2 by default) is compared with the same direct runs, so `make scale-audit SCALE_AUDIT_LEVELS=1` judges level 1 alone. The fragments are read from `build/VARIANT/scaled/levelLEVEL/CORNER/CELL.lib`. One job is one cell, related pin and corner, and writes `build/VARIANT/audit/CELL.PIN.CORNER.toml`. `lastcorner audit-report` then merges these parts. An entry holds within 5 % or 2 ps of its direct run, and an arc holds at a corner when every entry of its four tables holds.
+
+| file | contents |
+|---|---|
+| `reports/verdicts/VARIANT.toml` | for each cell, arc, corner and level: pass or miss, the entry furthest outside the bound with its error, and a blake3 hash of the arc's values |
+| `reports/scale-audit.md` | share of entries within the bound by cell, table, corner and level, the arcs that hold on every entry, and the misses by slew band (up to 80 ps, 80 ps to 0.5 ns, above 0.5 ns) and load band (below 3.3 fF, 3.3 to 20 fF, above 20 fF) |
+
+The hash covers the `values` of cell_rise, cell_fall, rise_transition and fall_transition in that order, row by row, with every entry spelled as the fragment writes it. Blanks and line breaks do not count, so a reformatted file keeps its hash and a changed digit does not. Both files name the make command and the commit of the sources, with a note when the sources differ from it. Commit the two files and never the runs. The audit costs about as much as a direct characterisation of every corner, so it is not part of CI.
 
 `VARIANT=sample` (the default) holds the cells that CI builds. `VARIANT=full` holds all twelve cells of the design. ngspice results are cached in `build/cache/` under a hash of the deck with every included model and netlist file, the corner and the ngspice version, so a changed extraction or model file is simulated again. Each entry ends with a blake3 checksum over its key and its content. An entry that was edited, cut short or copied under another key's name stops the run with an error that names the file, and you remove that file to simulate the point again.
 
@@ -48,6 +61,9 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `lastcorner fit` | sweep the devices in ngspice and fit tau, V_T0, delta, Xk and alpha of equation 7 |
 | `lastcorner scale` | scale a calibration fragment to a target corner stage by stage, with equations 5 and 7 |
 | `lastcorner inversion` | find the supply at which each device's current is the same at two temperatures |
+| `lastcorner fit-runs` | simulate the fit points of one cell and related pin at the fit corners |
+| `lastcorner audit` | compare every entry of the scaled fragments of one cell and related pin with direct runs at one corner |
+| `lastcorner audit-report` | merge the audit parts into the verdicts file and the report |
 | `lastcorner lib fmt` | parse a Liberty file and write it back with a fixed layout |
 | `lastcorner lib edit` | set, add or delete attributes and groups by path, such as `cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing[related_pin=A]` |
 | `lastcorner lib subset` | keep named cells, pins or arcs |
