@@ -18,6 +18,10 @@ SCALE_AUDIT_PARTS = $(foreach cell,$(SCALE_AUDIT_CELLS),$(foreach pin,$(PINS_$(P
 SCALE_AUDIT_COMMAND = make scale-audit VARIANT=$(VARIANT) SCALE_AUDIT_CELLS="$(SCALE_AUDIT_CELLS)" \
 	SCALE_AUDIT_LEVELS="$(SCALE_AUDIT_LEVELS)"
 
+ifneq ($(filter $(FIT_RUN_CORNERS),$(SCALE_AUDIT_CORNERS)),)
+$(error the audit corners $(filter $(FIT_RUN_CORNERS),$(SCALE_AUDIT_CORNERS)) are fit corners too)
+endif
+
 .PHONY: fit-runs scale-audit
 
 fit-runs: $(FIT_RUNS)

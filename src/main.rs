@@ -439,7 +439,7 @@ fn run(cli: Cli) -> Result<(), String> {
             if commit.trim().is_empty() {
                 return Err("--commit is empty".to_string());
             }
-            let targets = target_corners(&limits)?;
+            let targets = Corner::names_in(&limits)?;
             let run = audit::report::Run { command, commit, targets, verdicts: out_verdicts.display().to_string() };
             println!("{}", audit::report::run(&parts, &run, &out_verdicts, &out_report)?);
         }
@@ -454,18 +454,6 @@ fn run(cli: Cli) -> Result<(), String> {
         Command::Lib { command } => run_lib(command)?,
     }
     Ok(())
-}
-
-/// Corner names of the limits file in its order
-fn target_corners(limits: &Path) -> Result<Vec<String>, String> {
-    let file = limits.display().to_string();
-    let text = std::fs::read_to_string(limits).map_err(|e| format!("{file}: {e}"))?;
-    let table: toml::Table = toml::from_str(&text).map_err(|e| format!("{file}: {e}"))?;
-    let corners = table.get("corner").and_then(|c| c.as_array()).ok_or_else(|| format!("{file}: no [[corner]] table"))?;
-    corners
-        .iter()
-        .map(|c| c.get("name").and_then(|n| n.as_str()).map(str::to_string).ok_or_else(|| format!("{file}: a corner has no name")))
-        .collect()
 }
 
 fn mode(lenient: bool) -> liberty::Mode {

@@ -6,7 +6,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::characterize::arcs::Arc;
 use crate::characterize::bench::Bench;
-use crate::characterize::cell::{write_atomic, ArcRun, CellView, StagesFile};
+use crate::characterize::cell::{write_atomic, ArcRun, ArcStages, CellView, StagesFile};
 use crate::characterize::header::{Corner, KitHeader};
 use crate::characterize::netlist::Subckt;
 use crate::liberty;
@@ -108,17 +108,17 @@ pub fn axis(index: &[f64], name: &str) -> Result<Vec<f64>, String> {
 
 /// A corner name of the fit, which must be none of the limits file's corners
 fn fit_corner(limits: &std::path::Path, name: &str) -> Result<Corner, String> {
-    if Corner::from_limits(limits, name).is_ok() {
+    if Corner::names_in(limits)?.iter().any(|listed| listed == name) {
         return Err(format!(
             "{name} is a corner of {}, and the fit runs stay off the calibration and target corners",
             limits.display()
         ));
     }
-    Corner::resolve(limits, name)
+    Corner::from_name(name)
 }
 
 /// The stages file's arc that matches an arc of the kit's functions
-fn stages_arc<'a>(stages: &'a StagesFile, arc: &Arc, file: &str) -> Result<&'a crate::characterize::cell::ArcStages, String> {
+fn stages_arc<'a>(stages: &'a StagesFile, arc: &Arc, file: &str) -> Result<&'a ArcStages, String> {
     stages
         .arc
         .iter()
@@ -336,5 +336,9 @@ mod tests {
         let corner = fit_corner(limits, "tt_n45C_1v55").unwrap();
         assert_eq!((corner.vdd, corner.temp), (1.55, -45.0));
         assert!(fit_corner(limits, "tt_sixtyC_1v70").is_err());
+
+        // a limits file that cannot be read stops the run rather than letting every name through
+        let error = fit_corner(std::path::Path::new("missing.limits.toml"), "tt_n45C_1v55").unwrap_err();
+        assert!(error.starts_with("missing.limits.toml"), "{error}");
     }
 }

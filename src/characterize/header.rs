@@ -261,6 +261,21 @@ impl Corner {
         Err(format!("{file}: no corner {name}"))
     }
 
+    /// Names of the limits file's corners in its order
+    pub fn names_in(path: &std::path::Path) -> Result<Vec<String>, String> {
+        let file = path.display().to_string();
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{file}: {e}"))?;
+        let table: toml::Table = toml::from_str(&text).map_err(|e| format!("{file}: {e}"))?;
+        let corners =
+            table.get("corner").and_then(|c| c.as_array()).ok_or_else(|| format!("{file}: no [[corner]] table"))?;
+        corners
+            .iter()
+            .map(|c| {
+                c.get("name").and_then(|n| n.as_str()).map(str::to_string).ok_or_else(|| format!("{file}: a corner has no name"))
+            })
+            .collect()
+    }
+
     /// A corner of the limits file, or one named by the kit's pattern, such as
     /// tt_n45C_1v55 or tt_110C_1v85, for the fit and audit corners that no
     /// limits file lists

@@ -46,7 +46,7 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `reports/verdicts/VARIANT.toml` | for each cell, arc, corner and level: pass or miss, the entry furthest outside the bound with its error, and a blake3 hash of the arc's values |
 | `reports/scale-audit.md` | share of entries within the bound by cell, table, corner and level, the arcs that hold on every entry, and the misses by slew band (up to 80 ps, 80 ps to 0.5 ns, above 0.5 ns) and load band (below 3.3 fF, 3.3 to 20 fF, above 20 fF) |
 
-The hash covers the `values` of cell_rise, cell_fall, rise_transition and fall_transition in that order, row by row, with every entry spelled as the fragment writes it. Blanks and line breaks do not count, so a reformatted file keeps its hash and a changed digit does not. Both files name the make command and the commit of the sources, with a note when the sources differ from it. Commit the two files and never the runs. The audit costs about as much as a direct characterisation of every corner, so it is not part of CI.
+The hash covers the `values` of cell_rise, cell_fall, rise_transition and fall_transition in that order, row by row, with every entry spelled as the fragment writes it. Blanks and line breaks do not count, so a reformatted file keeps its hash, while a changed digit or a number spelled otherwise changes it. Both files name the make command and the commit of the sources, with a note when the sources differ from it. Commit the two files and never the runs. The audit costs about as much as a direct characterisation of every corner, so it is not part of CI.
 
 `VARIANT=sample` (the default) holds the cells that CI builds. `VARIANT=full` holds all twelve cells of the design. ngspice results are cached in `build/cache/` under a hash of the deck with every included model and netlist file, the corner and the ngspice version, so a changed extraction or model file is simulated again. Each entry ends with a blake3 checksum over its key and its content. An entry that was edited, cut short or copied under another key's name stops the run with an error that names the file, and you remove that file to simulate the point again.
 
