@@ -1,4 +1,5 @@
 //! Scaling to other corners
+pub mod audit;
 pub mod device;
 pub mod calibrate;
 pub mod level2;
