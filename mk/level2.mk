@@ -26,3 +26,42 @@ $(THRESHOLD_DIR)/$(PREFIX)$(1).$(2).toml: $(BUILD)/extract/$(PREFIX)$(1).spice $
 endef
 
 $(foreach cell,$(SCALE_LEVEL2_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)),$(eval $(call threshold_rule,$(cell),$(pin)))))
+
+# The residual of each cell, fitted on its fit runs and written beside its stages
+fit_runs_files = $(foreach pin,$(PINS_$(PREFIX)$(1)),$(BUILD)/fitruns/$(PREFIX)$(1).$(pin).fitruns.toml)
+
+define residual_rule
+$(SCALE_FROM)/$(PREFIX)$(1).residual.toml: $(SCALE_FROM)/$(PREFIX)$(1).stages.toml $(SCALE_FROM)/$(PREFIX)$(1).lib \
+		$(call threshold_files,$(1)) $(call fit_runs_files,$(1)) $(MODEL_DIR)/fit.stamp $(SCALE_LIMITS) $(LASTCORNER)
+	@echo "residual $(1)"
+	@$(LASTCORNER) residual --stages $(SCALE_FROM)/$(PREFIX)$(1).stages.toml --lib $(SCALE_FROM)/$(PREFIX)$(1).lib \
+		--models $(MODEL_DIR) --limits $(SCALE_LIMITS) $(addprefix --thresholds ,$(call threshold_files,$(1))) \
+		$(addprefix --runs ,$(call fit_runs_files,$(1))) --cubic --out $$@
+endef
+
+# Scaled fragments of both levels at every target and audit corner. Level 2
+# reads the stack fits of make model, so it waits for the whole fit.
+define scaled_rule
+$(BUILD)/scaled/level1/$(2)/$(PREFIX)$(1).lib: $(SCALE_FROM)/$(PREFIX)$(1).lib $(SCALE_FROM)/$(PREFIX)$(1).stages.toml \
+		$(SCALE_FITS) $(SCALE_LIMITS) $(LASTCORNER)
+	@mkdir -p $$(@D)
+	@$(LASTCORNER) scale --level 1 --stages $(SCALE_FROM)/$(PREFIX)$(1).stages.toml --lib $(SCALE_FROM)/$(PREFIX)$(1).lib \
+		--models $(MODEL_DIR) --corner $(2) --limits $(SCALE_LIMITS) --out $$@ > /dev/null
+$(BUILD)/scaled/level2/$(2)/$(PREFIX)$(1).lib: $(SCALE_FROM)/$(PREFIX)$(1).lib $(SCALE_FROM)/$(PREFIX)$(1).stages.toml \
+		$(SCALE_FROM)/$(PREFIX)$(1).residual.toml $(call threshold_files,$(1)) $(MODEL_DIR)/fit.stamp \
+		$(SCALE_LIMITS) $(LASTCORNER)
+	@mkdir -p $$(@D)
+	@$(LASTCORNER) scale --level 2 --stages $(SCALE_FROM)/$(PREFIX)$(1).stages.toml --lib $(SCALE_FROM)/$(PREFIX)$(1).lib \
+		--models $(MODEL_DIR) --corner $(2) --limits $(SCALE_LIMITS) \
+		$(addprefix --thresholds ,$(call threshold_files,$(1))) --residual $(SCALE_FROM)/$(PREFIX)$(1).residual.toml \
+		--out $$@ > $$@.report
+endef
+
+SCALED_CORNERS := $(SCALE_CORNERS) $(SCALE_OFFSET_CORNERS)
+.PHONY: scaled residuals
+residuals: $(foreach cell,$(SCALE_LEVEL2_CELLS),$(SCALE_FROM)/$(PREFIX)$(cell).residual.toml)
+scaled: $(foreach level,1 2,$(foreach corner,$(SCALED_CORNERS),$(foreach cell,$(SCALE_LEVEL2_CELLS), \
+	$(BUILD)/scaled/level$(level)/$(corner)/$(PREFIX)$(cell).lib)))
+
+$(foreach cell,$(SCALE_LEVEL2_CELLS),$(eval $(call residual_rule,$(cell))))
+$(foreach cell,$(SCALE_LEVEL2_CELLS),$(foreach corner,$(SCALED_CORNERS),$(eval $(call scaled_rule,$(cell),$(corner)))))

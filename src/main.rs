@@ -122,6 +122,31 @@ enum Command {
         #[arg(long)]
         residual: Option<PathBuf>,
     },
+    /// Fit the level-2 residual of a cell on its fit runs, beside its stages
+    Residual {
+        /// Stage tables written beside the fragment by characterize
+        #[arg(long)]
+        stages: PathBuf,
+        /// Calibration fragment
+        #[arg(long)]
+        lib: PathBuf,
+        /// Folder of the device and stack fits
+        #[arg(long)]
+        models: PathBuf,
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        /// Switching thresholds of `lastcorner threshold`, one file for each related pin
+        #[arg(long)]
+        thresholds: Vec<PathBuf>,
+        /// Fit runs of `lastcorner fit-runs`, one file for each related pin
+        #[arg(long)]
+        runs: Vec<PathBuf>,
+        /// Add the cubic slew and load terms S^3, S^2*x and S*x^2 to a table whose fit misses its own points
+        #[arg(long)]
+        cubic: bool,
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Switching threshold V_M and crossover current I_M of every stage, from DC sweeps
     Threshold {
         #[arg(long)]
@@ -471,6 +496,14 @@ fn run(cli: Cli) -> Result<(), String> {
             let calibration = Corner::from_limits(&limits, &calibration)?;
             let job = threshold::Job { cell, pin, netlist, kit_lib, calibration, corners, cache, out };
             println!("{}", threshold::run(&job)?);
+        }
+        Command::Residual { stages, lib, models, limits, thresholds, runs, cubic, out } => {
+            let mut inputs = vec![stages.as_path(), lib.as_path(), limits.as_path()];
+            inputs.extend(thresholds.iter().map(PathBuf::as_path));
+            inputs.extend(runs.iter().map(PathBuf::as_path));
+            refuse_overwrite(&[&out], &inputs)?;
+            let job = scale::calibrate::Job { stages, lib, models, limits, thresholds, runs, out, cubic };
+            println!("{}", scale::calibrate::run(&job)?);
         }
         Command::FitRuns { cell, pin, netlist, kit_lib, limits, stages, corners, cache, out } => {
             refuse_overwrite(&[&out], &[&netlist, &kit_lib, &limits, &stages])?;

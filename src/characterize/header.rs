@@ -280,10 +280,11 @@ impl Corner {
     /// tt_n45C_1v55 or tt_110C_1v85, for the fit and audit corners that no
     /// limits file lists
     pub fn resolve(path: &std::path::Path, name: &str) -> Result<Corner, String> {
-        match Corner::from_limits(path, name) {
-            Ok(corner) => Ok(corner),
-            Err(listed) => Corner::from_name(name).map_err(|named| format!("{listed}, and {named}")),
+        // a limits file that cannot be read stops here, and never falls back on the name
+        if Corner::names_in(path)?.iter().any(|listed| listed == name) {
+            return Corner::from_limits(path, name);
         }
+        Corner::from_name(name).map_err(|named| format!("{}: no corner {name}, and {named}", path.display()))
     }
 
     /// Process, temperature and supply read from a name of the kit's pattern
@@ -363,5 +364,11 @@ mod corner_tests {
         assert_eq!((named.vdd, named.temp), (1.7, 60.0));
         let error = Corner::resolve(limits, "tt_sixtyC_1v70").unwrap_err();
         assert!(error.contains("no corner tt_sixtyC_1v70") && error.contains("not of the form"), "{error}");
+
+        eprintln!("an unreadable limits file fails even for a name of the pattern");
+        let missing = std::path::Path::new("tests/cases/absent.limits.toml");
+        assert!(Corner::resolve(missing, "tt_060C_1v70").unwrap_err().contains("absent.limits.toml"));
+        let garbled = std::path::Path::new("tests/cases/liberty/small.lib");
+        assert!(Corner::resolve(garbled, "tt_060C_1v70").is_err());
     }
 }

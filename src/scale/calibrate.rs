@@ -54,6 +54,8 @@ pub struct ArcFit<'a> {
     pub sweeps_file: &'a str,
     pub limits: &'a Limits,
     pub basis: &'a Basis,
+    /// Wider basis for a table that the first cannot fit
+    pub wider: Option<&'a Basis>,
 }
 
 /// Fit points of one edge's delay and slew tables: ngspice against the law without residual
@@ -107,9 +109,17 @@ pub fn fit_arc(fit: &ArcFit, arc: &ArcStages, runs: &[RunPoint]) -> Result<(Vec<
                 "{} from {} ({}), {} input, {table}",
                 arc.output, arc.related_pin, arc.timing_sense, edge.input
             );
-            let residual = Residual::solve(&points, fit.basis, fit.limits, &label)?;
-            let reports = residual.reports(&points);
-            if let Err(miss) = crate::scale::residual::check_reports(&reports, fit.limits, &label) {
+            let mut residual = Residual::solve(&points, fit.basis, fit.limits, &label)?;
+            let mut reports = residual.reports(&points);
+            let mut checked = crate::scale::residual::check_reports(&reports, fit.limits, &label);
+
+            // take the cubic terms only where the quadratic basis misses its own points
+            if let (Err(_), Some(wider)) = (&checked, fit.wider) {
+                residual = Residual::solve(&points, wider, fit.limits, &label)?;
+                reports = residual.reports(&points);
+                checked = crate::scale::residual::check_reports(&reports, fit.limits, &label);
+            }
+            if let Err(miss) = checked {
                 misses.push(miss);
             }
             entries.push(FitEntry {
@@ -151,4 +161,128 @@ pub fn residual_at(
             format!("no residual of {} from {} ({}), {} input, {table}", arc.output, arc.related_pin, arc.timing_sense, edge.input)
         })?;
     Ok(entry.residual.value(slew, load, vdd, temp, l))
+}
+
+pub struct Job {
+    pub stages: std::path::PathBuf,
+    pub lib: std::path::PathBuf,
+    pub models: std::path::PathBuf,
+    pub limits: std::path::PathBuf,
+    pub thresholds: Vec<std::path::PathBuf>,
+    pub runs: Vec<std::path::PathBuf>,
+    pub out: std::path::PathBuf,
+    pub cubic: bool,
+}
+
+/// Fit the residual of every arc of a cell and write it beside its stages
+pub fn run(job: &Job) -> Result<String, String> {
+    use crate::characterize::cell::StagesFile;
+    use crate::characterize::fit_runs::FitRunsFile;
+    use crate::characterize::header::{Corner, KitHeader};
+    use crate::scale::residual::ResidualFile;
+
+    let source = job.stages.display().to_string();
+    let stages = StagesFile::read(&job.stages)?;
+    crate::scale::stage::check(&stages, &source)?;
+    let limits = Limits::read(&job.limits)?;
+    let calibration = Point::of(&Corner::from_limits(&job.limits, &stages.corner)?);
+    let fragment = crate::liberty::read_own(&job.lib)?;
+    let ramp = crate::scale::ramp_per_slew(&KitHeader::read(&fragment, &job.lib.display().to_string())?, &source)?;
+
+    // networks of every stage
+    let mut names = Vec::new();
+    for stage in stages.arc.iter().flat_map(|a| &a.edges).flat_map(|e| &e.stages) {
+        names.push(crate::scale::level2::network_of(stage).map_err(|e| format!("{source}: {e}"))?);
+    }
+    let networks = Networks::read(&job.models, names.iter().map(String::as_str), calibration)?;
+
+    // sweeps and runs of each related pin
+    let mut sweeps = Vec::new();
+    for path in &job.thresholds {
+        let file = ThresholdFile::read(path)?;
+        if file.cell != stages.cell {
+            return Err(format!("{}: sweeps of {}, but the stages are of {}", path.display(), file.cell, stages.cell));
+        }
+        sweeps.push((path.display().to_string(), file));
+    }
+    let mut runs = Vec::new();
+    for path in &job.runs {
+        let file = FitRunsFile::read(path)?;
+        if file.cell != stages.cell || file.calibration != stages.corner {
+            return Err(format!(
+                "{}: runs of {} against {}, but the stages are of {} at {}",
+                path.display(),
+                file.cell,
+                file.calibration,
+                stages.cell,
+                stages.corner
+            ));
+        }
+        runs.push((path.display().to_string(), file));
+    }
+
+    // fit every arc
+    let basis = Basis::new(false);
+    let wider = Basis::new(true);
+    let mut fits = Vec::new();
+    let mut misses = Vec::new();
+    let mut report = Vec::new();
+    for arc in &stages.arc {
+        let name = format!("arc {} -> {} ({})", arc.related_pin, arc.output, arc.timing_sense);
+        let (sweeps_file, sweep) = sweeps
+            .iter()
+            .find(|(_, file)| file.pin == arc.related_pin)
+            .ok_or_else(|| format!("{source}: {name}: no switching thresholds of pin {} were given", arc.related_pin))?;
+        let (runs_file, found) = runs
+            .iter()
+            .find_map(|(path, file)| {
+                file.arc
+                    .iter()
+                    .find(|a| {
+                        a.related_pin == arc.related_pin && a.output == arc.output && a.timing_sense == arc.timing_sense
+                    })
+                    .map(|a| (path, a))
+            })
+            .ok_or_else(|| format!("{source}: {name}: no fit runs were given"))?;
+        let points: Vec<RunPoint> = found
+            .run
+            .iter()
+            .map(|r| RunPoint {
+                corner: r.corner.clone(),
+                vdd: r.vdd,
+                temp: r.temp,
+                slew: r.slew,
+                load: r.load,
+                cell_rise: r.cell_rise,
+                cell_fall: r.cell_fall,
+                rise_transition: r.rise_transition,
+                fall_transition: r.fall_transition,
+            })
+            .collect();
+        let fit = ArcFit {
+            networks: &networks,
+            calibration,
+            ramp_per_slew: ramp,
+            sweeps: sweep,
+            sweeps_file,
+            limits: &limits,
+            basis: &basis,
+            wider: job.cubic.then_some(&wider),
+        };
+        let (entries, missed) = fit_arc(&fit, arc, &points).map_err(|e| format!("{runs_file}: {name}: {e}"))?;
+        for entry in &entries {
+            report.push(entry.summary(&limits)?);
+        }
+        fits.extend(entries);
+        misses.extend(missed);
+    }
+
+    // a fit that cannot reach its own points stops the cell, and nothing is written
+    if !misses.is_empty() {
+        return Err(format!("{}\n{} fits miss their own points:\n{}", report.join("\n"), misses.len(), misses.join("\n")));
+    }
+    let file = ResidualFile { cell: stages.cell.clone(), limits, fits };
+    file.write(&job.out, "lastcorner residual")?;
+    report.push(format!("{}: {} fits written", job.out.display(), file.fits.len()));
+    Ok(report.join("\n"))
 }

@@ -180,6 +180,22 @@ fn along(values: &[f64], place: Place) -> f64 {
     between(values[place.lower], values[place.lower + 1], place.fraction)
 }
 
+/// The points of a stage record whose input ramps rise from the last one down.
+/// The ramp into a later stage barely moves with the fastest arc inputs and can
+/// even fall a little there, so those points say nothing of how the stage
+/// follows its own input ramp, and a lookup below them reads the first kept
+/// interval.
+pub fn rising_part(ramps: &[f64], values: &[f64]) -> (Vec<f64>, Vec<f64>) {
+    let mut kept: Vec<usize> = Vec::with_capacity(ramps.len());
+    for index in (0..ramps.len()).rev() {
+        if kept.last().map_or(true, |&later| ramps[index] < ramps[later]) {
+            kept.push(index);
+        }
+    }
+    kept.reverse();
+    (kept.iter().map(|&i| ramps[i]).collect(), kept.iter().map(|&i| values[i]).collect())
+}
+
 /// One stage at one point of the arc
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct StagePoint {
@@ -271,11 +287,19 @@ impl Law<'_> {
                         0 => rows.iter().map(|s| s * self.ramp_per_slew).collect(),
                         _ => edge.stages[k - 1].slew.iter().map(|row| row[j] * self.ramp_per_slew).collect(),
                     };
-                    let found = place(&ramps, read).map_err(|e| {
+                    let values: Vec<f64> = table.iter().map(|row| row[j]).collect();
+                    let (ramps, values) = rising_part(&ramps, &values);
+                    let mut found = place(&ramps, read).map_err(|e| {
                         format!("stage {} ({}), input ramps of {}: {e}", k + 1, stage.node, entry(arc, 0, j))
                     })?;
                     outside |= found.outside;
-                    let values: Vec<f64> = table.iter().map(|row| row[j]).collect();
+
+                    // a later stage asked for a ramp faster than any it was given takes its
+                    // fastest record, because its delay flattens there and a line drawn
+                    // down from the first interval is no measurement
+                    if k > 0 && read < ramps[0] {
+                        found = Place { lower: 0, fraction: 0.0, outside: true };
+                    }
                     at_columns[side] = along(&values, found);
                 }
                 Ok(between(at_columns[0], at_columns[1], column.fraction))
@@ -565,6 +589,20 @@ mod tests {
         assert!((threshold_offset(Edge::Rise, 0.3, 1.0, 1.6) - 0.3 * (1.0 / 1.6 - 0.5)).abs() < 1e-15);
         assert!((threshold_offset(Edge::Fall, 0.3, 1.0, 1.6) + 0.3 * (1.0 / 1.6 - 0.5)).abs() < 1e-15);
         assert_eq!(threshold_offset(Edge::Rise, 0.3, 0.8, 1.6), 0.0);
+    }
+
+    #[test]
+    fn rising_part_drops_ramps_that_do_not_rise() {
+        eprintln!("ramps into a later stage that fall at the fast end are left out");
+        let (ramps, values) = rising_part(&[16.34, 16.30, 19.32, 28.42], &[1.0, 2.0, 3.0, 4.0]);
+        assert_eq!(ramps, vec![16.30, 19.32, 28.42]);
+        assert_eq!(values, vec![2.0, 3.0, 4.0]);
+        let (ramps, _) = rising_part(&[1.0, 2.0, 2.0, 3.0], &[0.0; 4]);
+        assert_eq!(ramps, vec![1.0, 2.0, 3.0]);
+        let (ramps, _) = rising_part(&[1.0, 2.0, 3.0], &[0.0; 3]);
+        assert_eq!(ramps, vec![1.0, 2.0, 3.0]);
+        let (ramps, values) = rising_part(&[3.0, 2.0, 1.0], &[7.0, 8.0, 9.0]);
+        assert_eq!((ramps, values), (vec![1.0], vec![9.0]));
     }
 
     #[test]
