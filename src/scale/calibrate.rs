@@ -286,3 +286,181 @@ pub fn run(job: &Job) -> Result<String, String> {
     report.push(format!("{}: {} fits written", job.out.display(), file.fits.len()));
     Ok(report.join("\n"))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterize::threshold::{CornerRecord, PartRecord, StageRecord};
+    use crate::scale::level2::fixtures::{buffer, networks};
+    use crate::scale::level2::StageThreshold;
+
+    const CORNERS: [(f64, f64); 9] =
+        [(1.55, -45.0), (1.55, 60.0), (1.55, 130.0), (1.7, -45.0), (1.7, 60.0), (1.7, 130.0), (2.0, -45.0), (2.0, 60.0), (2.0, 130.0)];
+
+    fn name(vdd: f64, temp: f64) -> String {
+        crate::characterize::threshold::corner_at(vdd, temp).unwrap().name
+    }
+
+    /// Sweeps of the buffer's two stages, with V_M and l that move with the corner
+    fn sweeps() -> ThresholdFile {
+        let record = |name: String, vdd: f64, temp: f64| CornerRecord {
+            name,
+            process: "tt".into(),
+            vdd,
+            temp,
+            part: vec![PartRecord {
+                output: "X".into(),
+                related_pin: "A".into(),
+                timing_sense: "positive_unate".into(),
+                side: "none".into(),
+                input_edge: "rise".into(),
+                stage: ["a_27_47#", "X"]
+                    .iter()
+                    .map(|net| StageRecord {
+                        net: net.to_string(),
+                        input: "A".into(),
+                        vm_v: 0.8 * vdd / 1.8 + 0.0002 * (temp - 25.0),
+                        im_ua: 5.0,
+                        ground_ua: 5.0,
+                        l: (3.0 * (1.8 - vdd) - 0.012 * (temp - 25.0)).exp() - 1.0,
+                    })
+                    .collect(),
+            }],
+        };
+        let mut corner = vec![record("tt_025C_1v80".into(), 1.8, 25.0)];
+        corner.extend(CORNERS.iter().map(|&(vdd, temp)| record(name(vdd, temp), vdd, temp)));
+        ThresholdFile {
+            cell: "sky130_fd_sc_hd__buf_1".into(),
+            pin: "A".into(),
+            calibration: "tt_025C_1v80".into(),
+            sweep_step_v: 0.001,
+            corner,
+        }
+    }
+
+    fn limits() -> Limits {
+        Limits { percent: 5.0, picoseconds: 2.0 }
+    }
+
+    /// Runs on a 5 by 5 grid inside the buffer's tables, their rising delay the
+    /// law plus an extra part that `extra` gives
+    fn runs(extra: impl Fn(f64, f64, f64, f64) -> f64) -> Vec<RunPoint> {
+        let arc = buffer();
+        let networks = networks();
+        let sweeps = sweeps();
+        let mut runs = Vec::new();
+        for &(vdd, temp) in &CORNERS {
+            let law = Law {
+                networks: &networks,
+                calibration: Point { vdd: 1.8, theta: 298.15 },
+                target: Point { vdd, theta: temp + KELVIN },
+                ramp_per_slew: 1.0 / 0.6,
+            };
+            let (thresholds, _) = thresholds_of(&sweeps, "s", &name(vdd, temp), &arc, &arc.edges[0]).unwrap();
+            for slew in [0.02, 0.05, 0.1, 0.2, 0.35] {
+                for load in [0.0012, 0.002, 0.004, 0.006, 0.009] {
+                    let found = law.edge_at(&arc, &arc.edges[0], slew, load, &thresholds).unwrap();
+                    runs.push(RunPoint {
+                        corner: name(vdd, temp),
+                        vdd,
+                        temp,
+                        slew,
+                        load,
+                        cell_rise: found.delay + extra(slew, load, vdd, temp),
+                        cell_fall: 0.0,
+                        rise_transition: found.slew,
+                        fall_transition: 0.0,
+                    });
+                }
+            }
+        }
+        runs
+    }
+
+    fn fit(runs: &[RunPoint], wider: bool) -> (Vec<FitEntry>, Vec<String>) {
+        let networks = networks();
+        let sweeps = sweeps();
+        let limits = limits();
+        let (basis, cubic) = (Basis::new(false), Basis::new(true));
+        let fit = ArcFit {
+            networks: &networks,
+            calibration: Point { vdd: 1.8, theta: 298.15 },
+            ramp_per_slew: 1.0 / 0.6,
+            sweeps: &sweeps,
+            sweeps_file: "s",
+            limits: &limits,
+            basis: &basis,
+            wider: wider.then_some(&cubic),
+        };
+        fit_arc(&fit, &buffer(), runs).unwrap()
+    }
+
+    #[test]
+    fn runs_on_the_law_give_a_zero_residual() {
+        eprintln!("runs that equal the law leave nothing for the residual");
+        let (entries, misses) = fit(&runs(|_, _, _, _| 0.0), true);
+        assert!(misses.is_empty(), "{misses:?}");
+        assert_eq!(entries.len(), 2);
+        for entry in &entries {
+            assert_eq!(entry.residual.basis.size(), 42, "{}", entry.label());
+            assert!(entry.residual.coefficients.iter().all(|c| c.abs() < 1e-9), "{}", entry.label());
+        }
+        assert_eq!((entries[0].table.as_str(), entries[1].table.as_str()), ("cell_rise", "rise_transition"));
+    }
+
+    #[test]
+    fn a_part_in_the_basis_comes_back_at_a_target() {
+        eprintln!("an extra delay of 8 ps * S/ns * v, off the fit corners at 1.60 V and 0.1 ns");
+        let (entries, misses) = fit(&runs(|slew, _, vdd, _| 0.008 * slew * (vdd - 1.8) / 0.2), false);
+        assert!(misses.is_empty(), "{misses:?}");
+        let arc = buffer();
+        let value = residual_at(&entries, &arc, &arc.edges[0], "cell_rise", 0.1, 0.003, 1.6, 25.0, 0.4).unwrap();
+        let hand = 0.008 * 0.1 * (1.6 - 1.8) / 0.2;
+        eprintln!("  residual {:.6} ps against {:.6} ps by hand", value * 1e3, hand * 1e3);
+        assert!((value - hand).abs() < 1e-9);
+        let error = residual_at(&entries, &arc, &arc.edges[0], "cell_fall", 0.1, 0.003, 1.6, 25.0, 0.4).unwrap_err();
+        assert!(error.contains("no residual") && error.contains("cell_fall"), "{error}");
+    }
+
+    #[test]
+    fn cubic_terms_only_where_the_quadratic_basis_misses() {
+        eprintln!("a cubic slew part beyond the quadratic basis takes the wider basis on its table alone");
+        let extra = |slew: f64, _: f64, vdd: f64, _: f64| 0.8 * (slew - 0.15).powi(3) * (vdd - 1.8) / 0.2 * 40.0;
+        let (entries, misses) = fit(&runs(extra), false);
+        eprintln!("  quadratic basis alone: {} fits miss", misses.len());
+        assert_eq!(misses.len(), 1, "{misses:?}");
+        assert!(misses[0].contains("cell_rise"), "{}", misses[0]);
+        let (entries_wide, misses_wide) = fit(&runs(extra), true);
+        assert!(misses_wide.is_empty(), "{misses_wide:?}");
+        let size = |entries: &[FitEntry], table: &str| {
+            entries.iter().find(|e| e.table == table).unwrap().residual.basis.size()
+        };
+        assert_eq!((size(&entries, "cell_rise"), size(&entries_wide, "cell_rise")), (42, 63));
+        assert_eq!(size(&entries_wide, "rise_transition"), 42);
+    }
+
+    #[test]
+    fn garbled_runs_fail() {
+        eprintln!("a run at a corner without sweeps and a table name off the list fail");
+        let mut bad = runs(|_, _, _, _| 0.0);
+        bad[3].corner = "tt_099C_1v99".into();
+        let networks = networks();
+        let sweeps = sweeps();
+        let limits = limits();
+        let basis = Basis::new(false);
+        let fit = ArcFit {
+            networks: &networks,
+            calibration: Point { vdd: 1.8, theta: 298.15 },
+            ramp_per_slew: 1.0 / 0.6,
+            sweeps: &sweeps,
+            sweeps_file: "s",
+            limits: &limits,
+            basis: &basis,
+            wider: None,
+        };
+        let error = fit_arc(&fit, &buffer(), &bad).unwrap_err();
+        assert!(error.contains("no sweep at tt_099C_1v99"), "{error}");
+        assert!(bad[0].value("cell_middle").is_err());
+        let _ = StageThreshold { calibration: 0.0, target: 0.0 };
+    }
+}

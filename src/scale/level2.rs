@@ -381,11 +381,11 @@ pub fn table_rows(arc: &ArcStages) -> Result<Vec<usize>, String> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod fixtures {
     use super::*;
     use crate::scale::device::{Calibration, Parameters};
 
-    fn device(polarity: &str, edge: Edge, vt: f64, delta: f64, xk: f64, alpha: f64) -> Device {
+    pub fn device(polarity: &str, edge: Edge, vt: f64, delta: f64, xk: f64, alpha: f64) -> Device {
         Device {
             file: format!("{polarity}.toml"),
             name: None,
@@ -396,20 +396,20 @@ mod tests {
         }
     }
 
-    fn networks() -> Networks {
+    pub fn networks() -> Networks {
         Networks::from_devices([
             ("nfet_01v8".to_string(), device("N", Edge::Fall, 0.6, 0.001, 0.8, 1.5)),
             ("pfet_01v8_hvt".to_string(), device("P", Edge::Rise, 0.75, 0.002, 0.7, 1.7)),
         ])
     }
 
-    fn stage(node: &str, edge: &str, delay: Vec<Vec<f64>>, slew: Vec<Vec<f64>>) -> StageTable {
+    pub fn stage(node: &str, edge: &str, delay: Vec<Vec<f64>>, slew: Vec<Vec<f64>>) -> StageTable {
         StageTable { node: node.to_string(), edge: edge.to_string(), delay, slew }
     }
 
     /// A buffer: the first stage falls, the second rises; three slews by two loads,
     /// with every entry different
-    fn buffer() -> ArcStages {
+    pub fn buffer() -> ArcStages {
         let first = stage(
             "a_27_47#",
             "fall",
@@ -433,6 +433,12 @@ mod tests {
             edges: vec![EdgeStages { input: "rise".into(), output: "rise".into(), stages: vec![first, second] }],
         }
     }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::fixtures::*;
+    use super::*;
 
     fn law(networks: &Networks, vdd: f64, temp: f64) -> Law<'_> {
         Law {
