@@ -17,6 +17,8 @@ pub const AXIS_POINTS: usize = 5;
 /// Nearest an interior point comes to an index point, as a share of the index
 /// interval that holds it on a log scale
 pub const INDEX_MARGIN: f64 = 0.25;
+/// Intervals an axis of the block of slow inputs into light loads
+pub const DENSE: usize = 3;
 
 pub struct Job {
     pub cell: String,
@@ -51,6 +53,11 @@ pub struct FitArc {
     pub timing_sense: String,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
+    /// Slews and loads of the block of slow inputs into light loads
+    #[serde(default)]
+    pub block_slews: Vec<f64>,
+    #[serde(default)]
+    pub block_loads: Vec<f64>,
     pub run: Vec<FitRun>,
 }
 
@@ -106,6 +113,24 @@ pub fn axis(index: &[f64], name: &str) -> Result<Vec<f64>, String> {
     Ok(points)
 }
 
+/// Points of the corner block: the log middles of the last DENSE intervals of the
+/// slew index by those of the first DENSE intervals of the load index. Slow inputs
+/// into light loads are where the delay follows the switching threshold and
+/// bends most with the corner, so the residual takes more points there.
+pub fn corner_block(slews: &[f64], loads: &[f64]) -> Result<(Vec<f64>, Vec<f64>), String> {
+    if slews.len() <= DENSE || loads.len() <= DENSE {
+        return Err(format!(
+            "the corner block takes {DENSE} intervals an axis, and the index holds {} slews and {} loads",
+            slews.len(),
+            loads.len()
+        ));
+    }
+    let middle = |pair: &[f64]| (pair[0] * pair[1]).sqrt();
+    let slow: Vec<f64> = slews[slews.len() - DENSE - 1..].windows(2).map(middle).collect();
+    let light: Vec<f64> = loads[..=DENSE].windows(2).map(middle).collect();
+    Ok((slow, light))
+}
+
 /// A corner name of the fit, which must be none of the limits file's corners
 fn fit_corner(limits: &std::path::Path, name: &str) -> Result<Corner, String> {
     if Corner::names_in(limits)?.iter().any(|listed| listed == name) {
@@ -157,10 +182,12 @@ pub fn run(job: &Job) -> Result<String, String> {
         return Err(format!("{kit_file}: pin {} of {} has no timing arc", job.pin, job.cell));
     }
     let mut axes = Vec::new();
+    let mut blocks = Vec::new();
     for arc in &arcs {
         let found = stages_arc(&stages, arc, &stages_file)?;
         let label = format!("{stages_file}: {} -> {}", arc.related_pin, arc.output);
         axes.push((axis(&found.index_1, &format!("{label} index_1"))?, axis(&found.index_2, &format!("{label} index_2"))?));
+        blocks.push(corner_block(&found.index_1, &found.index_2).map_err(|e| format!("{label}: {e}"))?);
     }
     let subckt = Subckt::read(&job.netlist, &job.cell).map_err(|e| e.to_string())?;
     for pin in view.inputs.iter().chain(view.outputs.iter().map(|(o, _)| o)) {
@@ -176,13 +203,15 @@ pub fn run(job: &Job) -> Result<String, String> {
     // every corner on one engine, each arc at every slew and load
     let mut fit_arcs: Vec<FitArc> = arcs
         .iter()
-        .zip(&axes)
-        .map(|(arc, (slews, loads))| FitArc {
+        .zip(axes.iter().zip(&blocks))
+        .map(|(arc, ((slews, loads), (block_slews, block_loads)))| FitArc {
             output: arc.output.clone(),
             related_pin: arc.related_pin.clone(),
             timing_sense: arc.timing_sense.clone(),
             slews: slews.clone(),
             loads: loads.clone(),
+            block_slews: block_slews.clone(),
+            block_loads: block_loads.clone(),
             run: Vec::new(),
         })
         .collect();
@@ -190,23 +219,24 @@ pub fn run(job: &Job) -> Result<String, String> {
         bench.set_corner(corner)?;
         for (arc, fit) in arcs.iter().zip(fit_arcs.iter_mut()) {
             let mut run = ArcRun::new(&mut bench, arc, &subckt, &outputs)?;
-            for &slew in &fit.slews {
-                for &load in &fit.loads {
-                    let values = run.values(slew, load).map_err(|e| {
-                        format!("{} {} -> {} at {} ({slew} ns, {load} pF): {e}", job.cell, arc.related_pin, arc.output, corner.name)
-                    })?;
-                    fit.run.push(FitRun {
-                        corner: corner.name.clone(),
-                        vdd: corner.vdd,
-                        temp: corner.temp,
-                        slew,
-                        load,
-                        cell_rise: values[0],
-                        cell_fall: values[1],
-                        rise_transition: values[2],
-                        fall_transition: values[3],
-                    });
-                }
+            let grid = fit.slews.iter().flat_map(|&slew| fit.loads.iter().map(move |&load| (slew, load)));
+            let block = fit.block_slews.iter().flat_map(|&slew| fit.block_loads.iter().map(move |&load| (slew, load)));
+            let points: Vec<(f64, f64)> = grid.chain(block).collect();
+            for &(slew, load) in &points {
+                let values = run.values(slew, load).map_err(|e| {
+                    format!("{} {} -> {} at {} ({slew} ns, {load} pF): {e}", job.cell, arc.related_pin, arc.output, corner.name)
+                })?;
+                fit.run.push(FitRun {
+                    corner: corner.name.clone(),
+                    vdd: corner.vdd,
+                    temp: corner.temp,
+                    slew,
+                    load,
+                    cell_rise: values[0],
+                    cell_fall: values[1],
+                    rise_transition: values[2],
+                    fall_transition: values[3],
+                });
             }
         }
         eprintln!("{} {} at {}: {} transients run so far", job.cell, job.pin, corner.name, bench.transients);
@@ -230,14 +260,16 @@ pub fn run(job: &Job) -> Result<String, String> {
     for fit in &file.arc {
         let list = |values: &[f64], unit: f64| values.iter().map(|v| format!("{:.4}", v * unit)).collect::<Vec<_>>().join(" ");
         report.push(format!(
-            "{} -> {} {}: {} corners by {} points, slews {} ns, loads {} fF",
+            "{} -> {} {}: {} corners by {} points, slews {} ns, loads {} fF, and a block of slews {} ns by loads {} fF",
             fit.related_pin,
             fit.output,
             fit.timing_sense,
             corners.len(),
-            fit.slews.len() * fit.loads.len(),
+            fit.slews.len() * fit.loads.len() + fit.block_slews.len() * fit.block_loads.len(),
             list(&fit.slews, 1.0),
-            list(&fit.loads, 1e3)
+            list(&fit.loads, 1e3),
+            list(&fit.block_slews, 1.0),
+            list(&fit.block_loads, 1e3)
         ));
     }
     report.push(format!("{} transients run, {} points from the cache", bench.transients, bench.cached));
@@ -269,6 +301,22 @@ mod tests {
         }
         assert!(points.windows(2).all(|pair| pair[1] > pair[0]), "{points:?} does not rise");
         points
+    }
+
+    #[test]
+    fn corner_block_sits_between_the_slowest_and_lightest_points() {
+        eprintln!("the block takes the log middles of the three slowest and three lightest intervals");
+        let slews = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32];
+        let loads = [0.0005, 0.001, 0.004, 0.016, 0.064];
+        let (slow, light) = corner_block(&slews, &loads).unwrap();
+        let close = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() < 1e-15);
+        assert!(close(&slow, &[(0.04f64 * 0.08).sqrt(), (0.08f64 * 0.16).sqrt(), (0.16f64 * 0.32).sqrt()]), "{slow:?}");
+        assert!(close(&light, &[(0.0005f64 * 0.001).sqrt(), 0.002, 0.008]), "{light:?}");
+        for point in slow.iter() {
+            assert!(!slews.contains(point) && margin(&slews, *point) > 0.49, "{point}");
+        }
+        assert!(corner_block(&slews[..3], &loads).unwrap_err().contains("3 slews"));
+        assert!(corner_block(&slews, &loads[..3]).is_err());
     }
 
     #[test]
