@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use lastcorner::characterize::cell::StagesFile;
+use lastcorner::characterize::cell::{StagesFile, STAGE_SLEWS_ABOVE, STAGE_SLEWS_BELOW};
 use lastcorner::characterize::header::Corner;
 use lastcorner::liberty::{self, Group, Item, Table};
 use lastcorner::scale::{self, library, Device, Devices, Point, Scaler, SlewLaw};
@@ -123,7 +123,8 @@ fn rising_stage_on_the_n_fit_goes_the_wrong_way() {
 fn inv_1_cell_fall_widest_slew_by_hand() {
     eprintln!("inv_1 cell_fall at 1.5 ns and 0.5 fF scaled to tt_n40C_1v60, equations 5 and 7 worked in the test");
     let stages = StagesFile::read(&sample("inv_1", "stages.toml")).unwrap();
-    let arc = &stages.arc[0];
+    let written = stages.arc[0].table_only().unwrap();
+    let arc = &written;
     let edge = arc.edges.iter().find(|e| e.output == "fall").unwrap();
     let stage = &edge.stages[0];
     let n = Device::read(&case("sample/models/nfet_01v8.toml")).unwrap();
@@ -170,6 +171,113 @@ fn inv_1_cell_fall_widest_slew_by_hand() {
         stage.delay[last][0] * 1e3
     );
     assert!((found - hand).abs() <= 1e-3 * hand.abs(), "{found} against {hand}");
+}
+
+fn fragment_timing(cell: &str, output: &str) -> Vec<Table> {
+    let library = liberty::parse_file(&sample(cell, "lib")).unwrap();
+    let pin = library.group("cell", &format!("sky130_fd_sc_hd__{cell}")).unwrap().group("pin", output).unwrap();
+    let timing = pin.groups("timing").next().unwrap();
+    ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+        .iter()
+        .map(|kind| Table::from_group(timing.groups(kind).next().unwrap(), kind).unwrap())
+        .collect()
+}
+
+#[test]
+fn stage_rows_reach_past_the_written_table() {
+    for (cell, output) in [("inv_1", "Y"), ("buf_1", "X")] {
+        eprintln!("{cell}: stage rows of the sample stages file against its Liberty fragment");
+        let stages = StagesFile::read(&sample(cell, "stages.toml")).unwrap();
+        let arc = &stages.arc[0];
+
+        // the stage axis is the table's axis and the stage-only slews, nothing else
+        let rows = arc.table_rows().unwrap();
+        let extra: Vec<f64> =
+            arc.stage_index_1.iter().enumerate().filter(|(k, _)| !rows.contains(k)).map(|(_, s)| *s).collect();
+        eprintln!("  {} table slews, stage-only slews {extra:?}", arc.index_1.len());
+        let expected: Vec<f64> = STAGE_SLEWS_BELOW.iter().chain(&STAGE_SLEWS_ABOVE).copied().collect();
+        assert_eq!(extra, expected);
+        assert_eq!(arc.stage_index_1.len(), arc.index_1.len() + expected.len());
+        for stage in arc.edges.iter().flat_map(|e| &e.stages) {
+            assert_eq!((stage.delay.len(), stage.slew.len()), (arc.stage_index_1.len(), arc.stage_index_1.len()));
+        }
+
+        // the fragment holds the written rows only, its axis written to ten digits
+        for table in fragment_timing(cell, output) {
+            assert_eq!(table.index_1.len(), arc.index_1.len());
+            for (written, stage) in table.index_1.iter().zip(&arc.index_1) {
+                assert!((written - stage).abs() <= 1e-8 * stage, "{written} against {stage}");
+            }
+            assert_eq!(table.values.len(), arc.index_1.len());
+            for slew in &expected {
+                assert!(!table.index_1.contains(slew), "{slew} ns is in the Liberty fragment");
+            }
+        }
+
+        // each edge's written delay is the stage sum of its table rows
+        let tables = fragment_timing(cell, output);
+        for edge in &arc.edges {
+            let table = if edge.output == "rise" { &tables[0] } else { &tables[1] };
+            for (i, &row) in rows.iter().enumerate() {
+                let sum: f64 = edge.stages.iter().map(|s| s.delay[row][0]).sum();
+                assert!((table.values[i][0] - sum).abs() <= 1e-8 + 1e-8 * sum.abs(), "{cell} {} row {i}", edge.output);
+            }
+        }
+    }
+}
+
+#[test]
+fn sample_stages_name_their_networks() {
+    eprintln!("pull networks in the sample stages files");
+    let expected = [
+        ("inv_1", "rise", vec!["Y fall nfet_01v8"]),
+        ("inv_1", "fall", vec!["Y rise pfet_01v8_hvt"]),
+        ("buf_1", "rise", vec!["a_27_47# fall nfet_01v8", "X rise pfet_01v8_hvt"]),
+        ("buf_1", "fall", vec!["a_27_47# rise pfet_01v8_hvt", "X fall nfet_01v8"]),
+    ];
+    for (cell, input, stages) in expected {
+        let file = StagesFile::read(&sample(cell, "stages.toml")).unwrap();
+        let edge = file.arc[0].edges.iter().find(|e| e.input == input).unwrap();
+        let found: Vec<String> = edge.stages.iter().map(|s| format!("{} {} {}", s.node, s.edge, s.network)).collect();
+        eprintln!("  {cell} {input} input: {}", found.join(", "));
+        assert_eq!(found, stages);
+    }
+}
+
+#[test]
+fn level_1_reads_the_written_rows_only() {
+    eprintln!("the sample scaled with its stage rows and with them cut off, at three corners");
+    let devices = sample_devices();
+    for cell in ["inv_1", "buf_1"] {
+        let stages = StagesFile::read(&sample(cell, "stages.toml")).unwrap();
+        let mut cut = stages.clone();
+        for arc in cut.arc.iter_mut() {
+            *arc = arc.table_only().unwrap();
+        }
+        assert_ne!(cut, stages);
+        for target in ["tt_n40C_1v60", "tt_100C_1v80", "tt_125C_1v95"] {
+            for law in [SlewLaw::Derate, SlewLaw::Split] {
+                let scaler = Scaler {
+                    devices: &devices,
+                    calibration: Point::of(&corner("tt_025C_1v80")),
+                    target: Point::of(&corner(target)),
+                    ramp_per_slew: RAMP,
+                    law,
+                };
+                let (whole, written) = (scaler.scale(&stages, cell), scaler.scale(&cut, cell));
+                match (&whole, &written) {
+                    (Ok(a), Ok(b)) => assert_eq!(a, b, "{cell} {target} {}", law.name()),
+                    (Err(a), Err(b)) => assert_eq!(a, b, "{cell} {target} {}", law.name()),
+                    _ => panic!("{cell} {target} {}: {whole:?} against {written:?}", law.name()),
+                }
+                let outcome = match &whole {
+                    Ok(arcs) => format!("cell delay at the first entry {:.4} ps", arcs[0].edges[0].delay[0][0] * 1e3),
+                    Err(error) => format!("both refused: {error}"),
+                };
+                eprintln!("  {cell} {target} {}: {outcome}", law.name());
+            }
+        }
+    }
 }
 
 /// The library with the items the scaler replaces blanked
@@ -374,7 +482,7 @@ fn missing_and_garbled_inputs_fail() {
     run.stages = case("sample/absent.stages.toml");
     fails(&run, &["absent.stages.toml"]);
     run.stages = case("garbled/comma.stages.toml");
-    fails(&run, &["comma.stages.toml", "line 22"]);
+    fails(&run, &["comma.stages.toml", "line 24"]);
     run.stages = case("garbled/short_row.stages.toml");
     run.lib = sample("buf_1", "lib");
     fails(&run, &["short_row.stages.toml", "stage 2 (X)", "slew row 2 holds 1 entries"]);
@@ -397,17 +505,17 @@ fn missing_and_garbled_inputs_fail() {
 
     // a garbled number in a table names its line
     let text = std::fs::read_to_string(sample("inv_1", "lib")).unwrap();
-    let line = text.lines().position(|l| l.contains("values(\"0.02490500532")).unwrap() + 1;
+    let line = text.lines().position(|l| l.contains("values(\"0.02490242867")).unwrap() + 1;
     let garbled = scratch("garbled_number.lib");
-    std::fs::write(&garbled, text.replace("values(\"0.02490500532", "values(\"0.0249x0500532")).unwrap();
+    std::fs::write(&garbled, text.replace("values(\"0.02490242867", "values(\"0.0249x0242867")).unwrap();
     let mut run = base();
     run.lib = garbled;
-    fails(&run, &[&format!("garbled_number.lib:{line}:"), "0.0249x0500532"]);
+    fails(&run, &[&format!("garbled_number.lib:{line}:"), "0.0249x0242867"]);
 
     // a table that no longer adds up to its stages
     let text = std::fs::read_to_string(sample("inv_1", "lib")).unwrap();
     let moved = scratch("moved_entry.lib");
-    std::fs::write(&moved, text.replace("values(\"0.02490500532", "values(\"0.02490510532")).unwrap();
+    std::fs::write(&moved, text.replace("values(\"0.02490242867", "values(\"0.02490252867")).unwrap();
     let mut run = base();
     run.lib = moved;
     fails(&run, &["moved_entry.lib", "cell_rise", "index_1 point 1 (0.01 ns)", "stages add up"]);

@@ -28,6 +28,31 @@ const CHAINS: [(&str, &str, &str, &[&str]); 13] = [
     ("mux2_1", "S", "negative_unate", &["a_505_21#", "a_76_199#", "X"]),
 ];
 
+/// Pull network of every stage for a rising and a falling related pin: cell, related pin,
+/// timing sense, then each stage's net with its network for either input edge
+type Networks = (&'static str, &'static str, &'static str, &'static [(&'static str, &'static str, &'static str)]);
+
+const NETWORKS: [Networks; 13] = [
+    ("inv_1", "A", "negative_unate", &[("Y", "nfet_01v8", "pfet_01v8_hvt")]),
+    ("buf_1", "A", "positive_unate", &[("a_27_47#", "nfet_01v8", "pfet_01v8_hvt"), ("X", "pfet_01v8_hvt", "nfet_01v8")]),
+    ("nand2_1", "A", "negative_unate", &[("Y", "nfet_01v8_x2", "pfet_01v8_hvt")]),
+    ("nand2_1", "B", "negative_unate", &[("Y", "nfet_01v8_x2", "pfet_01v8_hvt")]),
+    ("nor2_1", "A", "negative_unate", &[("Y", "nfet_01v8", "pfet_01v8_hvt_x2")]),
+    ("nor2_1", "B", "negative_unate", &[("Y", "nfet_01v8", "pfet_01v8_hvt_x2")]),
+    ("a21o_1", "A1", "positive_unate", &[("a_81_21#", "nfet_01v8_x2", "pfet_01v8_hvt_x2"), ("X", "pfet_01v8_hvt", "nfet_01v8")]),
+    ("a21o_1", "A2", "positive_unate", &[("a_81_21#", "nfet_01v8_x2", "pfet_01v8_hvt_x2"), ("X", "pfet_01v8_hvt", "nfet_01v8")]),
+    ("a21o_1", "B1", "positive_unate", &[("a_81_21#", "nfet_01v8", "pfet_01v8_hvt_x2"), ("X", "pfet_01v8_hvt", "nfet_01v8")]),
+    ("mux2_1", "A0", "positive_unate", &[("a_76_199#", "nfet_01v8_x2", "pfet_01v8_hvt_x2"), ("X", "pfet_01v8_hvt", "nfet_01v8")]),
+    ("mux2_1", "A1", "positive_unate", &[("a_76_199#", "nfet_01v8_x2", "pfet_01v8_hvt_x2"), ("X", "pfet_01v8_hvt", "nfet_01v8")]),
+    ("mux2_1", "S", "positive_unate", &[("a_76_199#", "nfet_01v8_x2", "pfet_01v8_hvt_x2"), ("X", "pfet_01v8_hvt", "nfet_01v8")]),
+    (
+        "mux2_1",
+        "S",
+        "negative_unate",
+        &[("a_505_21#", "nfet_01v8", "pfet_01v8_hvt"), ("a_76_199#", "pfet_01v8_hvt_x2", "nfet_01v8_x2"), ("X", "nfet_01v8", "pfet_01v8_hvt")],
+    ),
+];
+
 fn kit() -> PathBuf {
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the process kits");
     PathBuf::from(root).join("sky130A/libs.ref/sky130_fd_sc_hd")
@@ -89,6 +114,63 @@ fn sample_cells_name_their_chains() {
         eprintln!("chains of the {source} netlists");
         let parts: usize = cells.iter().map(|cell| check_cell(&kit, cell, &read(cell))).sum();
         assert_eq!(parts, CHAINS.len(), "arc parts of the sample cells");
+    }
+}
+
+/// Check the network of every stage, side state and input edge of every arc part of a cell
+fn check_networks(kit: &Group, cell: &str, netlist: &Subckt) -> usize {
+    let view = CellView::read(kit, &format!("{PREFIX}{cell}"), "kit Liberty").unwrap();
+    let mut parts = 0;
+    for arc in view.arcs().unwrap() {
+        let expected = NETWORKS
+            .iter()
+            .find(|(c, pin, sense, _)| *c == cell && *pin == arc.related_pin && *sense == arc.timing_sense)
+            .unwrap_or_else(|| panic!("{cell} {} ({}) has no expected networks", arc.related_pin, arc.timing_sense))
+            .3;
+        for side in &arc.side_states {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let stages = netlist.stages(&arc.related_pin, &arc.output, &side.values, edge).unwrap();
+                let found: Vec<String> = stages.iter().map(|s| format!("{} {}", s.net, s.network)).collect();
+                eprintln!(
+                    "  {cell} {} {edge:?} with {:?} ({}): {}",
+                    arc.related_pin,
+                    side.values,
+                    arc.timing_sense,
+                    found.join(", ")
+                );
+                let wanted: Vec<String> = expected
+                    .iter()
+                    .map(|(net, rising, falling)| format!("{net} {}", if edge == Edge::Rise { rising } else { falling }))
+                    .collect();
+                assert_eq!(found, wanted, "{cell} {} {edge:?} with {:?}", arc.related_pin, side.values);
+            }
+        }
+        parts += 1;
+    }
+    parts
+}
+
+#[test]
+fn sample_cells_name_their_networks() {
+    let kit = kit_liberty();
+    let cells = ["inv_1", "buf_1", "nand2_1", "nor2_1", "a21o_1", "mux2_1"];
+    for (source, read) in [("kit schematic", schematic as fn(&str) -> Subckt), ("extracted", extracted)] {
+        eprintln!("pull networks of the {source} netlists");
+        let parts: usize = cells.iter().map(|cell| check_networks(&kit, cell, &read(cell))).sum();
+        assert_eq!(parts, NETWORKS.len(), "arc parts of the sample cells");
+    }
+}
+
+#[test]
+fn a21o_b1_counts_the_branch_through_b1() {
+    for (source, netlist) in [("kit schematic", schematic("a21o_1")), ("extracted", extracted("a21o_1"))] {
+        eprintln!("a21o_1 B1 falling with A1 and A2 low, on the {source} netlist");
+
+        // the B1 pull-up leads into A1 and A2 in parallel, both on, so each branch holds two
+        let stages = netlist.stages("B1", "X", &state(&[("A1", false), ("A2", false)]), Edge::Fall).unwrap();
+        let found: Vec<String> = stages.iter().map(|s| format!("{} {}", s.net, s.network)).collect();
+        eprintln!("  {}", found.join(", "));
+        assert_eq!(found, ["a_81_21# pfet_01v8_hvt_x2", "X nfet_01v8"]);
     }
 }
 

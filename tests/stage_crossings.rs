@@ -101,7 +101,7 @@ fn stage_delays_agree_with_a_second_run() {
     eprintln!("record the stages through the characteriser's bench");
     let recorded: Vec<(&str, Vec<_>)> = [("rise", Edge::Rise), ("fall", Edge::Fall)]
         .into_iter()
-        .map(|(name, edge)| (name, run.stages(slew, load, edge).unwrap()))
+        .map(|(name, edge)| (name, run.stages(slew, load, edge).unwrap().0))
         .collect();
     let _ = std::fs::remove_dir_all(&scratch);
 

@@ -10,7 +10,7 @@ use crate::characterize::bench::{Bench, NodeEdge, Stimulus, Transient};
 use crate::characterize::function::Function;
 use crate::characterize::grid::{self, TOLERANCE};
 use crate::characterize::header::{self, attr, group, num, text, Corner, KitHeader, MAX_TRANSITION};
-use crate::characterize::netlist::Subckt;
+use crate::characterize::netlist::{Stage, Subckt};
 use crate::liberty::{self, quote, unquote, Group, Item, Table};
 use crate::spice::{Cache, Edge};
 
@@ -25,6 +25,12 @@ pub const SLEW_KNEE: f64 = 1.0;
 pub const CAPACITANCE_SLEW: f64 = 0.05;
 /// Secant steps of the search for the largest load
 pub const LOAD_SEARCH_STEPS: usize = 8;
+/// Stage-only input slews below and above the written table (ns). Time scaling reads a stage at
+/// its ramp over its network's derating factor (about 0.8 to 1.45), from 6.9 ps to 1.9 ns. A row
+/// at 7 ps was left out, because on the sample cells the line from 5 ps to 10 ps met it within 0.18
+/// times the interpolation bound, while the line from 1.5 ns to 2 ns missed 1.75 ns by 1.35 times.
+pub const STAGE_SLEWS_BELOW: [f64; 1] = [0.005];
+pub const STAGE_SLEWS_ABOVE: [f64; 2] = [1.75, 2.0];
 
 pub const TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
@@ -98,6 +104,8 @@ pub fn lef_area(lef: &Path, cell: &str) -> Result<f64, String> {
 pub struct StageTable {
     pub node: String,
     pub edge: String,
+    /// Devices that pull the node to its new level, such as nfet_01v8 or pfet_01v8_hvt_x2
+    pub network: String,
     /// Delay from the stage's input crossing to its output crossing (ns)
     pub delay: Vec<Vec<f64>>,
     /// Slew of the stage's output (ns)
@@ -117,13 +125,72 @@ pub struct ArcStages {
     pub related_pin: String,
     pub timing_sense: String,
     pub timing_type: String,
+    /// Input slews of the written table
     pub index_1: Vec<f64>,
+    /// Input slews of the stage rows: index_1 and the stage-only slews beyond it
+    pub stage_index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     /// Middles that still miss the interpolation bound with an axis full
     #[serde(default)]
     pub interpolation_misses: Vec<String>,
     pub edges: Vec<EdgeStages>,
 }
+
+impl ArcStages {
+    /// Positions of the written table's slews among the stage rows
+    pub fn table_rows(&self) -> Result<Vec<usize>, String> {
+        if let Some(k) = self.stage_index_1.windows(2).position(|w| !(w[1] > w[0])) {
+            return Err(format!("stage_index_1 does not rise at point {}", k + 2));
+        }
+        self.index_1
+            .iter()
+            .enumerate()
+            .map(|(k, slew)| {
+                self.stage_index_1
+                    .iter()
+                    .position(|s| s == slew)
+                    .ok_or_else(|| format!("index_1 point {} ({slew} ns) is not in stage_index_1", k + 1))
+            })
+            .collect()
+    }
+
+    /// The arc with its stage tables cut to the rows of the written table
+    pub fn table_only(&self) -> Result<ArcStages, String> {
+        let rows = self.table_rows()?;
+        let mut arc = self.clone();
+        arc.stage_index_1 = arc.index_1.clone();
+        for stage in arc.edges.iter_mut().flat_map(|edge| edge.stages.iter_mut()) {
+            for table in [&mut stage.delay, &mut stage.slew] {
+                if table.len() != self.stage_index_1.len() {
+                    return Err(format!(
+                        "stage {} holds {} rows against {} points of stage_index_1",
+                        stage.node,
+                        table.len(),
+                        self.stage_index_1.len()
+                    ));
+                }
+                *table = rows.iter().map(|&i| table[i].clone()).collect();
+            }
+        }
+        Ok(arc)
+    }
+}
+
+/// Input slews of the stage rows: the table's own and the stage-only slews beyond its ends
+pub fn stage_axis(index_1: &[f64]) -> Result<Vec<f64>, String> {
+    let (Some(&first), Some(&last)) = (index_1.first(), index_1.last()) else {
+        return Err("the table has no input slews".to_string());
+    };
+    if STAGE_SLEWS_BELOW.iter().any(|&s| s >= first) || STAGE_SLEWS_ABOVE.iter().any(|&s| s <= last) {
+        return Err(format!(
+            "the stage-only slews {STAGE_SLEWS_BELOW:?} and {STAGE_SLEWS_ABOVE:?} ns do not lie beyond the table's {first} to {last} ns"
+        ));
+    }
+    Ok(STAGE_SLEWS_BELOW.iter().chain(index_1).chain(&STAGE_SLEWS_ABOVE).copied().collect())
+}
+
+/// Fields that a stages file of an older lastcorner lacks
+const LEVEL_2_FIELDS: [&str; 2] = ["network", "stage_index_1"];
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct StagesFile {
@@ -135,7 +202,16 @@ pub struct StagesFile {
 impl StagesFile {
     pub fn read(path: &Path) -> Result<StagesFile, String> {
         let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-        toml::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))
+        toml::from_str(&text).map_err(|e: toml::de::Error| {
+            let Some(field) = LEVEL_2_FIELDS.iter().find(|field| e.message() == format!("missing field `{field}`")) else {
+                return format!("{}: {e}", path.display());
+            };
+            let line = e.span().map_or(0, |span| text[..span.start].matches('\n').count() + 1);
+            format!(
+                "{}:{line}: no {field}, so the file was written before pull networks and stage rows were recorded; write it again with lastcorner characterize",
+                path.display()
+            )
+        })
     }
 
     pub fn write(&self, path: &Path) -> Result<(), String> {
@@ -184,7 +260,7 @@ pub struct ArcRun<'a> {
     bench: &'a mut Bench,
     arc: &'a Arc,
     /// Stage chain of each side state for a rising and a falling input
-    chains: Vec<[Vec<String>; 2]>,
+    chains: Vec<[Vec<Stage>; 2]>,
     load_pin: String,
     other_loads: Vec<(String, f64)>,
 }
@@ -194,28 +270,31 @@ impl<'a> ArcRun<'a> {
     pub fn new(bench: &'a mut Bench, arc: &'a Arc, subckt: &Subckt, outputs: &[String]) -> Result<ArcRun<'a>, String> {
         let mut chains = Vec::new();
         for state in &arc.side_states {
-            let rise = subckt.stage_nets(&arc.related_pin, &arc.output, &state.values, Edge::Rise)?;
-            let fall = subckt.stage_nets(&arc.related_pin, &arc.output, &state.values, Edge::Fall)?;
+            let rise = subckt.stages(&arc.related_pin, &arc.output, &state.values, Edge::Rise)?;
+            let fall = subckt.stages(&arc.related_pin, &arc.output, &state.values, Edge::Fall)?;
             chains.push([rise, fall]);
         }
         let other_loads = outputs.iter().filter(|o| **o != arc.output).map(|o| (o.clone(), FIRST_LOAD)).collect();
         Ok(ArcRun { bench, arc, chains, load_pin: arc.output.clone(), other_loads })
     }
 
+    fn chain(&self, state: usize, edge: Edge) -> &[Stage] {
+        match edge {
+            Edge::Rise => &self.chains[state][0],
+            Edge::Fall => &self.chains[state][1],
+        }
+    }
+
     fn stimulus(&self, state: usize, edge: Edge, slew: f64, load: f64) -> Stimulus {
         let mut loads = self.other_loads.clone();
         loads.push((self.load_pin.clone(), load));
-        let chain = match edge {
-            Edge::Rise => &self.chains[state][0],
-            Edge::Fall => &self.chains[state][1],
-        };
         Stimulus {
             pin: self.arc.related_pin.clone(),
             edge,
             slew,
             loads,
             state: self.arc.side_states[state].values.clone(),
-            nodes: chain.clone(),
+            nodes: self.chain(state, edge).iter().map(|stage| stage.net.clone()).collect(),
             charge: false,
         }
     }
@@ -245,19 +324,21 @@ impl<'a> ArcRun<'a> {
         Ok((points, chosen, values))
     }
 
-    /// Stage delays and slews of one input edge at one entry, from the side state that its delay
-    /// table takes there
-    pub fn stages(&mut self, slew: f64, load: f64, input_edge: Edge) -> Result<Vec<NodeEdge>, String> {
+    /// Stage delays and slews of one input edge at one entry, with the pull network of each stage,
+    /// from the side state that its delay table takes there
+    pub fn stages(&mut self, slew: f64, load: f64, input_edge: Edge) -> Result<(Vec<NodeEdge>, Vec<String>), String> {
         let (points, chosen, _) = self.point(slew, load)?;
         let table = match (input_edge, self.arc.side_states[0].sense) {
             (Edge::Rise, Sense::Positive) | (Edge::Fall, Sense::Negative) => 0,
             _ => 1,
         };
+        let state = chosen[table];
         let transient = match input_edge {
-            Edge::Rise => &points[chosen[table]].rise,
-            Edge::Fall => &points[chosen[table]].fall,
+            Edge::Rise => &points[state].rise,
+            Edge::Fall => &points[state].fall,
         };
-        Ok(stage_delays(transient))
+        let networks = self.chain(state, input_edge).iter().map(|stage| stage.network.to_string()).collect();
+        Ok((stage_delays(transient), networks))
     }
 }
 
@@ -373,27 +454,31 @@ pub fn run(job: &Job) -> Result<String, String> {
             refined.points
         ));
 
-        // stage tables of the slowest state at every entry
+        // stage tables of the slowest state at every entry, with rows beyond the table
+        let stage_slews = stage_axis(&refined.x)?;
+        let transients_before = run.bench.transients;
         let mut edges = Vec::new();
         for input_edge in [Edge::Rise, Edge::Fall] {
             let mut per_stage: Vec<StageTable> = Vec::new();
             let mut output_edge = None;
-            for (i, &slew) in refined.x.iter().enumerate() {
+            for (i, &slew) in stage_slews.iter().enumerate() {
                 for (j, &load) in refined.y.iter().enumerate() {
-                    let entry = run.stages(slew, load, input_edge)?;
+                    let (entry, networks) = run.stages(slew, load, input_edge)?;
                     if per_stage.is_empty() {
                         per_stage = entry
                             .iter()
-                            .map(|n| StageTable {
+                            .zip(&networks)
+                            .map(|(n, network)| StageTable {
                                 node: n.node.clone(),
                                 edge: edge_name(n.edge).to_string(),
-                                delay: vec![vec![0.0; refined.y.len()]; refined.x.len()],
-                                slew: vec![vec![0.0; refined.y.len()]; refined.x.len()],
+                                network: network.clone(),
+                                delay: vec![vec![0.0; refined.y.len()]; stage_slews.len()],
+                                slew: vec![vec![0.0; refined.y.len()]; stage_slews.len()],
                             })
                             .collect();
                         output_edge = entry.last().map(|n| n.edge);
                     }
-                    same_chain(&per_stage, &entry).map_err(|e| {
+                    same_chain(&per_stage, &entry, &networks).map_err(|e| {
                         format!(
                             "{}: {} -> {} ({}) {} input: {e}",
                             job.cell,
@@ -415,12 +500,31 @@ pub fn run(job: &Job) -> Result<String, String> {
                 stages: per_stage,
             });
         }
+        let networks: Vec<String> = edges
+            .iter()
+            .map(|edge| {
+                let stages: Vec<String> = edge.stages.iter().map(|s| format!("{} {}", s.node, s.network)).collect();
+                format!("{} input: {}", edge.input, stages.join(", "))
+            })
+            .collect();
+        report.push(format!(
+            "{} -> {} {}: stage rows at {} slews from {} to {} ns ({} transients), networks {}",
+            arc.related_pin,
+            arc.output,
+            arc.timing_sense,
+            stage_slews.len(),
+            stage_slews[0],
+            stage_slews[stage_slews.len() - 1],
+            run.bench.transients - transients_before,
+            networks.join("; ")
+        ));
         stages.push(ArcStages {
             output: arc.output.clone(),
             related_pin: arc.related_pin.clone(),
             timing_sense: arc.timing_sense.clone(),
             timing_type: "combinational".to_string(),
             index_1: refined.x.clone(),
+            stage_index_1: stage_slews,
             index_2: refined.y.clone(),
             interpolation_misses: misses,
             edges,
@@ -490,8 +594,9 @@ pub fn run(job: &Job) -> Result<String, String> {
     Ok(report.join("\n"))
 }
 
-/// Check that an entry holds the chain of the first entry, switching the same way
-fn same_chain(tables: &[StageTable], entry: &[NodeEdge]) -> Result<(), String> {
+/// Check that an entry holds the chain of the first entry, switching the same way through the
+/// same networks
+fn same_chain(tables: &[StageTable], entry: &[NodeEdge], networks: &[String]) -> Result<(), String> {
     let first: Vec<&str> = tables.iter().map(|t| t.node.as_str()).collect();
     let this: Vec<&str> = entry.iter().map(|n| n.node.as_str()).collect();
     if first != this {
@@ -501,9 +606,15 @@ fn same_chain(tables: &[StageTable], entry: &[NodeEdge]) -> Result<(), String> {
             this.join(" -> ")
         ));
     }
-    for (table, node) in tables.iter().zip(entry) {
+    for ((table, node), network) in tables.iter().zip(entry).zip(networks) {
         if table.edge != edge_name(node.edge) {
             return Err(format!("net {} switches both ways across the grid", node.node));
+        }
+        if table.network != *network {
+            return Err(format!(
+                "net {} is pulled by {} in one slowest side state and by {network} in another, which one stage table cannot hold",
+                node.node, table.network
+            ));
         }
     }
     Ok(())
@@ -542,8 +653,12 @@ mod tests {
         NodeEdge { node: name.into(), edge, delay, slew: 0.02 }
     }
 
-    fn table(name: &str, edge: &str) -> StageTable {
-        StageTable { node: name.into(), edge: edge.into(), delay: Vec::new(), slew: Vec::new() }
+    fn table(name: &str, edge: &str, network: &str) -> StageTable {
+        StageTable { node: name.into(), edge: edge.into(), network: network.into(), delay: Vec::new(), slew: Vec::new() }
+    }
+
+    fn networks(names: &[&str]) -> Vec<String> {
+        names.iter().map(|n| n.to_string()).collect()
     }
 
     #[test]
@@ -562,23 +677,133 @@ mod tests {
 
     #[test]
     fn one_table_holds_one_chain() {
-        eprintln!("entries with the same chain, another chain and a net switching the other way");
-        let tables = [table("a_76_199#", "fall"), table("X", "rise")];
+        eprintln!("entries with the same chain, another chain, a net switching the other way and another network");
+        let tables = [table("a_76_199#", "fall", "nfet_01v8_x2"), table("X", "rise", "pfet_01v8_hvt")];
+        let pulls = networks(&["nfet_01v8_x2", "pfet_01v8_hvt"]);
         let same = [node("a_76_199#", Edge::Fall, 0.1), node("X", Edge::Rise, 0.2)];
-        assert!(same_chain(&tables, &same).is_ok());
+        assert!(same_chain(&tables, &same, &pulls).is_ok());
 
         let longer =
             [node("a_505_21#", Edge::Fall, 0.05), node("a_76_199#", Edge::Fall, 0.1), node("X", Edge::Rise, 0.2)];
-        let error = same_chain(&tables, &longer).unwrap_err();
+        let error = same_chain(&tables, &longer, &networks(&["nfet_01v8", "nfet_01v8_x2", "pfet_01v8_hvt"])).unwrap_err();
         eprintln!("  {error}");
         assert!(error.contains("a_76_199# -> X and a_505_21# -> a_76_199# -> X"), "{error}");
-        let tables_long = [table("a_505_21#", "fall"), table("a_76_199#", "fall"), table("X", "rise")];
-        let error = same_chain(&tables_long, &same).unwrap_err();
+        let tables_long = [
+            table("a_505_21#", "fall", "nfet_01v8"),
+            table("a_76_199#", "fall", "nfet_01v8_x2"),
+            table("X", "rise", "pfet_01v8_hvt"),
+        ];
+        let error = same_chain(&tables_long, &same, &pulls).unwrap_err();
         assert!(error.contains("a_505_21# -> a_76_199# -> X and a_76_199# -> X"), "{error}");
 
         let flipped = [node("a_76_199#", Edge::Rise, 0.1), node("X", Edge::Fall, 0.2)];
-        let error = same_chain(&tables, &flipped).unwrap_err();
+        let error = same_chain(&tables, &flipped, &pulls).unwrap_err();
         eprintln!("  {error}");
         assert!(error.contains("net a_76_199# switches both ways"), "{error}");
+
+        // the same chain through a single device where the first entry had a stack of two
+        let error = same_chain(&tables, &same, &networks(&["nfet_01v8", "pfet_01v8_hvt"])).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("net a_76_199# is pulled by nfet_01v8_x2 in one slowest side state and by nfet_01v8"), "{error}");
+    }
+
+    #[test]
+    fn stage_axis_reaches_past_the_table() {
+        eprintln!("stage rows below 10 ps and above 1.5 ns, and a table that already reaches them");
+        let table = [0.01, 0.1, 1.5];
+        let axis = stage_axis(&table).unwrap();
+        eprintln!("  {axis:?}");
+        assert_eq!(axis, [0.005, 0.01, 0.1, 1.5, 1.75, 2.0]);
+        assert!(stage_axis(&[0.0051, 1.749]).is_ok());
+        assert!(stage_axis(&[0.005, 1.5]).unwrap_err().contains("do not lie beyond"));
+        assert!(stage_axis(&[0.01, 1.75]).unwrap_err().contains("do not lie beyond"));
+        assert!(stage_axis(&[]).is_err());
+    }
+
+    fn arc_with_rows() -> ArcStages {
+        let rows = |offset: f64| (0..5).map(|i| vec![offset + i as f64, offset + 10.0 + i as f64]).collect::<Vec<_>>();
+        ArcStages {
+            output: "Y".into(),
+            related_pin: "A".into(),
+            timing_sense: "negative_unate".into(),
+            timing_type: "combinational".into(),
+            index_1: vec![0.01, 0.5, 1.5],
+            stage_index_1: vec![0.005, 0.01, 0.5, 1.5, 2.0],
+            index_2: vec![0.0005, 0.1],
+            interpolation_misses: Vec::new(),
+            edges: vec![EdgeStages {
+                input: "rise".into(),
+                output: "fall".into(),
+                stages: vec![StageTable {
+                    node: "Y".into(),
+                    edge: "fall".into(),
+                    network: "nfet_01v8".into(),
+                    delay: rows(0.0),
+                    slew: rows(100.0),
+                }],
+            }],
+        }
+    }
+
+    #[test]
+    fn table_rows_pick_the_written_slews() {
+        eprintln!("the written rows among the stage rows, and axes that do not hold them");
+        let arc = arc_with_rows();
+        assert_eq!(arc.table_rows().unwrap(), [1, 2, 3]);
+        let table = arc.table_only().unwrap();
+        assert_eq!(table.stage_index_1, arc.index_1);
+        let stage = &table.edges[0].stages[0];
+        assert_eq!(stage.delay, [[1.0, 11.0], [2.0, 12.0], [3.0, 13.0]]);
+        assert_eq!(stage.slew, [[101.0, 111.0], [102.0, 112.0], [103.0, 113.0]]);
+
+        // a table point just off the stage axis, an axis out of order and a short stage table
+        let mut off = arc_with_rows();
+        off.index_1[1] = 0.5 + 1e-12;
+        assert!(off.table_rows().unwrap_err().contains("index_1 point 2"));
+        let mut unordered = arc_with_rows();
+        unordered.stage_index_1.swap(3, 4);
+        assert!(unordered.table_rows().unwrap_err().contains("does not rise at point 5"));
+        let mut short = arc_with_rows();
+        short.edges[0].stages[0].slew.pop();
+        let error = short.table_only().unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("4 rows against 5 points"), "{error}");
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("lastcorner-cell-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        dir.join(name)
+    }
+
+    #[test]
+    fn stages_file_round_trip_and_old_files() {
+        eprintln!("a stages file with networks and stage rows reads back, one without them fails");
+        let file = StagesFile { cell: "sky130_fd_sc_hd__inv_1".into(), corner: "tt_025C_1v80".into(), arc: vec![arc_with_rows()] };
+        let path = scratch("round.stages.toml");
+        file.write(&path).unwrap();
+        assert_eq!(StagesFile::read(&path).unwrap(), file);
+        let text = std::fs::read_to_string(&path).unwrap();
+
+        // drop each level-2 field in turn
+        for (field, line) in [("network", "network = \"nfet_01v8\""), ("stage_index_1", "stage_index_1 = [")] {
+            let old: String = text.lines().filter(|l| !l.starts_with(line)).map(|l| format!("{l}\n")).collect();
+            assert_ne!(old, text, "{field} was not in the file");
+            let old_path = scratch(&format!("old_{field}.stages.toml"));
+            std::fs::write(&old_path, old).unwrap();
+            let error = StagesFile::read(&old_path).unwrap_err();
+            eprintln!("  {error}");
+            assert!(error.contains(&format!("old_{field}.stages.toml:")), "{error}");
+            assert!(error.contains(&format!("no {field}, so the file was written before")), "{error}");
+            assert!(error.contains("lastcorner characterize"), "{error}");
+        }
+
+        // other faults keep the parser's own message
+        let garbled = scratch("garbled.stages.toml");
+        std::fs::write(&garbled, text.replace("network = \"nfet_01v8\"", "network = nfet_01v8")).unwrap();
+        let error = StagesFile::read(&garbled).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("garbled.stages.toml") && error.contains("line"), "{error}");
+        assert!(StagesFile::read(&scratch("absent.stages.toml")).is_err());
     }
 }

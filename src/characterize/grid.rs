@@ -3,7 +3,11 @@
 use std::collections::BTreeMap;
 use std::fmt;
 
-pub const MAX_POINTS: usize = 15;
+/// Most points an axis holds, ends included. It is set from run time, not from the bound: scaled
+/// from local runs, the CI sample step on two cores stays within about 750 s (700 s to 724 s) even
+/// if the five single-stage jobs ran to the cap on both axes. Those jobs met the bound with at
+/// most 18 points in local runs capped at 19, 23 and 27.
+pub const MAX_POINTS: usize = 24;
 
 /// Midpoint bound: 1.5 % or 0.5 ps (in ns), whichever is larger
 #[derive(Debug, Clone, Copy)]
@@ -401,6 +405,24 @@ mod tests {
                 Err(error) => panic!("refinement failed: {error}"),
                 Ok(grid) => panic!("refinement met the bound with {} points", grid.x.len()),
             }
+        }
+    }
+
+    #[test]
+    fn cap_counts_the_points_of_each_axis() {
+        eprintln!("a table that bends too sharply on both axes stops with {MAX_POINTS} points on each, ends included");
+        let x = geometric(0.01, 1.5, 7);
+        let y = geometric(0.0005, 0.18, 7);
+        let step = |at: f64, edge: f64| if at < edge { -0.05 } else { 0.05 };
+        let steps = |s: f64, c: f64| 1.0 + step(s, 0.7071) + step(c, 0.0901);
+        let grid = refine::<_, String>(&names(), x, y, TOLERANCE, |s, c| Ok(vec![steps(s, c)])).unwrap();
+        assert_eq!((grid.x.len(), grid.y.len()), (MAX_POINTS, MAX_POINTS));
+        assert_eq!((grid.x[0], grid.x[MAX_POINTS - 1]), (0.01, 1.5));
+        let axes: Vec<&str> = grid.misses.iter().map(|m| m.axis).collect();
+        assert_eq!(axes, ["index_1", "index_2"]);
+        for miss in &grid.misses {
+            eprintln!("  {miss}");
+            assert!(miss.to_string().contains(&format!("with {MAX_POINTS} points, the most an axis holds")));
         }
     }
 

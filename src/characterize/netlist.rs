@@ -265,25 +265,26 @@ impl Subckt {
         }
     }
 
-    /// Devices on any simple path of on devices from a net to a rail
-    fn path_devices(&self, net: &str, rail: &str, on: &[bool], steps: usize) -> Result<BTreeSet<usize>, String> {
-        let mut found = BTreeSet::new();
-        let mut path = vec![net.to_string()];
+    /// Every simple path of on devices from a net to a rail, each as its devices from the net on
+    fn conducting_paths(&self, net: &str, rail: &str, on: &[bool], steps: usize) -> Result<Vec<Vec<usize>>, String> {
+        let mut paths = Vec::new();
+        let mut nets = vec![net.to_string()];
+        let mut devices = Vec::new();
         let mut budget = steps;
-        self.search(rail, on, &mut path, &mut found, &mut budget)?;
-        Ok(found)
+        self.search(rail, on, &mut nets, &mut devices, &mut paths, &mut budget)?;
+        Ok(paths)
     }
 
     fn search(
         &self,
         rail: &str,
         on: &[bool],
-        path: &mut Vec<String>,
-        found: &mut BTreeSet<usize>,
+        nets: &mut Vec<String>,
+        devices: &mut Vec<usize>,
+        paths: &mut Vec<Vec<usize>>,
         budget: &mut usize,
-    ) -> Result<bool, String> {
-        let net = path.last().expect("a path holds its start").clone();
-        let mut reached = false;
+    ) -> Result<(), String> {
+        let net = nets.last().expect("a path holds its start").clone();
         for (index, device) in self.devices.iter().enumerate() {
             if !on[index] {
                 continue;
@@ -295,25 +296,50 @@ impl Subckt {
             };
             *budget = budget
                 .checked_sub(1)
-                .ok_or_else(|| format!("the search for paths from {} to {rail} runs past its steps", path[0]))?;
+                .ok_or_else(|| format!("the search for paths from {} to {rail} runs past its steps", nets[0]))?;
             if other == rail {
-                found.insert(index);
-                reached = true;
-            } else if !is_supply(other) && !path.contains(other) {
-                path.push(other.clone());
-                if self.search(rail, on, path, found, budget)? {
-                    found.insert(index);
-                    reached = true;
-                }
-                path.pop();
+                let mut path = devices.clone();
+                path.push(index);
+                paths.push(path);
+            } else if !is_supply(other) && !nets.contains(other) {
+                nets.push(other.clone());
+                devices.push(index);
+                self.search(rail, on, nets, devices, paths, budget)?;
+                devices.pop();
+                nets.pop();
             }
         }
-        Ok(reached)
+        Ok(())
+    }
+
+    /// Pull network of a switching net: the shortest conducting path to its rail through a
+    /// device of the switched gate. Branches in parallel with it are left out, because the
+    /// stack fits are of plain series stacks and the shortest branch carries most of the current.
+    fn pull_network(&self, paths: &[Vec<usize>], gate: &str) -> Result<Network, String> {
+        let through: Vec<&Vec<usize>> =
+            paths.iter().filter(|path| path.iter().any(|&index| self.devices[index].gate == gate)).collect();
+        let series = through
+            .iter()
+            .map(|path| path.len())
+            .min()
+            .ok_or_else(|| format!("no conducting path runs through a device gated by {gate}"))?;
+        let models: BTreeSet<&str> = through
+            .iter()
+            .filter(|path| path.len() == series)
+            .flat_map(|path| path.iter())
+            .map(|&index| self.devices[index].model.as_str())
+            .collect();
+        match models.into_iter().collect::<Vec<_>>().as_slice() {
+            [model] => Ok(Network { model: device_name(model).to_string(), series }),
+            mixed => Err(format!(
+                "the pull network through {gate} mixes the devices {}, which no fit covers",
+                mixed.join(", ")
+            )),
+        }
     }
 
     /// Output nets of the stages that carry an edge of `pin` to `output` with the other inputs
-    /// held at `state`, in order and ending with the output. Each switching net is traced back to
-    /// the gate that turned on a device of its path to the new rail, which is the previous stage.
+    /// held at `state`, in order and ending with the output
     pub fn stage_nets(
         &self,
         pin: &str,
@@ -321,6 +347,20 @@ impl Subckt {
         state: &BTreeMap<String, bool>,
         edge: Edge,
     ) -> Result<Vec<String>, String> {
+        Ok(self.stages(pin, output, state, edge)?.into_iter().map(|stage| stage.net).collect())
+    }
+
+    /// Stages that carry an edge of `pin` to `output` with the other inputs held at `state`, in
+    /// order and ending with the output, each with the network that pulls it to its new level.
+    /// Each switching net is traced back to the gate that turned on a device of its path to the
+    /// new rail, which is the previous stage.
+    pub fn stages(
+        &self,
+        pin: &str,
+        output: &str,
+        state: &BTreeMap<String, bool>,
+        edge: Edge,
+    ) -> Result<Vec<Stage>, String> {
         let held: Vec<String> = state.iter().map(|(p, v)| format!("{p}={}", u8::from(*v))).collect();
         let context = format!(
             "{}: {pin} {} with {}",
@@ -343,7 +383,7 @@ impl Subckt {
         let on_after = self.conducting(&channels, &inputs_after, &after);
 
         // walk back from the output to the switching pin
-        let mut chain = vec![output.to_string()];
+        let mut chain: Vec<Stage> = Vec::new();
         let mut net = output.to_string();
         loop {
             let level = after
@@ -353,8 +393,9 @@ impl Subckt {
                 return Err(format!("{context}: net {net} does not switch"));
             }
             let rail = if *level == Level::High { "VPWR" } else { "VGND" };
-            let devices =
-                self.path_devices(&net, rail, &on_after, PATH_STEPS).map_err(|e| format!("{context}: {e}"))?;
+            let paths =
+                self.conducting_paths(&net, rail, &on_after, PATH_STEPS).map_err(|e| format!("{context}: {e}"))?;
+            let devices: BTreeSet<usize> = paths.iter().flatten().copied().collect();
             if devices.is_empty() {
                 return Err(format!("{context}: no path of devices that are on joins net {net} to {rail}"));
             }
@@ -373,13 +414,16 @@ impl Subckt {
                     ))
                 }
             };
+            let network = self
+                .pull_network(&paths, &previous)
+                .map_err(|e| format!("{context}: net {net} to {rail}: {e}"))?;
+            chain.push(Stage { net: net.clone(), network });
             if previous == pin {
                 break;
             }
-            if chain.contains(&previous) {
+            if chain.iter().any(|stage| stage.net == previous) {
                 return Err(format!("{context}: net {previous} drives itself through {net}"));
             }
-            chain.push(previous.clone());
             net = previous;
         }
         chain.reverse();
@@ -393,6 +437,35 @@ impl Subckt {
         }
         counts
     }
+}
+
+/// Devices that pull a stage's output to its new level: one model, `series` of them in series
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Network {
+    pub model: String,
+    pub series: usize,
+}
+
+impl fmt::Display for Network {
+    /// The name of the network's fit, such as nfet_01v8 or pfet_01v8_hvt_x2
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self.series {
+            1 => write!(f, "{}", self.model),
+            count => write!(f, "{}_x{count}", self.model),
+        }
+    }
+}
+
+/// One stage of an arc: the net it drives and its pull network
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Stage {
+    pub net: String,
+    pub network: Network,
+}
+
+/// Device name of a model without the kit's prefix
+pub fn device_name(model: &str) -> &str {
+    model.strip_prefix("sky130_fd_pr__").unwrap_or(model)
 }
 
 /// Logic level of a net in the switch-level evaluation
@@ -485,6 +558,74 @@ C0 X A 0.1f
     }
 
     #[test]
+    fn buffer_stages_name_their_networks() {
+        eprintln!("pull networks of the buffer's two stages on both edges");
+        let cell = buffer();
+        for (edge, first, last) in
+            [(Edge::Rise, "nfet_01v8", "pfet_01v8_hvt"), (Edge::Fall, "pfet_01v8_hvt", "nfet_01v8")]
+        {
+            let stages = cell.stages("A", "X", &BTreeMap::new(), edge).unwrap();
+            let names: Vec<String> = stages.iter().map(|s| format!("{} {}", s.net, s.network)).collect();
+            eprintln!("  A {edge:?}: {}", names.join(", "));
+            assert_eq!(names, [format!("a_27_47# {first}"), format!("X {last}")]);
+        }
+    }
+
+    #[test]
+    fn network_names() {
+        eprintln!("one device by its name, a stack with its count");
+        let network = |model: &str, series| Network { model: model.into(), series }.to_string();
+        assert_eq!(network("nfet_01v8", 1), "nfet_01v8");
+        assert_eq!(network("nfet_01v8", 2), "nfet_01v8_x2");
+        assert_eq!(network("pfet_01v8_hvt", 3), "pfet_01v8_hvt_x3");
+        assert_eq!(device_name("sky130_fd_pr__pfet_01v8_hvt"), "pfet_01v8_hvt");
+        assert_eq!(device_name("nfet_01v8"), "nfet_01v8");
+    }
+
+    /// Y is pulled down by A alone and, in parallel, by A through a device that is always on
+    const TWO_BRANCHES: &str = "\
+.subckt two_branches A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 mid VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+.ends
+";
+
+    #[test]
+    fn shortest_branch_is_the_network_in_either_order() {
+        eprintln!("parallel pull-downs of one and two devices, listed in both orders");
+        let short = "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n";
+        let short_last = TWO_BRANCHES.replace(short, "").replace(".ends", &format!("{short}.ends"));
+        for (order, text) in [("short first", TWO_BRANCHES.to_string()), ("short last", short_last)] {
+            let cell = Subckt::parse(&text, "two.spice", "two_branches").unwrap();
+            let stages = cell.stages("A", "Y", &BTreeMap::new(), Edge::Rise).unwrap();
+            eprintln!("  {order}: {}", stages[0].network);
+            assert_eq!(stages.len(), 1);
+            assert_eq!(stages[0].network, Network { model: "nfet_01v8".into(), series: 1 }, "{order}");
+        }
+
+        // without the short branch the stack of two is the network
+        let stacked = TWO_BRANCHES.replace(short, "");
+        let cell = Subckt::parse(&stacked, "two.spice", "two_branches").unwrap();
+        let stages = cell.stages("A", "Y", &BTreeMap::new(), Edge::Rise).unwrap();
+        assert_eq!(stages[0].network.to_string(), "nfet_01v8_x2");
+    }
+
+    #[test]
+    fn mixed_network_fails() {
+        eprintln!("a stack of two N models is named as such and refused");
+        let stacked = TWO_BRANCHES
+            .replace("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n", "")
+            .replace("VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nX3", "VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.42 l=0.15\nX3");
+        let cell = Subckt::parse(&stacked, "mixed.spice", "two_branches").unwrap();
+        let error = cell.stages("A", "Y", &BTreeMap::new(), Edge::Rise).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("net Y to VGND"), "{error}");
+        assert!(error.contains("sky130_fd_pr__nfet_01v8, sky130_fd_pr__special_nfet_01v8"), "{error}");
+    }
+
+    #[test]
     fn levels_follow_the_input() {
         eprintln!("switch-level evaluation of the buffer with A low and high");
         let cell = buffer();
@@ -536,8 +677,8 @@ C0 X A 0.1f
         let inputs = held(&[("A", true)]);
         let levels = cell.levels(&inputs).unwrap();
         let on = cell.conducting(&cell.channels().unwrap(), &inputs, &levels);
-        assert_eq!(cell.path_devices("X", "VPWR", &on, 1).unwrap(), BTreeSet::from([3]));
-        let error = cell.path_devices("X", "VPWR", &on, 0).unwrap_err();
+        assert_eq!(cell.conducting_paths("X", "VPWR", &on, 1).unwrap(), [[3]]);
+        let error = cell.conducting_paths("X", "VPWR", &on, 0).unwrap_err();
         eprintln!("  {error}");
         assert!(error.contains("runs past its steps"), "{error}");
     }

@@ -284,6 +284,7 @@ mod tests {
             timing_sense: "negative_unate".into(),
             timing_type: "combinational".into(),
             index_1: vec![0.01, 1.5],
+            stage_index_1: vec![0.01, 1.5],
             index_2: vec![0.0005, 0.1],
             interpolation_misses: Vec::new(),
             edges: Vec::new(),

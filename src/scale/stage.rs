@@ -150,7 +150,8 @@ pub fn check(file: &StagesFile, source: &str) -> Result<(), String> {
                 arc.index_1.len()
             ));
         }
-        for (axis, index) in [("index_1", &arc.index_1), ("index_2", &arc.index_2)] {
+        let axes = [("index_1", &arc.index_1), ("stage_index_1", &arc.stage_index_1), ("index_2", &arc.index_2)];
+        for (axis, index) in axes {
             if index.is_empty() {
                 return Err(format!("{source}: {name}: {axis} is empty"));
             }
@@ -161,6 +162,7 @@ pub fn check(file: &StagesFile, source: &str) -> Result<(), String> {
                 return Err(format!("{source}: {name}: {axis} does not rise at point {}", k + 2));
             }
         }
+        arc.table_rows().map_err(|e| format!("{source}: {name}: {e}"))?;
         if arc.edges.is_empty() {
             return Err(format!("{source}: {name}: no edges"));
         }
@@ -179,6 +181,9 @@ pub fn check(file: &StagesFile, source: &str) -> Result<(), String> {
                 let at = format!("{source}: {title}, stage {} ({})", k + 1, stage.node);
                 if edge_of(&stage.edge).is_none() {
                     return Err(format!("{at}: edge {:?} is not rise or fall", stage.edge));
+                }
+                if stage.network.is_empty() {
+                    return Err(format!("{at}: no pull network"));
                 }
                 for (what, table) in [("delay", &stage.delay), ("slew", &stage.slew)] {
                     check_table(table, arc, what).map_err(|e| format!("{at}: {e}"))?;
@@ -199,8 +204,12 @@ pub fn check(file: &StagesFile, source: &str) -> Result<(), String> {
 }
 
 fn check_table(table: &[Vec<f64>], arc: &ArcStages, what: &str) -> Result<(), String> {
-    if table.len() != arc.index_1.len() {
-        return Err(format!("{what} holds {} rows against {} points of index_1", table.len(), arc.index_1.len()));
+    if table.len() != arc.stage_index_1.len() {
+        return Err(format!(
+            "{what} holds {} rows against {} points of stage_index_1",
+            table.len(),
+            arc.stage_index_1.len()
+        ));
     }
     for (i, row) in table.iter().enumerate() {
         if row.len() != arc.index_2.len() {
@@ -222,8 +231,15 @@ fn find(table: &[Vec<f64>], bad: impl Fn(f64) -> bool) -> Option<(usize, usize)>
     table.iter().enumerate().find_map(|(i, row)| row.iter().position(|&v| bad(v)).map(|j| (i, j)))
 }
 
+/// Entry of a stage table named by its stage row
 fn entry_text(what: &str, arc: &ArcStages, i: usize, j: usize, value: f64) -> String {
-    format!("{what} {value} at {} is not usable", entry(arc, i, j))
+    format!(
+        "{what} {value} at stage_index_1 point {} ({} ns), index_2 point {} ({} pF) is not usable",
+        i + 1,
+        arc.stage_index_1[i],
+        j + 1,
+        arc.index_2[j]
+    )
 }
 
 /// Entry named by its points on both axes
@@ -237,6 +253,8 @@ impl Scaler<'_> {
         check(file, source)?;
         let mut arcs = Vec::new();
         for arc in &file.arc {
+            // level 1 reads the written table's rows only
+            let arc = &arc.table_only().map_err(|e| format!("{source}: {}: {e}", arc_name(arc)))?;
             let mut edges = Vec::new();
             for edge in &arc.edges {
                 edges.push(self.scale_edge(arc, edge).map_err(|e| format!("{source}: {e}"))?);
@@ -460,6 +478,7 @@ mod tests {
                 timing_sense: "negative_unate".into(),
                 timing_type: "combinational".into(),
                 index_1: vec![0.01, 0.3, 0.6],
+                stage_index_1: vec![0.01, 0.3, 0.6],
                 index_2: vec![0.001],
                 interpolation_misses: Vec::new(),
                 edges: vec![EdgeStages {
@@ -468,6 +487,7 @@ mod tests {
                     stages: vec![StageTable {
                         node: "Y".into(),
                         edge: "fall".into(),
+                        network: "nfet_01v8".into(),
                         delay: table([0.03, 0.08, 0.14]),
                         slew: table(slew),
                     }],
@@ -527,6 +547,7 @@ mod tests {
         let error = broken(&|f| {
             let arc = &mut f.arc[0];
             arc.index_1.truncate(1);
+            arc.stage_index_1.truncate(1);
             let stage = &mut arc.edges[0].stages[0];
             stage.delay.truncate(1);
             stage.slew.truncate(1);
@@ -550,6 +571,69 @@ mod tests {
         let mut file = single_stage([0.02, 0.05, 0.08]);
         file.arc[0].edges[0].stages[0].slew[2][0] = f64::MIN_POSITIVE;
         assert!(check(&file, "s").is_ok());
+    }
+
+    /// The single stage with two rows below and one above its table, holding values that no
+    /// level-1 fit could take
+    fn with_stage_rows(slew: [f64; 3]) -> StagesFile {
+        let mut file = single_stage(slew);
+        let arc = &mut file.arc[0];
+        arc.stage_index_1 = vec![0.005, 0.007, 0.01, 0.3, 0.6, 2.0];
+        let stage = &mut arc.edges[0].stages[0];
+        for table in [&mut stage.delay, &mut stage.slew] {
+            table.insert(0, vec![9.0]);
+            table.insert(0, vec![7.0]);
+            table.push(vec![5.0]);
+        }
+        file
+    }
+
+    #[test]
+    fn stage_rows_beyond_the_table_leave_level_1_alone() {
+        eprintln!("check level 1 scales the written rows only, whatever the stage rows hold");
+        let devices = steep_device();
+        let scaler = Scaler {
+            devices: &devices,
+            calibration: Point { vdd: 1.8, theta: 298.15 },
+            target: Point { vdd: 1.7, theta: 273.15 },
+            ramp_per_slew: 1.0 / 0.6,
+            law: SlewLaw::Split,
+        };
+        let slews = [0.02, 0.05, 0.08];
+        for law in [SlewLaw::Split, SlewLaw::Derate] {
+            let scaler = Scaler { law, ..scaler };
+            let plain = scaler.scale(&single_stage(slews), "plain").unwrap();
+            let rows = scaler.scale(&with_stage_rows(slews), "rows").unwrap();
+            eprintln!("  {}: delay {:?} with and without stage rows", law.name(), plain[0].edges[0].delay);
+            assert_eq!(plain, rows);
+        }
+    }
+
+    #[test]
+    fn stage_rows_must_hold_the_table() {
+        eprintln!("check the stage axis, the row count and the network of a stages file");
+        assert!(check(&with_stage_rows([0.02, 0.05, 0.08]), "s").is_ok());
+        let broken = |change: &dyn Fn(&mut StagesFile)| {
+            let mut file = with_stage_rows([0.02, 0.05, 0.08]);
+            change(&mut file);
+            let error = check(&file, "s.toml").unwrap_err();
+            eprintln!("  {error}");
+            assert!(error.starts_with("s.toml: arc A -> Y (negative_unate)"), "{error}");
+            error
+        };
+        let error = broken(&|f| {
+            f.arc[0].stage_index_1.remove(3);
+        });
+        assert!(error.contains("index_1 point 2 (0.3 ns) is not in stage_index_1"), "{error}");
+        assert!(broken(&|f| f.arc[0].stage_index_1[1] = 0.004).contains("stage_index_1 does not rise at point 2"));
+        assert!(broken(&|f| f.arc[0].stage_index_1[0] = 0.0).contains("stage_index_1 point 1"));
+        let error = broken(&|f| {
+            f.arc[0].edges[0].stages[0].delay.pop();
+        });
+        assert!(error.contains("delay holds 5 rows against 6 points of stage_index_1"), "{error}");
+        let error = broken(&|f| f.arc[0].edges[0].stages[0].delay[0][0] = f64::INFINITY);
+        assert!(error.contains("stage_index_1 point 1 (0.005 ns)"), "{error}");
+        assert!(broken(&|f| f.arc[0].edges[0].stages[0].network.clear()).contains("stage 1 (Y): no pull network"));
     }
 
     #[test]

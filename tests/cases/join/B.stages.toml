@@ -8,6 +8,7 @@ related_pin = "B"
 timing_sense = "negative_unate"
 timing_type = "combinational"
 index_1 = [0.01, 1.5]
+stage_index_1 = [0.01, 1.5]
 index_2 = [0.0005, 0.07]
 
 [[arc.edges]]
@@ -17,5 +18,6 @@ output = "fall"
 [[arc.edges.stages]]
 node = "Y"
 edge = "fall"
+network = "nfet_01v8_x2"
 delay = [[0.02, 0.4], [0.1, 0.6]]
 slew = [[0.01, 0.5], [0.2, 0.7]]

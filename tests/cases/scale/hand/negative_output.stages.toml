@@ -9,6 +9,7 @@ related_pin = "A"
 timing_sense = "negative_unate"
 timing_type = "combinational"
 index_1 = [0.01, 0.3, 0.6]
+stage_index_1 = [0.01, 0.3, 0.6]
 index_2 = [0.001, 0.01]
 
 [[arc.edges]]
@@ -18,5 +19,6 @@ output = "fall"
 [[arc.edges.stages]]
 node = "Y"
 edge = "fall"
+network = "nfet_01v8"
 delay = [[0.015, 0.020], [0.030, 0.040], [0.200, 0.060]]
 slew = [[0.020, 0.050], [0.050, 0.060], [0.080, 0.080]]
