@@ -224,19 +224,17 @@ pub struct Law<'a> {
     pub ramp_per_slew: f64,
 }
 
-/// Network of a stage; a stages file written before networks were recorded
-/// takes the device of the stage's output edge
+/// Network of a stage, as the characteriser recorded it
 pub fn network_of(stage: &StageTable) -> Result<String, String> {
-    match edge_of(&stage.edge) {
-        Some(Edge::Fall) => Ok(crate::scale::device::FALL_DEVICE.to_string()),
-        Some(Edge::Rise) => Ok(crate::scale::device::RISE_DEVICE.to_string()),
-        None => Err(format!("stage {} has edge {:?}", stage.node, stage.edge)),
+    if stage.network.is_empty() {
+        return Err(format!("stage {} names no pull network", stage.node));
     }
+    Ok(stage.network.clone())
 }
 
 /// Input slews of the stage records, in the library's slew (ns)
 pub fn stage_axis(arc: &ArcStages) -> &[f64] {
-    &arc.index_1
+    &arc.stage_index_1
 }
 
 impl Law<'_> {
@@ -339,7 +337,7 @@ impl Law<'_> {
         thresholds: &[StageThreshold],
     ) -> Result<(ScaledEdge, usize), String> {
         let (rows, columns) = (arc.index_1.len(), arc.index_2.len());
-        let table_rows = table_rows(arc)?;
+        let table_rows = arc.table_rows()?;
         let mut scaled = ScaledEdge {
             input: edge.input.clone(),
             output: edge.output.clone(),
@@ -367,19 +365,6 @@ impl Law<'_> {
     }
 }
 
-/// Rows of the stage records that hold the written table's slews
-pub fn table_rows(arc: &ArcStages) -> Result<Vec<usize>, String> {
-    let axis = stage_axis(arc);
-    arc.index_1
-        .iter()
-        .map(|slew| {
-            axis.iter()
-                .position(|s| (s - slew).abs() <= 1e-12 * slew.abs())
-                .ok_or_else(|| format!("slew {slew} ns of index_1 has no stage record"))
-        })
-        .collect()
-}
-
 #[cfg(test)]
 pub(crate) mod fixtures {
     use super::*;
@@ -404,7 +389,8 @@ pub(crate) mod fixtures {
     }
 
     pub fn stage(node: &str, edge: &str, delay: Vec<Vec<f64>>, slew: Vec<Vec<f64>>) -> StageTable {
-        StageTable { node: node.to_string(), edge: edge.to_string(), delay, slew }
+        let network = if edge == "fall" { "nfet_01v8" } else { "pfet_01v8_hvt" };
+        StageTable { node: node.to_string(), edge: edge.to_string(), network: network.to_string(), delay, slew }
     }
 
     /// A buffer: the first stage falls, the second rises; three slews by two loads,
@@ -429,6 +415,7 @@ pub(crate) mod fixtures {
             timing_type: "combinational".into(),
             index_1: vec![0.01, 0.1, 0.4],
             index_2: vec![0.001, 0.01],
+            stage_index_1: vec![0.01, 0.1, 0.4],
             interpolation_misses: vec![],
             edges: vec![EdgeStages { input: "rise".into(), output: "rise".into(), stages: vec![first, second] }],
         }
@@ -587,6 +574,39 @@ mod tests {
         let two = sweeps(&["a_27_47#", "X"], &["B=0", "B=1"]);
         let error = thresholds_of(&two, "t.toml", "tt_n40C_1v60", &arc, &arc.edges[0]).unwrap_err();
         assert!(error.contains("2 side states"), "{error}");
+    }
+
+    #[test]
+    fn stage_rows_past_the_table_are_read_and_not_written() {
+        eprintln!("an inverter with stage rows at 5 ps and 0.6 ns, scaled where Der is below 1");
+        let networks = networks();
+        let delay = vec![vec![0.004, 0.008], vec![0.005, 0.009], vec![0.010, 0.016], vec![0.030, 0.040], vec![0.045, 0.055]];
+        let slew = vec![vec![0.006, 0.020], vec![0.007, 0.021], vec![0.015, 0.030], vec![0.040, 0.060], vec![0.060, 0.080]];
+        let arc = ArcStages {
+            output: "Y".into(),
+            related_pin: "A".into(),
+            timing_sense: "negative_unate".into(),
+            timing_type: "combinational".into(),
+            index_1: vec![0.01, 0.1, 0.4],
+            index_2: vec![0.001, 0.01],
+            stage_index_1: vec![0.005, 0.01, 0.1, 0.4, 0.6],
+            interpolation_misses: vec![],
+            edges: vec![EdgeStages { input: "rise".into(), output: "fall".into(), stages: vec![stage("Y", "fall", delay, slew)] }],
+        };
+        let fast = law(&networks, 1.95, -40.0);
+        let der = networks.get("nfet_01v8").unwrap().derating(1.95, 233.15).unwrap();
+        assert!(der < 1.0, "Der {der} must read past 0.4 ns");
+        let same = [StageThreshold { calibration: 0.8, target: 0.8 * 1.95 / 1.8 }];
+        let (scaled, outside) = fast.scale_edge(&arc, &arc.edges[0], &same).unwrap();
+        assert_eq!((scaled.delay.len(), scaled.delay[0].len(), outside), (3, 2, 0));
+
+        // the last table entry by hand, read between the 0.4 ns and 0.6 ns rows
+        let read = 0.4 / der;
+        let fraction = (read - 0.4) / (0.6 - 0.4);
+        let hand = der * (0.030 + fraction * (0.045 - 0.030));
+        eprintln!("  Der {der:.4}: {:.4} ps against {:.4} ps by hand", scaled.delay[2][0] * 1e3, hand * 1e3);
+        assert!(((scaled.delay[2][0] - hand) / hand).abs() < 1e-12);
+        assert_eq!(scaled.calibration_delay[2][0], 0.030);
     }
 
     #[test]
