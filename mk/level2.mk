@@ -27,7 +27,9 @@ endef
 
 $(foreach cell,$(SCALE_LEVEL2_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)),$(eval $(call threshold_rule,$(cell),$(pin)))))
 
-# The residual of each cell, fitted on its fit runs and written beside its stages
+# The residual of each cell, fitted on its fit runs and written beside its stages.
+# A fit that misses its own points is kept and marked, and its cell's level-2
+# fragments say so, because the audit decides what is written.
 fit_runs_files = $(foreach pin,$(PINS_$(PREFIX)$(1)),$(BUILD)/fitruns/$(PREFIX)$(1).$(pin).fitruns.toml)
 
 define residual_rule
@@ -36,7 +38,7 @@ $(SCALE_FROM)/$(PREFIX)$(1).residual.toml: $(SCALE_FROM)/$(PREFIX)$(1).stages.to
 	@echo "residual $(1)"
 	@$(LASTCORNER) residual --stages $(SCALE_FROM)/$(PREFIX)$(1).stages.toml --lib $(SCALE_FROM)/$(PREFIX)$(1).lib \
 		--models $(MODEL_DIR) --limits $(SCALE_LIMITS) $(addprefix --thresholds ,$(call threshold_files,$(1))) \
-		$(addprefix --runs ,$(call fit_runs_files,$(1))) --cubic --out $$@
+		$(addprefix --runs ,$(call fit_runs_files,$(1))) --cubic --keep-misses --out $$@
 endef
 
 # Scaled fragments of both levels at every target and audit corner. Level 2

@@ -144,6 +144,9 @@ enum Command {
         /// Add the cubic slew and load terms S^3, S^2*x and S*x^2 to a table whose fit misses its own points
         #[arg(long)]
         cubic: bool,
+        /// Write and mark fits that miss their own points, and exit 0; the audit then judges them
+        #[arg(long)]
+        keep_misses: bool,
         #[arg(long)]
         out: PathBuf,
     },
@@ -497,12 +500,12 @@ fn run(cli: Cli) -> Result<(), String> {
             let job = threshold::Job { cell, pin, netlist, kit_lib, calibration, corners, cache, out };
             println!("{}", threshold::run(&job)?);
         }
-        Command::Residual { stages, lib, models, limits, thresholds, runs, cubic, out } => {
+        Command::Residual { stages, lib, models, limits, thresholds, runs, cubic, keep_misses, out } => {
             let mut inputs = vec![stages.as_path(), lib.as_path(), limits.as_path()];
             inputs.extend(thresholds.iter().map(PathBuf::as_path));
             inputs.extend(runs.iter().map(PathBuf::as_path));
             refuse_overwrite(&[&out], &inputs)?;
-            let job = scale::calibrate::Job { stages, lib, models, limits, thresholds, runs, out, cubic };
+            let job = scale::calibrate::Job { stages, lib, models, limits, thresholds, runs, out, cubic, keep_misses };
             println!("{}", scale::calibrate::run(&job)?);
         }
         Command::FitRuns { cell, pin, netlist, kit_lib, limits, stages, corners, cache, out } => {

@@ -119,6 +119,7 @@ pub fn fit_arc(fit: &ArcFit, arc: &ArcStages, runs: &[RunPoint]) -> Result<(Vec<
                 reports = residual.reports(&points);
                 checked = crate::scale::residual::check_reports(&reports, fit.limits, &label);
             }
+            let reaches_points = checked.is_ok();
             if let Err(miss) = checked {
                 misses.push(miss);
             }
@@ -130,6 +131,7 @@ pub fn fit_arc(fit: &ArcFit, arc: &ArcStages, runs: &[RunPoint]) -> Result<(Vec<
                 table,
                 residual,
                 reports,
+                reaches_points,
             });
         }
     }
@@ -172,6 +174,8 @@ pub struct Job {
     pub runs: Vec<std::path::PathBuf>,
     pub out: std::path::PathBuf,
     pub cubic: bool,
+    /// Write fits that miss their own points, mark them and name them, and succeed
+    pub keep_misses: bool,
 }
 
 /// Fit the residual of every arc of a cell and write it beside its stages
@@ -277,13 +281,17 @@ pub fn run(job: &Job) -> Result<String, String> {
         misses.extend(missed);
     }
 
-    // a fit that cannot reach its own points stops the cell, and nothing is written
-    if !misses.is_empty() {
-        return Err(format!("{}\n{} fits miss their own points:\n{}", report.join("\n"), misses.len(), misses.join("\n")));
-    }
+    // write every fit, then stop on one that cannot reach its own points unless told to keep it
     let file = ResidualFile { cell: stages.cell.clone(), limits, fits };
     file.write(&job.out, "lastcorner residual")?;
     report.push(format!("{}: {} fits written", job.out.display(), file.fits.len()));
+    if !misses.is_empty() {
+        let listed = format!("{} fits miss their own points:\n{}", misses.len(), misses.join("\n"));
+        if !job.keep_misses {
+            return Err(format!("{}\n{listed}", report.join("\n")));
+        }
+        report.push(format!("kept and marked: {listed}"));
+    }
     Ok(report.join("\n"))
 }
 

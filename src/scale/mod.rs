@@ -58,7 +58,7 @@ fn scale_level2(
     calibration: Point,
     corner: &Corner,
     ramp: f64,
-) -> Result<(Vec<ScaledArc>, usize), String> {
+) -> Result<(Vec<ScaledArc>, usize, Vec<String>), String> {
     stage::check(stages, source)?;
 
     // fits of every network that a stage names
@@ -90,6 +90,12 @@ fn scale_level2(
             Some(file)
         }
     };
+    let notes: Vec<String> = residual
+        .iter()
+        .flat_map(|file| &file.fits)
+        .filter(|fit| !fit.reaches_points)
+        .map(|fit| format!("the residual of {} misses its own fit points", fit.label()))
+        .collect();
 
     let law = level2::Law { networks: &networks, calibration, target: Point::of(corner), ramp_per_slew: ramp };
     let mut arcs = Vec::new();
@@ -139,7 +145,7 @@ fn scale_level2(
             edges,
         });
     }
-    Ok((arcs, outside))
+    Ok((arcs, outside, notes))
 }
 
 /// Scale one fragment to one corner and write it
@@ -159,6 +165,7 @@ pub fn run(job: &Job) -> Result<String, String> {
 
     // scale and write
     let ramp = ramp_per_slew(&header, &lib_file)?;
+    let mut misses = Vec::new();
     let (scaled, method, outside) = match job.level {
         1 => {
             let scaler = Scaler {
@@ -172,11 +179,12 @@ pub fn run(job: &Job) -> Result<String, String> {
             (scaler.scale(&stages, &stages_file)?, method, 0)
         }
         2 => {
-            let (scaled, outside) = scale_level2(job, &stages, &stages_file, calibration_point, &corner, ramp)?;
+            let (scaled, outside, notes) = scale_level2(job, &stages, &stages_file, calibration_point, &corner, ramp)?;
             let method = match job.residual {
                 Some(_) => "level 2",
                 None => "level 2 without its residual",
             };
+            misses = notes;
             (scaled, method.to_string(), outside)
         }
         other => return Err(format!("level {other} is neither 1 nor 2")),
@@ -200,6 +208,9 @@ pub fn run(job: &Job) -> Result<String, String> {
     )];
     if let Some(extrapolated) = library::extrapolation(&corner) {
         report.push(format!("{}: {extrapolated}", job.out.display()));
+    }
+    for miss in &misses {
+        report.push(format!("{}: {miss}", job.out.display()));
     }
 
     // compare with direct runs

@@ -581,6 +581,8 @@ pub struct FitEntry {
     pub table: String,
     pub residual: Residual,
     pub reports: Vec<PointReport>,
+    /// Every fit point holds the bound after the fit
+    pub reaches_points: bool,
 }
 
 impl FitEntry {
@@ -645,6 +647,7 @@ struct FitText {
     ridge: f64,
     conditioning: f64,
     point_count: usize,
+    reaches_points: bool,
     coefficients: Vec<Vec<f64>>,
     point: Vec<PointText>,
 }
@@ -722,6 +725,7 @@ impl ResidualFile {
             let _ = writeln!(text, "ridge = {}", number(residual.ridge));
             let _ = writeln!(text, "conditioning = {}", number(residual.conditioning));
             let _ = writeln!(text, "point_count = {}", fit.reports.len());
+            let _ = writeln!(text, "reaches_points = {}", fit.reaches_points);
             let _ = writeln!(text, "# a row per slew and load term, a column per corner term (ns)");
             let _ = writeln!(text, "coefficients = [");
             for row in residual.coefficients.row_iter() {
@@ -919,13 +923,16 @@ fn read_fit(fit: FitText, limits: &Limits) -> Result<FitEntry, (String, String)>
                 )));
             }
         }
-        if report.excess(limits) > 1.0 {
+        if report.excess(limits) > 1.0 && fit.reaches_points {
             return Err(fail(format!(
-                "{place}: misses {} % or {} ps by {:+.2} % ({:+.2} ps)",
+                "{place}: misses {} % or {} ps by {:+.2} % ({:+.2} ps), but the fit says it reaches its points",
                 limits.percent, limits.picoseconds, report.error_pct, report.error_ps
             )));
         }
         reports.push(report);
+    }
+    if !fit.reaches_points && reports.iter().all(|r| r.excess(limits) <= 1.0) {
+        return Err(fail("the fit says it misses its points, but every point holds".to_string()));
     }
     Ok(FitEntry {
         output: fit.output,
@@ -935,6 +942,7 @@ fn read_fit(fit: FitText, limits: &Limits) -> Result<FitEntry, (String, String)>
         table: fit.table,
         residual,
         reports,
+        reaches_points: fit.reaches_points,
     })
 }
 
@@ -1297,6 +1305,7 @@ mod tests {
                 table: table.into(),
                 residual,
                 reports,
+                reaches_points: true,
             });
         }
         ResidualFile { cell: "sky130_fd_sc_hd__inv_1".into(), limits: LIMITS, fits }
@@ -1424,5 +1433,16 @@ mod tests {
             error.starts_with("r.toml: fit 1 (") && error.contains("point 2 (") && error.contains("misses 5 % or 2 ps"),
             "{error}"
         );
+
+        eprintln!("the same point is read when the fit says that it misses its points");
+        file.fits[0].reaches_points = false;
+        let read = ResidualFile::parse(&file.to_text("test"), "r.toml", &LIMITS).unwrap();
+        assert!(!read.fits[0].reaches_points);
+
+        eprintln!("a fit that says it misses while every point holds fails");
+        let mut file = sample_file();
+        file.fits[0].reaches_points = false;
+        let error = ResidualFile::parse(&file.to_text("test"), "r.toml", &LIMITS).unwrap_err();
+        assert!(error.contains("says it misses its points, but every point holds"), "{error}");
     }
 }
