@@ -240,8 +240,9 @@ Findings of the first build
      - The unit test on a table that changes sign in its last interval,
        which must end at the cap naming the table and interval. The pending
        row of inv_1.
-     - Built. inv_1, nand2_1 and nor2_1 stand in the pending list with
-       their measured misses.
+     - Built. The cap is now 24 points an axis, set from run time (review
+       row L4), and inv_1, nand2_1 and nor2_1 meet the bound with 18
+       points or fewer.
    * - 14
      - The extracted threshold does not describe how tau moves with supply.
      - high
@@ -281,7 +282,8 @@ Findings of the first build
        tt_n40C_1v95. The figures here come from its run on the commit that
        added it to the Makefile, with the fits of ``make model``.
      - Level 1 is built and tested against equations 5 and 7 worked by hand.
-       Level 2 is not built yet.
+       Level 2 is built for inv_1, buf_1 and nand2_1 and audited on whole
+       tables (review row L1). It writes no signed-off library yet.
 
 Review of level-2 scaling
 =========================
@@ -321,7 +323,13 @@ the probe's, not this project's runs.
        output and judged against ngspice at the path level.
      - ``make scale-audit`` per arc and corner, and the timed path's own
        check.
-     - Not built yet.
+     - Partly built. The fit runs span each arc's index range and add a
+       block of slow inputs into light loads, and the stage records run
+       from 5 ps to 2 ns. The audit of inv_1, buf_1 and nand2_1 found
+       level 2 within the bound on 99.6 % of entries at the nine target
+       corners and 22 of 36 arc and corner pairs on every entry
+       (``reports/scale-audit.md``, run of commit 6597c98). The gate and
+       the timed path are not built yet.
    * - L2
      - The residual was made weaker so that a fault shows.
      - high
@@ -333,7 +341,10 @@ the probe's, not this project's runs.
      - The full basis. Each fault fails wherever it does on its named arc.
      - The three scaling faults as ``[[fault]]`` entries, with the full
        basis.
-     - Not built yet.
+     - Partly built. The residual has the full basis and adds S^3, S^2*x
+       and S*x^2 only to a table that the quadratic basis cannot fit
+       (``src/scale/residual.rs``, ``src/scale/calibrate.rs``). The faults
+       are not built yet.
    * - L3
      - The faults named arcs that the clean build leaves out, and a
        rebuild's gate would drop the damaged arc.
@@ -363,11 +374,14 @@ the probe's, not this project's runs.
        interpolation's errors are measured together.
      - The refinement's own test at the cap, and the between-point items of
        the gate and the audit.
-     - Partly built. The refinement writes a table that misses at the cap
-       and lists it (row 13), and its tests are in
-       ``src/characterize/grid.rs`` (row R6). The cap is still 15 points an
-       axis, not one set from measured run time, and the gate and the
-       audit are not built yet.
+     - Built for the cap. The cap is 24 points an axis, set from measured
+       run time: with every single-stage job of the sample at the cap on
+       both axes, the sample step was estimated at 700 s to 724 s on two
+       cores against the plan's 750 s. inv_1, nand2_1 and nor2_1 meet the
+       midpoint bound with 18 points or fewer (inv_1 18 by 17, 1,672
+       transients against 1,312 at 15). The audit runs at the index points
+       only, so it does not judge values between them, and the gate, which
+       would, is not built yet.
    * - L5
      - Arcs that pass a 13-point gate still break the bound elsewhere.
      - high
@@ -383,7 +397,11 @@ the probe's, not this project's runs.
        as a spot check.
      - ``reports/verdicts/VARIANT.toml`` against the build in CI, and the
        gate.
-     - Not built yet.
+     - Partly built. ``make scale-audit`` writes the verdicts with a blake3
+       hash of each arc's values as written, and
+       ``reports/verdicts/sample.toml`` holds those of inv_1, buf_1 and
+       nand2_1 for both levels. The check of the hashes in CI and the gate
+       are not built yet.
 
 Cases from a second review
 ==========================

@@ -2,7 +2,7 @@
 
 lastcorner writes Liberty timing for sky130_fd_sc_hd cells at the supply and temperature corners that an automotive team signs off at. You characterise each cell once at tt_025C_1v80 with ngspice on its Magic extraction. lastcorner then fits the temperature and supply model of *Temperature Dependence in Low Power CMOS UDSM Process* to the N and P devices and scales every delay and slew table stage by stage to the other corners. The libraries are read by OpenSTA and Yosys and are checked against fresh ngspice runs at every corner.
 
-The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1. The device fits are built, with the two-device pull networks of nand2_1 and nor2_1 fitted as devices of their own, and `reports/devices.md` gives them. `doc/device-fits.md` describes the stacks. Scaling and the other cells are not built yet, and `signoff/pending` lists each of them.
+The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1. The device fits are built, with the two-device pull networks of nand2_1 and nor2_1 fitted as devices of their own, and `reports/devices.md` gives them. `doc/device-fits.md` describes the stacks. Level 2 of the scaler is built for inv_1, buf_1 and nand2_1 and judged on whole tables by `make scale-audit` (`reports/scale-audit.md`), but no scaled corner is written into a signed-off library yet. The other cells and the written corners are not built yet, and `signoff/pending` lists each of them.
 
 ## On a fresh machine
 
@@ -32,7 +32,10 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `make model` | `build/model/NAME.toml` for each device and stack, and the device and inversion reports |
 | `make scale` | `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` for the nine scaled corners, by level 1 only (not signed off yet) |
 | `make scale-measure` | scaled entries of inv_1 and buf_1 against direct ngspice runs at two corners |
+| `make thresholds` | `build/VARIANT/threshold/CELL.PIN.toml`, the switching threshold and crossover current of every stage at the calibration, target, fit and audit corners (DC sweeps) |
 | `make fit-runs` | `build/VARIANT/fitruns/CELL.PIN.fitruns.toml`, the transients that the residual of level 2 is fitted on |
+| `make residuals` | `CELL.residual.toml` beside each calibration fragment, the level-2 residual fitted on the fit runs |
+| `make scaled` | `build/VARIANT/scaled/level1/CORNER/CELL.lib` and `level2/`, the scaled fragments that the audit judges |
 | `make scale-audit` | every entry of the scaled fragments against direct ngspice runs, `reports/verdicts/VARIANT.toml` and `reports/scale-audit.md` |
 
 `CELL.stages.toml` holds the delay and 20-80 % slew of every stage of each arc, and the scaler works on these. The stages are the nets that switch on the sensitised path from the related pin to the output. They are found by a switch-level evaluation of the extracted netlist before and after the input edge, with the side inputs held, so the S arc of mux2_1 with A0 high and A1 low runs through the S inverter (a_505_21#) and with A0 low and A1 high it does not. `lastcorner characterize` stops with an error that names the net when a net floats or is joined to both supplies in that evaluation, when two switching gates turn on one path, or when the slowest side states of one table run through different stages.
@@ -63,7 +66,8 @@ The hash covers the `values` of cell_rise, cell_fall, rise_transition and fall_t
 | `lastcorner merge` | merge cell fragments of one corner into a library |
 | `lastcorner pins` | print the input pins of cells as make variables |
 | `lastcorner fit` | sweep the devices and stacks in ngspice and fit tau, V_T0, delta, Xk and alpha of equation 7 |
-| `lastcorner scale` | scale a calibration fragment to a target corner stage by stage, with equations 5 and 7 |
+| `lastcorner scale` | scale a calibration fragment to a target corner stage by stage, by level 1 (equations 5 and 7) or level 2 (`doc/method.md`) |
+| `lastcorner residual` | fit the level-2 residual of a cell on its fit runs |
 | `lastcorner inversion` | find the supply at which each device's current is the same at two temperatures |
 | `lastcorner threshold` | find the switching threshold V_M and crossover current I_M of every stage of a pin's arcs from DC sweeps, at any supply and temperature (`doc/method.md`) |
 | `lastcorner fit-runs` | simulate the fit points of one cell and related pin at the fit corners |

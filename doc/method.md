@@ -1,5 +1,19 @@
 # Method
 
+## Level-2 scaling
+
+Level 2 scales each arc stage by stage, like level 1, and adds what level 1 lacks. You build it for a cell with `make thresholds fit-runs residuals` and get its scaled fragments with `make scaled`, which writes `build/VARIANT/scaled/level2/CORNER/CELL.lib` beside the level-1 fragments under `level1/`. Neither level is written into a signed-off library yet.
+
+A stage with input ramp tau' (its 20-80 % slew over 0.6) at the target gets
+
+d' = Der * d(tau' / Der, C) + g(V_M', V', tau') - g(V_M, V_nom, tau'), s' = Der * s(tau' / Der, C)
+
+where g = sigma * tau * (V_M / V - 1/2), sigma is +1 for a rising stage input and -1 for a falling one, and Der is equation 7 for the stage's own pull network (`nfet_01v8`, `nfet_01v8_x2`, `pfet_01v8_hvt` and so on, as the characteriser records it, fitted as a device is, see `doc/device-fits.md`). d and s are read from the stage's calibration record along its own input ramp at the same load: the arc's input slew for the first stage, and the slew of the stage before for a later one. The records run from 5 ps to 2 ns in input slew, past the written table, so that time scaling reads inside them. A later stage asked for a ramp faster than any it was given at calibration takes its fastest record, because its delay flattens there. Where the ramps into a later stage fall at the fastest arc inputs, only the points whose ramps rise toward the slowest one are read. The scaler counts every stage entry read outside its records and prints the count.
+
+The residual r(S, C, V, T) = sum of c_pq * phi_p(S, C) * psi_q(V, T) is added to each delay and slew table of each arc edge. S is the arc's input slew in ns and x = ln(C / 1 fF). The slew and load terms phi are 1, S, x, S*x, S^2 and x^2, and the corner terms psi are v, t, v*t, v^2, t^2, l and l*v, with v = (V - 1.8 V) / 0.2 V, t = (T - 25 C) / 100 C and l = ln(I_M,cal / I_M) of the last stage. Every corner term vanishes at the calibration corner. `lastcorner residual` fits the coefficients by weighted least squares (weight 1 / max(5 % of the value, 2 ps), ridge 1e-8 on unit columns) on the fit runs less the law, and writes `CELL.residual.toml` beside the stages with every fit point. A table whose fit leaves a point outside 5 % or 2 ps is fitted again with S^3, S^2*x and S*x^2 added. A fit that still misses its own points stops the command with the arc named. `make residuals` passes `--keep-misses`, so that such a fit is written and marked, its level-2 fragments name it, and the audit judges it.
+
+The fit runs are transients of the extracted cell at 1.55, 1.70 and 2.00 V by -45, 60 and 130 C, none of them a target corner, on both input edges. Each arc runs at five slews by five loads that span its own index range (the smallest and largest index points and three between, off the index points), and at a block of three slews by three loads between the slowest and the lightest index points, where the delay follows the switching threshold and bends most with the corner. That is 34 points a corner, 612 transients an arc with one side state.
+
 ## Switching threshold and crossover current
 
 Level 2 of the scaler needs two figures for every stage of an arc, at the calibration corner and at each target corner. The switching threshold V_M is the input voltage at which the stage's output equals its input. The crossover current I_M is the current that the stage draws from the supply at V_M, through its own pull networks only. The residual takes l = ln(I_M,cal / I_M) of the last stage. `lastcorner threshold` finds V_M and I_M from DC sweeps of the extracted netlist:
@@ -54,9 +68,9 @@ The runs whose results the scaler reads are listed below. The DC sweep of `lastc
 | calibration stages, `lastcorner characterize` | tt_025C_1v80 | transient | built |
 | device fits, `lastcorner fit` | the fit's sweep points, none of them a target corner | DC and transient | built |
 | switching threshold and crossover current, `lastcorner threshold` | tt_025C_1v80 and every target corner | DC sweep | built |
-| residual fit | 1.55, 1.70 and 2.00 V by -45, 60 and 130 C, none of them a target corner | transient | not built yet |
+| residual fit runs, `lastcorner fit-runs` | 1.55, 1.70 and 2.00 V by -45, 60 and 130 C, none of them a target corner | transient | built |
 
-The checks that judge scaled tables (the device fit's target check, `make scale-measure`, the sign-off, and the audit and gate of level 2 once built) do simulate transients at target corners. Their results are compared with the scaled tables and never enter them. The device fit's target check reaches the scaler only as a pass or a fail.
+The checks that judge scaled tables (the device fit's target check, `make scale-measure`, `make scale-audit`, the sign-off, and the gate once built) do simulate transients at target corners. Their results are compared with the scaled tables and never enter them. The device fit's target check reaches the scaler only as a pass or a fail.
 
 ### Checks
 

@@ -111,6 +111,23 @@ A run of `cargo test --release --test threshold -- --include-ignored` at commit 
 | each buf_1 stage at tt_025C_1v80 against an inverter of its own devices | 0.80315 V, 5.6282 uA | 0.80315 V, 5.6283 uA | +0.001 mV, -0.002 % |
 | inv_1 I_M at tt_025C_1v80 and tt_n40C_1v60 against the architecture | 6.9097 uA, 0.3350 uA, ratio 20.62 | 6.9 uA, 0.33 uA, ratio 20.91 | +0.14 %, +1.52 %, -1.36 % |
 
+## Level-2 scaling of inv_1, buf_1 and nand2_1
+
+`make scale-audit` compared every entry of the four tables of each arc, scaled to each corner by both levels, with direct ngspice runs of the extracted netlist at that corner. `reports/scale-audit.md` gives the share of each table at each corner and where the misses sit, and `reports/verdicts/sample.toml` the verdict, worst entry and hash of every arc, corner and level. Both were written by the run of commit 6597c98, which read its 20,548 direct points from the cache of two earlier runs of `make scale-audit` on the same machine (17,033 transients on the grids of 15 points an axis, then 3,498 for the points that the grids of 24 points added).
+
+| | level 1 | level 2 |
+|---|---|---|
+| entries within 5 % or 2 ps at the nine target corners | 66.3 % (22,286 of 33,624) | 99.6 % (33,493 of 33,624) |
+| entries within the bound at tt_000C_1v65 and tt_110C_1v85 | 65.6 % | 99.6 % |
+| arc and corner pairs that hold on every entry, target corners | 0 of 36 | 22 of 36 |
+| arc and corner pairs that hold on every entry, off-set corners | 0 of 8 | 2 of 8 |
+
+Under level 2 buf_1 holds every entry at all eleven corners. inv_1 holds at tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95 and tt_025C_1v95, and misses elsewhere by at most 2.08 times the bound (cell_fall at tt_000C_1v65, 1.5 ns and 0.50 fF: 49.49 ps against 55.22 ps). nand2_1 A holds at five target corners and nand2_1 B at four, and their worst entries miss by 1.63 times (A, rise_transition at tt_n40C_1v60, 0.92 ns and 11.5 fF) and 2.15 times (B, cell_fall at tt_110C_1v85, 1.5 ns and 0.94 fF). Over all eleven corners the misses of level 2 sit at inputs slower than 0.5 ns (139 of 13,332 such entries), at inputs from 80 ps to 0.5 ns (18 of 16,544) and at inputs up to 80 ps (7 of 11,220). Level 1 misses 7,806 of the same 13,332 slow-input entries, because there the output follows the stage's switching threshold.
+
+The residual fits reach their own fit points on every table of buf_1 and on all but three tables: rise_transition of inv_1 and of nand2_1 A and B each leave 2 of their 306 points just outside the bound at tt_130C_2v00, 0.127 ns and 2.05 fF (inv_1 47.08 ps against 49.79 ps, nand2_1 B 54.18 ps against 57.19 ps, 1.05 times the bound). They stand in `signoff/pending`.
+
+The fit runs are 612 transients an arc with one side state. A direct characterisation of the nine target corners on the same grids takes 5,508 transients for inv_1 (18 by 17 points), 1,800 for buf_1 and 5,184 and 4,320 for nand2_1 A and B, so the fit costs 11 %, 34 %, 12 % and 14 % of it. The gate of issue 11 is not built, so its runs are not counted here. `tests/scale_level2.rs` compares level 2 of inv_1 with direct ngspice at the grid's four corners and centre: at tt_n40C_1v95 every entry holds, and at tt_n40C_1v60 level 1 misses 8 of 20 and level 2 misses 1 (rise_transition at 1.5 ns and 141.5 fF, 2054.26 ps against 2172.83 ps), a listed miss.
+
 ## CI time
 
 | step | commit 3f08901 (s) | commit 8dbcc74 (s) | commit 48895cf (s) |
