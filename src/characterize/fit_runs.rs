@@ -46,6 +46,19 @@ pub struct FitRun {
     pub fall_transition: f64,
 }
 
+impl FitRun {
+    /// Value of one of the four tables by its Liberty name
+    pub fn value(&self, table: &str) -> Result<f64, String> {
+        match table {
+            "cell_rise" => Ok(self.cell_rise),
+            "cell_fall" => Ok(self.cell_fall),
+            "rise_transition" => Ok(self.rise_transition),
+            "fall_transition" => Ok(self.fall_transition),
+            other => Err(format!("no table {other}")),
+        }
+    }
+}
+
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct FitArc {
     pub output: String,

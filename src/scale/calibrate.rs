@@ -1,6 +1,7 @@
 // Residual of the level-2 law on off-corner runs
 
 use crate::characterize::cell::{ArcStages, EdgeStages};
+use crate::characterize::fit_runs::FitRun;
 use crate::characterize::threshold::ThresholdFile;
 use crate::scale::device::KELVIN;
 use crate::scale::level2::{thresholds_of, Law, Networks};
@@ -14,33 +15,6 @@ pub fn tables_of(edge: &EdgeStages) -> Result<(String, String), String> {
         "rise" => Ok(("cell_rise".to_string(), "rise_transition".to_string())),
         "fall" => Ok(("cell_fall".to_string(), "fall_transition".to_string())),
         other => Err(format!("output edge {other:?} is neither rise nor fall")),
-    }
-}
-
-/// One transient of an arc off the calibration corner, with the four tables' values
-/// from the slowest side state (ns)
-#[derive(Debug, Clone, PartialEq)]
-pub struct RunPoint {
-    pub corner: String,
-    pub vdd: f64,
-    pub temp: f64,
-    pub slew: f64,
-    pub load: f64,
-    pub cell_rise: f64,
-    pub cell_fall: f64,
-    pub rise_transition: f64,
-    pub fall_transition: f64,
-}
-
-impl RunPoint {
-    pub fn value(&self, table: &str) -> Result<f64, String> {
-        match table {
-            "cell_rise" => Ok(self.cell_rise),
-            "cell_fall" => Ok(self.cell_fall),
-            "rise_transition" => Ok(self.rise_transition),
-            "fall_transition" => Ok(self.fall_transition),
-            other => Err(format!("no table {other}")),
-        }
     }
 }
 
@@ -63,7 +37,7 @@ pub fn fit_points(
     fit: &ArcFit,
     arc: &ArcStages,
     edge: &EdgeStages,
-    runs: &[RunPoint],
+    runs: &[FitRun],
 ) -> Result<(Vec<FitPoint>, Vec<FitPoint>), String> {
     let (delay_table, slew_table) = tables_of(edge)?;
     let mut delays = Vec::with_capacity(runs.len());
@@ -98,7 +72,7 @@ pub fn fit_points(
 /// Residual fits of one arc, a delay and a slew table for each input edge. A fit
 /// that cannot reach its own points is kept with its reports and named in the
 /// second list, so that the caller decides.
-pub fn fit_arc(fit: &ArcFit, arc: &ArcStages, runs: &[RunPoint]) -> Result<(Vec<FitEntry>, Vec<String>), String> {
+pub fn fit_arc(fit: &ArcFit, arc: &ArcStages, runs: &[FitRun]) -> Result<(Vec<FitEntry>, Vec<String>), String> {
     let mut entries = Vec::new();
     let mut misses = Vec::new();
     for edge in &arc.edges {
@@ -248,21 +222,6 @@ pub fn run(job: &Job) -> Result<String, String> {
                     .map(|a| (path, a))
             })
             .ok_or_else(|| format!("{source}: {name}: no fit runs were given"))?;
-        let points: Vec<RunPoint> = found
-            .run
-            .iter()
-            .map(|r| RunPoint {
-                corner: r.corner.clone(),
-                vdd: r.vdd,
-                temp: r.temp,
-                slew: r.slew,
-                load: r.load,
-                cell_rise: r.cell_rise,
-                cell_fall: r.cell_fall,
-                rise_transition: r.rise_transition,
-                fall_transition: r.fall_transition,
-            })
-            .collect();
         let fit = ArcFit {
             networks: &networks,
             calibration,
@@ -273,7 +232,7 @@ pub fn run(job: &Job) -> Result<String, String> {
             basis: &basis,
             wider: job.cubic.then_some(&wider),
         };
-        let (entries, missed) = fit_arc(&fit, arc, &points).map_err(|e| format!("{runs_file}: {name}: {e}"))?;
+        let (entries, missed) = fit_arc(&fit, arc, &found.run).map_err(|e| format!("{runs_file}: {name}: {e}"))?;
         for entry in &entries {
             report.push(entry.summary(&limits)?);
         }
@@ -352,7 +311,7 @@ mod tests {
 
     /// Runs on a 5 by 5 grid inside the buffer's tables, their rising delay the
     /// law plus an extra part that `extra` gives
-    fn runs(extra: impl Fn(f64, f64, f64, f64) -> f64) -> Vec<RunPoint> {
+    fn runs(extra: impl Fn(f64, f64, f64, f64) -> f64) -> Vec<FitRun> {
         let arc = buffer();
         let networks = networks();
         let sweeps = sweeps();
@@ -368,7 +327,7 @@ mod tests {
             for slew in [0.02, 0.05, 0.1, 0.2, 0.35] {
                 for load in [0.0012, 0.002, 0.004, 0.006, 0.009] {
                     let found = law.edge_at(&arc, &arc.edges[0], slew, load, &thresholds).unwrap();
-                    runs.push(RunPoint {
+                    runs.push(FitRun {
                         corner: name(vdd, temp),
                         vdd,
                         temp,
@@ -385,7 +344,7 @@ mod tests {
         runs
     }
 
-    fn fit(runs: &[RunPoint], wider: bool) -> (Vec<FitEntry>, Vec<String>) {
+    fn fit(runs: &[FitRun], wider: bool) -> (Vec<FitEntry>, Vec<String>) {
         let networks = networks();
         let sweeps = sweeps();
         let limits = limits();
