@@ -9,7 +9,7 @@ use crate::characterize::arcs::{self, Arc, Sense};
 use crate::characterize::bench::{Bench, NodeEdge, Stimulus, Transient};
 use crate::characterize::function::Function;
 use crate::characterize::grid::{self, TOLERANCE};
-use crate::characterize::header::{self, attr, group, num, text, Corner, KitHeader, MAX_TRANSITION};
+use crate::characterize::header::{self, attr, group, num, text, Corner, KitHeader, Thresholds, MAX_TRANSITION};
 use crate::characterize::netlist::{Stage, Subckt};
 use crate::liberty::{self, quote, unquote, Group, Item, Table};
 use crate::spice::{Cache, Edge};
@@ -397,25 +397,9 @@ pub fn run(job: &Job) -> Result<String, String> {
     if !view.inputs.contains(&job.pin) {
         return Err(format!("{}: {} is not an input of {}", kit_file, job.pin, job.cell));
     }
-    let subckt = Subckt::read(&job.netlist, &job.cell).map_err(|e| e.to_string())?;
-    for pin in view.inputs.iter().chain(view.outputs.iter().map(|(o, _)| o)) {
-        if !subckt.ports.contains(pin) {
-            return Err(format!("{}: no port {pin} on {}", job.netlist.display(), job.cell));
-        }
-    }
     let area = lef_area(&job.lef, &job.cell)?;
-    let outputs: Vec<String> = view.outputs.iter().map(|(o, _)| o.clone()).collect();
-    let cache = Cache::open(&job.cache).map_err(|e| e.to_string())?;
-    let mut bench = Bench::new(
-        &job.cell,
-        &job.netlist,
-        &subckt.ports,
-        &view.inputs,
-        &outputs,
-        &job.corner,
-        &kit_header.thresholds,
-        cache,
-    )?;
+    let (subckt, outputs, mut bench) =
+        open_bench(&job.cell, &job.netlist, &view, &job.corner, &kit_header.thresholds, &job.cache)?;
 
     let arcs: Vec<Arc> = view.arcs()?.into_iter().filter(|a| a.related_pin == job.pin).collect();
     if arcs.is_empty() {
@@ -623,6 +607,28 @@ fn same_chain(tables: &[StageTable], entry: &[NodeEdge], networks: &[String]) ->
         }
     }
     Ok(())
+}
+
+/// The extracted cell, its outputs and a bench on it at one corner, after checking
+/// that the netlist has a port for every pin of the cell
+pub fn open_bench(
+    cell: &str,
+    netlist: &Path,
+    view: &CellView,
+    corner: &Corner,
+    thresholds: &Thresholds,
+    cache: &Path,
+) -> Result<(Subckt, Vec<String>, Bench), String> {
+    let subckt = Subckt::read(netlist, cell).map_err(|e| e.to_string())?;
+    for pin in view.inputs.iter().chain(view.outputs.iter().map(|(o, _)| o)) {
+        if !subckt.ports.contains(pin) {
+            return Err(format!("{}: no port {pin} on {cell}", netlist.display()));
+        }
+    }
+    let outputs: Vec<String> = view.outputs.iter().map(|(o, _)| o.clone()).collect();
+    let cache = Cache::open(cache).map_err(|e| format!("{}: {e}", cache.display()))?;
+    let bench = Bench::new(cell, netlist, &subckt.ports, &view.inputs, &outputs, corner, thresholds, cache)?;
+    Ok((subckt, outputs, bench))
 }
 
 pub fn edge_name(edge: Edge) -> &'static str {

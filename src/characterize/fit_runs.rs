@@ -5,12 +5,9 @@ use std::path::PathBuf;
 use serde::{Deserialize, Serialize};
 
 use crate::characterize::arcs::Arc;
-use crate::characterize::bench::Bench;
-use crate::characterize::cell::{write_atomic, ArcRun, ArcStages, CellView, StagesFile};
+use crate::characterize::cell::{open_bench, write_atomic, ArcRun, ArcStages, CellView, StagesFile};
 use crate::characterize::header::{Corner, KitHeader};
-use crate::characterize::netlist::Subckt;
 use crate::liberty;
-use crate::spice::Cache;
 
 /// Slews and loads an axis
 pub const AXIS_POINTS: usize = 5;
@@ -202,16 +199,8 @@ pub fn run(job: &Job) -> Result<String, String> {
         axes.push((axis(&found.index_1, &format!("{label} index_1"))?, axis(&found.index_2, &format!("{label} index_2"))?));
         blocks.push(corner_block(&found.index_1, &found.index_2).map_err(|e| format!("{label}: {e}"))?);
     }
-    let subckt = Subckt::read(&job.netlist, &job.cell).map_err(|e| e.to_string())?;
-    for pin in view.inputs.iter().chain(view.outputs.iter().map(|(o, _)| o)) {
-        if !subckt.ports.contains(pin) {
-            return Err(format!("{}: no port {pin} on {}", job.netlist.display(), job.cell));
-        }
-    }
-    let outputs: Vec<String> = view.outputs.iter().map(|(o, _)| o.clone()).collect();
-    let cache = Cache::open(&job.cache).map_err(|e| format!("{}: {e}", job.cache.display()))?;
-    let mut bench =
-        Bench::new(&job.cell, &job.netlist, &subckt.ports, &view.inputs, &outputs, &corners[0], &header.thresholds, cache)?;
+    let (subckt, outputs, mut bench) =
+        open_bench(&job.cell, &job.netlist, &view, &corners[0], &header.thresholds, &job.cache)?;
 
     // every corner on one engine, each arc at every slew and load
     let mut fit_arcs: Vec<FitArc> = arcs

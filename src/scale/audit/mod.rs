@@ -8,13 +8,10 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use crate::characterize::arcs::Arc;
-use crate::characterize::bench::Bench;
-use crate::characterize::cell::{write_atomic, ArcRun, CellView, TABLES};
+use crate::characterize::cell::{open_bench, write_atomic, ArcRun, CellView, TABLES};
 use crate::characterize::header::{Corner, KitHeader};
-use crate::characterize::netlist::Subckt;
 use crate::liberty::{self, unquote, Group, Table};
 use crate::scale::measure::{self, Comparison, Limits};
-use crate::spice::Cache;
 
 /// Upper ends of the slew bands of the report (ns); the last band is open
 pub const SLEW_BANDS: [f64; 2] = [0.08, 0.5];
@@ -307,16 +304,8 @@ pub fn run(job: &Job) -> Result<Part, String> {
     }
 
     // the extracted cell on the characteriser's bench
-    let subckt = Subckt::read(&job.netlist, &job.cell).map_err(|e| e.to_string())?;
-    for pin in view.inputs.iter().chain(view.outputs.iter().map(|(o, _)| o)) {
-        if !subckt.ports.contains(pin) {
-            return Err(format!("{}: no port {pin} on {}", job.netlist.display(), job.cell));
-        }
-    }
-    let outputs: Vec<String> = view.outputs.iter().map(|(o, _)| o.clone()).collect();
-    let cache = Cache::open(&job.cache).map_err(|e| format!("{}: {e}", job.cache.display()))?;
-    let mut bench =
-        Bench::new(&job.cell, &job.netlist, &subckt.ports, &view.inputs, &outputs, &corner, &header.thresholds, cache)?;
+    let (subckt, outputs, mut bench) =
+        open_bench(&job.cell, &job.netlist, &view, &corner, &header.thresholds, &job.cache)?;
 
     let mut verdicts = Vec::new();
     for (k, arc) in arcs.iter().enumerate() {
