@@ -251,10 +251,10 @@ pub fn run(job: &Job) -> Result<String, String> {
     write_atomic(
         &job.out,
         &format!(
-            "# Written by lastcorner fit-runs --cell {} --pin {} from ngspice runs of {} at {}\n{text}",
+            "# Written by lastcorner fit-runs --cell {} --pin {} from ngspice runs of the extracted netlist {} at {}\n{text}",
             job.cell,
             job.pin,
-            job.netlist.display(),
+            job.netlist.file_name().map_or_else(|| job.netlist.display().to_string(), |n| n.to_string_lossy().into_owned()),
             names.join(" ")
         ),
     )?;
