@@ -17,7 +17,7 @@ The sign-off of the CI sample (`signoff run signoff/lastcorner-sample.toml`) jud
 
 These figures come from the CI run of commit 3f08901. The error is the table against the slowest side state that the sign-off simulated. The liberty items are the cell's pins, tables and senses at tt_025C_1v80. ebufn_4 and sdfxbp_1 are not characterised yet, and the nine scaled corners have no library yet, so the sign-off's verdict is OPEN with those presence items in `signoff/pending`.
 
-The sign-off's kit median at tt_025C_1v80 (`kit_median_error_tt_025C_1v80_extracted_pct`) was 9.58 % in the CI run of commit 3f08901, against the bound of 10 %. It is the median over the delay and slew entries of the written cells against the kit's own tables, and it lies just inside the bound. A sign-off run of the kit's own inv_1 tables against the same extraction, made while this corner was built, found the kit's cell_rise 19 % to 23 % faster than ngspice, so a corner with more single-stage cells may miss the bound.
+The sign-off's kit median at tt_025C_1v80 (`kit_median_error_tt_025C_1v80_extracted_pct`) was 9.58 % in the CI run of commit 3f08901, against the bound of 10 %. In the CI run of commit 994001b, with the grids of up to 24 points an axis, the arcs check again passed 116 of 116 items and the kit median was 9.46 %. It is the median over the delay and slew entries of the written cells against the kit's own tables, and it lies just inside the bound. A sign-off run of the kit's own inv_1 tables against the same extraction, made while this corner was built, found the kit's cell_rise 19 % to 23 % faster than ngspice, so a corner with more single-stage cells may miss the bound.
 
 ## Characterisation jobs
 
@@ -25,24 +25,24 @@ One job is one cell and related pin. Transients are the ngspice runs of the job.
 
 | job | grid | points simulated | transients | wall (s) |
 |---|---|---|---|---|
-| inv_1 A | 15 by 15 | 607 | 1222 | 62 |
-| nand2_1 A | 15 by 15 | 542 | 1092 | 72 |
-| nand2_1 B | 15 by 15 | 527 | 1062 | 61 |
-| nor2_1 A | 15 by 14 | 496 | 1001 | 57 |
-| nor2_1 B | 15 by 15 | 581 | 1171 | 61 |
-| a21o_1 A1 | 10 by 10 | 181 | 370 | 33 |
-| a21o_1 A2 | 10 by 10 | 181 | 370 | 29 |
-| a21o_1 B1 | 11 by 10 | 213 | 1298 | 96 |
-| buf_1 A | 10 by 10 | 181 | 370 | 22 |
-| mux2_1 A0 | 10 by 10 | 181 | 739 | 74 |
-| mux2_1 A1 | 10 by 10 | 181 | 739 | 77 |
-| mux2_1 S | 10 by 10, both senses | 362 | 739 | 79 |
+| inv_1 A | 18 by 17 | 781 | 1672 | 91 |
+| nand2_1 A | 18 by 16 | 676 | 1456 | 106 |
+| nand2_1 B | 16 by 15 | 558 | 1214 | 83 |
+| nor2_1 A | 15 by 14 | 496 | 1085 | 76 |
+| nor2_1 B | 17 by 15 | 639 | 1377 | 87 |
+| a21o_1 A1 | 10 by 10 | 181 | 430 | 48 |
+| a21o_1 A2 | 10 by 10 | 181 | 430 | 44 |
+| a21o_1 B1 | 11 by 10 | 213 | 1478 | 150 |
+| buf_1 A | 10 by 10 | 181 | 430 | 29 |
+| mux2_1 A0 | 10 by 10 | 181 | 859 | 127 |
+| mux2_1 A1 | 10 by 10 | 181 | 859 | 139 |
+| mux2_1 S | 10 by 10, both senses | 362 | 859 | 144 |
 
-The figures come from the CI run of commit 48895cf on two cores, two jobs at a time (its log prints `=== jobs: 2`). The grids, points and transients are the same as in the CI run of commit 3f08901. That run made one job at a time, because `.ci/run` counted the cores after it had set OMP_NUM_THREADS=1, which GNU nproc honours, so its sample step took the sum of the jobs' wall times. A point of a cell with several side states takes two transients per state. The pin capacitance adds two transients per job.
+The figures come from the CI run of commit 994001b on two cores, two jobs at a time (`taskset -c 0,1`, its log prints `=== jobs: 2`). Each job also simulates the stage rows past the table (5 ps, 1.75 ns and 2 ns at every load), 60 to 180 transients a job, and the grids may grow to 24 points an axis. A point of a cell with several side states takes two transients per state, and the pin capacitance adds two transients per job. The CI run of commit 3f08901 made one job at a time, because `.ci/run` counted the cores after it had set OMP_NUM_THREADS=1, which GNU nproc honours.
 
 ## Interpolation between index points
 
-The characteriser refines each arc's grid until bilinear interpolation at the centre of every cell agrees with a simulation there within 1.5 % or 0.5 ps, with at most 15 points an axis. The tables below still miss that budget at the cap. Each is written, and each stands in `signoff/pending` under its cell.
+The characteriser refines each arc's grid until bilinear interpolation at the centre of every cell agrees with a simulation there within 1.5 % or 0.5 ps. The cap on points an axis was 15, and the tables below missed the budget at that cap in the CI run of commit 3f08901.
 
 | job | table | between | interpolated (ps) | simulated (ps) | times the bound |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The characteriser refines each arc's grid until bilinear interpolation at the ce
 | nand2_1 B | cell_fall | slews 1.094 and 1.5 ns, at 1.34 fF | 73.20 | 74.32 | 1.01 |
 | nor2_1 B | cell_fall | slews 0.282 and 0.478 ns, at 0.68 fF | 44.56 | 45.43 | 1.27 |
 
-The figures come from the CI run of commit 3f08901. Every miss is cell_fall of a single-stage cell with a slow input, where the delay bends along both axes and goes through zero. The sign-off's own check of 5 % or 2 ps between index points passes on every table.
+The cap is now 24 points an axis, set from run time: estimated from single-job runs, the sample step on two cores stays within the plan's 750 s even if every single-stage job reaches the cap on both axes. In the CI run of commit 994001b every table met the budget, with at most 18 points an axis (inv_1 18 by 17, nand2_1 A 18 by 16, nand2_1 B 16 by 15, nor2_1 B 17 by 15). In single-job runs of `lastcorner characterize` with the stage rows, the cap of 24 against 15 added 360 transients to inv_1 A (1,672 against 1,312), 274 to nand2_1 A, 62 to nand2_1 B and 116 to nor2_1 B, and the counts at 24 equal those of the CI run. The sign-off's own check of 5 % or 2 ps between index points passes on every table.
 
 ## Device fits
 
@@ -130,16 +130,16 @@ The fit runs are 612 transients an arc with one side state. A direct characteris
 
 ## CI time
 
-| step | commit 3f08901 (s) | commit 8dbcc74 (s) | commit 48895cf (s) |
-|---|---|---|---|
-| make jobs | 1 | 1 | 2 |
-| build | 122 | 145 | 76 |
-| tests (`make test`) | 125 | 203 | 130 |
-| round trip of the CI list | 23 | 22 | 9 |
-| characterisation of the sample | 1552 | 1389 | 368 |
-| device fits (`make model`) | not in CI yet | 91 | 37 |
-| `signoff validate` of the full configuration | 2 | 2 | 1 |
-| sign-off of the sample | 11 | 7 | 5 |
-| whole run | 1835 | 1859 | 627 |
+| step | commit 3f08901 (s) | commit 8dbcc74 (s) | commit 48895cf (s) | commit 994001b (s) |
+|---|---|---|---|---|
+| make jobs | 1 | 1 | 2 | 2 |
+| build | 122 | 145 | 76 | 85 |
+| tests (`make test`) | 125 | 203 | 130 | 325 |
+| round trip of the CI list | 23 | 22 | 9 | 8 |
+| characterisation of the sample | 1552 | 1389 | 368 | 576 |
+| device fits (`make model`) | not in CI yet | 91 | 37 | 81 |
+| `signoff validate` of the full configuration | 2 | 2 | 1 | 1 |
+| sign-off of the sample | 11 | 7 | 5 | 6 |
+| whole run | 1835 | 1859 | 627 | 1082 |
 
-All three are CI runs on two cores (`taskset -c 0,1`) from an empty cache. The first two ran `make -j1` for the reason given under Characterisation jobs, and commit 48895cf, which counts the cores without OMP_NUM_THREADS, ran two jobs at a time. Commit 8dbcc74 added the device fits and the scaler's tests to CI. The sample step of commit 48895cf took 368 s, half the 723 s sum of its jobs' wall times. Each of its jobs also ran about a third faster than the same job of commit 3f08901 (inv_1 A took 62 s against 95 s with the same 1222 transients), and the build and fit steps likewise, so the job count alone does not account for the whole gain. The whole run took 10.5 minutes against the plan's budget of 45.
+All four are CI runs on two cores (`taskset -c 0,1`) from an empty cache. The first two ran `make -j1` for the reason given under Characterisation jobs, and commits 48895cf and 994001b, which count the cores without OMP_NUM_THREADS, ran two jobs at a time. Commit 8dbcc74 added the device fits and the scaler's tests to CI. The sample step of commit 48895cf took 368 s, half the 723 s sum of its jobs' wall times. Each of its jobs also ran about a third faster than the same job of commit 3f08901 (inv_1 A took 62 s against 95 s with the same 1222 transients), and the build and fit steps likewise, so the job count alone does not account for the whole gain. Commit 994001b added the stage rows, the cap of 24 points, the stack fits in `make model` and the level-2 tests, and took 18 minutes against the plan's budget of 45. Its sample step took 576 s, more than the 435 s to 456 s estimated from single-job runs, and within the plan's 750 s.
