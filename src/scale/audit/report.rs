@@ -276,6 +276,28 @@ An entry holds when it is within {} % or {} ps of the direct run, and an arc hol
             out.push(format!("| {} | {arc} | {held} | {miss} |", short(cell)));
         }
 
+        // worst entry of every pair that misses
+        out.push(String::new());
+        out.push("Arc and corner pairs that miss, each with its worst entry:".to_string());
+        out.push(String::new());
+        out.push("| cell | arc | corner | table | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |".to_string());
+        out.push("|---|---|---|---|---|---|---|---|---|---|".to_string());
+        for verdict in at_level.iter().filter(|v| v.verdict != "pass") {
+            out.push(format!(
+                "| {} | {} | {} | {} | {} | {:.2} | {:.2} | {:.2} | {:+.1} % | {:.2} |",
+                short(&verdict.cell),
+                verdict.arc,
+                verdict.corner,
+                verdict.worst_table,
+                verdict.worst_slew,
+                verdict.worst_load * 1e3,
+                verdict.worst_scaled * 1e3,
+                verdict.worst_simulated * 1e3,
+                verdict.worst_error_pct,
+                verdict.worst_times_bound
+            ));
+        }
+
         // misses by band
         let mut entries = [[0usize; 3]; 3];
         let mut misses = [[0usize; 3]; 3];
@@ -492,5 +514,8 @@ mod tests {
         assert!(text.contains("| up to 80 ps | 1 of 32 (3.1 %) |"), "{text}");
         assert!(text.contains("The 3 jobs ran 30 transients and read 6 points"), "{text}");
         assert!(text.contains("## Level 2"), "{text}");
+        let misses: Vec<&str> = text.lines().filter(|l| l.starts_with("| inv_1 | A -> Y (negative_unate) | tt_")).collect();
+        assert_eq!(misses.len(), 1, "only the level-1 pair at tt_n40C_1v60 misses: {misses:?}");
+        assert!(misses[0].contains("| tt_n40C_1v60 | cell_rise | 0.01 |") && misses[0].ends_with("| 1.50 |"), "{}", misses[0]);
     }
 }
