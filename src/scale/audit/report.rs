@@ -514,7 +514,8 @@ mod tests {
         assert!(text.contains("| up to 80 ps | 1 of 32 (3.1 %) |"), "{text}");
         assert!(text.contains("The 3 jobs ran 30 transients and read 6 points"), "{text}");
         assert!(text.contains("## Level 2"), "{text}");
-        let misses: Vec<&str> = text.lines().filter(|l| l.starts_with("| inv_1 | A -> Y (negative_unate) | tt_")).collect();
+        let misses: Vec<&str> =
+            text.lines().filter(|l| l.starts_with("| inv_1 | A -> Y (negative_unate) | tt_") && l.matches('|').count() == 11).collect();
         assert_eq!(misses.len(), 1, "only the level-1 pair at tt_n40C_1v60 misses: {misses:?}");
         assert!(misses[0].contains("| tt_n40C_1v60 | cell_rise | 0.01 |") && misses[0].ends_with("| 1.50 |"), "{}", misses[0]);
     }
