@@ -1,6 +1,6 @@
 # Scale audit
 
-`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 buf_1 nand2_1" SCALE_AUDIT_LEVELS="1 2"` at commit 6597c98f721e compared every index point of every table of buf_1, inv_1, nand2_1 with a direct ngspice run of the extracted netlist at each corner. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.
+`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 buf_1 nand2_1" SCALE_AUDIT_LEVELS="1 2"` at commit d506a3496ea7 compared every index point of every table of buf_1, inv_1, nand2_1 with a direct ngspice run of the extracted netlist at each corner. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.
 
 The corners tt_000C_1v65 and tt_110C_1v85 are not in the limits file. They are neither target corners nor fit corners of the residual.
 
@@ -38,6 +38,55 @@ Arcs that hold on every entry, by corner:
 | inv_1 | A -> Y (negative_unate) | none | cell_fall at tt_125C_1v60, 1.5 ns and 0.50 fF: -34.01 ps against 68.25 ps (-149.8 %, 29.97 times the bound) |
 | nand2_1 | A -> Y (negative_unate) | none | cell_fall at tt_n40C_1v95, 1.5 ns and 0.50 fF: 19.59 ps against -38.66 ps (+150.7 %, 29.12 times the bound) |
 | nand2_1 | B -> Y (negative_unate) | none | cell_fall at tt_n40C_1v95, 1.5 ns and 0.50 fF: 34.79 ps against -20.46 ps (+270.0 %, 27.62 times the bound) |
+
+Arc and corner pairs that miss, each with its worst entry:
+
+| cell | arc | corner | table | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |
+|---|---|---|---|---|---|---|---|---|---|
+| buf_1 | A -> X (positive_unate) | tt_100C_1v80 | fall_transition | 1.5 | 0.50 | 51.74 | 45.29 | +14.2 % | 2.85 |
+| buf_1 | A -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 70.55 | 49.85 | +41.5 % | 8.31 |
+| buf_1 | A -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 181.69 | 269.83 | -32.7 % | 6.53 |
+| buf_1 | A -> X (positive_unate) | tt_125C_1v60 | cell_rise | 1.5 | 0.50 | 152.92 | 225.79 | -32.3 % | 6.45 |
+| buf_1 | A -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.093650821 | 0.50 | 46.62 | 40.38 | +15.5 % | 3.09 |
+| buf_1 | A -> X (positive_unate) | tt_125C_1v80 | fall_transition | 1.5 | 0.50 | 53.38 | 45.30 | +17.9 % | 3.57 |
+| buf_1 | A -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 119.29 | 74.29 | +60.6 % | 12.11 |
+| buf_1 | A -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 109.10 | 68.33 | +59.7 % | 11.93 |
+| buf_1 | A -> X (positive_unate) | tt_125C_1v95 | rise_transition | 0.7493836704 | 0.91 | 34.13 | 41.47 | -17.7 % | 3.54 |
+| buf_1 | A -> X (positive_unate) | tt_000C_1v65 | cell_rise | 1.5 | 0.50 | 173.08 | 247.91 | -30.2 % | 6.04 |
+| buf_1 | A -> X (positive_unate) | tt_110C_1v85 | fall_transition | 1.5 | 0.50 | 51.05 | 43.91 | +16.3 % | 3.25 |
+| inv_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | -37.78 | -5.32 | -610.0 % | 16.23 |
+| inv_1 | A -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 0.50 | 4.08 | 121.97 | -96.7 % | 19.33 |
+| inv_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | -10.70 | 73.99 | -114.5 % | 22.89 |
+| inv_1 | A -> Y (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | -34.01 | 68.25 | -149.8 % | 29.97 |
+| inv_1 | A -> Y (negative_unate) | tt_n40C_1v80 | cell_fall | 0.6134867272 | 0.50 | 29.75 | 36.84 | -19.2 % | 3.54 |
+| inv_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | -42.97 | 3.63 | -1285.0 % | 23.30 |
+| inv_1 | A -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 3.28 | 61.63 | 5.90 | +944.6 % | 27.87 |
+| inv_1 | A -> Y (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 4.71 | 81.69 | 36.55 | +123.5 % | 22.57 |
+| inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 0.50 | -48.08 | -29.99 | -60.4 % | 9.05 |
+| inv_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | -8.45 | 55.22 | -115.3 % | 23.06 |
+| inv_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | -41.77 | -14.45 | -189.1 % | 13.66 |
+| nand2_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | 4.70 | 47.72 | -90.2 % | 18.03 |
+| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 0.50 | 49.37 | 161.77 | -69.5 % | 13.90 |
+| nand2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 36.04 | 117.60 | -69.4 % | 13.87 |
+| nand2_1 | A -> Y (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | 14.52 | 121.47 | -88.0 % | 17.61 |
+| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v80 | cell_rise | 1.5 | 0.50 | 356.91 | 420.69 | -15.2 % | 3.03 |
+| nand2_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | -0.09 | 61.86 | -100.1 % | 20.03 |
+| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 0.50 | 19.59 | -38.66 | +150.7 % | 29.12 |
+| nand2_1 | A -> Y (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 2.52 | 75.29 | 38.87 | +93.7 % | 18.21 |
+| nand2_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 0.50 | -8.39 | 34.36 | -124.4 % | 21.38 |
+| nand2_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 36.19 | 96.39 | -62.5 % | 12.49 |
+| nand2_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | -0.26 | 42.36 | -100.6 % | 20.12 |
+| nand2_1 | B -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | 22.77 | 45.16 | -49.6 % | 9.92 |
+| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 0.50 | 68.18 | 213.72 | -68.1 % | 13.62 |
+| nand2_1 | B -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 55.73 | 161.19 | -65.4 % | 13.09 |
+| nand2_1 | B -> Y (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | 35.30 | 130.87 | -73.0 % | 14.61 |
+| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v80 | cell_fall | 1.5 | 0.50 | 46.98 | 61.53 | -23.7 % | 4.73 |
+| nand2_1 | B -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | 18.21 | 52.92 | -65.6 % | 13.12 |
+| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 0.50 | 34.79 | -20.46 | +270.0 % | 27.62 |
+| nand2_1 | B -> Y (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 2.51 | 86.50 | 38.43 | +125.1 % | 24.03 |
+| nand2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 0.6134867272 | 0.50 | 60.84 | 44.52 | +36.6 % | 7.33 |
+| nand2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 54.86 | 139.94 | -60.8 % | 12.16 |
+| nand2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | 17.42 | 33.44 | -47.9 % | 8.01 |
 
 Misses by input slew and load over every corner, as misses of entries:
 
@@ -79,6 +128,31 @@ Arcs that hold on every entry, by corner:
 | inv_1 | A -> Y (negative_unate) | tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | cell_fall at tt_000C_1v65, 1.5 ns and 0.50 fF: 49.49 ps against 55.22 ps (-10.4 %, 2.08 times the bound) |
 | nand2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 11.50 fF: 306.01 ps against 282.96 ps (+8.1 %, 1.63 times the bound) |
 | nand2_1 | B -> Y (negative_unate) | tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | cell_fall at tt_110C_1v85, 1.5 ns and 0.94 fF: 42.00 ps against 47.07 ps (-10.8 %, 2.15 times the bound) |
+
+Arc and corner pairs that miss, each with its worst entry:
+
+| cell | arc | corner | table | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 1.34 | 19.43 | 21.83 | -11.0 % | 1.20 |
+| inv_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 11.51 | 303.65 | 280.14 | +8.4 % | 1.68 |
+| inv_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 67.72 | 73.99 | -8.5 % | 1.69 |
+| inv_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 1.34 | 26.08 | 29.84 | -12.6 % | 1.88 |
+| inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 1.34 | -9.99 | -7.15 | -39.7 % | 1.42 |
+| inv_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 49.49 | 55.22 | -10.4 % | 2.08 |
+| inv_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 1.34 | 7.49 | 10.97 | -31.7 % | 1.74 |
+| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 11.50 | 306.01 | 282.96 | +8.1 % | 1.63 |
+| nand2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 110.49 | 117.60 | -6.1 % | 1.21 |
+| nand2_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.94 | 72.35 | 77.19 | -6.3 % | 1.25 |
+| nand2_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 0.94 | 44.61 | 47.82 | -6.7 % | 1.34 |
+| nand2_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 89.73 | 96.39 | -6.9 % | 1.38 |
+| nand2_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.94 | 53.16 | 57.20 | -7.1 % | 1.41 |
+| nand2_1 | B -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.94 | 56.73 | 59.73 | -5.0 % | 1.00 |
+| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.7493836704 | 8.79 | 243.84 | 228.32 | +6.8 % | 1.36 |
+| nand2_1 | B -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 149.53 | 161.19 | -7.2 % | 1.45 |
+| nand2_1 | B -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.94 | 60.96 | 66.98 | -9.0 % | 1.80 |
+| nand2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 0.94 | 22.69 | 26.84 | -15.5 % | 2.07 |
+| nand2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 129.04 | 139.94 | -7.8 % | 1.56 |
+| nand2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.94 | 42.00 | 47.07 | -10.8 % | 2.15 |
 
 Misses by input slew and load over every corner, as misses of entries:
 
