@@ -328,7 +328,7 @@ the probe's, not this project's runs.
        from 5 ps to 2 ns. The audit of inv_1, buf_1 and nand2_1 found
        level 2 within the bound on 99.6 % of entries at the nine target
        corners and 22 of 36 arc and corner pairs on every entry
-       (``reports/scale-audit.md``, run of commit 6597c98). The gate and
+       (``reports/scale-audit.md``, run of commit d506a34). The gate and
        the timed path are not built yet.
    * - L2
      - The residual was made weaker so that a fault shows.

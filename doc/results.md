@@ -113,7 +113,7 @@ A run of `cargo test --release --test threshold -- --include-ignored` at commit 
 
 ## Level-2 scaling of inv_1, buf_1 and nand2_1
 
-`make scale-audit` compared every entry of the four tables of each arc, scaled to each corner by both levels, with direct ngspice runs of the extracted netlist at that corner. `reports/scale-audit.md` gives the share of each table at each corner and where the misses sit, and `reports/verdicts/sample.toml` the verdict, worst entry and hash of every arc, corner and level. Both were written by the run of commit 6597c98, which read its 20,548 direct points from the cache of two earlier runs of `make scale-audit` on the same machine (17,033 transients on the grids of 15 points an axis, then 3,498 for the points that the grids of 24 points added).
+`make scale-audit` compared every entry of the four tables of each arc, scaled to each corner by both levels, with direct ngspice runs of the extracted netlist at that corner. `reports/scale-audit.md` gives the share of each table at each corner and where the misses sit, and `reports/verdicts/sample.toml` the verdict, worst entry and hash of every arc, corner and level. Both were written by the run of commit d506a34, which read its 20,548 direct points from the cache of two earlier runs of `make scale-audit` on the same machine (17,033 transients on the grids of 15 points an axis, then 3,498 for the points that the grids of 24 points added).
 
 | | level 1 | level 2 |
 |---|---|---|
