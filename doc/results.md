@@ -126,7 +126,7 @@ Under level 2 buf_1 holds every entry at all eleven corners. inv_1 holds at tt_1
 
 The residual fits reach their own fit points on every table of buf_1 and on all but three tables: rise_transition of inv_1 and of nand2_1 A and B each leave 2 of their 306 points just outside the bound at tt_130C_2v00, 0.127 ns and 2.05 fF (inv_1 47.08 ps against 49.79 ps, nand2_1 B 54.18 ps against 57.19 ps, 1.05 times the bound). They stand in `signoff/pending`.
 
-In the scaled fragments of that run every read of a first stage fell inside its stage records, from 5 ps to 2 ns. The second stage of buf_1 was asked for a ramp faster than its fastest record at 20 to 48 of its 200 entries a corner (`build/sample/scaled/level2/CORNER/CELL.lib.report`), and took that record. The fit runs are 612 transients an arc with one side state. A direct characterisation of the nine target corners on the same grids takes 5,508 transients for inv_1 (18 by 17 points), 1,800 for buf_1 and 5,184 and 4,320 for nand2_1 A and B, so the fit costs 11 %, 34 %, 12 % and 14 % of it. The gate of issue 11 is not built, so its runs are not counted here. `tests/scale_level2.rs` compares level 2 of inv_1 with direct ngspice at the grid's four corners and centre: at tt_n40C_1v95 every entry holds, and at tt_n40C_1v60 level 1 misses 8 of 20 and level 2 misses 1 (rise_transition at 1.5 ns and 141.5 fF, 2054.26 ps against 2172.83 ps), a listed miss.
+In the scaled fragments of that run inv_1 and nand2_1, whose arcs have one stage, read every stage entry inside its records, which run from 5 ps to 2 ns. buf_1 read 20 to 48 of its 400 stage entries a corner (two stages by 200 table entries) outside its records, as the report of each fragment counts (`build/sample/scaled/level2/CORNER/CELL.lib.report`). The fit runs are 612 transients an arc with one side state. A direct characterisation of the nine target corners on the same grids takes 5,508 transients for inv_1 (18 by 17 points), 1,800 for buf_1 and 5,184 and 4,320 for nand2_1 A and B, so the fit costs 11 %, 34 %, 12 % and 14 % of it. The gate of issue 11 is not built, so its runs are not counted here. `tests/scale_level2.rs` compares level 2 of inv_1 with direct ngspice at the grid's four corners and centre: at tt_n40C_1v95 every entry holds, and at tt_n40C_1v60 level 1 misses 8 of 20 and level 2 misses 1 (rise_transition at 1.5 ns and 141.5 fF, 2054.26 ps against 2172.83 ps), a listed miss.
 
 ## CI time
 
