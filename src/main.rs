@@ -163,7 +163,7 @@ enum Command {
         kit_lib: PathBuf,
         #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
         limits: PathBuf,
-        /// Corner of the limits file, given once for each corner
+        /// Corner of the limits file, or one named by the kit's pattern such as tt_n45C_1v55, given once for each corner
         #[arg(long)]
         corner: Vec<String>,
         /// Supply of a corner outside the limits file (V), paired in order with --temp
