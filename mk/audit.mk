@@ -1,14 +1,14 @@
 # Fit runs of the residual and the whole-table audit
 
 # cells and corners of the fit runs, none of them a corner of the limits file
-FIT_RUN_CELLS ?= inv_1 buf_1 nand2_1
+FIT_RUN_CELLS ?= $(SCALE_LEVEL2_CELLS)
 FIT_RUN_CORNERS ?= tt_n45C_1v55 tt_060C_1v55 tt_130C_1v55 tt_n45C_1v70 tt_060C_1v70 tt_130C_1v70 \
 	tt_n45C_2v00 tt_060C_2v00 tt_130C_2v00
 FIT_RUNS = $(foreach cell,$(FIT_RUN_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)), \
 	$(BUILD)/fitruns/$(PREFIX)$(cell).$(pin).fitruns.toml))
 
 # cells, levels and corners of the audit; the last two corners are neither target nor fit corners
-SCALE_AUDIT_CELLS ?= inv_1 buf_1 nand2_1
+SCALE_AUDIT_CELLS ?= $(SCALE_LEVEL2_CELLS)
 SCALE_AUDIT_LEVELS ?= 1 2
 SCALE_AUDIT_CORNERS = $(SCALE_CORNERS) tt_000C_1v65 tt_110C_1v85
 SCALE_AUDIT_VERDICTS ?= reports/verdicts/$(VARIANT).toml

@@ -3,7 +3,7 @@
 # The switching threshold of every stage at every corner that level 2
 # reads (the calibration, target, fit and audit corners), one DC sweep file for
 # each cell and related pin
-SCALE_LEVEL2_CELLS ?= inv_1 buf_1 nand2_1
+SCALE_LEVEL2_CELLS ?= $(CHAR_CELLS)
 SCALE_FIT_CORNERS := $(foreach vdd,1v55 1v70 2v00,$(foreach temp,n45 060 130,tt_$(temp)C_$(vdd)))
 SCALE_OFFSET_CORNERS := tt_000C_1v65 tt_110C_1v85
 THRESHOLD_DIR := $(BUILD)/threshold

@@ -133,6 +133,18 @@ pub struct ArcStages {
     /// Middles that still miss the interpolation bound with an axis full
     #[serde(default)]
     pub interpolation_misses: Vec<String>,
+    /// Stages of the slowest side state at each entry
+    pub edges: Vec<EdgeStages>,
+    /// Stages of each side state on its own, written where the arc has more than one
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub side_state: Vec<SideStages>,
+}
+
+/// The stages of one side state of an arc at every entry
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct SideStages {
+    /// Side inputs as `A1=0 A2=1`, as the threshold sweeps name them
+    pub side: String,
     pub edges: Vec<EdgeStages>,
 }
 
@@ -159,7 +171,8 @@ impl ArcStages {
         let rows = self.table_rows()?;
         let mut arc = self.clone();
         arc.stage_index_1 = arc.index_1.clone();
-        for stage in arc.edges.iter_mut().flat_map(|edge| edge.stages.iter_mut()) {
+        let per_state = arc.side_state.iter_mut().flat_map(|state| state.edges.iter_mut());
+        for stage in arc.edges.iter_mut().chain(per_state).flat_map(|edge| edge.stages.iter_mut()) {
             for table in [&mut stage.delay, &mut stage.slew] {
                 if table.len() != self.stage_index_1.len() {
                     return Err(format!(
@@ -329,22 +342,31 @@ impl<'a> ArcRun<'a> {
         self.point(slew, load).map(|(_, _, values)| values)
     }
 
-    /// Stage delays and slews of one input edge at one entry, with the pull network of each stage,
-    /// from the side state that its delay table takes there
-    pub fn stages(&mut self, slew: f64, load: f64, input_edge: Edge) -> Result<(Vec<NodeEdge>, Vec<String>), String> {
+    /// Stage delays and slews of one input edge at one entry, with the pull network of each
+    /// stage, for every side state, and the index of the state that the delay table takes there
+    pub fn stages(&mut self, slew: f64, load: f64, input_edge: Edge) -> Result<(Vec<StageEntry>, usize), String> {
         let (points, chosen, _) = self.point(slew, load)?;
         let table = match (input_edge, self.arc.side_states[0].sense) {
             (Edge::Rise, Sense::Positive) | (Edge::Fall, Sense::Negative) => 0,
             _ => 1,
         };
-        let state = chosen[table];
-        let transient = match input_edge {
-            Edge::Rise => &points[state].rise,
-            Edge::Fall => &points[state].fall,
-        };
-        let networks = self.chain(state, input_edge).iter().map(|stage| stage.network.to_string()).collect();
-        Ok((stage_delays(transient), networks))
+        let mut entries = Vec::with_capacity(points.len());
+        for (state, point) in points.iter().enumerate() {
+            let transient = match input_edge {
+                Edge::Rise => &point.rise,
+                Edge::Fall => &point.fall,
+            };
+            let networks = self.chain(state, input_edge).iter().map(|stage| stage.network.to_string()).collect();
+            entries.push(StageEntry { nodes: stage_delays(transient), networks });
+        }
+        Ok((entries, chosen[table]))
     }
+}
+
+/// Stage delays and slews of one side state at one entry, with the pull network of each stage
+pub struct StageEntry {
+    pub nodes: Vec<NodeEdge>,
+    pub networks: Vec<String>,
 }
 
 /// Delay of each net from the crossing of the net before it
@@ -443,52 +465,47 @@ pub fn run(job: &Job) -> Result<String, String> {
             refined.points
         ));
 
-        // stage tables of the slowest state at every entry, with rows beyond the table
+        // stage tables of the slowest state at every entry, and of each side state where
+        // there are several, with rows beyond the table
         let stage_slews = stage_axis(&refined.x)?;
         let transients_before = run.bench.transients;
+        let states = arc.side_states.len();
+        let shape = (stage_slews.len(), refined.y.len());
         let mut edges = Vec::new();
+        let mut state_edges: Vec<Vec<EdgeStages>> = vec![Vec::new(); if states > 1 { states } else { 0 }];
         for input_edge in [Edge::Rise, Edge::Fall] {
-            let mut per_stage: Vec<StageTable> = Vec::new();
-            let mut output_edge = None;
+            let mut slowest = StageGrid::default();
+            let mut each: Vec<StageGrid> = (0..state_edges.len()).map(|_| StageGrid::default()).collect();
             for (i, &slew) in stage_slews.iter().enumerate() {
                 for (j, &load) in refined.y.iter().enumerate() {
-                    let (entry, networks) = run.stages(slew, load, input_edge)?;
-                    if per_stage.is_empty() {
-                        per_stage = entry
-                            .iter()
-                            .zip(&networks)
-                            .map(|(n, network)| StageTable {
-                                node: n.node.clone(),
-                                edge: edge_name(n.edge).to_string(),
-                                network: network.clone(),
-                                delay: vec![vec![0.0; refined.y.len()]; stage_slews.len()],
-                                slew: vec![vec![0.0; refined.y.len()]; stage_slews.len()],
-                            })
-                            .collect();
-                        output_edge = entry.last().map(|n| n.edge);
-                    }
-                    same_chain(&per_stage, &entry, &networks).map_err(|e| {
+                    let (entries, chosen) = run.stages(slew, load, input_edge)?;
+                    let at = |e: String, state: Option<usize>| {
+                        let side = state.map_or(String::new(), |s| format!(", side state {}", threshold_side(&arc.side_states[s].values)));
                         format!(
-                            "{}: {} -> {} ({}) {} input: {e}",
+                            "{}: {} -> {} ({}) {} input{side}: {e}",
                             job.cell,
                             arc.related_pin,
                             arc.output,
                             arc.timing_sense,
                             edge_name(input_edge)
                         )
-                    })?;
-                    for (stage, node) in per_stage.iter_mut().zip(&entry) {
-                        stage.delay[i][j] = node.delay;
-                        stage.slew[i][j] = node.slew;
+                    };
+                    slowest.put(i, j, shape, &entries[chosen]).map_err(|e| at(e, None))?;
+                    for (state, grid) in each.iter_mut().enumerate() {
+                        grid.put(i, j, shape, &entries[state]).map_err(|e| at(e, Some(state)))?;
                     }
                 }
             }
-            edges.push(EdgeStages {
-                input: edge_name(input_edge).to_string(),
-                output: edge_name(output_edge.ok_or_else(|| format!("{}: an empty grid", job.cell))?).to_string(),
-                stages: per_stage,
-            });
+            edges.push(slowest.edge(input_edge).ok_or_else(|| format!("{}: an empty grid", job.cell))?);
+            for (grid, list) in each.into_iter().zip(state_edges.iter_mut()) {
+                list.push(grid.edge(input_edge).ok_or_else(|| format!("{}: an empty grid", job.cell))?);
+            }
         }
+        let side_state: Vec<SideStages> = state_edges
+            .into_iter()
+            .zip(&arc.side_states)
+            .map(|(edges, state)| SideStages { side: threshold_side(&state.values), edges })
+            .collect();
         let networks: Vec<String> = edges
             .iter()
             .map(|edge| {
@@ -517,6 +534,7 @@ pub fn run(job: &Job) -> Result<String, String> {
             index_2: refined.y.clone(),
             interpolation_misses: misses,
             edges,
+            side_state,
         });
 
         // timing group
@@ -581,6 +599,48 @@ pub fn run(job: &Job) -> Result<String, String> {
 
     report.push(format!("{} transients run, {} points from the cache", bench.transients, bench.cached));
     Ok(report.join("\n"))
+}
+
+/// Side inputs in the spelling of the threshold sweeps
+fn threshold_side(values: &BTreeMap<String, bool>) -> String {
+    crate::characterize::threshold::levels(values)
+}
+
+/// Stage tables of one chain over the grid, filled entry by entry
+#[derive(Default)]
+struct StageGrid {
+    tables: Vec<StageTable>,
+    output: Option<Edge>,
+}
+
+impl StageGrid {
+    fn put(&mut self, i: usize, j: usize, shape: (usize, usize), entry: &StageEntry) -> Result<(), String> {
+        if self.tables.is_empty() {
+            self.tables = entry
+                .nodes
+                .iter()
+                .zip(&entry.networks)
+                .map(|(n, network)| StageTable {
+                    node: n.node.clone(),
+                    edge: edge_name(n.edge).to_string(),
+                    network: network.clone(),
+                    delay: vec![vec![0.0; shape.1]; shape.0],
+                    slew: vec![vec![0.0; shape.1]; shape.0],
+                })
+                .collect();
+            self.output = entry.nodes.last().map(|n| n.edge);
+        }
+        same_chain(&self.tables, &entry.nodes, &entry.networks)?;
+        for (stage, node) in self.tables.iter_mut().zip(&entry.nodes) {
+            stage.delay[i][j] = node.delay;
+            stage.slew[i][j] = node.slew;
+        }
+        Ok(())
+    }
+
+    fn edge(self, input: Edge) -> Option<EdgeStages> {
+        Some(EdgeStages { input: edge_name(input).to_string(), output: edge_name(self.output?).to_string(), stages: self.tables })
+    }
 }
 
 /// Check that an entry holds the chain of the first entry, switching the same way through the
@@ -742,6 +802,7 @@ mod tests {
             stage_index_1: vec![0.005, 0.01, 0.5, 1.5, 2.0],
             index_2: vec![0.0005, 0.1],
             interpolation_misses: Vec::new(),
+            side_state: Vec::new(),
             edges: vec![EdgeStages {
                 input: "rise".into(),
                 output: "fall".into(),

@@ -4,7 +4,7 @@ use crate::characterize::cell::{ArcStages, EdgeStages};
 use crate::characterize::fit_runs::FitRun;
 use crate::characterize::threshold::ThresholdFile;
 use crate::scale::device::KELVIN;
-use crate::scale::level2::{thresholds_of, Law, Networks};
+use crate::scale::level2::{Law, Networks};
 use crate::scale::measure::Limits;
 use crate::scale::residual::{Basis, FitEntry, FitPoint, Residual};
 use crate::scale::stage::Point;
@@ -36,9 +36,10 @@ pub struct ArcFit<'a> {
 pub fn fit_points(
     fit: &ArcFit,
     arc: &ArcStages,
-    edge: &EdgeStages,
+    edge_index: usize,
     runs: &[FitRun],
 ) -> Result<(Vec<FitPoint>, Vec<FitPoint>), String> {
+    let edge = arc.edges.get(edge_index).ok_or_else(|| format!("arc {} -> {} has no edge {edge_index}", arc.related_pin, arc.output))?;
     let (delay_table, slew_table) = tables_of(edge)?;
     let mut delays = Vec::with_capacity(runs.len());
     let mut slews = Vec::with_capacity(runs.len());
@@ -49,10 +50,10 @@ pub fn fit_points(
             target: Point { vdd: run.vdd, theta: run.temp + KELVIN },
             ramp_per_slew: fit.ramp_per_slew,
         };
-        let (thresholds, l) = thresholds_of(fit.sweeps, fit.sweeps_file, &run.corner, arc, edge)?;
         let found = law
-            .edge_at(arc, edge, run.slew, run.load, &thresholds)
+            .arc_edge_at(arc, edge_index, run.slew, run.load, fit.sweeps, fit.sweeps_file, &run.corner)
             .map_err(|e| format!("{} at {} ns and {} pF: {e}", run.corner, run.slew, run.load))?;
+        let l = found.l;
         let point = |simulated: f64, law: f64| FitPoint {
             corner: run.corner.clone(),
             vdd: run.vdd,
@@ -75,9 +76,9 @@ pub fn fit_points(
 pub fn fit_arc(fit: &ArcFit, arc: &ArcStages, runs: &[FitRun]) -> Result<(Vec<FitEntry>, Vec<String>), String> {
     let mut entries = Vec::new();
     let mut misses = Vec::new();
-    for edge in &arc.edges {
+    for (edge_index, edge) in arc.edges.iter().enumerate() {
         let (delay_table, slew_table) = tables_of(edge)?;
-        let (delays, slews) = fit_points(fit, arc, edge, runs)?;
+        let (delays, slews) = fit_points(fit, arc, edge_index, runs)?;
         for (table, points) in [(delay_table, delays), (slew_table, slews)] {
             let label = format!(
                 "{} from {} ({}), {} input, {table}",
@@ -259,7 +260,7 @@ mod tests {
     use super::*;
     use crate::characterize::threshold::{CornerRecord, PartRecord, StageRecord};
     use crate::scale::level2::fixtures::{buffer, networks};
-    use crate::scale::level2::StageThreshold;
+    use crate::scale::level2::{thresholds_of, StageThreshold};
 
     const CORNERS: [(f64, f64); 9] =
         [(1.55, -45.0), (1.55, 60.0), (1.55, 130.0), (1.7, -45.0), (1.7, 60.0), (1.7, 130.0), (2.0, -45.0), (2.0, 60.0), (2.0, 130.0)];

@@ -76,8 +76,20 @@ pub fn thresholds_of(
     arc: &ArcStages,
     edge: &EdgeStages,
 ) -> Result<(Vec<StageThreshold>, f64), String> {
-    let calibration = record(file, source, &file.calibration, arc, edge)?;
-    let found = record(file, source, target, arc, edge)?;
+    side_thresholds(file, source, target, arc, edge, None)
+}
+
+/// As thresholds_of, for the stages of one named side state (`A1=0 A2=1`)
+pub fn side_thresholds(
+    file: &ThresholdFile,
+    source: &str,
+    target: &str,
+    arc: &ArcStages,
+    edge: &EdgeStages,
+    side: Option<&str>,
+) -> Result<(Vec<StageThreshold>, f64), String> {
+    let calibration = record(file, source, &file.calibration, arc, edge, side)?;
+    let found = record(file, source, target, arc, edge, side)?;
     let thresholds = calibration
         .stage
         .iter()
@@ -94,9 +106,11 @@ fn record<'a>(
     corner: &str,
     arc: &ArcStages,
     edge: &EdgeStages,
+    side: Option<&str>,
 ) -> Result<&'a PartRecord, String> {
+    let state = side.map_or(String::new(), |side| format!(", side state {side}"));
     let at = format!(
-        "{source}: arc {} -> {} ({}), input {}, at {corner}",
+        "{source}: arc {} -> {} ({}), input {}{state}, at {corner}",
         arc.related_pin, arc.output, arc.timing_sense, edge.input
     );
     let record = file
@@ -113,6 +127,7 @@ fn record<'a>(
                 && p.output == arc.output
                 && p.timing_sense == arc.timing_sense
                 && p.input_edge == edge.input
+                && side.map_or(true, |side| p.side == side)
         })
         .collect();
     let matching: Vec<&PartRecord> =
@@ -214,6 +229,41 @@ pub struct EdgePoint {
     pub delay: f64,
     pub slew: f64,
     pub stages: Vec<StagePoint>,
+}
+
+/// Delay and slew of one arc edge at one point, each the slowest of the side states, and l
+/// for the residual
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ArcPoint {
+    pub delay: f64,
+    pub slew: f64,
+    pub l: f64,
+    /// Stage entries read outside their records, over all side states
+    pub outside: usize,
+}
+
+/// The stage chains of one input edge that level 2 scales: the arc's own where it has one
+/// side state, else each side state's with its side inputs
+pub fn chains(arc: &ArcStages, edge_index: usize) -> Result<Vec<(Option<&str>, &EdgeStages)>, String> {
+    let edge = arc.edges.get(edge_index).ok_or_else(|| format!("arc {} -> {} has no edge {edge_index}", arc.related_pin, arc.output))?;
+    if arc.side_state.is_empty() {
+        return Ok(vec![(None, edge)]);
+    }
+    arc.side_state
+        .iter()
+        .map(|state| {
+            let own = state.edges.iter().find(|e| e.input == edge.input).ok_or_else(|| {
+                format!("side state {} of arc {} -> {} has no {} input", state.side, arc.related_pin, arc.output, edge.input)
+            })?;
+            if own.output != edge.output {
+                return Err(format!(
+                    "side state {} of arc {} -> {}: a {} input gives a {} output, against {} for the arc",
+                    state.side, arc.related_pin, arc.output, edge.input, own.output, edge.output
+                ));
+            }
+            Ok((Some(state.side.as_str()), own))
+        })
+        .collect()
 }
 
 pub struct Law<'a> {
@@ -329,6 +379,80 @@ impl Law<'_> {
         Ok(EdgePoint { delay, slew: last_slew, stages: points })
     }
 
+    /// One input edge of an arc at one point, with l of the residual. An arc with several
+    /// side states scales each state's own stages with its own thresholds, and each table
+    /// takes the slowest state, as the characteriser and the audit do. l is then the largest
+    /// of the states' l, the one whose crossover current falls most.
+    pub fn arc_edge_at(
+        &self,
+        arc: &ArcStages,
+        edge_index: usize,
+        slew: f64,
+        load: f64,
+        sweeps: &ThresholdFile,
+        source: &str,
+        target: &str,
+    ) -> Result<ArcPoint, String> {
+        let mut found: Option<ArcPoint> = None;
+        for (side, edge) in chains(arc, edge_index)? {
+            let (thresholds, l) = side_thresholds(sweeps, source, target, arc, edge, side)?;
+            let point = self.edge_at(arc, edge, slew, load, &thresholds).map_err(|e| match side {
+                Some(side) => format!("side state {side}: {e}"),
+                None => e,
+            })?;
+            let outside = point.stages.iter().filter(|s| s.outside).count();
+            found = Some(match found {
+                None => ArcPoint { delay: point.delay, slew: point.slew, l, outside },
+                Some(before) => ArcPoint {
+                    delay: before.delay.max(point.delay),
+                    slew: before.slew.max(point.slew),
+                    l: before.l.max(l),
+                    outside: before.outside + outside,
+                },
+            });
+        }
+        found.ok_or_else(|| format!("arc {} -> {} has no side state", arc.related_pin, arc.output))
+    }
+
+    /// One input edge of an arc over the written table's points, every side state scaled
+    pub fn scale_arc_edge(
+        &self,
+        arc: &ArcStages,
+        edge_index: usize,
+        sweeps: &ThresholdFile,
+        source: &str,
+        target: &str,
+    ) -> Result<(ScaledEdge, f64, usize), String> {
+        let edge = &arc.edges[edge_index];
+        let (rows, columns) = (arc.index_1.len(), arc.index_2.len());
+        let table_rows = arc.table_rows()?;
+        let mut scaled = ScaledEdge {
+            input: edge.input.clone(),
+            output: edge.output.clone(),
+            delay: vec![vec![0.0; columns]; rows],
+            slew: vec![vec![0.0; columns]; rows],
+            calibration_delay: vec![vec![0.0; columns]; rows],
+            calibration_slew: vec![vec![0.0; columns]; rows],
+            fallbacks: 0,
+        };
+        let last = edge.stages.last().ok_or_else(|| format!("input {} has no stages", edge.input))?;
+        let (mut outside, mut l) = (0, f64::NAN);
+        for (i, &row) in table_rows.iter().enumerate() {
+            for j in 0..columns {
+                let point = self
+                    .arc_edge_at(arc, edge_index, arc.index_1[i], arc.index_2[j], sweeps, source, target)
+                    .map_err(|e| format!("input {}, {}: {e}", edge.input, entry(arc, i, j)))?;
+                outside += point.outside;
+                l = point.l;
+                scaled.delay[i][j] = point.delay;
+                scaled.slew[i][j] = point.slew;
+                scaled.calibration_delay[i][j] = edge.stages.iter().map(|s| s.delay[row][j]).sum();
+                scaled.calibration_slew[i][j] = last.slew[row][j];
+            }
+        }
+        Ok((scaled, l, outside))
+    }
+
     /// One edge over the written table's points
     pub fn scale_edge(
         &self,
@@ -417,6 +541,7 @@ pub(crate) mod fixtures {
             index_2: vec![0.001, 0.01],
             stage_index_1: vec![0.01, 0.1, 0.4],
             interpolation_misses: vec![],
+            side_state: vec![],
             edges: vec![EdgeStages { input: "rise".into(), output: "rise".into(), stages: vec![first, second] }],
         }
     }
@@ -576,6 +701,64 @@ mod tests {
         assert!(error.contains("2 side states"), "{error}");
     }
 
+    /// The buffer with two side states: B=1 has the longer first stage, B=0 the slower output
+    fn two_states() -> ArcStages {
+        use crate::characterize::cell::SideStages;
+        let mut arc = buffer();
+        let mut slower = arc.edges.clone();
+        for row in slower[0].stages[0].delay.iter_mut() {
+            row.iter_mut().for_each(|v| *v *= 1.2);
+        }
+        for row in slower[0].stages[1].slew.iter_mut() {
+            row.iter_mut().for_each(|v| *v *= 0.8);
+        }
+        arc.side_state = vec![
+            SideStages { side: "B=0".into(), edges: arc.edges.clone() },
+            SideStages { side: "B=1".into(), edges: slower },
+        ];
+        arc
+    }
+
+    #[test]
+    fn each_table_takes_its_slowest_side_state() {
+        eprintln!("two side states, the delay from B=1 and the slew from B=0, in both orders");
+        let networks = networks();
+        let law = law(&networks, 1.6, -40.0);
+        let mut file = sweeps(&["a_27_47#", "X"], &["B=0", "B=1"]);
+        file.corner[1].part[1].stage[1].l = 7.5;
+        let arc = two_states();
+        let alone = |state: usize| {
+            let edge = &arc.side_state[state].edges[0];
+            let side = Some(arc.side_state[state].side.as_str());
+            let (thresholds, _) = side_thresholds(&file, "t.toml", "tt_n40C_1v60", &arc, edge, side).unwrap();
+            law.edge_at(&arc, edge, 0.1, 0.01, &thresholds).unwrap()
+        };
+        let (low, high) = (alone(0), alone(1));
+        assert!(high.delay > low.delay && low.slew > high.slew, "{low:?} {high:?}");
+        let found = law.arc_edge_at(&arc, 0, 0.1, 0.01, &file, "t.toml", "tt_n40C_1v60").unwrap();
+        assert_eq!((found.delay, found.slew, found.l), (high.delay, low.slew, 7.5));
+
+        let mut swapped = arc.clone();
+        swapped.side_state.reverse();
+        let again = law.arc_edge_at(&swapped, 0, 0.1, 0.01, &file, "t.toml", "tt_n40C_1v60").unwrap();
+        assert_eq!(again, found);
+
+        eprintln!("a side state with no sweep, or with another output edge, fails");
+        let one = sweeps(&["a_27_47#", "X"], &["B=0"]);
+        let error = law.arc_edge_at(&arc, 0, 0.1, 0.01, &one, "t.toml", "tt_n40C_1v60").unwrap_err();
+        assert!(error.contains("side state B=1") && error.contains("no side state has the stages"), "{error}");
+        let mut flipped = arc.clone();
+        flipped.side_state[1].edges[0].output = "fall".into();
+        let error = law.arc_edge_at(&flipped, 0, 0.1, 0.01, &file, "t.toml", "tt_n40C_1v60").unwrap_err();
+        assert!(error.contains("side state B=1 of arc A -> X: a rise input gives a fall output"), "{error}");
+
+        eprintln!("one side state scales the arc's own stages, as before");
+        let plain = buffer();
+        let single = sweeps(&["a_27_47#", "X"], &["B=0"]);
+        let own = law.arc_edge_at(&plain, 0, 0.1, 0.01, &single, "t.toml", "tt_n40C_1v60").unwrap();
+        assert_eq!((own.delay, own.slew), (low.delay, low.slew));
+    }
+
     #[test]
     fn stage_rows_past_the_table_are_read_and_not_written() {
         eprintln!("an inverter with stage rows at 5 ps and 0.6 ns, scaled where Der is below 1");
@@ -591,6 +774,7 @@ mod tests {
             index_2: vec![0.001, 0.01],
             stage_index_1: vec![0.005, 0.01, 0.1, 0.4, 0.6],
             interpolation_misses: vec![],
+            side_state: vec![],
             edges: vec![EdgeStages { input: "rise".into(), output: "fall".into(), stages: vec![stage("Y", "fall", delay, slew)] }],
         };
         let fast = law(&networks, 1.95, -40.0);

@@ -286,6 +286,7 @@ mod tests {
             stage_index_1: vec![0.01, 1.5],
             index_2: vec![0.0005, 0.1],
             interpolation_misses: Vec::new(),
+            side_state: Vec::new(),
             edges: Vec::new(),
         }
     }

@@ -63,7 +63,8 @@ fn scale_level2(
 
     // fits of every network that a stage names
     let mut names = Vec::new();
-    for stage in stages.arc.iter().flat_map(|a| &a.edges).flat_map(|e| &e.stages) {
+    let per_state = stages.arc.iter().flat_map(|a| &a.side_state).flat_map(|state| &state.edges);
+    for stage in stages.arc.iter().flat_map(|a| &a.edges).chain(per_state).flat_map(|e| &e.stages) {
         names.push(level2::network_of(stage).map_err(|e| format!("{source}: {e}"))?);
     }
     let networks = level2::Networks::read(&job.models, names.iter().map(String::as_str), calibration)?;
@@ -106,9 +107,8 @@ fn scale_level2(
             .find(|(_, file)| file.pin == arc.related_pin)
             .ok_or_else(|| format!("no switching thresholds of pin {} of {} were given", arc.related_pin, stages.cell))?;
         let mut edges = Vec::new();
-        for edge in &arc.edges {
-            let (thresholds, l) = level2::thresholds_of(sweep, sweep_file, &corner.name, arc, edge)?;
-            let (mut scaled, count) = law.scale_edge(arc, edge, &thresholds).map_err(|e| {
+        for (edge_index, edge) in arc.edges.iter().enumerate() {
+            let (mut scaled, l, count) = law.scale_arc_edge(arc, edge_index, sweep, sweep_file, &corner.name).map_err(|e| {
                 format!("{source}: arc {} -> {} ({}): {e}", arc.related_pin, arc.output, arc.timing_sense)
             })?;
 

@@ -166,8 +166,13 @@ pub fn check(file: &StagesFile, source: &str) -> Result<(), String> {
         if arc.edges.is_empty() {
             return Err(format!("{source}: {name}: no edges"));
         }
-        for edge in &arc.edges {
-            let title = format!("{name}, input {}", edge.input);
+        if arc.side_state.len() == 1 {
+            return Err(format!("{source}: {name}: one side state written on its own, where the arc's stages are that state's"));
+        }
+        let per_state = arc.side_state.iter().flat_map(|state| state.edges.iter().map(move |edge| (Some(state), edge)));
+        for (state, edge) in arc.edges.iter().map(|edge| (None, edge)).chain(per_state) {
+            let side = state.map_or(String::new(), |state| format!(", side state {}", state.side));
+            let title = format!("{name}{side}, input {}", edge.input);
             if edge_of(&edge.input).is_none() || edge_of(&edge.output).is_none() {
                 return Err(format!(
                     "{source}: {title}: edges {:?} -> {:?} are not rise or fall",
@@ -481,6 +486,7 @@ mod tests {
                 stage_index_1: vec![0.01, 0.3, 0.6],
                 index_2: vec![0.001],
                 interpolation_misses: Vec::new(),
+                side_state: Vec::new(),
                 edges: vec![EdgeStages {
                     input: "rise".into(),
                     output: "fall".into(),
@@ -565,6 +571,23 @@ mod tests {
             f.arc[0].edges[0].stages[0].delay.pop();
         })
         .contains("delay holds 2 rows"));
+
+        // side states: each is checked as the arc's own stages are, and one alone is refused
+        let states = |f: &mut StagesFile, count: usize| {
+            let edges = f.arc[0].edges.clone();
+            f.arc[0].side_state = (0..count)
+                .map(|k| crate::characterize::cell::SideStages { side: format!("B={k}"), edges: edges.clone() })
+                .collect();
+        };
+        let mut file = single_stage([0.02, 0.05, 0.08]);
+        states(&mut file, 2);
+        assert!(check(&file, "s").is_ok());
+        assert!(broken(&|f| states(f, 1)).contains("one side state written on its own"));
+        let error = broken(&|f| {
+            states(f, 2);
+            f.arc[0].side_state[1].edges[0].stages[0].delay[1][0] = f64::NAN;
+        });
+        assert!(error.contains("side state B=1, input") && error.contains("index_1 point 2 (0.3 ns)"), "{error}");
 
         // a slew of zero fails and the smallest positive one passes
         assert!(broken(&|f| f.arc[0].edges[0].stages[0].slew[2][0] = 0.0).contains("index_1 point 3"));
