@@ -1,7 +1,7 @@
 * lastcorner threshold bench: stages of {cell} from pin {pin}
 .lib "{models}" {process}
 .temp 25
-.param vdd=1.8 sweep_step=1m
+.param vdd=1.8 sweep_start=0 sweep_stop=1.8 sweep_step=1m
 
 * one copy of the cell for each stage setting, with the stage on supplies of its own
 {subckts}
@@ -18,5 +18,5 @@ Vlow low 0 0
 Vsweep sweep 0 0
 {stages}
 
-.dc Vsweep 0 'vdd' 'sweep_step'
+.dc Vsweep 'sweep_start' 'sweep_stop' 'sweep_step'
 .end

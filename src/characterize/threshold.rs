@@ -17,8 +17,10 @@ use crate::spice::{self, Cache, Deck, Edge, Engine};
 pub const THRESHOLD_DECK: &str = include_str!("../../decks/threshold.sp");
 const DECK_NAME: &str = "decks/threshold.sp";
 
-/// Step of every DC sweep (V)
+/// Step of the sweep that V_M and I_M are read from (V)
 pub const SWEEP_STEP: f64 = 0.001;
+/// Step of the first sweep over the whole supply, which finds where each stage crosses (V)
+pub const COARSE_STEP: f64 = 0.01;
 /// Points a sweep may take, room for 1 mV steps up to 5 V
 const MAX_POINTS: usize = 6_000;
 const CONVERGE_RETRIES: usize = 2;
@@ -506,6 +508,34 @@ impl ThresholdBench {
         &self.deck
     }
 
+    fn engine(&mut self) -> Result<&mut Engine, String> {
+        self.engine.as_mut().ok_or_else(|| format!("{}: no ngspice engine was started", self.deck.name))
+    }
+
+    /// One DC sweep of the shared input at one corner, checked to span what was asked
+    fn run_sweep(&mut self, corner: &Corner, start: f64, stop: f64, step: f64) -> Result<Vec<f64>, String> {
+        let name = self.deck.name.clone();
+        let engine = self.engine()?;
+        let params = [("vdd", corner.vdd), ("sweep_start", start), ("sweep_stop", stop), ("sweep_step", step)];
+        engine.set_params(&params).map_err(|e| e.to_string())?;
+
+        // the reset in set_params restores the deck's .temp, so set the corner's after it
+        engine.command(&format!("option temp={}", corner.temp)).map_err(|e| e.to_string())?;
+        engine.run_with_retries(MAX_POINTS, CONVERGE_RETRIES).map_err(|e| e.to_string())?;
+        let sweep = engine.vector("v(sweep)").map_err(|e| e.to_string())?;
+        self.runs += 1;
+        let (Some(&first), Some(&last)) = (sweep.first(), sweep.last()) else {
+            return Err(format!("{name} at {}: the sweep holds no point", corner.name));
+        };
+        if (first - start).abs() > 1e-9 || (last - stop).abs() > 0.5 * step {
+            return Err(format!(
+                "{name} at {}: the sweep runs from {first} V to {last} V, not from {start} V to {stop} V",
+                corner.name
+            ));
+        }
+        Ok(sweep)
+    }
+
     /// V_M and the stage currents of every setting at one corner
     pub fn sweep(&mut self, corner: &Corner) -> Result<Vec<StagePoint>, String> {
         if corner.process != self.process {
@@ -514,7 +544,10 @@ impl ThresholdBench {
                 corner.name, corner.process, self.process
             ));
         }
-        let point = format!("threshold vdd {:e} temp {:e} step {SWEEP_STEP:e}", corner.vdd, corner.temp);
+        let point = format!(
+            "threshold vdd {:e} temp {:e} step {SWEEP_STEP:e} coarse {COARSE_STEP:e}",
+            corner.vdd, corner.temp
+        );
         let key = self.cache.key(&self.deck, &corner.process, &self.version, &point).map_err(|e| e.to_string())?;
         let values = match self.cache.get(&key).map_err(|e| e.to_string())? {
             Some(found) => {
@@ -548,32 +581,34 @@ impl ThresholdBench {
         if self.engine.is_none() {
             self.engine = Some(Engine::start().map_err(|e| e.to_string())?);
         }
-        let engine = self.engine.as_mut().expect("engine started");
         if self.loads == 0 {
             eprintln!("threshold: loading {} with the device models", self.deck.name);
-            engine.load(&self.deck).map_err(|e| e.to_string())?;
+            let deck = self.deck.clone();
+            self.engine()?.load(&deck).map_err(|e| e.to_string())?;
             self.loads += 1;
         }
-        engine.set_params(&[("vdd", corner.vdd), ("sweep_step", SWEEP_STEP)]).map_err(|e| e.to_string())?;
 
-        // the reset in set_params restores the deck's .temp, so set the corner's after it
-        engine.command(&format!("option temp={}", corner.temp)).map_err(|e| e.to_string())?;
-        engine.run_with_retries(MAX_POINTS, CONVERGE_RETRIES).map_err(|e| e.to_string())?;
-        self.runs += 1;
-
-        // check that the sweep spans the supply
-        let sweep = engine.vector("v(sweep)").map_err(|e| e.to_string())?;
-        let (first, last) = (sweep[0], sweep[sweep.len() - 1]);
-        if first.abs() > 1e-9 || (last - corner.vdd).abs() > 0.5 * SWEEP_STEP {
-            return Err(format!(
-                "{} at {}: the sweep runs from {first} V to {last} V, not from 0 to {} V",
-                self.deck.name, corner.name, corner.vdd
-            ));
+        // a coarse sweep over the whole supply finds each stage's crossing, and a fine one
+        // over the span of all crossings measures them, because a fine sweep of a cell with
+        // several copies costs some 15 s a corner
+        let labels: Vec<String> = self.plan.settings.iter().map(|setting| setting.label()).collect();
+        let cell = self.cell.clone();
+        let coarse = self.run_sweep(corner, 0.0, corner.vdd, COARSE_STEP)?;
+        let (mut low, mut high) = (corner.vdd, 0.0f64);
+        for (index, label) in labels.iter().enumerate() {
+            let context = format!("{cell} at {}: stage {label}", corner.name);
+            let output = self.engine()?.vector(&format!("v(s{index}_out)")).map_err(|e| e.to_string())?;
+            let found = crossing(&coarse, &output).map_err(|e| format!("{context}: {e}"))?;
+            low = low.min(coarse[found.index]);
+            high = high.max(coarse[(found.index + 1).min(coarse.len() - 1)]);
         }
+        let (start, stop) = fine_span(low, high, corner.vdd);
+        let sweep = self.run_sweep(corner, start, stop, SWEEP_STEP)?;
+        let engine = self.engine()?;
 
         let mut values = BTreeMap::new();
-        for (index, setting) in self.plan.settings.iter().enumerate() {
-            let context = format!("{} at {}: stage {}", self.cell, corner.name, setting.label());
+        for (index, label) in labels.iter().enumerate() {
+            let context = format!("{cell} at {}: stage {label}", corner.name);
             let output = engine.vector(&format!("v(s{index}_out)")).map_err(|e| e.to_string())?;
             let supply = engine.vector(&format!("i(vs{index}_vpwr)")).map_err(|e| e.to_string())?;
             let ground = engine.vector(&format!("i(vs{index}_vgnd)")).map_err(|e| e.to_string())?;
@@ -594,6 +629,14 @@ impl ThresholdBench {
         }
         Ok(values)
     }
+}
+
+/// Span of the fine sweep: every coarse crossing interval and one coarse step on each side,
+/// on the fine step's grid and inside the supply
+pub fn fine_span(low: f64, high: f64, vdd: f64) -> (f64, f64) {
+    let start = (((low - COARSE_STEP) / SWEEP_STEP).floor() * SWEEP_STEP).max(0.0);
+    let stop = (((high + COARSE_STEP) / SWEEP_STEP).ceil() * SWEEP_STEP).min(vdd);
+    (start, stop)
 }
 
 /// A corner at any supply and temperature, named in the kit's spelling
@@ -1040,6 +1083,16 @@ X3 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
         assert!(crossing(&[0.0], &[1.0]).unwrap_err().contains("a sweep of 1 points"));
         assert!(crossing(&[0.0, 1.0], &[1.0, f64::NAN]).unwrap_err().contains("not a number"));
         assert!(crossing(&[1.0, 0.0], &[0.0, 1.0]).unwrap_err().contains("does not ascend"));
+    }
+
+    #[test]
+    fn fine_span_holds_every_crossing_interval() {
+        eprintln!("the fine sweep runs one coarse step past the crossings, on the 1 mV grid, inside the supply");
+        let (start, stop) = fine_span(0.68, 0.83, 1.8);
+        assert!((start - 0.67).abs() < 1e-12 && (stop - 0.84).abs() < 1e-12, "{start} {stop}");
+        let (start, stop) = fine_span(0.6834, 0.7011, 1.6);
+        assert!((start - 0.673).abs() < 1e-12 && (stop - 0.712).abs() < 1e-12, "{start} {stop}");
+        assert_eq!(fine_span(0.005, 1.795, 1.8), (0.0, 1.8));
     }
 
     #[test]

@@ -57,7 +57,7 @@ At V_M the current that a stage draws from its own VPWR must come back through i
 
 ### Sweep and measurement
 
-All settings of a cell and pin are copies in one deck (`decks/threshold.sp`) on one swept source, so one DC sweep from 0 V to the supply in 1 mV steps gives every stage at one corner. The device models are loaded once for all corners, and each corner sets the supply with `alterparam` and the temperature with `option temp`. V_M is interpolated linearly where the output less the input changes sign, and I_M is the stage's supply current interpolated at the same point. A stage whose output does not cross its input, crosses it more than once, or rises through it (a stage that does not invert) stops the run with an error that names the stage and corner. A sweep that ngspice cannot load or run stops the run with the deck's name, and no figures file is written. Results are cached under the deck, the ngspice build, the supply, the temperature and the step.
+All settings of a cell and pin are copies in one deck (`decks/threshold.sp`) on one swept source, so two DC sweeps give every stage at one corner. The first runs from 0 V to the supply in 10 mV steps and finds the interval in which each stage's output crosses its input. The second runs in 1 mV steps over the span of all those intervals, widened by 10 mV on each side, and V_M and I_M are read from it. A 1 mV sweep over the whole supply costs about 15 s a corner for mux2_1, whose deck holds six copies of the cell, and the two sweeps cost about 5 s. On mux2_1 A0 at tt_025C_1v80 and tt_125C_1v95 both ways gave the same V_M and I_M to within 1e-13 V and 1e-12 uA. The device models are loaded once for all corners, and each corner sets the supply with `alterparam` and the temperature with `option temp`. V_M is interpolated linearly where the output less the input changes sign, and I_M is the stage's supply current interpolated at the same point. A stage whose output does not cross its input, crosses it more than once, or rises through it (a stage that does not invert) stops the run with an error that names the stage and corner. A sweep that ngspice cannot load or run stops the run with the deck's name, and no figures file is written. Results are cached under the deck, the ngspice build, the supply, the temperature and the step.
 
 ### Runs at a target corner
 
