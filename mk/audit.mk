@@ -11,7 +11,6 @@ FIT_RUNS = $(foreach cell,$(FIT_RUN_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)
 SCALE_AUDIT_CELLS ?= $(SCALE_LEVEL2_CELLS)
 SCALE_AUDIT_LEVELS ?= 1 2
 SCALE_AUDIT_CORNERS = $(SCALE_CORNERS) tt_000C_1v65 tt_110C_1v85
-SCALE_AUDIT_VERDICTS ?= reports/verdicts/$(VARIANT).toml
 SCALE_AUDIT_REPORT ?= reports/scale-audit.md
 SCALE_AUDIT_PARTS = $(foreach cell,$(SCALE_AUDIT_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)), \
 	$(foreach corner,$(SCALE_AUDIT_CORNERS),$(BUILD)/audit/$(PREFIX)$(cell).$(pin).$(corner).toml)))

@@ -2,12 +2,17 @@
 
 MODEL_DIR ?= build/model
 SCALE_LIMITS ?= signoff/lastcorner.limits.toml
-SCALE_SLEW_LAW ?= derate
 SCALE_CACHE ?= build/cache
 SCALE_FROM = $(BUILD)/cells/$(CALIBRATION)
 SCALE_FITS = $(MODEL_DIR)/nfet_01v8.toml $(MODEL_DIR)/pfet_01v8_hvt.toml
 SCALE_CORNERS := $(filter-out $(CALIBRATION),$(shell sed -n 's/^name *= *"\([^"]*\)".*/\1/p' $(SCALE_LIMITS)))
 SCALE_LIBS = $(foreach corner,$(SCALE_CORNERS),$(BUILD)/lib/$(corner)/lastcorner__$(corner).lib)
+
+# verdicts of make scale-audit, the pending list and the sign-off configuration of the variant
+SCALE_AUDIT_VERDICTS ?= reports/verdicts/$(VARIANT).toml
+SCALE_PENDING ?= signoff/pending
+SCALE_SIGNOFF ?= $(if $(filter full,$(VARIANT)),signoff/lastcorner.toml,signoff/lastcorner-$(VARIANT).toml)
+scaled_fragments = $(foreach cell,$(CHAR_CELLS),$(BUILD)/scaled/level2/$(1)/$(PREFIX)$(cell).lib)
 
 # cells, corners and slew laws compared with ngspice by scale-measure
 SCALE_MEASURE_CELLS ?= inv_1 buf_1
@@ -16,9 +21,16 @@ SCALE_MEASURE_LAWS ?= derate split
 SCALE_REPORTS = $(foreach cell,$(SCALE_MEASURE_CELLS),$(foreach corner,$(SCALE_MEASURE_CORNERS), \
 	$(foreach law,$(SCALE_MEASURE_LAWS),$(BUILD)/reports/scale/$(PREFIX)$(cell).$(corner).$(law).md)))
 
-.PHONY: scale scale-measure
+.PHONY: scale scale-check scale-measure
 
 scale: $(SCALE_LIBS)
+
+# Write every corner (each written arc against the hash of its verdict) and
+# compare the arc rows of the pending list with the verdicts.
+scale-check: $(SCALE_LIBS) $(LASTCORNER)
+	$(LASTCORNER) check-pending --verdicts $(SCALE_AUDIT_VERDICTS) --pending $(SCALE_PENDING) \
+		--limits $(SCALE_LIMITS) --calibration $(CALIBRATION) $(addprefix --cell=$(PREFIX),$(CHAR_CELLS)) \
+		--faults $(SCALE_SIGNOFF)
 
 scale-measure: $(SCALE_REPORTS)
 
@@ -27,18 +39,13 @@ define scale_stages_rule
 $(SCALE_FROM)/$(PREFIX)$(1).stages.toml: $(SCALE_FROM)/$(PREFIX)$(1).lib
 endef
 
-define scale_cell_rule
-$(BUILD)/cells/$(1)/$(PREFIX)$(2).lib: $(SCALE_FROM)/$(PREFIX)$(2).lib $(SCALE_FROM)/$(PREFIX)$(2).stages.toml \
-		$(SCALE_FITS) $(SCALE_LIMITS) $(LASTCORNER)
+# The library of a target corner holds the arcs whose level-2 verdict passed
+define scale_write_rule
+$(BUILD)/lib/$(1)/lastcorner__$(1).lib: $(call scaled_fragments,$(1)) $(SCALE_AUDIT_VERDICTS) $(SCALE_LIMITS) $(LASTCORNER)
 	@mkdir -p $$(@D)
-	$(LASTCORNER) scale --stages $(SCALE_FROM)/$(PREFIX)$(2).stages.toml --lib $(SCALE_FROM)/$(PREFIX)$(2).lib \
-		--models $(MODEL_DIR) --corner $(1) --limits $(SCALE_LIMITS) --slew-law $(SCALE_SLEW_LAW) --out $$@
-endef
-
-define scale_merge_rule
-$(BUILD)/lib/$(1)/lastcorner__$(1).lib: $(foreach cell,$(CHAR_CELLS),$(BUILD)/cells/$(1)/$(PREFIX)$(cell).lib)
-	@mkdir -p $$(@D)
-	$(LASTCORNER) merge --out $$@ $$^
+	@echo "write-corner $(1)"
+	@$(LASTCORNER) write-corner --corner $(1) --limits $(SCALE_LIMITS) --verdicts $(SCALE_AUDIT_VERDICTS) \
+		--out $$@ $(call scaled_fragments,$(1))
 endef
 
 # Each comparison runs in a folder of its own, so that no .spiceinit of the
@@ -58,10 +65,9 @@ $(BUILD)/reports/scale/$(PREFIX)$(1).$(2).$(3).md: $(SCALE_FROM)/$(PREFIX)$(1).l
 	@tail -1 $$@
 endef
 
-# one job per cell and corner, one merge per corner
+# one library per corner, from the level-2 fragments of mk/level2.mk
 $(foreach cell,$(CHAR_CELLS),$(eval $(call scale_stages_rule,$(cell))))
-$(foreach corner,$(SCALE_CORNERS),$(foreach cell,$(CHAR_CELLS),$(eval $(call scale_cell_rule,$(corner),$(cell)))))
-$(foreach corner,$(SCALE_CORNERS),$(eval $(call scale_merge_rule,$(corner))))
+$(foreach corner,$(SCALE_CORNERS),$(eval $(call scale_write_rule,$(corner))))
 $(foreach cell,$(SCALE_MEASURE_CELLS),$(foreach corner,$(SCALE_MEASURE_CORNERS), \
 	$(foreach law,$(SCALE_MEASURE_LAWS),$(eval $(call scale_measure_rule,$(cell),$(corner),$(law))))))
 

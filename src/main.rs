@@ -246,6 +246,43 @@ enum Command {
         #[arg(long)]
         commit: String,
     },
+    /// Write the library of one corner from level-2 fragments, keeping each arc whose audit verdict passed
+    WriteCorner {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        /// Verdicts file of lastcorner audit-report
+        #[arg(long)]
+        verdicts: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+        /// Level-2 fragments of the corner, one cell each
+        #[arg(required = true)]
+        fragments: Vec<PathBuf>,
+    },
+    /// Compare the arc rows of the pending list with the arcs that the level-2 verdicts leave out
+    CheckPending {
+        /// Verdicts file of lastcorner audit-report
+        #[arg(long)]
+        verdicts: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Limits file whose corners other than the calibration corner are the target corners
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "tt_025C_1v80")]
+        calibration: String,
+        /// Cell whose arcs are compared, once for each cell; by default every cell of the verdicts
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+        /// Sign-off configuration whose [[fault]] entries name arcs that must not stand in the list
+        #[arg(long = "faults")]
+        faults: Vec<PathBuf>,
+        /// Print the arc rows that should stand, and compare nothing
+        #[arg(long)]
+        print: bool,
+    },
     /// Print the input pins of cells as make variables
     Pins {
         #[arg(long)]
@@ -533,6 +570,21 @@ fn run(cli: Cli) -> Result<(), String> {
             let targets = Corner::names_in(&limits)?;
             let run = audit::report::Run { command, commit, targets, verdicts: out_verdicts.display().to_string() };
             println!("{}", audit::report::run(&parts, &run, &out_verdicts, &out_report)?);
+        }
+        Command::WriteCorner { corner, limits, verdicts, out, fragments } => {
+            let mut inputs: Vec<&Path> = fragments.iter().map(PathBuf::as_path).collect();
+            inputs.extend([verdicts.as_path(), limits.as_path()]);
+            refuse_overwrite(&[&out], &inputs)?;
+            let job = audit::written::Job { corner, limits, verdicts, fragments, out };
+            println!("{}", audit::written::run(&job)?);
+        }
+        Command::CheckPending { verdicts, pending, limits, calibration, cells, faults, print } => {
+            let job = audit::pending::Job { verdicts, pending, limits, calibration, cells, faults };
+            if print {
+                print!("{}", audit::pending::print(&job)?);
+            } else {
+                println!("{}", audit::pending::check(&job)?);
+            }
         }
         Command::Pins { kit_lib, cells } => {
             let file = kit_lib.display().to_string();

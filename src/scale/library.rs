@@ -13,6 +13,9 @@ pub const HIGHEST_SUPPLY: f64 = 1.95;
 /// Groups and attributes of power that the scaler leaves out
 pub const POWER: [&str; 3] = ["leakage_power", "cell_leakage_power", "internal_power"];
 
+/// The sentence of the header comment that says so
+pub const POWER_SENTENCE: &str = "Leakage and internal power are not scaled and are left out.";
+
 const DELAY_TABLES: [(&str, &str); 2] = [("cell_rise", "rise"), ("cell_fall", "fall")];
 const SLEW_TABLES: [(&str, &str); 2] = [("rise_transition", "rise"), ("fall_transition", "fall")];
 
@@ -39,7 +42,7 @@ pub fn extrapolation(corner: &Corner) -> Option<String> {
 /// Header comment of a scaled library
 pub fn comment(calibration: &Corner, corner: &Corner, method: &str) -> String {
     let mut text = format!(
-        "Scaled by lastcorner from {} to {} stage by stage with the model of Temperature Dependence in Low Power CMOS UDSM Process ({method}). Leakage and internal power are not scaled and are left out.",
+        "Scaled by lastcorner from {} to {} stage by stage with the model of Temperature Dependence in Low Power CMOS UDSM Process ({method}). {POWER_SENTENCE}",
         calibration.name,
         corner.name,
     );

@@ -1,6 +1,8 @@
 // Whole-table audit of scaled fragments against direct runs
 
+pub mod pending;
 pub mod report;
+pub mod written;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};

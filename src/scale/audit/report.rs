@@ -41,8 +41,23 @@ pub struct VerdictsFile {
 impl VerdictsFile {
     pub fn read(path: &Path) -> Result<VerdictsFile, String> {
         let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-        toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e.to_string().trim_end()))
+        toml::from_str(&text).map_err(|e| toml_error(&path.display().to_string(), &text, &e))
     }
+}
+
+/// A TOML error as FILE:LINE: message
+pub fn toml_error(file: &str, text: &str, error: &toml::de::Error) -> String {
+    let message = error.message().trim_end().replace('\n', ", ");
+    match error.span() {
+        Some(span) => format!("{file}:{}: {message}", line_at(text, span.start)),
+        None => format!("{file}: {message}"),
+    }
+}
+
+/// Line of a byte offset, counting from 1
+pub fn line_at(text: &str, offset: usize) -> usize {
+    let end = offset.min(text.len());
+    text.as_bytes()[..end].iter().filter(|&&byte| byte == b'\n').count() + 1
 }
 
 pub struct Run {

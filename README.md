@@ -30,7 +30,8 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `make characterize` | `build/VARIANT/cells/tt_025C_1v80/CELL.lib` and `CELL.stages.toml` |
 | `make library` | `build/VARIANT/lib/tt_025C_1v80/lastcorner__tt_025C_1v80.lib` |
 | `make model` | `build/model/NAME.toml` for each device and stack, and the device and inversion reports |
-| `make scale` | `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` for the nine scaled corners, by level 1 only (not signed off yet) |
+| `make scale` | `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` for the nine target corners, with the level-2 arcs whose verdict passed |
+| `make scale-check` | `make scale`, then the arc rows of `signoff/pending` against the verdicts |
 | `make scale-measure` | scaled entries of inv_1 and buf_1 against direct ngspice runs at two corners |
 | `make thresholds` | `build/VARIANT/threshold/CELL.PIN.toml`, the switching threshold and crossover current of every stage at the calibration, target, fit and audit corners (DC sweeps) |
 | `make fit-runs` | `build/VARIANT/fitruns/CELL.PIN.fitruns.toml`, the transients that the residual of level 2 is fitted on |
@@ -55,6 +56,16 @@ The stage tables run past the Liberty tables in input slew. `stage_index_1` hold
 
 The hash covers the `values` of cell_rise, cell_fall, rise_transition and fall_transition in that order, row by row, with every entry spelled as the fragment writes it. Blanks and line breaks do not count, so a reformatted file keeps its hash, while a changed digit or a number spelled otherwise changes it. Both files name the make command and the commit of the sources, with a note when the sources differ from it. Commit the two files and never the runs. The audit costs about as much as a direct characterisation of every corner, so it is not part of CI.
 
+`make scale` writes the library of each target corner with `lastcorner write-corner`. It reads the level-2 fragments of every characterised cell at that corner and `reports/verdicts/VARIANT.toml`, and keeps a timing group only when the level-2 verdict of its cell, arc and corner is a pass. It first hashes the values of every arc as the fragment writes them and compares the hash with the verdict's, so a fragment that changed after the audit stops the build with both hashes and the advice to run `make scale-audit` again. An arc with no level-2 verdict stops it too, and a verdict of level 1 is never taken in its place. A cell with no arc left is left out of that corner's library. The header comment names the verdicts file and its commit, lists what was left out and says that leakage and internal power are not scaled and are left out.
+
+Every arc that is left out at a target corner stands in `signoff/pending` as a row of its own with the worst entry of its verdict, as in this row from the verdicts of the audit run of commit d506a34:
+
+```
+arc:sky130_fd_sc_hd__nand2_1/B->Y/tt_125C_1v80   left out of the written library: worst entry cell_fall at 1.5 ns and 0.94 fF, 60.96 ps against 66.98 ps in ngspice (-9.0 %, 1.80 times the bound)
+```
+
+Where one pin drives an output through arcs of two senses, the sense follows the output in the key (`S->X(positive_unate)`). `lastcorner check-pending --print` writes the rows that should stand. `make scale-check` writes every corner and then runs `lastcorner check-pending`, which fails when a left-out arc has no row, when a row stands for an arc that passes, and when a row gives other figures than its verdict. It compares the rows of the variant's own cells only. It also fails when the command of a `[[fault]]` entry of the variant's sign-off configuration names an arc (by `--cell`, `--arc` and `--corner`) that stands in the list, because a fault must damage an arc that the clean build writes.
+
 `VARIANT=sample` (the default) holds the cells that CI builds. `VARIANT=full` holds all twelve cells of the design. ngspice results are cached in `build/cache/` under a hash of the deck with every included model and netlist file, the corner and the ngspice version, so a changed extraction or model file is simulated again. Each entry ends with a blake3 checksum over its key and its content. An entry that was edited, cut short or copied under another key's name stops the run with an error that names the file, and you remove that file to simulate the point again.
 
 ## Commands
@@ -73,6 +84,8 @@ The hash covers the `values` of cell_rise, cell_fall, rise_transition and fall_t
 | `lastcorner fit-runs` | simulate the fit points of one cell and related pin at the fit corners |
 | `lastcorner audit` | compare every entry of the scaled fragments of one cell and related pin with direct runs at one corner |
 | `lastcorner audit-report` | merge the audit parts into the verdicts file and the report |
+| `lastcorner write-corner` | write the library of one target corner from its level-2 fragments, keeping the arcs whose verdict passed |
+| `lastcorner check-pending` | compare the arc rows of the pending list with the arcs that the level-2 verdicts leave out, or print the rows |
 | `lastcorner lib fmt` | parse a Liberty file and write it back with a fixed layout |
 | `lastcorner lib edit` | set, add or delete attributes and groups by path, such as `cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing[related_pin=A]` |
 | `lastcorner lib subset` | keep named cells, pins or arcs |
@@ -84,7 +97,7 @@ The hash covers the `values` of cell_rise, cell_fall, rise_transition and fall_t
 
 If you name one of a command's inputs as its output, the command refuses and writes nothing. Paths are compared as files, so `./x/../a.lib` and a link to `a.lib` are caught as `a.lib`. `lib fmt` and `lib edit` may rewrite their input in place, because the whole file is read first and the new text is renamed over it. `lib split` writes every part to a temporary file and renames the parts only when all were written, so a failed split leaves no part behind.
 
-The toolkit keeps every value as written, so `lib fmt` writes a garbled number back as it found it. The commands that write the project's own libraries (`characterize`, `join`, `merge` and `scale`) refuse an entry of `index_1`, `index_2`, `index_3` or `values` that is not a number. An entry read from a file is reported with its file, line and value, and an entry computed by the command with its table.
+The toolkit keeps every value as written, so `lib fmt` writes a garbled number back as it found it. The commands that write the project's own libraries (`characterize`, `join`, `merge`, `scale` and `write-corner`) refuse an entry of `index_1`, `index_2`, `index_3` or `values` that is not a number. An entry read from a file is reported with its file, line and value, and an entry computed by the command with its table.
 
 ## Sign-off
 
