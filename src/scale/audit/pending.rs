@@ -323,7 +323,7 @@ pub fn check(job: &Job) -> Result<String, String> {
     let rows = read_rows(&text, &file)?;
     let mut problems = Vec::new();
 
-    // arc rows of the checked cells, each once
+    // collect the arc rows of the checked cells
     let mut standing: BTreeMap<String, &Row> = BTreeMap::new();
     let mut other_cells = 0;
     for row in rows.iter().filter(|r| r.key.starts_with("arc:")) {
@@ -339,7 +339,7 @@ pub fn check(job: &Job) -> Result<String, String> {
         standing.insert(row.key.clone(), row);
     }
 
-    // every arc left out has its row, with the verdict's figures
+    // find the row of every arc left out
     for row in &wanted {
         let key = row.key.text();
         match standing.get(&key) {
@@ -355,7 +355,7 @@ pub fn check(job: &Job) -> Result<String, String> {
         }
     }
 
-    // every row of those cells is an arc left out
+    // refuse rows of arcs that are written
     for (key, row) in &standing {
         if wanted.iter().any(|w| w.key.text() == *key) {
             continue;
@@ -372,12 +372,14 @@ pub fn check(job: &Job) -> Result<String, String> {
         problems.push(format!("{file}:{}: {key} stands, and {why}", row.line));
     }
 
-    // a fault's arc must be one that the clean build writes
+    // keep the faults' arcs out of the list
     let mut faults_checked = 0;
+    let mut no_arc = Vec::new();
     for config in &job.faults {
         let config_file = config.display().to_string();
         let config_text = std::fs::read_to_string(config).map_err(|e| format!("{config_file}: {e}"))?;
-        let (arcs, _) = fault_arcs(&config_text, &config_file)?;
+        let (arcs, others) = fault_arcs(&config_text, &config_file)?;
+        no_arc.extend(others);
         for fault in arcs {
             faults_checked += 1;
             let matching: Vec<&String> =
@@ -415,13 +417,17 @@ pub fn check(job: &Job) -> Result<String, String> {
             problems.join("\n")
         ));
     }
-    Ok(format!(
+    let mut report = format!(
         "{file}: {} arc rows agree with the level-{WRITTEN_LEVEL} verdicts of {} at {} target corners ({} cells); {other_cells} arc rows of other cells not compared; {faults_checked} fault arcs not in the list",
         wanted.len(),
         verdicts.file,
         targets.len(),
         cells.len()
-    ))
+    );
+    if !no_arc.is_empty() {
+        report.push_str(&format!("; faults that name no arc: {}", no_arc.join(", ")));
+    }
+    Ok(report)
 }
 
 #[cfg(test)]
@@ -468,7 +474,7 @@ mod tests {
         eprintln!("the case list holds exactly the three arcs left out, and a row of another cell");
         let text = check_with("agree", &case("pending"), &case("verdicts.toml"), Some(&case("faults.toml"))).unwrap();
         assert!(text.contains("3 arc rows agree") && text.contains("at 2 target corners (2 cells)"), "{text}");
-        assert!(text.contains("1 arc rows of other cells not compared; 1 fault arcs not in the list"), "{text}");
+        assert!(text.contains("1 arc rows of other cells not compared; 1 fault arcs not in the list; faults that name no arc: worst_selector.patch"), "{text}");
     }
 
     #[test]
@@ -638,7 +644,7 @@ mod tests {
             assert_eq!(ArcKey::parse(key).unwrap().text(), *key);
         }
 
-        // the printed rows read back as the same rows
+        // read the printed rows back
         let printed = format_rows(&rows);
         eprint!("{printed}");
         let read = read_rows(&printed, "printed").unwrap();

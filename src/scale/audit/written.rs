@@ -50,7 +50,7 @@ impl Verdicts {
             ));
         }
 
-        // each verdict on its own
+        // check each verdict
         let mut entries: BTreeMap<(String, String, String, String), Entry> = BTreeMap::new();
         for (verdict, line) in parsed.verdict.into_iter().zip(lines) {
             let at = format!("{file}:{line}: {} {} at {}, level {}", verdict.cell, verdict.arc, verdict.corner, verdict.level);
@@ -184,7 +184,7 @@ pub fn write_library(fragments: Vec<(String, Group)>, verdicts: &Verdicts, corne
         }
         let tables: Vec<ArcTables> = fragment_tables(&fragment, &file, &cell_name, &arcs, corner)?;
 
-        // verdict and hash of every arc
+        // check the verdict and hash of every arc
         let mut keep = Vec::new();
         for found in &tables {
             let name = arc_name(&found.arc);
@@ -224,7 +224,7 @@ pub fn write_library(fragments: Vec<(String, Group)>, verdicts: &Verdicts, corne
             }
         }
 
-        // a verdict of this cell and corner that judged an arc the fragment does not hold
+        // refuse a verdict of an arc the fragment lacks
         let names: Vec<String> = tables.iter().map(|t| arc_name(&t.arc)).collect();
         if let Some(stray) = verdicts.at(&corner.name, WRITTEN_LEVEL).find(|e| e.verdict.cell == cell_name && !names.contains(&e.verdict.arc)) {
             return Err(format!(
@@ -233,7 +233,7 @@ pub fn write_library(fragments: Vec<(String, Group)>, verdicts: &Verdicts, corne
             ));
         }
 
-        // drop the arcs that missed, then the cell if nothing is left
+        // drop missed arcs, then an empty cell
         let cell = fragment.group_mut("cell", &cell_name).expect("cell just named");
         let mut left = 0;
         for pin in cell.groups_mut("pin") {
@@ -255,7 +255,7 @@ pub fn write_library(fragments: Vec<(String, Group)>, verdicts: &Verdicts, corne
         }
     }
 
-    // one header for the cells that are left
+    // merge the cells that are left
     let mut library = if kept_fragments.is_empty() {
         header
     } else {
@@ -317,7 +317,7 @@ pub fn run(job: &Job) -> Result<String, String> {
     }
     liberty::write_own(&job.out, &written.library)?;
 
-    // report
+    // report what was left out
     let mut lines = Vec::new();
     for left in &written.left_out {
         lines.push(format!(
@@ -403,14 +403,14 @@ mod tests {
         assert_eq!(left, [(INV, "A -> Y (negative_unate)"), (NAND, "B -> Y (negative_unate)")]);
         assert_eq!(written.cells_left_out, [INV]);
 
-        // the library holds nand2_1 with its A arc and every pin
+        // check the cells, arcs and pins
         let cells: Vec<&str> = written.library.groups("cell").map(|c| c.name().unwrap()).collect();
         assert_eq!(cells, [NAND]);
         assert_eq!(timings(&written.library, NAND), ["A"]);
         let pins: Vec<&str> = written.library.group("cell", NAND).unwrap().groups("pin").map(|p| p.name().unwrap()).collect();
         assert_eq!(pins, ["A", "B", "Y"]);
 
-        // the header keeps the corner and says once that power is left out
+        // check the header
         let comment = written.library.attr_str("comment").unwrap();
         eprintln!("  {comment}");
         assert_eq!(comment.matches(POWER_SENTENCE).count(), 1);
@@ -443,7 +443,7 @@ mod tests {
             assert!(error.contains(&format!("has no level-2 verdict of {NAND} {arc} at tt_n40C_1v60")), "{error}");
             assert!(error.contains("run make scale-audit again"), "{error}");
 
-            // a level-1 pass of the same values is named and not taken
+            // name a level-1 pass without taking it
             assert_eq!(error.contains("(it holds level 1 at line"), level_one, "{error}");
         }
     }
@@ -475,7 +475,7 @@ mod tests {
             assert!(error.contains(&format!("verdicts.toml:{} judged values that hash to {}", entry.line, entry.verdict.hash)), "{error}");
         }
 
-        // a new layout of the same values still matches
+        // lay out the same values anew
         let relaid = case(&format!("{NAND}.lib")).replace(", \\\n                        \"", ", \"");
         assert_ne!(relaid, case(&format!("{NAND}.lib")));
         assert_eq!(write_with(&case("verdicts.toml"), &relaid).unwrap().kept, 1);
@@ -511,7 +511,7 @@ mod tests {
         let text = case("verdicts.toml");
         let nand = case(&format!("{NAND}.lib"));
 
-        // the fragment lost the B arc that a verdict judged
+        // remove the B arc that a verdict judged
         let start = nand.find("            timing () {\n                related_pin : \"B\"").unwrap();
         let end = start + nand[start..].find("\n            }\n").unwrap() + "\n            }\n".len();
         let error = write_with(&text, &format!("{}{}", &nand[..start], &nand[end..])).map(|_| ()).unwrap_err();
@@ -533,7 +533,7 @@ mod tests {
         let error = write_library(Vec::new(), &verdicts, &corner()).map(|_| ()).unwrap_err();
         assert!(error.contains("one fragment at least"), "{error}");
 
-        // a fragment that still holds power
+        // leave power in a fragment
         let powered = case(&format!("{NAND}.lib")).replace("area : 3.7536000000;", "area : 3.7536000000;\n        cell_leakage_power : 0.01;");
         let error = write_with(&text, &powered).map(|_| ()).unwrap_err();
         eprintln!("  {error}");
