@@ -1,19 +1,24 @@
 # Scale audit
 
-`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 buf_1 nand2_1" SCALE_AUDIT_LEVELS="1 2"` at commit d506a3496ea7 compared every index point of every table of buf_1, inv_1, nand2_1 with a direct ngspice run of the extracted netlist at each corner. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.
+`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 buf_1 mux2_1" SCALE_AUDIT_LEVELS="1 2"` at commit 52cec8cb1037 compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.
 
 The corners tt_000C_1v65 and tt_110C_1v85 are not in the limits file. They are neither target corners nor fit corners of the residual.
 
-The 44 jobs ran 0 transients and read 20548 points from the cache. `reports/verdicts/sample.toml` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level.
+The 132 jobs ran 55696 transients and read 0 points from the cache. `reports/verdicts/sample.toml` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level.
 
 ## Level 1
 
-At the target corners 66.3 % of entries hold (22286 of 33624), and 0 of 36 arc and corner pairs hold on every entry. At the off-set corners 65.6 % of entries hold (4903 of 7472), and 0 of 8 pairs hold on every entry.
+At the target corners 67.0 % of entries hold (50871 of 75924), and 0 of 117 arc and corner pairs hold on every entry. At the off-set corners 66.4 % of entries hold (11197 of 16872), and 0 of 26 pairs hold on every entry.
 
 Share of entries within the bound (%):
 
 | cell | table | tt_100C_1v80 | tt_n40C_1v60 | tt_025C_1v60 | tt_125C_1v60 | tt_n40C_1v80 | tt_125C_1v80 | tt_n40C_1v95 | tt_025C_1v95 | tt_125C_1v95 | tt_000C_1v65 | tt_110C_1v85 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
+| a21o_1 | cell_rise | 93.5 | 52.3 | 66.8 | 62.9 | 85.8 | 83.5 | 69.0 | 62.6 | 67.7 | 64.5 | 84.2 |
+| a21o_1 | cell_fall | 71.9 | 48.7 | 73.5 | 79.4 | 72.9 | 66.5 | 100.0 | 80.0 | 58.4 | 71.0 | 66.5 |
+| a21o_1 | rise_transition | 59.4 | 70.3 | 84.5 | 51.3 | 71.9 | 51.0 | 87.1 | 99.7 | 53.9 | 79.7 | 56.1 |
+| a21o_1 | fall_transition | 93.2 | 47.1 | 84.8 | 70.6 | 71.3 | 72.6 | 81.0 | 99.0 | 69.0 | 84.5 | 73.2 |
+| a21o_1 | all four | 79.5 | 54.6 | 77.4 | 66.0 | 75.5 | 68.4 | 84.3 | 85.3 | 62.3 | 74.9 | 70.0 |
 | buf_1 | cell_rise | 93.0 | 46.0 | 61.0 | 70.0 | 68.0 | 87.0 | 71.0 | 59.0 | 69.0 | 58.0 | 86.0 |
 | buf_1 | cell_fall | 72.0 | 65.0 | 79.0 | 76.0 | 66.0 | 67.0 | 100.0 | 94.0 | 72.0 | 71.0 | 69.0 |
 | buf_1 | rise_transition | 76.0 | 80.0 | 85.0 | 63.0 | 83.0 | 68.0 | 95.0 | 100.0 | 68.0 | 84.0 | 73.0 |
@@ -24,25 +29,77 @@ Share of entries within the bound (%):
 | inv_1 | rise_transition | 64.7 | 50.0 | 53.3 | 99.7 | 61.1 | 58.2 | 100.0 | 78.1 | 54.2 | 53.6 | 60.8 |
 | inv_1 | fall_transition | 59.5 | 55.2 | 43.5 | 35.6 | 50.3 | 50.3 | 34.6 | 81.0 | 87.9 | 63.7 | 67.0 |
 | inv_1 | all four | 66.3 | 54.4 | 57.7 | 64.0 | 59.0 | 58.9 | 73.4 | 74.8 | 61.8 | 60.7 | 63.0 |
+| mux2_1 | cell_rise | 94.2 | 61.2 | 74.0 | 87.8 | 81.2 | 91.8 | 85.5 | 74.5 | 67.2 | 71.2 | 78.8 |
+| mux2_1 | cell_fall | 96.5 | 61.5 | 59.0 | 66.0 | 95.5 | 95.0 | 64.2 | 67.0 | 79.2 | 72.5 | 90.5 |
+| mux2_1 | rise_transition | 52.0 | 59.8 | 84.5 | 48.0 | 61.2 | 46.2 | 63.8 | 99.2 | 46.5 | 75.8 | 48.2 |
+| mux2_1 | fall_transition | 70.0 | 30.8 | 80.2 | 66.0 | 68.0 | 55.5 | 83.2 | 100.0 | 47.2 | 69.0 | 56.8 |
+| mux2_1 | all four | 78.2 | 53.3 | 74.4 | 66.9 | 76.5 | 72.1 | 74.2 | 85.2 | 60.1 | 72.1 | 68.6 |
 | nand2_1 | cell_rise | 69.5 | 72.7 | 81.8 | 70.1 | 74.1 | 65.7 | 100.0 | 83.3 | 62.9 | 77.8 | 66.3 |
 | nand2_1 | cell_fall | 81.6 | 45.5 | 58.9 | 55.5 | 68.9 | 77.3 | 65.7 | 55.3 | 54.7 | 55.7 | 69.3 |
 | nand2_1 | rise_transition | 59.7 | 51.5 | 52.3 | 100.0 | 58.7 | 48.5 | 100.0 | 74.6 | 41.9 | 52.8 | 54.0 |
 | nand2_1 | fall_transition | 79.2 | 56.2 | 52.5 | 15.3 | 85.2 | 43.2 | 26.9 | 93.6 | 91.7 | 64.8 | 84.1 |
 | nand2_1 | all four | 72.5 | 56.5 | 61.4 | 60.2 | 71.7 | 58.7 | 73.2 | 76.7 | 62.8 | 62.8 | 68.4 |
+| nor2_1 | cell_rise | 70.5 | 17.4 | 63.4 | 73.5 | 74.0 | 62.8 | 99.8 | 89.9 | 31.6 | 48.8 | 62.4 |
+| nor2_1 | cell_fall | 80.6 | 42.6 | 55.1 | 51.2 | 53.3 | 66.7 | 58.1 | 51.8 | 38.3 | 52.3 | 56.6 |
+| nor2_1 | rise_transition | 68.6 | 25.8 | 67.3 | 72.3 | 69.7 | 61.5 | 100.0 | 92.5 | 63.9 | 66.9 | 66.5 |
+| nor2_1 | fall_transition | 68.8 | 45.4 | 34.4 | 32.7 | 59.1 | 59.1 | 30.1 | 69.9 | 98.1 | 52.3 | 77.4 |
+| nor2_1 | all four | 72.2 | 32.8 | 55.1 | 57.4 | 64.0 | 62.5 | 72.0 | 76.0 | 58.0 | 55.1 | 65.7 |
 
 Arcs that hold on every entry, by corner:
 
 | cell | arc | holds at | worst miss |
 |---|---|---|---|
+| a21o_1 | A1 -> X (positive_unate) | none | rise_transition at tt_n40C_1v60, 1.5 ns and 0.50 fF: 65.99 ps against 46.78 ps (+41.1 %, 8.21 times the bound) |
+| a21o_1 | A2 -> X (positive_unate) | none | rise_transition at tt_n40C_1v60, 1.5 ns and 0.50 fF: 63.06 ps against 44.84 ps (+40.6 %, 8.13 times the bound) |
+| a21o_1 | B1 -> X (positive_unate) | none | cell_rise at tt_025C_1v95, 1.5 ns and 0.50 fF: 120.75 ps against 74.48 ps (+62.1 %, 12.42 times the bound) |
 | buf_1 | A -> X (positive_unate) | none | cell_rise at tt_n40C_1v95, 1.5 ns and 0.50 fF: 119.29 ps against 74.29 ps (+60.6 %, 12.11 times the bound) |
 | inv_1 | A -> Y (negative_unate) | none | cell_fall at tt_125C_1v60, 1.5 ns and 0.50 fF: -34.01 ps against 68.25 ps (-149.8 %, 29.97 times the bound) |
+| mux2_1 | A0 -> X (positive_unate) | none | rise_transition at tt_n40C_1v60, 1.5 ns and 0.50 fF: 92.49 ps against 61.19 ps (+51.2 %, 10.23 times the bound) |
+| mux2_1 | A1 -> X (positive_unate) | none | rise_transition at tt_n40C_1v60, 1.5 ns and 0.50 fF: 92.66 ps against 61.12 ps (+51.6 %, 10.32 times the bound) |
+| mux2_1 | S -> X (negative_unate) | none | cell_fall at tt_n40C_1v60, 1.5 ns and 75.52 fF: 736.29 ps against 1019.60 ps (-27.8 %, 5.56 times the bound) |
+| mux2_1 | S -> X (positive_unate) | none | rise_transition at tt_n40C_1v60, 1.5 ns and 0.50 fF: 71.58 ps against 49.76 ps (+43.9 %, 8.77 times the bound) |
 | nand2_1 | A -> Y (negative_unate) | none | cell_fall at tt_n40C_1v95, 1.5 ns and 0.50 fF: 19.59 ps against -38.66 ps (+150.7 %, 29.12 times the bound) |
 | nand2_1 | B -> Y (negative_unate) | none | cell_fall at tt_n40C_1v95, 1.5 ns and 0.50 fF: 34.79 ps against -20.46 ps (+270.0 %, 27.62 times the bound) |
+| nor2_1 | A -> Y (negative_unate) | none | cell_fall at tt_n40C_1v95, 1.5 ns and 0.50 fF: 39.11 ps against -17.88 ps (+318.7 %, 28.50 times the bound) |
+| nor2_1 | B -> Y (negative_unate) | none | cell_fall at tt_n40C_1v95, 1.5 ns and 2.60 fF: 50.65 ps against -4.05 ps (+1349.6 %, 27.35 times the bound) |
 
 Arc and corner pairs that miss, each with its worst entry:
 
 | cell | arc | corner | table | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |
 |---|---|---|---|---|---|---|---|---|---|
+| a21o_1 | A1 -> X (positive_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | 458.18 | 394.12 | +16.3 % | 3.25 |
+| a21o_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 65.99 | 46.78 | +41.1 % | 8.21 |
+| a21o_1 | A1 -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 282.31 | 365.68 | -22.8 % | 4.56 |
+| a21o_1 | A1 -> X (positive_unate) | tt_125C_1v60 | cell_rise | 1.5 | 0.50 | 253.68 | 344.67 | -26.4 % | 5.28 |
+| a21o_1 | A1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.5 | 0.50 | 50.12 | 43.00 | +16.5 % | 3.31 |
+| a21o_1 | A1 -> X (positive_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | 437.31 | 363.52 | +20.3 % | 4.06 |
+| a21o_1 | A1 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 200.81 | 146.09 | +37.5 % | 7.49 |
+| a21o_1 | A1 -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 191.85 | 150.98 | +27.1 % | 5.41 |
+| a21o_1 | A1 -> X (positive_unate) | tt_125C_1v95 | cell_fall | 1.093650821 | 0.50 | 343.14 | 280.33 | +22.4 % | 4.48 |
+| a21o_1 | A1 -> X (positive_unate) | tt_000C_1v65 | cell_rise | 1.5 | 0.50 | 270.21 | 335.28 | -19.4 % | 3.88 |
+| a21o_1 | A1 -> X (positive_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | 433.72 | 364.21 | +19.1 % | 3.82 |
+| a21o_1 | A2 -> X (positive_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | 508.30 | 441.53 | +15.1 % | 3.02 |
+| a21o_1 | A2 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 63.06 | 44.84 | +40.6 % | 8.13 |
+| a21o_1 | A2 -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 285.59 | 381.43 | -25.1 % | 5.03 |
+| a21o_1 | A2 -> X (positive_unate) | tt_125C_1v60 | cell_rise | 1.5 | 0.50 | 258.36 | 336.25 | -23.2 % | 4.63 |
+| a21o_1 | A2 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.5 | 0.50 | 47.90 | 40.99 | +16.8 % | 3.37 |
+| a21o_1 | A2 -> X (positive_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | 487.09 | 410.27 | +18.7 % | 3.74 |
+| a21o_1 | A2 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 204.67 | 154.05 | +32.9 % | 6.57 |
+| a21o_1 | A2 -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 195.99 | 144.99 | +35.2 % | 7.03 |
+| a21o_1 | A2 -> X (positive_unate) | tt_125C_1v95 | cell_fall | 1.093650821 | 0.50 | 380.99 | 317.50 | +20.0 % | 4.00 |
+| a21o_1 | A2 -> X (positive_unate) | tt_000C_1v65 | cell_rise | 1.5 | 0.50 | 273.54 | 352.56 | -22.4 % | 4.48 |
+| a21o_1 | A2 -> X (positive_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | 482.30 | 409.89 | +17.7 % | 3.53 |
+| a21o_1 | B1 -> X (positive_unate) | tt_100C_1v80 | rise_transition | 0.4775897841 | 0.50 | 31.64 | 37.46 | -15.5 % | 2.91 |
+| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.093650821 | 0.50 | 67.80 | 45.32 | +49.6 % | 9.92 |
+| a21o_1 | B1 -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 201.77 | 291.89 | -30.9 % | 6.17 |
+| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v60 | cell_rise | 1.5 | 0.50 | 175.73 | 240.28 | -26.9 % | 5.37 |
+| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.093650821 | 0.50 | 51.49 | 43.12 | +19.4 % | 3.88 |
+| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v80 | rise_transition | 0.4775897841 | 0.50 | 30.88 | 38.26 | -19.3 % | 3.69 |
+| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 128.58 | 85.01 | +51.3 % | 10.25 |
+| a21o_1 | B1 -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 120.75 | 74.48 | +62.1 % | 12.42 |
+| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v95 | cell_rise | 1.5 | 0.50 | 103.20 | 81.27 | +27.0 % | 5.40 |
+| a21o_1 | B1 -> X (positive_unate) | tt_000C_1v65 | cell_rise | 1.5 | 0.50 | 190.28 | 268.26 | -29.1 % | 5.81 |
+| a21o_1 | B1 -> X (positive_unate) | tt_110C_1v85 | rise_transition | 0.4775897841 | 0.94 | 33.31 | 39.95 | -16.6 % | 3.32 |
 | buf_1 | A -> X (positive_unate) | tt_100C_1v80 | fall_transition | 1.5 | 0.50 | 51.74 | 45.29 | +14.2 % | 2.85 |
 | buf_1 | A -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 70.55 | 49.85 | +41.5 % | 8.31 |
 | buf_1 | A -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 181.69 | 269.83 | -32.7 % | 6.53 |
@@ -65,6 +122,50 @@ Arc and corner pairs that miss, each with its worst entry:
 | inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 0.50 | -48.08 | -29.99 | -60.4 % | 9.05 |
 | inv_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | -8.45 | 55.22 | -115.3 % | 23.06 |
 | inv_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | -41.77 | -14.45 | -189.1 % | 13.66 |
+| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80 | rise_transition | 0.4775897841 | 0.50 | 38.78 | 45.80 | -15.3 % | 3.06 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 92.49 | 61.19 | +51.2 % | 10.23 |
+| mux2_1 | A0 -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 339.06 | 427.68 | -20.7 % | 4.14 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v60 | rise_transition | 0.02037887906 | 0.50 | 33.97 | 41.13 | -17.4 % | 3.48 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 0.7493836704 | 0.50 | 53.07 | 43.75 | +21.3 % | 4.26 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v80 | rise_transition | 0.4775897841 | 0.50 | 37.85 | 46.50 | -18.6 % | 3.72 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 240.80 | 201.33 | +19.6 % | 3.92 |
+| mux2_1 | A0 -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 234.33 | 184.20 | +27.2 % | 5.44 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | cell_rise | 1.5 | 0.50 | 217.91 | 178.17 | +22.3 % | 4.46 |
+| mux2_1 | A0 -> X (positive_unate) | tt_000C_1v65 | rise_transition | 0.7493836704 | 0.50 | 60.02 | 49.60 | +21.0 % | 4.20 |
+| mux2_1 | A0 -> X (positive_unate) | tt_110C_1v85 | rise_transition | 0.4775897841 | 0.50 | 37.17 | 44.46 | -16.4 % | 3.28 |
+| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80 | rise_transition | 0.4775897841 | 0.50 | 38.86 | 45.94 | -15.4 % | 3.08 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 92.66 | 61.12 | +51.6 % | 10.32 |
+| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 342.96 | 431.78 | -20.6 % | 4.11 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v60 | rise_transition | 0.02037887906 | 0.50 | 34.05 | 41.30 | -17.6 % | 3.51 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 0.7493836704 | 0.50 | 53.16 | 43.76 | +21.5 % | 4.30 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v80 | rise_transition | 0.4775897841 | 0.50 | 37.93 | 46.66 | -18.7 % | 3.74 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 243.77 | 204.10 | +19.4 % | 3.89 |
+| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 237.55 | 187.26 | +26.9 % | 5.37 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v95 | cell_rise | 1.5 | 0.50 | 221.45 | 181.52 | +22.0 % | 4.40 |
+| mux2_1 | A1 -> X (positive_unate) | tt_000C_1v65 | rise_transition | 0.7493836704 | 0.50 | 60.12 | 49.65 | +21.1 % | 4.22 |
+| mux2_1 | A1 -> X (positive_unate) | tt_110C_1v85 | rise_transition | 0.4775897841 | 0.50 | 37.25 | 44.60 | -16.5 % | 3.30 |
+| mux2_1 | S -> X (negative_unate) | tt_100C_1v80 | fall_transition | 0.01 | 0.50 | 50.10 | 45.39 | +10.4 % | 2.08 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 75.52 | 736.29 | 1019.60 | -27.8 % | 5.56 |
+| mux2_1 | S -> X (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 460.96 | 577.86 | -20.2 % | 4.05 |
+| mux2_1 | S -> X (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | 398.58 | 481.73 | -17.3 % | 3.45 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v80 | cell_fall | 1.5 | 75.52 | 626.86 | 698.64 | -10.3 % | 2.05 |
+| mux2_1 | S -> X (negative_unate) | tt_125C_1v80 | rise_transition | 1.5 | 0.94 | 31.87 | 37.33 | -14.6 % | 2.73 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 0.50 | 324.32 | 268.63 | +20.7 % | 4.15 |
+| mux2_1 | S -> X (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 0.50 | 307.01 | 245.75 | +24.9 % | 4.99 |
+| mux2_1 | S -> X (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 75.52 | 680.50 | 558.63 | +21.8 % | 4.36 |
+| mux2_1 | S -> X (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 441.91 | 539.88 | -18.1 % | 3.63 |
+| mux2_1 | S -> X (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 75.52 | 707.21 | 629.09 | +12.4 % | 2.48 |
+| mux2_1 | S -> X (positive_unate) | tt_100C_1v80 | rise_transition | 0.7493836704 | 0.50 | 36.12 | 41.82 | -13.6 % | 2.72 |
+| mux2_1 | S -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 71.58 | 49.76 | +43.9 % | 8.77 |
+| mux2_1 | S -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 337.86 | 437.66 | -22.8 % | 4.56 |
+| mux2_1 | S -> X (positive_unate) | tt_125C_1v60 | rise_transition | 0.08130131637 | 0.50 | 31.28 | 36.92 | -15.3 % | 2.82 |
+| mux2_1 | S -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.5 | 0.50 | 54.37 | 46.10 | +17.9 % | 3.59 |
+| mux2_1 | S -> X (positive_unate) | tt_125C_1v80 | rise_transition | 0.7493836704 | 0.50 | 35.26 | 42.53 | -17.1 % | 3.42 |
+| mux2_1 | S -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 242.25 | 203.92 | +18.8 % | 3.76 |
+| mux2_1 | S -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 236.04 | 177.98 | +32.6 % | 6.52 |
+| mux2_1 | S -> X (positive_unate) | tt_125C_1v95 | cell_rise | 1.5 | 0.50 | 220.76 | 155.58 | +41.9 % | 8.38 |
+| mux2_1 | S -> X (positive_unate) | tt_000C_1v65 | cell_rise | 1.5 | 0.50 | 322.43 | 411.14 | -21.6 % | 4.32 |
+| mux2_1 | S -> X (positive_unate) | tt_110C_1v85 | cell_rise | 1.5 | 0.50 | 244.01 | 205.75 | +18.6 % | 3.72 |
 | nand2_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | 4.70 | 47.72 | -90.2 % | 18.03 |
 | nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 0.50 | 49.37 | 161.77 | -69.5 % | 13.90 |
 | nand2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 36.04 | 117.60 | -69.4 % | 13.87 |
@@ -87,23 +188,50 @@ Arc and corner pairs that miss, each with its worst entry:
 | nand2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 0.6134867272 | 0.50 | 60.84 | 44.52 | +36.6 % | 7.33 |
 | nand2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 54.86 | 139.94 | -60.8 % | 12.16 |
 | nand2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | 17.42 | 33.44 | -47.9 % | 8.01 |
+| nor2_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | 25.01 | 47.68 | -47.6 % | 9.51 |
+| nor2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 0.50 | 73.01 | 188.55 | -61.3 % | 12.26 |
+| nor2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 59.23 | 150.35 | -60.6 % | 12.12 |
+| nor2_1 | A -> Y (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | 37.13 | 136.08 | -72.7 % | 14.54 |
+| nor2_1 | A -> Y (negative_unate) | tt_n40C_1v80 | rise_transition | 0.7493836704 | 0.50 | 137.10 | 115.95 | +18.2 % | 3.65 |
+| nor2_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | 20.09 | 53.53 | -62.5 % | 12.49 |
+| nor2_1 | A -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 0.50 | 39.11 | -17.88 | +318.7 % | 28.50 |
+| nor2_1 | A -> Y (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 2.60 | 77.49 | 30.86 | +151.1 % | 23.32 |
+| nor2_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 0.7493836704 | 0.50 | 54.72 | 42.69 | +28.2 % | 5.63 |
+| nor2_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 58.89 | 128.24 | -54.1 % | 10.82 |
+| nor2_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | 19.44 | 33.37 | -41.7 % | 6.96 |
+| nor2_1 | B -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | -28.79 | -8.49 | -239.1 % | 10.15 |
+| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 0.50 | 13.43 | 138.48 | -90.3 % | 18.06 |
+| nor2_1 | B -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | -0.90 | 90.44 | -101.0 % | 20.20 |
+| nor2_1 | B -> Y (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | -23.66 | 74.59 | -131.7 % | 26.34 |
+| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v80 | cell_fall | 1.093650821 | 0.87 | 30.08 | 39.14 | -23.1 % | 4.53 |
+| nor2_1 | B -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | -33.85 | -4.01 | -745.2 % | 14.92 |
+| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 2.60 | 50.65 | -4.05 | +1349.6 % | 27.35 |
+| nor2_1 | B -> Y (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 4.50 | 82.64 | 32.37 | +155.3 % | 25.14 |
+| nor2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.296825411 | 3.55 | 59.23 | 37.05 | +59.9 % | 11.09 |
+| nor2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 0.84 | 71.28 | -98.8 % | 19.76 |
+| nor2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | -32.96 | -23.17 | -42.3 % | 4.90 |
 
 Misses by input slew and load over every corner, as misses of entries:
 
 | input slew | load below 3.3 fF | 3.3 fF to 20 fF | above 20 fF |
 |---|---|---|---|
-| up to 80 ps | 315 of 3828 (8.2 %) | 178 of 3476 (5.1 %) | 196 of 3916 (5.0 %) |
-| 80 ps to 0.5 ns | 3368 of 5632 (59.8 %) | 1701 of 5148 (33.0 %) | 343 of 5764 (6.0 %) |
-| above 0.5 ns | 3324 of 4532 (73.3 %) | 2970 of 4136 (71.8 %) | 1512 of 4664 (32.4 %) |
+| up to 80 ps | 2079 of 9108 (22.8 %) | 677 of 7436 (9.1 %) | 425 of 9020 (4.7 %) |
+| 80 ps to 0.5 ns | 7286 of 13508 (53.9 %) | 3503 of 11396 (30.7 %) | 860 of 13332 (6.5 %) |
+| above 0.5 ns | 7271 of 10252 (70.9 %) | 5760 of 8712 (66.1 %) | 2867 of 10032 (28.6 %) |
 
 ## Level 2
 
-At the target corners 99.6 % of entries hold (33493 of 33624), and 22 of 36 arc and corner pairs hold on every entry. At the off-set corners 99.6 % of entries hold (7439 of 7472), and 2 of 8 pairs hold on every entry.
+At the target corners 97.9 % of entries hold (74317 of 75924), and 68 of 117 arc and corner pairs hold on every entry. At the off-set corners 97.9 % of entries hold (16518 of 16872), and 9 of 26 pairs hold on every entry.
 
 Share of entries within the bound (%):
 
 | cell | table | tt_100C_1v80 | tt_n40C_1v60 | tt_025C_1v60 | tt_125C_1v60 | tt_n40C_1v80 | tt_125C_1v80 | tt_n40C_1v95 | tt_025C_1v95 | tt_125C_1v95 | tt_000C_1v65 | tt_110C_1v85 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
+| a21o_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| a21o_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| a21o_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| a21o_1 | fall_transition | 99.4 | 96.5 | 99.7 | 100.0 | 100.0 | 98.4 | 100.0 | 100.0 | 98.7 | 100.0 | 98.4 |
+| a21o_1 | all four | 99.8 | 99.1 | 99.9 | 100.0 | 100.0 | 99.6 | 100.0 | 100.0 | 99.7 | 100.0 | 99.6 |
 | buf_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | buf_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | buf_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
@@ -114,25 +242,50 @@ Share of entries within the bound (%):
 | inv_1 | rise_transition | 100.0 | 91.2 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 95.8 | 100.0 | 100.0 |
 | inv_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | inv_1 | all four | 99.8 | 97.8 | 99.8 | 100.0 | 100.0 | 99.2 | 100.0 | 100.0 | 98.5 | 99.1 | 99.4 |
+| mux2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| mux2_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| mux2_1 | rise_transition | 84.5 | 85.8 | 84.8 | 84.5 | 85.0 | 84.5 | 84.5 | 84.5 | 84.5 | 85.0 | 84.5 |
+| mux2_1 | fall_transition | 79.0 | 66.0 | 76.0 | 78.2 | 71.8 | 79.8 | 76.5 | 77.8 | 77.5 | 74.5 | 79.5 |
+| mux2_1 | all four | 90.9 | 87.9 | 90.2 | 90.7 | 89.2 | 91.1 | 90.2 | 90.6 | 90.5 | 89.9 | 91.0 |
 | nand2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nand2_1 | cell_fall | 99.8 | 100.0 | 99.2 | 100.0 | 100.0 | 98.3 | 100.0 | 100.0 | 97.7 | 99.1 | 98.1 |
 | nand2_1 | rise_transition | 100.0 | 91.9 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.8 | 100.0 | 100.0 |
 | nand2_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nand2_1 | all four | 100.0 | 98.0 | 99.8 | 100.0 | 100.0 | 99.6 | 100.0 | 100.0 | 99.4 | 99.8 | 99.5 |
+| nor2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| nor2_1 | cell_fall | 100.0 | 100.0 | 99.4 | 100.0 | 100.0 | 98.7 | 100.0 | 100.0 | 99.1 | 99.4 | 98.5 |
+| nor2_1 | rise_transition | 100.0 | 96.3 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.4 | 100.0 | 100.0 |
+| nor2_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| nor2_1 | all four | 100.0 | 99.1 | 99.8 | 100.0 | 100.0 | 99.7 | 100.0 | 100.0 | 99.6 | 99.8 | 99.6 |
 
 Arcs that hold on every entry, by corner:
 
 | cell | arc | holds at | worst miss |
 |---|---|---|---|
+| a21o_1 | A1 -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
+| a21o_1 | A2 -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
+| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65 | fall_transition at tt_125C_1v95, 1.093650821 ns and 6.15 fF: 74.13 ps against 69.29 ps (+7.0 %, 1.40 times the bound) |
 | buf_1 | A -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
 | inv_1 | A -> Y (negative_unate) | tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | cell_fall at tt_000C_1v65, 1.5 ns and 0.50 fF: 49.49 ps against 55.22 ps (-10.4 %, 2.08 times the bound) |
+| mux2_1 | A0 -> X (positive_unate) | none | rise_transition at tt_125C_1v80, 1.5 ns and 0.50 fF: 81.73 ps against 67.49 ps (+21.1 %, 4.22 times the bound) |
+| mux2_1 | A1 -> X (positive_unate) | none | rise_transition at tt_125C_1v80, 1.5 ns and 0.50 fF: 82.41 ps against 67.63 ps (+21.8 %, 4.37 times the bound) |
+| mux2_1 | S -> X (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_125C_1v80, tt_025C_1v95, tt_125C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.01 ns and 0.94 fF: 46.71 ps against 57.55 ps (-18.8 %, 3.77 times the bound) |
+| mux2_1 | S -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_110C_1v85 | fall_transition at tt_125C_1v95, 0.2820312533 ns and 0.94 fF: 48.17 ps against 45.46 ps (+6.0 %, 1.19 times the bound) |
 | nand2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 11.50 fF: 306.01 ps against 282.96 ps (+8.1 %, 1.63 times the bound) |
 | nand2_1 | B -> Y (negative_unate) | tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | cell_fall at tt_110C_1v85, 1.5 ns and 0.94 fF: 42.00 ps against 47.07 ps (-10.8 %, 2.15 times the bound) |
+| nor2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_n40C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | cell_fall at tt_110C_1v85, 1.5 ns and 0.87 fF: 39.08 ps against 42.34 ps (-7.7 %, 1.54 times the bound) |
+| nor2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | cell_fall at tt_000C_1v65, 1.5 ns and 0.50 fF: 65.80 ps against 71.28 ps (-7.7 %, 1.54 times the bound) |
 
 Arc and corner pairs that miss, each with its worst entry:
 
 | cell | arc | corner | table | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |
 |---|---|---|---|---|---|---|---|---|---|
+| a21o_1 | B1 -> X (positive_unate) | tt_100C_1v80 | fall_transition | 1.093650821 | 6.15 | 78.14 | 73.92 | +5.7 % | 1.14 |
+| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | 0.2187394292 | 3.28 | 42.26 | 45.36 | -6.8 % | 1.37 |
+| a21o_1 | B1 -> X (positive_unate) | tt_025C_1v60 | fall_transition | 1.5 | 6.15 | 92.08 | 87.65 | +5.0 % | 1.01 |
+| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v80 | fall_transition | 1.093650821 | 6.15 | 79.54 | 74.49 | +6.8 % | 1.36 |
+| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v95 | fall_transition | 1.093650821 | 6.15 | 74.13 | 69.29 | +7.0 % | 1.40 |
+| a21o_1 | B1 -> X (positive_unate) | tt_110C_1v85 | fall_transition | 1.093650821 | 6.15 | 76.86 | 71.99 | +6.8 % | 1.35 |
 | inv_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 1.34 | 19.43 | 21.83 | -11.0 % | 1.20 |
 | inv_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 11.51 | 303.65 | 280.14 | +8.4 % | 1.68 |
 | inv_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 67.72 | 73.99 | -8.5 % | 1.69 |
@@ -140,6 +293,35 @@ Arc and corner pairs that miss, each with its worst entry:
 | inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 1.34 | -9.99 | -7.15 | -39.7 % | 1.42 |
 | inv_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 49.49 | 55.22 | -10.4 % | 2.08 |
 | inv_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 1.34 | 7.49 | 10.97 | -31.7 % | 1.74 |
+| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80 | rise_transition | 1.5 | 0.50 | 80.46 | 67.28 | +19.6 % | 3.92 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.093650821 | 0.50 | 65.07 | 53.88 | +20.8 % | 4.15 |
+| mux2_1 | A0 -> X (positive_unate) | tt_025C_1v60 | rise_transition | 1.093650821 | 0.50 | 74.66 | 62.12 | +20.2 % | 4.04 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v60 | fall_transition | 1.093650821 | 11.51 | 185.37 | 157.93 | +17.4 % | 3.47 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.093650821 | 0.50 | 60.90 | 50.98 | +19.4 % | 3.89 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v80 | rise_transition | 1.5 | 0.50 | 81.73 | 67.49 | +21.1 % | 4.22 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v95 | rise_transition | 1.093650821 | 0.50 | 58.28 | 48.95 | +19.1 % | 3.81 |
+| mux2_1 | A0 -> X (positive_unate) | tt_025C_1v95 | rise_transition | 1.093650821 | 0.50 | 61.11 | 51.59 | +18.5 % | 3.69 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | rise_transition | 1.093650821 | 0.94 | 69.35 | 57.78 | +20.0 % | 4.01 |
+| mux2_1 | A0 -> X (positive_unate) | tt_000C_1v65 | rise_transition | 1.093650821 | 0.50 | 69.64 | 57.77 | +20.5 % | 4.11 |
+| mux2_1 | A0 -> X (positive_unate) | tt_110C_1v85 | rise_transition | 1.5 | 0.50 | 77.06 | 63.85 | +20.7 % | 4.14 |
+| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80 | rise_transition | 1.5 | 0.50 | 81.10 | 67.46 | +20.2 % | 4.05 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.093650821 | 0.50 | 65.33 | 53.85 | +21.3 % | 4.26 |
+| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v60 | rise_transition | 1.5 | 0.50 | 87.13 | 72.13 | +20.8 % | 4.16 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v60 | fall_transition | 1.093650821 | 11.51 | 188.63 | 160.05 | +17.9 % | 3.57 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.093650821 | 0.50 | 61.15 | 50.99 | +19.9 % | 3.99 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v80 | rise_transition | 1.5 | 0.50 | 82.41 | 67.63 | +21.8 % | 4.37 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v95 | rise_transition | 1.093650821 | 0.50 | 58.53 | 48.93 | +19.6 % | 3.92 |
+| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v95 | rise_transition | 1.093650821 | 0.50 | 61.43 | 51.66 | +18.9 % | 3.78 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v95 | rise_transition | 1.093650821 | 0.94 | 69.82 | 57.85 | +20.7 % | 4.14 |
+| mux2_1 | A1 -> X (positive_unate) | tt_000C_1v65 | rise_transition | 1.093650821 | 0.50 | 69.99 | 57.80 | +21.1 % | 4.22 |
+| mux2_1 | A1 -> X (positive_unate) | tt_110C_1v85 | rise_transition | 1.5 | 0.50 | 77.64 | 64.04 | +21.2 % | 4.25 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v60 | fall_transition | 0.01 | 0.94 | 46.71 | 57.55 | -18.8 % | 3.77 |
+| mux2_1 | S -> X (negative_unate) | tt_025C_1v60 | fall_transition | 0.7493836704 | 1.75 | 67.44 | 63.60 | +6.0 % | 1.21 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v80 | fall_transition | 0.08130131637 | 0.94 | 41.15 | 45.47 | -9.5 % | 1.90 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v95 | fall_transition | 0.155447605 | 0.94 | 38.45 | 41.12 | -6.5 % | 1.30 |
+| mux2_1 | S -> X (negative_unate) | tt_000C_1v65 | fall_transition | 0.7493836704 | 1.75 | 64.15 | 59.33 | +8.1 % | 1.62 |
+| mux2_1 | S -> X (positive_unate) | tt_125C_1v95 | fall_transition | 0.2820312533 | 0.94 | 48.17 | 45.46 | +6.0 % | 1.19 |
+| mux2_1 | S -> X (positive_unate) | tt_000C_1v65 | fall_transition | 0.7493836704 | 0.50 | 54.64 | 52.00 | +5.1 % | 1.01 |
 | nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 11.50 | 306.01 | 282.96 | +8.1 % | 1.63 |
 | nand2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 110.49 | 117.60 | -6.1 % | 1.21 |
 | nand2_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.94 | 72.35 | 77.19 | -6.3 % | 1.25 |
@@ -153,11 +335,22 @@ Arc and corner pairs that miss, each with its worst entry:
 | nand2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 0.94 | 22.69 | 26.84 | -15.5 % | 2.07 |
 | nand2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 129.04 | 139.94 | -7.8 % | 1.56 |
 | nand2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.94 | 42.00 | 47.07 | -10.8 % | 2.15 |
+| nor2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 142.74 | 150.35 | -5.1 % | 1.01 |
+| nor2_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.87 | 58.96 | 62.77 | -6.1 % | 1.21 |
+| nor2_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 1.50 | 27.63 | 30.53 | -9.5 % | 1.45 |
+| nor2_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 121.35 | 128.24 | -5.4 % | 1.07 |
+| nor2_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.87 | 39.08 | 42.34 | -7.7 % | 1.54 |
+| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 6.15 | 344.52 | 320.54 | +7.5 % | 1.50 |
+| nor2_1 | B -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 84.46 | 90.44 | -6.6 % | 1.32 |
+| nor2_1 | B -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 1.50 | 24.40 | 27.24 | -10.4 % | 1.42 |
+| nor2_1 | B -> Y (negative_unate) | tt_125C_1v95 | rise_transition | 0.1183744607 | 0.50 | 56.67 | 60.18 | -5.8 % | 1.16 |
+| nor2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 65.80 | 71.28 | -7.7 % | 1.54 |
+| nor2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 1.50 | 4.57 | 7.25 | -37.0 % | 1.34 |
 
 Misses by input slew and load over every corner, as misses of entries:
 
 | input slew | load below 3.3 fF | 3.3 fF to 20 fF | above 20 fF |
 |---|---|---|---|
-| up to 80 ps | 7 of 3828 (0.2 %) | 0 of 3476 (0.0 %) | 0 of 3916 (0.0 %) |
-| 80 ps to 0.5 ns | 11 of 5632 (0.2 %) | 7 of 5148 (0.1 %) | 0 of 5764 (0.0 %) |
-| above 0.5 ns | 83 of 4532 (1.8 %) | 45 of 4136 (1.1 %) | 11 of 4664 (0.2 %) |
+| up to 80 ps | 181 of 9108 (2.0 %) | 135 of 7436 (1.8 %) | 95 of 9020 (1.1 %) |
+| 80 ps to 0.5 ns | 362 of 13508 (2.7 %) | 189 of 11396 (1.7 %) | 132 of 13332 (1.0 %) |
+| above 0.5 ns | 516 of 10252 (5.0 %) | 208 of 8712 (2.4 %) | 143 of 10032 (1.4 %) |
