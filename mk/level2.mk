@@ -32,13 +32,18 @@ $(foreach cell,$(SCALE_LEVEL2_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)),$(ev
 # fragments say so, because the audit decides what is written.
 fit_runs_files = $(foreach pin,$(PINS_$(PREFIX)$(1)),$(BUILD)/fitruns/$(PREFIX)$(1).$(pin).fitruns.toml)
 
+# options of the residual fit and of level-2 scaling of a cell, shared with make rescale
+residual_options = --stages $(SCALE_FROM)/$(PREFIX)$(1).stages.toml --lib $(SCALE_FROM)/$(PREFIX)$(1).lib \
+	--models $(MODEL_DIR) --limits $(SCALE_LIMITS) $(addprefix --thresholds ,$(call threshold_files,$(1))) \
+	$(addprefix --runs ,$(call fit_runs_files,$(1))) --cubic --keep-misses
+level2_options = --level 2 --stages $(SCALE_FROM)/$(PREFIX)$(1).stages.toml --lib $(SCALE_FROM)/$(PREFIX)$(1).lib \
+	--models $(MODEL_DIR) --corner $(2) --limits $(SCALE_LIMITS) $(addprefix --thresholds ,$(call threshold_files,$(1)))
+
 define residual_rule
 $(SCALE_FROM)/$(PREFIX)$(1).residual.toml: $(SCALE_FROM)/$(PREFIX)$(1).stages.toml $(SCALE_FROM)/$(PREFIX)$(1).lib \
 		$(call threshold_files,$(1)) $(call fit_runs_files,$(1)) $(MODEL_DIR)/fit.stamp $(SCALE_LIMITS) $(LASTCORNER)
 	@echo "residual $(1)"
-	@$(LASTCORNER) residual --stages $(SCALE_FROM)/$(PREFIX)$(1).stages.toml --lib $(SCALE_FROM)/$(PREFIX)$(1).lib \
-		--models $(MODEL_DIR) --limits $(SCALE_LIMITS) $(addprefix --thresholds ,$(call threshold_files,$(1))) \
-		$(addprefix --runs ,$(call fit_runs_files,$(1))) --cubic --keep-misses --out $$@
+	@$(LASTCORNER) residual $(call residual_options,$(1)) --out $$@
 endef
 
 # Scaled fragments of both levels at every target and audit corner. Level 2
@@ -53,9 +58,7 @@ $(BUILD)/scaled/level2/$(2)/$(PREFIX)$(1).lib: $(SCALE_FROM)/$(PREFIX)$(1).lib $
 		$(SCALE_FROM)/$(PREFIX)$(1).residual.toml $(call threshold_files,$(1)) $(MODEL_DIR)/fit.stamp \
 		$(SCALE_LIMITS) $(LASTCORNER)
 	@mkdir -p $$(@D)
-	@$(LASTCORNER) scale --level 2 --stages $(SCALE_FROM)/$(PREFIX)$(1).stages.toml --lib $(SCALE_FROM)/$(PREFIX)$(1).lib \
-		--models $(MODEL_DIR) --corner $(2) --limits $(SCALE_LIMITS) \
-		$(addprefix --thresholds ,$(call threshold_files,$(1))) --residual $(SCALE_FROM)/$(PREFIX)$(1).residual.toml \
+	@$(LASTCORNER) scale $(call level2_options,$(1),$(2)) --residual $(SCALE_FROM)/$(PREFIX)$(1).residual.toml \
 		--out $$@ > $$@.report
 endef
 

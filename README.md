@@ -36,6 +36,7 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `make fit-runs` | `build/VARIANT/fitruns/CELL.PIN.fitruns.toml`, the transients that the residual of level 2 is fitted on |
 | `make residuals` | `CELL.residual.toml` beside each calibration fragment, the level-2 residual fitted on the fit runs |
 | `make scaled` | `build/VARIANT/scaled/level1/CORNER/CELL.lib` and `level2/`, the scaled fragments that the audit judges |
+| `make rescale` | `build/VARIANT/rescaled/CELL.residual.toml` and `CORNER/CELL.lib` for the cells of `RESCALE_CELLS` at the corners of `RESCALE_CORNERS`, the residual and level-2 fragments made again from the stages, thresholds and fit runs already built, with no characterisation |
 | `make scale-audit` | every entry of the scaled fragments against direct ngspice runs, `reports/verdicts/VARIANT.toml` and `reports/scale-audit.md` |
 
 `CELL.stages.toml` holds the delay and 20-80 % slew of every stage of each arc, and the scaler works on these. The stages are the nets that switch on the sensitised path from the related pin to the output. They are found by a switch-level evaluation of the extracted netlist before and after the input edge, with the side inputs held, so the S arc of mux2_1 with A0 high and A1 low runs through the S inverter (a_505_21#) and with A0 low and A1 high it does not. `lastcorner characterize` stops with an error that names the net when a net floats or is joined to both supplies in that evaluation, when two switching gates turn on one path, or when the slowest side states of one table run through different stages.
