@@ -144,3 +144,167 @@ fn split_law_keeps_the_calibration_and_moves_the_slew() {
     let hand = ramp_1 / 2.7 * (0.35 + weff / 1.6) + (0.140 - 0.1 * 0.25) * der_p;
     within(edge.slew[2][1], hand, 1e-3, "rise_transition, split law");
 }
+
+/// A TOML file of the level-2 cases, read as plain values
+fn toml_of(path: &Path) -> toml::Value {
+    let text = std::fs::read_to_string(path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    toml::from_str(&text).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
+}
+
+fn numbers(value: &toml::Value) -> Vec<f64> {
+    value.as_array().unwrap().iter().map(|v| v.as_float().unwrap()).collect()
+}
+
+fn number(value: &toml::Value, key: &str) -> f64 {
+    value[key].as_float().unwrap_or_else(|| panic!("{key} is not a number"))
+}
+
+/// The part of the threshold file that a rising input of inv_1 runs through, at one corner
+fn rising_stage<'a>(sweeps: &'a toml::Value, corner: &str) -> &'a toml::Value {
+    let record = sweeps["corner"].as_array().unwrap().iter().find(|c| c["name"].as_str() == Some(corner)).unwrap();
+    let parts: Vec<&toml::Value> =
+        record["part"].as_array().unwrap().iter().filter(|p| p["input_edge"].as_str() == Some("rise")).collect();
+    assert_eq!(parts.len(), 1, "one part with a rising input at {corner}");
+    let stages = parts[0]["stage"].as_array().unwrap();
+    assert_eq!(stages.len(), 1, "inv_1 has one stage");
+    &stages[0]
+}
+
+#[test]
+fn level_2_widest_slew_by_hand() {
+    eprintln!("scale inv_1 cell_fall to tt_n40C_1v60 at 1.5 ns and 0.5 fF by level 2, and work the entry by hand");
+    let level2 = Path::new(CASES).join("level2");
+    let models = Path::new(CASES).join("sample/models");
+    let stages_path = level2.join("sky130_fd_sc_hd__inv_1.stages.toml");
+    let lib_path = level2.join("sky130_fd_sc_hd__inv_1.lib");
+    let sweeps_path = level2.join("sky130_fd_sc_hd__inv_1.A.toml");
+    let scratch = std::env::temp_dir().join(format!("lastcorner-hand-{}", std::process::id()));
+    std::fs::create_dir_all(&scratch).unwrap();
+    let residual_path = scratch.join("sky130_fd_sc_hd__inv_1.residual.toml");
+    let fragment_path = scratch.join("sky130_fd_sc_hd__inv_1.lib");
+
+    // fit the residual on the committed fit runs, as make residuals does
+    eprintln!("  fit the residual of inv_1 on its fit runs");
+    let fit = lastcorner::scale::calibrate::Job {
+        stages: stages_path.clone(),
+        lib: lib_path.clone(),
+        models: models.clone(),
+        limits: LIMITS.into(),
+        thresholds: vec![sweeps_path.clone()],
+        runs: vec![level2.join("sky130_fd_sc_hd__inv_1.A.fitruns.toml")],
+        out: residual_path.clone(),
+        cubic: true,
+        keep_misses: true,
+    };
+    lastcorner::scale::calibrate::run(&fit).unwrap();
+
+    // scale the fragment by the scaler itself
+    eprintln!("  scale the fragment to tt_n40C_1v60");
+    let job = lastcorner::scale::Job {
+        stages: stages_path.clone(),
+        lib: lib_path,
+        models: models.clone(),
+        corner: "tt_n40C_1v60".into(),
+        limits: LIMITS.into(),
+        out: fragment_path.clone(),
+        law: SlewLaw::Derate,
+        measure: None,
+        cache: scratch.join("cache"),
+        level: 2,
+        thresholds: vec![sweeps_path.clone()],
+        residual: Some(residual_path.clone()),
+    };
+    lastcorner::scale::run(&job).unwrap();
+    let fragment = lastcorner::liberty::read_own(&fragment_path).unwrap();
+    let cell = fragment.groups("cell").next().unwrap();
+    let timing = cell.group("pin", "Y").unwrap().groups("timing").next().unwrap();
+    let table = lastcorner::liberty::Table::from_group(timing.groups("cell_fall").next().unwrap(), "fragment").unwrap();
+    let row = table.index_1.len() - 1;
+    assert_eq!((table.index_1[row], table.index_2[0]), (1.5, 0.0005));
+    let found = table.values[row][0];
+
+    // check the corner against its name
+    let target = point("tt_n40C_1v60");
+    assert_eq!((target.vdd, target.theta), (1.6, -40.0 + 273.15));
+    let (vdd, theta, vdd_nom, theta_nom): (f64, f64, f64, f64) = (1.6, 233.15, 1.8, 298.15);
+
+    // work Der of equation 7 for the stage's network, nfet_01v8
+    let fit_n = toml_of(&models.join("nfet_01v8.toml"));
+    let p = &fit_n["parameters"];
+    let (vt, delta, xk, alpha) =
+        (number(p, "vt_nom_v"), number(p, "delta_v_per_k"), number(p, "xk"), number(p, "alpha"));
+    let der = (theta / theta_nom).powf(xk) * (vdd / vdd_nom)
+        * ((vdd_nom - vt) / (vdd - vt + delta * (theta - theta_nom))).powf(alpha);
+
+    // read the stage's calibration delay at tau' / Der along its own input ramps, at the first load
+    let stages = toml_of(&stages_path);
+    let arc = &stages["arc"][0];
+    let edge = arc["edges"].as_array().unwrap().iter().find(|e| e["input"].as_str() == Some("rise")).unwrap();
+    let stage = &edge["stages"][0];
+    assert_eq!((stage["edge"].as_str(), stage["network"].as_str()), (Some("fall"), Some("nfet_01v8")));
+    let ramps: Vec<f64> = numbers(&arc["stage_index_1"]).iter().map(|s| s / 0.6).collect();
+    let delays: Vec<f64> = stage["delay"].as_array().unwrap().iter().map(|r| numbers(r)[0]).collect();
+    let tau = 1.5 / 0.6;
+    let read = tau / der;
+    let k = ramps.windows(2).position(|w| w[0] <= read && read <= w[1]).expect("tau' / Der lies on the stage rows");
+    let d = delays[k] + (read - ramps[k]) / (ramps[k + 1] - ramps[k]) * (delays[k + 1] - delays[k]);
+
+    // add the slope term, g = tau * (V_M / V - 1/2) for a rising input, at the target less at calibration
+    let sweeps = toml_of(&sweeps_path);
+    let (calibration, moved) = (rising_stage(&sweeps, "tt_025C_1v80"), rising_stage(&sweeps, "tt_n40C_1v60"));
+    let (vm, vm_moved, l) = (number(calibration, "vm_v"), number(moved, "vm_v"), number(moved, "l"));
+    let slope = tau * (vm_moved / vdd - 0.5) - tau * (vm / vdd_nom - 0.5);
+
+    // sum the residual of cell_fall, c_pq * phi_p(S, C) * psi_q(V, theta)
+    let residual = toml_of(&residual_path);
+    let fit = residual["fit"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|f| f["edge"].as_str() == Some("rise") && f["table"].as_str() == Some("cell_fall"))
+        .unwrap();
+    let (s, x) = (1.5f64, (0.0005f64 * 1000.0).ln());
+    let (v, t) = ((vdd - 1.8) / 0.2, (-40.0 - 25.0) / 100.0);
+    let phi = |name: &str| match name {
+        "1" => 1.0,
+        "S" => s,
+        "x" => x,
+        "S*x" => s * x,
+        "S^2" => s * s,
+        "x^2" => x * x,
+        "S^3" => s * s * s,
+        "S^2*x" => s * s * x,
+        "S*x^2" => s * x * x,
+        other => panic!("slew and load term {other}"),
+    };
+    let psi = |name: &str| match name {
+        "v" => v,
+        "t" => t,
+        "v*t" => v * t,
+        "v^2" => v * v,
+        "t^2" => t * t,
+        "l" => l,
+        "l*v" => l * v,
+        other => panic!("corner term {other}"),
+    };
+    let mut r = 0.0;
+    for (p, row) in fit["coefficients"].as_array().unwrap().iter().enumerate() {
+        for (q, c) in numbers(row).iter().enumerate() {
+            r += c * phi(fit["phi"][p].as_str().unwrap()) * psi(fit["psi"][q].as_str().unwrap());
+        }
+    }
+
+    let hand = der * d + slope + r;
+    eprintln!(
+        "  Der_N {der:.5}, read at {:.4} ns: Der * d {:.3} ps, slope term {:+.3} ps (V_M {vm:.4} V to {vm_moved:.4} V), residual {:+.3} ps",
+        read,
+        der * d * 1e3,
+        slope * 1e3,
+        r * 1e3
+    );
+    within(found, hand, 1e-3, "cell_fall at 1.5 ns and 0.5 fF, tt_n40C_1v60");
+
+    // keep the slope term far above the 0.1 % bound, so that a scaler without it fails here
+    assert!(slope.abs() > 0.1 * hand.abs(), "slope term {slope} ns against {hand} ns");
+    std::fs::remove_dir_all(&scratch).ok();
+}
