@@ -137,7 +137,11 @@ Findings
        check.
      - The time of the faults check in the sign-off report, and the build
        log of each fault, which shows no characterisation.
-     - Not built yet.
+     - Partly built. Each fault names one arc, table and corner, and its
+       build is ``make rescale``, which rebuilds the binary, refits the
+       residual and rescales one fragment, with no characterisation in its
+       log (``doc/results.md``, run of commit 28e03f5). The CI budget line
+       waits for a timed faults check with the gate.
    * - 8
      - Grid refinement has no floor and no cap.
      - high
@@ -344,7 +348,13 @@ the probe's, not this project's runs.
      - Partly built. The residual has the full basis and adds S^3, S^2*x
        and S*x^2 only to a table that the quadratic basis cannot fit
        (``src/scale/residual.rs``, ``src/scale/calibrate.rs``). The faults
-       are not built yet.
+       are built. With the residual refitted under each fault, the delta_P
+       fault moves inv_1 cell_rise at tt_n40C_1v95 to 1.35 times the bound
+       at 10 ps and 141.5 fF and the N-for-rise fault to 1.50 times, while
+       the slope-term fault leaves every cell_fall entry of inv_1 at
+       tt_n40C_1v60 within the bound, because the refitted residual takes up
+       the dropped term (``doc/results.md``, run of commit 28e03f5). It is
+       caught by the hand-worked test only, and stays in the pending list.
    * - L3
      - The faults named arcs that the clean build leaves out, and a
        rebuild's gate would drop the damaged arc.
@@ -359,7 +369,11 @@ the probe's, not this project's runs.
        instead of leaving the arc out. A CI test fails when a fault's named
        arc stands in the pending list.
      - The faults check and that CI test.
-     - Not built yet.
+     - Partly built. Each fault's command runs the gate strictly on its
+       named arc, table and corner. The arc of the slope-term fault, inv_1
+       A->Y at tt_n40C_1v60, is left out of the clean build (rise_transition
+       1.68 times the bound, ``reports/verdicts/sample.toml``), so that fault
+       names an arc in the pending list. The CI test is not built yet.
    * - L4
      - The cap of 15 points would stop the sample build, and the budget
        split overruns.

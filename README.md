@@ -91,6 +91,8 @@ The toolkit keeps every value as written, so `lib fmt` writes a garbled number b
 
 The project needs the `signoff` command, which is installed on the machine. `signoff run signoff/lastcorner-sample.toml` judges the CI sample and `signoff run signoff/lastcorner.toml` the full library. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the list says what is not built yet.
 
+The `[[fault]]` entries of `signoff/lastcorner-sample.toml` plant the scaling faults of `tests/faults/` in a copy of the project, and each must make the scale gate fail on its named arc. `doc/method.md` describes them.
+
 ## Crates
 
 nom, nalgebra, clap, serde, toml, blake3 and flate2, all from the registry. libngspice is linked from the system.

@@ -10,9 +10,29 @@ d' = Der * d(tau' / Der, C) + g(V_M', V', tau') - g(V_M, V_nom, tau'), s' = Der 
 
 where g = sigma * tau * (V_M / V - 1/2), sigma is +1 for a rising stage input and -1 for a falling one, and Der is equation 7 for the stage's own pull network (`nfet_01v8`, `nfet_01v8_x2`, `pfet_01v8_hvt` and so on, as the characteriser records it, fitted as a device is, see `doc/device-fits.md`). d and s are read from the stage's calibration record along its own input ramp at the same load: the arc's input slew for the first stage, and the slew of the stage before for a later one. The records run from 5 ps to 2 ns in input slew, past the written table, so that time scaling reads inside them. A later stage asked for a ramp faster than any it was given at calibration takes its fastest record, because its delay flattens there. Where the ramps into a later stage fall at the fastest arc inputs, only the points whose ramps rise toward the slowest one are read. The scaler counts every stage entry read outside its records and prints the count.
 
+Equation 5 splits a stage delay into a slope term, tau_in / (alpha + 1) * ((alpha - 1) / 2 + V_eff / V), and an output term. The slope term is the time that the input ramp takes from its 50 % point to the input voltage at which the stage switches. In level 2 that voltage is the stage's own switching threshold V_M from the DC sweep, so the threshold term g(V_M', V', tau') - g(V_M, V_nom, tau') is the slope term of level 2 and carries its move from the calibration corner to the target. Der * d(tau' / Der, C) holds the output term together with the part of the input ramp that scales with the pull network. The slope-term fault below drops g at the target and at calibration alike.
+
 The residual r(S, C, V, T) = sum of c_pq * phi_p(S, C) * psi_q(V, T) is added to each delay and slew table of each arc edge. S is the arc's input slew in ns and x = ln(C / 1 fF). The slew and load terms phi are 1, S, x, S*x, S^2 and x^2, and the corner terms psi are v, t, v*t, v^2, t^2, l and l*v, with v = (V - 1.8 V) / 0.2 V, t = (T - 25 C) / 100 C and l = ln(I_M,cal / I_M) of the last stage. Every corner term vanishes at the calibration corner. `lastcorner residual` fits the coefficients by weighted least squares (weight 1 / max(5 % of the value, 2 ps), ridge 1e-8 on unit columns) on the fit runs less the law, and writes `CELL.residual.toml` beside the stages with every fit point. A table whose fit leaves a point outside 5 % or 2 ps is fitted again with S^3, S^2*x and S*x^2 added. A fit that still misses its own points stops the command with the arc named. `make residuals` passes `--keep-misses`, so that such a fit is written and marked, its level-2 fragments name it, and the audit judges it.
 
 The fit runs are transients of the extracted cell at 1.55, 1.70 and 2.00 V by -45, 60 and 130 C, none of them a target corner, on both input edges. Each arc runs at five slews by five loads that span its own index range (the smallest and largest index points and three between, off the index points), and at a block of three slews by three loads between the slowest and the lightest index points, where the delay follows the switching threshold and bends most with the corner. That is 34 points a corner, 612 transients an arc with one side state.
+
+## Scaling faults
+
+The three scaling faults of the specification are patches under `tests/faults/`, each planted by the sign-off in a copy of the project through a `[[fault]]` entry of `signoff/lastcorner-sample.toml`. Every patch begins with lines that say it is a deliberate test bug and what it breaks.
+
+| fault | patch | what the patch changes | named arc, table and corner |
+|---|---|---|---|
+| sign of delta_P flipped | `delta_p_sign.patch` | `Device::parse` negates delta of every P fit, devices and stacks alike | inv_1 A->Y cell_rise at tt_n40C_1v95 |
+| N parameters on a rising edge | `n_for_rise.patch` | `level2::network_of` gives a rising stage the N network of its stack length, so `pfet_01v8_hvt` becomes `nfet_01v8` and `pfet_01v8_hvt_x2` becomes `nfet_01v8_x2` | inv_1 A->Y cell_rise at tt_n40C_1v95 |
+| slope term dropped | `slope_term.patch` | `Law::edge_at` leaves g out of every stage delay | inv_1 A->Y cell_fall at tt_n40C_1v60 |
+
+A fault's build is `make rescale` for its cell and corner. It rebuilds the binary, fits the residual again on the fit runs already built and scales the level-2 fragment, so the fault meets the design as a rebuild would. The stages, thresholds and fit runs are read as they are and are no prerequisites, because their own rules depend on the binary and would characterise the cell again. The output goes under `build/VARIANT/rescaled/`, so the fragments of `make scaled` and the written libraries are not touched, and each command that runs is printed.
+
+    make VARIANT=sample rescale RESCALE_CELLS=inv_1 RESCALE_CORNERS=tt_n40C_1v95
+
+A fault's command runs the same `make rescale` and then `lastcorner gate` strictly on the named arc, table and corner of the rescaled fragment, and the fault is caught when the gate prints "scale gate failed". The command rescales first because the sign-off also runs it alone in a clean copy, where it must pass and where no rescaled fragment exists yet. The options `--cell`, `--arc`, `--table` and `--corner` of each command name the arc that must not stand in `signoff/pending`.
+
+`level_2_widest_slew_by_hand` in `tests/scale_hand.rs` scales inv_1 to tt_n40C_1v60 with a residual fitted on the committed fit runs, and works the cell_fall entry at 1.5 ns and 0.5 fF by hand from the fit of nfet_01v8, the stage record, both switching thresholds and the coefficients of the residual. The scaled entry must agree within 0.1 %. The test also requires the slope term to be more than a tenth of the entry, so that a scaler without it fails there.
 
 ## Switching threshold and crossover current
 

@@ -128,6 +128,40 @@ The residual fits reach their own fit points on every table of buf_1 and on all 
 
 In the scaled fragments of that run inv_1 and nand2_1, whose arcs have one stage, read every stage entry inside its records, which run from 5 ps to 2 ns. buf_1 read 20 to 48 of its 400 stage entries a corner (two stages by 200 table entries) outside its records, as the report of each fragment counts (`build/sample/scaled/level2/CORNER/CELL.lib.report`). The fit runs are 612 transients an arc with one side state. A direct characterisation of the nine target corners on the same grids takes 5,508 transients for inv_1 (18 by 17 points), 1,800 for buf_1 and 5,184 and 4,320 for nand2_1 A and B, so the fit costs 11 %, 34 %, 12 % and 14 % of it. The gate of issue 11 is not built, so its runs are not counted here. `tests/scale_level2.rs` compares level 2 of inv_1 with direct ngspice at the grid's four corners and centre: at tt_n40C_1v95 every entry holds, and at tt_n40C_1v60 level 1 misses 8 of 20 and level 2 misses 1 (rise_transition at 1.5 ns and 141.5 fF, 2054.26 ps against 2172.83 ps), a listed miss.
 
+## Scaling faults
+
+Each fault was planted in a copy of the tree of commit 28e03f5 with `patch -p1`, rebuilt and rescaled with `make rescale` as its build does, and its rescaled fragment of inv_1 was judged entry by entry with `lastcorner audit` against direct ngspice runs. The inputs are the committed inv_1 cases of `tests/cases/scale/level2/` (stages, switching thresholds and fit runs of the sample build) and the device fits of `tests/cases/scale/sample/models/`, and the clean rows are the same tree without a patch.
+
+| fault | table and corner | entries within 5 % or 2 ps | worst entry | times the bound |
+|---|---|---|---|---|
+| none | inv_1 cell_rise, tt_n40C_1v95 | 306 of 306 | -0.75 % (-1.22 ps) at 0.48 ns and 0.94 fF | 0.15 |
+| delta_P sign | inv_1 cell_rise, tt_n40C_1v95 | 295 of 306 | -6.76 % (-68.76 ps) at 10 ps and 141.5 fF | 1.35 |
+| N for rise | inv_1 cell_rise, tt_n40C_1v95 | 293 of 306 | -7.48 % (-76.07 ps) at 10 ps and 141.5 fF | 1.50 |
+| none | inv_1 cell_fall, tt_n40C_1v60 | 306 of 306 | +2.72 % (+2.03 ps) at 81 ps and 8.83 fF | 0.54 |
+| slope term | inv_1 cell_fall, tt_n40C_1v60 | 306 of 306 | +2.80 % (+2.10 ps) at 81 ps and 8.83 fF | 0.56 |
+
+The two rising-edge faults also break rise_transition at tt_n40C_1v95 (256 and 250 of 306 entries within the bound, worst 1.53 and 1.68 times), and leave cell_fall and fall_transition as they were. Their worst cell_rise entry is a grid corner of the table, which the gate simulates.
+
+The slope-term fault is not caught there. The residual, fitted again under the fault, takes up the dropped term. At 1.5 ns and 0.5 fF the term is -46.46 ps, the refitted residual is 45.60 ps smaller than the clean one (+139.46 ps against +185.06 ps), and the scaled entry moves from 118.81 ps to 119.66 ps. Under the fault, cell_fall of inv_1 misses at no corner where it holds without it:
+
+| corner | clean, within | clean, worst | slope term, within | slope term, worst |
+|---|---|---|---|---|
+| tt_100C_1v80 | 303 of 306 | 1.20 | 304 of 306 | 1.06 |
+| tt_n40C_1v60 | 306 of 306 | 0.54 | 306 of 306 | 0.56 |
+| tt_025C_1v60 | 303 of 306 | 1.69 | 304 of 306 | 1.14 |
+| tt_125C_1v60 | 306 of 306 | 0.57 | 306 of 306 | 0.36 |
+| tt_n40C_1v80 | 306 of 306 | 0.68 | 306 of 306 | 0.57 |
+| tt_125C_1v80 | 296 of 306 | 1.88 | 303 of 306 | 1.47 |
+| tt_n40C_1v95 | 306 of 306 | 0.31 | 306 of 306 | 0.21 |
+| tt_025C_1v95 | 306 of 306 | 0.80 | 306 of 306 | 0.84 |
+| tt_125C_1v95 | 301 of 306 | 1.42 | 304 of 306 | 1.21 |
+
+Worst entries are in times the bound. buf_1, whose arc is written at every corner, does not show the fault either. For this check its switching thresholds and fit runs were made with `lastcorner threshold` and `lastcorner fit-runs` from the committed stages case of `tests/cases/scale/sample/`, and every entry of its four tables holds at all nine target corners with and without the patch (worst 0.80 times the bound in both). The term is a slew times a smooth function of the corner, which the residual's products of S with the corner terms can follow, so a refit takes it up wherever it shows.
+
+`level_2_widest_slew_by_hand` (`tests/scale_hand.rs`) holds within 2.4e-10 on the clean tree and fails under `slope_term.patch` (119.66 ps scaled against 73.20 ps by hand), so the hand-worked test catches the fault and the gate does not.
+
+A fault's build recompiled the crate and rescaled inv_1 in 73 s to 94 s under `taskset -c 0,1` while other jobs ran on the machine, and logged no characterisation. `make rescale` alone takes 0.45 s for one cell and corner. The gate is not part of commit 28e03f5, so the time of each fault's command and the sign-off's faults check are not given here.
+
 ## CI time
 
 | step | commit 3f08901 (s) | commit 8dbcc74 (s) | commit 48895cf (s) | commit 994001b (s) |
