@@ -140,7 +140,7 @@ Findings
      - Partly built. Each fault names one arc, table and corner, and its
        build is ``make rescale``, which rebuilds the binary, refits the
        residual and rescales one fragment, with no characterisation in its
-       log (``doc/results.md``, run of commit 28e03f5). The CI budget line
+       log (``doc/results.md``, run of commit e3fc9b8). The CI budget line
        waits for a timed faults check with the gate.
    * - 8
      - Grid refinement has no floor and no cap.
@@ -353,7 +353,7 @@ the probe's, not this project's runs.
        at 10 ps and 141.5 fF and the N-for-rise fault to 1.50 times, while
        the slope-term fault leaves every cell_fall entry of inv_1 at
        tt_n40C_1v60 within the bound, because the refitted residual takes up
-       the dropped term (``doc/results.md``, run of commit 28e03f5). It is
+       the dropped term (``doc/results.md``, run of commit e3fc9b8). It is
        caught by the hand-worked test only, and stays in the pending list.
    * - L3
      - The faults named arcs that the clean build leaves out, and a

@@ -130,7 +130,7 @@ In the scaled fragments of that run inv_1 and nand2_1, whose arcs have one stage
 
 ## Scaling faults
 
-Each fault was planted in a copy of the tree of commit 28e03f5 with `patch -p1`, rebuilt and rescaled with `make rescale` as its build does, and its rescaled fragment of inv_1 was judged entry by entry with `lastcorner audit` against direct ngspice runs. The inputs are the committed inv_1 cases of `tests/cases/scale/level2/` (stages, switching thresholds and fit runs of the sample build) and the device fits of `tests/cases/scale/sample/models/`, and the clean rows are the same tree without a patch.
+Each fault was planted in a copy of the tree of commit e3fc9b8 with `patch -p1`, rebuilt and rescaled with `make rescale` as its build does, and its rescaled fragment of inv_1 was judged entry by entry with `lastcorner audit` against direct ngspice runs. The inputs are the stages, switching thresholds, fit runs and device fits of the sample build, and the clean rows are the same tree without a patch. The same runs at commit 28e03f5 on the committed cases of `tests/cases/scale/level2/` and the fits of `tests/cases/scale/sample/models/` gave the same figures.
 
 | fault | table and corner | entries within 5 % or 2 ps | worst entry | times the bound |
 |---|---|---|---|---|
@@ -142,7 +142,7 @@ Each fault was planted in a copy of the tree of commit 28e03f5 with `patch -p1`,
 
 The two rising-edge faults also break rise_transition at tt_n40C_1v95 (256 and 250 of 306 entries within the bound, worst 1.53 and 1.68 times), and leave cell_fall and fall_transition as they were. Their worst cell_rise entry is a grid corner of the table, which the gate simulates.
 
-The slope-term fault is not caught there. The residual, fitted again under the fault, takes up the dropped term. At 1.5 ns and 0.5 fF the term is -46.46 ps, the refitted residual is 45.60 ps smaller than the clean one (+139.46 ps against +185.06 ps), and the scaled entry moves from 118.81 ps to 119.66 ps. Under the fault, cell_fall of inv_1 misses at no corner where it holds without it:
+The slope-term fault is not caught there. The residual, fitted again under the fault, takes up the dropped term. In the hand-worked test below, at 1.5 ns and 0.5 fF, the term is -46.46 ps, the refitted residual is 45.60 ps smaller than the clean one (+139.46 ps against +185.06 ps), and the scaled entry moves from 118.81 ps to 119.66 ps. Under the fault, cell_fall of inv_1 misses at no corner where it holds without it:
 
 | corner | clean, within | clean, worst | slope term, within | slope term, worst |
 |---|---|---|---|---|
@@ -156,11 +156,11 @@ The slope-term fault is not caught there. The residual, fitted again under the f
 | tt_025C_1v95 | 306 of 306 | 0.80 | 306 of 306 | 0.84 |
 | tt_125C_1v95 | 301 of 306 | 1.42 | 304 of 306 | 1.21 |
 
-Worst entries are in times the bound. buf_1, whose arc is written at every corner, does not show the fault either. For this check its switching thresholds and fit runs were made with `lastcorner threshold` and `lastcorner fit-runs` from the committed stages case of `tests/cases/scale/sample/`, and every entry of its four tables holds at all nine target corners with and without the patch (worst 0.80 times the bound in both). The term is a slew times a smooth function of the corner, which the residual's products of S with the corner terms can follow, so a refit takes it up wherever it shows.
+Worst entries are in times the bound. buf_1, whose arc is written at every corner, does not show the fault either. On the inputs of the sample build, every entry of its four tables holds at all nine target corners with and without the patch (worst 0.80 times the bound in both). The term is a slew times a smooth function of the corner, which the residual's products of S with the corner terms can follow, so a refit takes it up wherever it shows.
 
 `level_2_widest_slew_by_hand` (`tests/scale_hand.rs`) holds within 2.4e-10 on the clean tree and fails under `slope_term.patch` (119.66 ps scaled against 73.20 ps by hand), so the hand-worked test catches the fault and the gate does not.
 
-A fault's build recompiled the crate and rescaled inv_1 in 73 s to 94 s under `taskset -c 0,1` while other jobs ran on the machine, and logged no characterisation. `make rescale` alone takes 0.45 s for one cell and corner. The gate is not part of commit 28e03f5, so the time of each fault's command and the sign-off's faults check are not given here.
+A fault's build recompiled the crate and rescaled inv_1 in 73 s to 94 s under `taskset -c 0,1` while other jobs ran on the machine, and logged no characterisation. `make rescale` alone takes 0.45 s for one cell and corner. The gate is not part of commit e3fc9b8, so the time of each fault's command and of the sign-off's faults check are not given here.
 
 ## CI time
 
