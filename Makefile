@@ -74,6 +74,7 @@ endef
 
 $(foreach cell,$(CHAR_CELLS),$(eval $(call cell_rule,$(cell))))
 include mk/audit.mk
+include mk/gate.mk
 
 characterize: $(foreach cell,$(CHAR_CELLS),$(CAL_DIR)/$(PREFIX)$(cell).lib)
 

@@ -10,7 +10,7 @@ use lastcorner::characterize::{cell, fit_runs, header::Corner, join, threshold};
 use lastcorner::files::refuse_overwrite;
 use lastcorner::liberty;
 use lastcorner::model::{flow, report};
-use lastcorner::scale::{self, audit};
+use lastcorner::scale::{self, audit, gate};
 
 #[derive(Parser)]
 #[command(name = "lastcorner", version, about = "Liberty corners for sky130_fd_sc_hd from one ngspice characterisation")]
@@ -225,6 +225,41 @@ enum Command {
         scaled: Vec<String>,
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Compare every written arc of one cell and related pin with direct runs at 13 fixed points of each table
+    ///
+    /// The points are the four grid corners, the centre, and the middle of the interval next to
+    /// each corner along each axis. The centre of an axis with an even count of points is the
+    /// middle of its middle interval. A point that two rules give is simulated and counted once.
+    /// Any point outside the limits file's bound fails the command, and so does a failed run.
+    Gate {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        pin: String,
+        /// Written corner library, or a scaled fragment
+        #[arg(long)]
+        lib: PathBuf,
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Kit Liberty that gives functions, units and thresholds
+        #[arg(long)]
+        kit_lib: PathBuf,
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        #[arg(long)]
+        corner: String,
+        /// Judge only this arc, which the library must hold, such as 'A->Y' or 'S->X(positive_unate)'
+        #[arg(long)]
+        arc: Option<String>,
+        /// Judge only this table, such as cell_rise
+        #[arg(long)]
+        table: Option<String>,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
+        /// Report of every point (TOML)
         #[arg(long)]
         out: PathBuf,
     },
@@ -559,6 +594,16 @@ fn run(cli: Cli) -> Result<(), String> {
             let part = audit::run(&job)?;
             audit::write_part(&part, &job.out)?;
             println!("{}", audit::summary(&part));
+        }
+        Command::Gate { cell, pin, lib, netlist, kit_lib, limits, corner, arc, table, cache, out } => {
+            refuse_overwrite(&[&out], &[&lib, &netlist, &kit_lib, &limits])?;
+            let job = gate::Job { cell, pin, netlist, kit_lib, limits, corner, lib, arc, table, cache, out };
+            let report = gate::run(&job)?;
+            report.write(&job.out)?;
+            println!("{}", report.summary());
+            if let Some(failure) = report.failure() {
+                return Err(failure);
+            }
         }
         Command::AuditReport { parts, out_verdicts, out_report, limits, command, commit } => {
             let mut inputs: Vec<&Path> = parts.iter().map(PathBuf::as_path).collect();

@@ -1,6 +1,7 @@
 //! Scaling to other corners
 pub mod audit;
 pub mod device;
+pub mod gate;
 pub mod calibrate;
 pub mod level2;
 pub mod library;

@@ -160,14 +160,7 @@ pub fn fragment_tables(library: &Group, file: &str, cell: &str, arcs: &[Arc], co
         _ => return Err(format!("{file}: a fragment of {cell} must hold that cell alone, and it holds {names:?}")),
     };
 
-    // the corner of the fragment
-    let (vdd, temp) = (attr_number(library, "nom_voltage", file)?, attr_number(library, "nom_temperature", file)?);
-    if (vdd - corner.vdd).abs() > 1e-9 || (temp - corner.temp).abs() > 1e-9 {
-        return Err(format!(
-            "{file}: the fragment is at {vdd} V and {temp} C, and the corner {} at {} V and {} C",
-            corner.name, corner.vdd, corner.temp
-        ));
-    }
+    check_corner(library, file, "fragment", corner)?;
 
     let mut all = Vec::new();
     for arc in arcs {
@@ -186,31 +179,51 @@ pub fn fragment_tables(library: &Group, file: &str, cell: &str, arcs: &[Arc], co
             [_, second, ..] => return Err(format!("{file}:{}: a second timing {label}", second.line)),
         };
 
-        // four tables on one index
-        let mut groups = Vec::new();
-        let mut tables: Vec<Table> = Vec::new();
-        for name in TABLES {
-            let group = match timing.groups(name).collect::<Vec<_>>().as_slice() {
-                [one] => *one,
-                [] => return Err(format!("{file}:{}: timing {label} has no {name}", timing.line)),
-                [_, second, ..] => return Err(format!("{file}:{}: a second {name} in {label}", second.line)),
-            };
-            let table = Table::from_group(group, file).map_err(|e| e.to_string())?;
-            if table.is_1d() {
-                return Err(format!("{file}:{}: {name} of {label} has no index_2", group.line));
-            }
-            if let Some(first) = tables.first() {
-                if first.index_1 != table.index_1 || first.index_2 != table.index_2 {
-                    return Err(format!("{file}:{}: {name} of {label} has another index than {}", group.line, TABLES[0]));
-                }
-            }
-            groups.push(group);
-            tables.push(table);
-        }
-        let hash = values_hash(&groups).map_err(|e| format!("{file}: {label}: {e}"))?;
+        let (tables, hash) = timing_tables(timing, file, &label)?;
         all.push(ArcTables { arc: arc.clone(), tables, hash });
     }
     Ok(all)
+}
+
+/// Check that a library's nominal supply and temperature are the corner's
+pub fn check_corner(library: &Group, file: &str, what: &str, corner: &Corner) -> Result<(), String> {
+    let (vdd, temp) = (attr_number(library, "nom_voltage", file)?, attr_number(library, "nom_temperature", file)?);
+    let differs = match ((vdd - corner.vdd).abs() > 1e-9, (temp - corner.temp).abs() > 1e-9) {
+        (false, false) => return Ok(()),
+        (true, _) => "nom_voltage",
+        (false, true) => "nom_temperature",
+    };
+    let line = library.attr_item(differs).map_or(0, |item| item.line);
+    Err(format!(
+        "{file}:{line}: the {what} is at {vdd} V and {temp} C, and the corner {} at {} V and {} C",
+        corner.name, corner.vdd, corner.temp
+    ))
+}
+
+/// The four tables of a timing group on one two-axis index, in the order of TABLES, and the hash of their values
+pub fn timing_tables(timing: &Group, file: &str, label: &str) -> Result<(Vec<Table>, String), String> {
+    let mut groups = Vec::new();
+    let mut tables: Vec<Table> = Vec::new();
+    for name in TABLES {
+        let group = match timing.groups(name).collect::<Vec<_>>().as_slice() {
+            [one] => *one,
+            [] => return Err(format!("{file}:{}: timing {label} has no {name}", timing.line)),
+            [_, second, ..] => return Err(format!("{file}:{}: a second {name} in {label}", second.line)),
+        };
+        let table = Table::from_group(group, file).map_err(|e| e.to_string())?;
+        if table.is_1d() {
+            return Err(format!("{file}:{}: {name} of {label} has no index_2", group.line));
+        }
+        if let Some(first) = tables.first() {
+            if first.index_1 != table.index_1 || first.index_2 != table.index_2 {
+                return Err(format!("{file}:{}: {name} of {label} has another index than {}", group.line, TABLES[0]));
+            }
+        }
+        groups.push(group);
+        tables.push(table);
+    }
+    let hash = values_hash(&groups).map_err(|e| format!("{file}: {label}: {e}"))?;
+    Ok((tables, hash))
 }
 
 /// Verdict of one table against the direct values, keyed by the bits of slew and load

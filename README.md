@@ -38,6 +38,7 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `make residuals` | `CELL.residual.toml` beside each calibration fragment, the level-2 residual fitted on the fit runs |
 | `make scaled` | `build/VARIANT/scaled/level1/CORNER/CELL.lib` and `level2/`, the scaled fragments that the audit judges |
 | `make scale-audit` | every entry of the scaled fragments against direct ngspice runs, `reports/verdicts/VARIANT.toml` and `reports/scale-audit.md` |
+| `make scale-gate` | every written arc of the corner libraries at 13 fixed points of each table against direct ngspice runs, `build/VARIANT/gate/CELL.PIN.CORNER.toml` |
 
 `CELL.stages.toml` holds the delay and 20-80 % slew of every stage of each arc, and the scaler works on these. The stages are the nets that switch on the sensitised path from the related pin to the output. They are found by a switch-level evaluation of the extracted netlist before and after the input edge, with the side inputs held, so the S arc of mux2_1 with A0 high and A1 low runs through the S inverter (a_505_21#) and with A0 low and A1 high it does not. `lastcorner characterize` stops with an error that names the net when a net floats or is joined to both supplies in that evaluation, when two switching gates turn on one path, or when the slowest side states of one table run through different stages.
 
@@ -66,6 +67,8 @@ arc:sky130_fd_sc_hd__nand2_1/B->Y/tt_125C_1v80   left out of the written library
 
 Where one pin drives an output through arcs of two senses, the sense follows the output in the key (`S->X(positive_unate)`). `lastcorner check-pending --print` writes the rows that should stand. `make scale-check` writes every corner and then runs `lastcorner check-pending`, which fails when a left-out arc has no row, when a row stands for an arc that passes, and when a row gives other figures than its verdict. It compares the rows of the variant's own cells only. It also fails when the command of a `[[fault]]` entry of the variant's sign-off configuration names an arc (by `--cell`, `--arc` and `--corner`) that stands in the list, because a fault must damage an arc that the clean build writes.
 
+`make scale-gate` is the spot check that CI runs on the written libraries. For every cell of `SCALE_GATE_CELLS` (the characterised cells by default), each of its related pins and each of the nine target corners, `lastcorner gate` reads `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` and simulates every arc of that pin that the library holds at 13 points of its tables. These are the four grid corners, the centre, and the middle of the interval next to each corner along each axis. The centre of an axis with an odd count of points is its middle point, and with an even count the middle of its middle interval. On an axis of two points the intervals next to both ends are one interval, and a point that two rules give is simulated and counted once, so a table of 2 by 2 points is judged at 9 points and one of 2 by N at 11. An index point is compared with the entry as written, and a point between index points with the table's bilinear lookup, as OpenSTA reads it. The runs use the audit's bench with every side state of each arc, and each table takes the slowest state. Any point outside 5 % or 2 ps fails the job with the arc, table, point, both values, the error and its multiple of the bound, and a run that fails or cannot be measured fails the job too. A pin with no arc in the library at that corner has nothing to judge and passes, because `signoff/pending` lists the arcs that are left out. Each job runs in `build/VARIANT/run/gate/CELL/PIN/CORNER/`, writes every point to `build/VARIANT/gate/CELL.PIN.CORNER.toml`, and prints one line with its transients and wall time. `SCALE_GATE_LIB` names another library, with `{corner}` and `{cell}` replaced, so `make scale-gate SCALE_GATE_LIB='build/sample/scaled/level2/{corner}/{cell}.lib'` judges the level-2 fragments. `lastcorner gate --arc 'A->Y' --table cell_rise` judges one arc and table, and fails when the library does not hold that arc.
+
 `VARIANT=sample` (the default) holds the cells that CI builds. `VARIANT=full` holds all twelve cells of the design. ngspice results are cached in `build/cache/` under a hash of the deck with every included model and netlist file, the corner and the ngspice version, so a changed extraction or model file is simulated again. Each entry ends with a blake3 checksum over its key and its content. An entry that was edited, cut short or copied under another key's name stops the run with an error that names the file, and you remove that file to simulate the point again.
 
 ## Commands
@@ -86,6 +89,7 @@ Where one pin drives an output through arcs of two senses, the sense follows the
 | `lastcorner audit-report` | merge the audit parts into the verdicts file and the report |
 | `lastcorner write-corner` | write the library of one target corner from its level-2 fragments, keeping the arcs whose verdict passed |
 | `lastcorner check-pending` | compare the arc rows of the pending list with the arcs that the level-2 verdicts leave out, or print the rows |
+| `lastcorner gate` | compare the written arcs of one cell and related pin with direct runs at 13 fixed points of each table, failing on any miss |
 | `lastcorner lib fmt` | parse a Liberty file and write it back with a fixed layout |
 | `lastcorner lib edit` | set, add or delete attributes and groups by path, such as `cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing[related_pin=A]` |
 | `lastcorner lib subset` | keep named cells, pins or arcs |

@@ -70,7 +70,7 @@ The runs whose results the scaler reads are listed below. The DC sweep of `lastc
 | switching threshold and crossover current, `lastcorner threshold` | tt_025C_1v80 and every target corner | DC sweep | built |
 | residual fit runs, `lastcorner fit-runs` | 1.55, 1.70 and 2.00 V by -45, 60 and 130 C, none of them a target corner | transient | built |
 
-The checks that judge scaled tables (the device fit's target check, `make scale-measure`, `make scale-audit`, the sign-off, and the gate once built) do simulate transients at target corners. Their results are compared with the scaled tables and never enter them. The device fit's target check reaches the scaler only as a pass or a fail.
+The checks that judge scaled tables (the device fit's target check, `make scale-measure`, `make scale-audit`, `make scale-gate` and the sign-off) do simulate transients at target corners. Their results are compared with the scaled tables and never enter them. The device fit's target check reaches the scaler only as a pass or a fail.
 
 ### Checks
 
