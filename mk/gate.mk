@@ -37,5 +37,7 @@ $(foreach cell,$(SCALE_GATE_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)), \
 	$(foreach corner,$(SCALE_GATE_CORNERS),$(eval $(call scale_gate_rule,$(cell),$(pin),$(corner))))))
 
 scale-gate: $(SCALE_GATE_PASSES)
-	@test -n "$(strip $(SCALE_GATE_PASSES))" || { echo "scale-gate: no cell pins for $(SCALE_GATE_CELLS)" >&2; exit 1; }
-	@echo "scale-gate: $(words $(SCALE_GATE_PASSES)) jobs passed, reports in $(SCALE_GATE_DIR)"
+	@test -n "$(strip $(SCALE_GATE_CELLS))" || { echo "scale-gate: SCALE_GATE_CELLS is empty" >&2; exit 1; }
+	@missing="$(strip $(foreach cell,$(SCALE_GATE_CELLS),$(if $(PINS_$(PREFIX)$(cell)),,$(cell))))"; \
+	test -z "$$missing" || { echo "scale-gate: no input pins known for $$missing" >&2; exit 1; }
+	@echo "scale-gate: jobs passed: $(words $(SCALE_GATE_PASSES)), reports in $(SCALE_GATE_DIR)"

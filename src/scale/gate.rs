@@ -390,6 +390,13 @@ impl Report {
         for arc in &self.left_out {
             lines.push(format!("{} {arc} at {}: left out of {}, nothing to judge", self.cell, self.corner, self.library));
         }
+        if self.arcs_judged == 0 {
+            lines.push(format!(
+                "nothing to judge: {} leaves out every arc of pin {}, and signoff/pending lists the arcs left out; {} transients run",
+                self.library, self.pin, self.transients
+            ));
+            return lines.join("\n");
+        }
         lines.push(format!(
             "{}: {} of {} table points outside {} % or {} ps on {}; {} transients run, {} points from the cache",
             self.verdict,
@@ -864,13 +871,17 @@ mod tests {
 
     #[test]
     fn bad_inputs_fail_before_any_run() {
-        eprintln!("a garbled library, a missing netlist, an arc the library leaves out, an unknown arc or table");
+        eprintln!("a garbled library, a missing library, a missing netlist, an arc the library leaves out, an unknown arc or table");
         let netlist = "tests/fixtures/stages/sky130_fd_sc_hd__inv_1.spice";
         let case = Path::new(CASES).join("audit/inv_1_tt_n40C_1v60_corners.lib");
 
         let error = run(&job(Path::new(CASES).join("audit/garbled.lib"), netlist, None)).map(|_| ()).unwrap_err();
         eprintln!("  garbled: {error}");
         assert!(error.contains("garbled.lib:16:"), "{error}");
+
+        let error = run(&job(Path::new(CASES).join("audit/missing.lib"), netlist, None)).map(|_| ()).unwrap_err();
+        eprintln!("  missing library: {error}");
+        assert!(error.contains("missing.lib"), "{error}");
 
         let error = run(&job(case.clone(), "tests/fixtures/stages/missing.spice", None)).map(|_| ()).unwrap_err();
         eprintln!("  missing netlist: {error}");
@@ -896,6 +907,7 @@ mod tests {
         // without --arc a pin left out has nothing to judge, and no run is made
         let report = run(&job(left_out, netlist, None)).unwrap();
         eprintln!("{}", report.summary());
+        assert!(report.summary().lines().last().unwrap().starts_with("nothing to judge: "));
         assert_eq!((report.verdict.as_str(), report.point.len(), report.transients), ("nothing to judge", 0, 0));
         assert_eq!(report.left_out, ["A -> Y (negative_unate)"]);
         assert!(report.failure().is_none());
