@@ -8,33 +8,62 @@ SCALE_GATE_CORNERS ?= $(SCALE_CORNERS)
 SCALE_GATE_LIB ?= $(BUILD)/lib/{corner}/lastcorner__{corner}.lib
 SCALE_GATE_DIR := $(BUILD)/gate
 scale_gate_lib = $(subst {cell},$(PREFIX)$(1),$(subst {corner},$(2),$(SCALE_GATE_LIB)))
+
+# corner: one job per cell, related pin and corner. pin: one job per cell and
+# related pin that moves its bench through every corner, so that the device
+# models are loaded once instead of once a corner.
+SCALE_GATE_JOBS ?= corner
+ifeq ($(SCALE_GATE_JOBS),corner)
 SCALE_GATE_PASSES = $(foreach cell,$(SCALE_GATE_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)), \
 	$(foreach corner,$(SCALE_GATE_CORNERS),$(SCALE_GATE_DIR)/$(PREFIX)$(cell).$(pin).$(corner).pass)))
+else ifeq ($(SCALE_GATE_JOBS),pin)
+SCALE_GATE_PASSES = $(foreach cell,$(SCALE_GATE_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)), \
+	$(SCALE_GATE_DIR)/$(PREFIX)$(cell).$(pin).pass))
+else
+$(error SCALE_GATE_JOBS is '$(SCALE_GATE_JOBS)', and must be corner or pin)
+endif
 
 .PHONY: scale-gate
 
-# One job per cell, related pin and corner, in its own run folder. The report
-# of every point is written beside the pass file, and is kept when the gate fails.
-define scale_gate_rule
-$(SCALE_GATE_DIR)/$(PREFIX)$(1).$(2).$(3).pass: $(call scale_gate_lib,$(1),$(3)) \
-		$(BUILD)/extract/$(PREFIX)$(1).spice $(SCALE_LIMITS) $(LASTCORNER)
-	@mkdir -p $$(@D) $(BUILD)/run/gate/$(1)/$(2)/$(3)
+# Run the gate in the run folder of the job. The report of every point is
+# written beside the pass file, and is kept when the gate fails.
+# Arguments: cell, pin, run folder, corners, pass file.
+define scale_gate_recipe
+	@mkdir -p $(SCALE_GATE_DIR) $(3)
 	@start=$$$$(date +%s); \
-	cd $(BUILD)/run/gate/$(1)/$(2)/$(3) && OMP_NUM_THREADS=1 $(abspath $(LASTCORNER)) gate \
-		--cell $(PREFIX)$(1) --pin $(2) --corner $(3) --lib $(abspath $(call scale_gate_lib,$(1),$(3))) \
+	cd $(3) && OMP_NUM_THREADS=1 $(abspath $(LASTCORNER)) gate --cell $(PREFIX)$(1) --pin $(2) \
+		$(foreach corner,$(4),--corner $(corner) --lib $(abspath $(call scale_gate_lib,$(1),$(corner))) \
+			--out $(abspath $(SCALE_GATE_DIR)/$(PREFIX)$(1).$(2).$(corner).toml)) \
 		--netlist $(abspath $(BUILD)/extract/$(PREFIX)$(1).spice) --kit-lib $(KIT_LIB) \
-		--limits $(abspath $(SCALE_LIMITS)) --cache $(abspath $(SCALE_CACHE)) \
-		--out $(abspath $(SCALE_GATE_DIR)/$(PREFIX)$(1).$(2).$(3).toml) > report.txt 2> gate.log \
+		--limits $(abspath $(SCALE_LIMITS)) --cache $(abspath $(SCALE_CACHE)) > report.txt 2> gate.log \
 		|| { grep -v 'transients run so far' gate.log; \
-			echo "scale-gate $(1) $(2) $(3): failed, $$$$(tail -1 report.txt 2>/dev/null), wall $$$$(( $$$$(date +%s) - start )) s"; \
+			grep -E '^(pass|miss|nothing to judge) at |corners on one bench' report.txt | sed 's/^/scale-gate $(1) $(2) /'; \
+			echo "scale-gate $(1) $(2): failed, wall $$$$(( $$$$(date +%s) - start )) s"; \
 			exit 1; }; \
-	line="$(1) $(2) $(3): $$$$(tail -1 report.txt), wall $$$$(( $$$$(date +%s) - start )) s"; \
-	echo "scale-gate $$$$line"; \
-	echo "$$$$line" > $(abspath $$@)
+	lines=$$$$(grep -E '^(pass|miss|nothing to judge) at |corners on one bench' report.txt | sed 's/^/$(1) $(2) /'); \
+	printf '%s, wall %s s\n' "$$$$lines" "$$$$(( $$$$(date +%s) - start ))" > $(abspath $(5)).partial; \
+	sed 's/^/scale-gate /' $(abspath $(5)).partial; \
+	mv $(abspath $(5)).partial $(abspath $(5))
 endef
 
+define scale_gate_corner_rule
+$(SCALE_GATE_DIR)/$(PREFIX)$(1).$(2).$(3).pass: $(call scale_gate_lib,$(1),$(3)) \
+		$(BUILD)/extract/$(PREFIX)$(1).spice $(SCALE_LIMITS) $(LASTCORNER)
+$(call scale_gate_recipe,$(1),$(2),$(BUILD)/run/gate/$(1)/$(2)/$(3),$(3),$$@)
+endef
+
+define scale_gate_pin_rule
+$(SCALE_GATE_DIR)/$(PREFIX)$(1).$(2).pass: $(foreach corner,$(SCALE_GATE_CORNERS),$(call scale_gate_lib,$(1),$(corner))) \
+		$(BUILD)/extract/$(PREFIX)$(1).spice $(SCALE_LIMITS) $(LASTCORNER)
+$(call scale_gate_recipe,$(1),$(2),$(BUILD)/run/gate/$(1)/$(2),$(SCALE_GATE_CORNERS),$$@)
+endef
+
+ifeq ($(SCALE_GATE_JOBS),corner)
 $(foreach cell,$(SCALE_GATE_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)), \
-	$(foreach corner,$(SCALE_GATE_CORNERS),$(eval $(call scale_gate_rule,$(cell),$(pin),$(corner))))))
+	$(foreach corner,$(SCALE_GATE_CORNERS),$(eval $(call scale_gate_corner_rule,$(cell),$(pin),$(corner))))))
+else
+$(foreach cell,$(SCALE_GATE_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)),$(eval $(call scale_gate_pin_rule,$(cell),$(pin)))))
+endif
 
 scale-gate: $(SCALE_GATE_PASSES)
 	@test -n "$(strip $(SCALE_GATE_CELLS))" || { echo "scale-gate: SCALE_GATE_CELLS is empty" >&2; exit 1; }

@@ -7,7 +7,7 @@ use std::time::Duration;
 use clap::{Parser, Subcommand};
 
 use lastcorner::characterize::{cell, fit_runs, header::Corner, join, threshold};
-use lastcorner::files::refuse_overwrite;
+use lastcorner::files::{refuse_overwrite, same_file};
 use lastcorner::liberty;
 use lastcorner::model::{flow, report};
 use lastcorner::scale::{self, audit, gate};
@@ -234,14 +234,22 @@ enum Command {
     /// each corner along each axis. The centre of an axis with an even count of points is the
     /// middle of its middle interval. A point that two rules give is simulated and counted once.
     /// Any point outside the limits file's bound fails the command, and so does a failed run.
+    /// Several corners can be judged on one bench, which loads the device models once; give
+    /// --corner, --lib and --out once for each corner, in the same order.
     Gate {
         #[arg(long)]
         cell: String,
         #[arg(long)]
         pin: String,
-        /// Written corner library, or a scaled fragment
-        #[arg(long)]
-        lib: PathBuf,
+        /// Corner of the limits file, or one named by the kit's pattern
+        #[arg(long = "corner", required = true)]
+        corners: Vec<String>,
+        /// Written corner library, or a scaled fragment, of each corner
+        #[arg(long = "lib", required = true)]
+        libs: Vec<PathBuf>,
+        /// Report of every point (TOML) of each corner
+        #[arg(long = "out", required = true)]
+        outs: Vec<PathBuf>,
         #[arg(long)]
         netlist: PathBuf,
         /// Kit Liberty that gives functions, units and thresholds
@@ -249,9 +257,7 @@ enum Command {
         kit_lib: PathBuf,
         #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
         limits: PathBuf,
-        #[arg(long)]
-        corner: String,
-        /// Judge only this arc, which the library must hold, such as 'A->Y' or 'S->X(positive_unate)'
+        /// Judge only this arc, which every library must hold, such as 'A->Y' or 'S->X(positive_unate)'
         #[arg(long)]
         arc: Option<String>,
         /// Judge only this table, such as cell_rise
@@ -259,9 +265,6 @@ enum Command {
         table: Option<String>,
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
-        /// Report of every point (TOML)
-        #[arg(long)]
-        out: PathBuf,
     },
     /// Merge audit parts into the verdicts file and the audit report
     AuditReport {
@@ -595,14 +598,30 @@ fn run(cli: Cli) -> Result<(), String> {
             audit::write_part(&part, &job.out)?;
             println!("{}", audit::summary(&part));
         }
-        Command::Gate { cell, pin, lib, netlist, kit_lib, limits, corner, arc, table, cache, out } => {
-            refuse_overwrite(&[&out], &[&lib, &netlist, &kit_lib, &limits])?;
-            let job = gate::Job { cell, pin, netlist, kit_lib, limits, corner, lib, arc, table, cache, out };
-            let report = gate::run(&job)?;
-            report.write(&job.out)?;
-            println!("{}", report.summary());
-            if let Some(failure) = report.failure() {
-                return Err(failure);
+        Command::Gate { cell, pin, corners, libs, outs, netlist, kit_lib, limits, arc, table, cache } => {
+            let mut inputs: Vec<&Path> = libs.iter().map(PathBuf::as_path).collect();
+            inputs.extend([netlist.as_path(), kit_lib.as_path(), limits.as_path()]);
+            let reports: Vec<&Path> = outs.iter().map(PathBuf::as_path).collect();
+            refuse_overwrite(&reports, &inputs)?;
+            if let Some(k) = (1..outs.len()).find(|&k| outs[..k].iter().any(|o| same_file(o, &outs[k]))) {
+                return Err(format!("{} is named twice as --out", outs[k].display()));
+            }
+            let targets = gate::Target::pair(corners, libs, outs)?;
+            let job = gate::Job { cell, pin, netlist, kit_lib, limits, targets, arc, table, cache };
+            let mut failures = Vec::new();
+            let reports = gate::run(&job)?;
+            for (report, target) in reports.iter().zip(&job.targets) {
+                report.write(&target.out)?;
+                println!("{}", report.summary());
+                failures.extend(report.failure());
+            }
+            if reports.len() > 1 {
+                let transients: usize = reports.iter().map(|r| r.transients).sum();
+                let cached: usize = reports.iter().map(|r| r.cached).sum();
+                println!("{} corners on one bench: {transients} transients run, {cached} points from the cache", reports.len());
+            }
+            if !failures.is_empty() {
+                return Err(failures.join("\n"));
             }
         }
         Command::AuditReport { parts, out_verdicts, out_report, limits, command, commit } => {

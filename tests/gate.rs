@@ -27,15 +27,14 @@ fn scratch(name: &str) -> PathBuf {
     folder
 }
 
-/// The gate on a library, in the folder given, with a cache of its own there
-fn gate(folder: &Path, lib: &Path, out: &Path, extra: &[&str]) -> Command {
+/// The gate on a library at each corner, in the folder given, with a cache of its own there
+fn gate(folder: &Path, targets: &[(&str, &Path, &Path)], extra: &[&str]) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_lastcorner"));
+    command.current_dir(folder).env("OMP_NUM_THREADS", "1").args(["gate", "--cell", CELL, "--pin", "A"]);
+    for (corner, lib, out) in targets {
+        command.args(["--corner", corner]).arg("--lib").arg(lib).arg("--out").arg(out);
+    }
     command
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .args(["gate", "--cell", CELL, "--pin", "A", "--corner", CORNER])
-        .arg("--lib")
-        .arg(lib)
         .arg("--netlist")
         .arg(Path::new(ROOT).join(NETLIST))
         .arg("--kit-lib")
@@ -44,8 +43,6 @@ fn gate(folder: &Path, lib: &Path, out: &Path, extra: &[&str]) -> Command {
         .arg(Path::new(ROOT).join(LIMITS))
         .arg("--cache")
         .arg(folder.join("cache-gate"))
-        .arg("--out")
-        .arg(out)
         .args(extra)
         .stdout(Stdio::piped())
         .stderr(Stdio::piped());
@@ -65,7 +62,7 @@ fn gate_fails_with_its_name_on_an_arc_it_cannot_judge() {
 
     // the arc asked for is left out, so it cannot be judged
     eprintln!("run lastcorner gate --arc A->Y on a library without {CELL}");
-    let output = gate(&folder, &other, &folder.join("gate.toml"), &["--arc", "A->Y", "--table", "cell_rise"]).output().unwrap();
+    let output = gate(&folder, &[(CORNER, &other, &folder.join("gate.toml"))], &["--arc", "A->Y", "--table", "cell_rise"]).output().unwrap();
     let log = text(&output);
     eprintln!("{log}");
     assert_eq!(output.status.code(), Some(1), "{log}");
@@ -74,7 +71,7 @@ fn gate_fails_with_its_name_on_an_arc_it_cannot_judge() {
 
     // without --arc the pin has nothing to judge, and the gate passes without a run
     eprintln!("run lastcorner gate on the same library for every arc of pin A");
-    let output = gate(&folder, &other, &folder.join("gate.toml"), &[]).output().unwrap();
+    let output = gate(&folder, &[(CORNER, &other, &folder.join("gate.toml"))], &[]).output().unwrap();
     let log = text(&output);
     eprintln!("{log}");
     assert!(output.status.success(), "{log}");
@@ -82,7 +79,7 @@ fn gate_fails_with_its_name_on_an_arc_it_cannot_judge() {
     assert_eq!((report.verdict.as_str(), report.transients), ("nothing to judge", 0));
 
     // the report may not replace an input
-    let output = gate(&folder, &other, &other, &[]).output().unwrap();
+    let output = gate(&folder, &[(CORNER, &other, &other)], &[]).output().unwrap();
     let log = text(&output);
     assert_eq!(output.status.code(), Some(1), "{log}");
     assert!(log.contains("would overwrite the input"), "{log}");
@@ -117,7 +114,22 @@ fn gate_entry_is_the_audit_entry() {
         .stderr(Stdio::piped())
         .spawn()
         .expect("the lastcorner binary");
-    let gated = gate(&folder, &entry, &folder.join("gate.toml"), &[]).output().unwrap();
+    let gated = gate(&folder, &[(CORNER, &entry, &folder.join("gate.toml"))], &[]).spawn().unwrap();
+
+    // a second gate that starts at tt_n40C_1v95 on a copy of the entry and moves its bench to the entry's corner
+    eprintln!("run lastcorner gate at tt_n40C_1v95 and then at {CORNER} on one bench");
+    let moved_folder = folder.join("moved");
+    std::fs::create_dir_all(&moved_folder).unwrap();
+    let other = moved_folder.join("entry_tt_n40C_1v95.lib");
+    let original = std::fs::read_to_string(&entry).unwrap();
+    let edited = original.replace("nom_voltage : 1.6000000000", "nom_voltage : 1.9500000000");
+    assert_ne!(edited, original, "the copy must be at 1.95 V");
+    std::fs::write(&other, edited).unwrap();
+    let (first_out, second_out) = (moved_folder.join("first.toml"), moved_folder.join("second.toml"));
+    let moved =
+        gate(&moved_folder, &[("tt_n40C_1v95", &other, &first_out), (CORNER, &entry, &second_out)], &[]).spawn().unwrap();
+    let gated = gated.wait_with_output().unwrap();
+    let moved = moved.wait_with_output().unwrap();
     let audit = audit.wait_with_output().unwrap();
     let audit_log = text(&audit);
     assert!(audit.status.success(), "lastcorner audit failed:\n{audit_log}");
@@ -154,5 +166,17 @@ fn gate_entry_is_the_audit_entry() {
         assert_eq!(point.scaled.to_bits(), judged.worst.scaled.to_bits(), "{name}");
         assert_eq!(point.holds, judged.verdict == "pass", "{name}");
     }
+
+    // the bench moved from tt_n40C_1v95 runs the same circuit, to within the rounding of the moved supply
+    let moved_log = text(&moved);
+    let first = Report::read(&first_out).unwrap_or_else(|e| panic!("{e}\n{moved_log}"));
+    let second = Report::read(&second_out).unwrap_or_else(|e| panic!("{e}\n{moved_log}"));
+    assert_eq!((first.corner.as_str(), second.corner.as_str()), ("tt_n40C_1v95", CORNER));
+    assert_eq!((first.transients, second.transients), (2, 2));
+    for (point, gated) in second.point.iter().zip(&report.point) {
+        eprintln!("  {} moved bench {:.6} ps, gate {:.6} ps", point.table, point.simulated * 1e3, gated.simulated * 1e3);
+        assert!((point.simulated - gated.simulated).abs() <= 1e-9 * gated.simulated.abs(), "{} {moved_log}", point.table);
+    }
+    assert_ne!(first.point[0].simulated, second.point[0].simulated, "the two corners must differ");
     let _ = std::fs::remove_dir_all(&folder);
 }

@@ -17,15 +17,40 @@ pub struct Job {
     pub netlist: PathBuf,
     pub kit_lib: PathBuf,
     pub limits: PathBuf,
-    pub corner: String,
-    /// Written corner library or scaled fragment
-    pub lib: PathBuf,
+    /// Corners judged on one bench, in order
+    pub targets: Vec<Target>,
     /// Only this arc, as A->Y or S->X(positive_unate)
     pub arc: Option<String>,
     /// Only this table
     pub table: Option<String>,
     pub cache: PathBuf,
+}
+
+/// One corner, the library judged there and the report written for it
+#[derive(Debug, Clone)]
+pub struct Target {
+    pub corner: String,
+    /// Written corner library or scaled fragment
+    pub lib: PathBuf,
     pub out: PathBuf,
+}
+
+impl Target {
+    /// Pair the corners, libraries and reports of the command line in order
+    pub fn pair(corners: Vec<String>, libs: Vec<PathBuf>, outs: Vec<PathBuf>) -> Result<Vec<Target>, String> {
+        if corners.is_empty() || corners.len() != libs.len() || corners.len() != outs.len() {
+            return Err(format!(
+                "give --corner, --lib and --out once for each corner, in the same order ({} corners, {} libraries, {} reports)",
+                corners.len(),
+                libs.len(),
+                outs.len()
+            ));
+        }
+        if let Some(k) = (1..corners.len()).find(|&k| corners[..k].contains(&corners[k])) {
+            return Err(format!("corner {} is named twice", corners[k]));
+        }
+        Ok(corners.into_iter().zip(libs).zip(outs).map(|((corner, lib), out)| Target { corner, lib, out }).collect())
+    }
 }
 
 /// Place on one axis: an index point, or the middle of the interval from point i to point i + 1
@@ -392,14 +417,15 @@ impl Report {
         }
         if self.arcs_judged == 0 {
             lines.push(format!(
-                "nothing to judge: {} leaves out every arc of pin {}, and signoff/pending lists the arcs left out; {} transients run",
-                self.library, self.pin, self.transients
+                "nothing to judge at {}: {} leaves out every arc of pin {}, and signoff/pending lists the arcs left out; {} transients run",
+                self.corner, self.library, self.pin, self.transients
             ));
             return lines.join("\n");
         }
         lines.push(format!(
-            "{}: {} of {} table points outside {} % or {} ps on {}; {} transients run, {} points from the cache",
+            "{} at {}: {} of {} table points outside {} % or {} ps on {}; {} transients run, {} points from the cache",
             self.verdict,
+            self.corner,
             self.misses().len(),
             self.point.len(),
             self.bound_pct,
@@ -444,8 +470,8 @@ pub fn count(n: usize, noun: &str) -> String {
 }
 
 /// Read and check every input, then simulate the gate's points of every written arc of the pin
-pub fn run(job: &Job) -> Result<Report, String> {
-    let corner = Corner::resolve(&job.limits, &job.corner)?;
+/// at each corner in turn, on one bench that moves from corner to corner
+pub fn run(job: &Job) -> Result<Vec<Report>, String> {
     let limits = Limits::read(&job.limits)?;
     let kit_file = job.kit_lib.display().to_string();
     let kit = liberty::parse_file(&job.kit_lib).map_err(|e| e.to_string())?;
@@ -479,72 +505,85 @@ pub fn run(job: &Job) -> Result<Report, String> {
         None => TABLES.to_vec(),
     };
 
-    // the written arcs, and the extracted cell on the characteriser's bench
-    let file = job.lib.display().to_string();
-    let library = liberty::read_own(&job.lib)?;
-    let (written, left_out) = written_arcs(&library, &file, &job.cell, &arcs, &corner)?;
-    if job.arc.is_some() && !left_out.is_empty() {
-        let names: Vec<String> = left_out.iter().map(label).collect();
-        return Err(format!(
-            "scale gate: {file} holds no {} of {} at {}, so the arc asked for cannot be judged",
-            names.join(" and no "),
-            job.cell,
-            corner.name
-        ));
-    }
-    let (subckt, outputs, mut bench) =
-        open_bench(&job.cell, &job.netlist, &view, &corner, &header.thresholds, &job.cache)?;
-
-    let mut results = Vec::new();
-    for found in &written {
-        let name = label(&found.arc);
-        let first = &found.tables[0];
-        let points = gate_points(first.index_1.len(), first.index_2.len()).map_err(|e| format!("{file}: {name}: {e}"))?;
-        let mut run = ArcRun::new(&mut bench, &found.arc, &subckt, &outputs)?;
-        for point in &points {
-            let (slew, load) = (point.slew.value(&first.index_1), point.load.value(&first.index_2));
-            let values = run.values(slew, load).map_err(|e| {
-                format!("scale gate: {} {name} at {}, {slew} ns and {load} pF: the run failed, so the arc cannot be judged: {e}", job.cell, corner.name)
-            })?;
-            for &table in &tables {
-                let column = TABLES.iter().position(|t| *t == table).expect("a table of TABLES");
-                let comparison = Comparison {
-                    arc: name.clone(),
-                    table: table.to_string(),
-                    slew,
-                    load,
-                    scaled: table_value(&found.tables[column], point),
-                    simulated: values[column],
-                };
-                results.push(PointResult::judge(point, &comparison, &limits)?);
-            }
+    // the written arcs of every corner before any run
+    let mut libraries = Vec::new();
+    for target in &job.targets {
+        let corner = Corner::resolve(&job.limits, &target.corner)?;
+        let file = target.lib.display().to_string();
+        let library = liberty::read_own(&target.lib)?;
+        let (written, left_out) = written_arcs(&library, &file, &job.cell, &arcs, &corner)?;
+        if job.arc.is_some() && !left_out.is_empty() {
+            let names: Vec<String> = left_out.iter().map(label).collect();
+            return Err(format!(
+                "scale gate: {file} holds no {} of {} at {}, so the arc asked for cannot be judged",
+                names.join(" and no "),
+                job.cell,
+                corner.name
+            ));
         }
-        eprintln!("{} {name} at {}: {}, {} transients run so far", job.cell, corner.name, count(points.len(), "point"), bench.transients);
+        libraries.push((corner, file, written, left_out));
     }
 
-    let verdict = if written.is_empty() {
-        "nothing to judge"
-    } else if results.iter().all(|p| p.holds) {
-        "pass"
-    } else {
-        "miss"
-    };
-    Ok(Report {
-        cell: job.cell.clone(),
-        pin: job.pin.clone(),
-        corner: corner.name.clone(),
-        vdd: corner.vdd,
-        temp: corner.temp,
-        library: file,
-        bound_pct: limits.percent,
-        bound_ps: limits.picoseconds,
-        verdict: verdict.to_string(),
-        arcs_judged: written.len(),
-        left_out: left_out.iter().map(label).collect(),
-        transients: bench.transients,
-        cached: bench.cached,
-        point: results,
-    })
+    // the extracted cell on the characteriser's bench
+    let first = &libraries.first().ok_or("the gate needs one corner at least")?.0;
+    let (subckt, outputs, mut bench) = open_bench(&job.cell, &job.netlist, &view, first, &header.thresholds, &job.cache)?;
+
+    let mut reports = Vec::new();
+    for (corner, file, written, left_out) in libraries {
+        bench.set_corner(&corner)?;
+        let (transients, cached) = (bench.transients, bench.cached);
+        let mut results = Vec::new();
+        for found in &written {
+            let name = label(&found.arc);
+            let grid = &found.tables[0];
+            let points = gate_points(grid.index_1.len(), grid.index_2.len()).map_err(|e| format!("{file}: {name}: {e}"))?;
+            let mut run = ArcRun::new(&mut bench, &found.arc, &subckt, &outputs)?;
+            for point in &points {
+                let (slew, load) = (point.slew.value(&grid.index_1), point.load.value(&grid.index_2));
+                let values = run.values(slew, load).map_err(|e| {
+                    format!("scale gate: {} {name} at {}, {slew} ns and {load} pF: the run failed, so the arc cannot be judged: {e}", job.cell, corner.name)
+                })?;
+                for &table in &tables {
+                    let column = TABLES.iter().position(|t| *t == table).expect("a table of TABLES");
+                    let comparison = Comparison {
+                        arc: name.clone(),
+                        table: table.to_string(),
+                        slew,
+                        load,
+                        scaled: table_value(&found.tables[column], point),
+                        simulated: values[column],
+                    };
+                    results.push(PointResult::judge(point, &comparison, &limits)?);
+                }
+            }
+            eprintln!("{} {name} at {}: {}, {} transients run so far", job.cell, corner.name, count(points.len(), "point"), bench.transients);
+        }
+
+        let verdict = if written.is_empty() {
+            "nothing to judge"
+        } else if results.iter().all(|p| p.holds) {
+            "pass"
+        } else {
+            "miss"
+        };
+        reports.push(Report {
+            cell: job.cell.clone(),
+            pin: job.pin.clone(),
+            corner: corner.name.clone(),
+            vdd: corner.vdd,
+            temp: corner.temp,
+            library: file,
+            bound_pct: limits.percent,
+            bound_ps: limits.picoseconds,
+            verdict: verdict.to_string(),
+            arcs_judged: written.len(),
+            left_out: left_out.iter().map(label).collect(),
+            transients: bench.transients - transients,
+            cached: bench.cached - cached,
+            point: results,
+        });
+    }
+    Ok(reports)
 }
 
 #[cfg(test)]
@@ -594,12 +633,10 @@ mod tests {
             netlist: Path::new(env!("CARGO_MANIFEST_DIR")).join(netlist),
             kit_lib: kit_lib(),
             limits: Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/lastcorner.limits.toml"),
-            corner: "tt_n40C_1v60".into(),
-            lib,
+            targets: vec![Target { corner: "tt_n40C_1v60".into(), lib, out: scratch.join("gate.toml") }],
             arc: arc.map(str::to_string),
             table: None,
             cache: scratch.join("cache"),
-            out: scratch.join("gate.toml"),
         }
     }
 
@@ -870,6 +907,48 @@ mod tests {
     }
 
     #[test]
+    fn corners_pair_with_libraries_and_reports() {
+        eprintln!("corners, libraries and reports paired in order, and counts that differ");
+        let names = |n: &[&str]| n.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+        let paths = |n: &[&str]| n.iter().map(PathBuf::from).collect::<Vec<_>>();
+        let targets = Target::pair(names(&["tt_n40C_1v60", "tt_125C_1v95"]), paths(&["a.lib", "b.lib"]), paths(&["a.toml", "b.toml"])).unwrap();
+        assert_eq!((targets[1].corner.as_str(), targets[1].lib.as_path(), targets[1].out.as_path()), ("tt_125C_1v95", Path::new("b.lib"), Path::new("b.toml")));
+        for (corners, libs, outs) in [(vec!["tt_n40C_1v60"], vec!["a.lib", "b.lib"], vec!["a.toml"]), (vec!["tt_n40C_1v60"], vec!["a.lib"], vec![]), (vec![], vec![], vec![])] {
+            let error = Target::pair(names(&corners), paths(&libs), paths(&outs)).unwrap_err();
+            assert!(error.contains("once for each corner"), "{error}");
+        }
+        let error = Target::pair(names(&["tt_n40C_1v60", "tt_n40C_1v60"]), paths(&["a.lib", "b.lib"]), paths(&["a.toml", "b.toml"])).unwrap_err();
+        assert!(error.contains("corner tt_n40C_1v60 is named twice"), "{error}");
+    }
+
+    #[test]
+    fn a_later_corner_fails_before_any_run() {
+        eprintln!("a garbled library or a left-out arc at the second corner stops the gate before the first corner runs");
+        let netlist = "tests/fixtures/stages/sky130_fd_sc_hd__inv_1.spice";
+        let case = Path::new(CASES).join("audit/inv_1_tt_n40C_1v60_corners.lib");
+        let scratch = std::env::temp_dir().join(format!("lastcorner-gate-later-{}", std::process::id()));
+        let second = |lib: PathBuf| Target { corner: "tt_n40C_1v60".into(), lib, out: scratch.join("second.toml") };
+
+        let mut garbled = job(case.clone(), netlist, None);
+        garbled.cache = scratch.join("cache");
+        garbled.targets[0].corner = "tt_n40C_1v95".into();
+        garbled.targets[0].lib = write_case("first_1v95.lib", &corners_case().replace("nom_voltage : 1.6000000000", "nom_voltage : 1.9500000000"));
+        garbled.targets.push(second(Path::new(CASES).join("audit/garbled.lib")));
+        let error = run(&garbled).map(|_| ()).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("garbled.lib:16:"), "{error}");
+        assert!(!garbled.cache.exists(), "no bench was opened");
+
+        let mut left_out = job(case, netlist, Some("A->Y"));
+        left_out.targets[0].corner = "tt_n40C_1v95".into();
+        left_out.targets[0].lib = garbled.targets[0].lib.clone();
+        left_out.targets.push(second(write_case("second.lib", &corners_case().replace(INV, "sky130_fd_sc_hd__buf_1"))));
+        let error = run(&left_out).map(|_| ()).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("second.lib holds no A -> Y") && error.contains("at tt_n40C_1v60"), "{error}");
+    }
+
+    #[test]
     fn bad_inputs_fail_before_any_run() {
         eprintln!("a garbled library, a missing library, a missing netlist, an arc the library leaves out, an unknown arc or table");
         let netlist = "tests/fixtures/stages/sky130_fd_sc_hd__inv_1.spice";
@@ -905,9 +984,11 @@ mod tests {
         assert!(error.contains("--table cell_rise_3d is none of"), "{error}");
 
         // without --arc a pin left out has nothing to judge, and no run is made
-        let report = run(&job(left_out, netlist, None)).unwrap();
+        let reports = run(&job(left_out, netlist, None)).unwrap();
+        assert_eq!(reports.len(), 1);
+        let report = &reports[0];
         eprintln!("{}", report.summary());
-        assert!(report.summary().lines().last().unwrap().starts_with("nothing to judge: "));
+        assert!(report.summary().lines().last().unwrap().starts_with("nothing to judge at tt_n40C_1v60: "));
         assert_eq!((report.verdict.as_str(), report.point.len(), report.transients), ("nothing to judge", 0, 0));
         assert_eq!(report.left_out, ["A -> Y (negative_unate)"]);
         assert!(report.failure().is_none());
