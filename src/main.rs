@@ -234,7 +234,7 @@ enum Command {
     /// each corner along each axis. The centre of an axis with an even count of points is the
     /// middle of its middle interval. A point that two rules give is simulated and counted once.
     /// Any point outside the limits file's bound fails the command, and so does a failed run.
-    /// Several corners can be judged on one bench, which loads the device models once; give
+    /// Several corners can be judged on one bench, which loads the device models once. Give
     /// --corner, --lib and --out once for each corner, in the same order.
     Gate {
         #[arg(long)]

@@ -1,4 +1,4 @@
-// Scale gate: written arcs at fixed points against direct runs
+// Scale gate against direct runs
 
 use std::path::{Path, PathBuf};
 
@@ -234,7 +234,7 @@ pub fn written_arcs(
         [_, second, ..] => return Err(format!("{file}:{}: a second cell {cell}", second.line)),
     };
 
-    // every timing group of the arcs' related pins
+    // gather every timing group of the arcs' related pins
     let mut timings: Vec<(usize, &Group)> = Vec::new();
     for pin in found.groups("pin") {
         let output = pin.name().unwrap_or_default();
@@ -485,7 +485,7 @@ pub fn run(job: &Job) -> Result<Vec<Report>, String> {
         return Err(format!("{kit_file}: pin {} of {} has no timing arc", job.pin, job.cell));
     }
 
-    // the arc and table asked for
+    // pick the arc and table asked for
     if let Some(text) = &job.arc {
         let name = ArcName::parse(text)?;
         if name.related_pin != job.pin {
@@ -505,7 +505,7 @@ pub fn run(job: &Job) -> Result<Vec<Report>, String> {
         None => TABLES.to_vec(),
     };
 
-    // the written arcs of every corner before any run
+    // read the written arcs of every corner before any run
     let mut libraries = Vec::new();
     for target in &job.targets {
         let corner = Corner::resolve(&job.limits, &target.corner)?;
@@ -524,10 +524,11 @@ pub fn run(job: &Job) -> Result<Vec<Report>, String> {
         libraries.push((corner, file, written, left_out));
     }
 
-    // the extracted cell on the characteriser's bench
+    // open the extracted cell on the characteriser's bench
     let first = &libraries.first().ok_or("the gate needs one corner at least")?.0;
     let (subckt, outputs, mut bench) = open_bench(&job.cell, &job.netlist, &view, first, &header.thresholds, &job.cache)?;
 
+    // judge each corner in turn on the moved bench
     let mut reports = Vec::new();
     for (corner, file, written, left_out) in libraries {
         bench.set_corner(&corner)?;
