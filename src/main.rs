@@ -235,7 +235,7 @@ enum Command {
     /// middle of its middle interval. A point that two rules give is simulated and counted once.
     /// Any point outside the limits file's bound fails the command, and so does a failed run.
     /// Several corners can be judged on one bench, which loads the device models once. Give
-    /// --corner, --lib and --out once for each corner, in the same order.
+    /// --corner and --lib once for each corner, and --out once for each or not at all, in the same order.
     Gate {
         #[arg(long)]
         cell: String,
@@ -247,8 +247,8 @@ enum Command {
         /// Written corner library, or a scaled fragment, of each corner
         #[arg(long = "lib", required = true)]
         libs: Vec<PathBuf>,
-        /// Report of every point (TOML) of each corner
-        #[arg(long = "out", required = true)]
+        /// Report of every point (TOML) of each corner, printed after the summary when no --out is given
+        #[arg(long = "out")]
         outs: Vec<PathBuf>,
         #[arg(long)]
         netlist: PathBuf,
@@ -611,8 +611,13 @@ fn run(cli: Cli) -> Result<(), String> {
             let mut failures = Vec::new();
             let reports = gate::run(&job)?;
             for (report, target) in reports.iter().zip(&job.targets) {
-                report.write(&target.out)?;
-                println!("{}", report.summary());
+                match &target.out {
+                    Some(path) => {
+                        report.write(path)?;
+                        println!("{}", report.summary());
+                    }
+                    None => println!("{}\n{}", report.to_text()?, report.summary()),
+                }
                 failures.extend(report.failure());
             }
             if reports.len() > 1 {

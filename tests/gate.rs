@@ -28,11 +28,14 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 /// The gate on a library at each corner, in the folder given, with a cache of its own there
-fn gate(folder: &Path, targets: &[(&str, &Path, &Path)], extra: &[&str]) -> Command {
+fn gate(folder: &Path, targets: &[(&str, &Path, Option<&Path>)], extra: &[&str]) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_lastcorner"));
     command.current_dir(folder).env("OMP_NUM_THREADS", "1").args(["gate", "--cell", CELL, "--pin", "A"]);
     for (corner, lib, out) in targets {
-        command.args(["--corner", corner]).arg("--lib").arg(lib).arg("--out").arg(out);
+        command.args(["--corner", corner]).arg("--lib").arg(lib);
+        if let Some(out) = out {
+            command.arg("--out").arg(out);
+        }
     }
     command
         .arg("--netlist")
@@ -62,7 +65,7 @@ fn gate_fails_with_its_name_on_an_arc_it_cannot_judge() {
 
     // the arc asked for is left out, so it cannot be judged
     eprintln!("run lastcorner gate --arc A->Y on a library without {CELL}");
-    let output = gate(&folder, &[(CORNER, &other, &folder.join("gate.toml"))], &["--arc", "A->Y", "--table", "cell_rise"]).output().unwrap();
+    let output = gate(&folder, &[(CORNER, &other, Some(&folder.join("gate.toml")))], &["--arc", "A->Y", "--table", "cell_rise"]).output().unwrap();
     let log = text(&output);
     eprintln!("{log}");
     assert_eq!(output.status.code(), Some(1), "{log}");
@@ -71,15 +74,22 @@ fn gate_fails_with_its_name_on_an_arc_it_cannot_judge() {
 
     // without --arc the pin has nothing to judge, and the gate passes without a run
     eprintln!("run lastcorner gate on the same library for every arc of pin A");
-    let output = gate(&folder, &[(CORNER, &other, &folder.join("gate.toml"))], &[]).output().unwrap();
+    let output = gate(&folder, &[(CORNER, &other, Some(&folder.join("gate.toml")))], &[]).output().unwrap();
     let log = text(&output);
     eprintln!("{log}");
     assert!(output.status.success(), "{log}");
     let report = Report::read(&folder.join("gate.toml")).unwrap();
     assert_eq!((report.verdict.as_str(), report.transients), ("nothing to judge", 0));
 
+    // without --out the report is printed ahead of the verdict
+    let output = gate(&folder, &[(CORNER, &other, None)], &[]).output().unwrap();
+    let printed = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "{}", text(&output));
+    assert!(printed.starts_with("# Written by lastcorner gate") && printed.contains("verdict = \"nothing to judge\""), "{printed}");
+    assert!(printed.trim_end().lines().last().unwrap().starts_with("nothing to judge at tt_n40C_1v60"), "{printed}");
+
     // the report may not replace an input
-    let output = gate(&folder, &[(CORNER, &other, &other)], &[]).output().unwrap();
+    let output = gate(&folder, &[(CORNER, &other, Some(&other))], &[]).output().unwrap();
     let log = text(&output);
     assert_eq!(output.status.code(), Some(1), "{log}");
     assert!(log.contains("would overwrite the input"), "{log}");
@@ -114,7 +124,7 @@ fn gate_entry_is_the_audit_entry() {
         .stderr(Stdio::piped())
         .spawn()
         .expect("the lastcorner binary");
-    let gated = gate(&folder, &[(CORNER, &entry, &folder.join("gate.toml"))], &[]).spawn().unwrap();
+    let gated = gate(&folder, &[(CORNER, &entry, Some(&folder.join("gate.toml")))], &[]).spawn().unwrap();
 
     // a second gate that starts at tt_n40C_1v95 on a copy of the entry and moves its bench to the entry's corner
     eprintln!("run lastcorner gate at tt_n40C_1v95 and then at {CORNER} on one bench");
@@ -127,7 +137,7 @@ fn gate_entry_is_the_audit_entry() {
     std::fs::write(&other, edited).unwrap();
     let (first_out, second_out) = (moved_folder.join("first.toml"), moved_folder.join("second.toml"));
     let moved =
-        gate(&moved_folder, &[("tt_n40C_1v95", &other, &first_out), (CORNER, &entry, &second_out)], &[]).spawn().unwrap();
+        gate(&moved_folder, &[("tt_n40C_1v95", &other, Some(&first_out)), (CORNER, &entry, Some(&second_out))], &[]).spawn().unwrap();
     let gated = gated.wait_with_output().unwrap();
     let moved = moved.wait_with_output().unwrap();
     let audit = audit.wait_with_output().unwrap();

@@ -26,21 +26,23 @@ pub struct Job {
     pub cache: PathBuf,
 }
 
-/// One corner, the library judged there and the report written for it
+/// One corner, the library judged there and the file of its report
 #[derive(Debug, Clone)]
 pub struct Target {
     pub corner: String,
     /// Written corner library or scaled fragment
     pub lib: PathBuf,
-    pub out: PathBuf,
+    /// Report of every point, printed instead when there is none
+    pub out: Option<PathBuf>,
 }
 
 impl Target {
-    /// Pair the corners, libraries and reports of the command line in order
+    /// Pair the corners, libraries and reports of the command line in order. Reports may be
+    /// left out altogether.
     pub fn pair(corners: Vec<String>, libs: Vec<PathBuf>, outs: Vec<PathBuf>) -> Result<Vec<Target>, String> {
-        if corners.is_empty() || corners.len() != libs.len() || corners.len() != outs.len() {
+        if corners.is_empty() || corners.len() != libs.len() || !(outs.is_empty() || corners.len() == outs.len()) {
             return Err(format!(
-                "give --corner, --lib and --out once for each corner, in the same order ({} corners, {} libraries, {} reports)",
+                "give --corner and --lib once for each corner, and --out once for each or not at all, in the same order ({} corners, {} libraries, {} reports)",
                 corners.len(),
                 libs.len(),
                 outs.len()
@@ -49,6 +51,7 @@ impl Target {
         if let Some(k) = (1..corners.len()).find(|&k| corners[..k].contains(&corners[k])) {
             return Err(format!("corner {} is named twice", corners[k]));
         }
+        let outs: Vec<Option<PathBuf>> = if outs.is_empty() { vec![None; corners.len()] } else { outs.into_iter().map(Some).collect() };
         Ok(corners.into_iter().zip(libs).zip(outs).map(|((corner, lib), out)| Target { corner, lib, out }).collect())
     }
 }
@@ -369,15 +372,17 @@ impl Report {
         toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e.to_string().trim_end()))
     }
 
+    /// The report as TOML, with a first line naming the command
+    pub fn to_text(&self) -> Result<String, String> {
+        let text = toml::to_string(self).map_err(|e| format!("report of {} at {}: {e}", self.cell, self.corner))?;
+        Ok(format!(
+            "# Written by lastcorner gate --cell {} --pin {} --corner {} from direct ngspice runs\n{text}",
+            self.cell, self.pin, self.corner
+        ))
+    }
+
     pub fn write(&self, path: &Path) -> Result<(), String> {
-        let text = toml::to_string(self).map_err(|e| format!("{}: {e}", path.display()))?;
-        write_atomic(
-            path,
-            &format!(
-                "# Written by lastcorner gate --cell {} --pin {} --corner {} from direct ngspice runs\n{text}",
-                self.cell, self.pin, self.corner
-            ),
-        )
+        write_atomic(path, &self.to_text()?)
     }
 
     pub fn misses(&self) -> Vec<&PointResult> {
@@ -634,7 +639,7 @@ mod tests {
             netlist: Path::new(env!("CARGO_MANIFEST_DIR")).join(netlist),
             kit_lib: kit_lib(),
             limits: Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/lastcorner.limits.toml"),
-            targets: vec![Target { corner: "tt_n40C_1v60".into(), lib, out: scratch.join("gate.toml") }],
+            targets: vec![Target { corner: "tt_n40C_1v60".into(), lib, out: Some(scratch.join("gate.toml")) }],
             arc: arc.map(str::to_string),
             table: None,
             cache: scratch.join("cache"),
@@ -913,8 +918,15 @@ mod tests {
         let names = |n: &[&str]| n.iter().map(|s| s.to_string()).collect::<Vec<_>>();
         let paths = |n: &[&str]| n.iter().map(PathBuf::from).collect::<Vec<_>>();
         let targets = Target::pair(names(&["tt_n40C_1v60", "tt_125C_1v95"]), paths(&["a.lib", "b.lib"]), paths(&["a.toml", "b.toml"])).unwrap();
-        assert_eq!((targets[1].corner.as_str(), targets[1].lib.as_path(), targets[1].out.as_path()), ("tt_125C_1v95", Path::new("b.lib"), Path::new("b.toml")));
-        for (corners, libs, outs) in [(vec!["tt_n40C_1v60"], vec!["a.lib", "b.lib"], vec!["a.toml"]), (vec!["tt_n40C_1v60"], vec!["a.lib"], vec![]), (vec![], vec![], vec![])] {
+        assert_eq!((targets[1].corner.as_str(), targets[1].lib.as_path()), ("tt_125C_1v95", Path::new("b.lib")));
+        assert_eq!(targets[1].out.as_deref(), Some(Path::new("b.toml")));
+        let printed = Target::pair(names(&["tt_n40C_1v60", "tt_125C_1v95"]), paths(&["a.lib", "b.lib"]), Vec::new()).unwrap();
+        assert!(printed.iter().all(|t| t.out.is_none()));
+        for (corners, libs, outs) in [
+            (vec!["tt_n40C_1v60"], vec!["a.lib", "b.lib"], vec!["a.toml"]),
+            (vec!["tt_n40C_1v60", "tt_125C_1v95"], vec!["a.lib", "b.lib"], vec!["a.toml"]),
+            (vec![], vec![], vec![]),
+        ] {
             let error = Target::pair(names(&corners), paths(&libs), paths(&outs)).unwrap_err();
             assert!(error.contains("once for each corner"), "{error}");
         }
@@ -928,7 +940,7 @@ mod tests {
         let netlist = "tests/fixtures/stages/sky130_fd_sc_hd__inv_1.spice";
         let case = Path::new(CASES).join("audit/inv_1_tt_n40C_1v60_corners.lib");
         let scratch = std::env::temp_dir().join(format!("lastcorner-gate-later-{}", std::process::id()));
-        let second = |lib: PathBuf| Target { corner: "tt_n40C_1v60".into(), lib, out: scratch.join("second.toml") };
+        let second = |lib: PathBuf| Target { corner: "tt_n40C_1v60".into(), lib, out: Some(scratch.join("second.toml")) };
 
         let mut garbled = job(case.clone(), netlist, None);
         garbled.cache = scratch.join("cache");

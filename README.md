@@ -67,7 +67,7 @@ arc:sky130_fd_sc_hd__nand2_1/B->Y/tt_125C_1v80   left out of the written library
 
 Where one pin drives an output through arcs of two senses, the sense follows the output in the key (`S->X(positive_unate)`). `lastcorner check-pending --print` writes the rows that should stand. `make scale-check` writes every corner and then runs `lastcorner check-pending`, which fails when a left-out arc has no row, when a row stands for an arc that passes, and when a row gives other figures than its verdict. It compares the rows of the variant's own cells only. It also fails when the command of a `[[fault]]` entry of the variant's sign-off configuration names an arc (by `--cell`, `--arc` and `--corner`) that stands in the list, because a fault must damage an arc that the clean build writes.
 
-`make scale-gate` is the spot check that CI runs on the written libraries. For every cell of `SCALE_GATE_CELLS` (the characterised cells by default), each of its related pins and each of the nine target corners, `lastcorner gate` reads `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` and simulates every arc of that pin that the library holds at 13 points of its tables. These are the four grid corners, the centre, and the middle of the interval next to each corner along each axis. The centre of an axis with an odd count of points is its middle point, and with an even count the middle of its middle interval. On an axis of two points the intervals next to both ends are one interval, and a point that two rules give is simulated and counted once, so a table of 2 by 2 points is judged at 9 points and one of 2 by N at 11. An index point is compared with the entry as written, and a point between index points with the table's bilinear lookup, as OpenSTA reads it. The runs use the audit's bench with every side state of each arc, and each table takes the slowest state. Any point outside 5 % or 2 ps fails the job with the arc, table, point, both values, the error and its multiple of the bound, and a run that fails or cannot be measured fails the job too. A pin with no arc in the library at that corner has nothing to judge and passes, because `signoff/pending` lists the arcs that are left out. Each job runs in `build/VARIANT/run/gate/CELL/PIN/CORNER/`, writes every point to `build/VARIANT/gate/CELL.PIN.CORNER.toml`, and prints one line with its transients and wall time. `SCALE_GATE_JOBS=pin` makes one job of each cell and related pin instead, which moves its bench through the corners as `make fit-runs` does and writes the same files, so the device models are loaded once a pin rather than once a corner. `SCALE_GATE_LIB` names another library, with `{corner}` and `{cell}` replaced, so `make scale-gate SCALE_GATE_LIB='build/sample/scaled/level2/{corner}/{cell}.lib'` judges the level-2 fragments. `lastcorner gate --arc 'A->Y' --table cell_rise` judges one arc and table, and fails when the library does not hold that arc.
+`make scale-gate` is the spot check that CI runs on the written libraries. For every cell of `SCALE_GATE_CELLS` (the characterised cells by default), each of its related pins and each of the nine target corners, `lastcorner gate` reads `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` and simulates every arc of that pin that the library holds at 13 points of its tables. These are the four grid corners, the centre, and the middle of the interval next to each corner along each axis. The centre of an axis with an odd count of points is its middle point, and with an even count the middle of its middle interval. On an axis of two points the intervals next to both ends are one interval, and a point that two rules give is simulated and counted once, so a table of 2 by 2 points is judged at 9 points and one of 2 by N at 11. An index point is compared with the entry as written, and a point between index points with the table's bilinear lookup, as OpenSTA reads it. The runs use the audit's bench with every side state of each arc, and each table takes the slowest state. Any point outside 5 % or 2 ps fails the job with the arc, table, point, both values, the error and its multiple of the bound, and a run that fails or cannot be measured fails the job too. A pin with no arc in the library at that corner has nothing to judge and passes, because `signoff/pending` lists the arcs that are left out. Each job runs in `build/VARIANT/run/gate/CELL/PIN/CORNER/`, writes every point to `build/VARIANT/gate/CELL.PIN.CORNER.toml`, and prints one line with its transients and wall time. `SCALE_GATE_JOBS=pin` makes one job of each cell and related pin instead, which moves its bench through the corners as `make fit-runs` does and writes the same files, so the device models are loaded once a pin rather than once a corner. `SCALE_GATE_LIB` names another library, with `{corner}` and `{cell}` replaced, so `make scale-gate SCALE_GATE_LIB='build/sample/scaled/level2/{corner}/{cell}.lib'` judges the level-2 fragments. `lastcorner gate --arc 'A->Y' --table cell_rise` judges one arc and table, and fails when the library does not hold that arc. Without `--out` it prints the report of every point ahead of its verdict.
 
 `VARIANT=sample` (the default) holds the cells that CI builds. `VARIANT=full` holds all twelve cells of the design. ngspice results are cached in `build/cache/` under a hash of the deck with every included model and netlist file, the corner and the ngspice version, so a changed extraction or model file is simulated again. Each entry ends with a blake3 checksum over its key and its content. An entry that was edited, cut short or copied under another key's name stops the run with an error that names the file, and you remove that file to simulate the point again.
 
