@@ -7,10 +7,10 @@ use std::time::Duration;
 use clap::{Parser, Subcommand};
 
 use lastcorner::characterize::{cell, fit_runs, header::Corner, join, threshold};
-use lastcorner::files::refuse_overwrite;
+use lastcorner::files::{refuse_overwrite, same_file};
 use lastcorner::liberty;
 use lastcorner::model::{flow, report};
-use lastcorner::scale::{self, audit};
+use lastcorner::scale::{self, audit, gate};
 
 #[derive(Parser)]
 #[command(name = "lastcorner", version, about = "Liberty corners for sky130_fd_sc_hd from one ngspice characterisation")]
@@ -227,6 +227,44 @@ enum Command {
         cache: PathBuf,
         #[arg(long)]
         out: PathBuf,
+    },
+    /// Compare every written arc of one cell and related pin with direct runs at 13 fixed points of each table
+    ///
+    /// The points are the four grid corners, the centre, and the middle of the interval next to
+    /// each corner along each axis. The centre of an axis with an even count of points is the
+    /// middle of its middle interval. A point that two rules give is simulated and counted once.
+    /// Any point outside the limits file's bound fails the command, and so does a failed run.
+    /// Several corners can be judged on one bench, which loads the device models once. Give
+    /// --corner and --lib once for each corner, and --out once for each or not at all, in the same order.
+    Gate {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        pin: String,
+        /// Corner of the limits file, or one named by the kit's pattern
+        #[arg(long = "corner", required = true)]
+        corners: Vec<String>,
+        /// Written corner library, or a scaled fragment, of each corner
+        #[arg(long = "lib", required = true)]
+        libs: Vec<PathBuf>,
+        /// Report of every point (TOML) of each corner, printed after the summary when no --out is given
+        #[arg(long = "out")]
+        outs: Vec<PathBuf>,
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Kit Liberty that gives functions, units and thresholds
+        #[arg(long)]
+        kit_lib: PathBuf,
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        /// Judge only this arc, which every library must hold, such as 'A->Y' or 'S->X(positive_unate)'
+        #[arg(long)]
+        arc: Option<String>,
+        /// Judge only this table, such as cell_rise
+        #[arg(long)]
+        table: Option<String>,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
     },
     /// Merge audit parts into the verdicts file and the audit report
     AuditReport {
@@ -559,6 +597,37 @@ fn run(cli: Cli) -> Result<(), String> {
             let part = audit::run(&job)?;
             audit::write_part(&part, &job.out)?;
             println!("{}", audit::summary(&part));
+        }
+        Command::Gate { cell, pin, corners, libs, outs, netlist, kit_lib, limits, arc, table, cache } => {
+            let mut inputs: Vec<&Path> = libs.iter().map(PathBuf::as_path).collect();
+            inputs.extend([netlist.as_path(), kit_lib.as_path(), limits.as_path()]);
+            let reports: Vec<&Path> = outs.iter().map(PathBuf::as_path).collect();
+            refuse_overwrite(&reports, &inputs)?;
+            if let Some(k) = (1..outs.len()).find(|&k| outs[..k].iter().any(|o| same_file(o, &outs[k]))) {
+                return Err(format!("{} is named twice as --out", outs[k].display()));
+            }
+            let targets = gate::Target::pair(corners, libs, outs)?;
+            let job = gate::Job { cell, pin, netlist, kit_lib, limits, targets, arc, table, cache };
+            let mut failures = Vec::new();
+            let reports = gate::run(&job)?;
+            for (report, target) in reports.iter().zip(&job.targets) {
+                match &target.out {
+                    Some(path) => {
+                        report.write(path)?;
+                        println!("{}", report.summary());
+                    }
+                    None => println!("{}\n{}", report.to_text()?, report.summary()),
+                }
+                failures.extend(report.failure());
+            }
+            if reports.len() > 1 {
+                let transients: usize = reports.iter().map(|r| r.transients).sum();
+                let cached: usize = reports.iter().map(|r| r.cached).sum();
+                println!("{} corners on one bench: {transients} transients run, {cached} points from the cache", reports.len());
+            }
+            if !failures.is_empty() {
+                return Err(failures.join("\n"));
+            }
         }
         Command::AuditReport { parts, out_verdicts, out_report, limits, command, commit } => {
             let mut inputs: Vec<&Path> = parts.iter().map(PathBuf::as_path).collect();
