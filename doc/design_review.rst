@@ -369,11 +369,12 @@ the probe's, not this project's runs.
        instead of leaving the arc out. A CI test fails when a fault's named
        arc stands in the pending list.
      - The faults check and that CI test.
-     - Partly built. Each fault's command runs the gate strictly on its
-       named arc, table and corner. The arc of the slope-term fault, inv_1
-       A->Y at tt_n40C_1v60, is left out of the clean build (rise_transition
-       1.68 times the bound, ``reports/verdicts/sample.toml``), so that fault
-       names an arc in the pending list. The CI test is not built yet.
+     - Built. Each fault's command runs the gate strictly on its named arc,
+       table and corner, and ``make scale-check`` in CI fails when a fault's
+       arc stands in the pending list. inv_1 is left out at tt_n40C_1v60
+       (rise_transition 1.68 times the bound, ``reports/verdicts/sample.toml``),
+       so the slope-term fault names inv_1 cell_fall at tt_n40C_1v80, where
+       inv_1 is written.
    * - L4
      - The cap of 15 points would stop the sample build, and the budget
        split overruns.

@@ -24,13 +24,13 @@ The three scaling faults of the specification are patches under `tests/faults/`,
 |---|---|---|---|
 | sign of delta_P flipped | `delta_p_sign.patch` | `Device::parse` negates delta of every P fit, devices and stacks alike | inv_1 A->Y cell_rise at tt_n40C_1v95 |
 | N parameters on a rising edge | `n_for_rise.patch` | `level2::network_of` gives a rising stage the N network of its stack length, so `pfet_01v8_hvt` becomes `nfet_01v8` and `pfet_01v8_hvt_x2` becomes `nfet_01v8_x2` | inv_1 A->Y cell_rise at tt_n40C_1v95 |
-| slope term dropped | `slope_term.patch` | `Law::edge_at` leaves g out of every stage delay | inv_1 A->Y cell_fall at tt_n40C_1v60 |
+| slope term dropped | `slope_term.patch` | `Law::edge_at` leaves g out of every stage delay | inv_1 A->Y cell_fall at tt_n40C_1v80 |
 
 A fault's build is `make rescale` for its cell and corner. It rebuilds the binary, fits the residual again on the fit runs already built and scales the level-2 fragment, so the fault meets the design as a rebuild would. The stages, thresholds and fit runs are read as they are and are no prerequisites, because their own rules depend on the binary and would characterise the cell again. The output goes under `build/VARIANT/rescaled/`, so the fragments of `make scaled` and the written libraries are not touched, and each command that runs is printed.
 
     make VARIANT=sample rescale RESCALE_CELLS=inv_1 RESCALE_CORNERS=tt_n40C_1v95
 
-A fault's command runs the same `make rescale` and then `lastcorner gate` strictly on the named arc, table and corner of the rescaled fragment, and the fault is caught when the gate prints "scale gate failed". The command rescales first because the sign-off also runs it alone in a clean copy, where it must pass and where no rescaled fragment exists yet. The options `--cell`, `--arc`, `--table` and `--corner` of each command name the arc that must not stand in `signoff/pending`.
+A fault's command runs the same `make rescale` and then `lastcorner gate` strictly on the named arc, table and corner of the rescaled fragment, and the fault is caught when the gate prints "scale gate failed". The command rescales first because the sign-off also runs it alone in a clean copy, where it must pass and where no rescaled fragment exists yet. The options `--cell`, `--arc`, `--table` and `--corner` of each command name the arc that must not stand in `signoff/pending`, and `make scale-check` fails when one does. The slope-term fault names tt_n40C_1v80 and not tt_n40C_1v60, where the hand-worked test below works its entry, because the audit leaves inv_1 out at tt_n40C_1v60 (rise_transition 1.68 times the bound).
 
 `level_2_widest_slew_by_hand` in `tests/scale_hand.rs` scales inv_1 to tt_n40C_1v60 with a residual fitted on the committed fit runs, and works the cell_fall entry at 1.5 ns and 0.5 fF by hand from the fit of nfet_01v8, the stage record, both switching thresholds and the coefficients of the residual. The scaled entry must agree within 0.1 %. The test also requires the slope term to be more than a tenth of the entry, so that a scaler without it fails there.
 
