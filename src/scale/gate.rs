@@ -276,6 +276,19 @@ pub fn written_arcs(
     Ok((written, left_out))
 }
 
+/// The written and left-out arcs that --arc names, all of them without it. An arc that it
+/// names and the library leaves out is returned as the error.
+pub fn select(written: Vec<Written>, left_out: Vec<Arc>, name: Option<&ArcName>) -> Result<(Vec<Written>, Vec<Arc>), String> {
+    let Some(name) = name else {
+        return Ok((written, left_out));
+    };
+    let missing: Vec<String> = left_out.iter().filter(|a| name.matches(a)).map(label).collect();
+    if !missing.is_empty() {
+        return Err(missing.join(" and no "));
+    }
+    Ok((written.into_iter().filter(|w| name.matches(&w.arc)).collect(), Vec::new()))
+}
+
 /// One table at one point, scaled and simulated (ns)
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct PointResult {
@@ -485,23 +498,26 @@ pub fn run(job: &Job) -> Result<Vec<Report>, String> {
     if !view.inputs.contains(&job.pin) {
         return Err(format!("{kit_file}: {} is not an input of {}", job.pin, job.cell));
     }
-    let mut arcs: Vec<Arc> = view.arcs()?.into_iter().filter(|a| a.related_pin == job.pin).collect();
+    let arcs: Vec<Arc> = view.arcs()?.into_iter().filter(|a| a.related_pin == job.pin).collect();
     if arcs.is_empty() {
         return Err(format!("{kit_file}: pin {} of {} has no timing arc", job.pin, job.cell));
     }
 
     // pick the arc and table asked for
-    if let Some(text) = &job.arc {
-        let name = ArcName::parse(text)?;
-        if name.related_pin != job.pin {
-            return Err(format!("--arc {text} does not start at --pin {}", job.pin));
+    let name = match &job.arc {
+        Some(text) => {
+            let name = ArcName::parse(text)?;
+            if name.related_pin != job.pin {
+                return Err(format!("--arc {text} does not start at --pin {}", job.pin));
+            }
+            if !arcs.iter().any(|a| name.matches(a)) {
+                let all: Vec<String> = arcs.iter().map(label).collect();
+                return Err(format!("--arc {text} is no arc of {}, whose arcs of pin {} are {}", job.cell, job.pin, all.join(", ")));
+            }
+            Some(name)
         }
-        let all: Vec<String> = arcs.iter().map(label).collect();
-        arcs.retain(|a| name.matches(a));
-        if arcs.is_empty() {
-            return Err(format!("--arc {text} is no arc of {}, whose arcs of pin {} are {}", job.cell, job.pin, all.join(", ")));
-        }
-    }
+        None => None,
+    };
     let tables: Vec<&str> = match &job.table {
         Some(table) => vec![*TABLES
             .iter()
@@ -517,15 +533,8 @@ pub fn run(job: &Job) -> Result<Vec<Report>, String> {
         let file = target.lib.display().to_string();
         let library = liberty::read_own(&target.lib)?;
         let (written, left_out) = written_arcs(&library, &file, &job.cell, &arcs, &corner)?;
-        if job.arc.is_some() && !left_out.is_empty() {
-            let names: Vec<String> = left_out.iter().map(label).collect();
-            return Err(format!(
-                "scale gate: {file} holds no {} of {} at {}, so the arc asked for cannot be judged",
-                names.join(" and no "),
-                job.cell,
-                corner.name
-            ));
-        }
+        let (written, left_out) = select(written, left_out, name.as_ref())
+            .map_err(|missing| format!("scale gate: {file} holds no {missing} of {} at {}, so the arc asked for cannot be judged", job.cell, corner.name))?;
         libraries.push((corner, file, written, left_out));
     }
 
@@ -884,6 +893,35 @@ mod tests {
         // a corner library that holds other cells only
         let (written, left_out) = read_text(&text.replace(INV, "sky130_fd_sc_hd__buf_1")).unwrap();
         assert_eq!((written.len(), left_out.len()), (0, 1));
+    }
+
+    #[test]
+    fn arc_of_one_sense_is_picked_beside_the_other() {
+        eprintln!("a pin with arcs of both senses: --arc with a sense judges one, an arc left out fails only when it is named");
+        let negative = inv_arc();
+        let positive = Arc { timing_sense: "positive_unate".into(), ..inv_arc() };
+        let text = corners_case();
+        let library = liberty::parse_str(&text, "edited.lib").unwrap();
+        let arcs = [positive.clone(), negative.clone()];
+        let (written, left_out) = written_arcs(&library, "edited.lib", INV, &arcs, &Corner::from_name("tt_n40C_1v60").unwrap()).unwrap();
+        assert_eq!((written.len(), left_out.len()), (1, 1));
+
+        // the written sense alone
+        let name = ArcName::parse("A->Y(negative_unate)").unwrap();
+        let (picked, left) = select(written.clone(), left_out.clone(), Some(&name)).unwrap();
+        assert_eq!((picked.len(), left.len()), (1, 0));
+        assert_eq!(picked[0].arc, negative);
+
+        // the sense left out, and both senses
+        for named in ["A->Y(positive_unate)", "A->Y"] {
+            let error = select(written.clone(), left_out.clone(), Some(&ArcName::parse(named).unwrap())).map(|_| ()).unwrap_err();
+            eprintln!("  {named}: {error}");
+            assert_eq!(error, "A -> Y (positive_unate)");
+        }
+
+        // without --arc every arc is kept as it stands
+        let (all, left) = select(written, left_out, None).unwrap();
+        assert_eq!((all.len(), left.len()), (1, 1));
     }
 
     #[test]
