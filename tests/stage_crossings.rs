@@ -101,7 +101,10 @@ fn stage_delays_agree_with_a_second_run() {
     eprintln!("record the stages through the characteriser's bench");
     let recorded: Vec<(&str, Vec<_>)> = [("rise", Edge::Rise), ("fall", Edge::Fall)]
         .into_iter()
-        .map(|(name, edge)| (name, run.stages(slew, load, edge).unwrap().0))
+        .map(|(name, edge)| {
+            let (mut entries, chosen) = run.stages(slew, load, edge).unwrap();
+            (name, entries.swap_remove(chosen).nodes)
+        })
         .collect();
     let _ = std::fs::remove_dir_all(&scratch);
 
