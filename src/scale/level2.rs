@@ -436,6 +436,12 @@ impl Law<'_> {
             fallbacks: 0,
         };
         let last = edge.stages.last().ok_or_else(|| format!("input {} has no stages", edge.input))?;
+        let mut lasts = Vec::new();
+        for (side, chain) in chains(arc, edge_index)? {
+            lasts.push(chain.stages.last().ok_or_else(|| {
+                format!("input {}{} has no stages", edge.input, side.map_or(String::new(), |s| format!(", side state {s}")))
+            })?);
+        }
         let (mut outside, mut l) = (0, f64::NAN);
         for (i, &row) in table_rows.iter().enumerate() {
             for j in 0..columns {
@@ -447,7 +453,10 @@ impl Law<'_> {
                 scaled.delay[i][j] = point.delay;
                 scaled.slew[i][j] = point.slew;
                 scaled.calibration_delay[i][j] = edge.stages.iter().map(|s| s.delay[row][j]).sum();
-                scaled.calibration_slew[i][j] = last.slew[row][j];
+
+                // the transition table takes the slowest state's output slew, which can come
+                // from another state than the delay's stages
+                scaled.calibration_slew[i][j] = lasts.iter().map(|stage| stage.slew[row][j]).fold(last.slew[row][j], f64::max);
             }
         }
         Ok((scaled, l, outside))
@@ -751,6 +760,20 @@ mod tests {
         flipped.side_state[1].edges[0].output = "fall".into();
         let error = law.arc_edge_at(&flipped, 0, 0.1, 0.01, &file, "t.toml", "tt_n40C_1v60").unwrap_err();
         assert!(error.contains("side state B=1 of arc A -> X: a rise input gives a fall output"), "{error}");
+
+        eprintln!("at the calibration corner the transition table is the slowest state's, not the delay's");
+        let mut recorded = arc.clone();
+        recorded.edges = recorded.side_state[1].edges.clone();
+        let calibration = Law { target: Point { vdd: 1.8, theta: 298.15 }, ..law };
+        let (scaled, _, _) = calibration.scale_arc_edge(&recorded, 0, &file, "t.toml", "tt_025C_1v80").unwrap();
+        let (slower, faster) = (&recorded.side_state[0].edges[0].stages[1].slew, &recorded.side_state[1].edges[0].stages[1].slew);
+        for i in 0..3 {
+            for j in 0..2 {
+                assert!(slower[i][j] > faster[i][j]);
+                assert_eq!(scaled.calibration_slew[i][j], slower[i][j], "at {i},{j}");
+                assert!((scaled.slew[i][j] - slower[i][j]).abs() < 1e-15, "at {i},{j}");
+            }
+        }
 
         eprintln!("one side state scales the arc's own stages, as before");
         let plain = buffer();
