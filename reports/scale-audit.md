@@ -1,10 +1,10 @@
 # Scale audit
 
-`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 buf_1 mux2_1" SCALE_AUDIT_LEVELS="1 2"` at commit 52cec8cb1037 compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.
+`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 buf_1 mux2_1" SCALE_AUDIT_LEVELS="1 2"` at commit 2ff637006ac0 compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.
 
 The corners tt_000C_1v65 and tt_110C_1v85 are not in the limits file. They are neither target corners nor fit corners of the residual.
 
-The 132 jobs ran 55696 transients and read 0 points from the cache. `reports/verdicts/sample.toml` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level.
+The 132 jobs ran 0 transients and read 55638 points from the cache. `reports/verdicts/sample.toml` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level.
 
 ## Level 1
 
@@ -221,7 +221,7 @@ Misses by input slew and load over every corner, as misses of entries:
 
 ## Level 2
 
-At the target corners 97.9 % of entries hold (74317 of 75924), and 68 of 117 arc and corner pairs hold on every entry. At the off-set corners 97.9 % of entries hold (16518 of 16872), and 9 of 26 pairs hold on every entry.
+At the target corners 99.6 % of entries hold (75655 of 75924), and 86 of 117 arc and corner pairs hold on every entry. At the off-set corners 99.6 % of entries hold (16807 of 16872), and 12 of 26 pairs hold on every entry.
 
 Share of entries within the bound (%):
 
@@ -230,8 +230,8 @@ Share of entries within the bound (%):
 | a21o_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | a21o_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | a21o_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| a21o_1 | fall_transition | 99.4 | 96.5 | 99.7 | 100.0 | 100.0 | 98.4 | 100.0 | 100.0 | 98.7 | 100.0 | 98.4 |
-| a21o_1 | all four | 99.8 | 99.1 | 99.9 | 100.0 | 100.0 | 99.6 | 100.0 | 100.0 | 99.7 | 100.0 | 99.6 |
+| a21o_1 | fall_transition | 100.0 | 97.1 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| a21o_1 | all four | 100.0 | 99.3 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | buf_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | buf_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | buf_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
@@ -244,9 +244,9 @@ Share of entries within the bound (%):
 | inv_1 | all four | 99.8 | 97.8 | 99.8 | 100.0 | 100.0 | 99.2 | 100.0 | 100.0 | 98.5 | 99.1 | 99.4 |
 | mux2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | mux2_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| mux2_1 | rise_transition | 84.5 | 85.8 | 84.8 | 84.5 | 85.0 | 84.5 | 84.5 | 84.5 | 84.5 | 85.0 | 84.5 |
-| mux2_1 | fall_transition | 79.0 | 66.0 | 76.0 | 78.2 | 71.8 | 79.8 | 76.5 | 77.8 | 77.5 | 74.5 | 79.5 |
-| mux2_1 | all four | 90.9 | 87.9 | 90.2 | 90.7 | 89.2 | 91.1 | 90.2 | 90.6 | 90.5 | 89.9 | 91.0 |
+| mux2_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| mux2_1 | fall_transition | 100.0 | 86.8 | 98.0 | 100.0 | 95.0 | 100.0 | 98.0 | 100.0 | 98.2 | 94.5 | 100.0 |
+| mux2_1 | all four | 100.0 | 96.7 | 99.5 | 100.0 | 98.8 | 100.0 | 99.5 | 100.0 | 99.6 | 98.6 | 100.0 |
 | nand2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nand2_1 | cell_fall | 99.8 | 100.0 | 99.2 | 100.0 | 100.0 | 98.3 | 100.0 | 100.0 | 97.7 | 99.1 | 98.1 |
 | nand2_1 | rise_transition | 100.0 | 91.9 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.8 | 100.0 | 100.0 |
@@ -264,11 +264,11 @@ Arcs that hold on every entry, by corner:
 |---|---|---|---|
 | a21o_1 | A1 -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
 | a21o_1 | A2 -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
-| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65 | fall_transition at tt_125C_1v95, 1.093650821 ns and 6.15 fF: 74.13 ps against 69.29 ps (+7.0 %, 1.40 times the bound) |
+| a21o_1 | B1 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.2820312533 ns and 3.28 fF: 42.13 ps against 45.40 ps (-7.2 %, 1.44 times the bound) |
 | buf_1 | A -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
 | inv_1 | A -> Y (negative_unate) | tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | cell_fall at tt_000C_1v65, 1.5 ns and 0.50 fF: 49.49 ps against 55.22 ps (-10.4 %, 2.08 times the bound) |
-| mux2_1 | A0 -> X (positive_unate) | none | rise_transition at tt_125C_1v80, 1.5 ns and 0.50 fF: 81.73 ps against 67.49 ps (+21.1 %, 4.22 times the bound) |
-| mux2_1 | A1 -> X (positive_unate) | none | rise_transition at tt_125C_1v80, 1.5 ns and 0.50 fF: 82.41 ps against 67.63 ps (+21.8 %, 4.37 times the bound) |
+| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 1.093650821 ns and 6.15 fF: 101.94 ps against 95.84 ps (+6.4 %, 1.27 times the bound) |
+| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 1.093650821 ns and 6.15 fF: 101.85 ps against 95.61 ps (+6.5 %, 1.31 times the bound) |
 | mux2_1 | S -> X (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_125C_1v80, tt_025C_1v95, tt_125C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.01 ns and 0.94 fF: 46.71 ps against 57.55 ps (-18.8 %, 3.77 times the bound) |
 | mux2_1 | S -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_110C_1v85 | fall_transition at tt_125C_1v95, 0.2820312533 ns and 0.94 fF: 48.17 ps against 45.46 ps (+6.0 %, 1.19 times the bound) |
 | nand2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 11.50 fF: 306.01 ps against 282.96 ps (+8.1 %, 1.63 times the bound) |
@@ -280,12 +280,7 @@ Arc and corner pairs that miss, each with its worst entry:
 
 | cell | arc | corner | table | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21o_1 | B1 -> X (positive_unate) | tt_100C_1v80 | fall_transition | 1.093650821 | 6.15 | 78.14 | 73.92 | +5.7 % | 1.14 |
-| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | 0.2187394292 | 3.28 | 42.26 | 45.36 | -6.8 % | 1.37 |
-| a21o_1 | B1 -> X (positive_unate) | tt_025C_1v60 | fall_transition | 1.5 | 6.15 | 92.08 | 87.65 | +5.0 % | 1.01 |
-| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v80 | fall_transition | 1.093650821 | 6.15 | 79.54 | 74.49 | +6.8 % | 1.36 |
-| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v95 | fall_transition | 1.093650821 | 6.15 | 74.13 | 69.29 | +7.0 % | 1.40 |
-| a21o_1 | B1 -> X (positive_unate) | tt_110C_1v85 | fall_transition | 1.093650821 | 6.15 | 76.86 | 71.99 | +6.8 % | 1.35 |
+| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | 0.2820312533 | 3.28 | 42.13 | 45.40 | -7.2 % | 1.44 |
 | inv_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 1.34 | 19.43 | 21.83 | -11.0 % | 1.20 |
 | inv_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 11.51 | 303.65 | 280.14 | +8.4 % | 1.68 |
 | inv_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 67.72 | 73.99 | -8.5 % | 1.69 |
@@ -293,28 +288,12 @@ Arc and corner pairs that miss, each with its worst entry:
 | inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 1.34 | -9.99 | -7.15 | -39.7 % | 1.42 |
 | inv_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 49.49 | 55.22 | -10.4 % | 2.08 |
 | inv_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 1.34 | 7.49 | 10.97 | -31.7 % | 1.74 |
-| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80 | rise_transition | 1.5 | 0.50 | 80.46 | 67.28 | +19.6 % | 3.92 |
-| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.093650821 | 0.50 | 65.07 | 53.88 | +20.8 % | 4.15 |
-| mux2_1 | A0 -> X (positive_unate) | tt_025C_1v60 | rise_transition | 1.093650821 | 0.50 | 74.66 | 62.12 | +20.2 % | 4.04 |
-| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v60 | fall_transition | 1.093650821 | 11.51 | 185.37 | 157.93 | +17.4 % | 3.47 |
-| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.093650821 | 0.50 | 60.90 | 50.98 | +19.4 % | 3.89 |
-| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v80 | rise_transition | 1.5 | 0.50 | 81.73 | 67.49 | +21.1 % | 4.22 |
-| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v95 | rise_transition | 1.093650821 | 0.50 | 58.28 | 48.95 | +19.1 % | 3.81 |
-| mux2_1 | A0 -> X (positive_unate) | tt_025C_1v95 | rise_transition | 1.093650821 | 0.50 | 61.11 | 51.59 | +18.5 % | 3.69 |
-| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | rise_transition | 1.093650821 | 0.94 | 69.35 | 57.78 | +20.0 % | 4.01 |
-| mux2_1 | A0 -> X (positive_unate) | tt_000C_1v65 | rise_transition | 1.093650821 | 0.50 | 69.64 | 57.77 | +20.5 % | 4.11 |
-| mux2_1 | A0 -> X (positive_unate) | tt_110C_1v85 | rise_transition | 1.5 | 0.50 | 77.06 | 63.85 | +20.7 % | 4.14 |
-| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80 | rise_transition | 1.5 | 0.50 | 81.10 | 67.46 | +20.2 % | 4.05 |
-| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.093650821 | 0.50 | 65.33 | 53.85 | +21.3 % | 4.26 |
-| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v60 | rise_transition | 1.5 | 0.50 | 87.13 | 72.13 | +20.8 % | 4.16 |
-| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v60 | fall_transition | 1.093650821 | 11.51 | 188.63 | 160.05 | +17.9 % | 3.57 |
-| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.093650821 | 0.50 | 61.15 | 50.99 | +19.9 % | 3.99 |
-| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v80 | rise_transition | 1.5 | 0.50 | 82.41 | 67.63 | +21.8 % | 4.37 |
-| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v95 | rise_transition | 1.093650821 | 0.50 | 58.53 | 48.93 | +19.6 % | 3.92 |
-| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v95 | rise_transition | 1.093650821 | 0.50 | 61.43 | 51.66 | +18.9 % | 3.78 |
-| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v95 | rise_transition | 1.093650821 | 0.94 | 69.82 | 57.85 | +20.7 % | 4.14 |
-| mux2_1 | A1 -> X (positive_unate) | tt_000C_1v65 | rise_transition | 1.093650821 | 0.50 | 69.99 | 57.80 | +21.1 % | 4.22 |
-| mux2_1 | A1 -> X (positive_unate) | tt_110C_1v85 | rise_transition | 1.5 | 0.50 | 77.64 | 64.04 | +21.2 % | 4.25 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | 1.093650821 | 6.15 | 101.94 | 95.84 | +6.4 % | 1.27 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | fall_transition | 0.2820312533 | 0.50 | 45.29 | 42.66 | +6.2 % | 1.23 |
+| mux2_1 | A0 -> X (positive_unate) | tt_000C_1v65 | fall_transition | 0.7493836704 | 3.28 | 78.01 | 74.29 | +5.0 % | 1.00 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | 1.093650821 | 6.15 | 101.85 | 95.61 | +6.5 % | 1.31 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v95 | fall_transition | 0.2820312533 | 0.50 | 45.33 | 42.61 | +6.4 % | 1.28 |
+| mux2_1 | A1 -> X (positive_unate) | tt_000C_1v65 | fall_transition | 0.7493836704 | 0.50 | 56.50 | 53.68 | +5.2 % | 1.05 |
 | mux2_1 | S -> X (negative_unate) | tt_n40C_1v60 | fall_transition | 0.01 | 0.94 | 46.71 | 57.55 | -18.8 % | 3.77 |
 | mux2_1 | S -> X (negative_unate) | tt_025C_1v60 | fall_transition | 0.7493836704 | 1.75 | 67.44 | 63.60 | +6.0 % | 1.21 |
 | mux2_1 | S -> X (negative_unate) | tt_n40C_1v80 | fall_transition | 0.08130131637 | 0.94 | 41.15 | 45.47 | -9.5 % | 1.90 |
@@ -351,6 +330,6 @@ Misses by input slew and load over every corner, as misses of entries:
 
 | input slew | load below 3.3 fF | 3.3 fF to 20 fF | above 20 fF |
 |---|---|---|---|
-| up to 80 ps | 181 of 9108 (2.0 %) | 135 of 7436 (1.8 %) | 95 of 9020 (1.1 %) |
-| 80 ps to 0.5 ns | 362 of 13508 (2.7 %) | 189 of 11396 (1.7 %) | 132 of 13332 (1.0 %) |
-| above 0.5 ns | 516 of 10252 (5.0 %) | 208 of 8712 (2.4 %) | 143 of 10032 (1.4 %) |
+| up to 80 ps | 34 of 9108 (0.4 %) | 3 of 7436 (0.0 %) | 3 of 9020 (0.0 %) |
+| 80 ps to 0.5 ns | 62 of 13508 (0.5 %) | 13 of 11396 (0.1 %) | 5 of 13332 (0.0 %) |
+| above 0.5 ns | 134 of 10252 (1.3 %) | 66 of 8712 (0.8 %) | 14 of 10032 (0.1 %) |
