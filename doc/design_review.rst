@@ -329,11 +329,12 @@ the probe's, not this project's runs.
        check.
      - Partly built. The fit runs span each arc's index range and add a
        block of slow inputs into light loads, and the stage records run
-       from 5 ps to 2 ns. The audit of inv_1, buf_1 and nand2_1 found
-       level 2 within the bound on 99.6 % of entries at the nine target
-       corners and 22 of 36 arc and corner pairs on every entry
-       (``reports/scale-audit.md``, run of commit d506a34). The gate and
-       the timed path are not built yet.
+       from 5 ps to 2 ns. The audit of the six path cells found level 2
+       within the bound on 99.6 % of entries at the nine target corners
+       and 86 of 117 arc and corner pairs on every entry
+       (``reports/scale-audit.md``, run of commit 2ff6370), and those 86
+       are written. The gate is built and runs in CI. The timed path is
+       not built yet.
    * - L2
      - The residual was made weaker so that a fault shows.
      - high
@@ -412,11 +413,13 @@ the probe's, not this project's runs.
        as a spot check.
      - ``reports/verdicts/VARIANT.toml`` against the build in CI, and the
        gate.
-     - Partly built. ``make scale-audit`` writes the verdicts with a blake3
-       hash of each arc's values as written, and
-       ``reports/verdicts/sample.toml`` holds those of inv_1, buf_1 and
-       nand2_1 for both levels. The check of the hashes in CI and the gate
-       are not built yet.
+     - Built. ``make scale-audit`` writes the verdicts with a blake3 hash
+       of each arc's values as written, and ``reports/verdicts/sample.toml``
+       holds those of the six path cells for both levels. In CI ``make
+       scale-check`` writes each corner only from arcs whose hash equals
+       their verdict's and compares the arc rows of the pending list with
+       the verdicts, and ``make scale-gate`` judges every written arc at
+       its 13 points.
 
 Cases from a second review
 ==========================

@@ -111,22 +111,42 @@ A run of `cargo test --release --test threshold -- --include-ignored` at commit 
 | each buf_1 stage at tt_025C_1v80 against an inverter of its own devices | 0.80315 V, 5.6282 uA | 0.80315 V, 5.6283 uA | +0.001 mV, -0.002 % |
 | inv_1 I_M at tt_025C_1v80 and tt_n40C_1v60 against the architecture | 6.9097 uA, 0.3350 uA, ratio 20.62 | 6.9 uA, 0.33 uA, ratio 20.91 | +0.14 %, +1.52 %, -1.36 % |
 
-## Level-2 scaling of inv_1, buf_1 and nand2_1
+## Level-2 scaling of the six path cells
 
-`make scale-audit` compared every entry of the four tables of each arc, scaled to each corner by both levels, with direct ngspice runs of the extracted netlist at that corner. `reports/scale-audit.md` gives the share of each table at each corner and where the misses sit, and `reports/verdicts/sample.toml` the verdict, worst entry and hash of every arc, corner and level. Both were written by the run of commit d506a34, which read its 20,548 direct points from the cache of two earlier runs of `make scale-audit` on the same machine (17,033 transients on the grids of 15 points an axis, then 3,498 for the points that the grids of 24 points added).
+`make scale-audit` compared every entry of the four tables of each arc, scaled to each corner by both levels, with direct ngspice runs of the extracted netlist at that corner, with every side state that the arc allows and each table taking the slowest. `reports/scale-audit.md` and `reports/verdicts/sample.toml` were written by the run of commit 2ff6370. It read its 55,638 direct points from the cache of the run of commit 52cec8c, which simulated them (55,696 transients in 31 minutes on 8 cores) from an empty cache on the same machine. The two commits differ only in how the scaler writes a transition table, so the direct runs are the same.
 
 | | level 1 | level 2 |
 |---|---|---|
-| entries within 5 % or 2 ps at the nine target corners | 66.3 % (22,286 of 33,624) | 99.6 % (33,493 of 33,624) |
-| entries within the bound at tt_000C_1v65 and tt_110C_1v85 | 65.6 % | 99.6 % |
-| arc and corner pairs that hold on every entry, target corners | 0 of 36 | 22 of 36 |
-| arc and corner pairs that hold on every entry, off-set corners | 0 of 8 | 2 of 8 |
+| entries within 5 % or 2 ps at the nine target corners | 67.0 % (50,871 of 75,924) | 99.6 % (75,655 of 75,924) |
+| entries within the bound at tt_000C_1v65 and tt_110C_1v85 | 66.4 % | 99.6 % |
+| arc and corner pairs that hold on every entry, target corners | 0 of 117 | 86 of 117 |
+| arc and corner pairs that hold on every entry, off-set corners | 0 of 26 | 12 of 26 |
 
-Under level 2 buf_1 holds every entry at all eleven corners. inv_1 holds at tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95 and tt_025C_1v95, and misses elsewhere by at most 2.08 times the bound (cell_fall at tt_000C_1v65, 1.5 ns and 0.50 fF: 49.49 ps against 55.22 ps). nand2_1 A holds at five target corners and nand2_1 B at four, and their worst entries miss by 1.63 times (A, rise_transition at tt_n40C_1v60, 0.92 ns and 11.5 fF) and 2.15 times (B, cell_fall at tt_110C_1v85, 1.5 ns and 0.94 fF). Over all eleven corners the misses of level 2 sit at inputs slower than 0.5 ns (139 of 13,332 such entries), at inputs from 80 ps to 0.5 ns (18 of 16,544) and at inputs up to 80 ps (7 of 11,220). Level 1 misses 7,806 of the same 13,332 slow-input entries, because there the output follows the stage's switching threshold.
+The 13 arcs (mux2_1 S counts once for each sense) by the nine target corners give 117 pairs. `make scale` writes the 86 that hold, and each of the other 31 stands in `signoff/pending` with its worst entry. A number in the table below is that entry's error in multiples of the bound.
 
-The residual fits reach their own fit points on every table of buf_1 and on all but three tables: rise_transition of inv_1 and of nand2_1 A and B each leave 2 of their 306 points just outside the bound at tt_130C_2v00, 0.127 ns and 2.05 fF (inv_1 47.08 ps against 49.79 ps, nand2_1 B 54.18 ps against 57.19 ps, 1.05 times the bound). They stand in `signoff/pending`.
+| cell | arc | tt_100C_1v80 | tt_n40C_1v60 | tt_025C_1v60 | tt_125C_1v60 | tt_n40C_1v80 | tt_125C_1v80 | tt_n40C_1v95 | tt_025C_1v95 | tt_125C_1v95 | written |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A -> Y | 1.20 | 1.68 | 1.69 | yes | yes | 1.88 | yes | yes | 1.42 | 4 |
+| nand2_1 | A -> Y | yes | 1.63 | 1.21 | yes | yes | 1.25 | yes | yes | 1.34 | 5 |
+| nand2_1 | B -> Y | 1.00 | 1.36 | 1.45 | yes | yes | 1.80 | yes | yes | 2.07 | 4 |
+| nor2_1 | A -> Y | yes | yes | 1.01 | yes | yes | 1.21 | yes | yes | 1.45 | 6 |
+| nor2_1 | B -> Y | yes | 1.50 | 1.32 | yes | yes | 1.42 | yes | yes | 1.16 | 5 |
+| a21o_1 | A1 -> X | yes | yes | yes | yes | yes | yes | yes | yes | yes | 9 |
+| a21o_1 | A2 -> X | yes | yes | yes | yes | yes | yes | yes | yes | yes | 9 |
+| a21o_1 | B1 -> X | yes | 1.44 | yes | yes | yes | yes | yes | yes | yes | 8 |
+| buf_1 | A -> X | yes | yes | yes | yes | yes | yes | yes | yes | yes | 9 |
+| mux2_1 | A0 -> X | yes | 1.27 | yes | yes | yes | yes | yes | yes | 1.23 | 7 |
+| mux2_1 | A1 -> X | yes | 1.31 | yes | yes | yes | yes | yes | yes | 1.28 | 7 |
+| mux2_1 | S -> X, negative_unate | yes | 3.77 | 1.21 | yes | 1.90 | yes | 1.30 | yes | yes | 5 |
+| mux2_1 | S -> X, positive_unate | yes | yes | yes | yes | yes | yes | yes | yes | 1.19 | 8 |
 
-In the scaled fragments of that run inv_1 and nand2_1, whose arcs have one stage, read every stage entry inside its records, which run from 5 ps to 2 ns. buf_1 read 20 to 48 of its 400 stage entries a corner (two stages by 200 table entries) outside its records, as the report of each fragment counts (`build/sample/scaled/level2/CORNER/CELL.lib.report`). The fit runs are 612 transients an arc with one side state. A direct characterisation of the nine target corners on the same grids takes 5,508 transients for inv_1 (18 by 17 points), 1,800 for buf_1 and 5,184 and 4,320 for nand2_1 A and B, so the fit costs 11 %, 34 %, 12 % and 14 % of it. The gate of issue 11 is not built, so its runs are not counted here. `tests/scale_level2.rs` compares level 2 of inv_1 with direct ngspice at the grid's four corners and centre: at tt_n40C_1v95 every entry holds, and at tt_n40C_1v60 level 1 misses 8 of 20 and level 2 misses 1 (rise_transition at 1.5 ns and 141.5 fF, 2054.26 ps against 2172.83 ps), a listed miss.
+The single-stage arcs of inv_1, nand2_1 and nor2_1 miss at the slowest inputs into the lightest loads, where cell_fall crosses zero (inv_1 cell_fall at tt_125C_1v80, 1.5 ns and 1.34 fF: 26.08 ps against 29.84 ps), and on rise_transition at tt_n40C_1v60 near 0.92 ns and 11.5 fF (+8 %). The two-stage arcs of a21o_1 B1 and mux2_1 A0 and A1 miss on fall_transition at tt_n40C_1v60 (+6.4 % to +7.2 %), and mux2_1 S with a falling output misses by 3.77 times at tt_n40C_1v60 at the fastest input (46.71 ps against 57.55 ps), where its residual also misses 17 of its own 306 fit points. buf_1, a21o_1 A1 and A2 hold every entry at all eleven corners.
+
+The first audit of commit 52cec8c wrote 68 of the 117 pairs. Its scaler moved each entry of a transition table by the ratio of the delay's own stages, which for an arc with several side states is another state than the one the table takes. mux2_1 A0 and A1 then missed at every corner (rise_transition at tt_100C_1v80, 1.5 ns and 0.5 fF: 80.46 ps against 67.28 ps) and a21o_1 B1 at six. The scaler now starts each transition entry from the slowest state's slew, which is the table's own value.
+
+The residual fits reach their own fit points on every table but five: rise_transition (fall input) of inv_1, nand2_1 A and B and nor2_1 B leave 2 or 3 of their 306 points outside the bound at tt_130C_2v00 and 0.127 ns (worst nor2_1 B, 1.51 times), and fall_transition of mux2_1 S with a falling output leaves 17 (worst 1.83 times at tt_n45C_1v55). `make residuals` keeps and marks them, and they stand under their cells in `signoff/pending`.
+
+The fit runs made 613 to 622 transients an arc and side state, 10,461 for the six cells, in the build of commit 2ea0f22 on 8 cores. The 55,696 transients of the whole-table audit at eleven corners are about the cost of a direct characterisation of those corners on the same grids.
 
 ## Scaling faults
 
