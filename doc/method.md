@@ -2,13 +2,15 @@
 
 ## Level-2 scaling
 
-Level 2 scales each arc stage by stage, like level 1, and adds what level 1 lacks. You build it for a cell with `make thresholds fit-runs residuals` and get its scaled fragments with `make scaled`, which writes `build/VARIANT/scaled/level2/CORNER/CELL.lib` beside the level-1 fragments under `level1/`. Neither level is written into a signed-off library yet.
+Level 2 scales each arc stage by stage, like level 1, and adds what level 1 lacks. You build it for a cell with `make thresholds fit-runs residuals` and get its scaled fragments with `make scaled`, which writes `build/VARIANT/scaled/level2/CORNER/CELL.lib` beside the level-1 fragments under `level1/`. `make scale` writes the corner libraries from the level-2 fragments, with the arcs whose audit verdict passed. Level 1 stays as the paper's reference and writes no library.
 
 A stage with input ramp tau' (its 20-80 % slew over 0.6) at the target gets
 
 d' = Der * d(tau' / Der, C) + g(V_M', V', tau') - g(V_M, V_nom, tau'), s' = Der * s(tau' / Der, C)
 
 where g = sigma * tau * (V_M / V - 1/2), sigma is +1 for a rising stage input and -1 for a falling one, and Der is equation 7 for the stage's own pull network (`nfet_01v8`, `nfet_01v8_x2`, `pfet_01v8_hvt` and so on, as the characteriser records it, fitted as a device is, see `doc/device-fits.md`). d and s are read from the stage's calibration record along its own input ramp at the same load: the arc's input slew for the first stage, and the slew of the stage before for a later one. The records run from 5 ps to 2 ns in input slew, past the written table, so that time scaling reads inside them. A later stage asked for a ramp faster than any it was given at calibration takes its fastest record, because its delay flattens there. Where the ramps into a later stage fall at the fastest arc inputs, only the points whose ramps rise toward the slowest one are read. The scaler counts every stage entry read outside its records and prints the count.
+
+An arc without `when` holds the slowest of the side states that its function allows, such as the three levels of A1 and A2 that leave a21o_1 B1 in control. The characteriser records the stages of each such state beside the stages of the slowest one (`side_state` in the stages file), and the switching thresholds are swept for each state. Level 2 scales every state with its own stages and thresholds, and each table takes the slowest state at each entry, so the delay and the transition of one entry can come from different states. A transition entry starts from the slowest state's output slew at calibration, which is the table's own value. The residual takes l of the state with the largest l, whose crossover current falls most.
 
 Equation 5 splits a stage delay into a slope term, tau_in / (alpha + 1) * ((alpha - 1) / 2 + V_eff / V), and an output term. The slope term is the time that the input ramp takes from its 50 % point to the input voltage at which the stage switches. In level 2 that voltage is the stage's own switching threshold V_M from the DC sweep, so the threshold term g(V_M', V', tau') - g(V_M, V_nom, tau') is the slope term of level 2 and carries its move from the calibration corner to the target. Der * d(tau' / Der, C) holds the output term together with the part of the input ramp that scales with the pull network. The slope-term fault below drops g at the target and at calibration alike.
 
@@ -18,7 +20,7 @@ The fit runs are transients of the extracted cell at 1.55, 1.70 and 2.00 V by -4
 
 ## Scaling faults
 
-The three scaling faults of the specification are patches under `tests/faults/`, each planted by the sign-off in a copy of the project through a `[[fault]]` entry of `signoff/lastcorner-sample.toml`. Every patch begins with lines that say it is a deliberate test bug and what it breaks.
+The three scaling faults of the specification are patches under `tests/faults/`, each planted by the sign-off in a copy of the project through a `[[fault]]` entry of `signoff/lastcorner-sample.toml` and of `signoff/lastcorner.toml`. Every patch begins with lines that say it is a deliberate test bug and what it breaks.
 
 | fault | patch | what the patch changes | named arc, table and corner |
 |---|---|---|---|
