@@ -285,6 +285,7 @@ fn level_2_widest_slew_by_hand() {
         "t^2" => t * t,
         "l" => l,
         "l*v" => l * v,
+        "l^2" => l * l,
         other => panic!("corner term {other}"),
     };
     let mut r = 0.0;

@@ -6,7 +6,7 @@ use crate::characterize::threshold::ThresholdFile;
 use crate::scale::device::KELVIN;
 use crate::scale::level2::{Law, Networks};
 use crate::scale::measure::Limits;
-use crate::scale::residual::{Basis, FitEntry, FitPoint, Residual};
+use crate::scale::residual::{Basis, CornerTerm, FitEntry, FitPoint, Residual};
 use crate::scale::stage::Point;
 
 /// Tables of one input edge: the delay and the slew of its output edge
@@ -30,6 +30,8 @@ pub struct ArcFit<'a> {
     pub basis: &'a Basis,
     /// Wider basis for a table that the first cannot fit
     pub wider: Option<&'a Basis>,
+    /// Corner terms that a delay table adds to either basis
+    pub delay_terms: &'a [CornerTerm],
 }
 
 /// Fit points of one edge's delay and slew tables: ngspice against the law without residual
@@ -79,17 +81,22 @@ pub fn fit_arc(fit: &ArcFit, arc: &ArcStages, runs: &[FitRun]) -> Result<(Vec<Fi
     for (edge_index, edge) in arc.edges.iter().enumerate() {
         let (delay_table, slew_table) = tables_of(edge)?;
         let (delays, slews) = fit_points(fit, arc, edge_index, runs)?;
-        for (table, points) in [(delay_table, delays), (slew_table, slews)] {
+
+        // bases of the delay table
+        let delay_basis = fit.basis.with_corner_terms(fit.delay_terms);
+        let delay_wider = fit.wider.map(|wider| wider.with_corner_terms(fit.delay_terms));
+        let tables = [(delay_table, delays, &delay_basis, delay_wider.as_ref()), (slew_table, slews, fit.basis, fit.wider)];
+        for (table, points, basis, wider) in tables {
             let label = format!(
                 "{} from {} ({}), {} input, {table}",
                 arc.output, arc.related_pin, arc.timing_sense, edge.input
             );
-            let mut residual = Residual::solve(&points, fit.basis, fit.limits, &label)?;
+            let mut residual = Residual::solve(&points, basis, fit.limits, &label)?;
             let mut reports = residual.reports(&points);
             let mut checked = crate::scale::residual::check_reports(&reports, fit.limits, &label);
 
             // take the cubic terms only where the quadratic basis misses its own points
-            if let (Err(_), Some(wider)) = (&checked, fit.wider) {
+            if let (Err(_), Some(wider)) = (&checked, wider) {
                 residual = Residual::solve(&points, wider, fit.limits, &label)?;
                 reports = residual.reports(&points);
                 checked = crate::scale::residual::check_reports(&reports, fit.limits, &label);
@@ -232,6 +239,7 @@ pub fn run(job: &Job) -> Result<String, String> {
             limits: &limits,
             basis: &basis,
             wider: job.cubic.then_some(&wider),
+            delay_terms: &CornerTerm::DELAY,
         };
         let (entries, missed) = fit_arc(&fit, arc, &found.run).map_err(|e| format!("{runs_file}: {name}: {e}"))?;
         for entry in &entries {
@@ -346,6 +354,10 @@ mod tests {
     }
 
     fn fit(runs: &[FitRun], wider: bool) -> (Vec<FitEntry>, Vec<String>) {
+        fit_with(runs, wider, &[])
+    }
+
+    fn fit_with(runs: &[FitRun], wider: bool, delay_terms: &[CornerTerm]) -> (Vec<FitEntry>, Vec<String>) {
         let networks = networks();
         let sweeps = sweeps();
         let limits = limits();
@@ -359,6 +371,7 @@ mod tests {
             limits: &limits,
             basis: &basis,
             wider: wider.then_some(&cubic),
+            delay_terms,
         };
         fit_arc(&fit, &buffer(), runs).unwrap()
     }
@@ -408,6 +421,34 @@ mod tests {
     }
 
     #[test]
+    fn delay_tables_alone_take_the_delay_terms() {
+        eprintln!("an extra delay of 3 ps * S/ns * l^2 comes back through the delay basis");
+        let extra = |slew: f64, _: f64, vdd: f64, temp: f64| {
+            let l = (3.0 * (1.8 - vdd) - 0.012 * (temp - 25.0)).exp() - 1.0;
+            0.003 * slew * l * l
+        };
+        let (entries, misses) = fit_with(&runs(extra), true, &CornerTerm::DELAY);
+        assert!(misses.is_empty(), "{misses:?}");
+        let basis = |table: &str| entries.iter().find(|e| e.table == table).unwrap().residual.basis.clone();
+        assert_eq!(basis("cell_rise").psi.last(), Some(&CornerTerm::Current2));
+        assert_eq!((basis("cell_rise").size(), basis("rise_transition").size()), (48, 42));
+
+        // off the fit corners at 1.62 V and 95 C
+        let arc = buffer();
+        let l = (3.0f64 * (1.8 - 1.62) - 0.012 * (95.0 - 25.0)).exp() - 1.0;
+        let value = residual_at(&entries, &arc, &arc.edges[0], "cell_rise", 0.3, 0.005, 1.62, 95.0, l).unwrap();
+        let hand = 0.003 * 0.3 * l * l;
+        eprintln!("  residual {:.6} ps against {:.6} ps by hand", value * 1e3, hand * 1e3);
+        assert!((value - hand).abs() < 1e-9);
+
+        // the common basis alone cannot follow l^2 over the fit corners
+        let (entries, _) = fit(&runs(extra), true);
+        let value = residual_at(&entries, &arc, &arc.edges[0], "cell_rise", 0.3, 0.005, 1.62, 95.0, l).unwrap();
+        eprintln!("  without l^2: {:.6} ps", value * 1e3);
+        assert!((value - hand).abs() > 1e-6);
+    }
+
+    #[test]
     fn garbled_runs_fail() {
         eprintln!("a run at a corner without sweeps and a table name off the list fail");
         let mut bad = runs(|_, _, _, _| 0.0);
@@ -425,6 +466,7 @@ mod tests {
             limits: &limits,
             basis: &basis,
             wider: None,
+            delay_terms: &[],
         };
         let error = fit_arc(&fit, &buffer(), &bad).unwrap_err();
         assert!(error.contains("no sweep at tt_099C_1v99"), "{error}");

@@ -101,10 +101,23 @@ pub enum CornerTerm {
     Temperature2,
     Current,
     CurrentSupply,
+    Current2,
 }
 
 impl CornerTerm {
-    pub const ALL: [CornerTerm; 7] = [
+    pub const ALL: [CornerTerm; 8] = [
+        CornerTerm::Supply,
+        CornerTerm::Temperature,
+        CornerTerm::SupplyTemperature,
+        CornerTerm::Supply2,
+        CornerTerm::Temperature2,
+        CornerTerm::Current,
+        CornerTerm::CurrentSupply,
+        CornerTerm::Current2,
+    ];
+
+    /// Corner terms of every table
+    pub const COMMON: [CornerTerm; 7] = [
         CornerTerm::Supply,
         CornerTerm::Temperature,
         CornerTerm::SupplyTemperature,
@@ -113,6 +126,12 @@ impl CornerTerm {
         CornerTerm::Current,
         CornerTerm::CurrentSupply,
     ];
+
+    /// Terms that a delay table adds to the common ones. A slow input into a light
+    /// load switches the last stage only once its input has passed V_M by the
+    /// overdrive that the load current needs, and that overdrive grows faster than
+    /// l where the crossover current is low, so the delay takes l^2 as well.
+    pub const DELAY: [CornerTerm; 1] = [CornerTerm::Current2];
 
     pub fn name(self) -> &'static str {
         match self {
@@ -123,6 +142,7 @@ impl CornerTerm {
             CornerTerm::Temperature2 => "t^2",
             CornerTerm::Current => "l",
             CornerTerm::CurrentSupply => "l*v",
+            CornerTerm::Current2 => "l^2",
         }
     }
 
@@ -139,6 +159,7 @@ impl CornerTerm {
             CornerTerm::Temperature2 => t * t,
             CornerTerm::Current => l,
             CornerTerm::CurrentSupply => l * v,
+            CornerTerm::Current2 => l * l,
         }
     }
 }
@@ -166,10 +187,21 @@ pub struct Basis {
 }
 
 impl Basis {
-    /// Six slew and load terms, with the three cubic ones on request, by the seven corner terms
+    /// Six slew and load terms, with the three cubic ones on request, by the seven common corner terms
     pub fn new(cubic: bool) -> Basis {
         let count = if cubic { 9 } else { 6 };
-        Basis { phi: SlewLoadTerm::ALL[..count].to_vec(), psi: CornerTerm::ALL.to_vec() }
+        Basis { phi: SlewLoadTerm::ALL[..count].to_vec(), psi: CornerTerm::COMMON.to_vec() }
+    }
+
+    /// The same slew and load terms by more corner terms, each taken once
+    pub fn with_corner_terms(&self, extra: &[CornerTerm]) -> Basis {
+        let mut psi = self.psi.clone();
+        for term in extra {
+            if !psi.contains(term) {
+                psi.push(*term);
+            }
+        }
+        Basis { phi: self.phi.clone(), psi }
     }
 
     /// Number of coefficients
@@ -1023,8 +1055,9 @@ mod tests {
     #[test]
     fn fit_recovers_known_coefficients() {
         let limits = signoff_limits();
-        for cubic in [false, true] {
-            let basis = Basis::new(cubic);
+        let bases = [false, true].map(Basis::new);
+        let delay_bases = [false, true].map(|cubic| Basis::new(cubic).with_corner_terms(&CornerTerm::DELAY));
+        for basis in bases.into_iter().chain(delay_bases) {
             let truth = residual_of(&basis, known(&basis));
             let points = grid(&truth, |_| 0.0);
             eprintln!("fit {} coefficients to {} exact points", basis.size(), points.len());
@@ -1044,7 +1077,10 @@ mod tests {
                 "  conditioning {:.3e}, largest coefficient error {worst_relative:.2e} relative, largest point error {worst_ps:.2e} ps",
                 fitted.conditioning
             );
-            assert!(worst_relative <= 1e-9, "{worst_relative:e}");
+            // The ridge pulls the weakest direction by (RIDGE / s)^2 of its value. Only the
+            // widest basis, whose conditioning is near 6e-5 on this grid, is pulled past 1e-9.
+            let pull = (RIDGE / fitted.conditioning).powi(2);
+            assert!(worst_relative <= 1e-9_f64.max(10.0 * pull), "{worst_relative:e}");
             assert!(worst_ps <= 1e-6, "{worst_ps:e}");
             assert_eq!(fitted.ridge, RIDGE);
             assert_eq!(reports.len(), 225);
@@ -1273,6 +1309,27 @@ mod tests {
     }
 
     #[test]
+    fn delay_basis_adds_l_squared_once() {
+        eprintln!("check the delay basis: the common terms, then l^2, taken once");
+        let basis = Basis::new(false).with_corner_terms(&CornerTerm::DELAY);
+        assert_eq!(basis.psi_names(), ["v", "t", "v*t", "v^2", "t^2", "l", "l*v", "l^2"]);
+        assert_eq!(basis.with_corner_terms(&CornerTerm::DELAY), basis);
+        assert_eq!(Basis::new(true).with_corner_terms(&CornerTerm::DELAY).size(), 72);
+        assert_eq!(CornerTerm::from_name("l^2"), Some(CornerTerm::Current2));
+        assert_eq!(CornerTerm::from_name("l^3"), None);
+
+        // (S)(l^2) at 0.3 ns, 1.6 V, 125 C and l = 0.7: 0.004 * 0.3 * 0.49 = 0.000588 ns,
+        // and zero at the calibration corner, where l is 0
+        let mut coefficients = DMatrix::zeros(6, 8);
+        coefficients[(1, 7)] = 0.004;
+        let residual = residual_of(&basis, coefficients);
+        let value = residual.value(0.3, 0.01, 1.6, 125.0, 0.7);
+        eprintln!("  {value:.8} ns");
+        assert!((value - 0.000588).abs() < 1e-12, "{value}");
+        assert_eq!(residual.value(0.3, 0.01, 1.8, 25.0, 0.0), 0.0);
+    }
+
+    #[test]
     fn value_against_a_hand_sum() {
         let basis = Basis::new(false);
         let mut coefficients = DMatrix::zeros(6, 7);
@@ -1293,7 +1350,10 @@ mod tests {
     fn sample_file() -> ResidualFile {
         let mut fits = Vec::new();
         for (table, edge) in [("cell_fall", "rise"), ("fall_transition", "rise")] {
-            let basis = Basis::new(table == "cell_fall");
+            let basis = match table {
+                "cell_fall" => Basis::new(true).with_corner_terms(&CornerTerm::DELAY),
+                _ => Basis::new(false),
+            };
             let truth = residual_of(&basis, known(&basis));
             let points = grid(&truth, |_| 0.0);
             let (residual, reports) = Residual::fit(&points, &basis, &LIMITS, table).unwrap();
