@@ -1,6 +1,6 @@
 # Scale audit
 
-`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 buf_1 mux2_1" SCALE_AUDIT_LEVELS="1 2"` at commit 2ff637006ac0 compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.
+`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 buf_1 mux2_1" SCALE_AUDIT_LEVELS="1 2"` at commit 5fe4756689d6 compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.
 
 The corners tt_000C_1v65 and tt_110C_1v85 are not in the limits file. They are neither target corners nor fit corners of the residual.
 
@@ -221,7 +221,7 @@ Misses by input slew and load over every corner, as misses of entries:
 
 ## Level 2
 
-At the target corners 99.6 % of entries hold (75655 of 75924), and 86 of 117 arc and corner pairs hold on every entry. At the off-set corners 99.6 % of entries hold (16807 of 16872), and 12 of 26 pairs hold on every entry.
+At the target corners 99.7 % of entries hold (75694 of 75924), and 100 of 117 arc and corner pairs hold on every entry. At the off-set corners 99.9 % of entries hold (16850 of 16872), and 22 of 26 pairs hold on every entry.
 
 Share of entries within the bound (%):
 
@@ -237,26 +237,26 @@ Share of entries within the bound (%):
 | buf_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | buf_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | buf_1 | all four | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| inv_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| inv_1 | cell_fall | 99.0 | 100.0 | 99.0 | 100.0 | 100.0 | 96.7 | 100.0 | 100.0 | 98.4 | 96.4 | 97.7 |
+| inv_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 98.4 | 100.0 | 100.0 |
+| inv_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 95.8 | 100.0 | 100.0 |
 | inv_1 | rise_transition | 100.0 | 91.2 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 95.8 | 100.0 | 100.0 |
 | inv_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| inv_1 | all four | 99.8 | 97.8 | 99.8 | 100.0 | 100.0 | 99.2 | 100.0 | 100.0 | 98.5 | 99.1 | 99.4 |
+| inv_1 | all four | 100.0 | 97.8 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 97.5 | 100.0 | 100.0 |
 | mux2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | mux2_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | mux2_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | mux2_1 | fall_transition | 100.0 | 86.8 | 98.0 | 100.0 | 95.0 | 100.0 | 98.0 | 100.0 | 98.2 | 94.5 | 100.0 |
 | mux2_1 | all four | 100.0 | 96.7 | 99.5 | 100.0 | 98.8 | 100.0 | 99.5 | 100.0 | 99.6 | 98.6 | 100.0 |
 | nand2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| nand2_1 | cell_fall | 99.8 | 100.0 | 99.2 | 100.0 | 100.0 | 98.3 | 100.0 | 100.0 | 97.7 | 99.1 | 98.1 |
+| nand2_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nand2_1 | rise_transition | 100.0 | 91.9 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.8 | 100.0 | 100.0 |
 | nand2_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| nand2_1 | all four | 100.0 | 98.0 | 99.8 | 100.0 | 100.0 | 99.6 | 100.0 | 100.0 | 99.4 | 99.8 | 99.5 |
+| nand2_1 | all four | 100.0 | 98.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nor2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| nor2_1 | cell_fall | 100.0 | 100.0 | 99.4 | 100.0 | 100.0 | 98.7 | 100.0 | 100.0 | 99.1 | 99.4 | 98.5 |
+| nor2_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.4 | 100.0 | 100.0 |
 | nor2_1 | rise_transition | 100.0 | 96.3 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.4 | 100.0 | 100.0 |
 | nor2_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| nor2_1 | all four | 100.0 | 99.1 | 99.8 | 100.0 | 100.0 | 99.7 | 100.0 | 100.0 | 99.6 | 99.8 | 99.6 |
+| nor2_1 | all four | 100.0 | 99.1 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.7 | 100.0 | 100.0 |
 
 Arcs that hold on every entry, by corner:
 
@@ -266,28 +266,23 @@ Arcs that hold on every entry, by corner:
 | a21o_1 | A2 -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
 | a21o_1 | B1 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.2820312533 ns and 3.28 fF: 42.13 ps against 45.40 ps (-7.2 %, 1.44 times the bound) |
 | buf_1 | A -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
-| inv_1 | A -> Y (negative_unate) | tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | cell_fall at tt_000C_1v65, 1.5 ns and 0.50 fF: 49.49 ps against 55.22 ps (-10.4 %, 2.08 times the bound) |
+| inv_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 11.51 fF: 303.65 ps against 280.14 ps (+8.4 %, 1.68 times the bound) |
 | mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 1.093650821 ns and 6.15 fF: 101.94 ps against 95.84 ps (+6.4 %, 1.27 times the bound) |
 | mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 1.093650821 ns and 6.15 fF: 101.85 ps against 95.61 ps (+6.5 %, 1.31 times the bound) |
 | mux2_1 | S -> X (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_125C_1v80, tt_025C_1v95, tt_125C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.01 ns and 0.94 fF: 46.71 ps against 57.55 ps (-18.8 %, 3.77 times the bound) |
 | mux2_1 | S -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_110C_1v85 | fall_transition at tt_125C_1v95, 0.2820312533 ns and 0.94 fF: 48.17 ps against 45.46 ps (+6.0 %, 1.19 times the bound) |
-| nand2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 11.50 fF: 306.01 ps against 282.96 ps (+8.1 %, 1.63 times the bound) |
-| nand2_1 | B -> Y (negative_unate) | tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | cell_fall at tt_110C_1v85, 1.5 ns and 0.94 fF: 42.00 ps against 47.07 ps (-10.8 %, 2.15 times the bound) |
-| nor2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_n40C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | cell_fall at tt_110C_1v85, 1.5 ns and 0.87 fF: 39.08 ps against 42.34 ps (-7.7 %, 1.54 times the bound) |
-| nor2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | cell_fall at tt_000C_1v65, 1.5 ns and 0.50 fF: 65.80 ps against 71.28 ps (-7.7 %, 1.54 times the bound) |
+| nand2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 11.50 fF: 306.01 ps against 282.96 ps (+8.1 %, 1.63 times the bound) |
+| nand2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.7493836704 ns and 8.79 fF: 243.84 ps against 228.32 ps (+6.8 %, 1.36 times the bound) |
+| nor2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
+| nor2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 6.15 fF: 344.52 ps against 320.54 ps (+7.5 %, 1.50 times the bound) |
 
 Arc and corner pairs that miss, each with its worst entry:
 
 | cell | arc | corner | table | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |
 |---|---|---|---|---|---|---|---|---|---|
 | a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | 0.2820312533 | 3.28 | 42.13 | 45.40 | -7.2 % | 1.44 |
-| inv_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 1.34 | 19.43 | 21.83 | -11.0 % | 1.20 |
 | inv_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 11.51 | 303.65 | 280.14 | +8.4 % | 1.68 |
-| inv_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 67.72 | 73.99 | -8.5 % | 1.69 |
-| inv_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 1.34 | 26.08 | 29.84 | -12.6 % | 1.88 |
-| inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 1.34 | -9.99 | -7.15 | -39.7 % | 1.42 |
-| inv_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 49.49 | 55.22 | -10.4 % | 2.08 |
-| inv_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 1.34 | 7.49 | 10.97 | -31.7 % | 1.74 |
+| inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.296825411 | 3.28 | 46.63 | 43.80 | +6.4 % | 1.29 |
 | mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | 1.093650821 | 6.15 | 101.94 | 95.84 | +6.4 % | 1.27 |
 | mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | fall_transition | 0.2820312533 | 0.50 | 45.29 | 42.66 | +6.2 % | 1.23 |
 | mux2_1 | A0 -> X (positive_unate) | tt_000C_1v65 | fall_transition | 0.7493836704 | 3.28 | 78.01 | 74.29 | +5.0 % | 1.00 |
@@ -302,29 +297,10 @@ Arc and corner pairs that miss, each with its worst entry:
 | mux2_1 | S -> X (positive_unate) | tt_125C_1v95 | fall_transition | 0.2820312533 | 0.94 | 48.17 | 45.46 | +6.0 % | 1.19 |
 | mux2_1 | S -> X (positive_unate) | tt_000C_1v65 | fall_transition | 0.7493836704 | 0.50 | 54.64 | 52.00 | +5.1 % | 1.01 |
 | nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 11.50 | 306.01 | 282.96 | +8.1 % | 1.63 |
-| nand2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 110.49 | 117.60 | -6.1 % | 1.21 |
-| nand2_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.94 | 72.35 | 77.19 | -6.3 % | 1.25 |
-| nand2_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 0.94 | 44.61 | 47.82 | -6.7 % | 1.34 |
-| nand2_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 89.73 | 96.39 | -6.9 % | 1.38 |
-| nand2_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.94 | 53.16 | 57.20 | -7.1 % | 1.41 |
-| nand2_1 | B -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.94 | 56.73 | 59.73 | -5.0 % | 1.00 |
+| nand2_1 | A -> Y (negative_unate) | tt_125C_1v95 | rise_transition | 0.08130131637 | 0.94 | 33.90 | 36.05 | -6.0 % | 1.07 |
 | nand2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.7493836704 | 8.79 | 243.84 | 228.32 | +6.8 % | 1.36 |
-| nand2_1 | B -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 149.53 | 161.19 | -7.2 % | 1.45 |
-| nand2_1 | B -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.94 | 60.96 | 66.98 | -9.0 % | 1.80 |
-| nand2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 0.94 | 22.69 | 26.84 | -15.5 % | 2.07 |
-| nand2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 129.04 | 139.94 | -7.8 % | 1.56 |
-| nand2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.94 | 42.00 | 47.07 | -10.8 % | 2.15 |
-| nor2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 142.74 | 150.35 | -5.1 % | 1.01 |
-| nor2_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.87 | 58.96 | 62.77 | -6.1 % | 1.21 |
-| nor2_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 1.50 | 27.63 | 30.53 | -9.5 % | 1.45 |
-| nor2_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 121.35 | 128.24 | -5.4 % | 1.07 |
-| nor2_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.87 | 39.08 | 42.34 | -7.7 % | 1.54 |
 | nor2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 6.15 | 344.52 | 320.54 | +7.5 % | 1.50 |
-| nor2_1 | B -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 84.46 | 90.44 | -6.6 % | 1.32 |
-| nor2_1 | B -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 1.50 | 24.40 | 27.24 | -10.4 % | 1.42 |
 | nor2_1 | B -> Y (negative_unate) | tt_125C_1v95 | rise_transition | 0.1183744607 | 0.50 | 56.67 | 60.18 | -5.8 % | 1.16 |
-| nor2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 65.80 | 71.28 | -7.7 % | 1.54 |
-| nor2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 1.50 | 4.57 | 7.25 | -37.0 % | 1.34 |
 
 Misses by input slew and load over every corner, as misses of entries:
 
@@ -332,4 +308,4 @@ Misses by input slew and load over every corner, as misses of entries:
 |---|---|---|---|
 | up to 80 ps | 34 of 9108 (0.4 %) | 3 of 7436 (0.0 %) | 3 of 9020 (0.0 %) |
 | 80 ps to 0.5 ns | 62 of 13508 (0.5 %) | 13 of 11396 (0.1 %) | 5 of 13332 (0.0 %) |
-| above 0.5 ns | 134 of 10252 (1.3 %) | 66 of 8712 (0.8 %) | 14 of 10032 (0.1 %) |
+| above 0.5 ns | 34 of 10252 (0.3 %) | 84 of 8712 (1.0 %) | 14 of 10032 (0.1 %) |
