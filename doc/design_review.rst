@@ -137,11 +137,10 @@ Findings
        check.
      - The time of the faults check in the sign-off report, and the build
        log of each fault, which shows no characterisation.
-     - Partly built. Each fault names one arc, table and corner, and its
-       build is ``make rescale``, which rebuilds the binary, refits the
-       residual and rescales one fragment, with no characterisation in its
-       log (``doc/results.md``, run of commit e3fc9b8). The CI budget line
-       waits for a timed faults check with the gate.
+     - Built. Each fault names one arc, table and corner, and its build is
+       ``make rescale``, which rebuilds the binary, refits the residual and
+       rescales one fragment, with no characterisation in its log. The
+       faults check runs in CI, and ``doc/results.md`` gives its time.
    * - 8
      - Grid refinement has no floor and no cap.
      - high
@@ -348,14 +347,16 @@ the probe's, not this project's runs.
        basis.
      - Partly built. The residual has the full basis and adds S^3, S^2*x
        and S*x^2 only to a table that the quadratic basis cannot fit
-       (``src/scale/residual.rs``, ``src/scale/calibrate.rs``). The faults
-       are built. With the residual refitted under each fault, the delta_P
-       fault moves inv_1 cell_rise at tt_n40C_1v95 to 1.35 times the bound
-       at 10 ps and 141.5 fF and the N-for-rise fault to 1.50 times, while
-       the slope-term fault leaves every cell_fall entry of inv_1 at
-       tt_n40C_1v60 within the bound, because the refitted residual takes up
-       the dropped term (``doc/results.md``, run of commit e3fc9b8). It is
-       caught by the hand-worked test only, and stays in the pending list.
+       (``src/scale/residual.rs``, ``src/scale/calibrate.rs``), and the
+       delay tables take l^2 besides. The faults are built. With the
+       residual refitted under each fault, the gate finds the delta_P fault
+       at 1.36 times the bound on inv_1 cell_rise at tt_n40C_1v95 (10 ps
+       and 141.5 fF) and the N-for-rise fault at 1.50 times, while the
+       slope-term fault leaves inv_1 cell_fall within the bound at every
+       corner where inv_1 is written, because the refitted residual takes
+       up the dropped term (``doc/results.md``, runs of commit 29f8445). It
+       is caught by the hand-worked test only, and stays in the pending
+       list.
    * - L3
      - The faults named arcs that the clean build leaves out, and a
        rebuild's gate would drop the damaged arc.
