@@ -411,22 +411,34 @@ fn largest_load(run: &mut ArcRun, limit: f64) -> Result<f64, String> {
     ))
 }
 
-pub fn run(job: &Job) -> Result<String, String> {
-    let kit_file = job.kit_lib.display().to_string();
-    let kit = liberty::parse_file(&job.kit_lib).map_err(|e| e.to_string())?;
-    let kit_header = KitHeader::read(&kit, &kit_file)?;
-    let view = CellView::read(&kit, &job.cell, &kit_file)?;
-    if !view.inputs.contains(&job.pin) {
-        return Err(format!("{}: {} is not an input of {}", kit_file, job.pin, job.cell));
+/// The kit's header, the cell's view and the arcs of one related pin, from the kit's Liberty
+pub struct KitPin {
+    pub file: String,
+    pub header: KitHeader,
+    pub view: CellView,
+    pub arcs: Vec<Arc>,
+}
+
+pub fn kit_pin(kit_lib: &Path, cell: &str, pin: &str) -> Result<KitPin, String> {
+    let file = kit_lib.display().to_string();
+    let kit = liberty::parse_file(kit_lib).map_err(|e| e.to_string())?;
+    let header = KitHeader::read(&kit, &file)?;
+    let view = CellView::read(&kit, cell, &file)?;
+    if !view.inputs.iter().any(|input| input == pin) {
+        return Err(format!("{file}: {pin} is not an input of {cell}"));
     }
+    let arcs: Vec<Arc> = view.arcs()?.into_iter().filter(|a| a.related_pin == pin).collect();
+    if arcs.is_empty() {
+        return Err(format!("{file}: pin {pin} of {cell} has no timing arc"));
+    }
+    Ok(KitPin { file, header, view, arcs })
+}
+
+pub fn run(job: &Job) -> Result<String, String> {
+    let KitPin { header: kit_header, view, arcs, .. } = kit_pin(&job.kit_lib, &job.cell, &job.pin)?;
     let area = lef_area(&job.lef, &job.cell)?;
     let (subckt, outputs, mut bench) =
         open_bench(&job.cell, &job.netlist, &view, &job.corner, &kit_header.thresholds, &job.cache)?;
-
-    let arcs: Vec<Arc> = view.arcs()?.into_iter().filter(|a| a.related_pin == job.pin).collect();
-    if arcs.is_empty() {
-        return Err(format!("{}: pin {} of {} has no timing arc", kit_file, job.pin, job.cell));
-    }
     let start_slews = grid::knee_axis(FIRST_SLEW, LAST_SLEW, SLEW_POINTS, SLEW_KNEE);
     let mut timings: BTreeMap<String, Vec<Group>> = BTreeMap::new();
     let mut max_load: BTreeMap<String, f64> = BTreeMap::new();

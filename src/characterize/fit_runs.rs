@@ -5,9 +5,8 @@ use std::path::PathBuf;
 use serde::{Deserialize, Serialize};
 
 use crate::characterize::arcs::Arc;
-use crate::characterize::cell::{open_bench, write_atomic, ArcRun, ArcStages, CellView, StagesFile};
-use crate::characterize::header::{Corner, KitHeader};
-use crate::liberty;
+use crate::characterize::cell::{kit_pin, open_bench, write_atomic, ArcRun, ArcStages, KitPin, StagesFile};
+use crate::characterize::header::Corner;
 
 /// Slews and loads an axis
 pub const AXIS_POINTS: usize = 5;
@@ -165,14 +164,8 @@ fn stages_arc<'a>(stages: &'a StagesFile, arc: &Arc, file: &str) -> Result<&'a A
 
 pub fn run(job: &Job) -> Result<String, String> {
     // read the inputs and the corners before any run
-    let kit_file = job.kit_lib.display().to_string();
     let stages_file = job.stages.display().to_string();
-    let kit = liberty::parse_file(&job.kit_lib).map_err(|e| e.to_string())?;
-    let header = KitHeader::read(&kit, &kit_file)?;
-    let view = CellView::read(&kit, &job.cell, &kit_file)?;
-    if !view.inputs.contains(&job.pin) {
-        return Err(format!("{kit_file}: {} is not an input of {}", job.pin, job.cell));
-    }
+    let KitPin { header, view, arcs, .. } = kit_pin(&job.kit_lib, &job.cell, &job.pin)?;
     let stages = StagesFile::read(&job.stages)?;
     if stages.cell != job.cell {
         return Err(format!("{stages_file}: stages of {}, not of {}", stages.cell, job.cell));
@@ -186,10 +179,6 @@ pub fn run(job: &Job) -> Result<String, String> {
             return Err(format!("corner {name} is named twice"));
         }
         corners.push(fit_corner(&job.limits, name)?);
-    }
-    let arcs: Vec<Arc> = view.arcs()?.into_iter().filter(|a| a.related_pin == job.pin).collect();
-    if arcs.is_empty() {
-        return Err(format!("{kit_file}: pin {} of {} has no timing arc", job.pin, job.cell));
     }
     let mut axes = Vec::new();
     let mut blocks = Vec::new();

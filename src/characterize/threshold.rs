@@ -10,7 +10,6 @@ use crate::characterize::bench::models_path;
 use crate::characterize::cell::{edge_name, write_atomic, CellView};
 use crate::characterize::header::Corner;
 use crate::characterize::netlist::{is_supply, Subckt};
-use crate::liberty;
 use crate::model::points::Point;
 use crate::spice::{self, Cache, Deck, Edge, Engine};
 
@@ -816,12 +815,7 @@ pub fn table(cell: &str, record: &CornerRecord) -> String {
 
 pub fn run(job: &Job) -> Result<String, String> {
     let start = Instant::now();
-    let kit_file = job.kit_lib.display().to_string();
-    let kit = liberty::parse_file(&job.kit_lib).map_err(|e| e.to_string())?;
-    let view = CellView::read(&kit, &job.cell, &kit_file)?;
-    if !view.inputs.contains(&job.pin) {
-        return Err(format!("{kit_file}: {} is not an input of {}", job.pin, job.cell));
-    }
+    let view = crate::characterize::cell::kit_pin(&job.kit_lib, &job.cell, &job.pin)?.view;
     let netlist = job.netlist.display().to_string();
     let text = std::fs::read_to_string(&job.netlist).map_err(|e| format!("{netlist}: cannot read netlist: {e}"))?;
     let subckt = Subckt::parse(&text, &netlist, &job.cell).map_err(|e| e.to_string())?;

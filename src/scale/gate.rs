@@ -5,8 +5,8 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use crate::characterize::arcs::Arc;
-use crate::characterize::cell::{open_bench, write_atomic, ArcRun, CellView, TABLES};
-use crate::characterize::header::{Corner, KitHeader};
+use crate::characterize::cell::{kit_pin, open_bench, write_atomic, ArcRun, KitPin, TABLES};
+use crate::characterize::header::Corner;
 use crate::liberty::{self, Group, Table};
 use crate::scale::audit::{check_corner, timing_tables};
 use crate::scale::measure::{Comparison, Limits};
@@ -491,17 +491,7 @@ pub fn count(n: usize, noun: &str) -> String {
 /// at each corner in turn, on one bench that moves from corner to corner
 pub fn run(job: &Job) -> Result<Vec<Report>, String> {
     let limits = Limits::read(&job.limits)?;
-    let kit_file = job.kit_lib.display().to_string();
-    let kit = liberty::parse_file(&job.kit_lib).map_err(|e| e.to_string())?;
-    let header = KitHeader::read(&kit, &kit_file)?;
-    let view = CellView::read(&kit, &job.cell, &kit_file)?;
-    if !view.inputs.contains(&job.pin) {
-        return Err(format!("{kit_file}: {} is not an input of {}", job.pin, job.cell));
-    }
-    let arcs: Vec<Arc> = view.arcs()?.into_iter().filter(|a| a.related_pin == job.pin).collect();
-    if arcs.is_empty() {
-        return Err(format!("{kit_file}: pin {} of {} has no timing arc", job.pin, job.cell));
-    }
+    let KitPin { header, view, arcs, .. } = kit_pin(&job.kit_lib, &job.cell, &job.pin)?;
 
     // pick the arc and table asked for
     let name = match &job.arc {

@@ -242,6 +242,19 @@ pub struct ArcPoint {
     pub outside: usize,
 }
 
+/// A scaled edge of the table's shape, every entry still zero
+fn blank_edge(edge: &EdgeStages, rows: usize, columns: usize) -> ScaledEdge {
+    ScaledEdge {
+        input: edge.input.clone(),
+        output: edge.output.clone(),
+        delay: vec![vec![0.0; columns]; rows],
+        slew: vec![vec![0.0; columns]; rows],
+        calibration_delay: vec![vec![0.0; columns]; rows],
+        calibration_slew: vec![vec![0.0; columns]; rows],
+        fallbacks: 0,
+    }
+}
+
 /// The stage chains of one input edge that level 2 scales: the arc's own where it has one
 /// side state, else each side state's with its side inputs
 pub fn chains(arc: &ArcStages, edge_index: usize) -> Result<Vec<(Option<&str>, &EdgeStages)>, String> {
@@ -426,15 +439,7 @@ impl Law<'_> {
         let edge = &arc.edges[edge_index];
         let (rows, columns) = (arc.index_1.len(), arc.index_2.len());
         let table_rows = arc.table_rows()?;
-        let mut scaled = ScaledEdge {
-            input: edge.input.clone(),
-            output: edge.output.clone(),
-            delay: vec![vec![0.0; columns]; rows],
-            slew: vec![vec![0.0; columns]; rows],
-            calibration_delay: vec![vec![0.0; columns]; rows],
-            calibration_slew: vec![vec![0.0; columns]; rows],
-            fallbacks: 0,
-        };
+        let mut scaled = blank_edge(edge, rows, columns);
         let last = edge.stages.last().ok_or_else(|| format!("input {} has no stages", edge.input))?;
         let mut lasts = Vec::new();
         for (side, chain) in chains(arc, edge_index)? {
@@ -471,15 +476,7 @@ impl Law<'_> {
     ) -> Result<(ScaledEdge, usize), String> {
         let (rows, columns) = (arc.index_1.len(), arc.index_2.len());
         let table_rows = arc.table_rows()?;
-        let mut scaled = ScaledEdge {
-            input: edge.input.clone(),
-            output: edge.output.clone(),
-            delay: vec![vec![0.0; columns]; rows],
-            slew: vec![vec![0.0; columns]; rows],
-            calibration_delay: vec![vec![0.0; columns]; rows],
-            calibration_slew: vec![vec![0.0; columns]; rows],
-            fallbacks: 0,
-        };
+        let mut scaled = blank_edge(edge, rows, columns);
         let mut outside = 0;
         let last = edge.stages.last().ok_or_else(|| format!("input {} has no stages", edge.input))?;
         for (i, &row) in table_rows.iter().enumerate() {

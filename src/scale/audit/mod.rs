@@ -10,8 +10,8 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use crate::characterize::arcs::Arc;
-use crate::characterize::cell::{open_bench, write_atomic, ArcRun, CellView, TABLES};
-use crate::characterize::header::{Corner, KitHeader};
+use crate::characterize::cell::{kit_pin, open_bench, write_atomic, ArcRun, KitPin, TABLES};
+use crate::characterize::header::Corner;
 use crate::liberty::{self, unquote, Group, Table};
 use crate::scale::measure::{self, Comparison, Limits};
 
@@ -292,17 +292,7 @@ pub fn parse_scaled(text: &str) -> Result<(String, PathBuf), String> {
 pub fn run(job: &Job) -> Result<Part, String> {
     let corner = Corner::resolve(&job.limits, &job.corner)?;
     let limits = Limits::read(&job.limits)?;
-    let kit_file = job.kit_lib.display().to_string();
-    let kit = liberty::parse_file(&job.kit_lib).map_err(|e| e.to_string())?;
-    let header = KitHeader::read(&kit, &kit_file)?;
-    let view = CellView::read(&kit, &job.cell, &kit_file)?;
-    if !view.inputs.contains(&job.pin) {
-        return Err(format!("{kit_file}: {} is not an input of {}", job.pin, job.cell));
-    }
-    let arcs: Vec<Arc> = view.arcs()?.into_iter().filter(|a| a.related_pin == job.pin).collect();
-    if arcs.is_empty() {
-        return Err(format!("{kit_file}: pin {} of {} has no timing arc", job.pin, job.cell));
-    }
+    let KitPin { header, view, arcs, .. } = kit_pin(&job.kit_lib, &job.cell, &job.pin)?;
 
     // scaled fragments
     if job.scaled.is_empty() {
