@@ -186,16 +186,25 @@ A fault's build logs no characterisation. `make rescale` alone takes 0.45 s for 
 
 ## CI time
 
-| step | commit 3f08901 (s) | commit 8dbcc74 (s) | commit 48895cf (s) | commit 994001b (s) |
-|---|---|---|---|---|
-| make jobs | 1 | 1 | 2 | 2 |
-| build | 122 | 145 | 76 | 85 |
-| tests (`make test`) | 125 | 203 | 130 | 325 |
-| round trip of the CI list | 23 | 22 | 9 | 8 |
-| characterisation of the sample | 1552 | 1389 | 368 | 576 |
-| device fits (`make model`) | not in CI yet | 91 | 37 | 81 |
-| `signoff validate` of the full configuration | 2 | 2 | 1 | 1 |
-| sign-off of the sample | 11 | 7 | 5 | 6 |
-| whole run | 1835 | 1859 | 627 | 1082 |
+| step | commit 3f08901 (s) | commit 8dbcc74 (s) | commit 48895cf (s) | commit 994001b (s) | commit 17c56a2 (s) | commit 29f8445 (s) |
+|---|---|---|---|---|---|---|
+| make jobs | 1 | 1 | 2 | 2 | 2 | 2 |
+| build | 122 | 145 | 76 | 85 | 179 | 156 |
+| tests (`make test`) | 125 | 203 | 130 | 325 | 424 | 459 |
+| round trip of the CI list | 23 | 22 | 9 | 8 | 13 | 14 |
+| characterisation of the sample | 1552 | 1389 | 368 | 576 | 943 | 826 |
+| device fits (`make model`) | not in CI yet | 91 | 37 | 81 | 138 | 139 |
+| switching thresholds | not in CI yet | | | | 181 | with the fit runs |
+| fit runs of the residual | not in CI yet | | | | 1069 | 1074 |
+| residuals, scaling, written corners and the pending check (`make scale-check`) | not in CI yet | | | | 4 | 5 |
+| scale gate | not in CI yet | | | | 361 | 383 |
+| `signoff validate` of the full configuration | 2 | 2 | 1 | 1 | 3 | 1 |
+| sign-off of the sample | 11 | 7 | 5 | 6 | 383 | about 400 |
+| of which the faults check | no faults yet | | | | 331 | 310 |
+| whole run | 1835 | 1859 | 627 | 1082 | 3698 | about 3460 |
 
-All four are CI runs on two cores (`taskset -c 0,1`) from an empty cache. The first two ran `make -j1` for the reason given under Characterisation jobs, and commits 48895cf and 994001b, which count the cores without OMP_NUM_THREADS, ran two jobs at a time. Commit 8dbcc74 added the device fits and the scaler's tests to CI. The sample step of commit 48895cf took 368 s, half the 723 s sum of its jobs' wall times. Each of its jobs also ran about a third faster than the same job of commit 3f08901 (inv_1 A took 62 s against 95 s with the same 1222 transients), and the build and fit steps likewise, so the job count alone does not account for the whole gain. Commit 994001b added the stage rows, the cap of 24 points, the stack fits in `make model` and the level-2 tests, and took 18 minutes against the plan's budget of 45. Its sample step took 576 s, more than the 435 s to 456 s estimated from single-job runs, and within the plan's 750 s.
+All six are CI runs on two cores (`taskset -c 0,1`) from an empty cache. The first two ran `make -j1` for the reason given under Characterisation jobs, and the later ones, which count the cores without OMP_NUM_THREADS, ran two jobs at a time. Commit 8dbcc74 added the device fits and the scaler's tests to CI. Commit 994001b added the stage rows, the cap of 24 points, the stack fits in `make model` and the level-2 tests, and took 18 minutes.
+
+Commits 17c56a2 and 29f8445 added the level-2 flow of this issue: the threshold sweeps and fit runs of the six cells, the written corners, the gate, the sign-off of ten corners and the three faults. The run of commit 29f8445 takes the fit runs and the threshold sweeps in one step, longest jobs first. Its sign-off step failed on the faults check, because the pending row of the slope-term fault was keyed to `lastcorner` and the sign-off of the sample reads rows of `lastcorner-sample`. Every check ran, so its time stands, and the row is keyed to both now. Its whole run took about 58 minutes, within the limit of 60 and over the target of 45. The fit runs are the largest new step.
+
+The machine was slower on the day of these two runs than on the day of commit 994001b. `make model` took 138 s and 139 s against 81 s, with the same device sweeps and fits and no other job on cores 0 and 1, and the build 156 s to 179 s against 85 s. Other jobs ran on the remaining six cores during the run of commit 17c56a2 and during the first half of the run of commit 29f8445. No run of this issue was made on an otherwise idle machine, so the 45-minute target is not shown to hold.
