@@ -199,12 +199,12 @@ A fault's build logs no characterisation. `make rescale` alone takes 0.45 s for 
 | residuals, scaling, written corners and the pending check (`make scale-check`) | not in CI yet | | | | 4 | 5 |
 | scale gate | not in CI yet | | | | 361 | 383 |
 | `signoff validate` of the full configuration | 2 | 2 | 1 | 1 | 3 | 1 |
-| sign-off of the sample | 11 | 7 | 5 | 6 | 383 | about 400 |
+| sign-off of the sample | 11 | 7 | 5 | 6 | 383 | 433, the sum of its checks |
 | of which the faults check | no faults yet | | | | 331 | 310 |
-| whole run | 1835 | 1859 | 627 | 1082 | 3698 | about 3460 |
+| whole run | 1835 | 1859 | 627 | 1082 | 3698 | 3490, the sum of its steps |
 
 All six are CI runs on two cores (`taskset -c 0,1`) from an empty cache. The first two ran `make -j1` for the reason given under Characterisation jobs, and the later ones, which count the cores without OMP_NUM_THREADS, ran two jobs at a time. Commit 8dbcc74 added the device fits and the scaler's tests to CI. Commit 994001b added the stage rows, the cap of 24 points, the stack fits in `make model` and the level-2 tests, and took 18 minutes.
 
-Commits 17c56a2 and 29f8445 added the level-2 flow of this issue: the threshold sweeps and fit runs of the six cells, the written corners, the gate, the sign-off of ten corners and the three faults. The run of commit 29f8445 takes the fit runs and the threshold sweeps in one step, longest jobs first. Its sign-off step failed on the faults check, because the pending row of the slope-term fault was keyed to `lastcorner` and the sign-off of the sample reads rows of `lastcorner-sample`. Every check ran, so its time stands, and the row is keyed to both now. Its whole run took about 58 minutes, within the limit of 60 and over the target of 45. The fit runs are the largest new step.
+Commits 17c56a2 and 29f8445 added the level-2 flow of this issue: the threshold sweeps and fit runs of the six cells, the written corners, the gate, the sign-off of ten corners and the three faults. The run of commit 29f8445 takes the fit runs and the threshold sweeps in one step, longest jobs first. Its sign-off step failed on the faults check, because the pending row of the slope-term fault was keyed to `lastcorner` and the sign-off of the sample reads rows of `lastcorner-sample`. Every check ran, so its times stand, and the row is keyed to both now. The failed step printed no time of its own, so the table gives the sum of its checks' times. The whole run took about 58 minutes, within the limit of 60 and over the target of 45. The fit runs are the largest new step.
 
 The machine was slower on the day of these two runs than on the day of commit 994001b. `make model` took 138 s and 139 s against 81 s, with the same device sweeps and fits and no other job on cores 0 and 1, and the build 156 s to 179 s against 85 s. Other jobs ran on the remaining six cores during the run of commit 17c56a2 and during the first half of the run of commit 29f8445. No run of this issue was made on an otherwise idle machine, so the 45-minute target is not shown to hold.
