@@ -15,9 +15,28 @@ The sign-off of the CI sample (`signoff run signoff/lastcorner-sample.toml`) jud
 | buf_1 | 1 of 1 | 3 of 3 | 9 of 9 | -1.13 % | slew/A-X/fall/between |
 | mux2_1 | 1 of 1 | 3 of 3 | 35 of 35 | -1.04 % | slew/A1-X/fall/between |
 
-These figures come from the CI run of commit 3f08901. The error is the table against the slowest side state that the sign-off simulated. The liberty items are the cell's pins, tables and senses at tt_025C_1v80. ebufn_4 and sdfxbp_1 are not characterised yet, and the nine scaled corners have no library yet, so the sign-off's verdict is OPEN with those presence items in `signoff/pending`.
+These figures come from the CI run of commit 3f08901. The error is the table against the slowest side state that the sign-off simulated. The liberty items are the cell's pins, tables and senses at tt_025C_1v80. ebufn_4 and sdfxbp_1 are not characterised yet, so the sign-off's verdict is OPEN with their presence items in `signoff/pending`.
 
 The sign-off's kit median at tt_025C_1v80 (`kit_median_error_tt_025C_1v80_extracted_pct`) was 9.58 % in the CI run of commit 3f08901, against the bound of 10 %. In the CI run of commit 994001b, with the grids of up to 24 points an axis, the arcs check again passed 116 of 116 items and the kit median was 9.46 %. It is the median over the delay and slew entries of the written cells against the kit's own tables, and it lies just inside the bound. A sign-off run of the kit's own inv_1 tables against the same extraction, made while this corner was built, found the kit's cell_rise 19 % to 23 % faster than ngspice, so a corner with more single-stage cells may miss the bound.
+
+## Scaled corners in the sign-off
+
+The sign-off of the sample reads the ten corner libraries of `make library` and `make scale`, with the arcs that the audit passed (see Level-2 scaling below). In the CI run of commit c155fe3 on 8 cores, OpenSTA read every library with no complaint and Yosys read every one, and the arcs check passed all 1,020 items. These are the delay, slew and capacitance items of every written arc, each delay and slew at one grid point and one point between grid points, as the sign-off's own ngspice runs on the extracted netlists.
+
+| corner | delay and slew items passed |
+|---|---|
+| tt_025C_1v80 | 104 of 104 |
+| tt_100C_1v80 | 104 of 104 |
+| tt_n40C_1v60 | 40 of 40 |
+| tt_025C_1v60 | 96 of 96 |
+| tt_125C_1v60 | 104 of 104 |
+| tt_n40C_1v80 | 96 of 96 |
+| tt_125C_1v80 | 104 of 104 |
+| tt_n40C_1v95 | 96 of 96 |
+| tt_025C_1v95 | 104 of 104 |
+| tt_125C_1v95 | 56 of 56 |
+
+The kit median at tt_100C_1v80 (`kit_median_error_tt_100C_1v80_extracted_pct`), over the written arcs of the scaled library against the kit's own tables, was 9.08 % against the bound of 10 %, and 9.46 % at tt_025C_1v80. The liberty check is open only on the presence items of the cells that the audit leaves out at a corner and of ebufn_4 and sdfxbp_1, each in `signoff/pending`.
 
 ## Characterisation jobs
 
