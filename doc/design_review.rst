@@ -415,12 +415,24 @@ the probe's, not this project's runs.
      - ``reports/verdicts/VARIANT.toml`` against the build in CI, and the
        gate.
      - Built. ``make scale-audit`` writes the verdicts with a blake3 hash
-       of each arc's values as written, and ``reports/verdicts/sample.toml``
-       holds those of the six path cells for both levels. In CI ``make
+       of each arc's values, and ``reports/verdicts/sample.toml`` holds
+       those of the six path cells for both levels. In CI ``make
        scale-check`` writes each corner only from arcs whose hash equals
        their verdict's and compares the arc rows of the pending list with
        the verdicts, and ``make scale-gate`` judges every written arc at
-       its 13 points.
+       its 13 points. The first hash covered every value as the file spells
+       it, and the project's CI failed on it (a21o_1 B1 at tt_n40C_1v80)
+       where the same commit passed on this machine: ngspice's waveforms
+       differ in the last bits when libm takes other code on another
+       processor (seen here by turning off AVX2 and FMA through
+       ``GLIBC_TUNABLES``: a largest difference of 1e-15 V in an inv_1
+       transient), and the fits carry that into the tenth digit. The hash
+       now places each value on a grid whose step is a thousandth of its
+       bound (5 % or 2 ps), shifted by the one of 64 offsets that keeps the
+       values farthest from its lines, and the verdict records the offset
+       and that least distance. A value that moves less than the distance
+       keeps the hash, and one that moves a whole step (5e-5 of a value
+       above 40 ps, 2 fs below) breaks it.
 
 Cases from a second review
 ==========================

@@ -25,7 +25,8 @@ SCALE_REPORTS = $(foreach cell,$(SCALE_MEASURE_CELLS),$(foreach corner,$(SCALE_M
 
 scale: $(SCALE_LIBS)
 
-# Write every corner (each written arc against the hash of its verdict) and
+# Write every corner (each written arc against the hash of its verdict, on the
+# verdict's grid) and
 # compare the arc rows of the pending list with the verdicts.
 scale-check: $(SCALE_LIBS) $(LASTCORNER)
 	$(LASTCORNER) check-pending --verdicts $(SCALE_AUDIT_VERDICTS) --pending $(SCALE_PENDING) \

@@ -267,7 +267,7 @@ pub fn written_arcs(
     for (k, arc) in arcs.iter().enumerate() {
         match timings.iter().find(|(other, _)| *other == k) {
             Some((_, timing)) => {
-                let (tables, _) = timing_tables(timing, file, &label(arc))?;
+                let tables = timing_tables(timing, file, &label(arc))?;
                 written.push(Written { arc: arc.clone(), tables });
             }
             None => left_out.push(arc.clone()),

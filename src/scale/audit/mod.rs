@@ -1,5 +1,6 @@
 // Whole-table audit of scaled fragments against direct runs
 
+pub mod fingerprint;
 pub mod pending;
 pub mod report;
 pub mod written;
@@ -39,7 +40,6 @@ pub struct ArcTables {
     pub arc: Arc,
     /// Tables in the order of TABLES
     pub tables: Vec<Table>,
-    pub hash: String,
 }
 
 /// Worst entry of a table
@@ -78,8 +78,12 @@ pub struct ArcVerdict {
     pub timing_sense: String,
     pub level: String,
     pub fragment: String,
-    /// blake3 of the arc's values as written, see values_hash
+    /// Hash of the judged values on the grid of fingerprint::hash_at
     pub hash: String,
+    /// Offset of that grid, in grid steps
+    pub hash_offset: f64,
+    /// Least distance of a judged value from a line of that grid, in grid steps
+    pub hash_margin: f64,
     pub tables: Vec<TableVerdict>,
 }
 
@@ -125,26 +129,6 @@ pub fn load_band(load: f64) -> usize {
     }
 }
 
-/// blake3 of the values of an arc's four tables in the order of TABLES. Each
-/// table gives its name, then one line per row with the entries as the file
-/// spells them, blanks and line continuations removed and joined by commas,
-/// so the layout of the file does not count and the spelling of every number does.
-pub fn values_hash(groups: &[&Group]) -> Result<String, String> {
-    let mut hasher = blake3::Hasher::new();
-    for (name, group) in TABLES.iter().zip(groups) {
-        let values = group.complex("values").ok_or_else(|| format!("{name} has no values"))?;
-        hasher.update(name.as_bytes());
-        hasher.update(b"\n");
-        for row in &values.args {
-            let text = unquote(row).replace("\\\r\n", " ").replace("\\\n", " ");
-            let entries: Vec<&str> = text.split(',').map(str::trim).collect();
-            hasher.update(entries.join(",").as_bytes());
-            hasher.update(b"\n");
-        }
-    }
-    Ok(hasher.finalize().to_hex().to_string())
-}
-
 fn attr_number(group: &Group, name: &str, file: &str) -> Result<f64, String> {
     let item = group.attr_item(name).ok_or_else(|| format!("{file}: the library has no {name}"))?;
     liberty::parse_number(unquote(&item.value))
@@ -179,8 +163,8 @@ pub fn fragment_tables(library: &Group, file: &str, cell: &str, arcs: &[Arc], co
             [_, second, ..] => return Err(format!("{file}:{}: a second timing {label}", second.line)),
         };
 
-        let (tables, hash) = timing_tables(timing, file, &label)?;
-        all.push(ArcTables { arc: arc.clone(), tables, hash });
+        let tables = timing_tables(timing, file, &label)?;
+        all.push(ArcTables { arc: arc.clone(), tables });
     }
     Ok(all)
 }
@@ -200,9 +184,8 @@ pub fn check_corner(library: &Group, file: &str, what: &str, corner: &Corner) ->
     ))
 }
 
-/// The four tables of a timing group on one two-axis index, in the order of TABLES, and the hash of their values
-pub fn timing_tables(timing: &Group, file: &str, label: &str) -> Result<(Vec<Table>, String), String> {
-    let mut groups = Vec::new();
+/// The four tables of a timing group on one two-axis index, in the order of TABLES
+pub fn timing_tables(timing: &Group, file: &str, label: &str) -> Result<Vec<Table>, String> {
     let mut tables: Vec<Table> = Vec::new();
     for name in TABLES {
         let group = match timing.groups(name).collect::<Vec<_>>().as_slice() {
@@ -219,11 +202,9 @@ pub fn timing_tables(timing: &Group, file: &str, label: &str) -> Result<(Vec<Tab
                 return Err(format!("{file}:{}: {name} of {label} has another index than {}", group.line, TABLES[0]));
             }
         }
-        groups.push(group);
         tables.push(table);
     }
-    let hash = values_hash(&groups).map_err(|e| format!("{file}: {label}: {e}"))?;
-    Ok((tables, hash))
+    Ok(tables)
 }
 
 /// Verdict of one table against the direct values, keyed by the bits of slew and load
@@ -343,13 +324,16 @@ pub fn run(job: &Job) -> Result<Part, String> {
             for (column, (name, table)) in TABLES.iter().zip(&found.tables).enumerate() {
                 judged.push(judge_table(name, &label, table, &direct, column, &limits)?);
             }
+            let print = fingerprint::fingerprint(&found.tables, &limits).map_err(|e| format!("{file}: {label}: {e}"))?;
             verdicts.push(ArcVerdict {
                 output: arc.output.clone(),
                 related_pin: arc.related_pin.clone(),
                 timing_sense: arc.timing_sense.clone(),
                 level: level.clone(),
                 fragment: file.clone(),
-                hash: found.hash.clone(),
+                hash: print.hash,
+                hash_offset: print.offset,
+                hash_margin: print.margin,
                 tables: judged,
             });
         }
@@ -451,35 +435,38 @@ mod tests {
             for table in &arcs[0].tables {
                 assert_eq!((table.index_1.len(), table.index_2.len()), (rows, columns), "{name}");
             }
-            eprintln!("  {name}: hash {}", arcs[0].hash);
         }
     }
 
     #[test]
-    fn hash_follows_values_not_layout() {
-        eprintln!("the hash changes with one value's spelling and not with the layout");
+    fn hash_follows_values_not_spelling_or_layout() {
+        eprintln!("the hash changes with a value moved by one grid step, and not with its spelling, its last bits or the layout");
         let text = case_text();
-        let first = read_text(&text).unwrap()[0].hash.clone();
+        let limits = Limits { percent: 5.0, picoseconds: 2.0 };
+        let print = |text: &str| fingerprint::fingerprint(&read_text(text).unwrap()[0].tables, &limits).unwrap();
+        let first = print(&text);
+        let hash_at = |text: &str| fingerprint::hash_at(&read_text(text).unwrap()[0].tables, &limits, first.offset).unwrap();
 
-        // one value of cell_fall spelled otherwise, and then changed
+        // one value of cell_fall, 51.6 ps, whose grid step is a thousandth of 5 % of it, 2.58 fs,
+        // then moved 2.59 fs up and down
         let value = "0.05160592029";
         assert_eq!(text.matches(value).count(), 1, "{value} must stand once in the case");
-        let respelled = read_text(&text.replace(value, "0.051605920290")).unwrap()[0].hash.clone();
-        assert_ne!(first, respelled);
-        let changed = read_text(&text.replace(value, "0.05160592030")).unwrap()[0].hash.clone();
-        assert_ne!(first, changed);
+        assert_eq!(hash_at(&text.replace(value, "0.051605920290")), first.hash);
+        assert_eq!(hash_at(&text.replace(value, "0.05160592030")), first.hash);
+        assert_ne!(hash_at(&text.replace(value, "0.05160851029")), first.hash);
+        assert_ne!(hash_at(&text.replace(value, "0.05160333029")), first.hash);
 
         // blanks, indentation and line continuations
         let relaid = text.replace(", ", ",  ").replace("    ", "\t").replace("\", \\\n", "\",\\\n   ");
         assert_ne!(relaid, text);
-        assert_eq!(read_text(&relaid).unwrap()[0].hash, first);
+        assert_eq!(print(&relaid), first);
         let formatted = liberty::write(&liberty::parse_str(&text, "case.lib").unwrap());
-        assert_eq!(read_text(&formatted).unwrap()[0].hash, first);
+        assert_eq!(print(&formatted), first);
 
         // the index of all four tables is not part of it
         let index = text.replace("0.0005000000000, 0.01150995378", "0.0005000000000, 0.01250995378");
         assert_ne!(index, text);
-        assert_eq!(read_text(&index).unwrap()[0].hash, first);
+        assert_eq!(print(&index), first);
     }
 
     #[test]

@@ -492,7 +492,7 @@ mod tests {
         eprintln!("a row of an arc that passes, and one at a corner that is no target corner");
         let reason = "   left out of the written library: worst entry cell_rise at 1.5 ns and 100.00 fF, 738.20 ps against 730.10 ps in ngspice (+1.1 %, 0.22 times the bound)\n";
         for (key, expected) in [
-            ("arc:sky130_fd_sc_hd__nand2_1/A->Y/tt_n40C_1v60", "verdicts.toml:80 passes"),
+            ("arc:sky130_fd_sc_hd__nand2_1/A->Y/tt_n40C_1v60", "verdicts.toml:89 passes"),
             ("arc:sky130_fd_sc_hd__inv_1/A->Y/tt_110C_1v85", "no level-2 verdict at a target corner leaves out"),
             ("arc:sky130_fd_sc_hd__nand2_1/A->Y(negative_unate)/tt_125C_1v95", "no level-2 verdict at a target corner leaves out"),
         ] {
@@ -550,7 +550,7 @@ mod tests {
 
         let garbled = case("verdicts.toml").replacen("entries = 16", "entries = ", 1);
         let error = check_with("garbled-verdicts", &case("pending"), &garbled, None).unwrap_err();
-        assert!(error.contains("verdicts.toml:14: "), "{error}");
+        assert!(error.contains("verdicts.toml:15: "), "{error}");
 
         let verdicts = case("verdicts.toml").replacen("corner = \"tt_125C_1v95\"", "corner = \"tt_000C_1v65\"", 1);
         let error = check_with("undecided", &case("pending"), &verdicts, None).unwrap_err();
@@ -620,7 +620,7 @@ mod tests {
         let mut text = case("verdicts.toml");
         for (sense, corner) in [("positive_unate", "tt_n40C_1v60"), ("negative_unate", "tt_n40C_1v60"), ("positive_unate", "tt_125C_1v95"), ("negative_unate", "tt_125C_1v95")] {
             let verdict = format!(
-                "\n[[verdict]]\ncell = \"sky130_fd_sc_hd__mux2_1\"\narc = \"S -> X ({sense})\"\ncorner = \"{corner}\"\nlevel = \"2\"\nverdict = \"{}\"\nentries = 4\nwithin = {}\nworst_table = \"cell_rise\"\nworst_slew = 0.01\nworst_load = 0.0005\nworst_scaled = 0.03\nworst_simulated = 0.025\nworst_error_pct = 20.0\nworst_error_ps = 5.0\nworst_times_bound = 2.5\nhash = \"{}\"\n",
+                "\n[[verdict]]\ncell = \"sky130_fd_sc_hd__mux2_1\"\narc = \"S -> X ({sense})\"\ncorner = \"{corner}\"\nlevel = \"2\"\nverdict = \"{}\"\nentries = 4\nwithin = {}\nworst_table = \"cell_rise\"\nworst_slew = 0.01\nworst_load = 0.0005\nworst_scaled = 0.03\nworst_simulated = 0.025\nworst_error_pct = 20.0\nworst_error_ps = 5.0\nworst_times_bound = 2.5\nhash = \"{}\"\nhash_offset = 0.5\nhash_margin = 0.25\n",
                 if corner == "tt_n40C_1v60" { "miss" } else { "pass" },
                 if corner == "tt_n40C_1v60" { 3 } else { 4 },
                 "0".repeat(64)

@@ -26,7 +26,10 @@ pub struct Verdict {
     pub worst_error_pct: f64,
     pub worst_error_ps: f64,
     pub worst_times_bound: f64,
+    /// Hash of the judged values on the grid of fingerprint::hash_at, its offset and its margin, in grid steps
     pub hash: String,
+    pub hash_offset: f64,
+    pub hash_margin: f64,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -132,6 +135,8 @@ pub fn merge(parts: &[(String, Part)], run: &Run) -> Result<Merged, String> {
                 worst_error_ps: worst.worst.error_ps,
                 worst_times_bound: worst.worst.times_bound,
                 hash: arc.hash.clone(),
+                hash_offset: arc.hash_offset,
+                hash_margin: arc.hash_margin,
             });
             tables.insert(key, arc.tables.clone());
         }
@@ -202,7 +207,7 @@ An entry holds when it is within {} % or {} ps of the direct run, and an arc hol
     }
     out.push(String::new());
     out.push(format!(
-        "The {} jobs ran {} transients and read {} points from the cache. `{}` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level.",
+        "The {} jobs ran {} transients and read {} points from the cache. `{}` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level. The hash places each value on a grid whose step is a thousandth of its bound, shifted so that the values lie farthest from its lines, and gives the least distance, so that a value moved by less than that keeps the hash and one moved by a step breaks it.",
         merged.parts, merged.transients, merged.cached, run.verdicts
     ));
 
@@ -441,6 +446,8 @@ mod tests {
                 level: level.into(),
                 fragment: "f.lib".into(),
                 hash: "abc".into(),
+                hash_offset: 0.25,
+                hash_margin: 0.1,
                 tables,
             }],
         }

@@ -4,11 +4,12 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use super::report::{line_at, toml_error, Verdict, VerdictsFile};
-use super::{fragment_tables, ArcTables};
+use super::{fingerprint, fragment_tables, ArcTables};
 use crate::characterize::arcs::Arc;
 use crate::characterize::header::Corner;
 use crate::liberty::{self, quote, Group, Item};
 use crate::scale::library::{POWER, POWER_SENTENCE};
+use crate::scale::measure::Limits;
 
 /// The level whose fragments are written into the libraries that the sign-off reads
 pub const WRITTEN_LEVEL: &str = "2";
@@ -25,6 +26,8 @@ pub struct Entry {
 pub struct Verdicts {
     pub file: String,
     pub commit: String,
+    /// The bound the audit judged with, which sets the grid of the hashes
+    pub limits: Limits,
     pub entries: BTreeMap<(String, String, String, String), Entry>,
 }
 
@@ -50,6 +53,12 @@ impl Verdicts {
             ));
         }
 
+        let positive = |x: f64| x.is_finite() && x > 0.0;
+        if !positive(parsed.bound_pct) || !positive(parsed.bound_ps) {
+            return Err(format!("{file}: the bound {} % or {} ps is not positive", parsed.bound_pct, parsed.bound_ps));
+        }
+        let limits = Limits { percent: parsed.bound_pct, picoseconds: parsed.bound_ps };
+
         // check each verdict
         let mut entries: BTreeMap<(String, String, String, String), Entry> = BTreeMap::new();
         for (verdict, line) in parsed.verdict.into_iter().zip(lines) {
@@ -68,6 +77,12 @@ impl Verdicts {
             if verdict.hash.len() != 64 || !verdict.hash.bytes().all(|b| b.is_ascii_digit() || (b'a'..=b'f').contains(&b)) {
                 return Err(format!("{at}: the hash {:?} is not 64 hex digits", verdict.hash));
             }
+            if !(0.0..1.0).contains(&verdict.hash_offset) || !(verdict.hash_margin > 0.0 && verdict.hash_margin <= 0.5) {
+                return Err(format!(
+                    "{at}: the hash grid's offset {} is not from 0 up to 1, or its margin {} is not above 0 and at most 0.5",
+                    verdict.hash_offset, verdict.hash_margin
+                ));
+            }
             split_arc(&verdict.arc).map_err(|e| format!("{at}: {e}"))?;
             let key = (verdict.cell.clone(), verdict.arc.clone(), verdict.corner.clone(), verdict.level.clone());
             if let Some(first) = entries.get(&key) {
@@ -75,7 +90,7 @@ impl Verdicts {
             }
             entries.insert(key, Entry { verdict, line });
         }
-        Ok(Verdicts { file: file.to_string(), commit: parsed.commit, entries })
+        Ok(Verdicts { file: file.to_string(), commit: parsed.commit, limits, entries })
     }
 
     pub fn get(&self, cell: &str, arc: &str, corner: &str, level: &str) -> Option<&Entry> {
@@ -202,10 +217,12 @@ pub fn write_library(fragments: Vec<(String, Group)>, verdicts: &Verdicts, corne
                 ));
             };
             let verdict = &entry.verdict;
-            if verdict.hash != found.hash {
+            let hash = fingerprint::hash_at(&found.tables, &verdicts.limits, verdict.hash_offset)
+                .map_err(|e| format!("{file}: {cell_name} {name}: {e}"))?;
+            if verdict.hash != hash {
                 return Err(format!(
-                    "{file}: {cell_name} {name} at {}: the values hash to {}, and the verdict at {}:{} judged values that hash to {}; run make scale-audit again",
-                    corner.name, found.hash, verdicts.file, entry.line, verdict.hash
+                    "{file}: {cell_name} {name} at {}: the values hash to {hash}, and the verdict at {}:{} judged values that hash to {}, so a value moved by more than {:.3} of a thousandth of its bound; run make scale-audit again",
+                    corner.name, verdicts.file, entry.line, verdict.hash, verdict.hash_margin
                 ));
             }
             written.arcs += 1;
@@ -482,17 +499,42 @@ mod tests {
     }
 
     #[test]
+    fn case_hashes_are_the_fragments() {
+        eprintln!("the level-2 verdicts of the case at tt_n40C_1v60 hold the hash and grid offset of the case fragments");
+        let verdicts = Verdicts::parse(&case("verdicts.toml"), "verdicts.toml").unwrap();
+        let mut checked = 0;
+        for cell in [INV, NAND] {
+            let (file, library) = fragment(cell, &case(&format!("{cell}.lib")));
+            let found = library.group("cell", cell).unwrap();
+            let arcs = timing_arcs(found, &file).unwrap();
+            for tables in fragment_tables(&library, &file, cell, &arcs, &corner()).unwrap() {
+                let name = arc_name(&tables.arc);
+                let print = fingerprint::fingerprint(&tables.tables, &verdicts.limits).unwrap();
+                let entry = verdicts.get(cell, &name, "tt_n40C_1v60", WRITTEN_LEVEL).unwrap();
+                eprintln!("  {cell} {name}: hash {}, offset {}, margin {}", print.hash, print.offset, print.margin);
+                assert_eq!((&entry.verdict.hash, entry.verdict.hash_offset), (&print.hash, print.offset), "line {}", entry.line);
+                checked += 1;
+            }
+        }
+        assert_eq!(checked, 3);
+    }
+
+    #[test]
     fn garbled_verdicts_name_their_line() {
         eprintln!("a line that is not TOML, an unknown verdict, counts that disagree, a bad hash, a second verdict");
         let text = case("verdicts.toml");
         let first = line_of(&text, NAND, "A -> Y (negative_unate)", "tt_n40C_1v60", "2");
         let cases = [
-            (text.replacen("within = 15", "within = fifteen", 1), "verdicts.toml:15: "),
-            (text.replacen("verdict = \"miss\"", "verdict = \"maybe\"", 1), "verdicts.toml:8: "),
-            (text.replacen("within = 15", "within = 16", 1), "verdicts.toml:8: "),
-            (text.replacen("within = 16", "within = 17", 1), "verdicts.toml:26: "),
-            (text.replacen("hash = \"74f7", "hash = \"74G7", 1), "verdicts.toml:8: "),
-            (format!("{text}\n{}", text.lines().skip(first - 1).take(18).collect::<Vec<_>>().join("\n")), "a second verdict"),
+            (text.replacen("within = 15", "within = fifteen", 1), "verdicts.toml:16: "),
+            (text.replacen("verdict = \"miss\"", "verdict = \"maybe\"", 1), "verdicts.toml:9: "),
+            (text.replacen("within = 15", "within = 16", 1), "verdicts.toml:9: "),
+            (text.replacen("within = 16", "within = 17", 1), "verdicts.toml:29: "),
+            (text.replacen("hash = \"2389", "hash = \"2G89", 1), "verdicts.toml:9: "),
+            (text.replacen("hash_offset = 0.5", "hash_offset = 1.0", 1), "verdicts.toml:29: "),
+            (text.replacen("hash_margin = 0.25", "hash_margin = 0.0", 1), "verdicts.toml:29: "),
+            (text.replacen("hash_margin = 0.25", "hash_margin = 0.51", 1), "verdicts.toml:29: "),
+            (text.replacen("bound_ps = 2.0", "bound_ps = 0.0", 1), "the bound 5 % or 0 ps is not positive"),
+            (format!("{text}\n{}", text.lines().skip(first - 1).take(20).collect::<Vec<_>>().join("\n")), "a second verdict"),
         ];
         for (edited, expected) in cases {
             assert_ne!(edited, text);

@@ -1,5 +1,6 @@
 # Test input of lastcorner write-corner and check-pending in the form that lastcorner audit-report writes.
-# The hashes of tt_n40C_1v60 are those of the case fragments, and every figure is made up.
+# The hashes and grid offsets of tt_n40C_1v60 are those of the case fragments, which the test
+# case_hashes_are_the_fragments checks; every other figure is made up.
 command = "make scale-audit"
 commit = "0000000"
 bound_pct = 5.0
@@ -21,7 +22,9 @@ worst_simulated = 0.0462
 worst_error_pct = 11.688311688311694
 worst_error_ps = 5.400000000000002
 worst_times_bound = 2.337662337662339
-hash = "74f7faf67ede6a7dad2f10ab1459108abe60dea173801b17dece0c0fa085392b"
+hash = "2389ad8f8c8bd415a1e4b9b654d5693c8c993236066836f392e5052c83464ac3"
+hash_offset = 0.625
+hash_margin = 0.12982963997637853
 
 [[verdict]]
 cell = "sky130_fd_sc_hd__inv_1"
@@ -40,6 +43,8 @@ worst_error_pct = 3.960396039603971
 worst_error_ps = 0.400000000000001
 worst_times_bound = 0.2000000000000005
 hash = "1e9d4db513cd78c0d094158f05bccea5c7e29fadfe89ca8dd12f40adf803553f"
+hash_offset = 0.5
+hash_margin = 0.25
 
 [[verdict]]
 cell = "sky130_fd_sc_hd__inv_1"
@@ -58,6 +63,8 @@ worst_error_pct = -10.326086956521733
 worst_error_ps = -5.699999999999997
 worst_times_bound = 2.065217391304347
 hash = "dafec8ca8248f64bc5776d64a962f314e36822dcad82c7404e896d3a418e5359"
+hash_offset = 0.5
+hash_margin = 0.25
 
 [[verdict]]
 cell = "sky130_fd_sc_hd__nand2_1"
@@ -76,6 +83,8 @@ worst_error_pct = 0.7376377379109367
 worst_error_ps = 8.099999999999996
 worst_times_bound = 0.14752754758218733
 hash = "1e9d4db513cd78c0d094158f05bccea5c7e29fadfe89ca8dd12f40adf803553f"
+hash_offset = 0.5
+hash_margin = 0.25
 
 [[verdict]]
 cell = "sky130_fd_sc_hd__nand2_1"
@@ -93,7 +102,9 @@ worst_simulated = 0.7301
 worst_error_pct = 1.10943706341597
 worst_error_ps = 8.099999999999996
 worst_times_bound = 0.221887412683194
-hash = "1e9d4db513cd78c0d094158f05bccea5c7e29fadfe89ca8dd12f40adf803553f"
+hash = "fac3249f4ba96b41ca3e5efb66d46e801d1240b352610d0b0ed524a55677efae"
+hash_offset = 0.890625
+hash_margin = 0.0893375218656729
 
 [[verdict]]
 cell = "sky130_fd_sc_hd__nand2_1"
@@ -112,6 +123,8 @@ worst_error_pct = -10.771191841937537
 worst_error_ps = -5.0699999999999985
 worst_times_bound = 2.1542383683875075
 hash = "74f7faf67ede6a7dad2f10ab1459108abe60dea173801b17dece0c0fa085392b"
+hash_offset = 0.5
+hash_margin = 0.25
 
 [[verdict]]
 cell = "sky130_fd_sc_hd__nand2_1"
@@ -129,7 +142,9 @@ worst_simulated = 0.0128
 worst_error_pct = 17.96875
 worst_error_ps = 2.3
 worst_times_bound = 1.15
-hash = "dafec8ca8248f64bc5776d64a962f314e36822dcad82c7404e896d3a418e5359"
+hash = "63f19992974ea878b3ab844d5e6ca394cb2b70cebb4e4f7c2986e540939ee6e1"
+hash_offset = 0.875
+hash_margin = 0.08719859110715333
 
 [[verdict]]
 cell = "sky130_fd_sc_hd__nand2_1"
@@ -148,3 +163,5 @@ worst_error_pct = 1.6902808849117645
 worst_error_ps = 6.800000000000028
 worst_times_bound = 0.3380561769823529
 hash = "74f7faf67ede6a7dad2f10ab1459108abe60dea173801b17dece0c0fa085392b"
+hash_offset = 0.5
+hash_margin = 0.25
