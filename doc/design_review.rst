@@ -356,7 +356,11 @@ the probe's, not this project's runs.
        corner where inv_1 is written, because the refitted residual takes
        up the dropped term (``doc/results.md``, runs of commit 29f8445). It
        is caught by the hand-worked test only, and stays in the pending
-       list.
+       list. Over all six path cells and nine corners, judged entry by
+       entry from the audit's cache at commit 527ec2e, the fault leaves 223
+       of 75,924 entries outside the bound against 230 clean, so the
+       design document's figure of 618 of 720 entries at 1.5 ns does not
+       hold for this residual.
    * - L3
      - The faults named arcs that the clean build leaves out, and a
        rebuild's gate would drop the damaged arc.

@@ -201,6 +201,8 @@ The same faults in a copy of commit 29f8445, whose delay residuals take l^2, eac
 
 Under the slope-term fault the gate holds inv_1 cell_fall at all seven corners where inv_1 is written (worst 0.63 times the bound, at tt_025C_1v95). The fault names tt_n40C_1v80 because the audit leaves inv_1 out at tt_n40C_1v60. `level_2_widest_slew_by_hand` (`tests/scale_hand.rs`) holds on the clean tree and fails under `slope_term.patch` (120.86 ps scaled against 74.41 ps by hand at commit 29f8445), so the hand-worked test catches the fault and the gate does not. The fault stands in `signoff/pending`.
 
+The slope-term fault was then planted in a copy of commit 527ec2e and rescaled for all six path cells at the nine target corners with `make rescale`, and each rescaled fragment was judged entry by entry against the cached direct runs of the audit (108 cell, pin and corner jobs of `lastcorner audit`, no transient run). Under the fault 223 of the 75,924 level-2 entries miss the bound, against 230 in the clean build, and no table has more misses than in the clean build. `make scale-gate` on the rescaled fragments misses at the same five cell, pin and corner jobs as on the clean fragments, all at arcs that the audit leaves out. The largest move at a gate point is nand2_1 B cell_fall at tt_n40C_1v80, 1.5 ns and 0.5 fF, from 0.43 to 0.77 times the bound. The design document (Level 2: the written libraries) expects the fault to leave 618 of 720 entries at 1.5 ns outside the bound. In this build the refitted residual takes the dropped term up on every arc, so no gate at 5 % or 2 ps catches it unless the residual loses its products of S with the corner terms, which design review row L2 rules out.
+
 A fault's build logs no characterisation. `make rescale` alone takes 0.45 s for one cell and corner, and the rebuild of the crate takes the rest of the build.
 
 ## CI time
