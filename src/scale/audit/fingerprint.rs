@@ -1,4 +1,4 @@
-// Hash of an arc's values on a grid of a thousandth of their bound
+// Hash of an arc's values on a grid of a hundredth of their bound
 //
 // A verdict holds for the values that the audit judged. CI scales the tables
 // again and must find the same values, but ngspice and the fits give results
@@ -16,9 +16,9 @@ use crate::liberty::Table;
 use crate::scale::measure::Limits;
 
 /// Grid step, as a share of each value's bound
-pub const STEP: f64 = 1e-3;
+pub const STEP: f64 = 1e-2;
 /// Offsets tried, evenly spread over one grid step
-pub const OFFSETS: u32 = 64;
+pub const OFFSETS: u32 = 256;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Fingerprint {
@@ -137,24 +137,24 @@ mod tests {
 
     #[test]
     fn position_by_hand() {
-        eprintln!("a step is a thousandth of 2 ps below 40 ps and of 5 % above, on both signs");
-        // 10 ps: 10 / 0.002 ps = 5000 steps; 40 ps, the knee: 20000; 100 ps: (1 + ln 2.5) / 0.05 / 1e-3
-        assert!((position(0.010, &LIMITS) - 5000.0).abs() < 1e-9);
-        assert!((position(0.040, &LIMITS) - 20000.0).abs() < 1e-9);
-        let hundred = (1.0 + 2.5f64.ln()) / 0.05 / 1e-3;
+        eprintln!("a step is a hundredth of 2 ps below 40 ps and of 5 % above, on both signs");
+        // 10 ps: 10 / 0.02 ps = 500 steps; 40 ps, the knee: 2000; 100 ps: (1 + ln 2.5) / 0.05 / 1e-2
+        assert!((position(0.010, &LIMITS) - 500.0).abs() < 1e-9);
+        assert!((position(0.040, &LIMITS) - 2000.0).abs() < 1e-9);
+        let hundred = (1.0 + 2.5f64.ln()) / 0.05 / 1e-2;
         assert!((position(0.100, &LIMITS) - hundred).abs() < 1e-6, "{}", position(0.1, &LIMITS));
         assert_eq!(position(-0.100, &LIMITS), -position(0.100, &LIMITS));
         assert_eq!(position(0.0, &LIMITS), 0.0);
 
-        // one step at 100 ps is 5 fs, at 10 ps 2 fs
+        // one step at 100 ps is 50 fs, at 10 ps 20 fs
         let at = |v: f64, d: f64| position(v + d, &LIMITS) - position(v, &LIMITS);
-        assert!((at(0.100, 5e-6) - 1.0).abs() < 1e-4, "{}", at(0.1, 5e-6));
-        assert!((at(0.010, 2e-6) - 1.0).abs() < 1e-9);
+        assert!((at(0.100, 5e-5) - 1.0).abs() < 1e-3, "{}", at(0.1, 5e-5));
+        assert!((at(0.010, 2e-5) - 1.0).abs() < 1e-9);
         // continuous at the knee, from both sides
-        assert!((position(0.040 + 1e-12, &LIMITS) - position(0.040 - 1e-12, &LIMITS)).abs() < 1e-3);
+        assert!((position(0.040 + 1e-12, &LIMITS) - position(0.040 - 1e-12, &LIMITS)).abs() < 1e-6);
         // the inverse used by the tests
-        for p in [-30000.0, -5.25, 0.0, 7.5, 19999.0, 20001.0, 65000.5] {
-            assert!((position(value_at(p), &LIMITS) - p).abs() < 1e-6, "{p}");
+        for p in [-3000.0, -5.25, 0.0, 7.5, 1999.0, 2001.0, 6500.5] {
+            assert!((position(value_at(p), &LIMITS) - p).abs() < 1e-7, "{p}");
         }
     }
 

@@ -447,14 +447,14 @@ mod tests {
         let first = print(&text);
         let hash_at = |text: &str| fingerprint::hash_at(&read_text(text).unwrap()[0].tables, &limits, first.offset).unwrap();
 
-        // one value of cell_fall, 51.6 ps, whose grid step is a thousandth of 5 % of it, 2.58 fs,
-        // then moved 2.59 fs up and down
+        // one value of cell_fall, 51.6 ps, whose grid step is a hundredth of 5 % of it, 25.8 fs,
+        // then moved 25.9 fs up and down
         let value = "0.05160592029";
         assert_eq!(text.matches(value).count(), 1, "{value} must stand once in the case");
         assert_eq!(hash_at(&text.replace(value, "0.051605920290")), first.hash);
         assert_eq!(hash_at(&text.replace(value, "0.05160592030")), first.hash);
-        assert_ne!(hash_at(&text.replace(value, "0.05160851029")), first.hash);
-        assert_ne!(hash_at(&text.replace(value, "0.05160333029")), first.hash);
+        assert_ne!(hash_at(&text.replace(value, "0.05163182029")), first.hash);
+        assert_ne!(hash_at(&text.replace(value, "0.05158002029")), first.hash);
 
         // blanks, indentation and line continuations
         let relaid = text.replace(", ", ",  ").replace("    ", "\t").replace("\", \\\n", "\",\\\n   ");

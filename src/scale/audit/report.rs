@@ -207,7 +207,7 @@ An entry holds when it is within {} % or {} ps of the direct run, and an arc hol
     }
     out.push(String::new());
     out.push(format!(
-        "The {} jobs ran {} transients and read {} points from the cache. `{}` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level. The hash places each value on a grid whose step is a thousandth of its bound, shifted so that the values lie farthest from its lines, and gives the least distance, so that a value moved by less than that keeps the hash and one moved by a step breaks it.",
+        "The {} jobs ran {} transients and read {} points from the cache. `{}` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level. The hash places each value on a grid whose step is a hundredth of its bound, shifted so that the values lie farthest from its lines, and gives the least distance, so that a value moved by less than that keeps the hash and one moved by a step breaks it.",
         merged.parts, merged.transients, merged.cached, run.verdicts
     ));
 

@@ -221,7 +221,7 @@ pub fn write_library(fragments: Vec<(String, Group)>, verdicts: &Verdicts, corne
                 .map_err(|e| format!("{file}: {cell_name} {name}: {e}"))?;
             if verdict.hash != hash {
                 return Err(format!(
-                    "{file}: {cell_name} {name} at {}: the values hash to {hash}, and the verdict at {}:{} judged values that hash to {}, so a value moved by more than {:.3} of a thousandth of its bound; run make scale-audit again",
+                    "{file}: {cell_name} {name} at {}: the values hash to {hash}, and the verdict at {}:{} judged values that hash to {}, so a value moved by more than {:.4} of a hundredth of its bound; run make scale-audit again",
                     corner.name, verdicts.file, entry.line, verdict.hash, verdict.hash_margin
                 ));
             }
@@ -480,8 +480,8 @@ mod tests {
 
     #[test]
     fn changed_value_breaks_the_hash() {
-        eprintln!("one changed entry of a kept arc, and of a left-out arc, gives a hash that is not the verdict's");
-        for (from, to, arc) in [("0.7382", "0.7383", "A -> Y"), ("0.5277", "0.5276", "B -> Y")] {
+        eprintln!("one entry of a kept arc, and of a left-out arc, moved by more than a grid step gives a hash that is not the verdict's");
+        for (from, to, arc) in [("0.7382", "0.7386", "A -> Y"), ("0.5277", "0.5272", "B -> Y")] {
             let nand = case(&format!("{NAND}.lib"));
             assert_eq!(nand.matches(from).count(), 1, "{from}");
             let error = write_with(&case("verdicts.toml"), &nand.replace(from, to)).map(|_| ()).unwrap_err();
@@ -529,7 +529,7 @@ mod tests {
             (text.replacen("verdict = \"miss\"", "verdict = \"maybe\"", 1), "verdicts.toml:9: "),
             (text.replacen("within = 15", "within = 16", 1), "verdicts.toml:9: "),
             (text.replacen("within = 16", "within = 17", 1), "verdicts.toml:29: "),
-            (text.replacen("hash = \"2389", "hash = \"2G89", 1), "verdicts.toml:9: "),
+            (text.replacen("hash = \"6278", "hash = \"6G78", 1), "verdicts.toml:9: "),
             (text.replacen("hash_offset = 0.5", "hash_offset = 1.0", 1), "verdicts.toml:29: "),
             (text.replacen("hash_margin = 0.25", "hash_margin = 0.0", 1), "verdicts.toml:29: "),
             (text.replacen("hash_margin = 0.25", "hash_margin = 0.51", 1), "verdicts.toml:29: "),

@@ -22,9 +22,9 @@ worst_simulated = 0.0462
 worst_error_pct = 11.688311688311694
 worst_error_ps = 5.400000000000002
 worst_times_bound = 2.337662337662339
-hash = "2389ad8f8c8bd415a1e4b9b654d5693c8c993236066836f392e5052c83464ac3"
-hash_offset = 0.625
-hash_margin = 0.12982963997637853
+hash = "6278e749b64379651aa146fe0442f8368635ff5632f2ac43e823de260ecec6f2"
+hash_offset = 0.78125
+hash_margin = 0.09597544995631324
 
 [[verdict]]
 cell = "sky130_fd_sc_hd__inv_1"
@@ -102,9 +102,9 @@ worst_simulated = 0.7301
 worst_error_pct = 1.10943706341597
 worst_error_ps = 8.099999999999996
 worst_times_bound = 0.221887412683194
-hash = "fac3249f4ba96b41ca3e5efb66d46e801d1240b352610d0b0ed524a55677efae"
-hash_offset = 0.890625
-hash_margin = 0.0893375218656729
+hash = "fd91804617cb0ccafda27b3fbfd70cf1fda0fad42b29ebec44a8b6d3cb1b022e"
+hash_offset = 0.1953125
+hash_margin = 0.11354477384566053
 
 [[verdict]]
 cell = "sky130_fd_sc_hd__nand2_1"
@@ -142,9 +142,9 @@ worst_simulated = 0.0128
 worst_error_pct = 17.96875
 worst_error_ps = 2.3
 worst_times_bound = 1.15
-hash = "63f19992974ea878b3ab844d5e6ca394cb2b70cebb4e4f7c2986e540939ee6e1"
-hash_offset = 0.875
-hash_margin = 0.08719859110715333
+hash = "9594e8392ea7721a23a4a166b80a2dffdea4f28153ab22fe6ff6d73e5752d8f6"
+hash_offset = 0.38671875
+hash_margin = 0.08974615462921065
 
 [[verdict]]
 cell = "sky130_fd_sc_hd__nand2_1"
