@@ -1,10 +1,10 @@
 # Scale audit
 
-`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 buf_1 mux2_1" SCALE_AUDIT_LEVELS="1 2"` at commit 91449a281f4b compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.
+`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 buf_1 mux2_1" SCALE_AUDIT_LEVELS="1 2"` at commit c4811c4725d4 compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.
 
 The corners tt_000C_1v65 and tt_110C_1v85 are not in the limits file. They are neither target corners nor fit corners of the residual.
 
-The 132 jobs ran 0 transients and read 55638 points from the cache. `reports/verdicts/sample.toml` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level. The hash places each value on a grid whose step is a thousandth of its bound, shifted so that the values lie farthest from its lines, and gives the least distance, so that a value moved by less than that keeps the hash and one moved by a step breaks it.
+The 132 jobs ran 0 transients and read 55638 points from the cache. `reports/verdicts/sample.toml` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level. The hash places each value on a grid whose step is a hundredth of its bound, shifted so that the values lie farthest from its lines, and gives the least distance, so that a value moved by less than that keeps the hash and one moved by a step breaks it.
 
 ## Level 1
 
