@@ -425,18 +425,24 @@ the probe's, not this project's runs.
        their verdict's and compares the arc rows of the pending list with
        the verdicts, and ``make scale-gate`` judges every written arc at
        its 13 points. The first hash covered every value as the file spells
-       it, and the project's CI failed on it (a21o_1 B1 at tt_n40C_1v80)
-       where the same commit passed on this machine: ngspice's waveforms
-       differ in the last bits when libm takes other code on another
-       processor (seen here by turning off AVX2 and FMA through
-       ``GLIBC_TUNABLES``: a largest difference of 1e-15 V in an inv_1
-       transient), and the fits carry that into the tenth digit. The hash
-       now places each value on a grid whose step is a thousandth of its
-       bound (5 % or 2 ps), shifted by the one of 64 offsets that keeps the
-       values farthest from its lines, and the verdict records the offset
-       and that least distance. A value that moves less than the distance
-       keeps the hash, and one that moves a whole step (5e-5 of a value
-       above 40 ps, 2 fs below) breaks it.
+       it, and the project's CI failed on it (a21o_1 B1 at tt_n40C_1v80).
+       A CI run of the same commit here with 6 jobs failed too (a21o_1 B1
+       and nor2_1 B at three corners), where runs with 2 and 8 jobs had
+       passed. Its calibration stages differ from the audited build's in
+       the last two or three digits, and its scaled values by up to 2.2e-8
+       of a value (mux2_1 A0 at tt_n40C_1v60). ngspice's results also
+       change with the processor's features, because libm picks its code
+       by them (seen here by turning AVX2 and FMA off through
+       ``GLIBC_TUNABLES``: 1e-15 V at most in an inv_1 transient). The hash
+       now places each value on a grid whose step is a hundredth of its
+       bound (5 % or 2 ps), shifted by the one of 256 offsets that keeps
+       the values farthest from its lines, and the verdict records the
+       offset and that least distance. A value that moves less than the
+       distance keeps the hash, and one that moves a whole step (5e-4 of a
+       value above 40 ps, 20 fs below) breaks it. The least distance of a
+       level-2 verdict is 1.7e-3 steps, and the 6-job run moves no value of
+       an arc by more than 0.0058 of its arc's distance, so its libraries
+       are written from the committed verdicts.
 
 Cases from a second review
 ==========================

@@ -53,10 +53,10 @@ The stage tables run past the Liberty tables in input slew. `stage_index_1` hold
 
 | file | contents |
 |---|---|
-| `reports/verdicts/VARIANT.toml` | for each cell, arc, corner and level: pass or miss, the entry furthest outside the bound with its error, and a blake3 hash of the arc's values on a grid of a thousandth of the bound |
+| `reports/verdicts/VARIANT.toml` | for each cell, arc, corner and level: pass or miss, the entry furthest outside the bound with its error, and a blake3 hash of the arc's values on a grid of a hundredth of the bound |
 | `reports/scale-audit.md` | share of entries within the bound by cell, table, corner and level, the arcs that hold on every entry, and the misses by slew band (up to 80 ps, 80 ps to 0.5 ns, above 0.5 ns) and load band (below 3.3 fF, 3.3 to 20 fF, above 20 fF) |
 
-The hash covers the `values` of cell_rise, cell_fall, rise_transition and fall_transition in that order, row by row. Each value is placed on a grid whose step is a thousandth of its bound (5 % of the value or 2 ps, whichever is larger), and the hash takes the grid cell of every value. The audit shifts the grid by the one of 64 offsets that keeps every value farthest from a grid line, and the verdict records that offset (`hash_offset`) and the least distance (`hash_margin`, in steps). A value that moves by less than the margin keeps the hash, so the last bits that ngspice and the fits give differently on another processor do not count, while a value that moves by a whole step always changes it. Blanks, line breaks and the spelling of a number do not count. Both files name the make command and the commit of the sources, with a note when the sources differ from it. Commit the two files and never the runs. The audit costs about as much as a direct characterisation of every corner, so it is not part of CI.
+The hash covers the `values` of cell_rise, cell_fall, rise_transition and fall_transition in that order, row by row. Each value is placed on a grid whose step is a hundredth of its bound (5 % of the value or 2 ps, whichever is larger), and the hash takes the grid cell of every value. The audit shifts the grid by the one of 256 offsets that keeps every value farthest from a grid line, and the verdict records that offset (`hash_offset`) and the least distance (`hash_margin`, in steps). A value that moves by less than the margin keeps the hash, so the last bits that ngspice and the fits give differently from run to run and on another processor do not count, while a value that moves by a whole step always changes it. Blanks, line breaks and the spelling of a number do not count. Both files name the make command and the commit of the sources, with a note when the sources differ from it. Commit the two files and never the runs. The audit costs about as much as a direct characterisation of every corner, so it is not part of CI.
 
 `make scale` writes the library of each target corner with `lastcorner write-corner`. It reads the level-2 fragments of every characterised cell at that corner and `reports/verdicts/VARIANT.toml`, and keeps a timing group only when the level-2 verdict of its cell, arc and corner is a pass. It first hashes the values of every arc on its verdict's grid and compares the hash with the verdict's, so a fragment that changed after the audit stops the build with both hashes and the advice to run `make scale-audit` again. An arc with no level-2 verdict stops it too, and a verdict of level 1 is never taken in its place. A cell with no arc left is left out of that corner's library. The header comment names the verdicts file and its commit, lists what was left out and says that leakage and internal power are not scaled and are left out.
 
