@@ -59,7 +59,7 @@ fn write_corner_writes_or_keeps_the_last_library() {
     let output = lastcorner(&args);
     assert!(!output.status.success());
     let stderr = String::from_utf8(output.stderr).unwrap();
-    assert!(stderr.contains(&format!("{garbled}:14: ")), "{stderr}");
+    assert!(stderr.contains(&format!("{garbled}:15: ")), "{stderr}");
     assert_eq!(fs::read(&out).unwrap(), written);
     let leftovers: Vec<_> = fs::read_dir(Path::new(&out).parent().unwrap()).unwrap().map(|e| e.unwrap().file_name()).collect();
     assert_eq!(leftovers.len(), 1, "{leftovers:?}");
