@@ -163,7 +163,7 @@ enum Command {
         kit_lib: PathBuf,
         #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
         limits: PathBuf,
-        /// Corner of the limits file, or one named by the kit's pattern such as tt_n45C_1v55, given once for each corner
+        /// Corner of the limits file, or one named by the kit's pattern such as tt_n45C_1v55 (-45 C, 1.55 V), given once for each corner
         #[arg(long)]
         corner: Vec<String>,
         /// Supply of a corner outside the limits file (V), paired in order with --temp
@@ -197,7 +197,7 @@ enum Command {
         /// Calibration stages file, whose index ranges the fit points span
         #[arg(long)]
         stages: PathBuf,
-        /// Fit corner by the kit's name pattern, such as tt_n45C_1v55; give it once for each corner
+        /// Fit corner by the kit's name pattern, such as tt_n45C_1v55 (-45 C, 1.55 V); give it once for each corner
         #[arg(long = "corner", required = true)]
         corners: Vec<String>,
         #[arg(long, default_value = "build/cache")]
@@ -241,7 +241,7 @@ enum Command {
         cell: String,
         #[arg(long)]
         pin: String,
-        /// Corner of the limits file, or one named by the kit's pattern
+        /// Corner of the limits file, or one named by the kit's pattern such as tt_n45C_1v55 (-45 C, 1.55 V)
         #[arg(long = "corner", required = true)]
         corners: Vec<String>,
         /// Written corner library, or a scaled fragment, of each corner
@@ -394,12 +394,33 @@ enum LibCommand {
         #[arg(long)]
         gzip: bool,
     },
-    /// Compare two libraries as trees and print the first difference
+    /// Compare two libraries as trees and print the first difference, or every one with --all
+    ///
+    /// Exits 0 for the same tree, 1 for trees that differ and 2 for an error, such as a file
+    /// that is missing or does not parse.
     Diff {
         first: PathBuf,
         second: PathBuf,
         #[arg(long)]
         lenient: bool,
+        /// Print every difference in file order, not only the first
+        #[arg(long)]
+        all: bool,
+        /// Compare numbers by value within an absolute tolerance in the library's own units
+        /// (ns and pF in the project's libraries), such as 1e-4, or a relative one in percent
+        /// of the larger number, such as 0.5%; give both to accept a number within either
+        #[arg(long, value_name = "TOLERANCE")]
+        tolerance: Vec<String>,
+    },
+    /// Print the cells of a library, and with --arcs every pin, timing group and table shape
+    List {
+        file: PathBuf,
+        #[arg(long)]
+        lenient: bool,
+        /// Print every pin, its timing groups (related pin, timing type, sense) and the shape of
+        /// each table with its template
+        #[arg(long)]
+        arcs: bool,
     },
     /// Parse, write and parse again, then compare OpenSTA's messages on the original and the copy
     ///
@@ -426,9 +447,11 @@ enum LibCommand {
         keep_written: bool,
         #[arg(long, default_value = "sta")]
         sta: String,
-        #[arg(long, default_value = "tcl/read_liberty.tcl")]
-        sta_script: PathBuf,
-        /// Time limit of one OpenSTA read
+        /// OpenSTA script that reads one file; by default tcl/read_liberty.tcl of the sources the
+        /// binary was built from, or of the folders above the binary
+        #[arg(long)]
+        sta_script: Option<PathBuf>,
+        /// Time limit of one OpenSTA read (s)
         #[arg(long, default_value_t = 600)]
         sta_seconds: u64,
     },
@@ -444,14 +467,16 @@ enum LibCommand {
         /// Command named in the report
         #[arg(long, default_value = "make roundtrip")]
         command: String,
-        /// Files that find found, and how many of them are not Liberty
+        /// Count of the files that find found
         #[arg(long)]
         found: Option<usize>,
+        /// Count of the files found that are not Liberty
         #[arg(long, default_value_t = 0)]
         excluded: usize,
+        /// Count of the parallel jobs of the run
         #[arg(long)]
         jobs: Option<usize>,
-        /// Wall time of the run in seconds
+        /// Wall time of the run (s)
         #[arg(long)]
         wall: Option<f64>,
         /// Text of the split and merge check
@@ -460,7 +485,7 @@ enum LibCommand {
     },
 }
 
-fn run(cli: Cli) -> Result<(), String> {
+fn run(cli: Cli) -> Result<ExitCode, String> {
     match cli.command {
         Command::Characterize { cell, pin, netlist, kit_lib, lef, limits, corner, cache, out } => {
             refuse_overwrite(
@@ -663,9 +688,9 @@ fn run(cli: Cli) -> Result<(), String> {
                 println!("PINS_{name} := {}", view.inputs.join(" "));
             }
         }
-        Command::Lib { command } => run_lib(command)?,
+        Command::Lib { command } => return run_lib(command),
     }
-    Ok(())
+    Ok(ExitCode::SUCCESS)
 }
 
 fn mode(lenient: bool) -> liberty::Mode {
@@ -703,7 +728,7 @@ fn save(path: &Path, library: &liberty::Group) -> Result<(), String> {
     Ok(())
 }
 
-fn run_lib(command: LibCommand) -> Result<(), String> {
+fn run_lib(command: LibCommand) -> Result<ExitCode, String> {
     match command {
         LibCommand::Fmt { file, out, lenient } => save(&out, &read(&file, lenient)?)?,
         LibCommand::Edit { file, out, lenient, edits } => {
@@ -747,13 +772,32 @@ fn run_lib(command: LibCommand) -> Result<(), String> {
             }
             eprintln!("{}: {} cells split into {}", file.display(), parts.len(), out_dir.display());
         }
-        LibCommand::Diff { first, second, lenient } => {
+        LibCommand::Diff { first, second, lenient, all, tolerance } => {
+            let tolerance = liberty::Tolerance::parse(&tolerance)?;
             let left = read(&first, lenient)?;
             let right = read(&second, lenient)?;
-            match liberty::first_difference(&left, &right) {
-                None => println!("{} and {}: same tree, {} cells", first.display(), second.display(), left.groups("cell").count()),
-                Some(found) => return Err(format!("{} and {} differ at {found}", first.display(), second.display())),
+            let found = liberty::differences(&left, &right, tolerance, if all { None } else { Some(1) });
+            let pair = format!("{} and {}", first.display(), second.display());
+            let within = if tolerance.is_some() { " within the tolerance" } else { "" };
+            match found.as_slice() {
+                [] => println!("{pair}: same tree{within}, {} cells", left.groups("cell").count()),
+                [only] if !all => println!("{pair} differ at {only}"),
+                _ => {
+                    for difference in &found {
+                        println!("{difference}");
+                    }
+                    println!("{pair} differ at {} {}", found.len(), if found.len() == 1 { "place" } else { "places" });
+                }
             }
+            if !found.is_empty() {
+                return Ok(ExitCode::from(1));
+            }
+        }
+        LibCommand::List { file, lenient, arcs } => {
+            let library = read(&file, lenient)?;
+            let (text, counts) = liberty::list(&library, arcs);
+            print!("{text}");
+            eprintln!("{}: {} cells, {} pins, {} timing groups, {} tables", file.display(), counts.cells, counts.pins, counts.timing, counts.tables);
         }
         LibCommand::Roundtrip { files, lenient, own, written_dir, written, result, keep_written, sta, sta_script, sta_seconds } => {
             if files.len() > 1 && (result.is_some() || written.is_some()) {
@@ -763,7 +807,8 @@ fn run_lib(command: LibCommand) -> Result<(), String> {
                 let inputs: Vec<&Path> = files.iter().map(PathBuf::as_path).collect();
                 refuse_overwrite(&[path], &inputs)?;
             }
-            let run = liberty::sta::StaRun { program: sta, script: sta_script, limit: Duration::from_secs(sta_seconds) };
+            let script = liberty::sta::find_script(sta_script.as_deref(), &liberty::sta::script_places())?;
+            let run = liberty::sta::StaRun { program: sta, script, limit: Duration::from_secs(sta_seconds) };
             let mut failed = 0;
             for source in &files {
                 let copy = match &written {
@@ -812,10 +857,7 @@ fn run_lib(command: LibCommand) -> Result<(), String> {
             };
             let run = liberty::roundtrip::Run { command, found, excluded, jobs, wall, split_merge };
             let report = liberty::roundtrip::report(&entries, &known, &run);
-            let temporary = out.with_extension("md.partial");
-            std::fs::write(&temporary, &report.markdown)
-                .and_then(|_| std::fs::rename(&temporary, &out))
-                .map_err(|e| format!("{}: {e}", out.display()))?;
+            lastcorner::files::write_text(&out, &report.markdown)?;
             for line in &report.summary {
                 println!("{line}");
             }
@@ -825,15 +867,28 @@ fn run_lib(command: LibCommand) -> Result<(), String> {
             }
         }
     }
-    Ok(())
+    Ok(ExitCode::SUCCESS)
 }
 
 fn main() -> ExitCode {
-    match run(Cli::parse()) {
-        Ok(()) => ExitCode::SUCCESS,
+    let cli = Cli::parse();
+
+    // keep standard output for an output named -
+    let arguments: Vec<_> = std::env::args_os().collect();
+    if lastcorner::files::names_standard_output(&arguments) {
+        if let Err(error) = lastcorner::files::claim_standard_output() {
+            eprintln!("lastcorner: standard output: {error}");
+            return ExitCode::FAILURE;
+        }
+    }
+
+    // lib diff exits 1 for trees that differ and 2 for an error, as diff does
+    let failure = if matches!(cli.command, Command::Lib { command: LibCommand::Diff { .. } }) { 2 } else { 1 };
+    match run(cli) {
+        Ok(status) => status,
         Err(message) => {
             eprintln!("lastcorner: {message}");
-            ExitCode::FAILURE
+            ExitCode::from(failure)
         }
     }
 }

@@ -309,14 +309,16 @@ fn subset_split_and_merge() {
     succeeds(&args);
     succeeds(&["lib", "diff", &text(&merged_source), &text(&merged)]);
 
-    eprintln!("check diff names the first difference and fails");
-    let error = fails(&[
+    eprintln!("check diff names the first difference and exits 1");
+    let output = lastcorner(&[
         "lib",
         "diff",
         &text(&case("fragment_inv.lib")),
         &text(&case("fragment_hot.lib")),
     ]);
-    assert!(error.contains("differ at nom_temperature: nom_temperature : 25; (line 6) against nom_temperature : 100; (line 6)"), "{}", error);
+    let shown = String::from_utf8(output.stdout).unwrap();
+    assert_eq!(output.status.code(), Some(1));
+    assert!(shown.contains("differ at nom_temperature: nom_temperature : 25; (line 6) against nom_temperature : 100; (line 6)"), "{}", shown);
 
     eprintln!("check merge of fragments with different headers fails and names the difference");
     let error = fails(&[

@@ -2,6 +2,7 @@
 
 mod diff;
 mod edit;
+mod list;
 mod merge;
 mod own;
 mod parse;
@@ -13,8 +14,9 @@ mod table;
 mod tree;
 mod write;
 
-pub use diff::{first_difference, Difference};
+pub use diff::{differences, first_difference, Difference, Tolerance};
 pub use edit::{Edit, EditError};
+pub use list::{list, Counts};
 pub use merge::{merge, MergeError};
 pub use own::{check_numbers, read_own, write_own, NumberError};
 pub use parse::{

@@ -108,10 +108,8 @@ impl FileResult {
 
     pub fn write(&self, path: &Path) -> Result<(), String> {
         let text = toml::to_string(self).map_err(|error| error.to_string())?;
-        let temporary = path.with_extension(format!("tmp{}", std::process::id()));
-        fs::write(&temporary, text)
-            .and_then(|_| fs::rename(&temporary, path))
-            .map_err(|error| format!("{}: {}", path.display(), error))
+        crate::files::write_output(path, |out| out.write_all(text.as_bytes()))
+            .map_err(|error| error.to_string())
     }
 
     pub fn read(path: &Path) -> Result<FileResult, String> {
@@ -155,7 +153,11 @@ impl Check {
             return result;
         }
 
-        // Refuse a copy that would replace the original
+        // Refuse a copy that cannot be read back or would replace the original
+        if self.written.as_os_str() == "-" {
+            result.write_error = Some("the copy is read back, so it cannot go to standard output".to_string());
+            return result;
+        }
         if crate::files::same_file(&self.written, &self.source) {
             result.write_error = Some(format!(
                 "the copy {} would replace the original",

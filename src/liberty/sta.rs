@@ -9,6 +9,44 @@ use std::time::{Duration, Instant};
 /// Last line of tcl/read_liberty.tcl, printed once reading has ended
 pub const FINISHED: &str = "read_liberty: finished";
 
+/// OpenSTA script that reads one Liberty file, below the top of the sources
+pub const SCRIPT: &str = "tcl/read_liberty.tcl";
+
+/// Folders searched for the script, from the executable's own upwards
+const EXECUTABLE_LEVELS: usize = 3;
+
+/// Places of the script: the sources the binary was built from, then the folder of the
+/// executable and the folders above it (target/release sits two below the sources)
+pub fn script_places() -> Vec<PathBuf> {
+    let mut places = vec![Path::new(env!("CARGO_MANIFEST_DIR")).join(SCRIPT)];
+    if let Ok(executable) = std::env::current_exe() {
+        for folder in executable.ancestors().skip(1).take(EXECUTABLE_LEVELS) {
+            places.push(folder.join(SCRIPT));
+        }
+    }
+    places
+}
+
+/// The script given, which must be a file, or the first place that holds it
+pub fn find_script(given: Option<&Path>, places: &[PathBuf]) -> Result<PathBuf, String> {
+    if let Some(path) = given {
+        return if path.is_file() {
+            Ok(path.to_path_buf())
+        } else {
+            Err(format!("OpenSTA script {} (--sta-script) is missing", path.display()))
+        };
+    }
+    if let Some(found) = places.iter().find(|place| place.is_file()) {
+        return Ok(found.clone());
+    }
+    let looked: Vec<String> = places.iter().map(|place| place.display().to_string()).collect();
+    Err(format!(
+        "OpenSTA script {} is missing; looked for {}; give it with --sta-script",
+        SCRIPT,
+        looked.join(", ")
+    ))
+}
+
 /// How to run OpenSTA on one file
 #[derive(Debug, Clone)]
 pub struct StaRun {
@@ -247,6 +285,38 @@ mod tests {
         };
         let error = messages(&run, Path::new("a.lib"), &folder.join("log")).unwrap_err();
         assert!(error.ends_with("missing.tcl is missing"), "{}", error);
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn finds_the_script_or_names_every_place() {
+        let folder = std::env::temp_dir().join(format!("lastcorner-sta-places-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        fs::create_dir_all(folder.join("second/tcl")).unwrap();
+        let places = vec![folder.join("first").join(SCRIPT), folder.join("second").join(SCRIPT)];
+
+        eprintln!("check the sources hold the script this binary was built from");
+        let built = script_places();
+        assert_eq!(built[0], Path::new(env!("CARGO_MANIFEST_DIR")).join(SCRIPT));
+        assert!(built[0].is_file());
+        assert_eq!(find_script(None, &built).unwrap(), built[0]);
+
+        eprintln!("check a missing script names every place looked in, in order");
+        let error = find_script(None, &places).unwrap_err();
+        eprintln!("  {error}");
+        let first = error.find(&places[0].display().to_string()).expect("the first place is named");
+        let second = error.find(&places[1].display().to_string()).expect("the second place is named");
+        assert!(first < second, "{error}");
+        assert!(error.contains("--sta-script"), "{error}");
+
+        eprintln!("check the first place that holds the script is taken");
+        fs::write(&places[1], "puts x\n").unwrap();
+        assert_eq!(find_script(None, &places).unwrap(), places[1]);
+
+        eprintln!("check a script given is taken, and a missing one fails without a search");
+        assert_eq!(find_script(Some(&places[1]), &[]).unwrap(), places[1]);
+        let error = find_script(Some(&places[0]), &places).unwrap_err();
+        assert_eq!(error, format!("OpenSTA script {} (--sta-script) is missing", places[0].display()));
         fs::remove_dir_all(&folder).unwrap();
     }
 

@@ -1,6 +1,6 @@
 //! Liberty writer
 
-use std::fs::{self, File};
+use std::fs;
 use std::io::{self, BufWriter, Write};
 use std::path::{Path, PathBuf};
 
@@ -8,6 +8,7 @@ use flate2::write::GzEncoder;
 use flate2::Compression;
 
 use super::tree::{Complex, Group, Item};
+use crate::files::{stage, Staged};
 
 const INDENT: &str = "    ";
 
@@ -23,112 +24,52 @@ pub fn write_to<W: Write>(out: &mut W, group: &Group) -> io::Result<()> {
     write_group(out, group, 0)
 }
 
-/// Write through a temporary file, gzipped for .gz
+/// Write through a temporary file beside the final target, gzipped for .gz, or to standard
+/// output for `-`
 pub fn write_file(path: &Path, group: &Group) -> io::Result<()> {
-    let temporary = write_temporary(path, group)?;
-    fs::rename(&temporary, path).map_err(|error| {
-        let _ = fs::remove_file(&temporary);
-        named(path, error)
-    })
+    stage_library(path, group)?.commit()
 }
 
 /// Write every library or none. All go to temporary files beside their targets first, and
 /// they are renamed only when every one was written.
 pub fn write_files(files: &[(PathBuf, &Group)]) -> io::Result<()> {
-    let discard = |temporaries: &[PathBuf]| {
-        for temporary in temporaries {
-            let _ = fs::remove_file(temporary);
-        }
-    };
-
-    // Write every temporary file
-    let mut temporaries = Vec::with_capacity(files.len());
+    let mut staged = Vec::with_capacity(files.len());
     for (path, group) in files {
-        match write_temporary(path, group) {
-            Ok(temporary) => temporaries.push(temporary),
-            Err(error) => {
-                discard(&temporaries);
-                return Err(error);
-            }
-        }
-    }
-
-    // Refuse a target that a rename cannot replace
-    for (path, _) in files {
-        if fs::symlink_metadata(path).is_ok_and(|meta| meta.is_dir()) {
-            discard(&temporaries);
-            return Err(named(
-                path,
-                io::Error::new(io::ErrorKind::IsADirectory, "is a folder, not a file"),
-            ));
-        }
+        staged.push(stage_library(path, group)?);
     }
 
     // Rename them all. A rename that still fails takes back the files this call created,
     // but a file that replaced an older one keeps its new text.
-    let mut created = Vec::new();
-    for (index, (path, _)) in files.iter().enumerate() {
-        let existed = fs::symlink_metadata(path).is_ok();
-        if let Err(error) = fs::rename(&temporaries[index], path) {
-            discard(&temporaries[index..]);
-            discard(&created);
-            return Err(named(path, error));
+    let mut created: Vec<PathBuf> = Vec::new();
+    for output in staged {
+        let target = output.target().map(Path::to_path_buf);
+        let existed = target.as_ref().is_some_and(|target| fs::symlink_metadata(target).is_ok());
+        if let Err(error) = output.commit() {
+            for path in &created {
+                let _ = fs::remove_file(path);
+            }
+            return Err(error);
         }
-        if !existed {
-            created.push(path.clone());
+        if let (Some(target), false) = (target, existed) {
+            created.push(target);
         }
     }
     Ok(())
 }
 
-fn named(path: &Path, error: io::Error) -> io::Error {
-    io::Error::new(error.kind(), format!("{}: {}", path.display(), error))
-}
-
-/// Write a library to a temporary file beside its target and flush it to disk
-fn write_temporary(path: &Path, group: &Group) -> io::Result<PathBuf> {
-    // Place the temporary file beside the target
-    let file_name = path.file_name().ok_or_else(|| {
-        named(
-            path,
-            io::Error::new(io::ErrorKind::InvalidInput, "path names no file"),
-        )
-    })?;
-    let folder = match path.parent() {
-        Some(parent) if !parent.as_os_str().is_empty() => parent,
-        _ => Path::new("."),
-    };
-    let temporary = folder.join(format!(
-        ".{}.{}.tmp",
-        file_name.to_string_lossy(),
-        std::process::id()
-    ));
-
-    // Stream and flush to disk
+/// Write a library in full to its temporary file
+fn stage_library(path: &Path, group: &Group) -> io::Result<Staged> {
     let gzip = path.extension().is_some_and(|extension| extension == "gz");
-    let result = (|| {
-        let file = BufWriter::with_capacity(1 << 20, File::create(&temporary)?);
-        let file = if gzip {
-            let encoder = GzEncoder::new(file, Compression::default());
-            let mut buffered = BufWriter::with_capacity(1 << 16, encoder);
-            write_to(&mut buffered, group)?;
-            let encoder = buffered.into_inner().map_err(|error| error.into_error())?;
-            encoder.finish()?
+    stage(path, |mut out| {
+        if gzip {
+            let mut encoder = BufWriter::with_capacity(1 << 16, GzEncoder::new(out, Compression::default()));
+            write_to(&mut encoder, group)?;
+            encoder.into_inner().map_err(|error| error.into_error())?.finish()?;
+            Ok(())
         } else {
-            let mut file = file;
-            write_to(&mut file, group)?;
-            file
-        };
-        let file = file.into_inner().map_err(|error| error.into_error())?;
-        file.sync_all()
-    })();
-    match result {
-        Ok(()) => Ok(temporary),
-        Err(error) => {
-            let _ = fs::remove_file(&temporary);
-            Err(named(path, error))
+            write_to(&mut out, group)
         }
-    }
+    })
 }
 
 /// Ten significant digits, fixed from 1e-6 to 1e10

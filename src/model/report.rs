@@ -2,7 +2,6 @@
 
 use std::fmt::Write as _;
 use std::fs;
-use std::io::Write as _;
 use std::path::Path;
 
 use serde::{Deserialize, Serialize};
@@ -21,29 +20,9 @@ use crate::model::points::{
 const FIT_GENERATOR: &str = "lastcorner fit";
 const INVERSION_GENERATOR: &str = "lastcorner inversion";
 
-/// Write through a temporary file in the same folder, then rename
+/// Write through a temporary file beside the final target, then rename
 pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
-    let folder = match path.parent() {
-        Some(parent) if !parent.as_os_str().is_empty() => parent.to_path_buf(),
-        _ => Path::new(".").to_path_buf(),
-    };
-    fs::create_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
-    let file_name = path
-        .file_name()
-        .ok_or_else(|| format!("{}: not a file path", path.display()))?
-        .to_string_lossy();
-    let temporary = folder.join(format!(".{file_name}.{}.tmp", std::process::id()));
-    let written = (|| {
-        let mut file = fs::File::create(&temporary)?;
-        file.write_all(text.as_bytes())?;
-        file.sync_all()?;
-        fs::rename(&temporary, path)
-    })();
-    if let Err(error) = written {
-        let _ = fs::remove_file(&temporary);
-        return Err(format!("{}: {error}", path.display()));
-    }
-    Ok(())
+    crate::files::write_text(path, text)
 }
 
 /// Fitted parameters of one device, as the scaler reads them

@@ -375,15 +375,15 @@ pub fn run(parts: &[PathBuf], run: &Run, verdicts_path: &Path, report_path: &Pat
     if crate::files::same_file(verdicts_path, report_path) {
         return Err(format!("{} is named for both the verdicts and the report", verdicts_path.display()));
     }
-    let temporary = |path: &Path| PathBuf::from(format!("{}.partial", path.display()));
+    let mut staged = Vec::new();
     for (path, text) in [(verdicts_path, &verdicts), (report_path, &report)] {
         if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
             std::fs::create_dir_all(parent).map_err(|e| format!("{}: {e}", parent.display()))?;
         }
-        std::fs::write(temporary(path), text).map_err(|e| format!("{}: {e}", temporary(path).display()))?;
+        staged.push(crate::files::stage(path, |out| out.write_all(text.as_bytes())).map_err(|e| e.to_string())?);
     }
-    for path in [verdicts_path, report_path] {
-        std::fs::rename(temporary(path), path).map_err(|e| format!("{}: {e}", path.display()))?;
+    for output in staged {
+        output.commit().map_err(|e| e.to_string())?;
     }
     let passed = merged.verdicts.verdict.iter().filter(|v| v.verdict == "pass").count();
     Ok(format!(

@@ -95,12 +95,44 @@ Where one pin drives an output through arcs of two senses, the sense follows the
 | `lastcorner lib edit` | set, add or delete attributes and groups by path, such as `cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing[related_pin=A]` |
 | `lastcorner lib subset` | keep named cells, pins or arcs |
 | `lastcorner lib split` | write one file per cell |
-| `lastcorner lib diff` | name the first difference between two Liberty trees |
+| `lastcorner lib diff` | name the first difference between two Liberty trees, or every one, within a numeric tolerance |
+| `lastcorner lib list` | print the cells of a library, and with `--arcs` every pin, timing group and table shape |
 | `lastcorner lib roundtrip` | parse, write, parse again and compare, with OpenSTA reading both files |
 
 `make roundtrip` runs the round trip over every Liberty file under `$PDK_ROOT` and `$FLOW_HOME/platforms` and writes `reports/roundtrip.md`. `make roundtrip-ci` runs the fixed list in `config/roundtrip_ci.txt`, one file of each family and the largest ccsnoise file. Every command reads strictly by default. `--lenient` lets a line end stand for the `;` that ends an attribute, as OpenSTA's reader allows and as many kit files need.
 
+Every command writes its output to a temporary file beside the target and renames it into place once it is complete, so a run that fails leaves the old file whole. When the output is a symbolic link, the link is followed to its final target, also one that does not exist yet, and the new file replaces that target while the link stays a link. An output named `-` goes to standard output, and the messages that the command would print there go to standard error, so `lastcorner lib fmt a.lib --out - | less` shows the library alone. An output that is neither a regular file nor a link to one, such as a folder, `/dev/null` or another device, a named pipe or `/dev/stdout`, is refused with its path and is never replaced. Most commands check their outputs before any work is done.
+
 If you name one of a command's inputs as its output, the command refuses and writes nothing. Paths are compared as files, so `./x/../a.lib` and a link to `a.lib` are caught as `a.lib`. `lib fmt` and `lib edit` may rewrite their input in place, because the whole file is read first and the new text is renamed over it. `lib split` writes every part to a temporary file and renames the parts only when all were written, so a failed split leaves no part behind.
+
+`lib roundtrip` runs OpenSTA on `tcl/read_liberty.tcl`. It looks for the script in the sources that the binary was built from, then in the folder of the binary and the two folders above it, so it runs from any working folder. `--sta-script` names another script. A missing script stops the command with every place it looked in.
+
+`lib diff` prints the first difference as a path with both sides and their lines. `--all` prints every difference in file order, followed by their count. Items are paired by kind and name, so an item that only one file holds is one difference and the items after it are still compared with their counterparts. Values are compared as written unless you give `--tolerance`, which compares numbers by value, each entry of a `values` or `index_1` list on its own, and names the first entry outside the tolerance. A bare number is an absolute tolerance in the library's own units (ns and pF in the project's libraries), and a number with `%` is relative to the larger of the two numbers. Given both, as in `--tolerance 1e-4 --tolerance 0.5%`, a number within either is equal. Text such as a function or a template name must match exactly at any tolerance.
+
+| `lib diff` exit status | meaning |
+|---|---|
+| 0 | the trees are the same, within the tolerance if one is given |
+| 1 | the trees differ |
+| 2 | an error, such as a missing file, a file that does not parse or a malformed tolerance |
+
+`lib list FILE` prints one line for each cell with its area and its pins by direction. With `--arcs` it also prints the power pins, registers and pins of each cell, every timing group with its related pin, timing type and sense, and the shape of each table beside its template's, as for this case library (`tests/cases/liberty/list.lib`):
+
+```
+sky130_fd_sc_hd__nand2_1  area 4.0  input A B  output Y
+  pg_pin VGND  primary_ground
+  pg_pin VPWR  primary_power
+  pin A  input  capacitance 0.002
+  pin B  input  capacitance 0.003
+  pin Y  output  function (!A) | (!B)
+    timing A -> Y  combinational  negative_unate
+      cell_rise  3x2  template delay_3x2 3x2
+      rise_transition  4x3  template delay_3x2 3x2
+    timing B -> Y  combinational  negative_unate
+      cell_fall  3x2  template delay_3x2 3x2
+      fall_transition  3x2 (values 2x2)  template delay_3x2 3x2
+```
+
+A table without an index of its own has its template's shape. Values whose shape differs from the index are shown in parentheses, and a timing group without `timing_type` is shown as combinational, which is Liberty's default. The counts of cells, pins, timing groups and tables go to standard error.
 
 The toolkit keeps every value as written, so `lib fmt` writes a garbled number back as it found it. The commands that write the project's own libraries (`characterize`, `join`, `merge`, `scale` and `write-corner`) refuse an entry of `index_1`, `index_2`, `index_3` or `values` that is not a number. An entry read from a file is reported with its file, line and value, and an entry computed by the command with its table.
 
