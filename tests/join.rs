@@ -125,3 +125,52 @@ fn output_over_a_part_or_the_kit_is_refused() {
     assert_eq!(snapshot(), before);
     std::fs::remove_dir_all(&folder).unwrap();
 }
+
+/// A part of the case with the characteriser's former header, one 2 by 2 template for every table
+fn part_under_one_template(name: &str, folder: &std::path::Path, rows: usize) -> PathBuf {
+    let template = "    lu_table_template (\"lastcorner_delay\") {\n        variable_1 : \"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1 (\"0.01, 1.5\");\n        index_2 (\"0.0005, 0.1\");\n    }\n";
+    let mut text = std::fs::read_to_string(case(&format!("{name}.lib"))).unwrap();
+    let at = text.find("    cell (").unwrap();
+    text.insert_str(at, template);
+    if rows == 3 {
+        let table = text.find("index_1 (\"0.01, 1.5\");\n                    index_2").unwrap();
+        text.replace_range(table..table + "index_1 (\"0.01, 1.5\")".len(), "index_1 (\"0.01, 0.1, 1.5\")");
+        let values = text.find("values (").unwrap();
+        text.insert_str(values + "values (".len(), "\"0.05, 0.45\", \\\n                        ");
+    }
+    let path = folder.join(format!("{name}.lib"));
+    std::fs::write(&path, text).unwrap();
+    std::fs::copy(case(&format!("{name}.stages.toml")), path.with_extension("stages.toml")).unwrap();
+    path
+}
+
+#[test]
+fn every_table_shape_gets_its_own_template() {
+    eprintln!("nand2_1 from an A part of 2 by 2 tables and a B part of 3 by 2 ones, both under one 2 by 2 template");
+    let out = scratch("shapes");
+    let folder = out.parent().unwrap().to_path_buf();
+    let parts = [part_under_one_template("A", &folder, 2), part_under_one_template("B", &folder, 3)];
+    join("sky130_fd_sc_hd__nand2_1", &parts, &kit_lib(), &out).unwrap();
+    let library = liberty::parse_file(&out.with_extension("lib")).unwrap();
+    let templates: Vec<&str> = library.groups("lu_table_template").map(|t| t.name().unwrap()).collect();
+    eprintln!("  templates {templates:?}");
+    assert_eq!(templates, ["lastcorner_delay_2x2", "lastcorner_delay_3x2"]);
+    let output = library.group("cell", "sky130_fd_sc_hd__nand2_1").unwrap().group("pin", "Y").unwrap();
+    let named: Vec<(String, String)> = output
+        .groups("timing")
+        .map(|t| (t.attr_str("related_pin").unwrap(), t.groups("cell_rise").next().unwrap().name().unwrap().to_string()))
+        .collect();
+    assert_eq!(named, [("A".to_string(), "lastcorner_delay_2x2".to_string()), ("B".to_string(), "lastcorner_delay_3x2".to_string())]);
+    assert_eq!(liberty::shape_mismatches(&library).unwrap(), Vec::<String>::new());
+
+    eprintln!("parts whose template of one name differs are refused");
+    let mut text = std::fs::read_to_string(&parts[1]).unwrap();
+    text = text.replace("lastcorner_delay", "lastcorner_delay_3x2");
+    std::fs::write(&parts[1], &text).unwrap();
+    let first = std::fs::read_to_string(&parts[0]).unwrap().replace("lastcorner_delay", "lastcorner_delay_3x2");
+    std::fs::write(&parts[0], first.replace("index_1 (\"0.01, 1.5\");\n        index_2", "index_1 (\"0.01, 0.2, 1.5\");\n        index_2")).unwrap();
+    let error = join("sky130_fd_sc_hd__nand2_1", &parts, &kit_lib(), &folder.join("refused")).unwrap_err();
+    eprintln!("  {error}");
+    assert!(error.contains("B.lib:5: template \"lastcorner_delay_3x2\" differs from that of another part"), "{error}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}

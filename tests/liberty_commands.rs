@@ -595,3 +595,61 @@ fn table_numbers_are_checked_by_writers_and_kept_by_fmt() {
     assert_eq!(names(&folder), vec!["copy.lib"]);
     fs::remove_dir_all(&folder).unwrap();
 }
+
+/// Index points of each table against its template's, and the templates a library holds
+fn templates_of(path: &Path) -> (Vec<String>, Vec<String>) {
+    let library = read(path);
+    let mismatches = lastcorner::liberty::shape_mismatches(&library).unwrap();
+    let names = library.groups("lu_table_template").map(|t| t.name().unwrap().to_string()).collect();
+    (names, mismatches)
+}
+
+#[test]
+fn merge_and_scale_write_a_template_for_each_table_shape() {
+    let folder = scratch("templates");
+    let inv = scale_case("sky130_fd_sc_hd__inv_1.lib");
+    let buf = scale_case("sky130_fd_sc_hd__buf_1.lib");
+
+    eprintln!("check the fragments of the case, written under one 2 by 2 template, have tables of other shapes");
+    let (names, mismatches) = templates_of(&inv);
+    assert_eq!(names, ["lastcorner_delay", "driver_waveform_template"]);
+    assert_eq!(mismatches.len(), 10, "{mismatches:?}");
+
+    eprintln!("check merge writes one template for each shape of inv_1 (18 by 17) and buf_1 (10 by 10)");
+    let merged = folder.join("merged.lib");
+    succeeds(&["merge", "--out", &text(&merged), &text(&inv), &text(&buf)]);
+    let (names, mismatches) = templates_of(&merged);
+    eprintln!("  {names:?}");
+    assert_eq!(names, ["lastcorner_delay_10x10", "lastcorner_delay_18x17", "lastcorner_waveform_10x3"]);
+    assert_eq!(mismatches, Vec::<String>::new());
+    let library = read(&merged);
+    for (cell, shape) in [("sky130_fd_sc_hd__inv_1", "18x17"), ("sky130_fd_sc_hd__buf_1", "10x10")] {
+        let pin = library.group("cell", cell).unwrap().groups("pin").last().unwrap();
+        let timing = pin.groups("timing").next().unwrap();
+        for kind in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+            let table = timing.groups(kind).next().unwrap();
+            assert_eq!(table.name(), Some(format!("lastcorner_delay_{shape}").as_str()), "{cell} {kind}");
+        }
+    }
+
+    eprintln!("check fragments written so, each with its own templates, merge into the same library");
+    let (inv_alone, buf_alone) = (folder.join("inv_1.lib"), folder.join("buf_1.lib"));
+    succeeds(&["merge", "--out", &text(&inv_alone), &text(&inv)]);
+    succeeds(&["merge", "--out", &text(&buf_alone), &text(&buf)]);
+    assert_eq!(templates_of(&inv_alone).0, ["lastcorner_delay_18x17", "lastcorner_waveform_10x3"]);
+    let again = folder.join("again.lib");
+    succeeds(&["merge", "--out", &text(&again), &text(&inv_alone), &text(&buf_alone)]);
+    assert_eq!(fs::read(&again).unwrap(), fs::read(&merged).unwrap());
+
+    eprintln!("check a scaled fragment gets its template too");
+    let stages = scale_case("sky130_fd_sc_hd__inv_1.stages.toml");
+    let scaled = folder.join("inv_1.tt_100C_1v80.lib");
+    succeeds(&[
+        "scale", "--stages", &text(&stages), "--lib", &text(&inv), "--models", &text(&scale_case("models")),
+        "--limits", &text(&limits()), "--corner", "tt_100C_1v80", "--out", &text(&scaled),
+    ]);
+    let (names, mismatches) = templates_of(&scaled);
+    assert_eq!(names, ["lastcorner_delay_18x17", "lastcorner_waveform_10x3"]);
+    assert_eq!(mismatches, Vec::<String>::new());
+    fs::remove_dir_all(&folder).unwrap();
+}

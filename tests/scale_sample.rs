@@ -318,7 +318,10 @@ fn scaled_library_restates_the_corner_and_keeps_the_rest() {
     let run = job("buf_1", "tt_125C_1v60", "buf_1_125C_1v60.lib");
     eprintln!("  {}", scale::run(&run).unwrap());
     let scaled = liberty::parse_file(&run.out).unwrap();
-    let fragment = liberty::parse_file(&run.lib).unwrap();
+    let mut fragment = liberty::parse_file(&run.lib).unwrap();
+
+    // the writer gives each table shape of the fragment its own template
+    liberty::assign_templates(&mut fragment).unwrap();
 
     // corner, supplies and comment
     assert_eq!(scaled.name(), Some("lastcorner__tt_125C_1v60"));

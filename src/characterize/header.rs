@@ -1,9 +1,10 @@
 // Library header from the kit and the corner
 
-use crate::liberty::{quote, Attr, Complex, Group, Item, Table};
+use crate::liberty::{quote, Attr, Complex, Group, Item, Table, TEMPLATE_FAMILIES};
 
-pub const DELAY_TEMPLATE: &str = "lastcorner_delay";
-pub const WAVEFORM_TEMPLATE: &str = "driver_waveform_template";
+/// Template families of delay and slew tables and of the driver waveform
+pub const DELAY_TEMPLATE: &str = TEMPLATE_FAMILIES[0].0;
+pub const WAVEFORM_TEMPLATE: &str = TEMPLATE_FAMILIES[1].0;
 pub const MAX_TRANSITION: f64 = 1.5;
 pub const COMMENT: &str = "Written by lastcorner from ngspice runs of Magic extractions of the kit layouts";
 
@@ -164,10 +165,6 @@ pub fn num(value: f64) -> String {
     format!("{value:.10}")
 }
 
-fn list(values: &[f64]) -> String {
-    quote(&values.iter().map(|v| num(*v)).collect::<Vec<_>>().join(", "))
-}
-
 /// The header every fragment of one corner carries
 pub fn library_header(kit: &KitHeader, corner: &Corner, slews: &[f64], comment: &str) -> Group {
     let mut items = vec![
@@ -194,27 +191,16 @@ pub fn library_header(kit: &KitHeader, corner: &Corner, slews: &[f64], comment: 
         complex("voltage_map", &["\"VGND\"", &num(0.0)]),
         complex("voltage_map", &["\"VPB\"", &num(corner.vdd)]),
         complex("voltage_map", &["\"VNB\"", &num(0.0)]),
-        Item::Group(group(
-            "lu_table_template",
-            &[&quote(DELAY_TEMPLATE)],
-            vec![
-                text("variable_1", "input_net_transition"),
-                text("variable_2", "total_output_net_capacitance"),
-                complex("index_1", &[&list(&[slews[0], slews[slews.len() - 1]])]),
-                complex("index_2", &[&list(&[0.0005, 0.1])]),
-            ],
-        )),
-        Item::Group(group(
-            "lu_table_template",
-            &[&quote(WAVEFORM_TEMPLATE)],
-            vec![
-                text("variable_1", "input_net_transition"),
-                text("variable_2", "normalized_voltage"),
-                complex("index_1", &[&list(&[slews[0], slews[slews.len() - 1]])]),
-                complex("index_2", &[&list(&[0.0, 1.0])]),
-            ],
-        )),
     ]);
+
+    // template families, which the writer replaces by one template for each table shape
+    for (stem, [variable_1, variable_2]) in TEMPLATE_FAMILIES {
+        items.push(Item::Group(group(
+            "lu_table_template",
+            &[&quote(stem)],
+            vec![text("variable_1", variable_1), text("variable_2", variable_2)],
+        )));
+    }
 
     // driver waveform on the project's own slew axis
     let levels = [0.0, 0.5, 1.0];
@@ -370,5 +356,34 @@ mod corner_tests {
         assert!(Corner::resolve(missing, "tt_060C_1v70").unwrap_err().contains("absent.limits.toml"));
         let garbled = std::path::Path::new("tests/cases/liberty/small.lib");
         assert!(Corner::resolve(garbled, "tt_060C_1v70").is_err());
+    }
+}
+
+#[cfg(test)]
+mod template_tests {
+    use super::*;
+
+    #[test]
+    fn part_is_written_with_a_template_for_each_shape() {
+        eprintln!("the header of a part and one 4 by 3 delay table, written and read back");
+        let file = "tests/cases/scale/sample/sky130_fd_sc_hd__inv_1.lib";
+        let kit = KitHeader::read(&crate::liberty::read_own(std::path::Path::new(file)).unwrap(), file).unwrap();
+        let corner = Corner::from_name("tt_025C_1v80").unwrap();
+        let slews = [0.01, 0.1, 0.5, 1.5];
+        let mut library = library_header(&kit, &corner, &slews, COMMENT);
+        let table = Table { index_1: slews.to_vec(), index_2: vec![0.0005, 0.01, 0.1], values: vec![vec![0.1, 0.2, 0.3]; 4] };
+        let timing = group("timing", &[], vec![Item::Group(table.to_group("cell_rise", DELAY_TEMPLATE))]);
+        let pin = group("pin", &["Y"], vec![Item::Group(timing)]);
+        library.items.push(Item::Group(group("cell", &["c"], vec![Item::Group(pin)])));
+
+        let out = std::env::temp_dir().join(format!("lastcorner-header-{}.lib", std::process::id()));
+        crate::liberty::write_own(&out, &library).unwrap();
+        let written = crate::liberty::read_own(&out).unwrap();
+        std::fs::remove_file(&out).unwrap();
+        let names: Vec<&str> = written.groups("lu_table_template").map(|t| t.name().unwrap()).collect();
+        eprintln!("  {names:?}");
+        assert_eq!(names, ["lastcorner_delay_4x3", "lastcorner_waveform_4x3"]);
+        assert!(written.group("normalized_driver_waveform", "lastcorner_waveform_4x3").is_some());
+        assert_eq!(crate::liberty::shape_mismatches(&written).unwrap(), Vec::<String>::new());
     }
 }

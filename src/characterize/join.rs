@@ -12,11 +12,12 @@ fn arg(group: &Group) -> String {
     unquote(group.args.first().map(String::as_str).unwrap_or_default()).to_string()
 }
 
+/// Header items but the table templates, which differ with the parts' table shapes
 fn header_items(library: &Group) -> Vec<Item> {
     library
         .items
         .iter()
-        .filter(|item| !matches!(item, Item::Group(g) if g.kind == "cell"))
+        .filter(|item| !matches!(item, Item::Group(g) if g.kind == "cell") && !liberty::is_template(item))
         .cloned()
         .collect()
 }
@@ -40,20 +41,33 @@ pub fn join(cell: &str, parts: &[PathBuf], kit_lib: &Path, out: &Path) -> Result
     let view = CellView::read(&kit, cell, &kit_file)?;
 
     let mut header: Option<(String, Vec<Item>)> = None;
+    let mut library: Option<Group> = None;
     let mut joined: Option<Group> = None;
     let mut stages: Option<StagesFile> = None;
     for part in parts {
         let file = part.display().to_string();
-        let library = liberty::read_own(part)?;
+        let part_library = liberty::read_own(part)?;
         match &header {
-            None => header = Some((file.clone(), header_items(&library))),
+            None => header = Some((file.clone(), header_items(&part_library))),
             Some((first, items)) => {
-                if *items != header_items(&library) {
+                if *items != header_items(&part_library) {
                     return Err(format!("{file}: header differs from that of {first}"));
                 }
             }
         }
-        let found = library.group("cell", cell).ok_or_else(|| format!("{file}: no cell {cell}"))?;
+
+        // the first part's header with the templates of every part
+        match library.as_mut() {
+            None => {
+                let mut first = part_library.clone();
+                first.items.retain(|item| !matches!(item, Item::Group(g) if g.kind == "cell"));
+                library = Some(first);
+            }
+            Some(library) => liberty::add_templates(library, &part_library).map_err(|template| {
+                format!("{file}:{}: template {} differs from that of another part", template.line, template.args.join(", "))
+            })?,
+        }
+        let found = part_library.group("cell", cell).ok_or_else(|| format!("{file}: no cell {cell}"))?;
 
         // stages beside the part
         let stage_path = part.with_extension("stages.toml");
@@ -100,7 +114,7 @@ pub fn join(cell: &str, parts: &[PathBuf], kit_lib: &Path, out: &Path) -> Result
             }
         }
     }
-    let (_, header) = header.expect("at least one part");
+    let mut library = library.expect("at least one part");
     let mut joined = joined.expect("at least one part");
 
     // every expected arc once, and nothing else
@@ -145,8 +159,6 @@ pub fn join(cell: &str, parts: &[PathBuf], kit_lib: &Path, out: &Path) -> Result
     joined.items = rest;
     joined.items.extend(pins);
 
-    let mut library = Group { kind: "library".to_string(), args: Vec::new(), items: header, line: 0 };
-    library.args = liberty::parse_file(&parts[0]).map_err(|e| e.to_string())?.args;
     library.items.push(Item::Group(joined));
     liberty::write_own(&lib_path, &library)?;
     stages.expect("at least one part").write(&stages_path)?;

@@ -3,6 +3,7 @@
 use std::collections::HashMap;
 use std::fmt;
 
+use super::templates::{add_templates, is_template};
 use super::tree::{Group, Item};
 
 #[derive(Debug, Clone, PartialEq)]
@@ -52,7 +53,7 @@ impl fmt::Display for MergeError {
 
 impl std::error::Error for MergeError {}
 
-/// Join cell fragments under one header
+/// Join cell fragments under one header, which takes the templates of every fragment
 pub fn merge(header: Group, fragments: Vec<(String, Group)>) -> Result<Group, MergeError> {
     if fragments.is_empty() {
         return Err(MergeError::NoFragments);
@@ -73,6 +74,16 @@ pub fn merge(header: Group, fragments: Vec<(String, Group)>) -> Result<Group, Me
                 line,
                 path,
                 difference,
+            });
+        }
+
+        // Add the templates the header lacks
+        if let Err(template) = add_templates(&mut library, &fragment) {
+            return Err(MergeError::HeaderDiffers {
+                file,
+                line: template.line,
+                path: title(template),
+                difference: "differs from the template of the same name in the header".to_string(),
             });
         }
 
@@ -106,8 +117,9 @@ fn cell_name(cell: &Group) -> String {
     cell.name().unwrap_or("").to_string()
 }
 
-fn is_cell(item: &&Item) -> bool {
-    matches!(item, Item::Group(group) if group.kind == "cell")
+/// Cells, and table templates, which differ from one fragment to another
+fn is_cell_or_template(item: &&Item) -> bool {
+    matches!(item, Item::Group(group) if group.kind == "cell") || is_template(item)
 }
 
 fn title(group: &Group) -> String {
@@ -131,11 +143,11 @@ fn header_difference(base: &Group, fragment: &Group) -> Option<(usize, String, S
             format!("{} against {} in the header", title(fragment), title(base)),
         ));
     }
-    let base_items: Vec<&Item> = base.items.iter().filter(|item| !is_cell(item)).collect();
+    let base_items: Vec<&Item> = base.items.iter().filter(|item| !is_cell_or_template(item)).collect();
     let fragment_items: Vec<&Item> = fragment
         .items
         .iter()
-        .filter(|item| !is_cell(item))
+        .filter(|item| !is_cell_or_template(item))
         .collect();
     items_difference(&base_items, &fragment_items, fragment.line, "")
 }
@@ -306,6 +318,45 @@ mod tests {
                 .starts_with("c.lib:1: header differs from the first at library"),
             "{}",
             error
+        );
+    }
+
+    fn template(name: &str, points: &str) -> String {
+        format!("lu_table_template (\"{name}\") {{\n  variable_1 : input_net_transition;\n  index_1 (\"{points}\");\n}}\n")
+    }
+
+    #[test]
+    fn takes_the_templates_of_every_fragment() {
+        eprintln!("check fragments with other templates merge, each template once and after the header's");
+        let with = |names: &[(&str, &str)]| names.iter().map(|(name, points)| template(name, points)).collect::<String>();
+        let header = library(&format!("{HEADER}\n{}", with(&[("d_2", "1, 2")])), &[]);
+        let merged = merge(
+            header.clone(),
+            vec![
+                ("a.lib".into(), library(&format!("{HEADER}\n{}", with(&[("d_2", "1, 2"), ("d_3", "1, 2, 3")])), &["inv_1"])),
+                ("b.lib".into(), library(&format!("{HEADER}\n{}", with(&[("d_4", "1, 2, 3, 4"), ("d_3", "1, 2, 3")])), &["buf_1"])),
+                ("c.lib".into(), library(HEADER, &["nor2_1"])),
+            ],
+        )
+        .unwrap();
+        let names: Vec<&str> = merged.groups("lu_table_template").map(|t| t.name().unwrap()).collect();
+        assert_eq!(names, ["d_2", "d_3", "d_4"]);
+        let cells: Vec<&str> = merged.groups("cell").map(|c| c.name().unwrap()).collect();
+        assert_eq!(cells, ["inv_1", "buf_1", "nor2_1"]);
+        let last_template = merged.items.iter().rposition(|item| item.name() == "lu_table_template").unwrap();
+        let first_cell = merged.items.iter().position(|item| item.name() == "cell").unwrap();
+        assert!(last_template < first_cell);
+
+        eprintln!("check a template of the same name and other points is refused");
+        let error = merge(
+            header,
+            vec![("b.lib".into(), library(&format!("{HEADER}\n{}", with(&[("d_2", "1, 2, 3")])), &["buf_1"]))],
+        )
+        .unwrap_err();
+        eprintln!("  {}", error);
+        assert_eq!(
+            error.to_string(),
+            "b.lib:8: header differs from the first at lu_table_template (\"d_2\"): differs from the template of the same name in the header"
         );
     }
 

@@ -10,6 +10,7 @@ pub mod roundtrip;
 pub mod sta;
 mod subset;
 mod table;
+mod templates;
 mod tree;
 mod write;
 
@@ -24,5 +25,6 @@ pub use parse::{
 pub use path::{group_at, group_step, item_at, Location, Path, PathError};
 pub use subset::{header_after_cells, split, subset, Keep};
 pub use table::{Table, TableError};
+pub use templates::{add_templates, assign_templates, is_template, shape_mismatches, FAMILIES as TEMPLATE_FAMILIES};
 pub use tree::{parse_number, quote, unquote, Attr, Complex, Group, Item, ValueError};
 pub use write::{format_number, write, write_file, write_files, write_to};

@@ -4,6 +4,7 @@ use std::fmt;
 use std::path::Path;
 
 use super::table::numbers;
+use super::templates::{assign_templates, shape_mismatches};
 use super::tree::{Group, Item};
 use super::{parse_file, write_file};
 
@@ -68,7 +69,8 @@ pub fn read_own(path: &Path) -> Result<Group, String> {
     Ok(library)
 }
 
-/// Write one of the project's own libraries, refusing a table entry that is not a number
+/// Write one of the project's own libraries with a template for each table shape,
+/// refusing a table entry that is not a number
 pub fn write_own(path: &Path, library: &Group) -> Result<(), String> {
     // Give no line here, because the tree's lines belong to the files it was read from
     if let Err(error) = check_numbers(library, "") {
@@ -79,7 +81,16 @@ pub fn write_own(path: &Path, library: &Group) -> Result<(), String> {
             error.place
         ));
     }
-    write_file(path, library).map_err(|error| error.to_string())
+
+    // give each table shape its own template, because ABC stops on a table whose
+    // index has more points than its template's
+    let mut library = library.clone();
+    assign_templates(&mut library).map_err(|error| format!("{} is not written: {error}", path.display()))?;
+    let mismatches = shape_mismatches(&library).map_err(|error| format!("{} is not written: {error}", path.display()))?;
+    if let Some(mismatch) = mismatches.first() {
+        return Err(format!("{} is not written: {mismatch}", path.display()));
+    }
+    write_file(path, &library).map_err(|error| error.to_string())
 }
 
 #[cfg(test)]

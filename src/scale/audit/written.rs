@@ -278,6 +278,9 @@ pub fn write_library(fragments: Vec<(String, Group)>, verdicts: &Verdicts, corne
     } else {
         liberty::merge(header, kept_fragments).map_err(|e| e.to_string())?
     };
+
+    // keep the templates of the tables left, one for each shape
+    liberty::assign_templates(&mut library)?;
     if let Some(place) = power_item(&library, "library") {
         return Err(format!("{place} holds power, which a level-{WRITTEN_LEVEL} fragment never does"));
     }
@@ -365,6 +368,7 @@ pub fn run(job: &Job) -> Result<String, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::Table;
 
     const CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/written");
     const INV: &str = "sky130_fd_sc_hd__inv_1";
@@ -447,6 +451,83 @@ mod tests {
         assert_eq!(timings(&written.library, INV), ["A"]);
         assert_eq!(timings(&written.library, NAND), ["A", "B"]);
         assert!(written.library.attr_str("comment").unwrap().contains("No arc is left out at this corner."));
+    }
+
+    /// Template of every table of a library, by cell, pin and table
+    fn table_templates(library: &Group) -> Vec<(String, String)> {
+        let mut found = Vec::new();
+        for cell in library.groups("cell") {
+            for pin in cell.groups("pin") {
+                for timing in pin.groups("timing") {
+                    for item in &timing.items {
+                        let Item::Group(table) = item else { continue };
+                        let shape = Table::from_group(table, "t").unwrap();
+                        let template = table.name().unwrap().to_string();
+                        found.push((format!("{}x{}", shape.index_1.len(), shape.index_2.len()), template));
+                    }
+                }
+            }
+        }
+        found
+    }
+
+    /// The nand2_1 case with a third slew row in every table, and verdicts whose nand2_1
+    /// hashes are those of its new values
+    fn taller_nand(verdicts: &str) -> ((String, Group), Verdicts) {
+        let (file, mut library) = fragment(NAND, &case(&format!("{NAND}.lib")));
+        let cell = library.group_mut("cell", NAND).unwrap();
+        for pin in cell.groups_mut("pin") {
+            for timing in pin.groups_mut("timing") {
+                for item in timing.items.iter_mut() {
+                    let Item::Group(group) = item else { continue };
+                    let table = Table::from_group(group, &file).unwrap();
+                    let middle: Vec<f64> = table.values[0].iter().zip(&table.values[1]).map(|(a, b)| 0.5 * (a + b)).collect();
+                    let taller = Table {
+                        index_1: vec![table.index_1[0], 0.5 * (table.index_1[0] + table.index_1[1]), table.index_1[1]],
+                        index_2: table.index_2.clone(),
+                        values: vec![table.values[0].clone(), middle, table.values[1].clone()],
+                    };
+                    *group = taller.to_group(&group.kind, group.name().unwrap());
+                }
+            }
+        }
+        let mut verdicts = Verdicts::parse(verdicts, "verdicts.toml").unwrap();
+        let arcs = timing_arcs(library.group("cell", NAND).unwrap(), &file).unwrap();
+        for tables in fragment_tables(&library, &file, NAND, &arcs, &corner()).unwrap() {
+            let print = fingerprint::fingerprint(&tables.tables, &verdicts.limits).unwrap();
+            let key = (NAND.to_string(), arc_name(&tables.arc), "tt_n40C_1v60".to_string(), WRITTEN_LEVEL.to_string());
+            let entry = verdicts.entries.get_mut(&key).unwrap();
+            (entry.verdict.hash, entry.verdict.hash_offset) = (print.hash, print.offset);
+        }
+        ((file, library), verdicts)
+    }
+
+    #[test]
+    fn kept_fragments_bring_a_template_for_each_shape() {
+        eprintln!("inv_1 with 2 by 2 tables and nand2_1 with 3 by 2 ones, both under one 2 by 2 template, all kept");
+        let text = case("verdicts.toml").replace("verdict = \"miss\"\nentries = 16\nwithin = 15", "verdict = \"pass\"\nentries = 16\nwithin = 16");
+        let (nand, verdicts) = taller_nand(&text);
+        let inv = fragment(INV, &case(&format!("{INV}.lib")));
+        let written = write_library(vec![inv, nand.clone()], &verdicts, &corner()).unwrap();
+        assert_eq!(written.kept, 3);
+        let templates: Vec<&str> = written.library.groups("lu_table_template").map(|t| t.name().unwrap()).collect();
+        eprintln!("  templates {templates:?}");
+        assert_eq!(templates, ["lastcorner_delay_2x2", "lastcorner_delay_3x2"]);
+        let tables = table_templates(&written.library);
+        assert_eq!(tables.len(), 12);
+        for (shape, template) in &tables {
+            assert_eq!(template, &format!("lastcorner_delay_{shape}"));
+        }
+        assert_eq!(liberty::shape_mismatches(&written.library).unwrap(), Vec::<String>::new());
+
+        eprintln!("with inv_1 left out, its 2 by 2 template goes too");
+        let (nand, verdicts) = taller_nand(&case("verdicts.toml"));
+        let inv = fragment(INV, &case(&format!("{INV}.lib")));
+        let written = write_library(vec![inv, nand], &verdicts, &corner()).unwrap();
+        assert_eq!(written.cells_left_out, [INV]);
+        let templates: Vec<&str> = written.library.groups("lu_table_template").map(|t| t.name().unwrap()).collect();
+        assert_eq!(templates, ["lastcorner_delay_3x2"]);
+        assert!(table_templates(&written.library).iter().all(|(_, template)| template == "lastcorner_delay_3x2"));
     }
 
     #[test]

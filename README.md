@@ -102,6 +102,8 @@ Where one pin drives an output through arcs of two senses, the sense follows the
 
 If you name one of a command's inputs as its output, the command refuses and writes nothing. Paths are compared as files, so `./x/../a.lib` and a link to `a.lib` are caught as `a.lib`. `lib fmt` and `lib edit` may rewrite their input in place, because the whole file is read first and the new text is renamed over it. `lib split` writes every part to a temporary file and renames the parts only when all were written, so a failed split leaves no part behind.
 
+The commands that write the project's own libraries give every table shape its own `lu_table_template`, named by its family and point counts (`lastcorner_delay_18x17` for delay and slew tables of 18 slews by 17 loads, `lastcorner_waveform_10x3` for the driver waveform). A template's index counts 1, 2, 3 as the kit's templates do, because every table gives its own index and a tool reads only the number of points from the template. ABC stops on a table whose index has another number of points than its template's. The header holds exactly the templates that its tables use, so `merge` and `write-corner` take the templates of every fragment they keep and drop those that no table uses.
+
 The toolkit keeps every value as written, so `lib fmt` writes a garbled number back as it found it. The commands that write the project's own libraries (`characterize`, `join`, `merge`, `scale` and `write-corner`) refuse an entry of `index_1`, `index_2`, `index_3` or `values` that is not a number. An entry read from a file is reported with its file, line and value, and an entry computed by the command with its table.
 
 ## Sign-off
