@@ -30,6 +30,7 @@ include mk/extract.mk
 include mk/roundtrip.mk
 include mk/model.mk
 include mk/scale.mk
+include mk/map.mk
 
 binary: $(LASTCORNER)
 
@@ -43,7 +44,7 @@ $(BUILD)/pins.mk: $(LASTCORNER) mk/cells.mk
 	$(LASTCORNER) pins --kit-lib $(KIT_LIB) $(addprefix $(PREFIX),$(CHAR_CELLS)) > $@.partial
 	mv $@.partial $@
 
-ifeq ($(filter test clean-variant binary roundtrip roundtrip-ci roundtrip-check bench-liberty model model-reports,$(MAKECMDGOALS)),)
+ifeq ($(filter test clean-variant binary roundtrip roundtrip-ci roundtrip-check bench-liberty model model-reports map,$(MAKECMDGOALS)),)
 include $(BUILD)/pins.mk
 endif
 
@@ -104,3 +105,4 @@ test:
 	$(CARGO) test --release --locked
 	bash tests/extract_check.sh
 	bash tests/ci_jobs.sh
+	bash tests/map_check.sh
