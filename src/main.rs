@@ -362,7 +362,25 @@ enum LibCommand {
         #[arg(required = true, trailing_var_arg = true, allow_hyphen_values = true)]
         edits: Vec<String>,
     },
+    /// Check a library and list every problem with its line
+    ///
+    /// Refused are: an entry of index_1 to index_4 or values that is not a number, a table
+    /// whose values differ in shape from its index (rows against index_1 and entries against
+    /// index_2, or one row against index_1 for a table of one variable), a float attribute
+    /// such as area or capacitance that is not a number, a related_pin, function, when or
+    /// three_state that names a pin the cell does not have or does not parse, a table whose
+    /// template is not defined, and a template whose point counts differ from a table's own
+    /// index. Each problem is printed as FILE:LINE: message. The exit status is 0 for a clean
+    /// library, 1 for a broken one and 2 for a file that cannot be read or parsed.
+    Check {
+        file: PathBuf,
+        #[arg(long)]
+        lenient: bool,
+    },
     /// Keep named cells, pins or arcs; the header is kept whole
+    ///
+    /// --pin drops the timing and internal_power groups related to the pins it leaves out,
+    /// and refuses a function, when or three_state that names one of them.
     Subset {
         file: PathBuf,
         /// Output file, which must not be the input, because the cells left out would be lost
@@ -487,8 +505,21 @@ fn run(cli: Cli) -> Result<(), String> {
             };
             let mut header = first.clone();
             header.items.retain(|item| !matches!(item, liberty::Item::Group(g) if g.kind == "cell"));
+            let mut owners = std::collections::HashMap::new();
+            for (file, fragment) in &read {
+                for cell in fragment.groups("cell") {
+                    owners.entry(cell.name().unwrap_or("").to_string()).or_insert(file.clone());
+                }
+            }
+            let header_file = fragments[0].display().to_string();
             let merged = liberty::merge(header, read).map_err(|e| e.to_string())?;
-            liberty::write_own(&out, &merged)?;
+
+            // name the fragment whose lines a problem counts in
+            let file_of = |problem: &liberty::Problem| match &problem.cell {
+                Some(cell) => owners.get(cell).cloned(),
+                None => Some(header_file.clone()),
+            };
+            liberty::write_checked(&out, &merged, &file_of)?;
             println!("{}: {} fragments merged", out.display(), fragments.len());
         }
         Command::Fit { devices, cache, out, report: report_path } => {
@@ -697,6 +728,14 @@ fn read(path: &Path, lenient: bool) -> Result<liberty::Group, String> {
     Ok(parsed.library)
 }
 
+/// Save a library that passes the check, whose lines count in `source`
+fn save_checked(path: &Path, library: &liberty::Group, source: &Path) -> Result<(), String> {
+    let source = source.display().to_string();
+    liberty::write_checked(path, library, &|_| Some(source.clone()))?;
+    println!("{}: {} cells written", path.display(), library.groups("cell").count());
+    Ok(())
+}
+
 fn save(path: &Path, library: &liberty::Group) -> Result<(), String> {
     liberty::write_file(path, library).map_err(|e| e.to_string())?;
     println!("{}: {} cells written", path.display(), library.groups("cell").count());
@@ -712,7 +751,7 @@ fn run_lib(command: LibCommand) -> Result<(), String> {
             for edit in &edits {
                 println!("{}", edit.apply(&mut library).map_err(|e| format!("{}: {e}", file.display()))?);
             }
-            save(&out, &library)?;
+            save_checked(&out, &library, &file)?;
         }
         LibCommand::Subset { file, out, lenient, cells, pins, arcs } => {
             let arcs = arcs.iter().map(|arc| liberty::Path::parse(arc).map_err(|e| e.to_string())).collect::<Result<_, _>>()?;
@@ -720,7 +759,24 @@ fn run_lib(command: LibCommand) -> Result<(), String> {
             let keep = liberty::Keep { cells, pins, arcs };
             let library = read(&file, lenient)?;
             let kept = liberty::subset(&library, &keep).map_err(|e| format!("{}: {e}", file.display()))?;
-            save(&out, &kept)?;
+            save_checked(&out, &kept, &file)?;
+        }
+        LibCommand::Check { file, lenient } => {
+            let library = read(&file, lenient).unwrap_or_else(|message| {
+                eprintln!("lastcorner: {message}");
+                std::process::exit(2)
+            });
+            let shown = file.display().to_string();
+            let problems = liberty::check(&library);
+            if !problems.is_empty() {
+                for problem in &problems {
+                    eprintln!("{}", problem.in_file(&shown));
+                }
+                let counted = if problems.len() == 1 { "1 problem".to_string() } else { format!("{} problems", problems.len()) };
+                eprintln!("lastcorner: {shown}: {counted}, so the library is refused");
+                std::process::exit(1);
+            }
+            println!("{shown}: {} cells, no problems", library.groups("cell").count());
         }
         LibCommand::Split { file, out_dir, lenient, gzip } => {
             let library = read(&file, lenient)?;

@@ -82,9 +82,29 @@ fn garbled_table_value_names_file_and_line() {
     let error = join("sky130_fd_sc_hd__nand2_1", &[case("A.lib"), case("B_bad_number.lib")], &kit_lib(), &out)
         .unwrap_err();
     eprintln!("  {error}");
-    assert!(error.contains("B_bad_number.lib:25:"), "{error}");
+    assert!(error.contains("B_bad_number.lib:31:"), "{error}");
     assert!(error.contains("values row 2 entry 2 is not a number: '0.0249x0500532'"), "{error}");
     assert!(!out.with_extension("lib").exists(), "a refused join left a library behind");
+}
+
+#[test]
+fn joined_cell_that_fails_the_check_is_not_written() {
+    eprintln!("nand2_1 from a B part whose table has 3 load points under a 2-point template");
+    let out = scratch("wide");
+    std::fs::write(out.with_extension("lib"), "old output\n").unwrap();
+    let error = join("sky130_fd_sc_hd__nand2_1", &[case("A.lib"), case("B_wide.lib")], &kit_lib(), &out).unwrap_err();
+    eprintln!("  {error}");
+    assert!(error.contains("is not written, because the library would have 1 problem:"), "{error}");
+    assert!(
+        error.ends_with("\n  index_2 holds 3 points, where its template lastcorner_delay holds 2 in cell(sky130_fd_sc_hd__nand2_1)/pin(Y)/timing[related_pin=B]/cell_rise(lastcorner_delay)"),
+        "{error}"
+    );
+    assert_eq!(std::fs::read_to_string(out.with_extension("lib")).unwrap(), "old output\n");
+    assert!(!out.with_extension("stages.toml").exists(), "a refused join wrote its stages");
+    let folder = out.parent().unwrap();
+    let left: Vec<String> = std::fs::read_dir(folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    assert_eq!(left, ["sky130_fd_sc_hd__nand2_1.lib"], "a refused join left a temporary file");
+    std::fs::remove_dir_all(folder).unwrap();
 }
 
 #[test]

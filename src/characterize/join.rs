@@ -148,7 +148,8 @@ pub fn join(cell: &str, parts: &[PathBuf], kit_lib: &Path, out: &Path) -> Result
     let mut library = Group { kind: "library".to_string(), args: Vec::new(), items: header, line: 0 };
     library.args = liberty::parse_file(&parts[0]).map_err(|e| e.to_string())?.args;
     library.items.push(Item::Group(joined));
-    liberty::write_own(&lib_path, &library)?;
+    // check the joined cell, whose lines come from several parts
+    liberty::write_checked(&lib_path, &library, &|_| None)?;
     stages.expect("at least one part").write(&stages_path)?;
     Ok(format!("{cell}: {} arcs joined from {} parts into {}", found.len(), parts.len(), quote(&lib_path.display().to_string())))
 }

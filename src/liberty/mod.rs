@@ -1,5 +1,6 @@
 //! Liberty reader and writer
 
+mod check;
 mod diff;
 mod edit;
 mod merge;
@@ -13,6 +14,7 @@ mod table;
 mod tree;
 mod write;
 
+pub use check::{check, expression_names, write_checked, Problem};
 pub use diff::{first_difference, Difference};
 pub use edit::{Edit, EditError};
 pub use merge::{merge, MergeError};

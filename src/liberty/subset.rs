@@ -2,8 +2,12 @@
 
 use std::collections::{HashMap, HashSet};
 
-use super::path::{group_at, Location, Path};
-use super::tree::{Group, Item};
+use super::check::{expression_names, step};
+use super::path::{group_at, group_step, Location, Path};
+use super::tree::{unquote, Group, Item};
+
+/// Attributes whose expressions a subset cannot cut
+const EXPRESSIONS: [&str; 3] = ["function", "when", "three_state"];
 
 /// What a subset keeps. Header items outside cells are always kept.
 #[derive(Debug, Clone, Default)]
@@ -22,6 +26,8 @@ struct Cut {
     whole: bool,
     pins: Option<HashSet<String>>,
     arcs: Option<HashSet<Location>>,
+    /// Pins that --pin leaves out
+    removed: HashSet<String>,
 }
 
 /// Library holding only what `keep` names, in file order
@@ -92,7 +98,20 @@ pub fn subset(library: &Group, keep: &Keep) -> Result<Group, String> {
         }
     }
 
+    // Name the pins each cut leaves out
+    for (index, cut) in cuts.iter_mut() {
+        let (Some(pins), Some(Item::Group(cell))) = (&cut.pins, library.items.get(*index)) else {
+            continue;
+        };
+        cut.removed = cell
+            .groups("pin")
+            .flat_map(|pin| pin.args.iter().map(|arg| unquote(arg).to_string()))
+            .filter(|name| !pins.contains(name))
+            .collect();
+    }
+
     // Copy the header and cut the kept cells
+    let mut refusals = Vec::new();
     let mut kept = Group {
         kind: library.kind.clone(),
         args: library.args.clone(),
@@ -108,17 +127,63 @@ pub fn subset(library: &Group, keep: &Keep) -> Result<Group, String> {
                 if cut.whole {
                     kept.items.push(item.clone());
                 } else {
-                    kept.items
-                        .push(Item::Group(cut_cell(cell, vec![index], cut)));
+                    let place = group_step(cell);
+                    let cut_group = cut_cell(cell, vec![index], cut, &place, &mut refusals);
+                    refuse_removed_names(&cut_group, &cut.removed, &place, &mut refusals);
+                    kept.items.push(Item::Group(cut_group));
                 }
             }
             _ => kept.items.push(item.clone()),
         }
     }
+    if !refusals.is_empty() {
+        return Err(format!(
+            "--pin leaves out pins that the kept part of a cell still names, so nothing is \
+             written. A timing or internal_power group related only to left-out pins is \
+             dropped, but a function, when, three_state or list of related pins is never cut. \
+             Keep the pins named below as well, or the whole cell with --cell:\n  {}",
+            refusals.join("\n  ")
+        ));
+    }
     Ok(kept)
 }
 
-fn cut_cell(group: &Group, location: Location, cut: &Cut) -> Group {
+/// Record every function, when and three_state that names a pin left out
+fn refuse_removed_names(group: &Group, removed: &HashSet<String>, place: &str, refusals: &mut Vec<String>) {
+    if removed.is_empty() {
+        return;
+    }
+    for item in &group.items {
+        match item {
+            Item::Attr(attr) if EXPRESSIONS.contains(&attr.name.as_str()) => {
+                let Ok(names) = expression_names(unquote(&attr.value)) else { continue };
+                let mut named: Vec<String> = Vec::new();
+                for name in names {
+                    if removed.contains(&name) && !named.contains(&name) {
+                        named.push(name);
+                    }
+                }
+                if !named.is_empty() {
+                    refusals.push(format!(
+                        "line {}: {} of {} names {}: {}",
+                        attr.line,
+                        attr.name,
+                        place,
+                        named.join(", "),
+                        attr.value
+                    ));
+                }
+            }
+            Item::Group(child) => {
+                let place = format!("{}/{}", place, step(child));
+                refuse_removed_names(child, removed, &place, refusals);
+            }
+            _ => {}
+        }
+    }
+}
+
+fn cut_cell(group: &Group, location: Location, cut: &Cut, place: &str, refusals: &mut Vec<String>) -> Group {
     let mut items = Vec::new();
     for (index, item) in group.items.iter().enumerate() {
         let Item::Group(child) = item else {
@@ -145,7 +210,27 @@ fn cut_cell(group: &Group, location: Location, cut: &Cut) -> Group {
                 }
             }
         }
-        items.push(Item::Group(cut_cell(child, child_location, cut)));
+
+        // Drop timing and power groups related only to pins left out
+        let related = matches!(child.kind.as_str(), "timing" | "internal_power");
+        if let Some(pins) = child.attr("related_pin").filter(|_| related) {
+            let names: Vec<&str> = unquote(pins).split_whitespace().collect();
+            let gone = names.iter().filter(|name| cut.removed.contains(**name)).count();
+            if gone > 0 && gone == names.len() {
+                continue;
+            }
+            if gone > 0 {
+                refusals.push(format!(
+                    "line {}: related_pin of {}/{} names pins kept and left out: {}",
+                    child.line,
+                    place,
+                    child.kind,
+                    pins
+                ));
+            }
+        }
+        let child_place = format!("{}/{}", place, step(child));
+        items.push(Item::Group(cut_cell(child, child_location, cut, &child_place, refusals)));
     }
     Group {
         kind: group.kind.clone(),
@@ -295,6 +380,74 @@ mod tests {
         assert_eq!(arcs.len(), 1);
         assert_eq!(arcs[0].attr("when"), Some("\"!S\""));
         assert_eq!(arcs[0].attr("sdf_cond"), Some("\"S==1'b0\""));
+    }
+
+    #[test]
+    fn pin_subset_drops_arcs_of_left_out_pins() {
+        eprintln!("check --pin drops the timing groups related to a left-out pin");
+        let library = library();
+        let keep = Keep {
+            pins: vec!["mux/S".into(), "mux/X".into()],
+            ..Keep::default()
+        };
+        let kept = subset(&library, &keep).unwrap();
+        let mux = kept.group("cell", "mux").unwrap();
+        assert_eq!(names(mux, "pin"), vec!["S", "X"]);
+        assert!(mux.group("pin", "S").unwrap().groups("timing").next().is_none());
+        let arcs: Vec<&Group> = mux.group("pin", "X").unwrap().groups("timing").collect();
+        assert_eq!(arcs.len(), 1);
+        assert_eq!(arcs[0].attr("related_pin"), Some("\"S\""));
+
+        eprintln!("check a subset of every pin keeps every arc");
+        let keep = Keep {
+            pins: vec!["mux/A0".into(), "mux/S".into(), "mux/X".into()],
+            ..Keep::default()
+        };
+        assert_eq!(subset(&library, &keep).unwrap().group("cell", "mux"), library.group("cell", "mux"));
+
+        eprintln!("check a when, a function and a three_state that name a left-out pin are refused, every one");
+        let keep = Keep {
+            pins: vec!["mux/A0".into(), "mux/X".into()],
+            ..Keep::default()
+        };
+        let error = subset(&library, &keep).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.starts_with("--pin leaves out pins that the kept part of a cell still names, so nothing is written."), "{error}");
+        assert!(error.ends_with("\n  line 17: when of cell(mux)/pin(X)/timing[related_pin=A0] names S: \"!S\""), "{error}");
+        let text = TEXT
+            .replace("area : 3.75;", "area : 3.75; leakage_power () { when : \"!A\"; value : 1; }")
+            .replace("direction : output;\n      timing () { related_pin : \"A\";", "direction : output; function : \"!A\"; three_state : \"A\";\n      timing () { related_pin : \"A\";");
+        let keep = Keep {
+            pins: vec!["inv/Y".into()],
+            ..Keep::default()
+        };
+        let error = subset(&parse_str(&text, "case.lib").unwrap(), &keep).unwrap_err();
+        eprintln!("  {error}");
+        let listed: Vec<&str> = error.lines().skip(1).collect();
+        assert_eq!(
+            listed,
+            vec![
+                "  line 4: when of cell(inv)/leakage_power names A: \"!A\"",
+                "  line 7: function of cell(inv)/pin(Y) names A: \"!A\"",
+                "  line 7: three_state of cell(inv)/pin(Y) names A: \"A\"",
+            ]
+        );
+
+        eprintln!("check a related_pin list of kept and left-out pins is refused, and one of left-out pins dropped");
+        let text = TEXT.replace("timing () { related_pin : \"S\"; }", "timing () { related_pin : \"A0 S\"; }");
+        let library = parse_str(&text, "case.lib").unwrap();
+        let keep = Keep {
+            pins: vec!["mux/S".into(), "mux/X".into()],
+            ..Keep::default()
+        };
+        let error = subset(&library, &keep).unwrap_err();
+        assert!(error.ends_with("\n  line 18: related_pin of cell(mux)/pin(X)/timing names pins kept and left out: \"A0 S\""), "{error}");
+        let keep = Keep {
+            pins: vec!["mux/X".into()],
+            ..Keep::default()
+        };
+        let kept = subset(&library, &keep).unwrap();
+        assert!(kept.group("cell", "mux").unwrap().group("pin", "X").unwrap().groups("timing").next().is_none());
     }
 
     #[test]

@@ -2,6 +2,12 @@ library ("lastcorner__tt_025C_1v80") {
     comment : "test part of nand2_1, values written for this test";
     time_unit : "1ns";
     capacitive_load_unit (1, "pf");
+    lu_table_template ("lastcorner_delay") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 1.5");
+        index_2 ("0.0005, 0.07");
+    }
     cell ("sky130_fd_sc_hd__nand2_1") {
         area : 3.7536;
         pin ("A") {

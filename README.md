@@ -94,6 +94,7 @@ Where one pin drives an output through arcs of two senses, the sense follows the
 | `lastcorner lib fmt` | parse a Liberty file and write it back with a fixed layout |
 | `lastcorner lib edit` | set, add or delete attributes and groups by path, such as `cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing[related_pin=A]` |
 | `lastcorner lib subset` | keep named cells, pins or arcs |
+| `lastcorner lib check` | list every problem of a library with its file and line |
 | `lastcorner lib split` | write one file per cell |
 | `lastcorner lib diff` | name the first difference between two Liberty trees |
 | `lastcorner lib roundtrip` | parse, write, parse again and compare, with OpenSTA reading both files |
@@ -103,6 +104,24 @@ Where one pin drives an output through arcs of two senses, the sense follows the
 If you name one of a command's inputs as its output, the command refuses and writes nothing. Paths are compared as files, so `./x/../a.lib` and a link to `a.lib` are caught as `a.lib`. `lib fmt` and `lib edit` may rewrite their input in place, because the whole file is read first and the new text is renamed over it. `lib split` writes every part to a temporary file and renames the parts only when all were written, so a failed split leaves no part behind.
 
 The toolkit keeps every value as written, so `lib fmt` writes a garbled number back as it found it. The commands that write the project's own libraries (`characterize`, `join`, `merge`, `scale` and `write-corner`) refuse an entry of `index_1`, `index_2`, `index_3` or `values` that is not a number. An entry read from a file is reported with its file, line and value, and an entry computed by the command with its table.
+
+### Library check
+
+`lastcorner lib check FILE` reads a library and lists every problem it finds, one a line, as `FILE:LINE: message in PLACE`. PLACE is the path of the group in the form that `lib edit` takes, such as `cell(sky130_fd_sc_hd__nand2_1)/pin(Y)/timing[related_pin=A]/cell_rise(delay_7x7)`. The command exits with status 0 for a clean library, 1 for a broken one and 2 for a file that cannot be read or parsed. It refuses the following, and OpenSTA 3.1.0 (as installed) does what the last column says with the same file:
+
+| refusal | example | OpenSTA |
+|---|---|---|
+| an entry of `index_1` to `index_4` or `values` that is not a number | `0.1x`, `1e309`, the empty entry after a last comma | warns that the entry is not a float and drops it, but reads a last comma without a message |
+| a table whose values differ in shape from its index | 3 rows against 2 points of `index_1`, a row of 4 entries against 3 points of `index_2` | warns that the rows or columns differ from the axis |
+| a float attribute that is not a number | `area : four`, `capacitance : 0.0x024` | reads both as 0 without a message, and warns only on `voltage_map` and the `value` of `leakage_power` |
+| a `related_pin`, `function`, `when` or `three_state` that names a pin the cell does not have, or an expression that does not parse | `function : "(!A) \| (!C)"` | warns on every unknown name and then crashes with a segmentation fault on one in a `function` or `three_state`, and stops reading at an expression that does not parse |
+| a table whose template is not defined, a table of the scalar template with an index of its own, and an index whose point count differs from its template's in any table but a `normalized_driver_waveform` | `index_2` of 15 points under a 2-point template | warns that the template is not found, crashes on the scalar table, and says nothing on the point counts, which the ABC of Yosys stops on with an assertion |
+
+A table takes each index from its own group, or from its template where it has none. A driver waveform may hold other point counts than its template, because ABC does not stop on it and the kit's sky130_fd_sc_hd libraries write theirs so. Rows count against `index_1` and entries against `index_2`, and a table of one variable holds one row of `index_1` entries. A table of three or four variables holds one row for each point of all its indices but the last. The expressions take names, `!`, `'`, `&`, `*`, `|`, `+`, `^`, parentheses, `0` and `1`, and a blank between two operands means and. A name may be a pin, a variable of an `ff` or `latch` group, or a bit of a bus. The float attributes checked are the nominal process, voltage and temperature, the default values and thresholds of the header, `process`, `temperature` and `voltage` of `operating_conditions`, `resistance` and `slope` of `wire_load`, `area` and `cell_leakage_power` of a cell, the `value` of `leakage_power`, the capacitances, transitions, fanouts and pulse widths of a pin, and the numbers of `capacitive_load_unit` and `voltage_map`. A number may be quoted.
+
+`lib edit`, `lib subset`, `merge` and `join` run the same check on the library they are about to write. A broken library is refused with every problem, nothing is written and an earlier output stays as it was. Because every written result must pass, give all the repairs of a broken library in one `lib edit` command. `lib fmt` does not check, so it still writes a broken library back as it found it. `lib subset --pin` drops the timing and `internal_power` groups related only to pins it leaves out. It refuses a `function`, `when` or `three_state` that names a left-out pin, and a list of related pins that mixes kept and left-out ones, because an expression is never cut. You keep the pins named in the refusal as well, or the whole cell with `--cell`.
+
+`tests/liberty_check_sta.rs` reads each case of `tests/cases/check` with OpenSTA and holds exactly what it prints. It fails when OpenSTA prints anything else, and so when either of the two cases that `lib check` passes draws a message.
 
 ## Sign-off
 
