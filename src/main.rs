@@ -370,16 +370,18 @@ enum LibCommand {
     /// such as area or capacitance that is not a number, a related_pin, function, when or
     /// three_state that names a pin the cell does not have or does not parse, a table whose
     /// template is not defined, and a template whose point counts differ from a table's own
-    /// index. Each problem is printed as FILE:LINE: message. The exit status is 0 for a clean
-    /// library, 1 for a broken one and 2 for a file that cannot be read or parsed.
+    /// index (a driver waveform excepted). Each problem is printed as FILE:LINE: message. The
+    /// exit status is 0 for a clean library, 1 for a broken one and 2 for a file that cannot be
+    /// read or parsed.
     Check {
         file: PathBuf,
+        /// Accept a line end in place of the ';' that ends an attribute, as OpenSTA does
         #[arg(long)]
         lenient: bool,
     },
     /// Keep named cells, pins or arcs; the header is kept whole
     ///
-    /// --pin drops the timing and internal_power groups related to the pins it leaves out,
+    /// --pin drops the timing and internal_power groups related only to the pins it leaves out,
     /// and refuses a function, when or three_state that names one of them.
     Subset {
         file: PathBuf,
