@@ -160,7 +160,8 @@ pub fn join(cell: &str, parts: &[PathBuf], kit_lib: &Path, out: &Path) -> Result
     joined.items.extend(pins);
 
     library.items.push(Item::Group(joined));
-    liberty::write_own(&lib_path, &library)?;
+    // check the joined cell, whose lines come from several parts
+    liberty::write_checked(&lib_path, &library, &|_| None)?;
     stages.expect("at least one part").write(&stages_path)?;
     Ok(format!("{cell}: {} arcs joined from {} parts into {}", found.len(), parts.len(), quote(&lib_path.display().to_string())))
 }

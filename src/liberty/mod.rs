@@ -1,5 +1,6 @@
 //! Liberty reader and writer
 
+mod check;
 mod diff;
 mod edit;
 mod list;
@@ -15,6 +16,7 @@ mod templates;
 mod tree;
 mod write;
 
+pub use check::{check, expression_names, write_checked, Problem};
 pub use diff::{differences, first_difference, Difference, Tolerance};
 pub use edit::{Edit, EditError};
 pub use list::{list, Counts};
