@@ -89,22 +89,29 @@ fn garbled_table_value_names_file_and_line() {
 
 #[test]
 fn joined_cell_that_fails_the_check_is_not_written() {
-    eprintln!("nand2_1 from a B part whose table has 3 load points under a 2-point template");
-    let out = scratch("wide");
+    eprintln!("nand2_1 from a B part whose pin B has a garbled capacitance");
+    let out = scratch("refused");
     std::fs::write(out.with_extension("lib"), "old output\n").unwrap();
-    let error = join("sky130_fd_sc_hd__nand2_1", &[case("A.lib"), case("B_wide.lib")], &kit_lib(), &out).unwrap_err();
+    let error = join("sky130_fd_sc_hd__nand2_1", &[case("A.lib"), case("B_bad_capacitance.lib")], &kit_lib(), &out).unwrap_err();
     eprintln!("  {error}");
     assert!(error.contains("is not written, because the library would have 1 problem:"), "{error}");
-    assert!(
-        error.ends_with("\n  index_2 holds 3 points, where its template lastcorner_delay holds 2 in cell(sky130_fd_sc_hd__nand2_1)/pin(Y)/timing[related_pin=B]/cell_rise(lastcorner_delay)"),
-        "{error}"
-    );
+    assert!(error.contains("capacitance"), "{error}");
+    assert!(error.contains("0.0x024"), "{error}");
     assert_eq!(std::fs::read_to_string(out.with_extension("lib")).unwrap(), "old output\n");
     assert!(!out.with_extension("stages.toml").exists(), "a refused join wrote its stages");
     let folder = out.parent().unwrap();
     let left: Vec<String> = std::fs::read_dir(folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
     assert_eq!(left, ["sky130_fd_sc_hd__nand2_1.lib"], "a refused join left a temporary file");
     std::fs::remove_dir_all(folder).unwrap();
+
+    eprintln!("nand2_1 from a B part with 3 load points under the 2-point template is written with a template for each shape");
+    let out = scratch("wide");
+    join("sky130_fd_sc_hd__nand2_1", &[case("A.lib"), case("B_wide.lib")], &kit_lib(), &out).unwrap();
+    let library = liberty::parse_file(&out.with_extension("lib")).unwrap();
+    let templates: Vec<&str> = library.groups("lu_table_template").map(|t| t.name().unwrap()).collect();
+    assert_eq!(templates, ["lastcorner_delay_2x2", "lastcorner_delay_2x3"]);
+    assert!(liberty::check(&library).is_empty());
+    std::fs::remove_dir_all(out.parent().unwrap()).unwrap();
 }
 
 #[test]
@@ -148,10 +155,9 @@ fn output_over_a_part_or_the_kit_is_refused() {
 
 /// A part of the case with the characteriser's former header, one 2 by 2 template for every table
 fn part_under_one_template(name: &str, folder: &std::path::Path, rows: usize) -> PathBuf {
-    let template = "    lu_table_template (\"lastcorner_delay\") {\n        variable_1 : \"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1 (\"0.01, 1.5\");\n        index_2 (\"0.0005, 0.1\");\n    }\n";
+    // the case parts hold the characteriser's old single 2 by 2 template
     let mut text = std::fs::read_to_string(case(&format!("{name}.lib"))).unwrap();
-    let at = text.find("    cell (").unwrap();
-    text.insert_str(at, template);
+    assert_eq!(text.matches("lu_table_template (\"lastcorner_delay\")").count(), 1, "{name}");
     if rows == 3 {
         let table = text.find("index_1 (\"0.01, 1.5\");\n                    index_2").unwrap();
         text.replace_range(table..table + "index_1 (\"0.01, 1.5\")".len(), "index_1 (\"0.01, 0.1, 1.5\")");

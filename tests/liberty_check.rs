@@ -53,7 +53,6 @@ fn clean_libraries_pass() {
 }
 
 #[test]
-#[ignore = "the sample library in doc/samples writes its 8 timing tables of 15 by 15 and 10 by 10 points under the 2 by 2 template lastcorner_delay, so lib check lists 16 problems until the writer gives each table shape its own template"]
 fn project_sample_passes() {
     let sample = Path::new(env!("CARGO_MANIFEST_DIR")).join("doc/samples/lastcorner__tt_025C_1v80__inv_1_buf_1.lib");
     let output = lastcorner(&["lib", "check", &text(&sample)]);

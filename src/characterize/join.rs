@@ -161,7 +161,7 @@ pub fn join(cell: &str, parts: &[PathBuf], kit_lib: &Path, out: &Path) -> Result
 
     library.items.push(Item::Group(joined));
     // check the joined cell, whose lines come from several parts
-    liberty::write_checked(&lib_path, &library, &|_| None)?;
+    liberty::write_own(&lib_path, &library)?;
     stages.expect("at least one part").write(&stages_path)?;
     Ok(format!("{cell}: {} arcs joined from {} parts into {}", found.len(), parts.len(), quote(&lib_path.display().to_string())))
 }

@@ -4,9 +4,10 @@ use std::fmt;
 use std::path::Path;
 
 use super::table::numbers;
+use super::check::write_checked;
 use super::templates::{assign_templates, shape_mismatches};
 use super::tree::{Group, Item};
-use super::{parse_file, write_file};
+use super::parse_file;
 
 /// Table attributes whose every entry must be a number
 const NUMERIC: [&str; 4] = ["index_1", "index_2", "index_3", "values"];
@@ -70,7 +71,7 @@ pub fn read_own(path: &Path) -> Result<Group, String> {
 }
 
 /// Write one of the project's own libraries with a template for each table shape,
-/// refusing a table entry that is not a number
+/// refusing a table entry that is not a number and whatever lib check refuses
 pub fn write_own(path: &Path, library: &Group) -> Result<(), String> {
     // Give no line here, because the tree's lines belong to the files it was read from
     if let Err(error) = check_numbers(library, "") {
@@ -90,7 +91,9 @@ pub fn write_own(path: &Path, library: &Group) -> Result<(), String> {
     if let Some(mismatch) = mismatches.first() {
         return Err(format!("{} is not written: {mismatch}", path.display()));
     }
-    write_file(path, &library).map_err(|error| error.to_string())
+
+    // refuse what lib check refuses
+    write_checked(path, &library, &|_| None)
 }
 
 #[cfg(test)]
