@@ -4,6 +4,7 @@ MAP_DESIGNS ?= $(sort $(wildcard tests/cases/map/*.v))
 MAP_LIBS ?= $(CAL_LIB) $(SCALE_LIBS)
 MAP_DIR ?= $(BUILD)/map
 MAP_SCRIPT := tcl/map.tcl
+MAP_PENDING ?= signoff/pending
 YOSYS ?= yosys
 
 # name a job by the library's file name and the design's, which is also its top module
@@ -50,12 +51,15 @@ $(foreach lib,$(MAP_LIBS),$(foreach design,$(MAP_DESIGNS),$(eval $(call map_rule
 
 map-always:
 
-# Every job must pass. A library is summed up by its designs, cells and time.
+# Every job must pass, but for the libraries that the check:yosys_map row of the
+# pending list names (lastcorner__CORNER), each of which must fail. A library is
+# summed up by its designs, cells and time.
 map: $(MAP_RESULTS)
 	@[ -n "$(MAP_DESIGNS)" ] || { echo "map: no design in MAP_DESIGNS"; exit 1; }
 	@[ -n "$(MAP_LIBS)" ] || { echo "map: no library in MAP_LIBS"; exit 1; }
 	@[ $(words $(MAP_RESULTS)) -eq $(words $(sort $(MAP_RESULTS))) ] || \
 		{ echo "map: two libraries or two designs share a name"; exit 1; }
+	@[ -f $(MAP_PENDING) ] || { echo "map: the pending list $(MAP_PENDING) is missing"; exit 1; }
 	@echo "=== map summary"
 	@for lib in $(foreach lib,$(MAP_LIBS),$(call map_library,$(lib))); do \
 		cat $(foreach design,$(MAP_DESIGNS),$(MAP_DIR)/$$lib/$(call map_design,$(design))/result.txt) | awk -v lib=$$lib ' \
@@ -66,4 +70,14 @@ map: $(MAP_RESULTS)
 	@total=$$(cat $(MAP_RESULTS) | wc -l); \
 	passed=$$(cat $(MAP_RESULTS) | grep -c '^PASS '); \
 	echo "map: $$passed of $(words $(MAP_RESULTS)) jobs pass ($(words $(MAP_DESIGNS)) designs, $(words $(MAP_LIBS)) libraries)"; \
-	[ "$$total" -eq $(words $(MAP_RESULTS)) ] && [ "$$passed" -eq $(words $(MAP_RESULTS)) ]
+	[ "$$total" -eq $(words $(MAP_RESULTS)) ] || { echo "map: $$total results for $(words $(MAP_RESULTS)) jobs"; exit 1; }; \
+	failing=$$(for lib in $(foreach lib,$(MAP_LIBS),$(call map_library,$(lib))); do \
+		cat $(foreach design,$(MAP_DESIGNS),$(MAP_DIR)/$$lib/$(call map_design,$(design))/result.txt) | grep -q '^FAIL ' && echo $$lib; \
+	done | sort -u | tr '\n' ' '); \
+	listed=$$(awk '$$1 == "check:yosys_map" { for (i = 2; i <= NF; i++) if ($$i ~ /^lastcorner__/) { sub(/[^A-Za-z0-9_]+$$/, "", $$i); print $$i } }' \
+		$(MAP_PENDING) | sort -u | tr '\n' ' '); \
+	if [ "$$failing" != "$$listed" ]; then \
+		echo "map: the libraries that fail ($${failing:-none}) are not those that $(MAP_PENDING) lists under check:yosys_map ($${listed:-none})"; \
+		exit 1; \
+	fi; \
+	[ -z "$$failing" ] || echo "map: $${failing% } fail as $(MAP_PENDING) lists them under check:yosys_map"

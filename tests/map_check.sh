@@ -22,7 +22,7 @@ check() {
     shift 5
     local output status
     output=$(make --no-print-directory map MAP_DESIGNS="$designs" MAP_LIBS="$libs" \
-        MAP_DIR="$(realpath --relative-to=. "$scratch")/$name" "$@" 2>&1)
+        MAP_DIR="$(realpath --relative-to=. "$scratch")/$name" MAP_PENDING="$scratch/pending" "$@" 2>&1)
     status=$?
     if [ "$expect" = pass ] && [ "$status" -ne 0 ]; then
         echo "FAIL $name: make map exited with $status"
@@ -38,6 +38,12 @@ check() {
     sed 's/^/    /' <<< "$output"
     failed=$((failed + 1))
 }
+
+# a pending list with no row of the check, and lists with one
+: > "$scratch/pending"
+printf '%s\n' 'check:yosys_map   lastcorner__tt_n40C_1v60 has no inverter' > "$scratch/pending_no_inverter"
+printf '%s\n' 'check:yosys_map   lastcorner__tt_025C_1v80, listed while it maps' > "$scratch/pending_good"
+printf '%s\n' 'cell:x   lastcorner__tt_n40C_1v60 named under another row' > "$scratch/pending_other_row"
 
 check library pass "PASS lastcorner__tt_025C_1v80 nand4: 5 cells (sky130_fd_sc_hd__inv_1 1, sky130_fd_sc_hd__nand2_1 4)" \
     "$nand4" "$library"
@@ -61,6 +67,14 @@ head -n 400 "$library" > "$scratch/lastcorner__cut.lib"
 check cut_library fail "FAIL lastcorner__cut nand4: ERROR: " "$nand4" "$scratch/lastcorner__cut.lib"
 sed 's/assign y/assign y =/' "$nand4" > "$scratch/nand4.v"
 check garbled_design fail "nand4.v:10: ERROR: syntax error" "$scratch/nand4.v" "$library"
+check listed_fails pass "map: lastcorner__tt_n40C_1v60 fail as $scratch/pending_no_inverter lists them under check:yosys_map" \
+    "$nand4" "$library $no_inverter" MAP_PENDING="$scratch/pending_no_inverter"
+check listed_passes fail "map: the libraries that fail (none) are not those that $scratch/pending_good lists under check:yosys_map (lastcorner__tt_025C_1v80 )" \
+    "$nand4" "$library" MAP_PENDING="$scratch/pending_good"
+check listed_under_other_row fail "map: the libraries that fail (lastcorner__tt_n40C_1v60 ) are not those that" \
+    "$nand4" "$library $no_inverter" MAP_PENDING="$scratch/pending_other_row"
+check missing_pending fail "map: the pending list $scratch/absent_pending is missing" "$nand4" "$library" \
+    MAP_PENDING="$scratch/absent_pending"
 check no_design fail "map: no design in MAP_DESIGNS" "" "$library"
 
 echo "$passed passed, $failed failed"

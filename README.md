@@ -71,7 +71,7 @@ Where one pin drives an output through arcs of two senses, the sense follows the
 
 `make scale-gate` is the spot check that CI runs on the written libraries. For every cell of `SCALE_GATE_CELLS` (the characterised cells by default), each of its related pins and each of the nine target corners, `lastcorner gate` reads `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` and simulates every arc of that pin that the library holds at 13 points of its tables. These are the four grid corners, the centre, and the middle of the interval next to each corner along each axis. The centre of an axis with an odd count of points is its middle point, and with an even count the middle of its middle interval. On an axis of two points the intervals next to both ends are one interval, and a point that two rules give is simulated and counted once, so a table of 2 by 2 points is judged at 9 points and one of 2 by N at 11. An index point is compared with the entry as written, and a point between index points with the table's bilinear lookup, as OpenSTA reads it. The runs use the audit's bench with every side state of each arc, and each table takes the slowest state. Any point outside 5 % or 2 ps fails the job with the arc, table, point, both values, the error and its multiple of the bound, and a run that fails or cannot be measured fails the job too. A pin with no arc in the library at that corner has nothing to judge and passes, because `signoff/pending` lists the arcs that are left out. Each job runs in `build/VARIANT/run/gate/CELL/PIN/CORNER/`, writes every point to `build/VARIANT/gate/CELL.PIN.CORNER.toml`, and prints one line with its transients and wall time. `SCALE_GATE_JOBS=pin` makes one job of each cell and related pin instead, which moves its bench through the corners as `make fit-runs` does and writes the same files, so the device models are loaded once a pin rather than once a corner. `SCALE_GATE_LIB` names another library, with `{corner}` and `{cell}` replaced, so `make scale-gate SCALE_GATE_LIB='build/sample/scaled/level2/{corner}/{cell}.lib'` judges the level-2 fragments. `lastcorner gate --arc 'A->Y' --table cell_rise` judges one arc and table, and fails when the library does not hold that arc. Without `--out` it prints the report of every point ahead of its verdict.
 
-`make map` checks that the written libraries can be used to map logic. It maps every design of `MAP_DESIGNS` (`tests/cases/map/*.v`, small combinational blocks of NAND, AND-OR, multiplexer, XOR and majority logic, each named as its top module) with every library of `MAP_LIBS` (the calibration library and the library of each target corner). Each job runs `tcl/map.tcl` in Yosys, which reads the design, runs `synth -flatten -top`, `abc -liberty`, `opt_clean` and `stat -liberty`, and then proves the mapped netlist equal to the source with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`. For the proof the library is read with `read_liberty` and no `-lib`, so each cell is the logic of its `function`. A job fails when Yosys or ABC fails or crashes, when any cell other than a library cell is left (a `$` cell of Yosys or a cell the library does not hold), when the design maps to no cell, or when the proof fails. A design with registers fails as well, because `dfflibmap` is not run until sdfxbp_1 is built. A library that ABC cannot map fails and is never skipped, for example the library of a corner where inv_1 is left out, which has no inverter. Each job runs in `build/VARIANT/map/LIBRARY/DESIGN/` and keeps `yosys.log`, `stat.json` and its result line there. `make map` prints one PASS or FAIL line per job, then a line per library with its designs mapped, cells and time, and fails unless every job passes. It reads the libraries as they are and builds none, so you run `make library` and `make scale` first. `make map MAP_LIBS=FILE` maps with any library.
+`make map` checks that the written libraries can be used to map logic. It maps every design of `MAP_DESIGNS` (`tests/cases/map/*.v`, small combinational blocks of NAND, AND-OR, multiplexer, XOR and majority logic, each named as its top module) with every library of `MAP_LIBS` (the calibration library and the library of each target corner). Each job runs `tcl/map.tcl` in Yosys, which reads the design, runs `synth -flatten -top`, `abc -liberty`, `opt_clean` and `stat -liberty`, and then proves the mapped netlist equal to the source with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`. For the proof the library is read with `read_liberty` and no `-lib`, so each cell is the logic of its `function`. A job fails when Yosys or ABC fails or crashes, when any cell other than a library cell is left (a `$` cell of Yosys or a cell the library does not hold), when the design maps to no cell, or when the proof fails. A design with registers fails as well, because `dfflibmap` is not run until sdfxbp_1 is built. A library that ABC cannot map fails and is never skipped, for example the library of a corner where inv_1 is left out, which has no inverter. Each job runs in `build/VARIANT/map/LIBRARY/DESIGN/` and keeps `yosys.log`, `stat.json` and its result line there. `make map` prints one PASS or FAIL line per job, then a line per library with its designs mapped, cells and time. It fails unless every job passes, except in the libraries that the `check:yosys_map` row of `signoff/pending` names as `lastcorner__CORNER`, each of which must fail, so a library that starts or stops failing must be entered in or taken off that row. `MAP_PENDING` names another pending list. It reads the libraries as they are and builds none, so you run `make library` and `make scale` first. `make map MAP_LIBS=FILE` maps with any library.
 
 `VARIANT=sample` (the default) holds the cells that CI builds. `VARIANT=full` holds all twelve cells of the design. ngspice results are cached in `build/cache/` under a hash of the deck with every included model and netlist file, the corner and the ngspice version, so a changed extraction or model file is simulated again. Each entry ends with a blake3 checksum over its key and its content. An entry that was edited, cut short or copied under another key's name stops the run with an error that names the file, and you remove that file to simulate the point again.
 
