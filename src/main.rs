@@ -539,7 +539,8 @@ fn run(cli: Cli) -> Result<ExitCode, String> {
                 }
             }
             let header_file = fragments[0].display().to_string();
-            let merged = liberty::merge(header, read).map_err(|e| e.to_string())?;
+            let mut merged = liberty::merge(header, read).map_err(|e| e.to_string())?;
+            liberty::assign_templates(&mut merged).map_err(|e| format!("{} is not written: {e}", out.display()))?;
 
             // name the fragment whose lines a problem counts in
             let file_of = |problem: &liberty::Problem| match &problem.cell {
