@@ -600,7 +600,7 @@ pub fn run(job: &Job) -> Result<String, String> {
     if let Some(parent) = lib_path.parent() {
         std::fs::create_dir_all(parent).map_err(|e| format!("{}: {e}", parent.display()))?;
     }
-    liberty::write_own(&lib_path, &library)?;
+    liberty::write_part(&lib_path, &library)?;
     StagesFile { cell: job.cell.clone(), corner: job.corner.name.clone(), arc: stages }
         .write(&job.out.with_extension("stages.toml"))?;
 

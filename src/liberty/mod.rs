@@ -21,7 +21,7 @@ pub use diff::{differences, first_difference, Difference, Tolerance};
 pub use edit::{Edit, EditError};
 pub use list::{list, Counts};
 pub use merge::{merge, MergeError};
-pub use own::{check_numbers, read_own, write_own, NumberError};
+pub use own::{check_numbers, read_own, write_own, write_part, NumberError};
 pub use parse::{
     parse_file, parse_file_with, parse_statement, parse_str, parse_str_with, Mode, ParseError,
     Parsed,

@@ -7,7 +7,7 @@ use super::table::numbers;
 use super::check::write_checked;
 use super::templates::{assign_templates, shape_mismatches};
 use super::tree::{Group, Item};
-use super::parse_file;
+use super::{parse_file, write_file};
 
 /// Table attributes whose every entry must be a number
 const NUMERIC: [&str; 4] = ["index_1", "index_2", "index_3", "values"];
@@ -73,6 +73,20 @@ pub fn read_own(path: &Path) -> Result<Group, String> {
 /// Write one of the project's own libraries with a template for each table shape,
 /// refusing a table entry that is not a number and whatever lib check refuses
 pub fn write_own(path: &Path, library: &Group) -> Result<(), String> {
+    let library = with_templates(path, library)?;
+    write_checked(path, &library, &|_| None)
+}
+
+/// Write the part of a cell that one related pin's run gives. Its tables get their
+/// templates and its numbers are checked, but lib check waits for the joined cell,
+/// because the part holds the output and that one input only, while the function
+/// names every input.
+pub fn write_part(path: &Path, library: &Group) -> Result<(), String> {
+    let library = with_templates(path, library)?;
+    write_file(path, &library).map_err(|error| error.to_string())
+}
+
+fn with_templates(path: &Path, library: &Group) -> Result<Group, String> {
     // Give no line here, because the tree's lines belong to the files it was read from
     if let Err(error) = check_numbers(library, "") {
         return Err(format!(
@@ -91,9 +105,7 @@ pub fn write_own(path: &Path, library: &Group) -> Result<(), String> {
     if let Some(mismatch) = mismatches.first() {
         return Err(format!("{} is not written: {mismatch}", path.display()));
     }
-
-    // refuse what lib check refuses
-    write_checked(path, &library, &|_| None)
+    Ok(library)
 }
 
 #[cfg(test)]
@@ -184,4 +196,24 @@ mod tests {
         assert_eq!(read_own(&out).unwrap(), clean);
         std::fs::remove_dir_all(&folder).unwrap();
     }
+
+    #[test]
+    fn a_part_may_name_pins_of_other_parts() {
+        eprintln!("the part of nand2_1 that pin A's run gives names B in its function: write_part takes it, write_own does not");
+        let part = TABLE
+            .replace("lu_table_template (t) {\n    index_1 (\"0.01, 0.1\");\n  }", "lu_table_template (t) {\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"1, 2\");\n    index_2 (\"1, 2\");\n  }")
+            .replace("pin (Y) {\n", "pin (A) {\n      direction : input;\n    }\n    pin (Y) {\n      direction : output;\n      function : \"(!A) | (!B)\";\n")
+            .replace("timing () {\n", "timing () {\n        related_pin : \"A\";\n");
+        let library = parse_str(&part, "part.lib").unwrap();
+        let folder = std::env::temp_dir().join(format!("lastcorner-own-part-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let (own, written) = (folder.join("own.lib"), folder.join("part.lib"));
+        let error = write_own(&own, &library).unwrap_err();
+        assert!(error.contains("B"), "{error}");
+        assert!(!own.exists());
+        write_part(&written, &library).unwrap();
+        assert!(std::fs::read_to_string(&written).unwrap().contains("(!A) | (!B)"));
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
 }
