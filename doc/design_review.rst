@@ -653,3 +653,43 @@ none of them eases a bound.
        2 % (worst 0.07 %, in a run of that test at commit 68660b4).
      - Built. The finder stops on the S1 arcs of mux4_1 and has no level
        for the enable of ebufn_4, and both stand in the pending list.
+   * - R11
+     - A corner library without an inverter cannot be used for mapping.
+     - high
+     - inv_1 is left out at tt_n40C_1v60 (rise_transition 1.68 times the
+       bound) and tt_125C_1v95 (cell_fall 1.29 times), so those two
+       libraries hold no inverter and ABC stops on every design (status B).
+       The other eight sample libraries map the five designs of
+       ``tests/cases/map`` and are proven equal to their source.
+     - inv_1 must hold at every corner that is written. A probe at commit
+       1c87660 fitted the residual's slew and load terms straight to the
+       306 entries of inv_1 rise_transition at tt_n40C_1v60, which the
+       method never does, as a bound on what the basis can reach: weighted
+       least squares with the cubic terms still misses at 1.51 times the
+       bound, and only a minimax fit reaches 0.97. The law alone is about
+       15 % slow along a ridge where the calibration output slew is a third
+       of the input slew (0.155 ns at 1 fF to 1.5 ns at 21.6 fF). Nine
+       more fit points a fit corner on that ridge (2,611 transients) moved
+       inv_1 at tt_n40C_1v60 from 1.68 to 1.38 times the bound, held its
+       cell_fall and cell_rise at tt_125C_1v95, and made a21o_1 B1 at
+       tt_125C_1v60 and mux2_1 A1 at tt_025C_1v60 miss, so it was not
+       taken. These probes were chosen after seeing the audit at the
+       target corners.
+     - ``make map`` in CI, which fails unless the libraries that fail are
+       exactly those that the ``check:yosys_map`` row names.
+     - Open. Holding inv_1 and nand2_1 at tt_n40C_1v60 needs a law term
+       for a slow input that overlaps the output edge, beyond the slew and
+       load terms of the residual.
+   * - R12
+     - The hash of a verdict broke between runs of one commit.
+     - high
+     - A verdict hash over the values as written failed in the project's CI
+       and in a CI run here with 6 jobs, because the calibration stages of
+       two runs differ in the last digits and the fits carry that to 2.2e-8
+       of a scaled value.
+     - The hash sits on a grid of a hundredth of the bound, shifted to keep
+       the values off its lines, and each verdict records its offset and
+       margin (row L5 above).
+     - ``src/scale/audit/fingerprint.rs`` tests, and ``write-corner`` on the
+       fragments of the 6-job run against the committed verdicts.
+     - Built.
