@@ -229,3 +229,22 @@ All six are CI runs on two cores (`taskset -c 0,1`) from an empty cache. The fir
 Commits 17c56a2 and 29f8445 added the level-2 flow of this issue: the threshold sweeps and fit runs of the six cells, the written corners, the gate, the sign-off of ten corners and the three faults. The run of commit 29f8445 takes the fit runs and the threshold sweeps in one step, longest jobs first. Its sign-off step failed on the faults check, because the pending row of the slope-term fault was keyed to `lastcorner` and the sign-off of the sample reads rows of `lastcorner-sample`. Every check ran, so its times stand, and the row is keyed to both now. The failed step printed no time of its own, so the table gives the sum of its checks' times. The whole run took about 58 minutes, within the limit of 60 and over the target of 45. The fit runs are the largest new step.
 
 The machine was slower on the day of these two runs than on the day of commit 994001b. `make model` took 138 s and 139 s against 81 s, with the same device sweeps and fits and no other job on cores 0 and 1, and the build 156 s to 179 s against 85 s. Other jobs ran on the remaining six cores during the run of commit 17c56a2 and during the first half of the run of commit 29f8445. No run of this issue was made on an otherwise idle machine, so the 45-minute target is not shown to hold.
+
+Two later CI runs ran six jobs on six cores, not two, while other jobs of the project shared the machine, so their times are no measure of the two-core target.
+
+| step | commit 39fca65 (s) | commit 7b1d334 (s) |
+|---|---|---|
+| build | 142 | 132 |
+| tests (`make test`) | 363 | 384 |
+| round trip of the CI list | 16 | 7 |
+| characterisation of the sample | 593 | 420 |
+| device fits (`make model`) | 122 | 129 |
+| switching thresholds and fit runs | 555 | 574 |
+| `make scale-check` | 1 | 3 |
+| `make map` | not in CI yet | 5 |
+| scale gate | 234 | 204 |
+| `signoff validate` of the full configuration | 2 | 1 |
+| sign-off of the sample | 240 | 245 |
+| whole run | 2268 | 2104 |
+
+The run of commit 39fca65 had libm's AVX2, AVX-512 and FMA code turned off through `GLIBC_TUNABLES`, as on a processor without them, and its written corners passed the hash check against the verdicts made on this machine with that code on. Both ended SIGNOFF OPEN on rows of the pending list only, with the arcs check at 1020 of 1020 items.
