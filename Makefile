@@ -51,6 +51,7 @@ endif
 # level-2 rules need the pins of each cell
 include mk/level2.mk
 include mk/rescale.mk
+include mk/worst.mk
 
 # one job per cell and related pin, each in its own run folder
 define part_rule

@@ -1,5 +1,6 @@
 //! lastcorner
 pub mod characterize;
+pub mod corner;
 pub mod files;
 pub mod liberty;
 pub mod model;

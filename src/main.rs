@@ -7,6 +7,7 @@ use std::time::Duration;
 use clap::{Parser, Subcommand};
 
 use lastcorner::characterize::{cell, fit_runs, header::Corner, join, threshold};
+use lastcorner::corner::worst;
 use lastcorner::files::{refuse_overwrite, same_file};
 use lastcorner::liberty;
 use lastcorner::model::{flow, report};
@@ -180,6 +181,71 @@ enum Command {
         /// TOML file of every figure
         #[arg(long)]
         out: Option<PathBuf>,
+    },
+    /// Worst temperature and supply of every arc, edge and table of a cell over a range, by the level-2 law
+    ///
+    /// Every scaled delay and slew entry is evaluated at every supply and temperature of the
+    /// range by the code that `scale --level 2` writes the libraries with. A temperature or supply
+    /// outside the limits file's corners is computed and marked extrapolated, and temperatures
+    /// within 0.1 ps of the worst are named with it. An arc that an arc: row of the pending list
+    /// leaves out at a target corner gets no worst temperature at that corner's supply.
+    Worst {
+        /// Stage tables written beside the calibration fragment by characterize
+        #[arg(long)]
+        stages: PathBuf,
+        /// Calibration fragment (Liberty)
+        #[arg(long)]
+        lib: PathBuf,
+        /// Folder of the device and pull network fits, one DEVICE.toml each
+        #[arg(long)]
+        models: PathBuf,
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        /// Switching thresholds of `lastcorner threshold` at every point of the range, one file for each related pin
+        #[arg(long, required = true)]
+        thresholds: Vec<PathBuf>,
+        /// Residual fits of `lastcorner residual`
+        #[arg(long)]
+        residual: PathBuf,
+        /// Pending list whose arc: rows name the arcs left out of the written libraries
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Supplies (V): LOW:HIGH by --step-vdd, a list such as 1.60,1.80,1.95, or one value
+        #[arg(long, default_value = "1.60:1.95")]
+        vdd: String,
+        /// Step of a supply range (V)
+        #[arg(long, default_value_t = 0.05)]
+        step_vdd: f64,
+        /// Temperatures (C): LOW:HIGH by --step-temp, a list such as -40,25,125, or one value
+        #[arg(long, default_value = "-40:125", allow_hyphen_values = true)]
+        temp: String,
+        /// Step of a temperature range (C)
+        #[arg(long, default_value_t = 5.0)]
+        step_temp: f64,
+        /// Text report of every table and index point
+        #[arg(long)]
+        out: PathBuf,
+        /// The same report in TOML
+        #[arg(long)]
+        toml: PathBuf,
+        /// Summary rows: hot-worst or cold-worst at each supply for every arc and table
+        #[arg(long)]
+        summary: PathBuf,
+    },
+    /// Print the --vdd and --temp pairs of `lastcorner threshold` that sweep every point of a range
+    WorstGrid {
+        /// Supplies (V): LOW:HIGH by --step-vdd, a list, or one value
+        #[arg(long, default_value = "1.60:1.95")]
+        vdd: String,
+        /// Step of a supply range (V)
+        #[arg(long, default_value_t = 0.05)]
+        step_vdd: f64,
+        /// Temperatures (C): LOW:HIGH by --step-temp, a list, or one value
+        #[arg(long, default_value = "-40:125", allow_hyphen_values = true)]
+        temp: String,
+        /// Step of a temperature range (C)
+        #[arg(long, default_value_t = 5.0)]
+        step_temp: f64,
     },
     /// Simulate the fit points of one cell and related pin at the corners of the residual fit
     FitRuns {
@@ -642,6 +708,22 @@ fn run(cli: Cli) -> Result<ExitCode, String> {
             let job = scale::calibrate::Job { stages, lib, models, limits, thresholds, runs, out, cubic, keep_misses };
             println!("{}", scale::calibrate::run(&job)?);
         }
+        Command::Worst {
+            stages, lib, models, limits, thresholds, residual, pending, vdd, step_vdd, temp, step_temp, out, toml, summary,
+        } => {
+            let grid = worst_grid(&vdd, step_vdd, &temp, step_temp)?;
+            let mut inputs = vec![stages.as_path(), lib.as_path(), limits.as_path(), residual.as_path(), pending.as_path()];
+            inputs.extend(thresholds.iter().map(PathBuf::as_path));
+            refuse_overwrite(&[&out, &toml, &summary], &inputs)?;
+            let range = format!("--vdd {vdd}{} --temp {temp}{}", range_step(&vdd, step_vdd, "V"), range_step(&temp, step_temp, "C"));
+            let job = worst::Job {
+                stages, lib, models, limits, thresholds, residual: Some(residual), pending, grid, range, out, toml, summary,
+            };
+            println!("{}", worst::run(&job)?);
+        }
+        Command::WorstGrid { vdd, step_vdd, temp, step_temp } => {
+            print!("{}", worst_grid(&vdd, step_vdd, &temp, step_temp)?.threshold_arguments());
+        }
         Command::FitRuns { cell, pin, netlist, kit_lib, limits, stages, corners, cache, out } => {
             refuse_overwrite(&[&out], &[&netlist, &kit_lib, &limits, &stages])?;
             let job = fit_runs::Job { cell, pin, netlist, kit_lib, limits, stages, corners, cache, out };
@@ -725,6 +807,20 @@ fn run(cli: Cli) -> Result<ExitCode, String> {
         Command::Lib { command } => return run_lib(command),
     }
     Ok(ExitCode::SUCCESS)
+}
+
+fn worst_grid(vdd: &str, step_vdd: f64, temp: &str, step_temp: f64) -> Result<worst::Grid, String> {
+    let supplies = worst::parse_axis(vdd, step_vdd, "--vdd", "V")?;
+    let temperatures = worst::parse_axis(temp, step_temp, "--temp", "C")?;
+    worst::Grid::new(supplies, temperatures)
+}
+
+fn range_step(text: &str, step: f64, unit: &str) -> String {
+    if text.contains(':') {
+        format!(" by {step} {unit}")
+    } else {
+        String::new()
+    }
 }
 
 fn mode(lenient: bool) -> liberty::Mode {

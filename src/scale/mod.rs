@@ -9,7 +9,7 @@ pub mod measure;
 pub mod residual;
 pub mod stage;
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use crate::characterize::cell::StagesFile;
 use crate::characterize::header::{Corner, KitHeader};
@@ -51,59 +51,84 @@ pub fn ramp_per_slew(header: &KitHeader, file: &str) -> Result<f64, String> {
     Ok(from_thresholds)
 }
 
-/// Every arc of a stages file by the level-2 law
-fn scale_level2(
-    job: &Job,
+/// What level 2 reads besides the stages: the pull network fits, the switching thresholds
+/// of each related pin and the residual
+pub struct Level2Inputs {
+    pub networks: level2::Networks,
+    pub sweeps: Vec<(String, threshold::ThresholdFile)>,
+    pub residual: Option<residual::ResidualFile>,
+    /// Residual fits that miss their own points
+    pub notes: Vec<String>,
+}
+
+impl Level2Inputs {
+    pub fn read(
+        models: &Path,
+        limits: &Path,
+        thresholds: &[PathBuf],
+        residual_path: Option<&Path>,
+        stages: &StagesFile,
+        source: &str,
+        calibration: Point,
+    ) -> Result<Level2Inputs, String> {
+        stage::check(stages, source)?;
+
+        // fits of every network that a stage names
+        let mut names = Vec::new();
+        let per_state = stages.arc.iter().flat_map(|a| &a.side_state).flat_map(|state| &state.edges);
+        for stage in stages.arc.iter().flat_map(|a| &a.edges).chain(per_state).flat_map(|e| &e.stages) {
+            names.push(level2::network_of(stage).map_err(|e| format!("{source}: {e}"))?);
+        }
+        let networks = level2::Networks::read(models, names.iter().map(String::as_str), calibration)?;
+
+        // switching thresholds, one file for each related pin
+        let mut sweeps = Vec::new();
+        for path in thresholds {
+            let file = threshold::ThresholdFile::read(path)?;
+            if file.cell != stages.cell {
+                return Err(format!("{}: sweeps of {}, but the stages are of {}", path.display(), file.cell, stages.cell));
+            }
+            sweeps.push((path.display().to_string(), file));
+        }
+
+        // residual fits of the cell, if given
+        let residual = match residual_path {
+            None => None,
+            Some(path) => {
+                let limits = measure::Limits::read(limits)?;
+                let file = residual::ResidualFile::read(path, &limits)?;
+                if file.cell != stages.cell {
+                    return Err(format!("{}: residual of {}, but the stages are of {}", path.display(), file.cell, stages.cell));
+                }
+                Some(file)
+            }
+        };
+        let notes: Vec<String> = residual
+            .iter()
+            .flat_map(|file| &file.fits)
+            .filter(|fit| !fit.reaches_points)
+            .map(|fit| format!("the residual of {} misses its own fit points", fit.label()))
+            .collect();
+        Ok(Level2Inputs { networks, sweeps, residual, notes })
+    }
+}
+
+/// Every arc of a stages file by the level-2 law at one corner, which the threshold
+/// files must hold by its name. `scale --level 2` and `worst` both scale through here.
+pub fn scale_level2_at(
+    inputs: &Level2Inputs,
     stages: &StagesFile,
     source: &str,
     calibration: Point,
     corner: &Corner,
     ramp: f64,
-) -> Result<(Vec<ScaledArc>, usize, Vec<String>), String> {
-    stage::check(stages, source)?;
-
-    // fits of every network that a stage names
-    let mut names = Vec::new();
-    let per_state = stages.arc.iter().flat_map(|a| &a.side_state).flat_map(|state| &state.edges);
-    for stage in stages.arc.iter().flat_map(|a| &a.edges).chain(per_state).flat_map(|e| &e.stages) {
-        names.push(level2::network_of(stage).map_err(|e| format!("{source}: {e}"))?);
-    }
-    let networks = level2::Networks::read(&job.models, names.iter().map(String::as_str), calibration)?;
-
-    // switching thresholds, one file for each related pin
-    let mut sweeps = Vec::new();
-    for path in &job.thresholds {
-        let file = threshold::ThresholdFile::read(path)?;
-        if file.cell != stages.cell {
-            return Err(format!("{}: sweeps of {}, but the stages are of {}", path.display(), file.cell, stages.cell));
-        }
-        sweeps.push((path.display().to_string(), file));
-    }
-
-    // residual fits of the cell, if given
-    let residual = match &job.residual {
-        None => None,
-        Some(path) => {
-            let limits = measure::Limits::read(&job.limits)?;
-            let file = residual::ResidualFile::read(path, &limits)?;
-            if file.cell != stages.cell {
-                return Err(format!("{}: residual of {}, but the stages are of {}", path.display(), file.cell, stages.cell));
-            }
-            Some(file)
-        }
-    };
-    let notes: Vec<String> = residual
-        .iter()
-        .flat_map(|file| &file.fits)
-        .filter(|fit| !fit.reaches_points)
-        .map(|fit| format!("the residual of {} misses its own fit points", fit.label()))
-        .collect();
-
-    let law = level2::Law { networks: &networks, calibration, target: Point::of(corner), ramp_per_slew: ramp };
+) -> Result<(Vec<ScaledArc>, usize), String> {
+    let law = level2::Law { networks: &inputs.networks, calibration, target: Point::of(corner), ramp_per_slew: ramp };
     let mut arcs = Vec::new();
     let mut outside = 0;
     for arc in &stages.arc {
-        let (sweep_file, sweep) = sweeps
+        let (sweep_file, sweep) = inputs
+            .sweeps
             .iter()
             .find(|(_, file)| file.pin == arc.related_pin)
             .ok_or_else(|| format!("no switching thresholds of pin {} of {} were given", arc.related_pin, stages.cell))?;
@@ -114,7 +139,7 @@ fn scale_level2(
             })?;
 
             // add the residual of each table
-            if let Some(file) = &residual {
+            if let Some(file) = &inputs.residual {
                 let (delay_table, slew_table) = calibrate::tables_of(edge)?;
                 for (i, &slew) in arc.index_1.iter().enumerate() {
                     for (j, &load) in arc.index_2.iter().enumerate() {
@@ -146,7 +171,22 @@ fn scale_level2(
             edges,
         });
     }
-    Ok((arcs, outside, notes))
+    Ok((arcs, outside))
+}
+
+/// Every arc of a stages file by the level-2 law
+fn scale_level2(
+    job: &Job,
+    stages: &StagesFile,
+    source: &str,
+    calibration: Point,
+    corner: &Corner,
+    ramp: f64,
+) -> Result<(Vec<ScaledArc>, usize, Vec<String>), String> {
+    let inputs =
+        Level2Inputs::read(&job.models, &job.limits, &job.thresholds, job.residual.as_deref(), stages, source, calibration)?;
+    let (arcs, outside) = scale_level2_at(&inputs, stages, source, calibration, corner, ramp)?;
+    Ok((arcs, outside, inputs.notes))
 }
 
 /// Scale one fragment to one corner and write it

@@ -1,0 +1,2 @@
+//! Corners of the model, and the worst-corner finder
+pub mod worst;
