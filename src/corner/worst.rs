@@ -562,8 +562,15 @@ fn supply_summary(model: &ModelRange, table: &TableWorst, s: usize) -> String {
     let counts: Vec<String> = ["cold", "between", "tie", "hot"]
         .iter()
         .filter_map(|kind| {
-            let count = at.iter().filter(|w| w.kind == *kind).count();
-            (count > 0).then(|| format!("{kind} at {count}"))
+            let of_kind: Vec<&&SupplyWorst> = at.iter().filter(|w| w.kind == *kind).collect();
+            let temps = of_kind.iter().flat_map(|w| w.worst_temp_c.iter().copied());
+            let (low, high) = (temps.clone().fold(f64::INFINITY, f64::min), temps.fold(f64::NEG_INFINITY, f64::max));
+            let named = match *kind {
+                "tie" => String::new(),
+                _ if low == high => format!(" ({})", model.temperature(low)),
+                _ => format!(" ({} to {})", model.temperature(low), model.temperature(high)),
+            };
+            (!of_kind.is_empty()).then(|| format!("{kind}{named} at {}", of_kind.len()))
         })
         .collect();
     format!("both: {} of {} points", counts.join(", "), at.len())
