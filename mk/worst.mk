@@ -45,19 +45,19 @@ $(WORST_DIR)/$(PREFIX)$(1).txt: $(SCALE_FROM)/$(PREFIX)$(1).stages.toml $(SCALE_
 		--models $(MODEL_DIR) --limits $(SCALE_LIMITS) $(addprefix --thresholds ,$(call worst_threshold_files,$(1))) \
 		--residual $(SCALE_FROM)/$(PREFIX)$(1).residual.toml --pending $(SCALE_PENDING) $(WORST_RANGE) \
 		--out $$@ --toml $(WORST_DIR)/$(PREFIX)$(1).toml --summary $(WORST_DIR)/$(PREFIX)$(1).summary.md
-$(WORST_DIR)/$(PREFIX)$(1).toml $(WORST_DIR)/$(PREFIX)$(1).summary.md: $(WORST_DIR)/$(PREFIX)$(1).txt
 endef
 
 $(foreach cell,$(WORST_CELLS),$(foreach pin,$(PINS_$(PREFIX)$(cell)),$(eval $(call worst_threshold_rule,$(cell),$(pin)))))
 $(foreach cell,$(WORST_CELLS),$(eval $(call worst_rule,$(cell))))
 
 # One table of every cell, the header once, then the tables that are hot-worst and
-# cold-worst at different points
+# cold-worst at different points. It waits for the text reports, because the
+# summary of each cell is written by the same recipe.
 WORST_SUMMARIES = $(foreach cell,$(WORST_CELLS),$(WORST_DIR)/$(PREFIX)$(cell).summary.md)
-$(WORST_DIR)/summary.md: $(WORST_SUMMARIES)
+$(WORST_DIR)/summary.md: $(foreach cell,$(WORST_CELLS),$(WORST_DIR)/$(PREFIX)$(cell).txt)
 	@{ echo "Worst temperatures by level 2 over $(WORST_RANGE)"; echo; \
 		awk 'NR == FNR && FNR <= 2 { print; next } FNR <= 2 { next } /^\|/ { print; next } /./ { both[n++] = $$0 } \
-			END { if (n) print ""; for (i = 0; i < n; i++) print both[i] }' $^; } > $@.partial
+			END { if (n) print ""; for (i = 0; i < n; i++) print both[i] }' $(WORST_SUMMARIES); } > $@.partial
 	@mv $@.partial $@
 
 worst: $(WORST_DIR)/summary.md
