@@ -119,6 +119,18 @@ fn bad_inputs_fail_naming_the_file() {
     assert!(summary.lines().filter(|l| l.starts_with("| inv_1 |")).all(|l| l.contains("| left out (tt_n40C_1v60) |")), "{summary}");
     assert!(std::fs::read_to_string(folder.join("out.toml")).unwrap().starts_with("# Written by lastcorner worst"));
 
+    eprintln!("the fit corners lie outside the model's range, and every figure there is marked extrapolated");
+    let output = run(&[("--vdd", "1.55,2.00".to_string()), ("--temp", "-45,60,130".to_string())]);
+    assert!(output.status.success(), "{}", text(&output));
+    let report = std::fs::read_to_string(folder.join("out.txt")).unwrap();
+    let summary = std::fs::read_to_string(folder.join("out.summary.md")).unwrap();
+    assert!(summary.starts_with("| cell | arc | table | 1.55 V extrapolated | 2.00 V extrapolated |"), "{summary}");
+    for line in report.lines().filter(|l| l.starts_with("  | 0.01 | 0.50 |")) {
+        eprintln!("  {line}");
+        assert!(line.contains(" C extrapolated |") && line.contains("V extrapolated, "), "{line}");
+    }
+    assert!(!report.contains("60 C extrapolated"), "60 C lies in the range");
+
     // garbled and missing inputs
     let missing = folder.join("missing.toml").display().to_string();
     let garbled_models = folder.join("garbled_models");

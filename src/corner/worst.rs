@@ -557,7 +557,10 @@ fn supply_summary(model: &ModelRange, table: &TableWorst, s: usize) -> String {
     temps.sort_by(f64::total_cmp);
     if kinds.len() == 1 {
         let kind = *kinds.iter().next().unwrap_or(&"");
-        return format!("{kind} ({})", temperatures_text(model, &temps));
+        return match temps.as_slice() {
+            [low, .., high] if temps.len() > 2 => format!("{kind} ({} to {})", model.temperature(*low), model.temperature(*high)),
+            _ => format!("{kind} ({})", temperatures_text(model, &temps)),
+        };
     }
     let counts: Vec<String> = ["cold", "between", "tie", "hot"]
         .iter()
