@@ -205,6 +205,81 @@ The slope-term fault was then planted in a copy of commit 527ec2e and rescaled f
 
 A fault's build logs no characterisation. `make rescale` alone takes 0.45 s for one cell and corner, and the rebuild of the crate takes the rest of the build.
 
+## Worst corners
+
+`make worst` on the sample build of commit c77bd3f, with the default range of 1.60 V to 1.95 V by 0.05 V and -40 C to 125 C by 5 C (272 points) and the `signoff/pending` of that commit, gave the worst temperature of every arc of the six path cells below at 1.60, 1.80 and 1.95 V. Each entry says whether the hottest (hot) or the coldest (cold) temperature of the range is worst at every index point of the table, and when the table has both, the count of each kind and the span of the temperatures that the points name. Temperatures within 0.1 ps of the worst are named with it, so a point whose entries are that flat over part of the range names a span. A point named tie is flat within 0.1 ps from -40 C to 125 C, and between names a worst temperature inside the range. An arc left out of the written library at a target corner has no worst temperature at that corner's supply, and the entry names the corner. `build/sample/worst/CELL.txt` gives every index point.
+
+| cell | arc | table | 1.60 V | 1.80 V | 1.95 V |
+|---|---|---|---|---|---|
+| inv_1 | A -> Y (negative_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C) at 65, tie at 4, hot (120 C to 125 C) at 237 of 306 points | left out (tt_125C_1v95) |
+| inv_1 | A -> Y (negative_unate) | fall_transition | left out (tt_n40C_1v60) | hot (120 C, 125 C) | left out (tt_125C_1v95) |
+| inv_1 | A -> Y (negative_unate) | cell_rise | left out (tt_n40C_1v60) | cold (-40 C) | left out (tt_125C_1v95) |
+| inv_1 | A -> Y (negative_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C to -25 C) at 187, between (-35 C to 50 C) at 46, tie at 2, hot (25 C to 125 C) at 71 of 306 points | left out (tt_125C_1v95) |
+| nand2_1 | A -> Y (negative_unate) | cell_fall | left out (tt_n40C_1v60) | hot (125 C) | left out (tt_125C_1v95) |
+| nand2_1 | A -> Y (negative_unate) | fall_transition | left out (tt_n40C_1v60) | hot (125 C) | left out (tt_125C_1v95) |
+| nand2_1 | A -> Y (negative_unate) | cell_rise | left out (tt_n40C_1v60) | cold (-40 C) | left out (tt_125C_1v95) |
+| nand2_1 | A -> Y (negative_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C to -30 C) at 180, between (-35 C to 35 C) at 32, tie at 1, hot (-10 C to 125 C) at 75 of 288 points | left out (tt_125C_1v95) |
+| nand2_1 | B -> Y (negative_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C to -35 C) at 70, hot (120 C to 125 C) at 170 of 240 points | hot (125 C) |
+| nand2_1 | B -> Y (negative_unate) | fall_transition | left out (tt_n40C_1v60) | hot (125 C) | hot (125 C) |
+| nand2_1 | B -> Y (negative_unate) | cell_rise | left out (tt_n40C_1v60) | cold (-40 C) | cold (-40 C) |
+| nand2_1 | B -> Y (negative_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C to -35 C) at 139, between (-35 C to 30 C) at 27, tie at 1, hot (5 C to 125 C) at 73 of 240 points | both: cold (-40 C to -30 C) at 172, tie at 1, hot (-35 C to 125 C) at 67 of 240 points |
+| nor2_1 | A -> Y (negative_unate) | cell_fall | both: cold (-40 C to -25 C) at 50, between (-35 C to -10 C) at 9, hot (-30 C to 125 C) at 151 of 210 points | both: cold (-40 C) at 30, tie at 2, hot (125 C) at 178 of 210 points | hot (125 C) |
+| nor2_1 | A -> Y (negative_unate) | fall_transition | hot (125 C) | hot (125 C) | hot (125 C) |
+| nor2_1 | A -> Y (negative_unate) | cell_rise | cold (-40 C) | cold (-40 C) | cold (-40 C) |
+| nor2_1 | A -> Y (negative_unate) | rise_transition | both: cold (-40 C) at 182, hot (125 C) at 28 of 210 points | both: cold (-40 C) at 166, hot (120 C to 125 C) at 44 of 210 points | both: cold (-40 C to -30 C) at 163, between (-35 C to -20 C) at 1, tie at 1, hot (-30 C to 125 C) at 45 of 210 points |
+| nor2_1 | B -> Y (negative_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C) at 89, tie at 2, hot (120 C to 125 C) at 164 of 255 points | left out (tt_125C_1v95) |
+| nor2_1 | B -> Y (negative_unate) | fall_transition | left out (tt_n40C_1v60) | hot (120 C, 125 C) | left out (tt_125C_1v95) |
+| nor2_1 | B -> Y (negative_unate) | cell_rise | left out (tt_n40C_1v60) | cold (-40 C) | left out (tt_125C_1v95) |
+| nor2_1 | B -> Y (negative_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C to -15 C) at 205, between (-35 C to 45 C) at 36, hot (35 C to 125 C) at 14 of 255 points | left out (tt_125C_1v95) |
+| a21o_1 | A1 -> X (positive_unate) | cell_rise | both: cold (-40 C to -20 C) at 79, tie at 1, hot (125 C) at 20 of 100 points | both: cold (-40 C) at 53, hot (125 C) at 47 of 100 points | both: cold (-40 C) at 36, hot (125 C) at 64 of 100 points |
+| a21o_1 | A1 -> X (positive_unate) | rise_transition | both: cold (-40 C) at 86, hot (120 C to 125 C) at 14 of 100 points | both: cold (-40 C) at 70, tie at 1, hot (120 C to 125 C) at 29 of 100 points | both: cold (-40 C) at 62, tie at 1, hot (120 C to 125 C) at 37 of 100 points |
+| a21o_1 | A1 -> X (positive_unate) | cell_fall | both: cold (-40 C) at 90, hot (125 C) at 10 of 100 points | both: cold (-40 C) at 82, hot (125 C) at 18 of 100 points | both: cold (-40 C) at 77, hot (120 C to 125 C) at 23 of 100 points |
+| a21o_1 | A1 -> X (positive_unate) | fall_transition | both: between (-20 C to 10 C) at 5, hot (105 C to 125 C) at 95 of 100 points | hot (90 C to 125 C) | hot (115 C to 125 C) |
+| a21o_1 | A2 -> X (positive_unate) | cell_rise | both: cold (-40 C to -25 C) at 81, hot (120 C to 125 C) at 19 of 100 points | both: cold (-40 C) at 70, hot (120 C to 125 C) at 30 of 100 points | both: cold (-40 C) at 54, hot (125 C) at 46 of 100 points |
+| a21o_1 | A2 -> X (positive_unate) | rise_transition | both: cold (-40 C) at 88, tie at 1, hot (125 C) at 11 of 100 points | both: cold (-40 C) at 70, tie at 1, hot (120 C to 125 C) at 29 of 100 points | both: cold (-40 C) at 62, tie at 1, hot (120 C to 125 C) at 37 of 100 points |
+| a21o_1 | A2 -> X (positive_unate) | cell_fall | both: cold (-40 C) at 91, hot (125 C) at 9 of 100 points | both: cold (-40 C) at 84, hot (125 C) at 16 of 100 points | both: cold (-40 C) at 80, hot (125 C) at 20 of 100 points |
+| a21o_1 | A2 -> X (positive_unate) | fall_transition | both: between (-25 C to 0 C) at 4, hot (-15 C to 125 C) at 96 of 100 points | hot (90 C to 125 C) | hot (120 C, 125 C) |
+| a21o_1 | B1 -> X (positive_unate) | cell_rise | left out (tt_n40C_1v60) | both: cold (-40 C to -35 C) at 98, hot (90 C to 125 C) at 12 of 110 points | both: cold (-40 C) at 82, hot (110 C to 125 C) at 28 of 110 points |
+| a21o_1 | B1 -> X (positive_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C to -35 C) at 79, tie at 1, hot (120 C to 125 C) at 30 of 110 points | both: cold (-40 C to -35 C) at 72, tie at 1, hot (110 C to 125 C) at 37 of 110 points |
+| a21o_1 | B1 -> X (positive_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C) at 91, hot (125 C) at 19 of 110 points | both: cold (-40 C) at 86, hot (125 C) at 24 of 110 points |
+| a21o_1 | B1 -> X (positive_unate) | fall_transition | left out (tt_n40C_1v60) | both: between (-10 C to 45 C) at 4, hot (110 C to 125 C) at 106 of 110 points | both: cold (-40 C to -15 C) at 2, between (-30 C to 5 C) at 1, hot (-20 C to 125 C) at 107 of 110 points |
+| buf_1 | A -> X (positive_unate) | cell_rise | cold (-40 C) | both: cold (-40 C to -35 C) at 91, tie at 1, hot (15 C to 125 C) at 8 of 100 points | both: cold (-40 C to -35 C) at 64, tie at 2, hot (105 C to 125 C) at 34 of 100 points |
+| buf_1 | A -> X (positive_unate) | rise_transition | both: cold (-40 C) at 91, hot (125 C) at 9 of 100 points | both: cold (-40 C to -35 C) at 82, tie at 1, hot (120 C to 125 C) at 17 of 100 points | both: cold (-40 C to -35 C) at 75, tie at 2, hot (110 C to 125 C) at 23 of 100 points |
+| buf_1 | A -> X (positive_unate) | cell_fall | both: cold (-40 C) at 81, between (-30 C to -20 C) at 1, hot (125 C) at 18 of 100 points | both: cold (-40 C) at 73, hot (125 C) at 27 of 100 points | both: cold (-40 C to -35 C) at 68, hot (105 C to 125 C) at 32 of 100 points |
+| buf_1 | A -> X (positive_unate) | fall_transition | both: between (45 C to 105 C) at 3, hot (120 C to 125 C) at 97 of 100 points | both: between (5 C to 40 C) at 2, hot (25 C to 125 C) at 98 of 100 points | hot (120 C, 125 C) |
+| mux2_1 | A0 -> X (positive_unate) | cell_rise | left out (tt_n40C_1v60) | both: cold (-40 C to 25 C) at 75, between (25 C) at 2, hot (120 C to 125 C) at 23 of 100 points | left out (tt_125C_1v95) |
+| mux2_1 | A0 -> X (positive_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C) at 61, hot (120 C to 125 C) at 39 of 100 points | left out (tt_125C_1v95) |
+| mux2_1 | A0 -> X (positive_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C) at 83, hot (125 C) at 17 of 100 points | left out (tt_125C_1v95) |
+| mux2_1 | A0 -> X (positive_unate) | fall_transition | left out (tt_n40C_1v60) | hot (100 C to 125 C) | left out (tt_125C_1v95) |
+| mux2_1 | A1 -> X (positive_unate) | cell_rise | left out (tt_n40C_1v60) | both: cold (-40 C to -35 C) at 73, between (20 C to 30 C) at 4, hot (120 C to 125 C) at 23 of 100 points | left out (tt_125C_1v95) |
+| mux2_1 | A1 -> X (positive_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C) at 61, hot (120 C to 125 C) at 39 of 100 points | left out (tt_125C_1v95) |
+| mux2_1 | A1 -> X (positive_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C) at 83, tie at 1, hot (125 C) at 16 of 100 points | left out (tt_125C_1v95) |
+| mux2_1 | A1 -> X (positive_unate) | fall_transition | left out (tt_n40C_1v60) | hot (95 C to 125 C) | left out (tt_125C_1v95) |
+| mux2_1 | S -> X (positive_unate) | cell_rise | both: cold (-40 C to -25 C) at 82, between (-35 C to 15 C) at 5, hot (100 C to 125 C) at 13 of 100 points | both: cold (-40 C to -15 C) at 75, tie at 1, hot (30 C to 125 C) at 24 of 100 points | left out (tt_125C_1v95) |
+| mux2_1 | S -> X (positive_unate) | rise_transition | both: cold (-40 C) at 80, tie at 1, hot (120 C to 125 C) at 19 of 100 points | both: cold (-40 C) at 64, tie at 1, hot (120 C to 125 C) at 35 of 100 points | left out (tt_125C_1v95) |
+| mux2_1 | S -> X (positive_unate) | cell_fall | both: cold (-40 C to -35 C) at 89, between (-35 C to -15 C) at 6, hot (125 C) at 5 of 100 points | both: cold (-40 C to -30 C) at 86, hot (125 C) at 14 of 100 points | left out (tt_125C_1v95) |
+| mux2_1 | S -> X (positive_unate) | fall_transition | both: between (0 C to 90 C) at 17, hot (10 C to 125 C) at 83 of 100 points | both: between (45 C to 120 C) at 9, hot (80 C to 125 C) at 91 of 100 points | left out (tt_125C_1v95) |
+| mux2_1 | S -> X (negative_unate) | cell_fall | left out (tt_n40C_1v60) | left out (tt_n40C_1v80) | left out (tt_n40C_1v95) |
+| mux2_1 | S -> X (negative_unate) | fall_transition | left out (tt_n40C_1v60) | left out (tt_n40C_1v80) | left out (tt_n40C_1v95) |
+| mux2_1 | S -> X (negative_unate) | cell_rise | left out (tt_n40C_1v60) | left out (tt_n40C_1v80) | left out (tt_n40C_1v95) |
+| mux2_1 | S -> X (negative_unate) | rise_transition | left out (tt_n40C_1v60) | left out (tt_n40C_1v80) | left out (tt_n40C_1v95) |
+
+cell_fall of inv_1, nand2_1 B and nor2_1 is hot-worst at fast inputs and cold-worst at slow inputs into light loads, which is the paper's inversion on a table. At 1.80 V inv_1 cell_fall is cold-worst at 65 points, all at slews from 0.22 ns to 1.5 ns with loads up to 21.55 fF, nand2_1 B at slews from 0.22 ns with loads up to 30.76 fF, nor2_1 A from 0.38 ns and nor2_1 B from 0.22 ns, both with loads up to 23.40 fF. cell_rise of inv_1, nand2_1 and nor2_1 is cold-worst at every point, as the P devices of sky130 carry more current hot. The two-stage cells (a21o_1, buf_1, mux2_1) are cold-worst at most points at 1.60 V and hot-worst at more points as the supply rises, for example a21o_1 A1 cell_rise at 20, 47 and 64 of its 100 points at 1.60, 1.80 and 1.95 V.
+
+The finder reads the code that `lastcorner scale --level 2` writes with. `finder_gives_the_values_that_scale_writes` (`tests/worst.rs`) scales the committed inv_1 of `tests/cases/worst/` to tt_n40C_1v80 both ways and finds every one of the 4 tables of 306 entries equal within 1e-9 of the value. A second simulation checks one index point of three tables at 1.60 V with direct runs of the extracted netlist on the characteriser's bench at -40, 25 and 125 C, in `tests/worst_ngspice_inv_1.rs` and `tests/worst_ngspice_buf_1.rs`, run at commit c77bd3f:
+
+| cell and table | entry | finder at -40, 25, 125 C (ps) | ngspice (ps) | worst temperature of both |
+|---|---|---|---|---|
+| inv_1 cell_rise | 20.4 ps, 8.83 fF | 134.80, 115.90, 98.76 | 133.37, 115.99, 98.88 | -40 C |
+| inv_1 cell_fall | 20.4 ps, 8.83 fF | 47.97, 51.53, 57.18 | 47.83, 51.69, 57.40 | 125 C |
+| buf_1 cell_rise | 20.4 ps, 18.47 fF | 321.03, 284.97, 253.29 | 319.83, 285.25, 253.40 | -40 C |
+
+The entry sits at the second slew of each table, where inv_1 cell_fall changes by 9.6 ps over the range. The middle entry of inv_1 (0.28 ns, 8.83 fF) was run first and also agreed (-40 C in both), but there ngspice gives 144.41, 144.28 and 144.27 ps, so -40 C is worst by 0.13 ps, just past the tie of 0.1 ps, and the tests take an entry whose temperatures lie further apart. These two tests need the 1.60 V point in the model, and the pending list leaves inv_1 out at tt_n40C_1v60, so they read a pending list without arc rows.
+
+Under `tests/faults/worst_selector.patch`, in a copy of the tree of commit 60d4fbf, `selector_picks_the_hottest_where_it_is_worst` names -40 C where 125 C is worst, listed coolest first and hottest first, and `selector_picks_the_coolest_where_it_is_worst` names 125 C in both orders. The tie and between tests fail too. Without the patch all ten tests of the selector pass. In that copy, on this machine with other jobs running, the fault's build took 40 s and its command 43 s, most of which is the build of the test binary.
+
+The threshold sweeps set the cost. On this machine, one job at a time with other jobs running, the sweeps of the 1.60, 1.80 and 1.95 V rows (92 new points a pin) took 1,189 s over the twelve pins, 293 s of them for mux2_1 S. The other five supplies (167 new points a pin) took 1,746 s, 514 s of them for mux2_1 S, and 1,016 s of wall time with two jobs. The whole default grid therefore takes about 2,900 s of sweeps, which by that sum is about 25 minutes on 2 cores, and CI already takes about 58 minutes. CI runs `make worst` on the supplies 1.60, 1.80 and 1.95 V and the temperatures -40, 25 and 125 C, whose sweeps `make thresholds` has run, and that step took 2 s here with the cache warm. `lastcorner worst` itself takes 0.4 s to 2.0 s a cell on the default grid.
+
 ## CI time
 
 | step | commit 3f08901 (s) | commit 8dbcc74 (s) | commit 48895cf (s) | commit 994001b (s) | commit 17c56a2 (s) | commit 29f8445 (s) |
