@@ -74,7 +74,7 @@ Where one pin drives an output through arcs of two senses, the sense follows the
 
 `make map` checks that the written libraries can be used to map logic. It maps every design of `MAP_DESIGNS` (`tests/cases/map/*.v`, small combinational blocks of NAND, AND-OR, multiplexer, XOR and majority logic, each named as its top module) with every library of `MAP_LIBS` (the calibration library and the library of each target corner). Each job runs `tcl/map.tcl` in Yosys, which reads the design, runs `synth -flatten -top`, `abc -liberty`, `opt_clean` and `stat -liberty`, and then proves the mapped netlist equal to the source with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`. For the proof the library is read with `read_liberty` and no `-lib`, so each cell is the logic of its `function`. A job fails when Yosys or ABC fails or crashes, when any cell other than a library cell is left (a `$` cell of Yosys or a cell the library does not hold), when the design maps to no cell, or when the proof fails. A design with registers fails as well, because `dfflibmap` is not run until sdfxbp_1 is built. A library that ABC cannot map fails and is never skipped, for example the library of a corner where inv_1 is left out, which has no inverter. Each job runs in `build/VARIANT/map/LIBRARY/DESIGN/` and keeps `yosys.log`, `stat.json` and its result line there. `make map` prints one PASS or FAIL line per job, then a line per library with its designs mapped, cells and time. It fails unless every job passes, except in the libraries that the `check:yosys_map` row of `signoff/pending` names as `lastcorner__CORNER`, each of which must fail, so a library that starts or stops failing must be entered in or taken off that row. `MAP_PENDING` names another pending list. It reads the libraries as they are and builds none, so you run `make library` and `make scale` first. `make map MAP_LIBS=FILE` maps with any library.
 
-`make worst` finds the worst corner of every arc of the level-2 cells (`WORST_CELLS`) over the range `WORST_VDD` by `WORST_STEP_VDD` and `WORST_TEMP` by `WORST_STEP_TEMP`, by default 1.60 V to 1.95 V by 0.05 V and -40 C to 125 C by 5 C. A range is `LOW:HIGH` with its step, a list such as `1.60,1.80,1.95`, or one value. `lastcorner worst-grid` turns the range into `--vdd` and `--temp` pairs, and one job for each cell and related pin sweeps the switching thresholds at every point of the grid with `lastcorner threshold` into `build/VARIANT/worst/threshold/CELL.PIN.toml`. The sweeps are cached like every other ngspice run and are run again only when the range, the netlist or the binary changes. `lastcorner worst` then evaluates every delay and slew entry of the cell at every point with the code that `lastcorner scale --level 2` writes the libraries with, including the residual, so the finder and a written arc never disagree. You get the text report `CELL.txt`, the same figures in `CELL.toml`, and `CELL.summary.md`, which `build/VARIANT/worst/summary.md` gathers for every cell.
+`make worst` finds the worst corner of every arc of the level-2 cells (`WORST_CELLS`) over the range `WORST_VDD` by `WORST_STEP_VDD` and `WORST_TEMP` by `WORST_STEP_TEMP`, by default 1.60 V to 1.95 V by 0.05 V and -40 C to 125 C by 5 C. A range is `LOW:HIGH` with its step, a list such as `1.60,1.80,1.95`, or one value. `lastcorner worst-grid` turns the range into `--vdd` and `--temp` pairs, and one job for each cell and related pin sweeps the switching thresholds at every point of the grid with `lastcorner threshold` into `build/VARIANT/worst/threshold/CELL.PIN.toml`. The sweeps are cached like every other ngspice run and are run again only when the range, the netlist, the limits file or the binary changes. `lastcorner worst` then evaluates every delay and slew entry of the cell at every point with the code that `lastcorner scale --level 2` writes the libraries with, including the residual, so the finder and a written arc never disagree. You get the text report `CELL.txt`, the same figures in `CELL.toml`, and `CELL.summary.md`, which `build/VARIANT/worst/summary.md` gathers for every cell.
 
 For every arc, output edge and table the report gives the largest entry over the range with its index point, supply and temperature, the temperature coefficient at each index point in ps/K at the lowest supply, and how many index points are inverted, that is slower at the coldest temperature than at the hottest. Below that, one row for each index point gives its worst supply and temperature over the range and its worst temperature at each supply. Temperatures within 0.1 ps of the worst are named with it. A temperature outside -40 C to 125 C or a supply outside 1.60 V to 1.95 V (the span of the corners of `signoff/lastcorner.limits.toml`) is computed and always printed with the word extrapolated, so 125 C is printed plainly and 125.01 C as `125.01 C extrapolated`. The summary calls a table hot at a supply when the hottest temperature of the range is worst at all of its index points, cold when the coldest is, between when the worst lies inside the range, and tie when the coldest and the hottest are within 0.1 ps. A table with more than one of these gets a row `both:` with the count of each and the span of slews and loads of its cold-worst and hot-worst points, which is how the paper's inversion shows on a table.
 
