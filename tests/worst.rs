@@ -113,10 +113,16 @@ fn bad_inputs_fail_naming_the_file() {
     let output = run(&[("--pending", case("pending_inv_1").display().to_string())]);
     assert!(output.status.success(), "{}", text(&output));
     let report = std::fs::read_to_string(folder.join("out.txt")).unwrap();
-    assert!(report.contains("left out at tt_n40C_1v60 (-40 C), so no worst temperature at 1.60 V: left out of the written library"), "{report}");
+    assert!(report.contains("left out at tt_n40C_1v60 (-40 C), so a worst that falls there at 1.60 V is not given: left out of the written library"), "{report}");
     let summary = std::fs::read_to_string(folder.join("out.summary.md")).unwrap();
     eprintln!("{summary}");
-    assert!(summary.lines().filter(|l| l.starts_with("| inv_1 |")).all(|l| l.contains("| left out (tt_n40C_1v60) |")), "{summary}");
+
+    // at 1.60 V cell_rise is worst cold at every point, where inv_1 is left out, and
+    // cell_fall worst hot at some points, where it is written, and cold at the rest
+    let line = |table: &str| summary.lines().find(|l| l.starts_with("| inv_1 |") && l.contains(&format!("| {table} |"))).unwrap().to_string();
+    assert!(line("cell_rise").contains("| cell_rise | left out (tt_n40C_1v60) |"), "{summary}");
+    assert!(line("cell_fall").contains("| cell_fall | both: hot (125 C) at "), "{summary}");
+    assert!(line("cell_fall").contains(", left out (tt_n40C_1v60) at "), "{summary}");
     assert!(std::fs::read_to_string(folder.join("out.toml")).unwrap().starts_with("# Written by lastcorner worst"));
 
     eprintln!("the fit corners lie outside the model's range, and every figure there is marked extrapolated");

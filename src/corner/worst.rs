@@ -445,6 +445,9 @@ pub fn judge(evaluated: &Evaluated, grid: &Grid, left: &[Vec<LeftOut>], model: M
     for (a, arc) in evaluated.stages.arc.iter().enumerate() {
         let rows = &left[a];
         let left_at = |vdd: f64| rows.iter().find(|row| (row.vdd - vdd).abs() < 1e-6).map(|row| row.corner.clone());
+        let left_where = |vdd: f64, worst: &[f64]| {
+            rows.iter().find(|row| (row.vdd - vdd).abs() < 1e-6 && worst.iter().any(|temp| (temp - row.temp).abs() < 1e-6))
+        };
         let coefficient_supply = grid.supplies.iter().position(|&vdd| left_at(vdd).is_none());
         let mut tables = Vec::new();
         for (e, edge) in arc.edges.iter().enumerate() {
@@ -467,17 +470,19 @@ pub fn judge(evaluated: &Evaluated, grid: &Grid, left: &[Vec<LeftOut>], model: M
                         for (s, &vdd) in grid.supplies.iter().enumerate() {
                             let series: Vec<(f64, f64)> =
                                 temperatures.iter().enumerate().map(|(t, &temp)| (temp, value(s, t, i, j))).collect();
-                            if let Some(corner) = left_at(vdd) {
+                            let worst = worst_temperatures(&series).map_err(|e| format!("{} {name} at {} V: {e}", evaluated.cell, volts(vdd)))?;
+
+                            // a worst that falls on a corner where the arc is left out is not given
+                            if let Some(row) = left_where(vdd, &worst) {
                                 supplies.push(SupplyWorst {
                                     vdd_v: vdd,
-                                    left_out: Some(corner),
+                                    left_out: Some(row.corner.clone()),
                                     worst_temp_c: Vec::new(),
                                     worst_ps: None,
                                     kind: "left out".to_string(),
                                 });
                                 continue;
                             }
-                            let worst = worst_temperatures(&series).map_err(|e| format!("{} {name} at {} V: {e}", evaluated.cell, volts(vdd)))?;
                             let largest = series.iter().map(|(_, v)| *v).fold(f64::NEG_INFINITY, f64::max);
                             over_range.extend(series.iter().map(|&(temp, v)| ([vdd, temp], v)));
                             entries.extend(series.iter().map(|&(temp, v)| ([slew, load, vdd, temp], v)));
@@ -548,8 +553,9 @@ fn temperatures_text(model: &ModelRange, temps: &[f64]) -> String {
 /// One cell of the summary: the worst temperature of a table at one supply over its points
 fn supply_summary(model: &ModelRange, table: &TableWorst, s: usize) -> String {
     let at: Vec<&SupplyWorst> = table.point.iter().map(|p| &p.supply[s]).collect();
-    if let Some(corner) = at.first().and_then(|w| w.left_out.as_ref()) {
-        return format!("left out ({corner})");
+    let left: BTreeSet<&str> = at.iter().filter_map(|w| w.left_out.as_deref()).collect();
+    if !at.is_empty() && at.iter().all(|w| w.left_out.is_some()) {
+        return format!("left out ({})", left.into_iter().collect::<Vec<_>>().join(", "));
     }
     let kinds: BTreeSet<&str> = at.iter().map(|w| w.kind.as_str()).collect();
     let temps: BTreeSet<String> = at.iter().flat_map(|w| w.worst_temp_c.iter()).map(|&t| number(t)).collect();
@@ -562,7 +568,7 @@ fn supply_summary(model: &ModelRange, table: &TableWorst, s: usize) -> String {
             _ => format!("{kind} ({})", temperatures_text(model, &temps)),
         };
     }
-    let counts: Vec<String> = ["cold", "between", "tie", "hot"]
+    let counts: Vec<String> = ["cold", "between", "tie", "hot", "left out"]
         .iter()
         .filter_map(|kind| {
             let of_kind: Vec<&&SupplyWorst> = at.iter().filter(|w| w.kind == *kind).collect();
@@ -570,6 +576,7 @@ fn supply_summary(model: &ModelRange, table: &TableWorst, s: usize) -> String {
             let (low, high) = (temps.clone().fold(f64::INFINITY, f64::min), temps.fold(f64::NEG_INFINITY, f64::max));
             let named = match *kind {
                 "tie" => String::new(),
+                "left out" => format!(" ({})", left.iter().copied().collect::<Vec<_>>().join(", ")),
                 _ if low == high => format!(" ({})", model.temperature(low)),
                 _ => format!(" ({} to {})", model.temperature(low), model.temperature(high)),
             };
@@ -603,7 +610,7 @@ pub fn text(cell: &CellWorst, model: &ModelRange) -> String {
         lines.push(format!("arc {}", arc_name(arc)));
         for row in &arc.left_out {
             lines.push(format!(
-                "  left out at {} ({}), so no worst temperature at {}: {}",
+                "  left out at {} ({}), so a worst that falls there at {} is not given: {}",
                 row.corner,
                 model.temperature(row.temp_c),
                 model.supply(row.vdd_v),
