@@ -78,7 +78,7 @@ Where one pin drives an output through arcs of two senses, the sense follows the
 
 For every arc, output edge and table the report gives the largest entry over the range with its index point, supply and temperature, the temperature coefficient at each index point in ps/K at the lowest supply, and how many index points are inverted, that is slower at the coldest temperature than at the hottest. Below that, one row for each index point gives its worst supply and temperature over the range and its worst temperature at each supply. Temperatures within 0.1 ps of the worst are named with it. A temperature outside -40 C to 125 C or a supply outside 1.60 V to 1.95 V (the span of the corners of `signoff/lastcorner.limits.toml`) is computed and always printed with the word extrapolated, so 125 C is printed plainly and 125.01 C as `125.01 C extrapolated`. The summary calls a table hot at a supply when the hottest temperature of the range is worst at all of its index points, cold when the coldest is, between when the worst lies inside the range, and tie when the coldest and the hottest are within 0.1 ps. A table with more than one of these gets a row `both:` with the count of each and the span of slews and loads of its cold-worst and hot-worst points, which is how the paper's inversion shows on a table.
 
-An arc that an `arc:` row of `signoff/pending` leaves out of the written library at a target corner is reported as left out there with the row's measured error, and it gets no worst temperature at any supply of the range equal to that corner's supply. The audit judges only the nine target corners, so the rule reaches that supply and no other. The arc's worst over its table and range and its temperature coefficient are then taken over the other supplies, and the report names the supply of the coefficient. `--pending` names another list.
+An arc that an `arc:` row of `signoff/pending` leaves out of the written library at a target corner is reported as left out there with the row's measured error. At an index point whose worst temperature at that corner's supply falls on that corner, the report gives no worst temperature and names the corner instead, and the point is left out of the arc's worst over its table. Elsewhere on that supply the worst is given, because the arc is written at the other target corners of the supply. The temperature coefficient is taken at the lowest supply with no such corner, and the report names that supply. `--pending` names another list.
 
 The default grid takes 272 threshold sweeps for each cell and related pin. CI runs `make worst` with the supplies 1.60, 1.80 and 1.95 V and the temperatures -40, 25 and 125 C, which the threshold sweeps of level 2 already hold, so it adds no DC sweep (see `doc/results.md` for the measured times).
 

@@ -207,30 +207,30 @@ A fault's build logs no characterisation. `make rescale` alone takes 0.45 s for 
 
 ## Worst corners
 
-`make worst` on the sample build of commit c77bd3f, with the default range of 1.60 V to 1.95 V by 0.05 V and -40 C to 125 C by 5 C (272 points) and the `signoff/pending` of that commit, gave the worst temperature of every arc of the six path cells below at 1.60, 1.80 and 1.95 V. Each entry says whether the hottest (hot) or the coldest (cold) temperature of the range is worst at every index point of the table, and when the table has both, the count of each kind and the span of the temperatures that the points name. Temperatures within 0.1 ps of the worst are named with it, so a point whose entries are that flat over part of the range names a span. A point named tie is flat within 0.1 ps from -40 C to 125 C, and between names a worst temperature inside the range. An arc left out of the written library at a target corner has no worst temperature at that corner's supply, and the entry names the corner. `build/sample/worst/CELL.txt` gives every index point.
+`make worst` on the sample build of commit 0c802b1, with the default range of 1.60 V to 1.95 V by 0.05 V and -40 C to 125 C by 5 C (272 points) and the `signoff/pending` of that commit, gave the worst temperature of every arc of the six path cells below at 1.60, 1.80 and 1.95 V. Each entry says whether the hottest (hot) or the coldest (cold) temperature of the range is worst at every index point of the table, and when the table has both, the count of each kind and the span of the temperatures that the points name. Temperatures within 0.1 ps of the worst are named with it, so a point whose entries are that flat over part of the range names a span. A point named tie is flat within 0.1 ps from -40 C to 125 C, and between names a worst temperature inside the range. Where the worst of a point falls on a target corner that leaves the arc out of the written library, no worst temperature is given there and the entry names the corner (left out). `build/sample/worst/CELL.txt` gives every index point.
 
 | cell | arc | table | 1.60 V | 1.80 V | 1.95 V |
 |---|---|---|---|---|---|
-| inv_1 | A -> Y (negative_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C) at 65, tie at 4, hot (120 C to 125 C) at 237 of 306 points | left out (tt_125C_1v95) |
-| inv_1 | A -> Y (negative_unate) | fall_transition | left out (tt_n40C_1v60) | hot (120 C, 125 C) | left out (tt_125C_1v95) |
-| inv_1 | A -> Y (negative_unate) | cell_rise | left out (tt_n40C_1v60) | cold (-40 C) | left out (tt_125C_1v95) |
-| inv_1 | A -> Y (negative_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C to -25 C) at 187, between (-35 C to 50 C) at 46, tie at 2, hot (25 C to 125 C) at 71 of 306 points | left out (tt_125C_1v95) |
-| nand2_1 | A -> Y (negative_unate) | cell_fall | left out (tt_n40C_1v60) | hot (125 C) | left out (tt_125C_1v95) |
-| nand2_1 | A -> Y (negative_unate) | fall_transition | left out (tt_n40C_1v60) | hot (125 C) | left out (tt_125C_1v95) |
-| nand2_1 | A -> Y (negative_unate) | cell_rise | left out (tt_n40C_1v60) | cold (-40 C) | left out (tt_125C_1v95) |
-| nand2_1 | A -> Y (negative_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C to -30 C) at 180, between (-35 C to 35 C) at 32, tie at 1, hot (-10 C to 125 C) at 75 of 288 points | left out (tt_125C_1v95) |
-| nand2_1 | B -> Y (negative_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C to -35 C) at 70, hot (120 C to 125 C) at 170 of 240 points | hot (125 C) |
-| nand2_1 | B -> Y (negative_unate) | fall_transition | left out (tt_n40C_1v60) | hot (125 C) | hot (125 C) |
+| inv_1 | A -> Y (negative_unate) | cell_fall | both: between (-35 C to 5 C) at 10, hot (115 C to 125 C) at 176, left out (tt_n40C_1v60) at 120 of 306 points | both: cold (-40 C) at 65, tie at 4, hot (120 C to 125 C) at 237 of 306 points | left out (tt_125C_1v95) |
+| inv_1 | A -> Y (negative_unate) | fall_transition | both: between (-5 C to 115 C) at 10, hot (90 C to 125 C) at 296 of 306 points | hot (120 C, 125 C) | left out (tt_125C_1v95) |
+| inv_1 | A -> Y (negative_unate) | cell_rise | left out (tt_n40C_1v60) | cold (-40 C) | cold (-40 C, -35 C) |
+| inv_1 | A -> Y (negative_unate) | rise_transition | both: between (-20 C to 110 C) at 57, hot (40 C to 125 C) at 49, left out (tt_n40C_1v60) at 200 of 306 points | both: cold (-40 C to -25 C) at 187, between (-35 C to 50 C) at 46, tie at 2, hot (25 C to 125 C) at 71 of 306 points | both: cold (-40 C to 75 C) at 247, between (-35 C to 55 C) at 9, left out (tt_125C_1v95) at 50 of 306 points |
+| nand2_1 | A -> Y (negative_unate) | cell_fall | both: between (-35 C to -15 C) at 3, hot (125 C) at 215, left out (tt_n40C_1v60) at 70 of 288 points | hot (125 C) | left out (tt_125C_1v95) |
+| nand2_1 | A -> Y (negative_unate) | fall_transition | both: between (20 C to 85 C) at 3, hot (95 C to 125 C) at 285 of 288 points | hot (125 C) | left out (tt_125C_1v95) |
+| nand2_1 | A -> Y (negative_unate) | cell_rise | left out (tt_n40C_1v60) | cold (-40 C) | cold (-40 C) |
+| nand2_1 | A -> Y (negative_unate) | rise_transition | both: between (-10 C to 115 C) at 41, hot (35 C to 125 C) at 50, left out (tt_n40C_1v60) at 197 of 288 points | both: cold (-40 C to -30 C) at 180, between (-35 C to 35 C) at 32, tie at 1, hot (-10 C to 125 C) at 75 of 288 points | both: cold (-40 C to -25 C) at 212, left out (tt_125C_1v95) at 76 of 288 points |
+| nand2_1 | B -> Y (negative_unate) | cell_fall | both: between (-35 C to 50 C) at 10, hot (75 C to 125 C) at 150, left out (tt_n40C_1v60) at 80 of 240 points | both: cold (-40 C to -35 C) at 70, hot (120 C to 125 C) at 170 of 240 points | hot (125 C) |
+| nand2_1 | B -> Y (negative_unate) | fall_transition | hot (125 C) | hot (125 C) | hot (125 C) |
 | nand2_1 | B -> Y (negative_unate) | cell_rise | left out (tt_n40C_1v60) | cold (-40 C) | cold (-40 C) |
-| nand2_1 | B -> Y (negative_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C to -35 C) at 139, between (-35 C to 30 C) at 27, tie at 1, hot (5 C to 125 C) at 73 of 240 points | both: cold (-40 C to -30 C) at 172, tie at 1, hot (-35 C to 125 C) at 67 of 240 points |
+| nand2_1 | B -> Y (negative_unate) | rise_transition | both: between (10 C to 95 C) at 23, hot (60 C to 125 C) at 57, left out (tt_n40C_1v60) at 160 of 240 points | both: cold (-40 C to -35 C) at 139, between (-35 C to 30 C) at 27, tie at 1, hot (5 C to 125 C) at 73 of 240 points | both: cold (-40 C to -30 C) at 172, tie at 1, hot (-35 C to 125 C) at 67 of 240 points |
 | nor2_1 | A -> Y (negative_unate) | cell_fall | both: cold (-40 C to -25 C) at 50, between (-35 C to -10 C) at 9, hot (-30 C to 125 C) at 151 of 210 points | both: cold (-40 C) at 30, tie at 2, hot (125 C) at 178 of 210 points | hot (125 C) |
 | nor2_1 | A -> Y (negative_unate) | fall_transition | hot (125 C) | hot (125 C) | hot (125 C) |
 | nor2_1 | A -> Y (negative_unate) | cell_rise | cold (-40 C) | cold (-40 C) | cold (-40 C) |
 | nor2_1 | A -> Y (negative_unate) | rise_transition | both: cold (-40 C) at 182, hot (125 C) at 28 of 210 points | both: cold (-40 C) at 166, hot (120 C to 125 C) at 44 of 210 points | both: cold (-40 C to -30 C) at 163, between (-35 C to -20 C) at 1, tie at 1, hot (-30 C to 125 C) at 45 of 210 points |
-| nor2_1 | B -> Y (negative_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C) at 89, tie at 2, hot (120 C to 125 C) at 164 of 255 points | left out (tt_125C_1v95) |
-| nor2_1 | B -> Y (negative_unate) | fall_transition | left out (tt_n40C_1v60) | hot (120 C, 125 C) | left out (tt_125C_1v95) |
-| nor2_1 | B -> Y (negative_unate) | cell_rise | left out (tt_n40C_1v60) | cold (-40 C) | left out (tt_125C_1v95) |
-| nor2_1 | B -> Y (negative_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C to -15 C) at 205, between (-35 C to 45 C) at 36, hot (35 C to 125 C) at 14 of 255 points | left out (tt_125C_1v95) |
+| nor2_1 | B -> Y (negative_unate) | cell_fall | both: between (-35 C to 20 C) at 6, hot (-30 C to 125 C) at 129, left out (tt_n40C_1v60) at 120 of 255 points | both: cold (-40 C) at 89, tie at 2, hot (120 C to 125 C) at 164 of 255 points | left out (tt_125C_1v95) |
+| nor2_1 | B -> Y (negative_unate) | fall_transition | both: between (30 C to 95 C) at 3, hot (90 C to 125 C) at 252 of 255 points | hot (120 C, 125 C) | left out (tt_125C_1v95) |
+| nor2_1 | B -> Y (negative_unate) | cell_rise | left out (tt_n40C_1v60) | cold (-40 C) | cold (-40 C) |
+| nor2_1 | B -> Y (negative_unate) | rise_transition | both: between (-35 C to 80 C) at 56, hot (30 C to 125 C) at 6, left out (tt_n40C_1v60) at 193 of 255 points | both: cold (-40 C to -15 C) at 205, between (-35 C to 45 C) at 36, hot (35 C to 125 C) at 14 of 255 points | both: cold (-40 C to 85 C) at 239, between (-35 C to 110 C) at 11, left out (tt_125C_1v95) at 5 of 255 points |
 | a21o_1 | A1 -> X (positive_unate) | cell_rise | both: cold (-40 C to -20 C) at 79, tie at 1, hot (125 C) at 20 of 100 points | both: cold (-40 C) at 53, hot (125 C) at 47 of 100 points | both: cold (-40 C) at 36, hot (125 C) at 64 of 100 points |
 | a21o_1 | A1 -> X (positive_unate) | rise_transition | both: cold (-40 C) at 86, hot (120 C to 125 C) at 14 of 100 points | both: cold (-40 C) at 70, tie at 1, hot (120 C to 125 C) at 29 of 100 points | both: cold (-40 C) at 62, tie at 1, hot (120 C to 125 C) at 37 of 100 points |
 | a21o_1 | A1 -> X (positive_unate) | cell_fall | both: cold (-40 C) at 90, hot (125 C) at 10 of 100 points | both: cold (-40 C) at 82, hot (125 C) at 18 of 100 points | both: cold (-40 C) at 77, hot (120 C to 125 C) at 23 of 100 points |
@@ -240,29 +240,29 @@ A fault's build logs no characterisation. `make rescale` alone takes 0.45 s for 
 | a21o_1 | A2 -> X (positive_unate) | cell_fall | both: cold (-40 C) at 91, hot (125 C) at 9 of 100 points | both: cold (-40 C) at 84, hot (125 C) at 16 of 100 points | both: cold (-40 C) at 80, hot (125 C) at 20 of 100 points |
 | a21o_1 | A2 -> X (positive_unate) | fall_transition | both: between (-25 C to 0 C) at 4, hot (-15 C to 125 C) at 96 of 100 points | hot (90 C to 125 C) | hot (120 C, 125 C) |
 | a21o_1 | B1 -> X (positive_unate) | cell_rise | left out (tt_n40C_1v60) | both: cold (-40 C to -35 C) at 98, hot (90 C to 125 C) at 12 of 110 points | both: cold (-40 C) at 82, hot (110 C to 125 C) at 28 of 110 points |
-| a21o_1 | B1 -> X (positive_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C to -35 C) at 79, tie at 1, hot (120 C to 125 C) at 30 of 110 points | both: cold (-40 C to -35 C) at 72, tie at 1, hot (110 C to 125 C) at 37 of 110 points |
-| a21o_1 | B1 -> X (positive_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C) at 91, hot (125 C) at 19 of 110 points | both: cold (-40 C) at 86, hot (125 C) at 24 of 110 points |
-| a21o_1 | B1 -> X (positive_unate) | fall_transition | left out (tt_n40C_1v60) | both: between (-10 C to 45 C) at 4, hot (110 C to 125 C) at 106 of 110 points | both: cold (-40 C to -15 C) at 2, between (-30 C to 5 C) at 1, hot (-20 C to 125 C) at 107 of 110 points |
+| a21o_1 | B1 -> X (positive_unate) | rise_transition | both: hot (125 C) at 18, left out (tt_n40C_1v60) at 92 of 110 points | both: cold (-40 C to -35 C) at 79, tie at 1, hot (120 C to 125 C) at 30 of 110 points | both: cold (-40 C to -35 C) at 72, tie at 1, hot (110 C to 125 C) at 37 of 110 points |
+| a21o_1 | B1 -> X (positive_unate) | cell_fall | both: hot (125 C) at 11, left out (tt_n40C_1v60) at 99 of 110 points | both: cold (-40 C) at 91, hot (125 C) at 19 of 110 points | both: cold (-40 C) at 86, hot (125 C) at 24 of 110 points |
+| a21o_1 | B1 -> X (positive_unate) | fall_transition | both: between (40 C to 95 C) at 4, hot (95 C to 125 C) at 104, left out (tt_n40C_1v60) at 2 of 110 points | both: between (-10 C to 45 C) at 4, hot (110 C to 125 C) at 106 of 110 points | both: cold (-40 C to -15 C) at 2, between (-30 C to 5 C) at 1, hot (-20 C to 125 C) at 107 of 110 points |
 | buf_1 | A -> X (positive_unate) | cell_rise | cold (-40 C) | both: cold (-40 C to -35 C) at 91, tie at 1, hot (15 C to 125 C) at 8 of 100 points | both: cold (-40 C to -35 C) at 64, tie at 2, hot (105 C to 125 C) at 34 of 100 points |
 | buf_1 | A -> X (positive_unate) | rise_transition | both: cold (-40 C) at 91, hot (125 C) at 9 of 100 points | both: cold (-40 C to -35 C) at 82, tie at 1, hot (120 C to 125 C) at 17 of 100 points | both: cold (-40 C to -35 C) at 75, tie at 2, hot (110 C to 125 C) at 23 of 100 points |
 | buf_1 | A -> X (positive_unate) | cell_fall | both: cold (-40 C) at 81, between (-30 C to -20 C) at 1, hot (125 C) at 18 of 100 points | both: cold (-40 C) at 73, hot (125 C) at 27 of 100 points | both: cold (-40 C to -35 C) at 68, hot (105 C to 125 C) at 32 of 100 points |
 | buf_1 | A -> X (positive_unate) | fall_transition | both: between (45 C to 105 C) at 3, hot (120 C to 125 C) at 97 of 100 points | both: between (5 C to 40 C) at 2, hot (25 C to 125 C) at 98 of 100 points | hot (120 C, 125 C) |
-| mux2_1 | A0 -> X (positive_unate) | cell_rise | left out (tt_n40C_1v60) | both: cold (-40 C to 25 C) at 75, between (25 C) at 2, hot (120 C to 125 C) at 23 of 100 points | left out (tt_125C_1v95) |
-| mux2_1 | A0 -> X (positive_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C) at 61, hot (120 C to 125 C) at 39 of 100 points | left out (tt_125C_1v95) |
-| mux2_1 | A0 -> X (positive_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C) at 83, hot (125 C) at 17 of 100 points | left out (tt_125C_1v95) |
-| mux2_1 | A0 -> X (positive_unate) | fall_transition | left out (tt_n40C_1v60) | hot (100 C to 125 C) | left out (tt_125C_1v95) |
-| mux2_1 | A1 -> X (positive_unate) | cell_rise | left out (tt_n40C_1v60) | both: cold (-40 C to -35 C) at 73, between (20 C to 30 C) at 4, hot (120 C to 125 C) at 23 of 100 points | left out (tt_125C_1v95) |
-| mux2_1 | A1 -> X (positive_unate) | rise_transition | left out (tt_n40C_1v60) | both: cold (-40 C) at 61, hot (120 C to 125 C) at 39 of 100 points | left out (tt_125C_1v95) |
-| mux2_1 | A1 -> X (positive_unate) | cell_fall | left out (tt_n40C_1v60) | both: cold (-40 C) at 83, tie at 1, hot (125 C) at 16 of 100 points | left out (tt_125C_1v95) |
-| mux2_1 | A1 -> X (positive_unate) | fall_transition | left out (tt_n40C_1v60) | hot (95 C to 125 C) | left out (tt_125C_1v95) |
-| mux2_1 | S -> X (positive_unate) | cell_rise | both: cold (-40 C to -25 C) at 82, between (-35 C to 15 C) at 5, hot (100 C to 125 C) at 13 of 100 points | both: cold (-40 C to -15 C) at 75, tie at 1, hot (30 C to 125 C) at 24 of 100 points | left out (tt_125C_1v95) |
-| mux2_1 | S -> X (positive_unate) | rise_transition | both: cold (-40 C) at 80, tie at 1, hot (120 C to 125 C) at 19 of 100 points | both: cold (-40 C) at 64, tie at 1, hot (120 C to 125 C) at 35 of 100 points | left out (tt_125C_1v95) |
-| mux2_1 | S -> X (positive_unate) | cell_fall | both: cold (-40 C to -35 C) at 89, between (-35 C to -15 C) at 6, hot (125 C) at 5 of 100 points | both: cold (-40 C to -30 C) at 86, hot (125 C) at 14 of 100 points | left out (tt_125C_1v95) |
+| mux2_1 | A0 -> X (positive_unate) | cell_rise | both: between (-35 C to 0 C) at 7, hot (115 C to 125 C) at 8, left out (tt_n40C_1v60) at 85 of 100 points | both: cold (-40 C to 25 C) at 75, between (25 C) at 2, hot (120 C to 125 C) at 23 of 100 points | both: cold (-40 C) at 63, between (70 C to 80 C) at 1, left out (tt_125C_1v95) at 36 of 100 points |
+| mux2_1 | A0 -> X (positive_unate) | rise_transition | both: hot (120 C to 125 C) at 29, left out (tt_n40C_1v60) at 71 of 100 points | both: cold (-40 C) at 61, hot (120 C to 125 C) at 39 of 100 points | both: cold (-40 C) at 55, left out (tt_125C_1v95) at 45 of 100 points |
+| mux2_1 | A0 -> X (positive_unate) | cell_fall | both: between (-30 C) at 1, hot (125 C) at 6, left out (tt_n40C_1v60) at 93 of 100 points | both: cold (-40 C) at 83, hot (125 C) at 17 of 100 points | both: cold (-40 C) at 75, left out (tt_125C_1v95) at 25 of 100 points |
+| mux2_1 | A0 -> X (positive_unate) | fall_transition | both: between (80 C to 120 C) at 3, hot (95 C to 125 C) at 97 of 100 points | hot (100 C to 125 C) | left out (tt_125C_1v95) |
+| mux2_1 | A1 -> X (positive_unate) | cell_rise | both: between (-35 C to 5 C) at 7, hot (120 C to 125 C) at 8, left out (tt_n40C_1v60) at 85 of 100 points | both: cold (-40 C to -35 C) at 73, between (20 C to 30 C) at 4, hot (120 C to 125 C) at 23 of 100 points | both: cold (-40 C) at 63, left out (tt_125C_1v95) at 37 of 100 points |
+| mux2_1 | A1 -> X (positive_unate) | rise_transition | both: hot (120 C to 125 C) at 30, left out (tt_n40C_1v60) at 70 of 100 points | both: cold (-40 C) at 61, hot (120 C to 125 C) at 39 of 100 points | both: cold (-40 C) at 55, left out (tt_125C_1v95) at 45 of 100 points |
+| mux2_1 | A1 -> X (positive_unate) | cell_fall | both: between (-35 C to -30 C) at 1, hot (125 C) at 6, left out (tt_n40C_1v60) at 93 of 100 points | both: cold (-40 C) at 83, tie at 1, hot (125 C) at 16 of 100 points | both: cold (-40 C) at 76, between (5 C to 60 C) at 1, left out (tt_125C_1v95) at 23 of 100 points |
+| mux2_1 | A1 -> X (positive_unate) | fall_transition | both: between (-10 C to 115 C) at 3, hot (95 C to 125 C) at 97 of 100 points | hot (95 C to 125 C) | left out (tt_125C_1v95) |
+| mux2_1 | S -> X (positive_unate) | cell_rise | both: cold (-40 C to -25 C) at 82, between (-35 C to 15 C) at 5, hot (100 C to 125 C) at 13 of 100 points | both: cold (-40 C to -15 C) at 75, tie at 1, hot (30 C to 125 C) at 24 of 100 points | both: cold (-40 C) at 67, between (60 C to 75 C) at 4, left out (tt_125C_1v95) at 29 of 100 points |
+| mux2_1 | S -> X (positive_unate) | rise_transition | both: cold (-40 C) at 80, tie at 1, hot (120 C to 125 C) at 19 of 100 points | both: cold (-40 C) at 64, tie at 1, hot (120 C to 125 C) at 35 of 100 points | both: cold (-40 C) at 57, left out (tt_125C_1v95) at 43 of 100 points |
+| mux2_1 | S -> X (positive_unate) | cell_fall | both: cold (-40 C to -35 C) at 89, between (-35 C to -15 C) at 6, hot (125 C) at 5 of 100 points | both: cold (-40 C to -30 C) at 86, hot (125 C) at 14 of 100 points | both: cold (-40 C) at 78, left out (tt_125C_1v95) at 22 of 100 points |
 | mux2_1 | S -> X (positive_unate) | fall_transition | both: between (0 C to 90 C) at 17, hot (10 C to 125 C) at 83 of 100 points | both: between (45 C to 120 C) at 9, hot (80 C to 125 C) at 91 of 100 points | left out (tt_125C_1v95) |
-| mux2_1 | S -> X (negative_unate) | cell_fall | left out (tt_n40C_1v60) | left out (tt_n40C_1v80) | left out (tt_n40C_1v95) |
-| mux2_1 | S -> X (negative_unate) | fall_transition | left out (tt_n40C_1v60) | left out (tt_n40C_1v80) | left out (tt_n40C_1v95) |
-| mux2_1 | S -> X (negative_unate) | cell_rise | left out (tt_n40C_1v60) | left out (tt_n40C_1v80) | left out (tt_n40C_1v95) |
-| mux2_1 | S -> X (negative_unate) | rise_transition | left out (tt_n40C_1v60) | left out (tt_n40C_1v80) | left out (tt_n40C_1v95) |
+| mux2_1 | S -> X (negative_unate) | cell_fall | both: between (-35 C to -10 C) at 11, hot (125 C) at 7, left out (tt_n40C_1v60) at 82 of 100 points | both: between (-35 C to -25 C) at 1, hot (125 C) at 23, left out (tt_n40C_1v80) at 76 of 100 points | both: between (-5 C to 120 C) at 5, hot (100 C to 125 C) at 36, left out (tt_n40C_1v95) at 59 of 100 points |
+| mux2_1 | S -> X (negative_unate) | fall_transition | both: between (-35 C to 60 C) at 16, hot (60 C to 125 C) at 75, left out (tt_025C_1v60, tt_n40C_1v60) at 9 of 100 points | hot (95 C to 125 C) | hot (120 C, 125 C) |
+| mux2_1 | S -> X (negative_unate) | cell_rise | left out (tt_n40C_1v60) | both: between (-10 C to 115 C) at 10, left out (tt_n40C_1v80) at 90 of 100 points | both: between (-10 C to 110 C) at 3, hot (95 C to 125 C) at 15, left out (tt_n40C_1v95) at 82 of 100 points |
+| mux2_1 | S -> X (negative_unate) | rise_transition | both: hot (120 C to 125 C) at 10, left out (tt_n40C_1v60) at 90 of 100 points | both: hot (120 C to 125 C) at 30, left out (tt_n40C_1v80) at 70 of 100 points | both: hot (120 C to 125 C) at 40, left out (tt_n40C_1v95) at 60 of 100 points |
 
 cell_fall of inv_1, nand2_1 B and nor2_1 is hot-worst at fast inputs and cold-worst at slow inputs into light loads, which is the paper's inversion on a table. At 1.80 V inv_1 cell_fall is cold-worst at 65 points, all at slews from 0.22 ns to 1.5 ns with loads up to 21.55 fF, nand2_1 B at slews from 0.22 ns with loads up to 30.76 fF, nor2_1 A from 0.38 ns and nor2_1 B from 0.22 ns, both with loads up to 23.40 fF. cell_rise of inv_1, nand2_1 and nor2_1 is cold-worst at every point, as the P devices of sky130 carry more current hot. The two-stage cells (a21o_1, buf_1, mux2_1) are cold-worst at most points at 1.60 V and hot-worst at more points as the supply rises, for example a21o_1 A1 cell_rise at 20, 47 and 64 of its 100 points at 1.60, 1.80 and 1.95 V.
 
