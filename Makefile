@@ -52,6 +52,7 @@ endif
 include mk/level2.mk
 include mk/rescale.mk
 include mk/worst.mk
+include mk/path.mk
 
 # one job per cell and related pin, each in its own run folder
 define part_rule

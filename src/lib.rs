@@ -4,5 +4,6 @@ pub mod corner;
 pub mod files;
 pub mod liberty;
 pub mod model;
+pub mod path;
 pub mod scale;
 pub mod spice;

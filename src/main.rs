@@ -11,6 +11,7 @@ use lastcorner::corner::worst;
 use lastcorner::files::{refuse_overwrite, same_file};
 use lastcorner::liberty;
 use lastcorner::model::{flow, report};
+use lastcorner::path;
 use lastcorner::scale::{self, audit, gate};
 
 #[derive(Parser)]
@@ -397,6 +398,86 @@ enum Command {
     Lib {
         #[command(subcommand)]
         command: LibCommand,
+    },
+    /// Time the ten-cell path in OpenSTA and ngspice, and find its worst temperature
+    Path {
+        #[command(subcommand)]
+        command: PathCommand,
+    },
+}
+
+#[derive(Subcommand)]
+enum PathCommand {
+    /// Merge every arc of a corner's level-2 fragments into the library that OpenSTA times the path on
+    Library {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        /// Verdicts file of lastcorner audit-report, against whose hashes every arc is checked
+        #[arg(long)]
+        verdicts: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+        /// Level-2 fragments of the corner, one cell each
+        #[arg(required = true)]
+        fragments: Vec<PathBuf>,
+    },
+    /// Simulate the path (decks/path.sp) in ngspice for both input edges at each corner
+    Spice {
+        /// Folder of the extracted netlists, one CELL.spice each
+        #[arg(long)]
+        netlists: PathBuf,
+        /// Kit Liberty that gives the thresholds
+        #[arg(long)]
+        kit_lib: PathBuf,
+        #[arg(long, default_value = "signoff/lastcorner.limits.toml")]
+        limits: PathBuf,
+        /// Corner of the limits file, once for each
+        #[arg(long = "corner", required = true)]
+        corners: Vec<String>,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Time the path in OpenSTA on one library for each corner
+    Sta {
+        /// Structural Verilog of the path
+        #[arg(long, default_value = "tests/cases/path/chain.v")]
+        netlist: PathBuf,
+        #[arg(long, default_value = "tcl/path.tcl")]
+        script: PathBuf,
+        #[arg(long, default_value = "sta")]
+        sta: String,
+        /// Kit Liberty that gives the slew of the input ramp
+        #[arg(long)]
+        kit_lib: PathBuf,
+        /// CORNER=LIBRARY, once for each corner
+        #[arg(long = "lib", required = true)]
+        libraries: Vec<String>,
+        /// Folder of OpenSTA's logs
+        #[arg(long)]
+        logs: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Compare OpenSTA with ngspice: each delay within 10 % and the same worst temperature at each supply
+    Check {
+        /// Runs file of lastcorner path spice
+        #[arg(long)]
+        spice: PathBuf,
+        /// Timed file of lastcorner path sta
+        #[arg(long)]
+        sta: PathBuf,
+        /// Verdicts file of lastcorner audit-report, which names the path arcs left out of the written libraries
+        #[arg(long)]
+        verdicts: PathBuf,
+        #[arg(long, default_value = "tt_025C_1v80")]
+        calibration: String,
+        /// Report (Markdown)
+        #[arg(long)]
+        out: PathBuf,
     },
 }
 
@@ -805,6 +886,54 @@ fn run(cli: Cli) -> Result<ExitCode, String> {
             }
         }
         Command::Lib { command } => return run_lib(command),
+        Command::Path { command } => return run_path(command),
+    }
+    Ok(ExitCode::SUCCESS)
+}
+
+fn run_path(command: PathCommand) -> Result<ExitCode, String> {
+    match command {
+        PathCommand::Library { corner, limits, verdicts, out, fragments } => {
+            let mut inputs: Vec<&Path> = fragments.iter().map(PathBuf::as_path).collect();
+            inputs.extend([verdicts.as_path(), limits.as_path()]);
+            refuse_overwrite(&[&out], &inputs)?;
+            let job = path::library::Job { corner, limits, verdicts, fragments, out };
+            println!("{}", path::library::run(&job)?);
+        }
+        PathCommand::Spice { netlists, kit_lib, limits, corners, cache, out } => {
+            refuse_overwrite(&[&out], &[&kit_lib, &limits])?;
+            let job = path::spice::Job { netlists, kit_lib, limits, corners, cache, out };
+            println!("{}", path::spice::run(&job)?);
+        }
+        PathCommand::Sta { netlist, script, sta, kit_lib, libraries, logs, out } => {
+            let mut pairs = Vec::new();
+            for given in &libraries {
+                let (corner, library) =
+                    given.split_once('=').ok_or_else(|| format!("--lib {given}: give CORNER=LIBRARY"))?;
+                pairs.push((corner.to_string(), PathBuf::from(library)));
+            }
+            let mut inputs: Vec<&Path> = pairs.iter().map(|(_, library)| library.as_path()).collect();
+            inputs.extend([netlist.as_path(), script.as_path(), kit_lib.as_path()]);
+            refuse_overwrite(&[&out], &inputs)?;
+            let kit_file = kit_lib.display().to_string();
+            let kit = liberty::parse_file(&kit_lib).map_err(|e| e.to_string())?;
+            let ramp_per_slew = lastcorner::characterize::header::ramp_per_slew(&kit, &kit_file)?;
+            let job = path::sta::Job { program: sta, script, netlist, libraries: pairs, logs, out };
+            println!("{}", path::sta::run(&job, path::sta::input_slew_ns(ramp_per_slew))?);
+        }
+        PathCommand::Check { spice, sta, verdicts, calibration, out } => {
+            refuse_overwrite(&[&out], &[&spice, &sta, &verdicts])?;
+            let job = path::check::Job { spice, sta, verdicts, calibration, out };
+            let outcome = path::check::run(&job)?;
+            print!("{}", outcome.report);
+            if !outcome.misses.is_empty() {
+                for miss in &outcome.misses {
+                    eprintln!("path: {miss}");
+                }
+                eprintln!("path: {} figures miss; the report is {}", outcome.misses.len(), job.out.display());
+                return Ok(ExitCode::FAILURE);
+            }
+        }
     }
     Ok(ExitCode::SUCCESS)
 }

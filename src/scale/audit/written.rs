@@ -166,9 +166,24 @@ fn arc_name(arc: &Arc) -> String {
     format!("{} -> {} ({})", arc.related_pin, arc.output, arc.timing_sense)
 }
 
+/// What a library keeps of its fragments
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Keep {
+    /// The arcs whose level-2 verdict passed: the written libraries
+    Passed,
+    /// Every arc, for the timed path, which is judged against ngspice on its own
+    Every,
+}
+
 /// Keep the arcs of each fragment whose level-2 verdict passed, after checking that every arc is
 /// the one its verdict judged, and merge what is left under the first fragment's header
 pub fn write_library(fragments: Vec<(String, Group)>, verdicts: &Verdicts, corner: &Corner) -> Result<Written, String> {
+    assemble(fragments, verdicts, corner, Keep::Passed)
+}
+
+/// Merge the fragments of one corner, checked against their verdicts, keeping the arcs `keep` names.
+/// Arcs whose verdict missed are listed as left out in either case.
+pub fn assemble(fragments: Vec<(String, Group)>, verdicts: &Verdicts, corner: &Corner, keep_arcs: Keep) -> Result<Written, String> {
     let Some((first_file, first)) = fragments.first() else {
         return Err("a written library needs one fragment at least".to_string());
     };
@@ -226,10 +241,11 @@ pub fn write_library(fragments: Vec<(String, Group)>, verdicts: &Verdicts, corne
                 ));
             }
             written.arcs += 1;
-            if verdict.verdict == "pass" {
+            if verdict.verdict == "pass" || keep_arcs == Keep::Every {
                 written.kept += 1;
                 keep.push(found.arc.clone());
-            } else {
+            }
+            if verdict.verdict != "pass" {
                 written.left_out.push(LeftOut {
                     cell: cell_name.clone(),
                     arc: name,
@@ -284,7 +300,11 @@ pub fn write_library(fragments: Vec<(String, Group)>, verdicts: &Verdicts, corne
     if let Some(place) = power_item(&library, "library") {
         return Err(format!("{place} holds power, which a level-{WRITTEN_LEVEL} fragment never does"));
     }
-    library.set_attr("comment", &quote(&written_comment(&comment, verdicts, &written)));
+    let comment = match keep_arcs {
+        Keep::Passed => written_comment(&comment, verdicts, &written),
+        Keep::Every => path_comment(&comment, verdicts, &written),
+    };
+    library.set_attr("comment", &quote(&comment));
     written.library = library;
     Ok(written)
 }
@@ -311,6 +331,19 @@ fn written_comment(comment: &str, verdicts: &Verdicts, written: &Written) -> Str
     }
     if !written.cells_left_out.is_empty() {
         added.push(format!("Cells with no arc left, and so left out: {}.", written.cells_left_out.join(", ")));
+    }
+    comment.replacen(POWER_SENTENCE, &format!("{} {POWER_SENTENCE}", added.join(" ")), 1)
+}
+
+/// The fragments' comment for a timed-path library, which keeps every arc
+fn path_comment(comment: &str, verdicts: &Verdicts, written: &Written) -> String {
+    let mut added = vec![format!(
+        "Timed-path library: the whole level-2 output at this corner, for OpenSTA on the timed path only. It is never signed off, and it keeps every arc, including those that the verdicts in {} (commit {}) leave out of the written library.",
+        verdicts.file, verdicts.commit
+    )];
+    if !written.left_out.is_empty() {
+        let arcs: Vec<String> = written.left_out.iter().map(|l| format!("{} {}", l.cell, l.arc)).collect();
+        added.push(format!("Left out of the written library at this corner: {}.", arcs.join(", ")));
     }
     comment.replacen(POWER_SENTENCE, &format!("{} {POWER_SENTENCE}", added.join(" ")), 1)
 }

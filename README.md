@@ -42,6 +42,7 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `make scale-gate` | every written arc of the corner libraries at 13 fixed points of each table against direct ngspice runs, `build/VARIANT/gate/CELL.PIN.CORNER.toml` |
 | `make map` | every design of `tests/cases/map` mapped by Yosys with every written library of the variant and proven equal to its source, `build/VARIANT/map/LIBRARY/DESIGN/` |
 | `make worst` | `build/VARIANT/worst/CELL.txt`, `CELL.toml` and `summary.md`, the worst temperature and supply of every arc, edge and table over a supply and temperature range |
+| `make path` | `build/VARIANT/path/report.md`, the ten-cell timed path in OpenSTA against ngspice at -40, 25 and 125 C and each target supply, with its worst temperature |
 
 `CELL.stages.toml` holds the delay and 20-80 % slew of every stage of each arc, and the scaler works on these. The stages are the nets that switch on the sensitised path from the related pin to the output. They are found by a switch-level evaluation of the extracted netlist before and after the input edge, with the side inputs held, so the S arc of mux2_1 with A0 high and A1 low runs through the S inverter (a_505_21#) and with A0 low and A1 high it does not. `lastcorner characterize` stops with an error that names the net when a net floats or is joined to both supplies in that evaluation, when two switching gates turn on one path, or when the slowest side states of one table run through different stages.
 
@@ -79,6 +80,10 @@ Where one pin drives an output through arcs of two senses, the sense follows the
 For every arc, output edge and table the report gives the largest entry over the range with its index point, supply and temperature, the temperature coefficient at each index point in ps/K at the lowest supply, and how many index points are inverted, that is slower at the coldest temperature than at the hottest. Below that, one row for each index point gives its worst supply and temperature over the range and its worst temperature at each supply. Temperatures within 0.1 ps of the worst are named with it. A temperature outside -40 C to 125 C or a supply outside 1.60 V to 1.95 V (the span of the corners of `signoff/lastcorner.limits.toml`) is computed and always printed with the word extrapolated, so 125 C is printed plainly and 125.01 C as `125.01 C extrapolated`. The summary calls a table hot at a supply when the hottest temperature of the range is worst at all of its index points, cold when the coldest is, between when the worst lies inside the range, and tie when the coldest and the hottest are within 0.1 ps. A table with more than one of these gets a row `both:` with the count of each and the span of slews and loads of its cold-worst and hot-worst points, which is how the paper's inversion shows on a table.
 
 An arc that an `arc:` row of `signoff/pending` leaves out of the written library at a target corner is reported as left out there with the row's measured error. At an index point whose worst temperature at that corner's supply falls on that corner, the report gives no worst temperature and names the corner instead, and the point is left out of the arc's worst over its table. Elsewhere on that supply the worst is given, because the arc is written at the other target corners of the supply. The temperature coefficient is taken at the lowest supply with no such corner, and the report names that supply. `--pending` names another list.
+
+`make path` times the chain of section 4.B of *Temperature Dependence in Low Power CMOS UDSM Process*: inv_1, nand2_1, nor2_1, a21o_1, buf_1, mux2_1, inv_1, nand2_1, nor2_1 and a21o_1, with the side inputs tied to their non-controlling levels and the last output loaded by an inv_1. The first five data cells are entered by their first input (A, A, A1 and A0 of the mux with S low) and the second nand2_1, nor2_1 and a21o_1 by B, B and B1, so that both halves of the chain use other arcs. The structural netlist is `tests/cases/path/chain.v` and the deck `decks/path.sp`, which includes the extracted netlists, and a test checks that both hold the same chain. The input is an 800 ps full-swing ramp on both edges, 480 ps by the library's 20-80 % slew.
+
+At each corner of `PATH_CORNERS` (by default 1.60, 1.80 and 1.95 V by -40, 25 and 125 C) `lastcorner path library` merges every arc of the corner's level-2 fragments into `build/VARIANT/path/CORNER/lastcorner_path__CORNER.lib`, checking each arc against the hash of its verdict. These libraries keep the arcs that the audit leaves out of the written libraries, are never merged into them and are never signed off. At tt_025C_1v80 the calibration library is read. `lastcorner path sta` runs `tcl/path.tcl` in OpenSTA on each library (`report_checks -unconstrained` from each input edge) and `lastcorner path spice` simulates the chain in ngspice through the project's engine and cache, from the input at 50 % to the output at 50 %. `lastcorner path check` writes the report and fails when a delay lies more than 10 % from ngspice's, or when the worst temperature at a supply and input edge from OpenSTA is not one of ngspice's. Two temperatures whose delays lie within 0.1 ps of each other are both worst, and the two tools agree when their worst temperatures share one. The report also names every path arc that the written library of a corner leaves out, with its audit error. CI runs `make path`, and it is an accuracy gate, never a pending row.
 
 The default grid takes 272 threshold sweeps for each cell and related pin. CI runs `make worst` with the supplies 1.60, 1.80 and 1.95 V and the temperatures -40, 25 and 125 C, which the threshold sweeps of level 2 already hold, so it adds no DC sweep (see `doc/results.md` for the measured times).
 
