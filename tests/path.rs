@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use lastcorner::liberty::{self, Group, Table};
-use lastcorner::path::{check, sta, INPUT, OUTPUT, TOP};
+use lastcorner::path::{check, sta, INPUT, NETS, OUTPUT, TOP};
 use lastcorner::scale::audit::written::Verdicts;
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
@@ -176,13 +176,16 @@ fn deck_and_netlist_hold_the_same_chain() {
 
     // the chain of CHAIN runs from the input to the output
     let mut net = INPUT.to_string();
+    let mut outputs = Vec::new();
     for (instance, cell, pin, output) in CHAIN {
         let (found, pins) = &verilog[instance];
         assert_eq!(found, &format!("sky130_fd_sc_hd__{cell}"));
         assert_eq!(pins[pin], net, "{instance} {pin}");
         net = pins[output].clone();
+        outputs.push(net.clone());
     }
     assert_eq!(net, OUTPUT);
+    assert_eq!(outputs, NETS, "the nets that lastcorner path spice measures");
     assert!(std::fs::read_to_string(case("chain.v")).unwrap().contains(&format!("module {TOP} ")));
 }
 

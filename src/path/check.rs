@@ -8,6 +8,18 @@ use super::BOUND_PCT;
 use crate::corner::worst::{worst_temperatures, TIE_PS};
 use crate::scale::audit::written::{split_arc, Verdicts, WRITTEN_LEVEL};
 
+/// One cell of the path in both tools
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellDelay {
+    pub instance: String,
+    pub cell: String,
+    pub arc: String,
+    /// Edge of the cell's output
+    pub edge: String,
+    pub sta_ns: f64,
+    pub spice_ns: f64,
+}
+
 /// One corner and input edge in both tools
 #[derive(Debug, Clone, PartialEq)]
 pub struct Point {
@@ -18,6 +30,7 @@ pub struct Point {
     pub output: String,
     pub sta_ns: f64,
     pub spice_ns: f64,
+    pub cells: Vec<CellDelay>,
 }
 
 impl Point {
@@ -75,6 +88,7 @@ pub fn pair(runs: &[Run], timed: &[Timed]) -> Result<Vec<Point>, String> {
             output: run.output.clone(),
             sta_ns: path.arrival_ns,
             spice_ns: run.delay_ns,
+            cells: cell_delays(run, path)?,
         });
     }
     if let Some(stray) = timed.iter().find(|t| !runs.iter().any(|r| r.corner == t.corner && r.input == t.input)) {
@@ -84,6 +98,59 @@ pub fn pair(runs: &[Run], timed: &[Timed]) -> Result<Vec<Point>, String> {
         return Err("path: no corner to compare".to_string());
     }
     Ok(points)
+}
+
+/// Each cell's delay: OpenSTA's from its output row, ngspice's between the arrivals at its input and output.
+/// A path that OpenSTA reports without cells is paired on its whole delay only.
+fn cell_delays(run: &Run, path: &Timed) -> Result<Vec<CellDelay>, String> {
+    let mut cells = Vec::new();
+    for pair in path.row.windows(2) {
+        let (input, output) = (&pair[0], &pair[1]);
+        let (Some((instance, pin)), Some((out_instance, out_pin))) = (input.pin.split_once('/'), output.pin.split_once('/')) else {
+            continue;
+        };
+        if instance != out_instance {
+            continue;
+        }
+        cells.push(CellDelay {
+            instance: instance.to_string(),
+            cell: output.cell.clone(),
+            arc: format!("{pin} -> {out_pin}"),
+            edge: output.edge.clone(),
+            sta_ns: output.delay_ns,
+            spice_ns: 0.0,
+        });
+    }
+    if cells.is_empty() {
+        return Ok(cells);
+    }
+    if cells.len() != run.arrival_ns.len() {
+        return Err(format!(
+            "{} {} input: OpenSTA's path crosses {} cells and ngspice measured {}",
+            run.corner,
+            run.input,
+            cells.len(),
+            run.arrival_ns.len()
+        ));
+    }
+    let mut before = 0.0;
+    for (cell, arrival) in cells.iter_mut().zip(&run.arrival_ns) {
+        cell.spice_ns = arrival - before;
+        before = *arrival;
+    }
+    Ok(cells)
+}
+
+/// The cell whose delays differ most between the two tools, the first of equals
+pub fn largest_difference(cells: &[CellDelay]) -> Option<&CellDelay> {
+    let mut largest: Option<&CellDelay> = None;
+    for cell in cells {
+        let difference = (cell.sta_ns - cell.spice_ns).abs();
+        if largest.is_none_or(|found| difference > (found.sta_ns - found.spice_ns).abs()) {
+            largest = Some(cell);
+        }
+    }
+    largest
 }
 
 /// The worst temperatures of every supply with two temperatures or more, for each input edge
@@ -278,6 +345,57 @@ pub fn judge(runs: &[Run], timed: &[Timed], verdicts: &Verdicts, calibration: &s
         ));
     }
 
+    // cell delays: every cell at the calibration corner, the largest difference elsewhere
+    text.extend([
+        String::new(),
+        "## Cell delays".to_string(),
+        String::new(),
+        "A cell's delay in ngspice runs from the 50 % crossing of its input net to that of its output net, and in OpenSTA it is the cell's row of the path report. The figures are for reading only, and no bound applies to them.".to_string(),
+    ]);
+    for point in points.iter().filter(|p| p.corner == calibration && !p.cells.is_empty()) {
+        text.extend([
+            String::new(),
+            format!("{} input at {}:", point.input, point.corner),
+            String::new(),
+            "| instance | cell | arc | output | OpenSTA (ps) | ngspice (ps) | difference (ps) |".to_string(),
+            "|---|---|---|---|---|---|---|".to_string(),
+        ]);
+        for cell in &point.cells {
+            text.push(format!(
+                "| {} | {} | {} | {} | {} | {} | {:+.2} |",
+                cell.instance,
+                cell.cell,
+                cell.arc,
+                cell.edge,
+                ps(cell.sta_ns),
+                ps(cell.spice_ns),
+                (cell.sta_ns - cell.spice_ns) * 1e3
+            ));
+        }
+    }
+    text.extend([
+        String::new(),
+        "The cell with the largest difference at each corner and input edge:".to_string(),
+        String::new(),
+        "| corner | input | instance | cell | arc | OpenSTA (ps) | ngspice (ps) | difference (ps) |".to_string(),
+        "|---|---|---|---|---|---|---|---|".to_string(),
+    ]);
+    for point in &points {
+        if let Some(cell) = largest_difference(&point.cells) {
+            text.push(format!(
+                "| {} | {} | {} | {} | {} | {} | {} | {:+.2} |",
+                point.corner,
+                point.input,
+                cell.instance,
+                cell.cell,
+                cell.arc,
+                ps(cell.sta_ns),
+                ps(cell.spice_ns),
+                (cell.sta_ns - cell.spice_ns) * 1e3
+            ));
+        }
+    }
+
     // path arcs that the written libraries leave out
     text.extend([String::new(), "## Path arcs left out of the written libraries".to_string(), String::new()]);
     if left.is_empty() {
@@ -348,6 +466,7 @@ mod tests {
             delay_ns: spice_ns,
             input_slew_ns: 0.48,
             output_slew_ns: 0.05,
+            arrival_ns: vec![spice_ns],
         };
         let timed = Timed {
             corner,
@@ -367,6 +486,48 @@ mod tests {
         let found = worst(&points).unwrap();
         assert_eq!(found.len(), 1);
         found.into_iter().next().unwrap()
+    }
+
+    fn cell(instance: &str, sta_ns: f64, spice_ns: f64) -> CellDelay {
+        CellDelay {
+            instance: instance.to_string(),
+            cell: "sky130_fd_sc_hd__inv_1".to_string(),
+            arc: "A -> Y".to_string(),
+            edge: "fall".to_string(),
+            sta_ns,
+            spice_ns,
+        }
+    }
+
+    #[test]
+    fn the_largest_cell_difference_is_picked_in_both_orders() {
+        // u1 is 3 ps slow, u2 5 ps fast
+        let cells = vec![cell("u1", 0.103, 0.100), cell("u2", 0.095, 0.100)];
+        assert_eq!(largest_difference(&cells).unwrap().instance, "u2");
+        let reversed: Vec<CellDelay> = cells.into_iter().rev().collect();
+        assert_eq!(largest_difference(&reversed).unwrap().instance, "u2");
+        assert!(largest_difference(&[]).is_none());
+    }
+
+    #[test]
+    fn cell_delays_come_from_both_tools_and_must_count_alike() {
+        let text = include_str!("../../tests/cases/path/opensta.tt_n40C_1v60.log");
+        let timed = crate::path::sta::parse(text, "opensta.log", "tt_n40C_1v60", "path.lib").unwrap();
+        let rise = &timed[0];
+        let (mut run, _) = point(-40.0, "rise", rise.arrival_ns, 1.0);
+        run.corner = rise.corner.clone();
+        run.arrival_ns = (1..=10).map(|k| 0.1 * k as f64).collect();
+        let cells = cell_delays(&run, rise).unwrap();
+        assert_eq!(cells.len(), 10);
+        assert_eq!((cells[0].instance.as_str(), cells[0].arc.as_str(), cells[0].edge.as_str()), ("u1", "A -> Y", "fall"));
+        assert!((cells[0].sta_ns - 0.122102).abs() < 1e-9, "{}", cells[0].sta_ns);
+        assert!(cells.iter().all(|c| (c.spice_ns - 0.1).abs() < 1e-12));
+        assert_eq!(cells[9].arc, "B1 -> X");
+
+        run.arrival_ns.pop();
+        let error = cell_delays(&run, rise).unwrap_err();
+        eprintln!("{error}");
+        assert!(error.contains("crosses 10 cells and ngspice measured 9"), "{error}");
     }
 
     #[test]

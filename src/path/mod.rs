@@ -15,6 +15,8 @@ pub const RAMP_PS: f64 = 800.0;
 pub const TOP: &str = "lastcorner_path";
 pub const INPUT: &str = "path_in";
 pub const OUTPUT: &str = "path_out";
+/// Output nets of the ten path cells, in path order
+pub const NETS: [&str; 10] = ["n1", "n2", "n3", "n4", "n5", "n6", "n7", "n8", "n9", OUTPUT];
 /// Cells whose extracted netlists the deck includes
 pub const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__inv_1",

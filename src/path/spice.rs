@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use serde::{Deserialize, Serialize};
 
-use super::{edge_name, parse_edge, CELLS, INPUT, OUTPUT, RAMP_PS};
+use super::{edge_name, parse_edge, CELLS, INPUT, NETS, OUTPUT, RAMP_PS};
 use crate::characterize::bench::{models_path, CONVERGE_RETRIES, MAX_POINTS, SETTLE_RETRIES};
 use crate::characterize::header::{Corner, KitHeader, Thresholds};
 use crate::liberty;
@@ -36,6 +36,8 @@ pub struct Run {
     pub input_slew_ns: f64,
     /// Library slew of the path output (ns)
     pub output_slew_ns: f64,
+    /// Arrival at 50 % at the output of each path cell, from the input at 50 % (ns)
+    pub arrival_ns: Vec<f64>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -85,7 +87,7 @@ impl PathBench {
             Edge::Rise => (0.0, 1.0),
             Edge::Fall => (1.0, 0.0),
         };
-        let point = format!("path {edge:?} lo {lo} hi {hi} ramp {RAMP_PS} ps thresholds {:?}", self.thresholds);
+        let point = format!("path {edge:?} lo {lo} hi {hi} ramp {RAMP_PS} ps nets {NETS:?} thresholds {:?}", self.thresholds);
         let key = self.cache.key(&deck, &corner.name, &self.version, &point).map_err(|e| e.to_string())?;
         let measures = match self.cache.get(&key).map_err(|e| e.to_string())? {
             Some(found) => {
@@ -102,6 +104,7 @@ impl PathBench {
             measures.get(what).copied().ok_or_else(|| format!("{}: the cached point lacks {what}", deck.name))
         };
         let output = if get("output_edge")? > 0.5 { Edge::Rise } else { Edge::Fall };
+        let arrival_ns = NETS.iter().map(|net| get(&format!("arrival:{net}"))).collect::<Result<Vec<f64>, String>>()?;
         Ok(Run {
             corner: corner.name.clone(),
             vdd: corner.vdd,
@@ -111,6 +114,7 @@ impl PathBench {
             delay_ns: get("delay")?,
             input_slew_ns: get("input_slew")?,
             output_slew_ns: get("output_slew")?,
+            arrival_ns,
         })
     }
 
@@ -169,6 +173,18 @@ impl PathBench {
             let input_cross = measure(&input, thresholds.input, edge, INPUT)?;
             let output_cross = measure(&output, thresholds.output, output_edge, OUTPUT)?;
             let mut measures = BTreeMap::new();
+
+            // each cell's output, which switches once on the way to the path output
+            for net in NETS {
+                let volts = engine.vector(&format!("v({net})")).map_err(|e| e.to_string())?;
+                let (first, last) = (volts[0], volts[volts.len() - 1]);
+                if (last - first).abs() < 0.5 * vdd {
+                    return Err(format!("{}: net {net} does not switch on a {edge} input (from {first:.3} V to {last:.3} V)", deck.name));
+                }
+                let net_edge = if last > first { Edge::Rise } else { Edge::Fall };
+                let cross = measure(&volts, thresholds.output, net_edge, net)?;
+                measures.insert(format!("arrival:{net}"), cross - input_cross);
+            }
             measures.insert("delay".to_string(), output_cross - input_cross);
             measures.insert("input_slew".to_string(), slew(&input, edge, INPUT)?);
             measures.insert("output_slew".to_string(), slew(&output, output_edge, OUTPUT)?);
@@ -250,6 +266,17 @@ pub fn read(path: &Path) -> Result<Vec<Run>, String> {
     let parsed: RunsFile = toml::from_str(&text).map_err(|e| format!("{file}: {e}"))?;
     for run in &parsed.run {
         parse_edge(&run.input).and(parse_edge(&run.output)).map_err(|e| format!("{file}: {} {e}", run.corner))?;
+        if run.arrival_ns.len() != NETS.len() || run.arrival_ns.last() != Some(&run.delay_ns) {
+            return Err(format!(
+                "{file}: {} {} input: {} arrivals, the last {:?}, against {} cells ending at the path delay {}",
+                run.corner,
+                run.input,
+                run.arrival_ns.len(),
+                run.arrival_ns.last(),
+                NETS.len(),
+                run.delay_ns
+            ));
+        }
         for (name, value) in [("delay_ns", run.delay_ns), ("input_slew_ns", run.input_slew_ns), ("output_slew_ns", run.output_slew_ns)] {
             if !value.is_finite() || value <= 0.0 {
                 return Err(format!("{file}: {} {} input: {name} is {value}, not a positive number", run.corner, run.input));
