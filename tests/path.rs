@@ -192,7 +192,7 @@ fn deck_and_netlist_hold_the_same_chain() {
 #[test]
 fn path_arcs_left_out_are_named_with_their_audit_error() {
     let timed = sta::parse(
-        &std::fs::read_to_string(case(&format!("opensta.{CORNER}.log"))).unwrap(),
+        &std::fs::read_to_string(case(&format!("opensta.{CORNER}.txt"))).unwrap(),
         "opensta.log",
         CORNER,
         "path.lib",

@@ -511,7 +511,7 @@ mod tests {
 
     #[test]
     fn cell_delays_come_from_both_tools_and_must_count_alike() {
-        let text = include_str!("../../tests/cases/path/opensta.tt_n40C_1v60.log");
+        let text = include_str!("../../tests/cases/path/opensta.tt_n40C_1v60.txt");
         let timed = crate::path::sta::parse(text, "opensta.log", "tt_n40C_1v60", "path.lib").unwrap();
         let rise = &timed[0];
         let (mut run, _) = point(-40.0, "rise", rise.arrival_ns, 1.0);

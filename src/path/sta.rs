@@ -244,7 +244,7 @@ pub fn read(path: &Path) -> Result<Vec<Timed>, String> {
 mod tests {
     use super::*;
 
-    const CASE: &str = include_str!("../../tests/cases/path/opensta.tt_n40C_1v60.log");
+    const CASE: &str = include_str!("../../tests/cases/path/opensta.tt_n40C_1v60.txt");
 
     fn parsed(text: &str) -> Result<Vec<Timed>, String> {
         parse(text, "opensta.log", "tt_n40C_1v60", "path.lib")
