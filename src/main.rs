@@ -897,7 +897,7 @@ fn run_path(command: PathCommand) -> Result<ExitCode, String> {
             let mut inputs: Vec<&Path> = fragments.iter().map(PathBuf::as_path).collect();
             inputs.extend([verdicts.as_path(), limits.as_path()]);
             refuse_overwrite(&[&out], &inputs)?;
-            let job = path::library::Job { corner, limits, verdicts, fragments, out };
+            let job = audit::written::Job { corner, limits, verdicts, fragments, out };
             println!("{}", path::library::run(&job)?);
         }
         PathCommand::Spice { netlists, kit_lib, limits, corners, cache, out } => {

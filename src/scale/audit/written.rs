@@ -356,18 +356,24 @@ pub struct Job {
     pub out: PathBuf,
 }
 
-/// Read every input, then write the library or nothing
-pub fn run(job: &Job) -> Result<String, String> {
+/// Read every input and assemble the library, making the output's folder
+pub fn assemble_job(job: &Job, keep: Keep) -> Result<(Corner, Written), String> {
     let corner = Corner::from_limits(&job.limits, &job.corner)?;
     let verdicts = Verdicts::read(&job.verdicts)?;
     let mut fragments = Vec::new();
     for path in &job.fragments {
         fragments.push((path.display().to_string(), liberty::read_own(path)?));
     }
-    let written = write_library(fragments, &verdicts, &corner)?;
+    let written = assemble(fragments, &verdicts, &corner, keep)?;
     if let Some(folder) = job.out.parent().filter(|p| !p.as_os_str().is_empty()) {
         std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     }
+    Ok((corner, written))
+}
+
+/// Read every input, then write the library or nothing
+pub fn run(job: &Job) -> Result<String, String> {
+    let (corner, written) = assemble_job(job, Keep::Passed)?;
     liberty::write_own(&job.out, &written.library)?;
 
     // report what was left out

@@ -280,6 +280,38 @@ Under `tests/faults/worst_selector.patch`, in a copy of the tree of commit 60d4f
 
 The threshold sweeps set the cost. On this machine, one job at a time with other jobs running, the sweeps of the 1.60, 1.80 and 1.95 V rows (92 new points a pin) took 1,189 s over the twelve pins, 293 s of them for mux2_1 S. The other five supplies (167 new points a pin) took 1,746 s, 514 s of them for mux2_1 S, and 1,016 s of wall time with two jobs. The whole default grid therefore takes about 2,900 s of sweeps, which by that sum is about 25 minutes on 2 cores, and CI already takes about 58 minutes. CI runs `make worst` on the supplies 1.60, 1.80 and 1.95 V and the temperatures -40, 25 and 125 C, whose sweeps `make thresholds` has run, and that step took 2 s here with the cache warm. `lastcorner worst` itself takes 0.4 s to 2.0 s a cell on the default grid.
 
+## Timed path
+
+`make path` on the sample build of commit 78ef93b timed the ten-cell chain in OpenSTA on the whole level-2 output of each corner (the calibration library at tt_025C_1v80) and simulated it in ngspice. The input is an 800 ps full-swing ramp. Each delay runs from the input at 50 % to the output of the last a21o_1 at 50 %, and the error is OpenSTA's against ngspice's.
+
+| supply | temperature | rise input, OpenSTA (ps) | ngspice (ps) | error | fall input, OpenSTA (ps) | ngspice (ps) | error |
+|---|---|---|---|---|---|---|---|
+| 1.60 V | -40 C | 1454.00 | 1362.25 | +6.74 % | 1378.30 | 1264.62 | +8.99 % |
+| 1.60 V | 25 C | 1340.62 | 1263.87 | +6.07 % | 1262.67 | 1174.61 | +7.50 % |
+| 1.60 V | 125 C | 1222.07 | 1169.10 | +4.53 % | 1135.22 | 1076.85 | +5.42 % |
+| 1.80 V | -40 C | 1045.40 | 974.89 | +7.23 % | 1030.72 | 956.52 | +7.76 % |
+| 1.80 V | 25 C | 1005.81 | 945.99 | +6.32 % | 976.39 | 916.30 | +6.56 % |
+| 1.80 V | 125 C | 970.09 | 923.66 | +5.03 % | 923.46 | 875.66 | +5.46 % |
+| 1.95 V | -40 C | 864.21 | 805.33 | +7.31 % | 871.90 | 814.65 | +7.03 % |
+| 1.95 V | 25 C | 853.24 | 799.33 | +6.74 % | 844.22 | 793.84 | +6.35 % |
+| 1.95 V | 125 C | 846.92 | 804.73 | +5.24 % | 819.97 | 778.29 | +5.35 % |
+
+Every delay lies within the bound of 10 %, the largest error being +8.99 % (fall input at tt_n40C_1v60). The worst temperature is -40 C in both tools at every supply and on both edges, so all six agree. The narrowest is the rise input at 1.95 V, where ngspice's delay falls from -40 C to 25 C and rises again to 125 C, and -40 C is slower than 125 C by only 0.60 ps. OpenSTA's delay falls steadily there, by 17.3 ps over the range. The path is inverted at every supply, slower at -40 C than at 125 C, as the paper's process B is, and it flattens as the supply rises.
+
+OpenSTA is slower than ngspice on every point, by 4.5 % to 9.0 %, and by 6.3 % and 6.6 % at the calibration corner, where no scaling is involved. The report's cell delays show where. At tt_025C_1v80 two cells give most of it: mux2_1 A0 -> X on the falling output (282.66 ps in OpenSTA against 244.95 ps in ngspice) and a21o_1 B1 -> X on the falling output (151.31 ps against 104.59 ps). The other eight cells lie within 8.1 ps of ngspice on both edges. Both arcs are characterised at their slowest side state, as the kit's tables are, while the path holds the mux's A1 low and both of the a21o_1's A1 and A2 low, the latter with its two parallel pull-up devices on. The same two cells give the largest difference at every corner (27.25 ps to 74.90 ps). The gap is thus the tables' pessimism against one side state, which scaling carries to every corner, not an error of the scaler.
+
+The paper's own path (section 4.B) gives, in its tables 8 and 10, Eldo against the model at a worst-case process and 1.08 V. These are listed for comparison only, with no bound:
+
+| temperature | process A, simulated (ns) | process A, model | process B, simulated (ns) | process B, model |
+|---|---|---|---|---|
+| -40 C | 2.178 | 2.261 (+4 %) | 3.197 | 3.381 (+5.7 %) |
+| 25 C | 2.263 | 2.231 (-2 %) | 3.032 | 3.129 (+3.2 %) |
+| 125 C | 2.178 | 2.073 (-5 %) | 2.868 | 2.794 (-2.6 %) |
+
+On sky130 at 1.60 V the path behaves as the paper's process B does, worst at the coldest temperature, with 16.5 % (rise input) and 17.4 % (fall input) more delay at -40 C than at 125 C in ngspice, against 11.5 % for process B. The paper's errors of its model lie between -5 % and +5.7 %. Here OpenSTA on the scaled libraries lies between +4.5 % and +9.0 %, and from -40 C to 125 C at 1.60 V its delay on the rise input drops by 16.0 %, against 14.2 % in ngspice.
+
+Two further checks are tests. `tests/path.rs` times the committed library of tt_n40C_1v60 in OpenSTA and sums the ten cells' table delays, each looked up at its own input slew and load from the library: they agree to 0.0001 % on both edges. `tests/path_ngspice.rs` simulates the falling input at tt_n40C_1v60 through the engine and again with `ngspice -b` and `.meas` on the same deck: 1264.619 ps against 1264.604 ps.
+
 ## CI time
 
 | step | commit 3f08901 (s) | commit 8dbcc74 (s) | commit 48895cf (s) | commit 994001b (s) | commit 17c56a2 (s) | commit 29f8445 (s) |
