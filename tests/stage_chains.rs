@@ -207,3 +207,143 @@ fn mux_without_inverter_pull_up_names_the_floating_net() {
     eprintln!("  {error}");
     assert!(error.contains("S rising with A0=1 A1=0, before the edge: net a_505_21# floats"), "{error}");
 }
+
+/// One arc of each named cell, stage by stage: cell, related pin, output, timing sense, side
+/// inputs, then each stage's net with its network for a rising and a falling related pin
+type NamedChain = (
+    &'static str,
+    &'static str,
+    &'static str,
+    &'static str,
+    &'static [(&'static str, bool)],
+    &'static [(&'static str, &'static str, &'static str)],
+);
+
+const NAMED_CHAINS: [NamedChain; 6] = [
+    // the inverted inputs meet in a nand (a_113_297#) ahead of the output stage
+    (
+        "o2bb2ai_2",
+        "A1_N",
+        "Y",
+        "positive_unate",
+        &[("A2_N", true), ("B1", true), ("B2", false)],
+        &[("a_113_297#", "nfet_01v8_x2", "pfet_01v8_hvt"), ("Y", "pfet_01v8_hvt", "nfet_01v8_x2")],
+    ),
+    // S1 turns on the transmission gate to a_1478_413# by itself and by its inverse a_1290_413#
+    (
+        "mux4_1",
+        "S1",
+        "X",
+        "negative_unate",
+        &[("A0", false), ("A1", true), ("A2", false), ("A3", false), ("S0", true)],
+        &[
+            ("a_1290_413#", "nfet_01v8", "pfet_01v8_hvt"),
+            ("a_1478_413#", "pfet_01v8_hvt_x3", "nfet_01v8_x3"),
+            ("X", "nfet_01v8", "pfet_01v8_hvt"),
+        ],
+    ),
+    (
+        "mux4_1",
+        "S1",
+        "X",
+        "positive_unate",
+        &[("A0", true), ("A1", false), ("A2", false), ("A3", true), ("S0", true)],
+        &[("a_1478_413#", "nfet_01v8_x3", "pfet_01v8_hvt_x3"), ("X", "pfet_01v8_hvt", "nfet_01v8")],
+    ),
+    // SUM through the carry node, and the two states of the positive sense, whose stacks differ
+    (
+        "fa_2",
+        "CIN",
+        "SUM",
+        "negative_unate",
+        &[("A", true), ("B", false)],
+        &[
+            ("a_80_21#", "nfet_01v8_x2", "pfet_01v8_hvt_x2"),
+            ("a_1086_47#", "pfet_01v8_hvt_x2", "nfet_01v8_x2"),
+            ("SUM", "nfet_01v8", "pfet_01v8_hvt"),
+        ],
+    ),
+    (
+        "fa_2",
+        "CIN",
+        "SUM",
+        "positive_unate",
+        &[("A", false), ("B", false)],
+        &[("a_1086_47#", "nfet_01v8_x2", "pfet_01v8_hvt_x3"), ("SUM", "pfet_01v8_hvt", "nfet_01v8")],
+    ),
+    (
+        "clkbuf_8",
+        "A",
+        "X",
+        "positive_unate",
+        &[],
+        &[("a_110_47#", "nfet_01v8", "pfet_01v8_hvt"), ("X", "pfet_01v8_hvt", "nfet_01v8")],
+    ),
+];
+
+#[test]
+fn named_cells_name_one_arc_stage_by_stage() {
+    let kit = kit_liberty();
+    for (source, read) in [("kit schematic", schematic as fn(&str) -> Subckt), ("extracted", extracted)] {
+        eprintln!("stage chains of the named cells on the {source} netlists");
+        for (cell, pin, output, sense, side, expected) in NAMED_CHAINS {
+            // the side state must be one that the kit's function gives the arc
+            let view = CellView::read(&kit, &format!("{PREFIX}{cell}"), "kit Liberty").unwrap();
+            let held = state(side);
+            let arc = view
+                .arcs()
+                .unwrap()
+                .into_iter()
+                .find(|arc| arc.related_pin == pin && arc.output == output && arc.timing_sense == sense)
+                .unwrap_or_else(|| panic!("{cell} has no arc {pin} -> {output} ({sense})"));
+            assert!(
+                arc.side_states.iter().any(|s| s.values == held),
+                "{cell} {pin} -> {output} ({sense}) has no side state {held:?}"
+            );
+
+            let netlist = read(cell);
+            for edge in [Edge::Rise, Edge::Fall] {
+                let stages = netlist.stages(pin, output, &held, edge).unwrap();
+                let found: Vec<String> = stages.iter().map(|s| format!("{} {}", s.net, s.network)).collect();
+                eprintln!("  {cell} {pin} -> {output} {edge:?} with {held:?} ({sense}): {}", found.join(", "));
+                let wanted: Vec<String> = expected
+                    .iter()
+                    .map(|(net, rising, falling)| format!("{net} {}", if edge == Edge::Rise { rising } else { falling }))
+                    .collect();
+                assert_eq!(found, wanted, "{cell} {pin} -> {output} {edge:?} with {held:?}");
+            }
+        }
+    }
+}
+
+#[test]
+fn named_cells_find_a_chain_for_every_arc() {
+    let kit = kit_liberty();
+    let cells = ["o2bb2ai_2", "mux4_1", "fa_2", "clkbuf_8"];
+    for (source, read) in [("kit schematic", schematic as fn(&str) -> Subckt), ("extracted", extracted)] {
+        eprintln!("every arc, side state and edge of the named cells on the {source} netlists");
+        let (mut parts, mut chains, mut longest) = (0, 0, 0);
+        for cell in cells {
+            let view = CellView::read(&kit, &format!("{PREFIX}{cell}"), "kit Liberty").unwrap();
+            let netlist = read(cell);
+            for arc in view.arcs().unwrap() {
+                for side in &arc.side_states {
+                    for edge in [Edge::Rise, Edge::Fall] {
+                        let stages = netlist
+                            .stages(&arc.related_pin, &arc.output, &side.values, edge)
+                            .unwrap_or_else(|e| panic!("{e}"));
+                        assert_eq!(stages.last().map(|s| s.net.as_str()), Some(arc.output.as_str()));
+                        longest = longest.max(stages.len());
+                        chains += 1;
+                    }
+                }
+                parts += 1;
+            }
+        }
+        eprintln!("  {parts} arc parts, {chains} chains, the longest of {longest} stages");
+
+        // as many timing groups as the kit writes for the four cells
+        assert_eq!(parts, 22, "arc parts of the named cells");
+        assert_eq!(longest, 3);
+    }
+}

@@ -395,10 +395,23 @@ impl Subckt {
             let rail = if *level == Level::High { "VPWR" } else { "VGND" };
             let paths =
                 self.conducting_paths(&net, rail, &on_after, PATH_STEPS).map_err(|e| format!("{context}: {e}"))?;
-            let devices: BTreeSet<usize> = paths.iter().flatten().copied().collect();
-            if devices.is_empty() {
+            if paths.is_empty() {
                 return Err(format!("{context}: no path of devices that are on joins net {net} to {rail}"));
             }
+
+            // A transmission gate conducts through both of its devices, gated by a signal and its
+            // inverse. Only paths of P devices to VPWR and of N devices to VGND are followed,
+            // because the other device passes a level one threshold short of the rail.
+            let strong = if rail == "VPWR" { Channel::P } else { Channel::N };
+            let paths: Vec<Vec<usize>> =
+                paths.into_iter().filter(|path| path.iter().all(|&index| channels[index] == strong)).collect();
+            if paths.is_empty() {
+                return Err(format!(
+                    "{context}: net {net} reaches {rail} only through a path that holds {} devices, which pass a level short of the rail",
+                    if strong == Channel::P { "N" } else { "P" }
+                ));
+            }
+            let devices: BTreeSet<usize> = paths.iter().flatten().copied().collect();
             let turned_on: BTreeSet<&String> = devices
                 .iter()
                 .map(|&index| &self.devices[index].gate)
@@ -747,6 +760,84 @@ X7 Y n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
         let error = cell.stage_nets("A", "Y", &BTreeMap::new(), Edge::Fall).unwrap_err();
         eprintln!("  {error}");
         assert!(error.contains("net Y to VPWR is turned on by more than one gate (A, n2)"), "{error}");
+    }
+
+    /// Y = S ? A1 : A0, with the data inverted into two transmission gates and the mux node
+    /// inverted to Y, as in the select stage of mux4_1
+    const GATE_MUX: &str = "\
+.subckt gate_mux A0 A1 S VGND VNB VPB VPWR Y
+X0 sb S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 sb S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X2 n0 A0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 n0 A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X4 n1 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X5 n1 A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X6 m sb n0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X7 m S n0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X8 m S n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X9 m sb n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X10 Y m VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X11 Y m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+";
+
+    /// Stages of S on every edge and data state, each as `net network`
+    fn gate_mux_chains(text: &str) -> Vec<String> {
+        let cell = Subckt::parse(text, "gate_mux.spice", "gate_mux").unwrap();
+        let mut found = Vec::new();
+        for (a0, a1) in [(true, false), (false, true)] {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let stages = cell.stages("S", "Y", &held(&[("A0", a0), ("A1", a1)]), edge).unwrap();
+                let names: Vec<String> = stages.iter().map(|s| format!("{} {}", s.net, s.network)).collect();
+                eprintln!("  S {edge:?} with A0={} A1={}: {}", u8::from(a0), u8::from(a1), names.join(", "));
+                found.push(names.join(", "));
+            }
+        }
+        found
+    }
+
+    #[test]
+    fn transmission_gate_counts_the_device_of_its_edge() {
+        eprintln!("a select edge through transmission gates turned on by S and its inverse at once");
+        let expected = [
+            "sb nfet_01v8, m pfet_01v8_hvt_x2, Y nfet_01v8",
+            "sb pfet_01v8_hvt, m nfet_01v8_x2, Y pfet_01v8_hvt",
+            "m nfet_01v8_x2, Y pfet_01v8_hvt",
+            "m pfet_01v8_hvt_x2, Y nfet_01v8",
+        ];
+        assert_eq!(gate_mux_chains(GATE_MUX), expected);
+
+        // list the P device of each gate before its N device
+        let swapped = GATE_MUX
+            .replace("X6 m sb n0 VNB sky130_fd_pr__nfet_01v8", "X6 m S n0 VPB sky130_fd_pr__pfet_01v8_hvt")
+            .replacen("X7 m S n0 VPB sky130_fd_pr__pfet_01v8_hvt", "X7 m sb n0 VNB sky130_fd_pr__nfet_01v8", 1)
+            .replace("X8 m S n1 VNB sky130_fd_pr__nfet_01v8", "X8 m sb n1 VPB sky130_fd_pr__pfet_01v8_hvt")
+            .replacen("X9 m sb n1 VPB sky130_fd_pr__pfet_01v8_hvt", "X9 m S n1 VNB sky130_fd_pr__nfet_01v8", 1);
+        assert_ne!(swapped, GATE_MUX);
+        assert_eq!(gate_mux_chains(&swapped), expected);
+    }
+
+    #[test]
+    fn pass_device_of_the_other_type_fails() {
+        eprintln!("a mux node that reaches its rail only through the weak device of a gate");
+        let cell = |without: &str| {
+            let text = GATE_MUX.replace(without, "");
+            Subckt::parse(&text, "gate_mux.spice", "gate_mux").unwrap()
+        };
+
+        // without the P device of the A1 gate, m rises through the N device alone
+        let error = cell("X9 m sb n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n")
+            .stages("S", "Y", &held(&[("A0", true), ("A1", false)]), Edge::Rise)
+            .unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("net m reaches VPWR only through a path that holds N devices"), "{error}");
+
+        // without the N device of the A0 gate, m falls through the P device alone
+        let error = cell("X6 m sb n0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n")
+            .stages("S", "Y", &held(&[("A0", true), ("A1", false)]), Edge::Fall)
+            .unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("net m reaches VGND only through a path that holds P devices"), "{error}");
     }
 
     #[test]
