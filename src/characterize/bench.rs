@@ -11,6 +11,20 @@ pub const PINCAP_DECK: &str = include_str!("../../decks/pincap.sp");
 
 /// Points a transient may take before it is stopped as a runaway
 pub const MAX_POINTS: usize = 40_000;
+/// Time points of a run, as a multiple of its window over its step, before it is stopped as a
+/// runaway where that is more than MAX_POINTS
+pub const POINTS_PER_STEP: usize = 4;
+
+/// Point limit of a transient over `stop` with a time step of `step`. A fast ramp into a large
+/// load, as on the 5 ps stage row of clkbuf_8 at 1.13 pF, needs more than 10,000 steps, so the
+/// limit grows with the steps the window holds.
+pub fn point_limit(stop: f64, step: f64) -> usize {
+    let steps = (stop / step).ceil();
+    if !(steps.is_finite() && steps > 0.0) {
+        return MAX_POINTS;
+    }
+    MAX_POINTS.max(POINTS_PER_STEP * steps as usize)
+}
 /// Reruns of a point that did not settle, each with twice the window
 pub const SETTLE_RETRIES: usize = 3;
 /// Reruns of a point that did not converge, each with tighter options
@@ -339,7 +353,11 @@ impl Bench {
             if let Some((_, temp)) = moved {
                 engine.command(&format!("option temp={temp}")).map_err(|e| e.to_string())?;
             }
-            engine.run_with_retries(MAX_POINTS, CONVERGE_RETRIES).map_err(|e| e.to_string())?;
+            engine.run_with_retries(point_limit(stop, step), CONVERGE_RETRIES).map_err(|e| {
+                let loads: Vec<String> = stimulus.loads.iter().map(|(pin, load)| format!("{pin} {load} pF")).collect();
+                let edge = if stimulus.edge == Edge::Rise { "rising" } else { "falling" };
+                format!("{e}, with {} {edge} at a slew of {} ns into {}", stimulus.pin, stimulus.slew, loads.join(", "))
+            })?;
             self.transients += 1;
             let engine = self.engine.as_ref().expect("engine started");
 
@@ -394,5 +412,27 @@ impl Bench {
             self.settle_scale *= 2.0;
         }
         Err(format!("{deck}: output did not settle after {SETTLE_RETRIES} longer windows"))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn point_limit_grows_past_ten_thousand_steps() {
+        eprintln!("point limit of a run by its window over its step");
+        assert_eq!(point_limit(10.0, 0.001), MAX_POINTS);
+        assert_eq!(point_limit(10.001, 0.001), MAX_POINTS + POINTS_PER_STEP);
+        assert_eq!(point_limit(34.9, 0.005 / 0.6 / 10.0), 4 * 41_880);
+        assert_eq!(point_limit(0.5, 0.001), MAX_POINTS);
+    }
+
+    #[test]
+    fn point_limit_of_a_garbled_window_is_the_floor() {
+        eprintln!("a window that is no number keeps the fixed limit");
+        assert_eq!(point_limit(f64::NAN, 0.001), MAX_POINTS);
+        assert_eq!(point_limit(1.0, 0.0), MAX_POINTS);
+        assert_eq!(point_limit(-1.0, 0.001), MAX_POINTS);
     }
 }
