@@ -14,7 +14,7 @@ include mk/cells.mk
 CELLS := $(if $(filter full,$(VARIANT)),$(CELLS_FULL),$(CELLS_SAMPLE))
 
 # cells whose characterisation is built so far
-CHARACTERIZED := inv_1 buf_1 nand2_1 nor2_1 a21o_1 mux2_1
+CHARACTERIZED := inv_1 buf_1 nand2_1 nor2_1 a21o_1 mux2_1 o2bb2ai_2 mux4_1 fa_2 clkbuf_8
 CHAR_CELLS := $(filter $(CHARACTERIZED),$(CELLS))
 
 CAL_DIR := $(BUILD)/cells/$(CALIBRATION)

@@ -651,8 +651,11 @@ none of them eases a bound.
        ``tests/stage_crossings.rs`` compares the stage delays and slews of
        buf_1 at 10 ps and 18.5 fF with a separate ``ngspice -b`` run within
        2 % (worst 0.07 %, in a run of that test at commit 68660b4).
-     - Built. The finder stops on the S1 arcs of mux4_1 and has no level
-       for the enable of ebufn_4, and both stand in the pending list.
+     - Built. A transmission gate is followed through the device of its
+       edge, a P device to VPWR and an N device to VGND, so the S1 arcs of
+       mux4_1, whose gate S1 and its inverse turn on at once, have a chain
+       (``named_cells_name_one_arc_stage_by_stage``). The finder has no
+       level for the enable of ebufn_4, which stands in the pending list.
    * - R11
      - A corner library without an inverter cannot be used for mapping.
      - high

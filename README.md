@@ -46,6 +46,8 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 
 `CELL.stages.toml` holds the delay and 20-80 % slew of every stage of each arc, and the scaler works on these. The stages are the nets that switch on the sensitised path from the related pin to the output. They are found by a switch-level evaluation of the extracted netlist before and after the input edge, with the side inputs held, so the S arc of mux2_1 with A0 high and A1 low runs through the S inverter (a_505_21#) and with A0 low and A1 high it does not. `lastcorner characterize` stops with an error that names the net when a net floats or is joined to both supplies in that evaluation, when two switching gates turn on one path, or when the slowest side states of one table run through different stages.
 
+Only paths of P devices are followed to VPWR and only paths of N devices to VGND, because a device of the other type passes a level one threshold short of the rail. This decides the transmission gates of mux4_1, whose two devices are gated by S1 and by its inverse (a_1290_413#). A node behind such a gate that rises is reached through the P device and so through the S1 inverter, and one that falls is reached through the N device straight from S1. A net that reaches its rail only through a device of the other type stops the run with an error.
+
 Each stage also names its pull network, the devices that conduct from its net to the supply it moves to once the input has switched. One device is written by its name (`nfet_01v8`) and a series stack with its length (`nfet_01v8_x2` for the falling output of nand2_1, `pfet_01v8_hvt_x2` for the rising output of nor2_1). Where parallel branches conduct, as in the pull-up of a21o_1 when B1 falls with A1 and A2 low, the shortest branch through the switching gate is counted. A network that mixes two device models stops the run with an error.
 
 The stage tables run past the Liberty tables in input slew. `stage_index_1` holds `index_1` and three stage-only slews (5 ps, 1.75 ns and 2 ns), which are simulated at every load of the table and written to the stages file only. Level-2 time scaling reads a stage at its input ramp divided by its network's derating factor, which lies between about 0.8 and 1.45 at the target corners, so it needs the stages from 6.9 ps to 1.9 ns. Level 1 reads the rows of `index_1` only. A stages file without networks or `stage_index_1` was written by an older `lastcorner`, and the scaler refuses it with an error that names the file. You write it again with `lastcorner characterize`.
