@@ -34,8 +34,12 @@ include mk/map.mk
 
 binary: $(LASTCORNER)
 
+# OPT_LEVEL=0 compiles the crate at opt-level 0, in a quarter of the time, for a
+# binary that runs briefly, such as the build of a planted fault. The
+# dependencies keep opt-level 3.
+OPT_LEVEL ?=
 $(LASTCORNER): Cargo.toml $(shell find src decks -type f 2>/dev/null)
-	$(CARGO) build --release --locked
+	$(CARGO) build --release --locked $(if $(OPT_LEVEL),--config profile.release.package.lastcorner.opt-level=$(OPT_LEVEL))
 	touch $@
 
 # input pins of each cell, as make variables

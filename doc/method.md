@@ -28,9 +28,9 @@ The three scaling faults of the specification are patches under `tests/faults/`,
 | N parameters on a rising edge | `n_for_rise.patch` | `level2::network_of` gives a rising stage the N network of its stack length, so `pfet_01v8_hvt` becomes `nfet_01v8` and `pfet_01v8_hvt_x2` becomes `nfet_01v8_x2` | inv_1 A->Y cell_rise at tt_n40C_1v95 |
 | slope term dropped | `slope_term.patch` | `Law::edge_at` leaves g out of every stage delay | inv_1 A->Y cell_fall at tt_n40C_1v80 |
 
-A fault's build is `make rescale` for its cell and corner. It rebuilds the binary, fits the residual again on the fit runs already built and scales the level-2 fragment, so the fault meets the design as a rebuild would. The stages, thresholds and fit runs are read as they are and are no prerequisites, because their own rules depend on the binary and would characterise the cell again. The output goes under `build/VARIANT/rescaled/`, so the fragments of `make scaled` and the written libraries are not touched, and each command that runs is printed.
+A fault's build is `make rescale` for its cell and corner. It rebuilds the binary, fits the residual again on the fit runs already built and scales the level-2 fragment, so the fault meets the design as a rebuild would. `OPT_LEVEL=0` compiles the patched crate at opt-level 0. In the faults check on the CI tree of commit b2f8938, two faults side by side on two cores, that took 33 s to 35 s a fault against 2 min 49 s to 2 min 53 s at opt-level 3, and the refitted residual, the rescaled fragment and the gate's report were the same as with opt-level 3. The stages, thresholds and fit runs are read as they are and are no prerequisites, because their own rules depend on the binary and would characterise the cell again. The output goes under `build/VARIANT/rescaled/`, so the fragments of `make scaled` and the written libraries are not touched, and each command that runs is printed.
 
-    make VARIANT=sample rescale RESCALE_CELLS=inv_1 RESCALE_CORNERS=tt_n40C_1v95
+    make VARIANT=sample OPT_LEVEL=0 rescale RESCALE_CELLS=inv_1 RESCALE_CORNERS=tt_n40C_1v95
 
 A fault's command runs the same `make rescale` and then `lastcorner gate` strictly on the named arc, table and corner of the rescaled fragment, and the fault is caught when the gate prints "scale gate failed". The command rescales first because the sign-off also runs it alone in a clean copy, where it must pass and where no rescaled fragment exists yet. The options `--cell`, `--arc`, `--table` and `--corner` of each command name the arc that must not stand in `signoff/pending`, and `make scale-check` fails when one does. The slope-term fault names tt_n40C_1v80 and not tt_n40C_1v60, where the hand-worked test below works its entry, because the audit leaves inv_1 out at tt_n40C_1v60 (rise_transition 1.68 times the bound).
 
