@@ -108,10 +108,13 @@ fn audit_entry_agrees_with_a_second_run() {
         .spawn()
         .expect("the lastcorner binary");
     eprintln!("run ngspice -b {DECK}");
+    // Cap OpenMP at one thread, because ngspice takes its thread count from
+    // num_threads (2 by default) and not from OMP_NUM_THREADS.
     let batch = Command::new("ngspice")
         .arg("-b")
         .arg(root.join(DECK))
         .env("OMP_NUM_THREADS", "1")
+        .env("OMP_THREAD_LIMIT", "1")
         .stdout(Stdio::piped())
         .stderr(Stdio::piped())
         .spawn()

@@ -37,8 +37,15 @@ Xdut A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1
         netlist.display()
     );
     std::fs::write(dir.join("inv_1.sp"), deck).unwrap();
-    let run =
-        Command::new("ngspice").current_dir(dir).env("OMP_NUM_THREADS", "1").args(["-b", "inv_1.sp"]).output().unwrap();
+    // Cap OpenMP at one thread, because ngspice takes its thread count from
+    // num_threads (2 by default) and not from OMP_NUM_THREADS.
+    let run = Command::new("ngspice")
+        .current_dir(dir)
+        .env("OMP_NUM_THREADS", "1")
+        .env("OMP_THREAD_LIMIT", "1")
+        .args(["-b", "inv_1.sp"])
+        .output()
+        .unwrap();
     let text = String::from_utf8_lossy(&run.stdout).to_string();
     let measure = |name: &str| {
         text.lines()

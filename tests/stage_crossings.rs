@@ -110,10 +110,13 @@ fn stage_delays_agree_with_a_second_run() {
 
     // run the deck in a plain ngspice process
     eprintln!("run ngspice -b {DECK}");
+    // Cap OpenMP at one thread, because ngspice takes its thread count from
+    // num_threads (2 by default) and not from OMP_NUM_THREADS.
     let output = Command::new("ngspice")
         .arg("-b")
         .arg(root.join(DECK))
         .env("OMP_NUM_THREADS", "1")
+        .env("OMP_THREAD_LIMIT", "1")
         .output()
         .expect("ngspice must be on the PATH");
     let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);

@@ -109,10 +109,13 @@ fn batch(decks: &[String], names: &[&str]) -> BTreeMap<String, BTreeMap<String, 
         .iter()
         .map(|deck| {
             eprintln!("run ngspice -b {CASES}/{deck}");
+            // Cap OpenMP at one thread, because ngspice takes its thread count from
+            // num_threads (2 by default) and not from OMP_NUM_THREADS.
             let child = Command::new("ngspice")
                 .arg("-b")
                 .arg(root().join(CASES).join(deck))
                 .env("OMP_NUM_THREADS", "1")
+                .env("OMP_THREAD_LIMIT", "1")
                 .stdout(std::process::Stdio::piped())
                 .stderr(std::process::Stdio::piped())
                 .spawn()
