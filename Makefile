@@ -105,9 +105,4 @@ clean-variant:
 	rm -rf $(BUILD)
 
 # the project's tests
-.PHONY: test
-test:
-	$(CARGO) test --release --locked
-	bash tests/extract_check.sh
-	bash tests/ci_jobs.sh
-	bash tests/map_check.sh
+include mk/test.mk

@@ -15,8 +15,10 @@ bash .ci/run
 Run the tests:
 
 ```
-make test
+make -j2 test
 ```
+
+`make test` builds every test program once and then runs each program as a job of its own, the longest first, so `-j` sets how many run side by side. Each program's output is shown when it ends and kept in `target/release/test-runs/`. The unit tests of the library are compiled at opt-level 0, which is four times quicker to compile than the release build's opt-level 3.
 
 Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libngspice, OpenSTA, Yosys, `signoff`) and `$PDK_ROOT` holding sky130A. `.ci/run` installs the few Debian packages it uses and works with an empty `HOME`, with Cargo's files kept in `.cargo-home` inside the clone.
 
