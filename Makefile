@@ -48,7 +48,10 @@ $(BUILD)/pins.mk: $(LASTCORNER) mk/cells.mk
 	$(LASTCORNER) pins --kit-lib $(KIT_LIB) $(addprefix $(PREFIX),$(CHAR_CELLS)) > $@.partial
 	mv $@.partial $@
 
-ifeq ($(filter test clean-variant binary roundtrip roundtrip-ci roundtrip-check bench-liberty model model-reports map,$(MAKECMDGOALS)),)
+# Goals that need no pins, so that they build no binary first. Any other goal
+# given with them reads the pins.
+NO_PINS_GOALS := test clean-variant binary roundtrip roundtrip-ci roundtrip-check bench-liberty model model-reports map
+ifneq ($(if $(MAKECMDGOALS),$(filter-out $(NO_PINS_GOALS),$(MAKECMDGOALS)),all),)
 include $(BUILD)/pins.mk
 endif
 
