@@ -34,8 +34,12 @@ include mk/map.mk
 
 binary: $(LASTCORNER)
 
+# OPT_LEVEL=0 compiles the crate at opt-level 0, in a quarter of the time, for a
+# binary that runs briefly, such as the build of a planted fault. The
+# dependencies keep opt-level 3.
+OPT_LEVEL ?=
 $(LASTCORNER): Cargo.toml $(shell find src decks -type f 2>/dev/null)
-	$(CARGO) build --release --locked
+	$(CARGO) build --release --locked $(if $(OPT_LEVEL),--config profile.release.package.lastcorner.opt-level=$(OPT_LEVEL))
 	touch $@
 
 # input pins of each cell, as make variables
@@ -44,7 +48,10 @@ $(BUILD)/pins.mk: $(LASTCORNER) mk/cells.mk
 	$(LASTCORNER) pins --kit-lib $(KIT_LIB) $(addprefix $(PREFIX),$(CHAR_CELLS)) > $@.partial
 	mv $@.partial $@
 
-ifeq ($(filter test clean-variant binary roundtrip roundtrip-ci roundtrip-check bench-liberty model model-reports map,$(MAKECMDGOALS)),)
+# Goals that need no pins, so that they build no binary first. Any other goal
+# given with them reads the pins.
+NO_PINS_GOALS := test clean-variant binary roundtrip roundtrip-ci roundtrip-check bench-liberty model model-reports map
+ifneq ($(if $(MAKECMDGOALS),$(filter-out $(NO_PINS_GOALS),$(MAKECMDGOALS)),all),)
 include $(BUILD)/pins.mk
 endif
 
@@ -102,9 +109,4 @@ clean-variant:
 	rm -rf $(BUILD)
 
 # the project's tests
-.PHONY: test
-test:
-	$(CARGO) test --release --locked
-	bash tests/extract_check.sh
-	bash tests/ci_jobs.sh
-	bash tests/map_check.sh
+include mk/test.mk
