@@ -269,12 +269,14 @@ pub struct ArcRun<'a> {
     arc: &'a Arc,
     /// Stage chain of each side state for a rising and a falling input
     chains: Vec<[Vec<Stage>; 2]>,
-    load_pin: String,
-    other_loads: Vec<(String, f64)>,
+    outputs: Vec<String>,
 }
 
 impl<'a> ArcRun<'a> {
-    /// Chains of every side state, with the other outputs at the smallest load
+    /// Chains of every side state. Every output of the cell takes the load of the entry, as the
+    /// sign-off loads them. With the other output at 0.5 fF, the SUM arcs of fa_2 through its carry
+    /// node ran up to 3.4 % slower than with both outputs loaded (10 ps and 69 fF), because the
+    /// carry output's own edge couples back into that node.
     pub fn new(bench: &'a mut Bench, arc: &'a Arc, subckt: &Subckt, outputs: &[String]) -> Result<ArcRun<'a>, String> {
         let mut chains = Vec::new();
         for state in &arc.side_states {
@@ -282,8 +284,10 @@ impl<'a> ArcRun<'a> {
             let fall = subckt.stages(&arc.related_pin, &arc.output, &state.values, Edge::Fall)?;
             chains.push([rise, fall]);
         }
-        let other_loads = outputs.iter().filter(|o| **o != arc.output).map(|o| (o.clone(), FIRST_LOAD)).collect();
-        Ok(ArcRun { bench, arc, chains, load_pin: arc.output.clone(), other_loads })
+        if !outputs.contains(&arc.output) {
+            return Err(format!("{}: the arc's output {} is not among the outputs {}", arc.related_pin, arc.output, outputs.join(", ")));
+        }
+        Ok(ArcRun { bench, arc, chains, outputs: outputs.to_vec() })
     }
 
     fn chain(&self, state: usize, edge: Edge) -> &[Stage] {
@@ -294,8 +298,7 @@ impl<'a> ArcRun<'a> {
     }
 
     fn stimulus(&self, state: usize, edge: Edge, slew: f64, load: f64) -> Stimulus {
-        let mut loads = self.other_loads.clone();
-        loads.push((self.load_pin.clone(), load));
+        let loads = self.outputs.iter().map(|output| (output.clone(), load)).collect();
         Stimulus {
             pin: self.arc.related_pin.clone(),
             edge,
@@ -737,6 +740,51 @@ mod tests {
 
     fn networks(names: &[&str]) -> Vec<String> {
         names.iter().map(|n| n.to_string()).collect()
+    }
+
+    /// A bench on the extracted fa_2 of the fixtures, which never starts ngspice here
+    fn full_adder_bench(cache: &Path) -> Bench {
+        let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/stages/sky130_fd_sc_hd__fa_2.spice");
+        let subckt = Subckt::read(&netlist, "sky130_fd_sc_hd__fa_2").unwrap();
+        let corner = Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let thresholds =
+            Thresholds { input: 0.5, output: 0.5, slew_low: 0.2, slew_high: 0.8, derate: 1.0, ramp_per_slew: 1.0 / 0.6 };
+        let inputs: Vec<String> = ["A", "B", "CIN"].iter().map(|p| p.to_string()).collect();
+        let outputs: Vec<String> = ["COUT", "SUM"].iter().map(|p| p.to_string()).collect();
+        let cache = Cache::open(cache).unwrap();
+        Bench::new("sky130_fd_sc_hd__fa_2", &netlist, &subckt.ports, &inputs, &outputs, &corner, &thresholds, cache).unwrap()
+    }
+
+    #[test]
+    fn every_output_takes_the_load_of_the_entry() {
+        eprintln!("the SUM and COUT arcs of fa_2 load both outputs alike");
+        let cache = std::env::temp_dir().join(format!("lastcorner-loads-{}", std::process::id()));
+        let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/stages/sky130_fd_sc_hd__fa_2.spice");
+        let subckt = Subckt::read(&netlist, "sky130_fd_sc_hd__fa_2").unwrap();
+        let function = |text: &str| Function::parse(text).unwrap();
+        let sum = arcs::combinational_arcs("SUM", &function("(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"));
+        let carry = arcs::combinational_arcs("COUT", &function("(A&B) | (A&CIN) | (B&CIN)"));
+        let outputs: Vec<String> = ["COUT", "SUM"].iter().map(|p| p.to_string()).collect();
+
+        // both orders of the outputs and both outputs as the arc's own
+        for order in [outputs.clone(), outputs.iter().rev().cloned().collect()] {
+            for arc in [&sum[2], &carry[2]] {
+                let mut bench = full_adder_bench(&cache);
+                let run = ArcRun::new(&mut bench, arc, &subckt, &order).unwrap();
+                let stimulus = run.stimulus(0, Edge::Rise, 0.01, 0.0691);
+                eprintln!("  {} -> {} with outputs {order:?}: {:?}", arc.related_pin, arc.output, stimulus.loads);
+                assert_eq!(stimulus.loads.len(), 2);
+                assert!(stimulus.loads.iter().all(|(_, load)| *load == 0.0691), "{:?}", stimulus.loads);
+            }
+        }
+
+        // an arc whose output the bench does not drive
+        let mut bench = full_adder_bench(&cache);
+        let only_carry = vec!["COUT".to_string()];
+        let error = ArcRun::new(&mut bench, &sum[2], &subckt, &only_carry).err().unwrap();
+        eprintln!("  {error}");
+        assert!(error.contains("output SUM is not among the outputs COUT"), "{error}");
+        let _ = std::fs::remove_dir_all(&cache);
     }
 
     #[test]

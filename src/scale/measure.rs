@@ -4,7 +4,7 @@ use std::path::Path;
 
 use crate::characterize::arcs::{self, Sense};
 use crate::characterize::bench::{Bench, Stimulus};
-use crate::characterize::cell::{CellView, FIRST_LOAD, TABLES};
+use crate::characterize::cell::{CellView, TABLES};
 use crate::characterize::header::{Corner, KitHeader};
 use crate::characterize::netlist::Subckt;
 use crate::liberty::{Group, Table};
@@ -188,14 +188,12 @@ pub fn simulate(
                     Table::from_group(group, file).map_err(|e| e.to_string())
                 })
                 .collect::<Result<_, _>>()?;
-            let mut loads: Vec<(String, f64)> =
-                outputs.iter().filter(|o| **o != output).map(|o| (o.clone(), FIRST_LOAD)).collect();
-            loads.push((output.clone(), 0.0));
             let name = format!("{related} -> {output} ({sense})");
 
+            // load every output alike, as the characteriser does
             for (i, j) in points(tables[0].index_1.len(), tables[0].index_2.len()) {
                 let (slew, load) = (tables[0].index_1[i], tables[0].index_2[j]);
-                loads.last_mut().expect("output load pushed").1 = load;
+                let loads: Vec<(String, f64)> = outputs.iter().map(|o| (o.clone(), load)).collect();
 
                 // run both edges of every side state
                 let mut candidates = vec![Vec::new(); TABLES.len()];

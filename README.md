@@ -46,6 +46,8 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 
 `CELL.stages.toml` holds the delay and 20-80 % slew of every stage of each arc, and the scaler works on these. The stages are the nets that switch on the sensitised path from the related pin to the output. They are found by a switch-level evaluation of the extracted netlist before and after the input edge, with the side inputs held, so the S arc of mux2_1 with A0 high and A1 low runs through the S inverter (a_505_21#) and with A0 low and A1 high it does not. `lastcorner characterize` stops with an error that names the net when a net floats or is joined to both supplies in that evaluation, when two switching gates turn on one path, or when the slowest side states of one table run through different stages.
 
+A cell with two outputs, such as fa_2, is simulated with the load of the table entry on both outputs, as the sign-off loads them. The fit runs, the audit and the gate use the same bench. With the other output held at 0.5 fF, the SUM arcs of fa_2 through its carry node ran up to 3.4 % slower (782 ps against 756 ps at 10 ps and 69 fF), because the carry output's own edge couples back into that node.
+
 Only paths of P devices are followed to VPWR and only paths of N devices to VGND, because a device of the other type passes a level one threshold short of the rail. This decides the transmission gates of mux4_1, whose two devices are gated by S1 and by its inverse (a_1290_413#). A node behind such a gate that rises is reached through the P device and so through the S1 inverter, and one that falls is reached through the N device straight from S1. A net that reaches its rail only through a device of the other type stops the run with an error.
 
 Each stage also names its pull network, the devices that conduct from its net to the supply it moves to once the input has switched. One device is written by its name (`nfet_01v8`) and a series stack with its length (`nfet_01v8_x2` for the falling output of nand2_1, `pfet_01v8_hvt_x2` for the rising output of nor2_1). Where parallel branches conduct, as in the pull-up of a21o_1 when B1 falls with A1 and A2 low, the shortest branch through the switching gate is counted. A network that mixes two device models stops the run with an error.
