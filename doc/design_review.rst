@@ -109,8 +109,11 @@ Findings
      - ``signoff validate`` on both configurations. ``signoff run --only
        liberty`` on both with mux4_1 built.
      - Built. CI runs the whole sign-off of the sample and ``signoff
-       validate`` on the full configuration. The ``--only liberty`` run with
-       mux4_1 is not built yet.
+       validate`` on the full configuration. With mux4_1 built, the full
+       configuration's ``--only logic,liberty,arcs,reference`` run passes
+       every item at tt_025C_1v80 and fails on the nine scaled libraries,
+       which are not built yet, so the calibration corner was judged from a
+       copy whose scaled corners have no ``lib`` (``doc/results.md``).
    * - 6
      - The flip-flop is characterised in one job.
      - high

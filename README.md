@@ -2,7 +2,7 @@
 
 lastcorner writes Liberty timing for sky130_fd_sc_hd cells at the supply and temperature corners that an automotive team signs off at. You characterise each cell once at tt_025C_1v80 with ngspice on its Magic extraction. lastcorner then fits the temperature and supply model of *Temperature Dependence in Low Power CMOS UDSM Process* to the N and P devices and scales every delay and slew table stage by stage to the other corners. The libraries are read by OpenSTA and Yosys and are checked against fresh ngspice runs at every corner.
 
-The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1, and so are the nine scaled corners of the same cells. `make scale-audit` judges every entry of every scaled table against ngspice, and `make scale` writes an arc at a corner only where all of its entries hold 5 % or 2 ps. In the audit of commit 2ff6370 that is 86 of the 117 arc and corner pairs (`reports/scale-audit.md`). The device fits are built, with the two-device pull networks of nand2_1, nor2_1, a21o_1 and mux2_1 fitted as devices of their own, and `reports/devices.md` gives them. `doc/device-fits.md` describes the stacks. `signoff/pending` lists every arc and cell that is left out at a corner, with its measured error, and everything not built yet.
+The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1, and so are the nine scaled corners of the same cells. The full variant (`make VARIANT=full library`) adds o2bb2ai_2, mux4_1, fa_2 and clkbuf_8 at the calibration corner, whose scaled corners are not written yet. `make scale-audit` judges every entry of every scaled table against ngspice, and `make scale` writes an arc at a corner only where all of its entries hold 5 % or 2 ps. In the audit of commit 2ff6370 that is 86 of the 117 arc and corner pairs (`reports/scale-audit.md`). The device fits are built, with the two-device pull networks of nand2_1, nor2_1, a21o_1 and mux2_1 fitted as devices of their own, and `reports/devices.md` gives them. `doc/device-fits.md` describes the stacks. `signoff/pending` lists every arc and cell that is left out at a corner, with its measured error, and everything not built yet.
 
 ## On a fresh machine
 

@@ -19,6 +19,40 @@ These figures come from the CI run of commit 3f08901. The error is the table aga
 
 The sign-off's kit median at tt_025C_1v80 (`kit_median_error_tt_025C_1v80_extracted_pct`) was 9.58 % in the CI run of commit 3f08901, against the bound of 10 %. In the CI run of commit 994001b, with the grids of up to 24 points an axis, the arcs check again passed 116 of 116 items and the kit median was 9.46 %. It is the median over the delay and slew entries of the written cells against the kit's own tables, and it lies just inside the bound. A sign-off run of the kit's own inv_1 tables against the same extraction, made while this corner was built, found the kit's cell_rise 19 % to 23 % faster than ngspice, so a corner with more single-stage cells may miss the bound.
 
+## Named cells at the calibration corner
+
+`make VARIANT=full characterize` builds o2bb2ai_2, mux4_1, fa_2 and clkbuf_8 beside the six path cells. The kit's tt_025C_1v80 Liberty writes no `when` on the timing groups of these four cells, so each timing group holds the slowest of its side states. A pin that drives its output both ways has one group for each sense, as the kit has for S0 and S1 of mux4_1 and for A, B and CIN to SUM of fa_2. That gives 22 timing groups, as many as the kit writes for these cells.
+
+| job | grid | side states | points simulated | transients | wall (s) |
+|---|---|---|---|---|---|
+| o2bb2ai_2 A1_N | 10 by 10 | 3 | 181 | 1286 | 530 |
+| o2bb2ai_2 A2_N | 10 by 10 | 3 | 181 | 1286 | 530 |
+| o2bb2ai_2 B1 | 11 by 11 | 3 | 243 | 1676 | 636 |
+| o2bb2ai_2 B2 | 16 by 14 | 3 | 526 | 3428 | 1332 |
+| mux4_1 A0 | 10 by 10 | 8 | 181 | 3444 | 2241 |
+| mux4_1 A1 | 10 by 10 | 8 | 181 | 3444 | 2235 |
+| mux4_1 A2 | 10 by 10 | 8 | 181 | 3428 | 2245 |
+| mux4_1 A3 | 10 by 10 | 8 | 181 | 3428 | 2030 |
+| mux4_1 S0 | 10 by 10, both senses | 8 a sense | 362 | 6884 | 3809 |
+| mux4_1 S1 | 11 by 10, both senses | 8 a sense | 434 | 8003 | 3640 |
+| fa_2 A | COUT 12 by 10, SUM 10 by 10 a sense | 2 a group | 607 | 2673 | 1645 |
+| fa_2 B | COUT 11 by 10, SUM 10 by 10 a sense | 2 a group | 577 | 2557 | 1662 |
+| fa_2 CIN | COUT 12 by 10, SUM 10 by 10 a sense | 2 a group | 609 | 2681 | 1684 |
+| clkbuf_8 A | 11 by 10 | 1 | 217 | 504 | 192 |
+
+The jobs ran four at a time under `taskset -c 2-7`, on cores that other jobs shared, at commit 1060002 for fa_2 and at commit 49f136f for the others. clkbuf_8 was run once more from an empty cache of its own, which gave the same fragment byte for byte. Its largest load is 1.134 pF, against 0.14 pF to 0.28 pF for the other three cells. The whole `make VARIANT=full -j4 characterize` took 110 minutes of wall time and 360 minutes of processor time, with the six path cells answered by the cache. The four cells add up to 24,400 s of job time, so about 3.4 hours are expected on two cores.
+
+The sign-off judged the tt_025C_1v80 library of the full variant at commit 1060002. `signoff run signoff/lastcorner.toml --only logic,liberty,arcs,reference` passes every item at tt_025C_1v80 but fails, because the nine scaled libraries are not built and each of their items is an error that names the missing file, and the liberty check does not run at all. The corner was therefore judged with a copy of `signoff/lastcorner.toml` under `build/full/calibration/` whose nine scaled corners have no `lib`, which the sign-off takes as a corner left out (`liberty:CORNER/present`, a row of `signoff/pending`). That run ended SIGNOFF PARTIAL, with logic 11 of 11, arcs 306 of 306 and reference 1 of 1 items passed, and liberty open on the presence items of the nine scaled corners, ebufn_4 and sdfxbp_1.
+
+| cell | logic | liberty | arcs | largest delay or slew error | item |
+|---|---|---|---|---|---|
+| o2bb2ai_2 | 1 of 1 | 3 of 3 | 36 of 36 | -1.44 % | delay/B1-Y/fall/between |
+| mux4_1 | 1 of 1 | 3 of 3 | 70 of 70 | +2.58 % | delay/S0-X~neg/fall/between |
+| fa_2 | 2 of 2 | 3 of 3 | 75 of 75 | -1.22 % | slew/A-SUM~neg/fall/between |
+| clkbuf_8 | 1 of 1 | 3 of 3 | 9 of 9 | -0.29 % | slew/A-X/fall |
+
+The six path cells passed their 116 arcs items, with the largest error on inv_1 (delay/A-Y/fall/between, 7.45 ps against 7.71 ps, -3.37 % and inside the 2 ps floor). The error is the table against the slowest side state that the sign-off simulated. The kit median at tt_025C_1v80 (`kit_median_error_tt_025C_1v80_extracted_pct`) was 5.97 % over 17,824 entries of the ten cells, against 9.46 % for the six path cells alone, with a21o_1 still furthest at 11.2 %. The kit median at tt_100C_1v80 of the full variant is not measured, because its scaled libraries are not written yet.
+
 ## Scaled corners in the sign-off
 
 The sign-off of the sample reads the ten corner libraries of `make library` and `make scale`, with the arcs that the audit passed (see Level-2 scaling below). In the CI run of commit c155fe3 on 8 cores, OpenSTA read every library with no complaint and Yosys read every one, and the arcs check passed all 1,020 items. These are the delay, slew and capacitance items of every written arc, each delay and slew at one grid point and one point between grid points, as the sign-off's own ngspice runs on the extracted netlists.
