@@ -47,8 +47,11 @@ Findings
        and 0.5 fF and passes on the fits of ``make model`` (buf_1 +0.37 %
        against the kit's +4.79 %, inv_1 -8.35 % against -5.04 %, in a run of
        ``cargo test --release --test scale_sample`` at commit 02d9331). It
-       passes on the sign alone, by a thin margin. clkbuf_8 is not built, so
-       its cell_fall is not in the test. The sign-off items of buf_1 at the
+       passes on the sign alone, by a thin margin. clkbuf_8 cell_fall, scaled
+       the same way from the full variant's calibration stages, goes from
+       104.86 ps to 101.31 ps (-3.39 % against the kit's -4.21 %, in a run of
+       ``clkbuf_8_cell_fall_takes_the_kit_sign_when_hot`` at commit 5e5b617
+       with that test added). The sign-off items of buf_1 at the
        scaled corners are not built yet.
    * - 2
      - Equation 5 of the paper, worked with the device threshold, leaves a

@@ -1,4 +1,4 @@
-// Scaling of the sample's inv_1 and buf_1
+// Scaling of the sample's inv_1 and buf_1, and of clkbuf_8
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -49,18 +49,7 @@ fn job(cell: &str, corner: &str, out: &str) -> scale::Job {
 
 /// First cell_rise entry of a cell's only arc, scaled with the given fits
 fn first_cell_rise(cell: &str, devices: &Devices, target: &str) -> (f64, f64) {
-    let stages = StagesFile::read(&sample(cell, "stages.toml")).unwrap();
-    let scaler = Scaler {
-        devices,
-        calibration: Point::of(&corner("tt_025C_1v80")),
-        target: Point::of(&corner(target)),
-        ramp_per_slew: RAMP,
-        law: SlewLaw::Derate,
-    };
-    let scaled = scaler.scale(&stages, cell).unwrap();
-    let position = scaled[0].edges.iter().position(|e| e.output == "rise").unwrap();
-    let edge = &scaled[0].edges[position];
-    (edge.calibration_delay[0][0], edge.delay[0][0])
+    first_delay(cell, devices, target, "rise")
 }
 
 fn kit_first_cell_rise(corner: &str, cell: &str, output: &str) -> f64 {
@@ -98,6 +87,50 @@ fn buf_1_and_inv_1_cell_rise_move_apart_when_hot() {
     assert_eq!(changes[0].1, -changes[1].1, "the kit moves inv_1 and buf_1 apart");
     assert_eq!(changes[0].0, changes[0].1, "inv_1 cell_rise takes the kit's sign");
     assert_eq!(changes[1].0, changes[1].1, "buf_1 cell_rise takes the kit's sign");
+}
+
+/// First entry of a cell's only arc in the table of one output edge, scaled with the given fits
+fn first_delay(cell: &str, devices: &Devices, target: &str, output_edge: &str) -> (f64, f64) {
+    let stages = StagesFile::read(&sample(cell, "stages.toml")).unwrap();
+    let scaler = Scaler {
+        devices,
+        calibration: Point::of(&corner("tt_025C_1v80")),
+        target: Point::of(&corner(target)),
+        ramp_per_slew: RAMP,
+        law: SlewLaw::Derate,
+    };
+    let scaled = scaler.scale(&stages, cell).unwrap();
+    let position = scaled[0].edges.iter().position(|e| e.output == output_edge).unwrap();
+    let edge = &scaled[0].edges[position];
+    (edge.calibration_delay[0][0], edge.delay[0][0])
+}
+
+#[test]
+fn clkbuf_8_cell_fall_takes_the_kit_sign_when_hot() {
+    eprintln!("clkbuf_8 cell_fall at 10 ps and 0.5 fF from tt_025C_1v80 to tt_100C_1v80, against the kit's own tables");
+    let (calibration, scaled) = first_delay("clkbuf_8", &sample_devices(), "tt_100C_1v80", "fall");
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the process kits");
+    let kit_fall = |corner: &str| {
+        let path = PathBuf::from(&root).join(format!("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"));
+        let kit = liberty::parse_file(&path).unwrap();
+        let cell = kit.group("cell", "sky130_fd_sc_hd__clkbuf_8").unwrap();
+        let timing = cell.group("pin", "X").unwrap().groups("timing").next().unwrap();
+        let table = Table::from_group(timing.groups("cell_fall").next().unwrap(), "kit").unwrap();
+        assert_eq!((table.index_1[0], table.index_2[0]), (0.01, 0.0005), "the kit's first entry is 10 ps and 0.5 fF");
+        table.values[0][0]
+    };
+    let kit = kit_fall("tt_100C_1v80") / kit_fall("tt_025C_1v80");
+    eprintln!(
+        "  clkbuf_8: {:.3} ps to {:.3} ps ({:+.2} %), kit {:+.2} %",
+        calibration * 1e3,
+        scaled * 1e3,
+        (scaled / calibration - 1.0) * 100.0,
+        (kit - 1.0) * 100.0
+    );
+
+    // the output falls, but its first stage rises on the P device, which is faster when hot
+    assert!(kit < 1.0, "the kit's clkbuf_8 cell_fall is faster at 100 C");
+    assert!(scaled < calibration, "clkbuf_8 cell_fall takes the kit's sign");
 }
 
 #[test]
