@@ -47,8 +47,11 @@ Findings
        and 0.5 fF and passes on the fits of ``make model`` (buf_1 +0.37 %
        against the kit's +4.79 %, inv_1 -8.35 % against -5.04 %, in a run of
        ``cargo test --release --test scale_sample`` at commit 02d9331). It
-       passes on the sign alone, by a thin margin. clkbuf_8 is not built, so
-       its cell_fall is not in the test. The sign-off items of buf_1 at the
+       passes on the sign alone, by a thin margin. clkbuf_8 cell_fall, scaled
+       the same way from the full variant's calibration stages, goes from
+       104.86 ps to 101.31 ps (-3.39 % against the kit's -4.21 %, in a run of
+       ``clkbuf_8_cell_fall_takes_the_kit_sign_when_hot`` at commit 5e5b617
+       with that test added). The sign-off items of buf_1 at the
        scaled corners are not built yet.
    * - 2
      - Equation 5 of the paper, worked with the device threshold, leaves a
@@ -109,8 +112,11 @@ Findings
      - ``signoff validate`` on both configurations. ``signoff run --only
        liberty`` on both with mux4_1 built.
      - Built. CI runs the whole sign-off of the sample and ``signoff
-       validate`` on the full configuration. The ``--only liberty`` run with
-       mux4_1 is not built yet.
+       validate`` on the full configuration. With mux4_1 built, the full
+       configuration's ``--only logic,liberty,arcs,reference`` run passes
+       every item at tt_025C_1v80 and fails on the nine scaled libraries,
+       which are not built yet, so the calibration corner was judged from a
+       copy whose scaled corners have no ``lib`` (``doc/results.md``).
    * - 6
      - The flip-flop is characterised in one job.
      - high

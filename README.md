@@ -2,7 +2,7 @@
 
 lastcorner writes Liberty timing for sky130_fd_sc_hd cells at the supply and temperature corners that an automotive team signs off at. You characterise each cell once at tt_025C_1v80 with ngspice on its Magic extraction. lastcorner then fits the temperature and supply model of *Temperature Dependence in Low Power CMOS UDSM Process* to the N and P devices and scales every delay and slew table stage by stage to the other corners. The libraries are read by OpenSTA and Yosys and are checked against fresh ngspice runs at every corner.
 
-The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1, and so are the nine scaled corners of the same cells. `make scale-audit` judges every entry of every scaled table against ngspice, and `make scale` writes an arc at a corner only where all of its entries hold 5 % or 2 ps. In the audit of commit 2ff6370 that is 86 of the 117 arc and corner pairs (`reports/scale-audit.md`). The device fits are built, with the two-device pull networks of nand2_1, nor2_1, a21o_1 and mux2_1 fitted as devices of their own, and `reports/devices.md` gives them. `doc/device-fits.md` describes the stacks. `signoff/pending` lists every arc and cell that is left out at a corner, with its measured error, and everything not built yet.
+The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1, and so are the nine scaled corners of the same cells. The full variant (`make VARIANT=full library`) adds o2bb2ai_2, mux4_1, fa_2 and clkbuf_8 at the calibration corner, whose scaled corners are not written yet. `make scale-audit` judges every entry of every scaled table against ngspice, and `make scale` writes an arc at a corner only where all of its entries hold 5 % or 2 ps. In the audit of commit 2ff6370 that is 86 of the 117 arc and corner pairs (`reports/scale-audit.md`). The device fits are built, with the two-device pull networks of nand2_1, nor2_1, a21o_1 and mux2_1 fitted as devices of their own, and `reports/devices.md` gives them. `doc/device-fits.md` describes the stacks. `signoff/pending` lists every arc and cell that is left out at a corner, with its measured error, and everything not built yet.
 
 ## On a fresh machine
 
@@ -47,6 +47,8 @@ Both need the tools of the `chip` machine on the PATH (Magic, ngspice with libng
 | `make path` | `build/VARIANT/path/report.md`, the ten-cell timed path in OpenSTA against ngspice at -40, 25 and 125 C and each target supply, with its worst temperature |
 
 `CELL.stages.toml` holds the delay and 20-80 % slew of every stage of each arc, and the scaler works on these. The stages are the nets that switch on the sensitised path from the related pin to the output. They are found by a switch-level evaluation of the extracted netlist before and after the input edge, with the side inputs held, so the S arc of mux2_1 with A0 high and A1 low runs through the S inverter (a_505_21#) and with A0 low and A1 high it does not. `lastcorner characterize` stops with an error that names the net when a net floats or is joined to both supplies in that evaluation, when two switching gates turn on one path, or when the slowest side states of one table run through different stages.
+
+A cell with two outputs, such as fa_2, is simulated with the load of the table entry on both outputs, as the sign-off loads them. The fit runs, the audit and the gate use the same bench. With the other output held at 0.5 fF, the SUM arcs of fa_2 through its carry node ran up to 3.4 % slower (782 ps against 756 ps at 10 ps and 69 fF), because the carry output's own edge couples back into that node.
 
 Only paths of P devices are followed to VPWR and only paths of N devices to VGND, because a device of the other type passes a level one threshold short of the rail. This decides the transmission gates of mux4_1, whose two devices are gated by S1 and by its inverse (a_1290_413#). A node behind such a gate that rises is reached through the P device and so through the S1 inverter, and one that falls is reached through the N device straight from S1. A net that reaches its rail only through a device of the other type stops the run with an error.
 
