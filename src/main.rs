@@ -330,6 +330,9 @@ enum Command {
         /// Judge only this table, such as cell_rise
         #[arg(long)]
         table: Option<String>,
+        /// TOML file of [[row]] points that a written table once missed; the rows of this cell, pin and corners are judged too
+        #[arg(long)]
+        rows: Option<PathBuf>,
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
     },
@@ -820,7 +823,7 @@ fn run(cli: Cli) -> Result<ExitCode, String> {
             audit::write_part(&part, &job.out)?;
             println!("{}", audit::summary(&part));
         }
-        Command::Gate { cell, pin, corners, libs, outs, netlist, kit_lib, limits, arc, table, cache } => {
+        Command::Gate { cell, pin, corners, libs, outs, netlist, kit_lib, limits, arc, table, rows, cache } => {
             let mut inputs: Vec<&Path> = libs.iter().map(PathBuf::as_path).collect();
             inputs.extend([netlist.as_path(), kit_lib.as_path(), limits.as_path()]);
             let reports: Vec<&Path> = outs.iter().map(PathBuf::as_path).collect();
@@ -829,7 +832,11 @@ fn run(cli: Cli) -> Result<ExitCode, String> {
                 return Err(format!("{} is named twice as --out", outs[k].display()));
             }
             let targets = gate::Target::pair(corners, libs, outs)?;
-            let job = gate::Job { cell, pin, netlist, kit_lib, limits, targets, arc, table, cache };
+            let rows = match &rows {
+                Some(path) => gate::Row::read(path)?,
+                None => Vec::new(),
+            };
+            let job = gate::Job { cell, pin, netlist, kit_lib, limits, targets, arc, table, rows, cache };
             let mut failures = Vec::new();
             let reports = gate::run(&job)?;
             for (report, target) in reports.iter().zip(&job.targets) {

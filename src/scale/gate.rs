@@ -23,7 +23,62 @@ pub struct Job {
     pub arc: Option<String>,
     /// Only this table
     pub table: Option<String>,
+    /// Rows of fixed points, of which the job judges those of its cell, pin and corners
+    pub rows: Vec<Row>,
     pub cache: PathBuf,
+}
+
+/// A point that a written table once missed, judged by the gate beside its own points
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Row {
+    pub cell: String,
+    /// As A->Y or S->X(positive_unate)
+    pub arc: String,
+    pub corner: String,
+    pub table: String,
+    /// Input slew (ns) and load (pF), read from the table by interpolation
+    pub slew: f64,
+    pub load: f64,
+    /// What was found there, with the commit
+    pub found: String,
+    /// File and line, for messages
+    #[serde(skip)]
+    pub place: String,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RowsFile {
+    row: Vec<Row>,
+}
+
+impl Row {
+    /// Read a rows file, each row checked and named by its file and line
+    pub fn read(path: &Path) -> Result<Vec<Row>, String> {
+        let file = path.display().to_string();
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{file}: {e}"))?;
+        let parsed: RowsFile = toml::from_str(&text).map_err(|e| crate::scale::audit::report::toml_error(&file, &text, &e))?;
+        let lines: Vec<usize> =
+            text.lines().enumerate().filter(|(_, line)| line.trim() == "[[row]]").map(|(k, _)| k + 1).collect();
+        if lines.len() != parsed.row.len() {
+            return Err(format!("{file}: {} rows read from {} [[row]] headers", parsed.row.len(), lines.len()));
+        }
+        let mut rows = Vec::new();
+        for (mut row, line) in parsed.row.into_iter().zip(lines) {
+            row.place = format!("{file}:{line}");
+            ArcName::parse(&row.arc).map_err(|e| format!("{}: {e}", row.place))?;
+            if !TABLES.contains(&row.table.as_str()) {
+                return Err(format!("{}: table {} is none of {}", row.place, row.table, TABLES.join(", ")));
+            }
+            if !(row.slew.is_finite() && row.slew > 0.0 && row.load.is_finite() && row.load > 0.0) {
+                return Err(format!("{}: slew {} ns and load {} pF must be positive", row.place, row.slew, row.load));
+            }
+            Corner::from_name(&row.corner).map_err(|e| format!("{}: {e}", row.place))?;
+            rows.push(row);
+        }
+        Ok(rows)
+    }
 }
 
 /// One corner, the library judged there and the file of its report
@@ -117,6 +172,7 @@ pub enum Kind {
     Corner,
     Centre,
     NextToCorner,
+    Row,
 }
 
 impl Kind {
@@ -125,6 +181,7 @@ impl Kind {
             Kind::Corner => "grid corner",
             Kind::Centre => "centre",
             Kind::NextToCorner => "next to a grid corner",
+            Kind::Row => "row",
         }
     }
 }
@@ -308,6 +365,11 @@ pub struct PointResult {
 
 impl PointResult {
     pub fn judge(point: &GatePoint, comparison: &Comparison, limits: &Limits) -> Result<PointResult, String> {
+        let place = format!("slew {} and load {}", point.slew.describe(), point.load.describe());
+        PointResult::judge_at(point.kind, place, comparison, limits)
+    }
+
+    pub fn judge_at(kind: Kind, place: String, comparison: &Comparison, limits: &Limits) -> Result<PointResult, String> {
         let c = comparison;
         if !(c.scaled.is_finite() && c.simulated.is_finite()) {
             return Err(format!(
@@ -318,8 +380,8 @@ impl PointResult {
         Ok(PointResult {
             arc: c.arc.clone(),
             table: c.table.clone(),
-            kind: point.kind.name().into(),
-            place: format!("slew {} and load {}", point.slew.describe(), point.load.describe()),
+            kind: kind.name().into(),
+            place,
             slew: c.slew,
             load: c.load,
             scaled: c.scaled,
@@ -430,6 +492,22 @@ impl Report {
                 ));
             }
         }
+        for p in self.point.iter().filter(|p| p.kind == Kind::Row.name()) {
+            lines.push(format!(
+                "row {} {} {} at {}, {} ns and {} pF: {:.2} ps against {:.2} ps ({:+.2} %, {:.2} times the bound), {}",
+                p.place,
+                p.arc,
+                p.table,
+                self.corner,
+                p.slew,
+                p.load,
+                p.scaled * 1e3,
+                p.simulated * 1e3,
+                p.error_pct,
+                p.times_bound,
+                if p.holds { "holds" } else { "misses" }
+            ));
+        }
         for arc in &self.left_out {
             lines.push(format!("{} {arc} at {}: left out of {}, nothing to judge", self.cell, self.corner, self.library));
         }
@@ -525,7 +603,20 @@ pub fn run(job: &Job) -> Result<Vec<Report>, String> {
         let (written, left_out) = written_arcs(&library, &file, &job.cell, &arcs, &corner)?;
         let (written, left_out) = select(written, left_out, name.as_ref())
             .map_err(|missing| format!("scale gate: {file} holds no {missing} of {} at {}, so the arc asked for cannot be judged", job.cell, corner.name))?;
-        libraries.push((corner, file, written, left_out));
+
+        // rows of this cell, pin and corner, each on an arc that the library holds
+        let mut rows = Vec::new();
+        for row in job.rows.iter().filter(|r| r.cell == job.cell && r.corner == corner.name) {
+            let row_arc = ArcName::parse(&row.arc).map_err(|e| format!("{}: {e}", row.place))?;
+            if row_arc.related_pin != job.pin {
+                continue;
+            }
+            let k = written.iter().position(|w| row_arc.matches(&w.arc)).ok_or_else(|| {
+                format!("scale gate: {}: {file} holds no {} of {} at {}, so the row cannot be judged", row.place, row.arc, job.cell, corner.name)
+            })?;
+            rows.push((k, row.clone()));
+        }
+        libraries.push((corner, file, written, left_out, rows));
     }
 
     // open the extracted cell on the characteriser's bench
@@ -534,7 +625,7 @@ pub fn run(job: &Job) -> Result<Vec<Report>, String> {
 
     // judge each corner in turn on the moved bench
     let mut reports = Vec::new();
-    for (corner, file, written, left_out) in libraries {
+    for (corner, file, written, left_out, rows) in libraries {
         bench.set_corner(&corner)?;
         let (transients, cached) = (bench.transients, bench.cached);
         let mut results = Vec::new();
@@ -562,6 +653,27 @@ pub fn run(job: &Job) -> Result<Vec<Report>, String> {
                 }
             }
             eprintln!("{} {name} at {}: {}, {} transients run so far", job.cell, corner.name, count(points.len(), "point"), bench.transients);
+        }
+
+        // rows, read from the table by interpolation as OpenSTA reads it
+        for (k, row) in &rows {
+            let found = &written[*k];
+            let name = label(&found.arc);
+            let mut run = ArcRun::new(&mut bench, &found.arc, &subckt, &outputs)?;
+            let values = run.values(row.slew, row.load).map_err(|e| {
+                format!("scale gate: {}: {} {name} at {}, {} ns and {} pF: the run failed, so the row cannot be judged: {e}", row.place, job.cell, corner.name, row.slew, row.load)
+            })?;
+            let column = TABLES.iter().position(|t| *t == row.table).expect("a row's table is one of TABLES");
+            let comparison = Comparison {
+                arc: name.clone(),
+                table: row.table.clone(),
+                slew: row.slew,
+                load: row.load,
+                scaled: found.tables[column].lookup(row.slew, row.load),
+                simulated: values[column],
+            };
+            results.push(PointResult::judge_at(Kind::Row, format!("{} ({})", row.place, row.found), &comparison, &limits)?);
+            eprintln!("{} {name} at {}: {}, {} transients run so far", job.cell, corner.name, row.place, bench.transients);
         }
 
         let verdict = if written.is_empty() {
@@ -641,8 +753,57 @@ mod tests {
             targets: vec![Target { corner: "tt_n40C_1v60".into(), lib, out: Some(scratch.join("gate.toml")) }],
             arc: arc.map(str::to_string),
             table: None,
+            rows: Vec::new(),
             cache: scratch.join("cache"),
         }
+    }
+
+    const ROW: &str = "[[row]]\ncell = \"sky130_fd_sc_hd__inv_1\"\narc = \"A->Y\"\ncorner = \"tt_n40C_1v60\"\ntable = \"cell_fall\"\nslew = 0.62\nload = 0.006\nfound = \"a case\"\n";
+
+    #[test]
+    fn rows_read_with_their_lines() {
+        eprintln!("a rows file reads, each row named by its line, and a bad row fails with its line");
+        let rows = Row::read(&write_case("rows.toml", &format!("# cases\n\n{ROW}\n{}", ROW.replace("0.62", "0.3")))).unwrap();
+        assert_eq!(rows.len(), 2);
+        assert!(rows[0].place.ends_with("rows.toml:3") && rows[1].place.ends_with("rows.toml:12"), "{:?}", rows);
+        assert_eq!((rows[1].slew, rows[1].load), (0.3, 0.006));
+
+        let second = |row: String| format!("{ROW}\n{row}");
+        let cases = [
+            ("table", second(ROW.replace("cell_fall", "cell_fall_3d")), "rows.toml:10: table cell_fall_3d is none of"),
+            ("slew", second(ROW.replace("0.62", "-0.62")), "rows.toml:10: slew -0.62 ns"),
+            ("load", second(ROW.replace("0.006", "0")), "rows.toml:10: slew 0.62 ns and load 0 pF"),
+            ("arc", second(ROW.replace("A->Y", "A-Y")), "rows.toml:10: --arc \"A-Y\""),
+            ("corner", second(ROW.replace("tt_n40C_1v60", "nokit_025C_1v80")), "rows.toml:10:"),
+            ("garbled", second(ROW.replace("slew = 0.62", "slew = 0.6x2")), "rows.toml:15"),
+            ("unknown key", second(ROW.replace("found", "seen")), "unknown field"),
+            ("missing key", second(ROW.replace("found = \"a case\"\n", "")), "missing field"),
+        ];
+        for (what, text, expected) in cases {
+            let error = Row::read(&write_case("rows.toml", &text)).unwrap_err();
+            eprintln!("  {what}: {error}");
+            assert!(error.contains(expected), "{what}: {error}");
+        }
+        let error = Row::read(&Path::new(CASES).join("gate/missing.toml")).unwrap_err();
+        assert!(error.contains("missing.toml"), "{error}");
+    }
+
+    #[test]
+    fn a_row_on_a_left_out_arc_fails_before_any_run() {
+        eprintln!("a row whose arc the library leaves out at its corner cannot be judged, and stops the gate");
+        let netlist = "tests/fixtures/stages/sky130_fd_sc_hd__inv_1.spice";
+        let left_out = write_case("row_left_out.lib", &corners_case().replace(INV, "sky130_fd_sc_hd__buf_1"));
+        let mut job = job(left_out, netlist, None);
+        job.cache = std::env::temp_dir().join(format!("lastcorner-gate-row-{}", std::process::id()));
+        job.rows = Row::read(&write_case("rows.toml", ROW)).unwrap();
+        let error = run(&job).map(|_| ()).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("rows.toml:1") && error.contains("holds no A->Y") && error.contains("the row cannot be judged"), "{error}");
+        assert!(!job.cache.exists(), "no bench was opened");
+
+        // a row of another corner or pin is left to the job that judges it
+        job.rows[0].corner = "tt_n40C_1v95".into();
+        assert_eq!(run(&job).unwrap()[0].verdict, "nothing to judge");
     }
 
     fn write_case(name: &str, text: &str) -> PathBuf {
