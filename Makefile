@@ -61,15 +61,21 @@ include mk/rescale.mk
 include mk/worst.mk
 include mk/path.mk
 
+# index points that the audit added to a cell's arcs
+INDEX_POINTS_DIR := config/index_points
+index_points = $(wildcard $(INDEX_POINTS_DIR)/$(PREFIX)$(1).toml)
+
 # one job per cell and related pin, each in its own run folder
 define part_rule
-$(CAL_DIR)/parts/$(PREFIX)$(1)/$(2).lib: $(BUILD)/extract/$(PREFIX)$(1).spice $(LASTCORNER) signoff/lastcorner.limits.toml
+$(CAL_DIR)/parts/$(PREFIX)$(1)/$(2).lib: $(BUILD)/extract/$(PREFIX)$(1).spice $(LASTCORNER) signoff/lastcorner.limits.toml \
+		$(call index_points,$(1))
 	@mkdir -p $(BUILD)/run/$(1)/$(2) $$(@D)
 	@echo "characterize $(1) $(2)"
 	@start=$$$$(date +%s); \
 	cd $(BUILD)/run/$(1)/$(2) && $(CURDIR)/$(LASTCORNER) characterize --cell $(PREFIX)$(1) --pin $(2) \
 		--netlist $(CURDIR)/$(BUILD)/extract/$(PREFIX)$(1).spice --kit-lib $(KIT_LIB) --lef $(KIT_LEF) \
 		--limits $(CURDIR)/signoff/lastcorner.limits.toml --corner $(CALIBRATION) --cache $(CURDIR)/build/cache \
+		$(addprefix --index-points $(CURDIR)/,$(call index_points,$(1))) \
 		--out $(CURDIR)/$(CAL_DIR)/parts/$(PREFIX)$(1)/$(2) > report.txt 2> characterize.log \
 		|| { tail -20 characterize.log; exit 1; }; \
 	sed 's/^/  $(1) $(2): /' report.txt; \

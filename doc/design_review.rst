@@ -702,3 +702,11 @@ none of them eases a bound.
      - ``src/scale/audit/fingerprint.rs`` tests, and ``write-corner`` on the
        fragments of the 6-job run against the committed verdicts.
      - Built.
+   * - R13
+     - Written tables missed between index points.
+     - high
+     - mux2_1 A1 fall_transition at tt_n40C_1v80, 620 ps and 6.15 fF: +5.59 %.
+     - The audit judges middles and centres at target corners, and adds
+       index points.
+     - ``tests/cases/gate/rows.toml``; the verdicts.
+     - Built.

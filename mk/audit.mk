@@ -74,4 +74,5 @@ scale-audit: $(SCALE_AUDIT_PARTS) $(LASTCORNER)
 	git diff --quiet HEAD -- src decks mk Makefile signoff Cargo.toml Cargo.lock \
 		|| commit="$$commit with uncommitted changes"; \
 	$(LASTCORNER) audit-report --out-verdicts $(SCALE_AUDIT_VERDICTS) --out-report $(SCALE_AUDIT_REPORT) \
-		--limits $(SCALE_LIMITS) --command '$(SCALE_AUDIT_COMMAND)' --commit "$$commit" $(SCALE_AUDIT_PARTS)
+		--limits $(SCALE_LIMITS) --command '$(SCALE_AUDIT_COMMAND)' --commit "$$commit" \
+		--index-points $(INDEX_POINTS_DIR) $(SCALE_AUDIT_PARTS)

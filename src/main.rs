@@ -46,6 +46,9 @@ enum Command {
         /// Output path without extension: OUT.lib and OUT.stages.toml are written
         #[arg(long)]
         out: PathBuf,
+        /// Index points of the cell that the audit added (config/index_points/CELL.toml)
+        #[arg(long)]
+        index_points: Option<PathBuf>,
     },
     /// Join the part fragments of one cell, checking that every arc is there
     Join {
@@ -353,6 +356,12 @@ enum Command {
         /// Commit of the tree that made the parts
         #[arg(long)]
         commit: String,
+        /// Folder of the cells' index point files, to which the points that the written level needs between entries are added
+        #[arg(long)]
+        index_points: Option<PathBuf>,
+        /// Level whose tables are written
+        #[arg(long, default_value = "2")]
+        written_level: String,
     },
     /// Write the library of one corner from level-2 fragments, keeping each arc whose audit verdict passed
     WriteCorner {
@@ -657,13 +666,12 @@ enum LibCommand {
 
 fn run(cli: Cli) -> Result<ExitCode, String> {
     match cli.command {
-        Command::Characterize { cell, pin, netlist, kit_lib, lef, limits, corner, cache, out } => {
-            refuse_overwrite(
-                &[&out.with_extension("lib"), &out.with_extension("stages.toml")],
-                &[&netlist, &kit_lib, &lef, &limits],
-            )?;
+        Command::Characterize { cell, pin, netlist, kit_lib, lef, limits, corner, cache, out, index_points } => {
+            let mut inputs = vec![netlist.as_path(), kit_lib.as_path(), lef.as_path(), limits.as_path()];
+            inputs.extend(index_points.as_deref());
+            refuse_overwrite(&[&out.with_extension("lib"), &out.with_extension("stages.toml")], &inputs)?;
             let corner = Corner::from_limits(&limits, &corner)?;
-            let job = cell::Job { cell, pin, netlist, kit_lib, lef, corner, cache, out };
+            let job = cell::Job { cell, pin, netlist, kit_lib, lef, corner, cache, out, index_points };
             let report = cell::run(&job)?;
             println!("{report}");
         }
@@ -858,7 +866,7 @@ fn run(cli: Cli) -> Result<ExitCode, String> {
                 return Err(failures.join("\n"));
             }
         }
-        Command::AuditReport { parts, out_verdicts, out_report, limits, command, commit } => {
+        Command::AuditReport { parts, out_verdicts, out_report, limits, command, commit, index_points, written_level } => {
             let mut inputs: Vec<&Path> = parts.iter().map(PathBuf::as_path).collect();
             inputs.push(&limits);
             refuse_overwrite(&[&out_verdicts, &out_report], &inputs)?;
@@ -866,7 +874,8 @@ fn run(cli: Cli) -> Result<ExitCode, String> {
                 return Err("--commit is empty".to_string());
             }
             let targets = Corner::names_in(&limits)?;
-            let run = audit::report::Run { command, commit, targets, verdicts: out_verdicts.display().to_string() };
+            let index_points = index_points.map(|folder| (folder, written_level));
+            let run = audit::report::Run { command, commit, targets, verdicts: out_verdicts.display().to_string(), index_points };
             println!("{}", audit::report::run(&parts, &run, &out_verdicts, &out_report)?);
         }
         Command::WriteCorner { corner, limits, verdicts, out, fragments } => {

@@ -9,6 +9,7 @@ use crate::characterize::arcs::{self, Arc, Sense};
 use crate::characterize::bench::{Bench, NodeEdge, Stimulus, Transient};
 use crate::characterize::function::Function;
 use crate::characterize::grid::{self, TOLERANCE};
+use crate::characterize::index_points::{self, PointsFile};
 use crate::characterize::header::{self, attr, group, num, text, Corner, KitHeader, Thresholds, MAX_TRANSITION};
 use crate::characterize::netlist::{Stage, Subckt};
 use crate::liberty::{self, quote, unquote, Group, Item, Table};
@@ -130,6 +131,11 @@ pub struct ArcStages {
     /// Input slews of the stage rows: index_1 and the stage-only slews beyond it
     pub stage_index_1: Vec<f64>,
     pub index_2: Vec<f64>,
+    /// Index points that the audit added, which the fit runs place no point by
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub added_index_1: Vec<f64>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub added_index_2: Vec<f64>,
     /// Middles that still miss the interpolation bound with an axis full
     #[serde(default)]
     pub interpolation_misses: Vec<String>,
@@ -149,6 +155,12 @@ pub struct SideStages {
 }
 
 impl ArcStages {
+    /// The index without the points that the audit added, on which the fit runs are placed
+    pub fn fit_index(&self) -> (Vec<f64>, Vec<f64>) {
+        let keep = |index: &[f64], added: &[f64]| -> Vec<f64> { index.iter().copied().filter(|p| !added.contains(p)).collect() };
+        (keep(&self.index_1, &self.added_index_1), keep(&self.index_2, &self.added_index_2))
+    }
+
     /// Positions of the written table's slews among the stage rows
     pub fn table_rows(&self) -> Result<Vec<usize>, String> {
         if let Some(k) = self.stage_index_1.windows(2).position(|w| !(w[1] > w[0])) {
@@ -247,6 +259,8 @@ pub struct Job {
     pub cache: PathBuf,
     /// Part library and stages file are written as OUT.lib and OUT.stages.toml
     pub out: PathBuf,
+    /// Index points that the audit added to the cell's arcs
+    pub index_points: Option<PathBuf>,
 }
 
 /// Entry-wise slowest of several side states' transients
@@ -438,6 +452,21 @@ pub fn run(job: &Job) -> Result<String, String> {
     let (subckt, outputs, mut bench) =
         open_bench(&job.cell, &job.netlist, &view, &job.corner, &kit_header.thresholds, &job.cache)?;
     let start_slews = grid::knee_axis(FIRST_SLEW, LAST_SLEW, SLEW_POINTS, SLEW_KNEE);
+    let added = match &job.index_points {
+        Some(path) => {
+            let points = PointsFile::read(path)?;
+            if points.cell != job.cell {
+                return Err(format!("{}: the index points are of {}, not of {}", path.display(), points.cell, job.cell));
+            }
+            let labels: Vec<String> =
+                view.arcs()?.iter().map(|a| format!("{} -> {} ({})", a.related_pin, a.output, a.timing_sense)).collect();
+            if let Some(unknown) = points.arc.iter().find(|a| !labels.contains(&a.arc)) {
+                return Err(format!("{}: {} is no arc of {}, whose arcs are {}", path.display(), unknown.arc, job.cell, labels.join(", ")));
+            }
+            Some((path.display().to_string(), points))
+        }
+        None => None,
+    };
     let mut timings: BTreeMap<String, Vec<Group>> = BTreeMap::new();
     let mut max_load: BTreeMap<String, f64> = BTreeMap::new();
     let mut stages = Vec::new();
@@ -454,9 +483,31 @@ pub fn run(job: &Job) -> Result<String, String> {
         let names: Vec<String> = TABLES.iter().map(|t| t.to_string()).collect();
         let slews = start_slews.clone();
         let loads = grid::geometric(FIRST_LOAD, last_load, LOAD_POINTS);
-        let refined = grid::refine(&names, slews, loads, TOLERANCE, |slew, load| {
+        let mut refined = grid::refine(&names, slews, loads, TOLERANCE, |slew, load| {
             run.point(slew, load).map(|(_, _, values)| values.to_vec())
         })?;
+
+        // add the audit's points to the refined grid, and refine the cells they split
+        let label = format!("{} -> {} ({})", arc.related_pin, arc.output, arc.timing_sense);
+        let (mut added_1, mut added_2) = (Vec::new(), Vec::new());
+        if let Some(points) = added.as_ref().and_then(|(file, points)| points.for_arc(&label).map(|p| (file, p))) {
+            let (file, points) = points;
+            index_points::check_inside(&refined.x, &points.index_1, &format!("{file}: {label} index_1"))?;
+            index_points::check_inside(&refined.y, &points.index_2, &format!("{file}: {label} index_2"))?;
+            let slews = index_points::join_axis(&refined.x, &points.index_1);
+            let loads = index_points::join_axis(&refined.y, &points.index_2);
+            report.push(format!(
+                "{label}: {} slews and {} loads added from {file}",
+                slews.len() - refined.x.len(),
+                loads.len() - refined.y.len()
+            ));
+            let base = (refined.x.clone(), refined.y.clone());
+            refined = grid::refine(&names, slews, loads, TOLERANCE, |slew, load| {
+                run.point(slew, load).map(|(_, _, values)| values.to_vec())
+            })?;
+            added_1 = refined.x.iter().copied().filter(|p| !base.0.contains(p)).collect();
+            added_2 = refined.y.iter().copied().filter(|p| !base.1.contains(p)).collect();
+        }
         let misses: Vec<String> = refined
             .misses
             .iter()
@@ -542,6 +593,8 @@ pub fn run(job: &Job) -> Result<String, String> {
             index_1: refined.x.clone(),
             stage_index_1: stage_slews,
             index_2: refined.y.clone(),
+            added_index_1: added_1,
+            added_index_2: added_2,
             interpolation_misses: misses,
             edges,
             side_state,
@@ -856,6 +909,8 @@ mod tests {
             index_1: vec![0.01, 0.5, 1.5],
             stage_index_1: vec![0.005, 0.01, 0.5, 1.5, 2.0],
             index_2: vec![0.0005, 0.1],
+            added_index_1: Vec::new(),
+            added_index_2: Vec::new(),
             interpolation_misses: Vec::new(),
             side_state: Vec::new(),
             edges: vec![EdgeStages {
@@ -870,6 +925,20 @@ mod tests {
                 }],
             }],
         }
+    }
+
+    #[test]
+    fn fit_index_leaves_out_the_added_points() {
+        eprintln!("the fit runs see the index without the points that the audit added");
+        let mut arc = arc_with_rows();
+        let (index_1, index_2) = (arc.index_1.clone(), arc.index_2.clone());
+        assert_eq!(arc.fit_index(), (index_1.clone(), index_2.clone()));
+        arc.added_index_1 = vec![index_1[1]];
+        arc.added_index_2 = vec![index_2[0]];
+        let (fit_1, fit_2) = arc.fit_index();
+        assert_eq!(fit_1.len(), index_1.len() - 1);
+        assert!(!fit_1.contains(&index_1[1]) && !fit_2.contains(&index_2[0]));
+        assert_eq!(fit_2.len(), index_2.len() - 1);
     }
 
     #[test]

@@ -15,6 +15,8 @@ pub const AXIS_POINTS: usize = 5;
 pub const INDEX_MARGIN: f64 = 0.25;
 /// Intervals an axis of the block of slow inputs into light loads
 pub const DENSE: usize = 3;
+/// Lightest loads of the axis at which the slews beside the audit's index points run
+pub const BESIDE_LOADS: usize = 3;
 
 pub struct Job {
     pub cell: String,
@@ -67,6 +69,9 @@ pub struct FitArc {
     pub block_slews: Vec<f64>,
     #[serde(default)]
     pub block_loads: Vec<f64>,
+    /// Slews beside the slews that the audit added to the index, run at the lightest loads of the axis
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub added_slews: Vec<f64>,
     pub run: Vec<FitRun>,
 }
 
@@ -120,6 +125,25 @@ pub fn axis(index: &[f64], name: &str) -> Result<Vec<f64>, String> {
         return Err(format!("{name}: fit points {} and {} coincide, from {index:?}", k + 1, k + 2));
     }
     Ok(points)
+}
+
+/// Fit slews beside the slews that the audit added to the index: the log middles of the
+/// two intervals of the index on either side of each, each once
+pub fn beside_added(index: &[f64], added: &[f64]) -> Vec<f64> {
+    let mut points: Vec<f64> = Vec::new();
+    for &point in added {
+        let Some(k) = index.iter().position(|&p| p == point) else { continue };
+        for (low, high) in [(k.checked_sub(1).map(|j| index[j]), Some(point)), (Some(point), index.get(k + 1).copied())] {
+            if let (Some(low), Some(high)) = (low, high) {
+                let middle = (low * high).sqrt();
+                if !points.contains(&middle) {
+                    points.push(middle);
+                }
+            }
+        }
+    }
+    points.sort_by(f64::total_cmp);
+    points
 }
 
 /// Points of the corner block: the log middles of the last DENSE intervals of the
@@ -182,11 +206,17 @@ pub fn run(job: &Job) -> Result<String, String> {
     }
     let mut axes = Vec::new();
     let mut blocks = Vec::new();
+    let mut beside = Vec::new();
     for arc in &arcs {
         let found = stages_arc(&stages, arc, &stages_file)?;
         let label = format!("{stages_file}: {} -> {}", arc.related_pin, arc.output);
-        axes.push((axis(&found.index_1, &format!("{label} index_1"))?, axis(&found.index_2, &format!("{label} index_2"))?));
-        blocks.push(corner_block(&found.index_1, &found.index_2).map_err(|e| format!("{label}: {e}"))?);
+        // the audit's index points move no fit point
+        let (index_1, index_2) = found.fit_index();
+        axes.push((axis(&index_1, &format!("{label} index_1"))?, axis(&index_2, &format!("{label} index_2"))?));
+        blocks.push(corner_block(&index_1, &index_2).map_err(|e| format!("{label}: {e}"))?);
+
+        // where the audit added slews the residual takes fit points beside them
+        beside.push(beside_added(&found.index_1, &found.added_index_1));
     }
     let (subckt, outputs, mut bench) =
         open_bench(&job.cell, &job.netlist, &view, &corners[0], &header.thresholds, &job.cache)?;
@@ -194,8 +224,8 @@ pub fn run(job: &Job) -> Result<String, String> {
     // every corner on one engine, each arc at every slew and load
     let mut fit_arcs: Vec<FitArc> = arcs
         .iter()
-        .zip(axes.iter().zip(&blocks))
-        .map(|(arc, ((slews, loads), (block_slews, block_loads)))| FitArc {
+        .zip(axes.iter().zip(blocks.iter().zip(&beside)))
+        .map(|(arc, ((slews, loads), ((block_slews, block_loads), added_slews)))| FitArc {
             output: arc.output.clone(),
             related_pin: arc.related_pin.clone(),
             timing_sense: arc.timing_sense.clone(),
@@ -203,6 +233,7 @@ pub fn run(job: &Job) -> Result<String, String> {
             loads: loads.clone(),
             block_slews: block_slews.clone(),
             block_loads: block_loads.clone(),
+            added_slews: added_slews.clone(),
             run: Vec::new(),
         })
         .collect();
@@ -212,7 +243,9 @@ pub fn run(job: &Job) -> Result<String, String> {
             let mut run = ArcRun::new(&mut bench, arc, &subckt, &outputs)?;
             let grid = fit.slews.iter().flat_map(|&slew| fit.loads.iter().map(move |&load| (slew, load)));
             let block = fit.block_slews.iter().flat_map(|&slew| fit.block_loads.iter().map(move |&load| (slew, load)));
-            let points: Vec<(f64, f64)> = grid.chain(block).collect();
+            let light = &fit.loads[..BESIDE_LOADS.min(fit.loads.len())];
+            let added = fit.added_slews.iter().flat_map(|&slew| light.iter().map(move |&load| (slew, load)));
+            let points: Vec<(f64, f64)> = grid.chain(block).chain(added).collect();
             for &(slew, load) in &points {
                 let values = run.values(slew, load).map_err(|e| {
                     format!("{} {} -> {} at {} ({slew} ns, {load} pF): {e}", job.cell, arc.related_pin, arc.output, corner.name)
@@ -251,16 +284,23 @@ pub fn run(job: &Job) -> Result<String, String> {
     for fit in &file.arc {
         let list = |values: &[f64], unit: f64| values.iter().map(|v| format!("{:.4}", v * unit)).collect::<Vec<_>>().join(" ");
         report.push(format!(
-            "{} -> {} {}: {} corners by {} points, slews {} ns, loads {} fF, and a block of slews {} ns by loads {} fF",
+            "{} -> {} {}: {} corners by {} points, slews {} ns, loads {} fF, and a block of slews {} ns by loads {} fF{}",
             fit.related_pin,
             fit.output,
             fit.timing_sense,
             corners.len(),
-            fit.slews.len() * fit.loads.len() + fit.block_slews.len() * fit.block_loads.len(),
+            fit.slews.len() * fit.loads.len()
+                + fit.block_slews.len() * fit.block_loads.len()
+                + fit.added_slews.len() * BESIDE_LOADS.min(fit.loads.len()),
             list(&fit.slews, 1.0),
             list(&fit.loads, 1e3),
             list(&fit.block_slews, 1.0),
-            list(&fit.block_loads, 1e3)
+            list(&fit.block_loads, 1e3),
+            if fit.added_slews.is_empty() {
+                String::new()
+            } else {
+                format!(", and slews {} ns beside the audit's index points at the {BESIDE_LOADS} lightest loads", list(&fit.added_slews, 1.0))
+            }
         ));
     }
     report.push(format!("{} transients run, {} points from the cache", bench.transients, bench.cached));
@@ -308,6 +348,26 @@ mod tests {
         }
         assert!(corner_block(&slews[..3], &loads).unwrap_err().contains("3 slews"));
         assert!(corner_block(&slews, &loads[..3]).is_err());
+    }
+
+    #[test]
+    fn fit_points_beside_added_index_points() {
+        eprintln!("the log middles on both sides of each added index point, each once");
+        let index = [0.01, 0.282, 0.3798, 0.4776, 1.5];
+        let points = beside_added(&index, &[0.3798]);
+        let expected = [(0.282f64 * 0.3798).sqrt(), (0.3798f64 * 0.4776).sqrt()];
+        assert_eq!(points, expected);
+
+        // two neighbours share their middle, and the order of the added points does not count
+        let index = [0.01, 0.2, 0.3, 0.4, 1.5];
+        let shared = beside_added(&index, &[0.3, 0.2]);
+        assert_eq!(shared, [(0.01f64 * 0.2).sqrt(), (0.2f64 * 0.3).sqrt(), (0.3f64 * 0.4).sqrt()]);
+        assert_eq!(beside_added(&index, &[0.2, 0.3]), shared);
+
+        // an end of the index has one side, and a point off the index none
+        assert_eq!(beside_added(&index, &[1.5]), [(0.4f64 * 1.5).sqrt()]);
+        assert!(beside_added(&index, &[0.25]).is_empty());
+        assert!(beside_added(&index, &[]).is_empty());
     }
 
     #[test]

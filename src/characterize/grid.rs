@@ -282,6 +282,21 @@ mod tests {
     }
 
     #[test]
+    fn added_points_stay() {
+        eprintln!("a refined grid with the audit's points added keeps every point, the last interval included");
+        let x = vec![0.01, 0.2, 0.75, 1.5];
+        let y = vec![0.0005, 0.01, 0.18];
+        let slews = crate::characterize::index_points::join_axis(&x, &[1.125, 0.105]);
+        let loads = crate::characterize::index_points::join_axis(&y, &[0.095]);
+        assert_eq!((slews.len(), loads.len()), (6, 4));
+        let grid = refine::<_, String>(&names(), slews.clone(), loads.clone(), TOLERANCE, |s, c| {
+            Ok(vec![0.02 + 0.3 * s + 4.0 * c + 2.0 * s * c])
+        })
+        .unwrap();
+        assert_eq!((grid.x, grid.y), (slews, loads));
+    }
+
+    #[test]
     fn bilinear_off_centre_in_last_cell() {
         eprintln!("bilinear against values worked by hand, off the centre of the last cell");
         let x = [0.01, 0.5, 1.5];

@@ -6,6 +6,7 @@ pub mod fit_runs;
 pub mod function;
 pub mod grid;
 pub mod header;
+pub mod index_points;
 pub mod join;
 pub mod netlist;
 pub mod threshold;

@@ -25,7 +25,7 @@ pub fn run(job: &Job) -> Result<String, String> {
                 left.cell,
                 left.arc,
                 left.table,
-                left.slew,
+                crate::scale::audit::slew_text(left.slew),
                 left.load * 1e3,
                 left.times_bound
             )

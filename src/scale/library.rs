@@ -288,6 +288,8 @@ mod tests {
             index_1: vec![0.01, 1.5],
             stage_index_1: vec![0.01, 1.5],
             index_2: vec![0.0005, 0.1],
+            added_index_1: Vec::new(),
+            added_index_2: Vec::new(),
             interpolation_misses: Vec::new(),
             side_state: Vec::new(),
             edges: Vec::new(),

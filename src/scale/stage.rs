@@ -485,6 +485,8 @@ mod tests {
                 index_1: vec![0.01, 0.3, 0.6],
                 stage_index_1: vec![0.01, 0.3, 0.6],
                 index_2: vec![0.001],
+                added_index_1: Vec::new(),
+                added_index_2: Vec::new(),
                 interpolation_misses: Vec::new(),
                 side_state: Vec::new(),
                 edges: vec![EdgeStages {

@@ -52,6 +52,19 @@ pub struct Worst {
     pub error_pct: f64,
     pub error_ps: f64,
     pub times_bound: f64,
+    /// The point lies between index points, where the table is read by interpolation
+    #[serde(default)]
+    pub between: bool,
+}
+
+/// A point between the index that misses, and the axes along which it lies between index points
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct BetweenMiss {
+    pub slew: f64,
+    pub load: f64,
+    pub times_bound: f64,
+    pub between_slews: bool,
+    pub between_loads: bool,
 }
 
 /// Entries and misses by slew band (rows) and load band (columns)
@@ -66,6 +79,14 @@ pub struct TableVerdict {
     pub table: String,
     pub entries: usize,
     pub within: usize,
+    /// Points between the index judged, and those within the bound
+    #[serde(default)]
+    pub between: usize,
+    #[serde(default)]
+    pub between_within: usize,
+    /// Each point between the index that misses
+    #[serde(default)]
+    pub between_misses: Vec<BetweenMiss>,
     pub verdict: String,
     pub worst: Worst,
     pub bands: Bands,
@@ -113,6 +134,12 @@ impl Part {
         let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
         toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e.to_string().trim_end()))
     }
+}
+
+/// A slew (ns) to ten significant digits, as a library writes it, for reports
+pub fn slew_text(slew: f64) -> String {
+    let rounded: f64 = format!("{slew:.9e}").parse().expect("a formatted float parses");
+    format!("{rounded}")
 }
 
 /// Slew band 0 holds inputs up to 80 ps, band 2 those slower than 0.5 ns
@@ -207,7 +234,28 @@ pub fn timing_tables(timing: &Group, file: &str, label: &str) -> Result<Vec<Tabl
     Ok(tables)
 }
 
-/// Verdict of one table against the direct values, keyed by the bits of slew and load
+/// Points between the index: the middle of each interval of index_1 on each line
+/// of index_2, the middle of each interval of index_2 on each line of index_1, and
+/// the centre of each cell
+pub fn between_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
+    let middles = |index: &[f64]| index.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect::<Vec<f64>>();
+    let (middle_1, middle_2) = (middles(index_1), middles(index_2));
+    let mut points = Vec::new();
+    for &slew in &middle_1 {
+        points.extend(index_2.iter().map(|&load| (slew, load)));
+    }
+    for &slew in index_1 {
+        points.extend(middle_2.iter().map(|&load| (slew, load)));
+    }
+    for &slew in &middle_1 {
+        points.extend(middle_2.iter().map(|&load| (slew, load)));
+    }
+    points
+}
+
+/// Verdict of one table against the direct values, keyed by the bits of slew and
+/// load. With `between`, the table is also read by interpolation at the points
+/// between its index and judged there.
 pub fn judge_table(
     name: &str,
     label: &str,
@@ -215,22 +263,24 @@ pub fn judge_table(
     direct: &BTreeMap<(u64, u64), [f64; 4]>,
     column: usize,
     limits: &Limits,
+    between: bool,
 ) -> Result<TableVerdict, String> {
+    let simulated_at = |slew: f64, load: f64| -> Result<f64, String> {
+        direct
+            .get(&(slew.to_bits(), load.to_bits()))
+            .map(|values| values[column])
+            .ok_or_else(|| format!("{label}: no direct run at {slew} ns and {load} pF"))
+    };
+    let compare = |slew: f64, load: f64, scaled: f64| -> Result<Comparison, String> {
+        Ok(Comparison { arc: label.to_string(), table: name.to_string(), slew, load, scaled, simulated: simulated_at(slew, load)? })
+    };
+
+    // index entries
     let mut comparisons = Vec::new();
     let mut bands = Bands::default();
     for (i, &slew) in table.index_1.iter().enumerate() {
         for (j, &load) in table.index_2.iter().enumerate() {
-            let simulated = direct
-                .get(&(slew.to_bits(), load.to_bits()))
-                .ok_or_else(|| format!("{label}: no direct run at {slew} ns and {load} pF"))?[column];
-            let comparison = Comparison {
-                arc: label.to_string(),
-                table: name.to_string(),
-                slew,
-                load,
-                scaled: table.values[i][j],
-                simulated,
-            };
+            let comparison = compare(slew, load, table.values[i][j])?;
             let (row, band) = (slew_band(slew), load_band(load));
             bands.entries[row][band] += 1;
             if !comparison.holds(limits) {
@@ -239,13 +289,38 @@ pub fn judge_table(
             comparisons.push(comparison);
         }
     }
-    let worst = measure::worst_against(&comparisons, limits)?.ok_or_else(|| format!("{label}: {name} is empty"))?;
+    let entries = comparisons.len();
     let within = comparisons.iter().filter(|c| c.holds(limits)).count();
+
+    // points between the index, read as OpenSTA reads the table
+    let points = if between { between_points(&table.index_1, &table.index_2) } else { Vec::new() };
+    let mut between_misses = Vec::new();
+    for (slew, load) in points {
+        let comparison = compare(slew, load, table.lookup(slew, load))?;
+        if !comparison.holds(limits) {
+            between_misses.push(BetweenMiss {
+                slew,
+                load,
+                times_bound: comparison.times_bound(limits),
+                between_slews: !table.index_1.contains(&slew),
+                between_loads: !table.index_2.contains(&load),
+            });
+        }
+        comparisons.push(comparison);
+    }
+    let between = comparisons.len() - entries;
+    let between_within = between - between_misses.len();
+
+    let worst = measure::worst_against(&comparisons, limits)?.ok_or_else(|| format!("{label}: {name} is empty"))?;
+    let worst_between = comparisons[entries..].iter().any(|c| std::ptr::eq(c, worst));
     Ok(TableVerdict {
         table: name.to_string(),
-        entries: comparisons.len(),
+        entries,
         within,
-        verdict: if within == comparisons.len() { "pass" } else { "miss" }.to_string(),
+        between,
+        between_within,
+        between_misses,
+        verdict: if within == entries && between_within == between { "pass" } else { "miss" }.to_string(),
         worst: Worst {
             slew: worst.slew,
             load: worst.load,
@@ -254,6 +329,7 @@ pub fn judge_table(
             error_pct: worst.error_pct(),
             error_ps: worst.error_ps(),
             times_bound: worst.times_bound(limits),
+            between: worst_between,
         },
         bands,
     })
@@ -273,6 +349,8 @@ pub fn parse_scaled(text: &str) -> Result<(String, PathBuf), String> {
 pub fn run(job: &Job) -> Result<Part, String> {
     let corner = Corner::resolve(&job.limits, &job.corner)?;
     let limits = Limits::read(&job.limits)?;
+    // a target corner is judged between its index points too, where OpenSTA interpolates
+    let between = Corner::names_in(&job.limits)?.iter().any(|name| *name == corner.name);
     let KitPin { header, view, arcs, .. } = kit_pin(&job.kit_lib, &job.cell, &job.pin)?;
 
     // scaled fragments
@@ -297,22 +375,25 @@ pub fn run(job: &Job) -> Result<Part, String> {
     for (k, arc) in arcs.iter().enumerate() {
         let label = format!("{} -> {} ({})", arc.related_pin, arc.output, arc.timing_sense);
 
-        // every index point of every level, each simulated once
+        // every index point of every level, and the points between them, each simulated once
         let mut direct: BTreeMap<(u64, u64), [f64; 4]> = BTreeMap::new();
         let mut run = ArcRun::new(&mut bench, arc, &subckt, &outputs)?;
         for (_, _, tables) in &levels {
             let table = &tables[k].tables[0];
-            for &slew in &table.index_1 {
-                for &load in &table.index_2 {
-                    let key = (slew.to_bits(), load.to_bits());
-                    if direct.contains_key(&key) {
-                        continue;
-                    }
-                    let values = run
-                        .values(slew, load)
-                        .map_err(|e| format!("{} {label} at {} ({slew} ns, {load} pF): {e}", job.cell, corner.name))?;
-                    direct.insert(key, values);
+            let mut points: Vec<(f64, f64)> =
+                table.index_1.iter().flat_map(|&slew| table.index_2.iter().map(move |&load| (slew, load))).collect();
+            if between {
+                points.extend(between_points(&table.index_1, &table.index_2));
+            }
+            for (slew, load) in points {
+                let key = (slew.to_bits(), load.to_bits());
+                if direct.contains_key(&key) {
+                    continue;
                 }
+                let values = run
+                    .values(slew, load)
+                    .map_err(|e| format!("{} {label} at {} ({slew} ns, {load} pF): {e}", job.cell, corner.name))?;
+                direct.insert(key, values);
             }
         }
         eprintln!("{} {label} at {}: {} points, {} transients run so far", job.cell, corner.name, direct.len(), bench.transients);
@@ -322,7 +403,7 @@ pub fn run(job: &Job) -> Result<Part, String> {
             let found = &tables[k];
             let mut judged = Vec::new();
             for (column, (name, table)) in TABLES.iter().zip(&found.tables).enumerate() {
-                judged.push(judge_table(name, &label, table, &direct, column, &limits)?);
+                judged.push(judge_table(name, &label, table, &direct, column, &limits, between)?);
             }
             let print = fingerprint::fingerprint(&found.tables, &limits).map_err(|e| format!("{file}: {label}: {e}"))?;
             verdicts.push(ArcVerdict {
@@ -367,20 +448,23 @@ pub fn summary(part: &Part) -> String {
     for arc in &part.arc {
         for table in &arc.tables {
             lines.push(format!(
-                "level {} {} {} at {}: {} of {} within {} % or {} ps, {}; worst {:+.2} % ({:+.2} ps, {:.2} times the bound) at {} ns and {} pF",
+                "level {} {} {} at {}: {} of {} entries and {} of {} points between them within {} % or {} ps, {}; worst {:+.2} % ({:+.2} ps, {:.2} times the bound) {} at {} ns and {} pF",
                 arc.level,
                 arc.name(),
                 table.table,
                 part.corner,
                 table.within,
                 table.entries,
+                table.between_within,
+                table.between,
                 part.bound_pct,
                 part.bound_ps,
                 table.verdict,
                 table.worst.error_pct,
                 table.worst.error_ps,
                 table.worst.times_bound,
-                table.worst.slew,
+                if table.worst.between { "between index points" } else { "on the index" },
+                slew_text(table.worst.slew),
                 table.worst.load
             ));
         }
@@ -500,6 +584,16 @@ mod tests {
     }
 
     #[test]
+    fn slews_print_to_ten_places() {
+        eprintln!("a written slew prints as written, and a middle of two to as many digits");
+        assert_eq!(slew_text(0.5 * (0.2820312533 + 0.4775897841)), "0.3798105187");
+        assert_eq!(slew_text(0.2820312533), "0.2820312533");
+        assert_eq!(slew_text(1.5), "1.5");
+        assert_eq!(slew_text(0.08130131637), "0.08130131637");
+        assert_eq!(slew_text(0.5 * (0.01 + 0.02037887906)), "0.01518943953");
+    }
+
+    #[test]
     fn bands_split_at_their_edges() {
         eprintln!("slew and load bands on both sides of each edge");
         assert_eq!([0.01, 0.08, 0.0801, 0.5, 0.5001, 1.5].map(slew_band), [0, 0, 1, 1, 2, 2]);
@@ -516,7 +610,7 @@ mod tests {
         direct.insert((1.0f64.to_bits(), 0.001f64.to_bits()), [0.33, 0.0, 0.0, 0.0]);
         direct.insert((1.0f64.to_bits(), 0.05f64.to_bits()), [0.41, 0.0, 0.0, 0.0]);
         let limits = Limits { percent: 5.0, picoseconds: 2.0 };
-        let verdict = judge_table("cell_rise", "A -> Y", &table, &direct, 0, &limits).unwrap();
+        let verdict = judge_table("cell_rise", "A -> Y", &table, &direct, 0, &limits, false).unwrap();
         assert_eq!((verdict.entries, verdict.within, verdict.verdict.as_str()), (4, 3, "miss"));
         assert_eq!((verdict.worst.slew, verdict.worst.load, verdict.worst.simulated), (1.0, 0.001, 0.33));
         assert_eq!(verdict.bands.misses, [[0, 0, 0], [0, 0, 0], [1, 0, 0]]);
@@ -524,8 +618,107 @@ mod tests {
 
         // an entry with no direct run fails
         direct.remove(&(1.0f64.to_bits(), 0.05f64.to_bits()));
-        let error = judge_table("cell_rise", "A -> Y", &table, &direct, 0, &limits).unwrap_err();
+        let error = judge_table("cell_rise", "A -> Y", &table, &direct, 0, &limits, false).unwrap_err();
         assert!(error.contains("no direct run at 1 ns and 0.05 pF"), "{error}");
+    }
+
+    #[test]
+    fn points_between_the_index() {
+        eprintln!("the middles of both axes on each index line and the centres, the last interval included");
+        let points = between_points(&[0.01, 0.5, 1.5], &[0.001, 0.05]);
+        let expected = [
+            (0.255, 0.001),
+            (0.255, 0.05),
+            (1.0, 0.001),
+            (1.0, 0.05),
+            (0.01, LOAD_MIDDLE),
+            (0.5, LOAD_MIDDLE),
+            (1.5, LOAD_MIDDLE),
+            (0.255, LOAD_MIDDLE),
+            (1.0, LOAD_MIDDLE),
+        ];
+        assert_eq!(points, expected);
+        assert!(between_points(&[0.01], &[0.001]).is_empty());
+    }
+
+    /// Middle of the load axis below, as the audit computes it
+    const LOAD_MIDDLE: f64 = 0.5 * (0.001 + 0.05);
+
+    /// A 3 by 2 table whose entries all differ, with direct values equal to it on the index and
+    /// to its bilinear values worked by hand between, and the runs at the given points moved
+    fn between_case(moved: &[((f64, f64), f64)]) -> (Table, BTreeMap<(u64, u64), [f64; 4]>) {
+        let table = Table {
+            index_1: vec![0.01, 0.5, 1.5],
+            index_2: vec![0.001, 0.05],
+            values: vec![vec![0.02, 0.3], vec![0.05, 0.4], vec![0.09, 0.7]],
+        };
+        let by_hand = [
+            ((0.255, 0.001), 0.035),
+            ((0.255, 0.05), 0.35),
+            ((1.0, 0.001), 0.07),
+            ((1.0, 0.05), 0.55),
+            ((0.01, LOAD_MIDDLE), 0.16),
+            ((0.5, LOAD_MIDDLE), 0.225),
+            ((1.5, LOAD_MIDDLE), 0.395),
+            ((0.255, LOAD_MIDDLE), 0.1925),
+            ((1.0, LOAD_MIDDLE), 0.31),
+        ];
+        let mut direct = BTreeMap::new();
+        for (i, &slew) in table.index_1.iter().enumerate() {
+            for (j, &load) in table.index_2.iter().enumerate() {
+                direct.insert((slew.to_bits(), load.to_bits()), [table.values[i][j], 0.0, 0.0, 0.0]);
+            }
+        }
+        for ((slew, load), value) in by_hand {
+            assert!((table.lookup(slew, load) - value).abs() < 1e-12, "lookup at ({slew}, {load})");
+            direct.insert((slew.to_bits(), load.to_bits()), [value, 0.0, 0.0, 0.0]);
+        }
+        for &((slew, load), value) in moved {
+            direct.insert((slew.to_bits(), load.to_bits()), [value, 0.0, 0.0, 0.0]);
+        }
+        (table, direct)
+    }
+
+    #[test]
+    fn tables_are_judged_between_entries() {
+        eprintln!("a centre in the last interval just past 5 %, another point just within, and the 2 ps floor");
+        let limits = Limits { percent: 5.0, picoseconds: 2.0 };
+        // 310 ps read at the centre against 295.2 ps (+5.01 %), 395 ps against 376.3 ps (+4.97 %),
+        // and 35 ps against 36.99 ps (-1.99 ps)
+        let moved = [((1.0, LOAD_MIDDLE), 0.2952), ((1.5, LOAD_MIDDLE), 0.3763), ((0.255, 0.001), 0.03699)];
+        let (table, direct) = between_case(&moved);
+        let verdict = judge_table("cell_rise", "A -> Y", &table, &direct, 0, &limits, true).unwrap();
+        assert_eq!((verdict.entries, verdict.within, verdict.between, verdict.between_within), (6, 6, 9, 8));
+        assert_eq!(verdict.verdict, "miss");
+        assert_eq!((verdict.worst.slew, verdict.worst.load, verdict.worst.between), (1.0, LOAD_MIDDLE, true));
+        assert!((verdict.worst.scaled - 0.31).abs() < 1e-12 && verdict.worst.times_bound > 1.0);
+        let miss = &verdict.between_misses[0];
+        assert_eq!((miss.slew, miss.load, miss.between_slews, miss.between_loads), (1.0, LOAD_MIDDLE, true, true));
+
+        // judged on the index alone the table holds
+        let index_only = judge_table("cell_rise", "A -> Y", &table, &direct, 0, &limits, false).unwrap();
+        assert_eq!((index_only.verdict.as_str(), index_only.between), ("pass", 0));
+    }
+
+    #[test]
+    fn worst_of_entries_and_middles_in_both_orders() {
+        eprintln!("the worst is the point furthest outside the bound, an entry or a middle, in either order");
+        let limits = Limits { percent: 5.0, picoseconds: 2.0 };
+        for (entry, middle, between) in [(0.44, 0.50, true), (0.46, 0.52, false)] {
+            // the entry at (0.5, 0.05) against 0.40 ns and the middle at (1.0, 0.05) against 0.55 ns
+            let (table, mut direct) = between_case(&[((1.0, 0.05), middle)]);
+            direct.insert((0.5f64.to_bits(), 0.05f64.to_bits()), [entry, 0.0, 0.0, 0.0]);
+            let verdict = judge_table("cell_rise", "A -> Y", &table, &direct, 0, &limits, true).unwrap();
+            eprintln!("  entry against {entry} ns, middle against {middle} ns: worst at {} ns", verdict.worst.slew);
+            assert_eq!(verdict.worst.between, between);
+            assert_eq!((verdict.within, verdict.between_within), (5, 8));
+        }
+
+        // a point between the index with no direct run fails
+        let (table, mut direct) = between_case(&[]);
+        direct.remove(&(1.0f64.to_bits(), LOAD_MIDDLE.to_bits()));
+        let error = judge_table("cell_rise", "A -> Y", &table, &direct, 0, &limits, true).unwrap_err();
+        assert!(error.contains(&format!("no direct run at 1 ns and {LOAD_MIDDLE} pF")), "{error}");
     }
 
     #[test]

@@ -82,9 +82,10 @@ pub fn read_rows(text: &str, file: &str) -> Result<Vec<Row>, String> {
 /// Reason of the row of an arc that its verdict leaves out
 pub fn reason(verdict: &super::report::Verdict) -> String {
     format!(
-        "left out of the written library: worst entry {} at {} ns and {:.2} fF, {:.2} ps against {:.2} ps in ngspice ({:+.1} %, {:.2} times the bound)",
+        "left out of the written library: worst {} {} at {} ns and {:.2} fF, {:.2} ps against {:.2} ps in ngspice ({:+.1} %, {:.2} times the bound)",
+        if verdict.worst_between { "point between index points," } else { "entry" },
         verdict.worst_table,
-        verdict.worst_slew,
+        super::slew_text(verdict.worst_slew),
         verdict.worst_load * 1e3,
         verdict.worst_scaled * 1e3,
         verdict.worst_simulated * 1e3,

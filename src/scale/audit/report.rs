@@ -6,7 +6,8 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use super::{Part, TableVerdict, LOAD_BANDS, SLEW_BANDS};
-use crate::characterize::cell::TABLES;
+use crate::characterize::cell::{write_atomic, TABLES};
+use crate::characterize::index_points::{join_axis, ArcPoints, PointsFile};
 
 /// Verdict of one arc at one corner and level, over its four tables
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -18,6 +19,11 @@ pub struct Verdict {
     pub verdict: String,
     pub entries: usize,
     pub within: usize,
+    /// Points between the index judged, and those within the bound
+    #[serde(default)]
+    pub between: usize,
+    #[serde(default)]
+    pub between_within: usize,
     pub worst_table: String,
     pub worst_slew: f64,
     pub worst_load: f64,
@@ -26,6 +32,9 @@ pub struct Verdict {
     pub worst_error_pct: f64,
     pub worst_error_ps: f64,
     pub worst_times_bound: f64,
+    /// The worst point lies between index points
+    #[serde(default)]
+    pub worst_between: bool,
     /// Hash of the judged values on the grid of fingerprint::hash_at, its offset and its margin, in grid steps
     pub hash: String,
     pub hash_offset: f64,
@@ -70,6 +79,8 @@ pub struct Run {
     pub targets: Vec<String>,
     /// Verdicts file, as the report names it
     pub verdicts: String,
+    /// Folder of the index point files and the level whose tables are written, when points are added
+    pub index_points: Option<(PathBuf, String)>,
 }
 
 /// Everything the parts hold, keyed for the report
@@ -118,14 +129,18 @@ pub fn merge(parts: &[(String, Part)], run: &Run) -> Result<Merged, String> {
             }
             let entries: usize = arc.tables.iter().map(|t| t.entries).sum();
             let within: usize = arc.tables.iter().map(|t| t.within).sum();
+            let between: usize = arc.tables.iter().map(|t| t.between).sum();
+            let between_within: usize = arc.tables.iter().map(|t| t.between_within).sum();
             verdicts.push(Verdict {
                 cell: part.cell.clone(),
                 arc: arc.name(),
                 corner: part.corner.clone(),
                 level: arc.level.clone(),
-                verdict: if within == entries { "pass" } else { "miss" }.to_string(),
+                verdict: if within == entries && between_within == between { "pass" } else { "miss" }.to_string(),
                 entries,
                 within,
+                between,
+                between_within,
                 worst_table: worst.table.clone(),
                 worst_slew: worst.worst.slew,
                 worst_load: worst.worst.load,
@@ -134,6 +149,7 @@ pub fn merge(parts: &[(String, Part)], run: &Run) -> Result<Merged, String> {
                 worst_error_pct: worst.worst.error_pct,
                 worst_error_ps: worst.worst.error_ps,
                 worst_times_bound: worst.worst.times_bound,
+                worst_between: worst.worst.between,
                 hash: arc.hash.clone(),
                 hash_offset: arc.hash_offset,
                 hash_margin: arc.hash_margin,
@@ -189,8 +205,9 @@ pub fn markdown(merged: &Merged, run: &Run) -> String {
         String::new(),
         format!(
             "`{}` at commit {} compared every index point of every table of {} with a direct ngspice run of the extracted netlist at each corner. \
+At the target corners it also read each table by bilinear interpolation, as OpenSTA does, at the middle of each interval of both axes on each index line and at the centre of each cell, and compared that with a direct run there. \
 The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. \
-An entry holds when it is within {} % or {} ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.",
+An entry or a point between entries holds when it is within {} % or {} ps of the direct run, and an arc holds at a corner when every entry and every point between entries of its four tables holds.",
             run.command,
             run.commit,
             cell_list.join(", "),
@@ -207,7 +224,7 @@ An entry holds when it is within {} % or {} ps of the direct run, and an arc hol
     }
     out.push(String::new());
     out.push(format!(
-        "The {} jobs ran {} transients and read {} points from the cache. `{}` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level. The hash places each value on a grid whose step is a hundredth of its bound, shifted so that the values lie farthest from its lines, and gives the least distance, so that a value moved by less than that keeps the hash and one moved by a step breaks it.",
+        "The {} jobs ran {} transients and read {} points from the cache. `{}` holds the verdict, the worst entry or point between entries and the hash of the judged values of every arc, corner and level. The hash places each value on a grid whose step is a hundredth of its bound, shifted so that the values lie farthest from its lines, and gives the least distance, so that a value moved by less than that keeps the hash and one moved by a step breaks it.",
         merged.parts, merged.transients, merged.cached, run.verdicts
     ));
 
@@ -227,9 +244,15 @@ An entry holds when it is within {} % or {} ps of the direct run, and an arc hol
         };
         let (target_within, target_entries, target_pairs, target_total) = count(true);
         let (other_within, other_entries, other_pairs, other_total) = count(false);
+        let targets: Vec<&&Verdict> = at_level.iter().filter(|v| is_target(&v.corner)).collect();
+        let between: usize = targets.iter().map(|v| v.between).sum();
+        let between_within: usize = targets.iter().map(|v| v.between_within).sum();
+        let index_pairs = targets.iter().filter(|v| v.within == v.entries).count();
         let mut summary = format!(
-            "At the target corners {} % of entries hold ({target_within} of {target_entries}), and {target_pairs} of {target_total} arc and corner pairs hold on every entry.",
-            share(target_within, target_entries)
+            "At the target corners {} % of entries hold ({target_within} of {target_entries}) and {} % of points between entries ({between_within} of {between}). \
+{index_pairs} of {target_total} arc and corner pairs hold on every entry, and {target_pairs} also hold between entries.",
+            share(target_within, target_entries),
+            share(between_within, between)
         );
         if other_total > 0 {
             summary.push_str(&format!(
@@ -268,7 +291,7 @@ An entry holds when it is within {} % or {} ps of the direct run, and an arc hol
 
         // pairs that hold
         out.push(String::new());
-        out.push("Arcs that hold on every entry, by corner:".to_string());
+        out.push("Arcs that hold on every entry and between entries, by corner:".to_string());
         out.push(String::new());
         out.push("| cell | arc | holds at | worst miss |".to_string());
         out.push("|---|---|---|---|".to_string());
@@ -281,11 +304,12 @@ An entry holds when it is within {} % or {} ps of the direct run, and an arc hol
                 "none".to_string()
             } else {
                 format!(
-                    "{} at {}, {} ns and {:.2} fF: {:.2} ps against {:.2} ps ({:+.1} %, {:.2} times the bound)",
+                    "{} at {}, {} ns and {:.2} fF{}: {:.2} ps against {:.2} ps ({:+.1} %, {:.2} times the bound)",
                     worst.worst_table,
                     worst.corner,
-                    worst.worst_slew,
+                    super::slew_text(worst.worst_slew),
                     worst.worst_load * 1e3,
+                    if worst.worst_between { ", between index points" } else { "" },
                     worst.worst_scaled * 1e3,
                     worst.worst_simulated * 1e3,
                     worst.worst_error_pct,
@@ -298,18 +322,19 @@ An entry holds when it is within {} % or {} ps of the direct run, and an arc hol
 
         // worst entry of every pair that misses
         out.push(String::new());
-        out.push("Arc and corner pairs that miss, each with its worst entry:".to_string());
+        out.push("Arc and corner pairs that miss, each with its worst entry or point between entries:".to_string());
         out.push(String::new());
-        out.push("| cell | arc | corner | table | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |".to_string());
-        out.push("|---|---|---|---|---|---|---|---|---|---|".to_string());
+        out.push("| cell | arc | corner | table | point | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |".to_string());
+        out.push("|---|---|---|---|---|---|---|---|---|---|---|".to_string());
         for verdict in at_level.iter().filter(|v| v.verdict != "pass") {
             out.push(format!(
-                "| {} | {} | {} | {} | {} | {:.2} | {:.2} | {:.2} | {:+.1} % | {:.2} |",
+                "| {} | {} | {} | {} | {} | {} | {:.2} | {:.2} | {:.2} | {:+.1} % | {:.2} |",
                 short(&verdict.cell),
                 verdict.arc,
                 verdict.corner,
                 verdict.worst_table,
-                verdict.worst_slew,
+                if verdict.worst_between { "between" } else { "entry" },
+                super::slew_text(verdict.worst_slew),
                 verdict.worst_load * 1e3,
                 verdict.worst_scaled * 1e3,
                 verdict.worst_simulated * 1e3,
@@ -360,6 +385,68 @@ An entry holds when it is within {} % or {} ps of the direct run, and an arc hol
     out.join("\n")
 }
 
+/// Index points that the written level needs: for each arc that holds on every entry at a target
+/// corner and misses between entries there, the middle of each interval that a missed point lies in
+pub fn needed_points(merged: &Merged, run: &Run, level: &str) -> BTreeMap<String, BTreeMap<String, (Vec<f64>, Vec<f64>)>> {
+    let mut needed: BTreeMap<String, BTreeMap<String, (Vec<f64>, Vec<f64>)>> = BTreeMap::new();
+    for ((cell, arc, corner, at_level), tables) in &merged.tables {
+        if at_level != level || !run.targets.contains(corner) || tables.iter().any(|t| t.within < t.entries) {
+            continue;
+        }
+        for table in tables {
+            for miss in &table.between_misses {
+                let (slews, loads) = needed.entry(cell.clone()).or_default().entry(arc.clone()).or_default();
+                if miss.between_slews {
+                    slews.push(miss.slew);
+                }
+                if miss.between_loads {
+                    loads.push(miss.load);
+                }
+            }
+        }
+    }
+    needed
+}
+
+/// Add the needed points to the cell files of a folder, rewriting only the files whose points
+/// change, and name each file with the points it gained
+pub fn add_index_points(
+    folder: &Path,
+    needed: &BTreeMap<String, BTreeMap<String, (Vec<f64>, Vec<f64>)>>,
+    first_line: &str,
+) -> Result<Vec<String>, String> {
+    let mut changed = Vec::new();
+    for (cell, arcs) in needed {
+        let path = folder.join(format!("{cell}.toml"));
+        let mut file = if path.exists() {
+            PointsFile::read(&path)?
+        } else {
+            PointsFile { cell: cell.clone(), arc: Vec::new() }
+        };
+        let before = file.clone();
+        for (arc, (slews, loads)) in arcs {
+            let index = match file.arc.iter().position(|a| a.arc == *arc) {
+                Some(index) => index,
+                None => {
+                    file.arc.push(ArcPoints { arc: arc.clone(), index_1: Vec::new(), index_2: Vec::new() });
+                    file.arc.len() - 1
+                }
+            };
+            let entry = &mut file.arc[index];
+            entry.index_1 = join_axis(&entry.index_1, slews);
+            entry.index_2 = join_axis(&entry.index_2, loads);
+        }
+        let count = |f: &PointsFile| f.arc.iter().map(|a| a.index_1.len() + a.index_2.len()).sum::<usize>();
+        if count(&file) == count(&before) {
+            continue;
+        }
+        std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+        write_atomic(&path, &file.to_text(first_line)?)?;
+        changed.push(format!("{}: {} index points added", path.display(), count(&file) - count(&before)));
+    }
+    Ok(changed)
+}
+
 /// Read the parts, and write the verdicts and the report or neither
 pub fn run(parts: &[PathBuf], run: &Run, verdicts_path: &Path, report_path: &Path) -> Result<String, String> {
     let mut read = Vec::new();
@@ -386,14 +473,30 @@ pub fn run(parts: &[PathBuf], run: &Run, verdicts_path: &Path, report_path: &Pat
         output.commit().map_err(|e| e.to_string())?;
     }
     let passed = merged.verdicts.verdict.iter().filter(|v| v.verdict == "pass").count();
-    Ok(format!(
+    let mut lines = vec![format!(
         "{}: {passed} of {} arc, corner and level verdicts pass; {} transients run, {} points from the cache\n{}: written",
         verdicts_path.display(),
         merged.verdicts.verdict.len(),
         merged.transients,
         merged.cached,
         report_path.display()
-    ))
+    )];
+
+    // index points for the arcs that miss only between entries
+    if let Some((folder, level)) = &run.index_points {
+        let first_line = format!(
+            "# Written by {} (lastcorner audit-report) at commit {}: index points added where level {level} holds on every entry at a target corner and misses between entries",
+            run.command, run.commit
+        );
+        let changed = add_index_points(folder, &needed_points(&merged, run, level), &first_line)?;
+        if changed.is_empty() {
+            lines.push(format!("{}: no index point added", folder.display()));
+        } else {
+            lines.extend(changed);
+            lines.push("the cells above are characterised again on the next make, so run the audit again".to_string());
+        }
+    }
+    Ok(lines.join("\n"))
 }
 
 #[cfg(test)]
@@ -409,6 +512,9 @@ mod tests {
             table: name.to_string(),
             entries: 4,
             within,
+            between: 0,
+            between_within: 0,
+            between_misses: Vec::new(),
             verdict: if within == 4 { "pass" } else { "miss" }.to_string(),
             worst: Worst {
                 slew: 0.01,
@@ -418,8 +524,23 @@ mod tests {
                 error_pct: times_bound * 5.0,
                 error_ps: times_bound * 2.0,
                 times_bound,
+                between: false,
             },
             bands,
+        }
+    }
+
+    /// A table that holds on its four entries and misses at one of its five points between
+    /// them, at the middle of the slews on the first load, or at the centre
+    fn between_miss(table: &mut TableVerdict, times_bound: f64, centre: bool) {
+        let (slew, load) = if centre { (0.755, 0.01025) } else { (0.755, 0.0005) };
+        table.between = 5;
+        table.between_within = 4;
+        table.between_misses =
+            vec![crate::scale::audit::BetweenMiss { slew, load, times_bound, between_slews: true, between_loads: centre }];
+        table.verdict = "miss".into();
+        if times_bound > table.worst.times_bound {
+            table.worst = Worst { slew, load, times_bound, between: true, ..table.worst.clone() };
         }
     }
 
@@ -459,6 +580,7 @@ mod tests {
             commit: "0000000".into(),
             targets: vec!["tt_n40C_1v60".into()],
             verdicts: "reports/verdicts/sample.toml".into(),
+            index_points: None,
         }
     }
 
@@ -529,7 +651,10 @@ mod tests {
         assert_eq!(corners, ["tt_n40C_1v60", "tt_n40C_1v60", "tt_110C_1v85"]);
         let text = markdown(&merged, &run());
         eprintln!("{text}");
-        assert!(text.contains("At the target corners 93.8 % of entries hold (15 of 16), and 0 of 1 arc and corner pairs"), "{text}");
+        assert!(
+            text.contains("At the target corners 93.8 % of entries hold (15 of 16) and - % of points between entries (0 of 0). 0 of 1 arc and corner pairs hold on every entry, and 0 also"),
+            "{text}"
+        );
         assert!(text.contains("At the off-set corners 100.0 % of entries hold (16 of 16), and 1 of 1 pairs"), "{text}");
         assert!(text.contains("| inv_1 | cell_rise | 75.0 | 100.0 |"), "{text}");
         assert!(text.contains("| inv_1 | all four | 93.8 | 100.0 |"), "{text}");
@@ -537,8 +662,63 @@ mod tests {
         assert!(text.contains("The 3 jobs ran 30 transients and read 6 points"), "{text}");
         assert!(text.contains("## Level 2"), "{text}");
         let misses: Vec<&str> =
-            text.lines().filter(|l| l.starts_with("| inv_1 | A -> Y (negative_unate) | tt_") && l.matches('|').count() == 11).collect();
+            text.lines().filter(|l| l.starts_with("| inv_1 | A -> Y (negative_unate) | tt_") && l.matches('|').count() == 12).collect();
         assert_eq!(misses.len(), 1, "only the level-1 pair at tt_n40C_1v60 misses: {misses:?}");
-        assert!(misses[0].contains("| tt_n40C_1v60 | cell_rise | 0.01 |") && misses[0].ends_with("| 1.50 |"), "{}", misses[0]);
+        assert!(misses[0].contains("| tt_n40C_1v60 | cell_rise | entry | 0.01 |") && misses[0].ends_with("| 1.50 |"), "{}", misses[0]);
+    }
+
+    #[test]
+    fn a_miss_between_entries_fails_the_arc() {
+        eprintln!("an arc that holds on every entry and misses between them fails, in either table order");
+        for (worst_table, first, second) in [("cell_rise", 1.02, 1.01), ("cell_fall", 1.01, 1.02)] {
+            let mut one = part("tt_n40C_1v60", "2", [0.5; 4]);
+            between_miss(&mut one.arc[0].tables[0], first, false);
+            between_miss(&mut one.arc[0].tables[1], second, false);
+            let merged = merge(&[("p.toml".into(), one)], &run()).unwrap();
+            let verdict = &merged.verdicts.verdict[0];
+            assert_eq!((verdict.verdict.as_str(), verdict.within, verdict.entries), ("miss", 16, 16));
+            assert_eq!((verdict.between_within, verdict.between), (8, 10));
+            assert_eq!((verdict.worst_table.as_str(), verdict.worst_times_bound, verdict.worst_between), (worst_table, 1.02, true));
+            let text = markdown(&merged, &run());
+            assert!(text.contains("and 80.0 % of points between entries (8 of 10). 1 of 1 arc and corner pairs hold on every entry, and 0 also"), "{text}");
+            assert!(text.contains(&format!("| {worst_table} | between | 0.755 |")), "{text}");
+        }
+    }
+
+    #[test]
+    fn points_go_where_only_the_middles_miss() {
+        eprintln!("index points are added for the written level at target corners where every entry holds");
+        let mut held = part("tt_n40C_1v60", "2", [0.5; 4]);
+        between_miss(&mut held.arc[0].tables[2], 1.3, true);
+        let mut off_set = part("tt_110C_1v85", "2", [0.5; 4]);
+        between_miss(&mut off_set.arc[0].tables[2], 1.3, false);
+        let mut level_1 = part("tt_n40C_1v60", "1", [0.5; 4]);
+        between_miss(&mut level_1.arc[0].tables[2], 1.3, false);
+        let mut index_miss = part("tt_n40C_1v60", "2", [0.5, 1.2, 0.5, 0.5]);
+        index_miss.cell = "sky130_fd_sc_hd__buf_1".into();
+        between_miss(&mut index_miss.arc[0].tables[2], 1.3, false);
+        let parts = [("a".to_string(), held), ("b".to_string(), off_set), ("c".to_string(), level_1), ("d".to_string(), index_miss)];
+        let merged = merge(&parts, &run()).unwrap();
+        let needed = needed_points(&merged, &run(), "2");
+        eprintln!("  {needed:?}");
+        assert_eq!(needed.len(), 1);
+        let arcs = &needed["sky130_fd_sc_hd__inv_1"];
+        assert_eq!(arcs["A -> Y (negative_unate)"], (vec![0.755], vec![0.01025]));
+
+        // a second run with the same points adds none, and one more point is added to the file
+        let dir = std::env::temp_dir().join(format!("lastcorner-index-points-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        let first = add_index_points(&dir, &needed, "# first").unwrap();
+        assert_eq!(first.len(), 1, "{first:?}");
+        assert!(add_index_points(&dir, &needed, "# second").unwrap().is_empty());
+        let mut more = needed.clone();
+        more.get_mut("sky130_fd_sc_hd__inv_1").unwrap().get_mut("A -> Y (negative_unate)").unwrap().0.push(0.31);
+        assert!(add_index_points(&dir, &more, "# third").unwrap()[0].ends_with("1 index points added"));
+        let file = PointsFile::read(&dir.join("sky130_fd_sc_hd__inv_1.toml")).unwrap();
+        assert_eq!(file.arc[0].index_1, vec![0.31, 0.755]);
+        assert_eq!(file.arc[0].index_2, vec![0.01025]);
+        let text = std::fs::read_to_string(dir.join("sky130_fd_sc_hd__inv_1.toml")).unwrap();
+        assert!(text.starts_with("# third\n"), "{text}");
+        let _ = std::fs::remove_dir_all(&dir);
     }
 }

@@ -320,7 +320,7 @@ fn power_item(group: &Group, place: &str) -> Option<String> {
 /// The fragments' comment with the verdicts and the arcs left out, ahead of the sentence on power
 fn written_comment(comment: &str, verdicts: &Verdicts, written: &Written) -> String {
     let mut added = vec![format!(
-        "An arc is written only where its level-{WRITTEN_LEVEL} verdict in {} (commit {}) holds on every entry of its four tables.",
+        "An arc is written only where its level-{WRITTEN_LEVEL} verdict in {} (commit {}) holds on every entry of its four tables and between them at the target corners.",
         verdicts.file, verdicts.commit
     )];
     if written.left_out.is_empty() {
@@ -385,7 +385,7 @@ pub fn run(job: &Job) -> Result<String, String> {
             left.cell,
             left.arc,
             left.table,
-            left.slew,
+            crate::scale::audit::slew_text(left.slew),
             left.load * 1e3,
             left.times_bound
         ));

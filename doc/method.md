@@ -16,7 +16,7 @@ Equation 5 splits a stage delay into a slope term, tau_in / (alpha + 1) * ((alph
 
 The residual r(S, C, V, T) = sum of c_pq * phi_p(S, C) * psi_q(V, T) is added to each delay and slew table of each arc edge. S is the arc's input slew in ns and x = ln(C / 1 fF). The slew and load terms phi are 1, S, x, S*x, S^2 and x^2, and the corner terms psi are v, t, v*t, v^2, t^2, l and l*v, with v = (V - 1.8 V) / 0.2 V, t = (T - 25 C) / 100 C and l = ln(I_M,cal / I_M) of the last stage. A delay table takes l^2 as well. With a slow input into a light load the last stage switches only once its input has passed V_M by the overdrive that the load current needs, and where the crossover current I_M is low that overdrive grows faster than l. In the sample fit runs of commit 4311dae, the run less the law of inv_1 cell_fall at 1.5 ns and 0.5 fF over the nine fit corners follows 58 ps times l with an rms departure of 12.5 ps, and 6.3 ps once l^2 is added. The slew tables keep the seven terms. Every corner term vanishes at the calibration corner. `lastcorner residual` fits the coefficients by weighted least squares (weight 1 / max(5 % of the value, 2 ps), ridge 1e-8 on unit columns) on the fit runs less the law, and writes `CELL.residual.toml` beside the stages with every fit point. A table whose fit leaves a point outside 5 % or 2 ps is fitted again with S^3, S^2*x and S*x^2 added. A fit that still misses its own points stops the command with the arc named. `make residuals` passes `--keep-misses`, so that such a fit is written and marked, its level-2 fragments name it, and the audit judges it.
 
-The fit runs are transients of the extracted cell at 1.55, 1.70 and 2.00 V by -45, 60 and 130 C, none of them a target corner, on both input edges. Each arc runs at five slews by five loads that span its own index range (the smallest and largest index points and three between, off the index points), and at a block of three slews by three loads between the slowest and the lightest index points, where the delay follows the switching threshold and bends most with the corner. That is 34 points a corner, 612 transients an arc with one side state.
+The fit runs are transients of the extracted cell at 1.55, 1.70 and 2.00 V by -45, 60 and 130 C, none of them a target corner, on both input edges. Each arc runs at five slews by five loads that span its own index range (the smallest and largest index points and three between, off the index points), and at a block of three slews by three loads between the slowest and the lightest index points, where the delay follows the switching threshold and bends most with the corner. That is 34 points a corner, 612 transients an arc with one side state. Where the audit has added slews to an arc's index (`config/index_points/`), the arc also runs at the log middles of the two index intervals on either side of each added slew, at the three lightest loads of its axis. The fit points stay where the index without the added points puts them.
 
 ## Scaling faults
 

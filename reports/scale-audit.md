@@ -1,14 +1,14 @@
 # Scale audit
 
-`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 buf_1 mux2_1" SCALE_AUDIT_LEVELS="1 2"` at commit c4811c4725d4 compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry of its four tables holds.
+`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 mux2_1 buf_1" SCALE_AUDIT_LEVELS="1 2"` at commit 6b8a9749bd37 with uncommitted changes compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. At the target corners it also read each table by bilinear interpolation, as OpenSTA does, at the middle of each interval of both axes on each index line and at the centre of each cell, and compared that with a direct run there. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry or a point between entries holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry and every point between entries of its four tables holds.
 
 The corners tt_000C_1v65 and tt_110C_1v85 are not in the limits file. They are neither target corners nor fit corners of the residual.
 
-The 132 jobs ran 0 transients and read 55638 points from the cache. `reports/verdicts/sample.toml` holds the verdict, the worst entry and the hash of the judged values of every arc, corner and level. The hash places each value on a grid whose step is a hundredth of its bound, shifted so that the values lie farthest from its lines, and gives the least distance, so that a value moved by less than that keeps the hash and one moved by a step breaks it.
+The 132 jobs ran 136603 transients and read 64280 points from the cache. `reports/verdicts/sample.toml` holds the verdict, the worst entry or point between entries and the hash of the judged values of every arc, corner and level. The hash places each value on a grid whose step is a hundredth of its bound, shifted so that the values lie farthest from its lines, and gives the least distance, so that a value moved by less than that keeps the hash and one moved by a step breaks it.
 
 ## Level 1
 
-At the target corners 67.0 % of entries hold (50871 of 75924), and 0 of 117 arc and corner pairs hold on every entry. At the off-set corners 66.4 % of entries hold (11197 of 16872), and 0 of 26 pairs hold on every entry.
+At the target corners 66.7 % of entries hold (54545 of 81756) and 66.9 % of points between entries (148276 of 221544). 0 of 117 arc and corner pairs hold on every entry, and 0 also hold between entries. At the off-set corners 65.7 % of entries hold (11936 of 18168), and 0 of 26 pairs hold on every entry.
 
 Share of entries within the bound (%):
 
@@ -29,11 +29,11 @@ Share of entries within the bound (%):
 | inv_1 | rise_transition | 64.7 | 50.0 | 53.3 | 99.7 | 61.1 | 58.2 | 100.0 | 78.1 | 54.2 | 53.6 | 60.8 |
 | inv_1 | fall_transition | 59.5 | 55.2 | 43.5 | 35.6 | 50.3 | 50.3 | 34.6 | 81.0 | 87.9 | 63.7 | 67.0 |
 | inv_1 | all four | 66.3 | 54.4 | 57.7 | 64.0 | 59.0 | 58.9 | 73.4 | 74.8 | 61.8 | 60.7 | 63.0 |
-| mux2_1 | cell_rise | 94.2 | 61.2 | 74.0 | 87.8 | 81.2 | 91.8 | 85.5 | 74.5 | 67.2 | 71.2 | 78.8 |
-| mux2_1 | cell_fall | 96.5 | 61.5 | 59.0 | 66.0 | 95.5 | 95.0 | 64.2 | 67.0 | 79.2 | 72.5 | 90.5 |
-| mux2_1 | rise_transition | 52.0 | 59.8 | 84.5 | 48.0 | 61.2 | 46.2 | 63.8 | 99.2 | 46.5 | 75.8 | 48.2 |
-| mux2_1 | fall_transition | 70.0 | 30.8 | 80.2 | 66.0 | 68.0 | 55.5 | 83.2 | 100.0 | 47.2 | 69.0 | 56.8 |
-| mux2_1 | all four | 78.2 | 53.3 | 74.4 | 66.9 | 76.5 | 72.1 | 74.2 | 85.2 | 60.1 | 72.1 | 68.6 |
+| mux2_1 | cell_rise | 95.4 | 50.0 | 68.1 | 89.1 | 75.4 | 88.8 | 82.0 | 64.9 | 56.6 | 63.0 | 70.3 |
+| mux2_1 | cell_fall | 97.5 | 65.3 | 64.4 | 70.6 | 96.8 | 96.4 | 70.1 | 73.0 | 84.5 | 76.0 | 93.1 |
+| mux2_1 | rise_transition | 44.1 | 50.7 | 75.4 | 40.4 | 52.3 | 38.8 | 55.7 | 99.5 | 39.0 | 63.5 | 40.6 |
+| mux2_1 | fall_transition | 69.8 | 30.2 | 77.2 | 65.8 | 67.6 | 58.4 | 72.4 | 100.0 | 52.0 | 66.5 | 59.1 |
+| mux2_1 | all four | 76.7 | 49.1 | 71.3 | 66.5 | 73.0 | 70.6 | 70.1 | 84.3 | 58.0 | 67.3 | 65.7 |
 | nand2_1 | cell_rise | 69.5 | 72.7 | 81.8 | 70.1 | 74.1 | 65.7 | 100.0 | 83.3 | 62.9 | 77.8 | 66.3 |
 | nand2_1 | cell_fall | 81.6 | 45.5 | 58.9 | 55.5 | 68.9 | 77.3 | 65.7 | 55.3 | 54.7 | 55.7 | 69.3 |
 | nand2_1 | rise_transition | 59.7 | 51.5 | 52.3 | 100.0 | 58.7 | 48.5 | 100.0 | 74.6 | 41.9 | 52.8 | 54.0 |
@@ -45,7 +45,7 @@ Share of entries within the bound (%):
 | nor2_1 | fall_transition | 68.8 | 45.4 | 34.4 | 32.7 | 59.1 | 59.1 | 30.1 | 69.9 | 98.1 | 52.3 | 77.4 |
 | nor2_1 | all four | 72.2 | 32.8 | 55.1 | 57.4 | 64.0 | 62.5 | 72.0 | 76.0 | 58.0 | 55.1 | 65.7 |
 
-Arcs that hold on every entry, by corner:
+Arcs that hold on every entry and between entries, by corner:
 
 | cell | arc | holds at | worst miss |
 |---|---|---|---|
@@ -63,165 +63,165 @@ Arcs that hold on every entry, by corner:
 | nor2_1 | A -> Y (negative_unate) | none | cell_fall at tt_n40C_1v95, 1.5 ns and 0.50 fF: 39.11 ps against -17.88 ps (+318.7 %, 28.50 times the bound) |
 | nor2_1 | B -> Y (negative_unate) | none | cell_fall at tt_n40C_1v95, 1.5 ns and 2.60 fF: 50.65 ps against -4.05 ps (+1349.6 %, 27.35 times the bound) |
 
-Arc and corner pairs that miss, each with its worst entry:
+Arc and corner pairs that miss, each with its worst entry or point between entries:
 
-| cell | arc | corner | table | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |
-|---|---|---|---|---|---|---|---|---|---|
-| a21o_1 | A1 -> X (positive_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | 458.18 | 394.12 | +16.3 % | 3.25 |
-| a21o_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 65.99 | 46.78 | +41.1 % | 8.21 |
-| a21o_1 | A1 -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 282.31 | 365.68 | -22.8 % | 4.56 |
-| a21o_1 | A1 -> X (positive_unate) | tt_125C_1v60 | cell_rise | 1.5 | 0.50 | 253.68 | 344.67 | -26.4 % | 5.28 |
-| a21o_1 | A1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.5 | 0.50 | 50.12 | 43.00 | +16.5 % | 3.31 |
-| a21o_1 | A1 -> X (positive_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | 437.31 | 363.52 | +20.3 % | 4.06 |
-| a21o_1 | A1 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 200.81 | 146.09 | +37.5 % | 7.49 |
-| a21o_1 | A1 -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 191.85 | 150.98 | +27.1 % | 5.41 |
-| a21o_1 | A1 -> X (positive_unate) | tt_125C_1v95 | cell_fall | 1.093650821 | 0.50 | 343.14 | 280.33 | +22.4 % | 4.48 |
-| a21o_1 | A1 -> X (positive_unate) | tt_000C_1v65 | cell_rise | 1.5 | 0.50 | 270.21 | 335.28 | -19.4 % | 3.88 |
-| a21o_1 | A1 -> X (positive_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | 433.72 | 364.21 | +19.1 % | 3.82 |
-| a21o_1 | A2 -> X (positive_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | 508.30 | 441.53 | +15.1 % | 3.02 |
-| a21o_1 | A2 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 63.06 | 44.84 | +40.6 % | 8.13 |
-| a21o_1 | A2 -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 285.59 | 381.43 | -25.1 % | 5.03 |
-| a21o_1 | A2 -> X (positive_unate) | tt_125C_1v60 | cell_rise | 1.5 | 0.50 | 258.36 | 336.25 | -23.2 % | 4.63 |
-| a21o_1 | A2 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.5 | 0.50 | 47.90 | 40.99 | +16.8 % | 3.37 |
-| a21o_1 | A2 -> X (positive_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | 487.09 | 410.27 | +18.7 % | 3.74 |
-| a21o_1 | A2 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 204.67 | 154.05 | +32.9 % | 6.57 |
-| a21o_1 | A2 -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 195.99 | 144.99 | +35.2 % | 7.03 |
-| a21o_1 | A2 -> X (positive_unate) | tt_125C_1v95 | cell_fall | 1.093650821 | 0.50 | 380.99 | 317.50 | +20.0 % | 4.00 |
-| a21o_1 | A2 -> X (positive_unate) | tt_000C_1v65 | cell_rise | 1.5 | 0.50 | 273.54 | 352.56 | -22.4 % | 4.48 |
-| a21o_1 | A2 -> X (positive_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | 482.30 | 409.89 | +17.7 % | 3.53 |
-| a21o_1 | B1 -> X (positive_unate) | tt_100C_1v80 | rise_transition | 0.4775897841 | 0.50 | 31.64 | 37.46 | -15.5 % | 2.91 |
-| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.093650821 | 0.50 | 67.80 | 45.32 | +49.6 % | 9.92 |
-| a21o_1 | B1 -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 201.77 | 291.89 | -30.9 % | 6.17 |
-| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v60 | cell_rise | 1.5 | 0.50 | 175.73 | 240.28 | -26.9 % | 5.37 |
-| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.093650821 | 0.50 | 51.49 | 43.12 | +19.4 % | 3.88 |
-| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v80 | rise_transition | 0.4775897841 | 0.50 | 30.88 | 38.26 | -19.3 % | 3.69 |
-| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 128.58 | 85.01 | +51.3 % | 10.25 |
-| a21o_1 | B1 -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 120.75 | 74.48 | +62.1 % | 12.42 |
-| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v95 | cell_rise | 1.5 | 0.50 | 103.20 | 81.27 | +27.0 % | 5.40 |
-| a21o_1 | B1 -> X (positive_unate) | tt_000C_1v65 | cell_rise | 1.5 | 0.50 | 190.28 | 268.26 | -29.1 % | 5.81 |
-| a21o_1 | B1 -> X (positive_unate) | tt_110C_1v85 | rise_transition | 0.4775897841 | 0.94 | 33.31 | 39.95 | -16.6 % | 3.32 |
-| buf_1 | A -> X (positive_unate) | tt_100C_1v80 | fall_transition | 1.5 | 0.50 | 51.74 | 45.29 | +14.2 % | 2.85 |
-| buf_1 | A -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 70.55 | 49.85 | +41.5 % | 8.31 |
-| buf_1 | A -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 181.69 | 269.83 | -32.7 % | 6.53 |
-| buf_1 | A -> X (positive_unate) | tt_125C_1v60 | cell_rise | 1.5 | 0.50 | 152.92 | 225.79 | -32.3 % | 6.45 |
-| buf_1 | A -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.093650821 | 0.50 | 46.62 | 40.38 | +15.5 % | 3.09 |
-| buf_1 | A -> X (positive_unate) | tt_125C_1v80 | fall_transition | 1.5 | 0.50 | 53.38 | 45.30 | +17.9 % | 3.57 |
-| buf_1 | A -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 119.29 | 74.29 | +60.6 % | 12.11 |
-| buf_1 | A -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 109.10 | 68.33 | +59.7 % | 11.93 |
-| buf_1 | A -> X (positive_unate) | tt_125C_1v95 | rise_transition | 0.7493836704 | 0.91 | 34.13 | 41.47 | -17.7 % | 3.54 |
-| buf_1 | A -> X (positive_unate) | tt_000C_1v65 | cell_rise | 1.5 | 0.50 | 173.08 | 247.91 | -30.2 % | 6.04 |
-| buf_1 | A -> X (positive_unate) | tt_110C_1v85 | fall_transition | 1.5 | 0.50 | 51.05 | 43.91 | +16.3 % | 3.25 |
-| inv_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | -37.78 | -5.32 | -610.0 % | 16.23 |
-| inv_1 | A -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 0.50 | 4.08 | 121.97 | -96.7 % | 19.33 |
-| inv_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | -10.70 | 73.99 | -114.5 % | 22.89 |
-| inv_1 | A -> Y (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | -34.01 | 68.25 | -149.8 % | 29.97 |
-| inv_1 | A -> Y (negative_unate) | tt_n40C_1v80 | cell_fall | 0.6134867272 | 0.50 | 29.75 | 36.84 | -19.2 % | 3.54 |
-| inv_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | -42.97 | 3.63 | -1285.0 % | 23.30 |
-| inv_1 | A -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 3.28 | 61.63 | 5.90 | +944.6 % | 27.87 |
-| inv_1 | A -> Y (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 4.71 | 81.69 | 36.55 | +123.5 % | 22.57 |
-| inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 0.50 | -48.08 | -29.99 | -60.4 % | 9.05 |
-| inv_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | -8.45 | 55.22 | -115.3 % | 23.06 |
-| inv_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | -41.77 | -14.45 | -189.1 % | 13.66 |
-| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80 | rise_transition | 0.4775897841 | 0.50 | 38.78 | 45.80 | -15.3 % | 3.06 |
-| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 92.49 | 61.19 | +51.2 % | 10.23 |
-| mux2_1 | A0 -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 339.06 | 427.68 | -20.7 % | 4.14 |
-| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v60 | rise_transition | 0.02037887906 | 0.50 | 33.97 | 41.13 | -17.4 % | 3.48 |
-| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 0.7493836704 | 0.50 | 53.07 | 43.75 | +21.3 % | 4.26 |
-| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v80 | rise_transition | 0.4775897841 | 0.50 | 37.85 | 46.50 | -18.6 % | 3.72 |
-| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 240.80 | 201.33 | +19.6 % | 3.92 |
-| mux2_1 | A0 -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 234.33 | 184.20 | +27.2 % | 5.44 |
-| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | cell_rise | 1.5 | 0.50 | 217.91 | 178.17 | +22.3 % | 4.46 |
-| mux2_1 | A0 -> X (positive_unate) | tt_000C_1v65 | rise_transition | 0.7493836704 | 0.50 | 60.02 | 49.60 | +21.0 % | 4.20 |
-| mux2_1 | A0 -> X (positive_unate) | tt_110C_1v85 | rise_transition | 0.4775897841 | 0.50 | 37.17 | 44.46 | -16.4 % | 3.28 |
-| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80 | rise_transition | 0.4775897841 | 0.50 | 38.86 | 45.94 | -15.4 % | 3.08 |
-| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 92.66 | 61.12 | +51.6 % | 10.32 |
-| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 342.96 | 431.78 | -20.6 % | 4.11 |
-| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v60 | rise_transition | 0.02037887906 | 0.50 | 34.05 | 41.30 | -17.6 % | 3.51 |
-| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 0.7493836704 | 0.50 | 53.16 | 43.76 | +21.5 % | 4.30 |
-| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v80 | rise_transition | 0.4775897841 | 0.50 | 37.93 | 46.66 | -18.7 % | 3.74 |
-| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 243.77 | 204.10 | +19.4 % | 3.89 |
-| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 237.55 | 187.26 | +26.9 % | 5.37 |
-| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v95 | cell_rise | 1.5 | 0.50 | 221.45 | 181.52 | +22.0 % | 4.40 |
-| mux2_1 | A1 -> X (positive_unate) | tt_000C_1v65 | rise_transition | 0.7493836704 | 0.50 | 60.12 | 49.65 | +21.1 % | 4.22 |
-| mux2_1 | A1 -> X (positive_unate) | tt_110C_1v85 | rise_transition | 0.4775897841 | 0.50 | 37.25 | 44.60 | -16.5 % | 3.30 |
-| mux2_1 | S -> X (negative_unate) | tt_100C_1v80 | fall_transition | 0.01 | 0.50 | 50.10 | 45.39 | +10.4 % | 2.08 |
-| mux2_1 | S -> X (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 75.52 | 736.29 | 1019.60 | -27.8 % | 5.56 |
-| mux2_1 | S -> X (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 460.96 | 577.86 | -20.2 % | 4.05 |
-| mux2_1 | S -> X (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | 398.58 | 481.73 | -17.3 % | 3.45 |
-| mux2_1 | S -> X (negative_unate) | tt_n40C_1v80 | cell_fall | 1.5 | 75.52 | 626.86 | 698.64 | -10.3 % | 2.05 |
-| mux2_1 | S -> X (negative_unate) | tt_125C_1v80 | rise_transition | 1.5 | 0.94 | 31.87 | 37.33 | -14.6 % | 2.73 |
-| mux2_1 | S -> X (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 0.50 | 324.32 | 268.63 | +20.7 % | 4.15 |
-| mux2_1 | S -> X (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 0.50 | 307.01 | 245.75 | +24.9 % | 4.99 |
-| mux2_1 | S -> X (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 75.52 | 680.50 | 558.63 | +21.8 % | 4.36 |
-| mux2_1 | S -> X (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 441.91 | 539.88 | -18.1 % | 3.63 |
-| mux2_1 | S -> X (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 75.52 | 707.21 | 629.09 | +12.4 % | 2.48 |
-| mux2_1 | S -> X (positive_unate) | tt_100C_1v80 | rise_transition | 0.7493836704 | 0.50 | 36.12 | 41.82 | -13.6 % | 2.72 |
-| mux2_1 | S -> X (positive_unate) | tt_n40C_1v60 | rise_transition | 1.5 | 0.50 | 71.58 | 49.76 | +43.9 % | 8.77 |
-| mux2_1 | S -> X (positive_unate) | tt_025C_1v60 | cell_rise | 1.5 | 0.50 | 337.86 | 437.66 | -22.8 % | 4.56 |
-| mux2_1 | S -> X (positive_unate) | tt_125C_1v60 | rise_transition | 0.08130131637 | 0.50 | 31.28 | 36.92 | -15.3 % | 2.82 |
-| mux2_1 | S -> X (positive_unate) | tt_n40C_1v80 | rise_transition | 1.5 | 0.50 | 54.37 | 46.10 | +17.9 % | 3.59 |
-| mux2_1 | S -> X (positive_unate) | tt_125C_1v80 | rise_transition | 0.7493836704 | 0.50 | 35.26 | 42.53 | -17.1 % | 3.42 |
-| mux2_1 | S -> X (positive_unate) | tt_n40C_1v95 | cell_rise | 1.5 | 0.50 | 242.25 | 203.92 | +18.8 % | 3.76 |
-| mux2_1 | S -> X (positive_unate) | tt_025C_1v95 | cell_rise | 1.5 | 0.50 | 236.04 | 177.98 | +32.6 % | 6.52 |
-| mux2_1 | S -> X (positive_unate) | tt_125C_1v95 | cell_rise | 1.5 | 0.50 | 220.76 | 155.58 | +41.9 % | 8.38 |
-| mux2_1 | S -> X (positive_unate) | tt_000C_1v65 | cell_rise | 1.5 | 0.50 | 322.43 | 411.14 | -21.6 % | 4.32 |
-| mux2_1 | S -> X (positive_unate) | tt_110C_1v85 | cell_rise | 1.5 | 0.50 | 244.01 | 205.75 | +18.6 % | 3.72 |
-| nand2_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | 4.70 | 47.72 | -90.2 % | 18.03 |
-| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 0.50 | 49.37 | 161.77 | -69.5 % | 13.90 |
-| nand2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 36.04 | 117.60 | -69.4 % | 13.87 |
-| nand2_1 | A -> Y (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | 14.52 | 121.47 | -88.0 % | 17.61 |
-| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v80 | cell_rise | 1.5 | 0.50 | 356.91 | 420.69 | -15.2 % | 3.03 |
-| nand2_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | -0.09 | 61.86 | -100.1 % | 20.03 |
-| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 0.50 | 19.59 | -38.66 | +150.7 % | 29.12 |
-| nand2_1 | A -> Y (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 2.52 | 75.29 | 38.87 | +93.7 % | 18.21 |
-| nand2_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.5 | 0.50 | -8.39 | 34.36 | -124.4 % | 21.38 |
-| nand2_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 36.19 | 96.39 | -62.5 % | 12.49 |
-| nand2_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | -0.26 | 42.36 | -100.6 % | 20.12 |
-| nand2_1 | B -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | 22.77 | 45.16 | -49.6 % | 9.92 |
-| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 0.50 | 68.18 | 213.72 | -68.1 % | 13.62 |
-| nand2_1 | B -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 55.73 | 161.19 | -65.4 % | 13.09 |
-| nand2_1 | B -> Y (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | 35.30 | 130.87 | -73.0 % | 14.61 |
-| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v80 | cell_fall | 1.5 | 0.50 | 46.98 | 61.53 | -23.7 % | 4.73 |
-| nand2_1 | B -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | 18.21 | 52.92 | -65.6 % | 13.12 |
-| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 0.50 | 34.79 | -20.46 | +270.0 % | 27.62 |
-| nand2_1 | B -> Y (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 2.51 | 86.50 | 38.43 | +125.1 % | 24.03 |
-| nand2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 0.6134867272 | 0.50 | 60.84 | 44.52 | +36.6 % | 7.33 |
-| nand2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 54.86 | 139.94 | -60.8 % | 12.16 |
-| nand2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | 17.42 | 33.44 | -47.9 % | 8.01 |
-| nor2_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | 25.01 | 47.68 | -47.6 % | 9.51 |
-| nor2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 0.50 | 73.01 | 188.55 | -61.3 % | 12.26 |
-| nor2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | 59.23 | 150.35 | -60.6 % | 12.12 |
-| nor2_1 | A -> Y (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | 37.13 | 136.08 | -72.7 % | 14.54 |
-| nor2_1 | A -> Y (negative_unate) | tt_n40C_1v80 | rise_transition | 0.7493836704 | 0.50 | 137.10 | 115.95 | +18.2 % | 3.65 |
-| nor2_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | 20.09 | 53.53 | -62.5 % | 12.49 |
-| nor2_1 | A -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 0.50 | 39.11 | -17.88 | +318.7 % | 28.50 |
-| nor2_1 | A -> Y (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 2.60 | 77.49 | 30.86 | +151.1 % | 23.32 |
-| nor2_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 0.7493836704 | 0.50 | 54.72 | 42.69 | +28.2 % | 5.63 |
-| nor2_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 58.89 | 128.24 | -54.1 % | 10.82 |
-| nor2_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | 19.44 | 33.37 | -41.7 % | 6.96 |
-| nor2_1 | B -> Y (negative_unate) | tt_100C_1v80 | cell_fall | 1.5 | 0.50 | -28.79 | -8.49 | -239.1 % | 10.15 |
-| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | 1.5 | 0.50 | 13.43 | 138.48 | -90.3 % | 18.06 |
-| nor2_1 | B -> Y (negative_unate) | tt_025C_1v60 | cell_fall | 1.5 | 0.50 | -0.90 | 90.44 | -101.0 % | 20.20 |
-| nor2_1 | B -> Y (negative_unate) | tt_125C_1v60 | cell_fall | 1.5 | 0.50 | -23.66 | 74.59 | -131.7 % | 26.34 |
-| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v80 | cell_fall | 1.093650821 | 0.87 | 30.08 | 39.14 | -23.1 % | 4.53 |
-| nor2_1 | B -> Y (negative_unate) | tt_125C_1v80 | cell_fall | 1.5 | 0.50 | -33.85 | -4.01 | -745.2 % | 14.92 |
-| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | 1.5 | 2.60 | 50.65 | -4.05 | +1349.6 % | 27.35 |
-| nor2_1 | B -> Y (negative_unate) | tt_025C_1v95 | cell_fall | 1.5 | 4.50 | 82.64 | 32.37 | +155.3 % | 25.14 |
-| nor2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.296825411 | 3.55 | 59.23 | 37.05 | +59.9 % | 11.09 |
-| nor2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | 1.5 | 0.50 | 0.84 | 71.28 | -98.8 % | 19.76 |
-| nor2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | 1.5 | 0.50 | -32.96 | -23.17 | -42.3 % | 4.90 |
+| cell | arc | corner | table | point | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| a21o_1 | A1 -> X (positive_unate) | tt_100C_1v80 | cell_fall | entry | 1.5 | 0.50 | 458.18 | 394.12 | +16.3 % | 3.25 |
+| a21o_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | entry | 1.5 | 0.50 | 65.99 | 46.78 | +41.1 % | 8.21 |
+| a21o_1 | A1 -> X (positive_unate) | tt_025C_1v60 | cell_rise | entry | 1.5 | 0.50 | 282.31 | 365.68 | -22.8 % | 4.56 |
+| a21o_1 | A1 -> X (positive_unate) | tt_125C_1v60 | cell_rise | entry | 1.5 | 0.50 | 253.68 | 344.67 | -26.4 % | 5.28 |
+| a21o_1 | A1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | between | 1.29682541 | 0.50 | 47.11 | 40.39 | +16.6 % | 3.32 |
+| a21o_1 | A1 -> X (positive_unate) | tt_125C_1v80 | cell_fall | entry | 1.5 | 0.50 | 437.31 | 363.52 | +20.3 % | 4.06 |
+| a21o_1 | A1 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | entry | 1.5 | 0.50 | 200.81 | 146.09 | +37.5 % | 7.49 |
+| a21o_1 | A1 -> X (positive_unate) | tt_025C_1v95 | cell_rise | entry | 1.5 | 0.50 | 191.85 | 150.98 | +27.1 % | 5.41 |
+| a21o_1 | A1 -> X (positive_unate) | tt_125C_1v95 | cell_fall | entry | 1.093650821 | 0.50 | 343.14 | 280.33 | +22.4 % | 4.48 |
+| a21o_1 | A1 -> X (positive_unate) | tt_000C_1v65 | cell_rise | entry | 1.5 | 0.50 | 270.21 | 335.28 | -19.4 % | 3.88 |
+| a21o_1 | A1 -> X (positive_unate) | tt_110C_1v85 | cell_fall | entry | 1.5 | 0.50 | 433.72 | 364.21 | +19.1 % | 3.82 |
+| a21o_1 | A2 -> X (positive_unate) | tt_100C_1v80 | cell_fall | entry | 1.5 | 0.50 | 508.30 | 441.53 | +15.1 % | 3.02 |
+| a21o_1 | A2 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | entry | 1.5 | 0.50 | 63.06 | 44.84 | +40.6 % | 8.13 |
+| a21o_1 | A2 -> X (positive_unate) | tt_025C_1v60 | cell_rise | entry | 1.5 | 0.50 | 285.59 | 381.43 | -25.1 % | 5.03 |
+| a21o_1 | A2 -> X (positive_unate) | tt_125C_1v60 | cell_rise | entry | 1.5 | 0.50 | 258.36 | 336.25 | -23.2 % | 4.63 |
+| a21o_1 | A2 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | entry | 1.5 | 0.50 | 47.90 | 40.99 | +16.8 % | 3.37 |
+| a21o_1 | A2 -> X (positive_unate) | tt_125C_1v80 | cell_fall | entry | 1.5 | 0.50 | 487.09 | 410.27 | +18.7 % | 3.74 |
+| a21o_1 | A2 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | entry | 1.5 | 0.50 | 204.67 | 154.05 | +32.9 % | 6.57 |
+| a21o_1 | A2 -> X (positive_unate) | tt_025C_1v95 | cell_rise | entry | 1.5 | 0.50 | 195.99 | 144.99 | +35.2 % | 7.03 |
+| a21o_1 | A2 -> X (positive_unate) | tt_125C_1v95 | cell_fall | entry | 1.093650821 | 0.50 | 380.99 | 317.50 | +20.0 % | 4.00 |
+| a21o_1 | A2 -> X (positive_unate) | tt_000C_1v65 | cell_rise | entry | 1.5 | 0.50 | 273.54 | 352.56 | -22.4 % | 4.48 |
+| a21o_1 | A2 -> X (positive_unate) | tt_110C_1v85 | cell_fall | entry | 1.5 | 0.50 | 482.30 | 409.89 | +17.7 % | 3.53 |
+| a21o_1 | B1 -> X (positive_unate) | tt_100C_1v80 | rise_transition | between | 0.6134867272 | 0.50 | 34.71 | 41.04 | -15.4 % | 3.09 |
+| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | entry | 1.093650821 | 0.50 | 67.80 | 45.32 | +49.6 % | 9.92 |
+| a21o_1 | B1 -> X (positive_unate) | tt_025C_1v60 | cell_rise | entry | 1.5 | 0.50 | 201.77 | 291.89 | -30.9 % | 6.17 |
+| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v60 | cell_rise | entry | 1.5 | 0.50 | 175.73 | 240.28 | -26.9 % | 5.37 |
+| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | entry | 1.093650821 | 0.50 | 51.49 | 43.12 | +19.4 % | 3.88 |
+| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v80 | rise_transition | between | 0.6134867272 | 0.50 | 33.87 | 41.80 | -19.0 % | 3.79 |
+| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | entry | 1.5 | 0.50 | 128.58 | 85.01 | +51.3 % | 10.25 |
+| a21o_1 | B1 -> X (positive_unate) | tt_025C_1v95 | cell_rise | entry | 1.5 | 0.50 | 120.75 | 74.48 | +62.1 % | 12.42 |
+| a21o_1 | B1 -> X (positive_unate) | tt_125C_1v95 | cell_rise | entry | 1.5 | 0.50 | 103.20 | 81.27 | +27.0 % | 5.40 |
+| a21o_1 | B1 -> X (positive_unate) | tt_000C_1v65 | cell_rise | entry | 1.5 | 0.50 | 190.28 | 268.26 | -29.1 % | 5.81 |
+| a21o_1 | B1 -> X (positive_unate) | tt_110C_1v85 | rise_transition | entry | 0.4775897841 | 0.94 | 33.31 | 39.95 | -16.6 % | 3.32 |
+| buf_1 | A -> X (positive_unate) | tt_100C_1v80 | fall_transition | entry | 1.5 | 0.50 | 51.74 | 45.29 | +14.2 % | 2.85 |
+| buf_1 | A -> X (positive_unate) | tt_n40C_1v60 | rise_transition | entry | 1.5 | 0.50 | 70.55 | 49.85 | +41.5 % | 8.31 |
+| buf_1 | A -> X (positive_unate) | tt_025C_1v60 | cell_rise | entry | 1.5 | 0.50 | 181.69 | 269.83 | -32.7 % | 6.53 |
+| buf_1 | A -> X (positive_unate) | tt_125C_1v60 | cell_rise | entry | 1.5 | 0.50 | 152.92 | 225.79 | -32.3 % | 6.45 |
+| buf_1 | A -> X (positive_unate) | tt_n40C_1v80 | rise_transition | entry | 1.093650821 | 0.50 | 46.62 | 40.38 | +15.5 % | 3.09 |
+| buf_1 | A -> X (positive_unate) | tt_125C_1v80 | fall_transition | entry | 1.5 | 0.50 | 53.38 | 45.30 | +17.9 % | 3.57 |
+| buf_1 | A -> X (positive_unate) | tt_n40C_1v95 | cell_rise | entry | 1.5 | 0.50 | 119.29 | 74.29 | +60.6 % | 12.11 |
+| buf_1 | A -> X (positive_unate) | tt_025C_1v95 | cell_rise | entry | 1.5 | 0.50 | 109.10 | 68.33 | +59.7 % | 11.93 |
+| buf_1 | A -> X (positive_unate) | tt_125C_1v95 | rise_transition | entry | 0.7493836704 | 0.91 | 34.13 | 41.47 | -17.7 % | 3.54 |
+| buf_1 | A -> X (positive_unate) | tt_000C_1v65 | cell_rise | entry | 1.5 | 0.50 | 173.08 | 247.91 | -30.2 % | 6.04 |
+| buf_1 | A -> X (positive_unate) | tt_110C_1v85 | fall_transition | entry | 1.5 | 0.50 | 51.05 | 43.91 | +16.3 % | 3.25 |
+| inv_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | entry | 1.5 | 0.50 | -37.78 | -5.32 | -610.0 % | 16.23 |
+| inv_1 | A -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | entry | 1.5 | 0.50 | 4.08 | 121.97 | -96.7 % | 19.33 |
+| inv_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | entry | 1.5 | 0.50 | -10.70 | 73.99 | -114.5 % | 22.89 |
+| inv_1 | A -> Y (negative_unate) | tt_125C_1v60 | cell_fall | entry | 1.5 | 0.50 | -34.01 | 68.25 | -149.8 % | 29.97 |
+| inv_1 | A -> Y (negative_unate) | tt_n40C_1v80 | cell_fall | between | 0.6814351988 | 0.72 | 32.87 | 40.54 | -18.9 % | 3.78 |
+| inv_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | entry | 1.5 | 0.50 | -42.97 | 3.63 | -1285.0 % | 23.30 |
+| inv_1 | A -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | entry | 1.5 | 3.28 | 61.63 | 5.90 | +944.6 % | 27.87 |
+| inv_1 | A -> Y (negative_unate) | tt_025C_1v95 | cell_fall | entry | 1.5 | 4.71 | 81.69 | 36.55 | +123.5 % | 22.57 |
+| inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | entry | 1.5 | 0.50 | -48.08 | -29.99 | -60.4 % | 9.05 |
+| inv_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | entry | 1.5 | 0.50 | -8.45 | 55.22 | -115.3 % | 23.06 |
+| inv_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | entry | 1.5 | 0.50 | -41.77 | -14.45 | -189.1 % | 13.66 |
+| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80 | rise_transition | between | 0.4287001514 | 0.50 | 37.47 | 44.26 | -15.3 % | 3.07 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | entry | 1.5 | 0.50 | 92.49 | 61.19 | +51.2 % | 10.23 |
+| mux2_1 | A0 -> X (positive_unate) | tt_025C_1v60 | cell_rise | entry | 1.5 | 0.50 | 339.13 | 427.68 | -20.7 % | 4.14 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v60 | rise_transition | entry | 0.02037887906 | 0.50 | 33.97 | 41.13 | -17.4 % | 3.48 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | entry | 0.7493836704 | 0.50 | 53.07 | 43.75 | +21.3 % | 4.26 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v80 | rise_transition | entry | 0.3798105187 | 0.50 | 35.28 | 43.44 | -18.8 % | 3.75 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | entry | 1.5 | 0.50 | 240.58 | 201.33 | +19.5 % | 3.90 |
+| mux2_1 | A0 -> X (positive_unate) | tt_025C_1v95 | cell_rise | entry | 1.5 | 0.50 | 234.33 | 184.20 | +27.2 % | 5.44 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | cell_rise | entry | 1.5 | 0.50 | 218.17 | 178.17 | +22.5 % | 4.49 |
+| mux2_1 | A0 -> X (positive_unate) | tt_000C_1v65 | rise_transition | entry | 0.7493836704 | 0.50 | 60.02 | 49.60 | +21.0 % | 4.20 |
+| mux2_1 | A0 -> X (positive_unate) | tt_110C_1v85 | rise_transition | entry | 0.3798105187 | 0.50 | 34.65 | 41.63 | -16.8 % | 3.35 |
+| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80 | rise_transition | between | 0.4287001514 | 0.50 | 37.55 | 44.41 | -15.5 % | 3.09 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | entry | 1.5 | 0.50 | 92.66 | 61.12 | +51.6 % | 10.32 |
+| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v60 | cell_rise | entry | 1.5 | 0.50 | 343.06 | 431.78 | -20.5 % | 4.11 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v60 | rise_transition | between | 0.01518943953 | 0.50 | 34.05 | 41.30 | -17.6 % | 3.51 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | entry | 0.7493836704 | 0.50 | 53.16 | 43.76 | +21.5 % | 4.30 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v80 | rise_transition | entry | 0.3798105187 | 0.50 | 35.36 | 43.60 | -18.9 % | 3.78 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | entry | 1.5 | 0.50 | 243.48 | 204.10 | +19.3 % | 3.86 |
+| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v95 | cell_rise | entry | 1.5 | 0.50 | 237.54 | 187.26 | +26.9 % | 5.37 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v95 | cell_rise | entry | 1.5 | 0.50 | 221.82 | 181.52 | +22.2 % | 4.44 |
+| mux2_1 | A1 -> X (positive_unate) | tt_000C_1v65 | rise_transition | entry | 0.7493836704 | 0.50 | 60.12 | 49.65 | +21.1 % | 4.22 |
+| mux2_1 | A1 -> X (positive_unate) | tt_110C_1v85 | rise_transition | entry | 0.3798105187 | 0.50 | 34.73 | 41.76 | -16.8 % | 3.37 |
+| mux2_1 | S -> X (negative_unate) | tt_100C_1v80 | fall_transition | between | 0.3798105187 | 0.50 | 49.56 | 44.56 | +11.2 % | 2.24 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v60 | cell_fall | entry | 1.5 | 75.52 | 736.29 | 1019.60 | -27.8 % | 5.56 |
+| mux2_1 | S -> X (negative_unate) | tt_025C_1v60 | cell_fall | entry | 1.5 | 0.50 | 460.96 | 577.86 | -20.2 % | 4.05 |
+| mux2_1 | S -> X (negative_unate) | tt_125C_1v60 | cell_fall | entry | 1.5 | 0.50 | 398.58 | 481.73 | -17.3 % | 3.45 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v80 | cell_fall | entry | 1.5 | 75.52 | 626.86 | 698.64 | -10.3 % | 2.05 |
+| mux2_1 | S -> X (negative_unate) | tt_125C_1v80 | fall_transition | between | 0.3798105187 | 0.50 | 51.13 | 44.80 | +14.1 % | 2.83 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v95 | cell_fall | entry | 1.5 | 0.50 | 324.32 | 268.63 | +20.7 % | 4.15 |
+| mux2_1 | S -> X (negative_unate) | tt_025C_1v95 | cell_fall | entry | 1.5 | 0.50 | 307.01 | 245.75 | +24.9 % | 4.99 |
+| mux2_1 | S -> X (negative_unate) | tt_125C_1v95 | cell_fall | entry | 1.5 | 75.52 | 680.50 | 558.63 | +21.8 % | 4.36 |
+| mux2_1 | S -> X (negative_unate) | tt_000C_1v65 | cell_fall | entry | 1.5 | 0.50 | 441.91 | 539.88 | -18.1 % | 3.63 |
+| mux2_1 | S -> X (negative_unate) | tt_110C_1v85 | cell_fall | entry | 1.5 | 75.52 | 707.21 | 629.09 | +12.4 % | 2.48 |
+| mux2_1 | S -> X (positive_unate) | tt_100C_1v80 | rise_transition | entry | 0.7493836704 | 0.50 | 36.12 | 41.82 | -13.6 % | 2.72 |
+| mux2_1 | S -> X (positive_unate) | tt_n40C_1v60 | rise_transition | entry | 1.5 | 0.50 | 71.58 | 49.76 | +43.9 % | 8.77 |
+| mux2_1 | S -> X (positive_unate) | tt_025C_1v60 | cell_rise | entry | 1.5 | 0.50 | 337.95 | 437.66 | -22.8 % | 4.56 |
+| mux2_1 | S -> X (positive_unate) | tt_125C_1v60 | rise_transition | between | 0.01 | 0.72 | 33.62 | 39.38 | -14.6 % | 2.88 |
+| mux2_1 | S -> X (positive_unate) | tt_n40C_1v80 | rise_transition | entry | 1.5 | 0.50 | 54.37 | 46.10 | +17.9 % | 3.59 |
+| mux2_1 | S -> X (positive_unate) | tt_125C_1v80 | rise_transition | between | 0.6134867272 | 0.50 | 33.28 | 40.19 | -17.2 % | 3.44 |
+| mux2_1 | S -> X (positive_unate) | tt_n40C_1v95 | cell_rise | entry | 1.5 | 0.50 | 241.98 | 203.92 | +18.7 % | 3.73 |
+| mux2_1 | S -> X (positive_unate) | tt_025C_1v95 | cell_rise | entry | 1.5 | 0.50 | 236.05 | 177.98 | +32.6 % | 6.52 |
+| mux2_1 | S -> X (positive_unate) | tt_125C_1v95 | cell_rise | entry | 1.5 | 0.50 | 221.13 | 155.58 | +42.1 % | 8.43 |
+| mux2_1 | S -> X (positive_unate) | tt_000C_1v65 | cell_rise | entry | 1.5 | 0.50 | 322.37 | 411.14 | -21.6 % | 4.32 |
+| mux2_1 | S -> X (positive_unate) | tt_110C_1v85 | cell_rise | entry | 1.5 | 0.50 | 244.33 | 205.75 | +18.7 % | 3.75 |
+| nand2_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | entry | 1.5 | 0.50 | 4.70 | 47.72 | -90.2 % | 18.03 |
+| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | entry | 1.5 | 0.50 | 49.37 | 161.77 | -69.5 % | 13.90 |
+| nand2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | entry | 1.5 | 0.50 | 36.04 | 117.60 | -69.4 % | 13.87 |
+| nand2_1 | A -> Y (negative_unate) | tt_125C_1v60 | cell_fall | entry | 1.5 | 0.50 | 14.52 | 121.47 | -88.0 % | 17.61 |
+| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v80 | cell_rise | between | 1.5 | 0.72 | 366.87 | 432.46 | -15.2 % | 3.03 |
+| nand2_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | entry | 1.5 | 0.50 | -0.09 | 61.86 | -100.1 % | 20.03 |
+| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | entry | 1.5 | 0.50 | 19.59 | -38.66 | +150.7 % | 29.12 |
+| nand2_1 | A -> Y (negative_unate) | tt_025C_1v95 | cell_fall | entry | 1.5 | 2.52 | 75.29 | 38.87 | +93.7 % | 18.21 |
+| nand2_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | entry | 1.5 | 0.50 | -8.39 | 34.36 | -124.4 % | 21.38 |
+| nand2_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | entry | 1.5 | 0.50 | 36.19 | 96.39 | -62.5 % | 12.49 |
+| nand2_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | entry | 1.5 | 0.50 | -0.26 | 42.36 | -100.6 % | 20.12 |
+| nand2_1 | B -> Y (negative_unate) | tt_100C_1v80 | cell_fall | entry | 1.5 | 0.50 | 22.77 | 45.16 | -49.6 % | 9.92 |
+| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | entry | 1.5 | 0.50 | 68.18 | 213.72 | -68.1 % | 13.62 |
+| nand2_1 | B -> Y (negative_unate) | tt_025C_1v60 | cell_fall | entry | 1.5 | 0.50 | 55.73 | 161.19 | -65.4 % | 13.09 |
+| nand2_1 | B -> Y (negative_unate) | tt_125C_1v60 | cell_fall | entry | 1.5 | 0.50 | 35.30 | 130.87 | -73.0 % | 14.61 |
+| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v80 | cell_fall | entry | 1.5 | 0.50 | 46.98 | 61.53 | -23.7 % | 4.73 |
+| nand2_1 | B -> Y (negative_unate) | tt_125C_1v80 | cell_fall | entry | 1.5 | 0.50 | 18.21 | 52.92 | -65.6 % | 13.12 |
+| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | entry | 1.5 | 0.50 | 34.79 | -20.46 | +270.0 % | 27.62 |
+| nand2_1 | B -> Y (negative_unate) | tt_025C_1v95 | cell_fall | entry | 1.5 | 2.51 | 86.50 | 38.43 | +125.1 % | 24.03 |
+| nand2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | entry | 0.6134867272 | 0.50 | 60.84 | 44.52 | +36.6 % | 7.33 |
+| nand2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | entry | 1.5 | 0.50 | 54.86 | 139.94 | -60.8 % | 12.16 |
+| nand2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | entry | 1.5 | 0.50 | 17.42 | 33.44 | -47.9 % | 8.01 |
+| nor2_1 | A -> Y (negative_unate) | tt_100C_1v80 | cell_fall | entry | 1.5 | 0.50 | 25.01 | 47.68 | -47.6 % | 9.51 |
+| nor2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | entry | 1.5 | 0.50 | 73.01 | 188.55 | -61.3 % | 12.26 |
+| nor2_1 | A -> Y (negative_unate) | tt_025C_1v60 | cell_fall | entry | 1.5 | 0.50 | 59.23 | 150.35 | -60.6 % | 12.12 |
+| nor2_1 | A -> Y (negative_unate) | tt_125C_1v60 | cell_fall | entry | 1.5 | 0.50 | 37.13 | 136.08 | -72.7 % | 14.54 |
+| nor2_1 | A -> Y (negative_unate) | tt_n40C_1v80 | rise_transition | entry | 0.7493836704 | 0.50 | 137.10 | 115.95 | +18.2 % | 3.65 |
+| nor2_1 | A -> Y (negative_unate) | tt_125C_1v80 | cell_fall | entry | 1.5 | 0.50 | 20.09 | 53.53 | -62.5 % | 12.49 |
+| nor2_1 | A -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | entry | 1.5 | 0.50 | 39.11 | -17.88 | +318.7 % | 28.50 |
+| nor2_1 | A -> Y (negative_unate) | tt_025C_1v95 | cell_fall | entry | 1.5 | 2.60 | 77.49 | 30.86 | +151.1 % | 23.32 |
+| nor2_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | entry | 0.7493836704 | 0.50 | 54.72 | 42.69 | +28.2 % | 5.63 |
+| nor2_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | entry | 1.5 | 0.50 | 58.89 | 128.24 | -54.1 % | 10.82 |
+| nor2_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | entry | 1.5 | 0.50 | 19.44 | 33.37 | -41.7 % | 6.96 |
+| nor2_1 | B -> Y (negative_unate) | tt_100C_1v80 | cell_fall | entry | 1.5 | 0.50 | -28.79 | -8.49 | -239.1 % | 10.15 |
+| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | cell_fall | entry | 1.5 | 0.50 | 13.43 | 138.48 | -90.3 % | 18.06 |
+| nor2_1 | B -> Y (negative_unate) | tt_025C_1v60 | cell_fall | entry | 1.5 | 0.50 | -0.90 | 90.44 | -101.0 % | 20.20 |
+| nor2_1 | B -> Y (negative_unate) | tt_125C_1v60 | cell_fall | entry | 1.5 | 0.50 | -23.66 | 74.59 | -131.7 % | 26.34 |
+| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v80 | cell_fall | between | 1.296825411 | 1.18 | 31.02 | 40.14 | -22.7 % | 4.54 |
+| nor2_1 | B -> Y (negative_unate) | tt_125C_1v80 | cell_fall | entry | 1.5 | 0.50 | -33.85 | -4.01 | -745.2 % | 14.92 |
+| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v95 | cell_fall | entry | 1.5 | 2.60 | 50.65 | -4.05 | +1349.6 % | 27.35 |
+| nor2_1 | B -> Y (negative_unate) | tt_025C_1v95 | cell_fall | entry | 1.5 | 4.50 | 82.64 | 32.37 | +155.3 % | 25.14 |
+| nor2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | entry | 1.296825411 | 3.55 | 59.23 | 37.05 | +59.9 % | 11.09 |
+| nor2_1 | B -> Y (negative_unate) | tt_000C_1v65 | cell_fall | entry | 1.5 | 0.50 | 0.84 | 71.28 | -98.8 % | 19.76 |
+| nor2_1 | B -> Y (negative_unate) | tt_110C_1v85 | cell_fall | entry | 1.5 | 0.50 | -32.96 | -23.17 | -42.3 % | 4.90 |
 
 Misses by input slew and load over every corner, as misses of entries:
 
 | input slew | load below 3.3 fF | 3.3 fF to 20 fF | above 20 fF |
 |---|---|---|---|
-| up to 80 ps | 2079 of 9108 (22.8 %) | 677 of 7436 (9.1 %) | 425 of 9020 (4.7 %) |
-| 80 ps to 0.5 ns | 7286 of 13508 (53.9 %) | 3503 of 11396 (30.7 %) | 860 of 13332 (6.5 %) |
-| above 0.5 ns | 7271 of 10252 (70.9 %) | 5760 of 8712 (66.1 %) | 2867 of 10032 (28.6 %) |
+| up to 80 ps | 2432 of 9768 (24.9 %) | 712 of 7568 (9.4 %) | 425 of 9020 (4.7 %) |
+| 80 ps to 0.5 ns | 8106 of 15136 (53.6 %) | 3615 of 11880 (30.4 %) | 879 of 13860 (6.3 %) |
+| above 0.5 ns | 8353 of 12364 (67.6 %) | 6002 of 9416 (63.7 %) | 2919 of 10912 (26.8 %) |
 
 ## Level 2
 
-At the target corners 99.7 % of entries hold (75694 of 75924), and 100 of 117 arc and corner pairs hold on every entry. At the off-set corners 99.9 % of entries hold (16850 of 16872), and 22 of 26 pairs hold on every entry.
+At the target corners 99.7 % of entries hold (81506 of 81756) and 99.8 % of points between entries (221054 of 221544). 98 of 117 arc and corner pairs hold on every entry, and 98 also hold between entries. At the off-set corners 99.8 % of entries hold (18136 of 18168), and 21 of 26 pairs hold on every entry.
 
 Share of entries within the bound (%):
 
@@ -245,8 +245,8 @@ Share of entries within the bound (%):
 | mux2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | mux2_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | mux2_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| mux2_1 | fall_transition | 100.0 | 86.8 | 98.0 | 100.0 | 95.0 | 100.0 | 98.0 | 100.0 | 98.2 | 94.5 | 100.0 |
-| mux2_1 | all four | 100.0 | 96.7 | 99.5 | 100.0 | 98.8 | 100.0 | 99.5 | 100.0 | 99.6 | 98.6 | 100.0 |
+| mux2_1 | fall_transition | 99.3 | 90.2 | 98.6 | 100.0 | 96.4 | 98.4 | 98.6 | 100.0 | 97.9 | 95.9 | 98.4 |
+| mux2_1 | all four | 99.8 | 97.6 | 99.6 | 100.0 | 99.1 | 99.6 | 99.6 | 100.0 | 99.5 | 99.0 | 99.6 |
 | nand2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nand2_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nand2_1 | rise_transition | 100.0 | 91.9 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.8 | 100.0 | 100.0 |
@@ -258,7 +258,7 @@ Share of entries within the bound (%):
 | nor2_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nor2_1 | all four | 100.0 | 99.1 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.7 | 100.0 | 100.0 |
 
-Arcs that hold on every entry, by corner:
+Arcs that hold on every entry and between entries, by corner:
 
 | cell | arc | holds at | worst miss |
 |---|---|---|---|
@@ -267,45 +267,48 @@ Arcs that hold on every entry, by corner:
 | a21o_1 | B1 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.2820312533 ns and 3.28 fF: 42.13 ps against 45.40 ps (-7.2 %, 1.44 times the bound) |
 | buf_1 | A -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
 | inv_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 11.51 fF: 303.65 ps against 280.14 ps (+8.4 %, 1.68 times the bound) |
-| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 1.093650821 ns and 6.15 fF: 101.94 ps against 95.84 ps (+6.4 %, 1.27 times the bound) |
-| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 1.093650821 ns and 6.15 fF: 101.85 ps against 95.61 ps (+6.5 %, 1.31 times the bound) |
-| mux2_1 | S -> X (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_125C_1v80, tt_025C_1v95, tt_125C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.01 ns and 0.94 fF: 46.71 ps against 57.55 ps (-18.8 %, 3.77 times the bound) |
-| mux2_1 | S -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_110C_1v85 | fall_transition at tt_125C_1v95, 0.2820312533 ns and 0.94 fF: 48.17 ps against 45.46 ps (+6.0 %, 1.19 times the bound) |
+| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | fall_transition at tt_125C_1v80, 1.093650821 ns and 0.61 fF: 72.98 ps against 68.75 ps (+6.2 %, 1.23 times the bound) |
+| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | fall_transition at tt_125C_1v80, 1.093650821 ns and 0.72 fF: 74.50 ps against 70.06 ps (+6.3 %, 1.27 times the bound) |
+| mux2_1 | S -> X (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_125C_1v80, tt_025C_1v95, tt_125C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.01518943953 ns and 0.94 fF, between index points: 46.71 ps against 57.56 ps (-18.8 %, 3.77 times the bound) |
+| mux2_1 | S -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
 | nand2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 11.50 fF: 306.01 ps against 282.96 ps (+8.1 %, 1.63 times the bound) |
-| nand2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.7493836704 ns and 8.79 fF: 243.84 ps against 228.32 ps (+6.8 %, 1.36 times the bound) |
+| nand2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 1.093650821 ns and 13.95 fF, between index points: 360.92 ps against 337.71 ps (+6.9 %, 1.37 times the bound) |
 | nor2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
 | nor2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 6.15 fF: 344.52 ps against 320.54 ps (+7.5 %, 1.50 times the bound) |
 
-Arc and corner pairs that miss, each with its worst entry:
+Arc and corner pairs that miss, each with its worst entry or point between entries:
 
-| cell | arc | corner | table | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |
-|---|---|---|---|---|---|---|---|---|---|
-| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | 0.2820312533 | 3.28 | 42.13 | 45.40 | -7.2 % | 1.44 |
-| inv_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 11.51 | 303.65 | 280.14 | +8.4 % | 1.68 |
-| inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | 1.296825411 | 3.28 | 46.63 | 43.80 | +6.4 % | 1.29 |
-| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | 1.093650821 | 6.15 | 101.94 | 95.84 | +6.4 % | 1.27 |
-| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | fall_transition | 0.2820312533 | 0.50 | 45.29 | 42.66 | +6.2 % | 1.23 |
-| mux2_1 | A0 -> X (positive_unate) | tt_000C_1v65 | fall_transition | 0.7493836704 | 3.28 | 78.01 | 74.29 | +5.0 % | 1.00 |
-| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | 1.093650821 | 6.15 | 101.85 | 95.61 | +6.5 % | 1.31 |
-| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v95 | fall_transition | 0.2820312533 | 0.50 | 45.33 | 42.61 | +6.4 % | 1.28 |
-| mux2_1 | A1 -> X (positive_unate) | tt_000C_1v65 | fall_transition | 0.7493836704 | 0.50 | 56.50 | 53.68 | +5.2 % | 1.05 |
-| mux2_1 | S -> X (negative_unate) | tt_n40C_1v60 | fall_transition | 0.01 | 0.94 | 46.71 | 57.55 | -18.8 % | 3.77 |
-| mux2_1 | S -> X (negative_unate) | tt_025C_1v60 | fall_transition | 0.7493836704 | 1.75 | 67.44 | 63.60 | +6.0 % | 1.21 |
-| mux2_1 | S -> X (negative_unate) | tt_n40C_1v80 | fall_transition | 0.08130131637 | 0.94 | 41.15 | 45.47 | -9.5 % | 1.90 |
-| mux2_1 | S -> X (negative_unate) | tt_n40C_1v95 | fall_transition | 0.155447605 | 0.94 | 38.45 | 41.12 | -6.5 % | 1.30 |
-| mux2_1 | S -> X (negative_unate) | tt_000C_1v65 | fall_transition | 0.7493836704 | 1.75 | 64.15 | 59.33 | +8.1 % | 1.62 |
-| mux2_1 | S -> X (positive_unate) | tt_125C_1v95 | fall_transition | 0.2820312533 | 0.94 | 48.17 | 45.46 | +6.0 % | 1.19 |
-| mux2_1 | S -> X (positive_unate) | tt_000C_1v65 | fall_transition | 0.7493836704 | 0.50 | 54.64 | 52.00 | +5.1 % | 1.01 |
-| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 11.50 | 306.01 | 282.96 | +8.1 % | 1.63 |
-| nand2_1 | A -> Y (negative_unate) | tt_125C_1v95 | rise_transition | 0.08130131637 | 0.94 | 33.90 | 36.05 | -6.0 % | 1.07 |
-| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.7493836704 | 8.79 | 243.84 | 228.32 | +6.8 % | 1.36 |
-| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | 0.9215172457 | 6.15 | 344.52 | 320.54 | +7.5 % | 1.50 |
-| nor2_1 | B -> Y (negative_unate) | tt_125C_1v95 | rise_transition | 0.1183744607 | 0.50 | 56.67 | 60.18 | -5.8 % | 1.16 |
+| cell | arc | corner | table | point | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | entry | 0.2820312533 | 3.28 | 42.13 | 45.40 | -7.2 % | 1.44 |
+| inv_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.9215172457 | 11.51 | 303.65 | 280.14 | +8.4 % | 1.68 |
+| inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | entry | 1.296825411 | 3.28 | 46.63 | 43.80 | +6.4 % | 1.29 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | between | 0.9215172457 | 6.15 | 98.76 | 93.48 | +5.6 % | 1.13 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v80 | fall_transition | entry | 1.093650821 | 0.61 | 72.98 | 68.75 | +6.2 % | 1.23 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | fall_transition | entry | 1.093650821 | 0.50 | 67.55 | 63.65 | +6.1 % | 1.23 |
+| mux2_1 | A0 -> X (positive_unate) | tt_000C_1v65 | fall_transition | entry | 0.6814351988 | 0.50 | 54.86 | 52.04 | +5.4 % | 1.08 |
+| mux2_1 | A0 -> X (positive_unate) | tt_110C_1v85 | fall_transition | entry | 1.093650821 | 0.72 | 71.14 | 67.19 | +5.9 % | 1.18 |
+| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80 | fall_transition | between | 1.093650821 | 0.77 | 72.14 | 68.65 | +5.1 % | 1.02 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | between | 0.9215172457 | 6.15 | 98.61 | 93.36 | +5.6 % | 1.12 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v80 | fall_transition | entry | 1.093650821 | 0.72 | 74.50 | 70.06 | +6.3 % | 1.27 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v95 | fall_transition | entry | 1.093650821 | 0.61 | 68.93 | 64.94 | +6.1 % | 1.23 |
+| mux2_1 | A1 -> X (positive_unate) | tt_000C_1v65 | fall_transition | entry | 0.6814351988 | 0.50 | 54.75 | 51.88 | +5.5 % | 1.11 |
+| mux2_1 | A1 -> X (positive_unate) | tt_110C_1v85 | fall_transition | entry | 1.093650821 | 0.72 | 71.35 | 67.29 | +6.0 % | 1.21 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v60 | fall_transition | between | 0.01518943953 | 0.94 | 46.71 | 57.56 | -18.8 % | 3.77 |
+| mux2_1 | S -> X (negative_unate) | tt_025C_1v60 | fall_transition | between | 0.6134867272 | 1.75 | 67.61 | 63.63 | +6.3 % | 1.25 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v80 | fall_transition | entry | 0.08130131637 | 0.94 | 41.15 | 45.47 | -9.5 % | 1.90 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v95 | fall_transition | entry | 0.155447605 | 0.94 | 38.45 | 41.12 | -6.5 % | 1.30 |
+| mux2_1 | S -> X (negative_unate) | tt_000C_1v65 | fall_transition | entry | 0.7493836704 | 1.75 | 64.15 | 59.33 | +8.1 % | 1.62 |
+| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.9215172457 | 11.50 | 306.01 | 282.96 | +8.1 % | 1.63 |
+| nand2_1 | A -> Y (negative_unate) | tt_125C_1v95 | rise_transition | entry | 0.08130131637 | 0.94 | 33.90 | 36.05 | -6.0 % | 1.07 |
+| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | between | 1.093650821 | 13.95 | 360.92 | 337.71 | +6.9 % | 1.37 |
+| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.9215172457 | 6.15 | 344.52 | 320.54 | +7.5 % | 1.50 |
+| nor2_1 | B -> Y (negative_unate) | tt_125C_1v95 | rise_transition | between | 0.1369110329 | 0.68 | 62.63 | 66.76 | -6.2 % | 1.24 |
 
 Misses by input slew and load over every corner, as misses of entries:
 
 | input slew | load below 3.3 fF | 3.3 fF to 20 fF | above 20 fF |
 |---|---|---|---|
-| up to 80 ps | 34 of 9108 (0.4 %) | 3 of 7436 (0.0 %) | 3 of 9020 (0.0 %) |
-| 80 ps to 0.5 ns | 62 of 13508 (0.5 %) | 13 of 11396 (0.1 %) | 5 of 13332 (0.0 %) |
-| above 0.5 ns | 34 of 10252 (0.3 %) | 84 of 8712 (1.0 %) | 14 of 10032 (0.1 %) |
+| up to 80 ps | 34 of 9768 (0.3 %) | 3 of 7568 (0.0 %) | 3 of 9020 (0.0 %) |
+| 80 ps to 0.5 ns | 58 of 15136 (0.4 %) | 13 of 11880 (0.1 %) | 5 of 13860 (0.0 %) |
+| above 0.5 ns | 66 of 12364 (0.5 %) | 86 of 9416 (0.9 %) | 14 of 10912 (0.1 %) |
