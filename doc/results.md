@@ -166,7 +166,7 @@ A run of `cargo test --release --test threshold -- --include-ignored` at commit 
 
 ## Level-2 scaling of the six path cells
 
-`make scale-audit` compared every entry of the four tables of each arc, scaled to each corner by both levels, with direct ngspice runs of the extracted netlist at that corner, with every side state that the arc allows and each table taking the slowest. At the nine target corners it also compared each table read by interpolation, as OpenSTA reads it, at the middle of every index interval along both axes on each index line and at the centre of every cell. `reports/scale-audit.md` and `reports/verdicts/sample.toml` were written by the run of commit e24f280. Its direct runs come from the cache of the runs below, which simulated them on 8 cores from an empty cache on the same machine.
+`make scale-audit` compared every entry of the four tables of each arc, scaled to each corner by both levels, with direct ngspice runs of the extracted netlist at that corner, with every side state that the arc allows and each table taking the slowest. At the nine target corners it also compared each table read by interpolation, as OpenSTA reads it, at the middle of every index interval along both axes on each index line and at the centre of every cell. `reports/scale-audit.md` and `reports/verdicts/sample.toml` were written by the run of commit 26e65bd. Its direct runs come from the cache of the runs below, which simulated them on 8 cores from an empty cache on the same machine. The calibration stages and fit runs that it scaled from are those of a CI run of commit fcdd5ac from an empty cache. Those of the local build had been replayed from a cache that holds runs with other settling windows, and mux2_1's scaled values differed from a fresh build by more than the hash allows (CI failed at mux2_1 A0, tt_025C_1v60), while its verdicts came out the same.
 
 | | level 1 | level 2 |
 |---|---|---|
@@ -219,7 +219,7 @@ Two changes to the scaler came out of the audits of this issue, and both were ch
 | commit 52cec8c | side states scaled on their own, each table the slowest | 68 of 117 | 97.9 % |
 | commit 2ff6370 | a transition entry starts from the slowest state's calibration slew, not from the delay's stages | 86 of 117 | 99.6 % |
 | commit 5fe4756 | the delay residuals take l^2 beside the seven corner terms | 100 of 117 | 99.7 % |
-| commit e24f280 | points between entries judged, index points added to mux2_1, fit runs beside the added slews | 98 of 117, judged between entries too | 99.7 % |
+| commit 26e65bd | points between entries judged, index points added to mux2_1, fit runs beside the added slews | 98 of 117, judged between entries too | 99.7 % |
 
 The first audit moved each transition entry by the ratio of the delay's own stages, which for an arc with several side states is another state than the one the table takes, and mux2_1 A0 and A1 then missed at every corner (rise_transition at tt_100C_1v80, 1.5 ns and 0.5 fF: 80.46 ps against 67.28 ps). On the fit points of inv_1 cell_fall at 1.5 ns and 0.5 fF of the build of commit 4311dae, the run less the law follows about 58 ps times l across the nine fit corners with 12.5 ps rms left over, and 6.3 ps once l^2 is added. In audit runs of the same build, l*t in place of l^2 fits the fit points as well and held 99 pairs, a denser block of fit points at the slowest slews held 87 with l^2 left out, and a 6 by 6 grid of fit points held 98 with it, so l^2 alone was kept.
 

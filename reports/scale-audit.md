@@ -1,14 +1,14 @@
 # Scale audit
 
-`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 mux2_1 buf_1" SCALE_AUDIT_LEVELS="1 2"` at commit e24f280efb3a compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. At the target corners it also read each table by bilinear interpolation, as OpenSTA does, at the middle of each interval of both axes on each index line and at the centre of each cell, and compared that with a direct run there. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry or a point between entries holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry and every point between entries of its four tables holds.
+`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 mux2_1 buf_1" SCALE_AUDIT_LEVELS="1 2"` at commit 26e65bd1b14e compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. At the target corners it also read each table by bilinear interpolation, as OpenSTA does, at the middle of each interval of both axes on each index line and at the centre of each cell, and compared that with a direct run there. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry or a point between entries holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry and every point between entries of its four tables holds.
 
 The corners tt_000C_1v65 and tt_110C_1v85 are not in the limits file. They are neither target corners nor fit corners of the residual.
 
-The 132 jobs ran 136603 transients and read 64280 points from the cache. `reports/verdicts/sample.toml` holds the verdict, the worst entry or point between entries and the hash of the judged values of every arc, corner and level. The hash places each value on a grid whose step is a hundredth of its bound, shifted so that the values lie farthest from its lines, and gives the least distance, so that a value moved by less than that keeps the hash and one moved by a step breaks it.
+The 132 jobs ran 0 transients and read 200858 points from the cache. `reports/verdicts/sample.toml` holds the verdict, the worst entry or point between entries and the hash of the judged values of every arc, corner and level. The hash places each value on a grid whose step is a hundredth of its bound, shifted so that the values lie farthest from its lines, and gives the least distance, so that a value moved by less than that keeps the hash and one moved by a step breaks it.
 
 ## Level 1
 
-At the target corners 66.7 % of entries hold (54545 of 81756) and 66.9 % of points between entries (148276 of 221544). 0 of 117 arc and corner pairs hold on every entry, and 0 also hold between entries. At the off-set corners 65.7 % of entries hold (11936 of 18168), and 0 of 26 pairs hold on every entry.
+At the target corners 66.7 % of entries hold (54544 of 81756) and 66.9 % of points between entries (148277 of 221544). 0 of 117 arc and corner pairs hold on every entry, and 0 also hold between entries. At the off-set corners 65.7 % of entries hold (11936 of 18168), and 0 of 26 pairs hold on every entry.
 
 Share of entries within the bound (%):
 
@@ -31,9 +31,9 @@ Share of entries within the bound (%):
 | inv_1 | all four | 66.3 | 54.4 | 57.7 | 64.0 | 59.0 | 58.9 | 73.4 | 74.8 | 61.8 | 60.7 | 63.0 |
 | mux2_1 | cell_rise | 95.4 | 50.0 | 68.1 | 89.1 | 75.4 | 88.8 | 82.0 | 64.9 | 56.6 | 63.0 | 70.3 |
 | mux2_1 | cell_fall | 97.5 | 65.3 | 64.4 | 70.6 | 96.8 | 96.4 | 70.1 | 73.0 | 84.5 | 76.0 | 93.1 |
-| mux2_1 | rise_transition | 44.1 | 50.7 | 75.4 | 40.4 | 52.3 | 38.8 | 55.7 | 99.5 | 39.0 | 63.5 | 40.6 |
+| mux2_1 | rise_transition | 44.1 | 50.7 | 75.4 | 40.4 | 52.3 | 38.8 | 55.5 | 99.5 | 39.0 | 63.5 | 40.6 |
 | mux2_1 | fall_transition | 69.8 | 30.2 | 77.2 | 65.8 | 67.6 | 58.4 | 72.4 | 100.0 | 52.0 | 66.5 | 59.1 |
-| mux2_1 | all four | 76.7 | 49.1 | 71.3 | 66.5 | 73.0 | 70.6 | 70.1 | 84.3 | 58.0 | 67.3 | 65.7 |
+| mux2_1 | all four | 76.7 | 49.1 | 71.3 | 66.5 | 73.0 | 70.6 | 70.0 | 84.3 | 58.0 | 67.3 | 65.7 |
 | nand2_1 | cell_rise | 69.5 | 72.7 | 81.8 | 70.1 | 74.1 | 65.7 | 100.0 | 83.3 | 62.9 | 77.8 | 66.3 |
 | nand2_1 | cell_fall | 81.6 | 45.5 | 58.9 | 55.5 | 68.9 | 77.3 | 65.7 | 55.3 | 54.7 | 55.7 | 69.3 |
 | nand2_1 | rise_transition | 59.7 | 51.5 | 52.3 | 100.0 | 58.7 | 48.5 | 100.0 | 74.6 | 41.9 | 52.8 | 54.0 |
@@ -217,7 +217,7 @@ Misses by input slew and load over every corner, as misses of entries:
 |---|---|---|---|
 | up to 80 ps | 2432 of 9768 (24.9 %) | 712 of 7568 (9.4 %) | 425 of 9020 (4.7 %) |
 | 80 ps to 0.5 ns | 8106 of 15136 (53.6 %) | 3615 of 11880 (30.4 %) | 879 of 13860 (6.3 %) |
-| above 0.5 ns | 8353 of 12364 (67.6 %) | 6002 of 9416 (63.7 %) | 2919 of 10912 (26.8 %) |
+| above 0.5 ns | 8353 of 12364 (67.6 %) | 6003 of 9416 (63.8 %) | 2919 of 10912 (26.8 %) |
 
 ## Level 2
 
