@@ -17,6 +17,9 @@ pub const INDEX_MARGIN: f64 = 0.25;
 pub const DENSE: usize = 3;
 /// Lightest loads of the axis at which the slews beside the audit's index points run
 pub const BESIDE_LOADS: usize = 3;
+/// Rise of the calibration output slew at the lightest load, over its value at the fastest
+/// slew, that marks the knee where a transition starts to follow a slow input
+pub const KNEE_RISE: f64 = 0.05;
 
 pub struct Job {
     pub cell: String,
@@ -72,6 +75,9 @@ pub struct FitArc {
     /// Slews beside the slews that the audit added to the index, run at the lightest loads of the axis
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub added_slews: Vec<f64>,
+    /// Slews beside the knee of the calibration output slew, run at the lightest loads of the axis
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub knee_slews: Vec<f64>,
     pub run: Vec<FitRun>,
 }
 
@@ -146,6 +152,49 @@ pub fn beside_added(index: &[f64], added: &[f64]) -> Vec<f64> {
     points
 }
 
+/// Slews beside the knee of each input edge: at the lightest load, the first index slew at
+/// which the calibration output slew of the slowest side state rises by more than KNEE_RISE
+/// over its value at the fastest slew, and the log middles of the index intervals on either
+/// side of it. There the output slew starts to follow a slow input, and that slew moves
+/// with the corner, so the residual takes fit points on both sides.
+pub fn beside_knees(arc: &ArcStages) -> Result<Vec<f64>, String> {
+    let rows = arc.table_rows()?;
+    let index = &arc.index_1;
+    let mut points: Vec<f64> = Vec::new();
+    for (edge_index, edge) in arc.edges.iter().enumerate() {
+        let mut lasts = vec![edge];
+        lasts.extend(crate::scale::level2::chains(arc, edge_index)?.into_iter().map(|(_, chain)| chain));
+        let slew = |k: usize| -> Result<f64, String> {
+            let mut found = f64::NEG_INFINITY;
+            for chain in &lasts {
+                let last = chain.stages.last().ok_or_else(|| format!("input {} has no stages", chain.input))?;
+                let value = last.slew.get(rows[k]).and_then(|row| row.first()).copied().ok_or_else(|| {
+                    format!("input {}: no slew record at index_1 point {}", chain.input, k + 1)
+                })?;
+                found = found.max(value);
+            }
+            Ok(found)
+        };
+        let fastest = slew(0)?;
+        let mut knee = None;
+        for k in 1..index.len() {
+            if slew(k)? > fastest * (1.0 + KNEE_RISE) {
+                knee = Some(k);
+                break;
+            }
+        }
+        let Some(k) = knee else { continue };
+        for (low, high) in [(index[k - 1], index[k]), (index[k], *index.get(k + 1).unwrap_or(&index[k]))] {
+            let middle = (low * high).sqrt();
+            if high > low && !points.contains(&middle) {
+                points.push(middle);
+            }
+        }
+    }
+    points.sort_by(f64::total_cmp);
+    Ok(points)
+}
+
 /// Points of the corner block: the log middles of the last DENSE intervals of the
 /// slew index by those of the first DENSE intervals of the load index. Slow inputs
 /// into light loads are where the delay follows the switching threshold and
@@ -215,8 +264,15 @@ pub fn run(job: &Job) -> Result<String, String> {
         axes.push((axis(&index_1, &format!("{label} index_1"))?, axis(&index_2, &format!("{label} index_2"))?));
         blocks.push(corner_block(&index_1, &index_2).map_err(|e| format!("{label}: {e}"))?);
 
-        // where the audit added slews the residual takes fit points beside them
-        beside.push(beside_added(&found.index_1, &found.added_index_1));
+        // where the audit added slews the residual takes fit points beside them, and beside
+        // the knee of each output slew, each slew once
+        let added = beside_added(&found.index_1, &found.added_index_1);
+        let knees: Vec<f64> = beside_knees(found)
+            .map_err(|e| format!("{label}: {e}"))?
+            .into_iter()
+            .filter(|slew| !added.contains(slew))
+            .collect();
+        beside.push((added, knees));
     }
     let (subckt, outputs, mut bench) =
         open_bench(&job.cell, &job.netlist, &view, &corners[0], &header.thresholds, &job.cache)?;
@@ -225,7 +281,7 @@ pub fn run(job: &Job) -> Result<String, String> {
     let mut fit_arcs: Vec<FitArc> = arcs
         .iter()
         .zip(axes.iter().zip(blocks.iter().zip(&beside)))
-        .map(|(arc, ((slews, loads), ((block_slews, block_loads), added_slews)))| FitArc {
+        .map(|(arc, ((slews, loads), ((block_slews, block_loads), (added_slews, knee_slews))))| FitArc {
             output: arc.output.clone(),
             related_pin: arc.related_pin.clone(),
             timing_sense: arc.timing_sense.clone(),
@@ -234,6 +290,7 @@ pub fn run(job: &Job) -> Result<String, String> {
             block_slews: block_slews.clone(),
             block_loads: block_loads.clone(),
             added_slews: added_slews.clone(),
+            knee_slews: knee_slews.clone(),
             run: Vec::new(),
         })
         .collect();
@@ -244,7 +301,11 @@ pub fn run(job: &Job) -> Result<String, String> {
             let grid = fit.slews.iter().flat_map(|&slew| fit.loads.iter().map(move |&load| (slew, load)));
             let block = fit.block_slews.iter().flat_map(|&slew| fit.block_loads.iter().map(move |&load| (slew, load)));
             let light = &fit.loads[..BESIDE_LOADS.min(fit.loads.len())];
-            let added = fit.added_slews.iter().flat_map(|&slew| light.iter().map(move |&load| (slew, load)));
+            let added = fit
+                .added_slews
+                .iter()
+                .chain(&fit.knee_slews)
+                .flat_map(|&slew| light.iter().map(move |&load| (slew, load)));
             let points: Vec<(f64, f64)> = grid.chain(block).chain(added).collect();
             for &(slew, load) in &points {
                 let values = run.values(slew, load).map_err(|e| {
@@ -284,14 +345,14 @@ pub fn run(job: &Job) -> Result<String, String> {
     for fit in &file.arc {
         let list = |values: &[f64], unit: f64| values.iter().map(|v| format!("{:.4}", v * unit)).collect::<Vec<_>>().join(" ");
         report.push(format!(
-            "{} -> {} {}: {} corners by {} points, slews {} ns, loads {} fF, and a block of slews {} ns by loads {} fF{}",
+            "{} -> {} {}: {} corners by {} points, slews {} ns, loads {} fF, and a block of slews {} ns by loads {} fF{}{}",
             fit.related_pin,
             fit.output,
             fit.timing_sense,
             corners.len(),
             fit.slews.len() * fit.loads.len()
                 + fit.block_slews.len() * fit.block_loads.len()
-                + fit.added_slews.len() * BESIDE_LOADS.min(fit.loads.len()),
+                + (fit.added_slews.len() + fit.knee_slews.len()) * BESIDE_LOADS.min(fit.loads.len()),
             list(&fit.slews, 1.0),
             list(&fit.loads, 1e3),
             list(&fit.block_slews, 1.0),
@@ -300,6 +361,11 @@ pub fn run(job: &Job) -> Result<String, String> {
                 String::new()
             } else {
                 format!(", and slews {} ns beside the audit's index points at the {BESIDE_LOADS} lightest loads", list(&fit.added_slews, 1.0))
+            },
+            if fit.knee_slews.is_empty() {
+                String::new()
+            } else {
+                format!(", and slews {} ns beside the knee of the output slew at the {BESIDE_LOADS} lightest loads", list(&fit.knee_slews, 1.0))
             }
         ));
     }
@@ -348,6 +414,57 @@ mod tests {
         }
         assert!(corner_block(&slews[..3], &loads).unwrap_err().contains("3 slews"));
         assert!(corner_block(&slews, &loads[..3]).is_err());
+    }
+
+    /// The test buffer with the last stage's output slew at the lightest load set per row
+    fn buffer_with_slews(slews: [f64; 3]) -> ArcStages {
+        let mut arc = crate::scale::level2::fixtures::buffer();
+        for (row, value) in arc.edges[0].stages[1].slew.iter_mut().zip(slews) {
+            row[0] = value;
+        }
+        arc
+    }
+
+    #[test]
+    fn fit_points_beside_the_knee() {
+        // index 10, 100 and 400 ps; the log middles are 31.62 ps and 200 ps
+        eprintln!("a rise just past 5 % at 100 ps marks the knee there");
+        let knee = beside_knees(&buffer_with_slews([0.050, 0.05251, 0.064])).unwrap();
+        assert_eq!(knee.len(), 2, "{knee:?}");
+        assert!((knee[0] - 0.0316228).abs() < 1e-6 && (knee[1] - 0.2).abs() < 1e-12, "{knee:?}");
+
+        eprintln!("a rise just inside 5 % moves the knee to 400 ps, the last point, with one middle");
+        let knee = beside_knees(&buffer_with_slews([0.050, 0.05249, 0.064])).unwrap();
+        assert_eq!(knee, [0.2], "{knee:?}");
+
+        eprintln!("a slew that never rises by 5 % has no knee");
+        assert!(beside_knees(&buffer_with_slews([0.050, 0.051, 0.052])).unwrap().is_empty());
+
+        eprintln!("the slowest side state sets the knee, whichever state holds it");
+        for rising_first in [true, false] {
+            let mut arc = buffer_with_slews([0.050, 0.051, 0.052]);
+            let mut rising = arc.edges[0].clone();
+            for (row, value) in rising.stages[1].slew.iter_mut().zip([0.050, 0.060, 0.070]) {
+                row[0] = value;
+            }
+            let flat = arc.edges[0].clone();
+            let states = if rising_first { [rising, flat] } else { [flat, rising] };
+            arc.side_state = states
+                .into_iter()
+                .enumerate()
+                .map(|(k, edge)| crate::characterize::cell::SideStages { side: format!("B={k}"), edges: vec![edge] })
+                .collect();
+            let knee = beside_knees(&arc).unwrap();
+            eprintln!("  rising state first: {rising_first}, {knee:?}");
+            assert_eq!(knee.len(), 2, "{knee:?}");
+        }
+
+        eprintln!("a stage without records at every row fails, naming the input");
+        let mut arc = buffer_with_slews([0.050, 0.060, 0.070]);
+        arc.edges[0].stages[1].slew.truncate(1);
+        let error = beside_knees(&arc).unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("input rise: no slew record at index_1 point 2"), "{error}");
     }
 
     #[test]

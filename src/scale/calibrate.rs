@@ -18,6 +18,54 @@ pub fn tables_of(edge: &EdgeStages) -> Result<(String, String), String> {
     }
 }
 
+/// Ratio of the slews on either side of a point at which D is taken
+pub const SHIFT_STEP: f64 = 1.2;
+
+/// K and D of the output slew of one input edge at one slew and load (ns). The delay
+/// tables take neither.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Features {
+    pub slew_excess: f64,
+    pub slew_shift: f64,
+}
+
+/// K and D of the output slew of one input edge at a slew and a load. K is the rise over the fastest slew
+/// of the index at that load, by the law at the calibration corner less that by the law
+/// at the target, and vanishes at the calibration corner. D is the slope of the law at
+/// the calibration corner along ln S, taken over SHIFT_STEP on either side and kept
+/// inside the index. Both laws take the slowest side state, as the tables do.
+#[allow(clippy::too_many_arguments)]
+pub fn features_at(
+    law: &Law,
+    arc: &ArcStages,
+    edge_index: usize,
+    slew: f64,
+    load: f64,
+    sweeps: &ThresholdFile,
+    sweeps_file: &str,
+    target: &str,
+) -> Result<Features, String> {
+    let (Some(&fastest), Some(&slowest)) = (arc.index_1.first(), arc.index_1.last()) else {
+        return Err(format!("arc {} -> {} has no slews", arc.related_pin, arc.output));
+    };
+    let at_calibration = Law { target: law.calibration, ..*law };
+    let calibration = &sweeps.calibration;
+    let cal = |s: f64| at_calibration.arc_edge_at(arc, edge_index, s, load, sweeps, sweeps_file, calibration);
+    let here = law.arc_edge_at(arc, edge_index, slew, load, sweeps, sweeps_file, target)?;
+    let here_fast = law.arc_edge_at(arc, edge_index, fastest, load, sweeps, sweeps_file, target)?;
+    let (there, there_fast) = (cal(slew)?, cal(fastest)?);
+    let (low, high) = ((slew / SHIFT_STEP).max(fastest), (slew * SHIFT_STEP).min(slowest));
+    if !(high > low) {
+        return Err(format!("slew {slew} ns leaves no span for D inside the index, {fastest} to {slowest} ns"));
+    }
+    let (below, above) = (cal(low)?, cal(high)?);
+    let span = (high / low).ln();
+    Ok(Features {
+        slew_excess: (there.slew - there_fast.slew) - (here.slew - here_fast.slew),
+        slew_shift: (above.slew - below.slew) / span,
+    })
+}
+
 /// Everything the fit of one arc needs
 pub struct ArcFit<'a> {
     pub networks: &'a Networks,
@@ -32,6 +80,11 @@ pub struct ArcFit<'a> {
     pub wider: Option<&'a Basis>,
     /// Corner terms that a delay table adds to either basis
     pub delay_terms: &'a [CornerTerm],
+    /// Corner terms of K and of D in a transition table
+    pub excess_terms: &'a [CornerTerm],
+    pub shift_terms: &'a [CornerTerm],
+    /// Slews of the runs beside the knee of the output slew, which only the transition tables take
+    pub knee_slews: &'a [f64],
 }
 
 /// Fit points of one edge's delay and slew tables: ngspice against the law without residual
@@ -56,7 +109,9 @@ pub fn fit_points(
             .arc_edge_at(arc, edge_index, run.slew, run.load, fit.sweeps, fit.sweeps_file, &run.corner)
             .map_err(|e| format!("{} at {} ns and {} pF: {e}", run.corner, run.slew, run.load))?;
         let l = found.l;
-        let point = |simulated: f64, law: f64| FitPoint {
+        let features = features_at(&law, arc, edge_index, run.slew, run.load, fit.sweeps, fit.sweeps_file, &run.corner)
+            .map_err(|e| format!("{} at {} ns and {} pF: {e}", run.corner, run.slew, run.load))?;
+        let point = |simulated: f64, law: f64, excess: f64, shift: f64| FitPoint {
             corner: run.corner.clone(),
             vdd: run.vdd,
             temp: run.temp,
@@ -65,9 +120,14 @@ pub fn fit_points(
             load: run.load,
             simulated,
             law,
+            excess,
+            shift,
         };
-        delays.push(point(run.value(&delay_table)?, found.delay));
-        slews.push(point(run.value(&slew_table)?, found.slew));
+        // the delay tables take neither K nor D, nor the runs beside the knee
+        if !fit.knee_slews.contains(&run.slew) {
+            delays.push(point(run.value(&delay_table)?, found.delay, 0.0, 0.0));
+        }
+        slews.push(point(run.value(&slew_table)?, found.slew, features.slew_excess, features.slew_shift));
     }
     Ok((delays, slews))
 }
@@ -85,7 +145,12 @@ pub fn fit_arc(fit: &ArcFit, arc: &ArcStages, runs: &[FitRun]) -> Result<(Vec<Fi
         // bases of the delay table
         let delay_basis = fit.basis.with_corner_terms(fit.delay_terms);
         let delay_wider = fit.wider.map(|wider| wider.with_corner_terms(fit.delay_terms));
-        let tables = [(delay_table, delays, &delay_basis, delay_wider.as_ref()), (slew_table, slews, fit.basis, fit.wider)];
+        let slew_basis = fit.basis.with_excess_and_shift(fit.excess_terms, fit.shift_terms);
+        let slew_wider = fit.wider.map(|wider| wider.with_excess_and_shift(fit.excess_terms, fit.shift_terms));
+        let tables = [
+            (delay_table, delays, &delay_basis, delay_wider.as_ref()),
+            (slew_table, slews, &slew_basis, slew_wider.as_ref()),
+        ];
         for (table, points, basis, wider) in tables {
             let label = format!(
                 "{} from {} ({}), {} input, {table}",
@@ -131,6 +196,7 @@ pub fn residual_at(
     vdd: f64,
     temp: f64,
     l: f64,
+    features: (f64, f64),
 ) -> Result<f64, String> {
     let entry = fits
         .iter()
@@ -144,7 +210,7 @@ pub fn residual_at(
         .ok_or_else(|| {
             format!("no residual of {} from {} ({}), {} input, {table}", arc.output, arc.related_pin, arc.timing_sense, edge.input)
         })?;
-    Ok(entry.residual.value(slew, load, vdd, temp, l))
+    Ok(entry.residual.value(slew, load, vdd, temp, l, features.0, features.1))
 }
 
 pub struct Job {
@@ -240,6 +306,9 @@ pub fn run(job: &Job) -> Result<String, String> {
             basis: &basis,
             wider: job.cubic.then_some(&wider),
             delay_terms: &CornerTerm::DELAY,
+            excess_terms: &CornerTerm::EXCESS,
+            shift_terms: &CornerTerm::SHIFT,
+            knee_slews: &found.knee_slews,
         };
         let (entries, missed) = fit_arc(&fit, arc, &found.run).map_err(|e| format!("{runs_file}: {name}: {e}"))?;
         for entry in &entries {
@@ -269,6 +338,7 @@ mod tests {
     use crate::characterize::threshold::{CornerRecord, PartRecord, StageRecord};
     use crate::scale::level2::fixtures::{buffer, networks};
     use crate::scale::level2::{thresholds_of, StageThreshold};
+    use crate::scale::level2::Networks;
 
     const CORNERS: [(f64, f64); 9] =
         [(1.55, -45.0), (1.55, 60.0), (1.55, 130.0), (1.7, -45.0), (1.7, 60.0), (1.7, 130.0), (2.0, -45.0), (2.0, 60.0), (2.0, 130.0)];
@@ -357,6 +427,90 @@ mod tests {
         fit_with(runs, wider, &[])
     }
 
+    #[test]
+    fn runs_beside_the_knee_reach_the_transition_table_alone() {
+        let (networks, sweeps, limits) = (networks(), sweeps(), limits());
+        let basis = Basis::new(false);
+        let all = runs(|_, _, _, _| 0.0);
+        for knee_slews in [vec![], vec![0.2], vec![0.05, 0.35]] {
+            let fit = ArcFit {
+                networks: &networks,
+                calibration: Point { vdd: 1.8, theta: 298.15 },
+                ramp_per_slew: 1.0 / 0.6,
+                sweeps: &sweeps,
+                sweeps_file: "s",
+                limits: &limits,
+                basis: &basis,
+                wider: None,
+                delay_terms: &[],
+                excess_terms: &CornerTerm::EXCESS,
+                shift_terms: &CornerTerm::SHIFT,
+                knee_slews: &knee_slews,
+            };
+            let (delays, slews) = fit_points(&fit, &buffer(), 0, &all).unwrap();
+            let beside = all.iter().filter(|run| knee_slews.contains(&run.slew)).count();
+            eprintln!("knee slews {knee_slews:?}: {} delay points and {} slew points of {} runs", delays.len(), slews.len(), all.len());
+            assert_eq!(slews.len(), all.len());
+            assert_eq!(delays.len(), all.len() - beside);
+            assert_eq!(beside, 45 * knee_slews.len());
+            assert!(delays.iter().all(|p| !knee_slews.contains(&p.slew) && p.excess == 0.0 && p.shift == 0.0));
+            assert!(slews.iter().any(|p| p.excess != 0.0) && slews.iter().all(|p| p.shift != 0.0));
+        }
+    }
+
+    /// Law of the test buffer at a supply and temperature
+    fn buffer_law(networks: &Networks, vdd: f64, temp: f64) -> Law<'_> {
+        Law {
+            networks,
+            calibration: Point { vdd: 1.8, theta: 298.15 },
+            target: Point { vdd, theta: temp + KELVIN },
+            ramp_per_slew: 1.0 / 0.6,
+        }
+    }
+
+    #[test]
+    fn k_and_d_of_the_buffer_by_hand() {
+        let (networks, sweeps, arc) = (networks(), sweeps(), buffer());
+        let calibration = buffer_law(&networks, 1.8, 25.0);
+        let at = |slew: f64| features_at(&calibration, &arc, 0, slew, 0.001, &sweeps, "s", "tt_025C_1v80").unwrap();
+
+        // At the calibration corner the records come back and K vanishes. D at 0.1 ns reads
+        // 0.1 / 1.2 and 0.12 ns at 1 fF: the first stage's slew is 36.296 ps and 42.667 ps,
+        // the second stage's 54.074 ps and 55.600 ps, over ln 1.44 = 0.36464.
+        let middle = at(0.1);
+        eprintln!("at the calibration corner, 0.1 ns: {middle:?}");
+        assert_eq!(middle.slew_excess, 0.0);
+        assert!((middle.slew_shift - 0.0041847).abs() < 1e-6, "{middle:?}");
+
+        // at either end of the index the span stops at the end: 10 to 12 ps reads 50.000 ps
+        // and 50.111 ps, 333.3 to 400 ps reads 62.000 ps and 64.000 ps, each over ln 1.2
+        let (fastest, slowest) = (at(0.01), at(0.4));
+        eprintln!("  at 0.01 ns, D of the slew {:.7} ns; at 0.4 ns, {:.7} ns", fastest.slew_shift, slowest.slew_shift);
+        assert!((fastest.slew_shift - 0.00060942).abs() < 1e-7, "{fastest:?}");
+        assert!((slowest.slew_shift - 0.010970).abs() < 1e-5, "{slowest:?}");
+
+        // K at a fit corner is the calibration rise over the fastest slew less the law's rise
+        let target = buffer_law(&networks, 1.55, -45.0);
+        let corner = name(1.55, -45.0);
+        let law = |law: &Law, slew: f64, on: &str| law.arc_edge_at(&arc, 0, slew, 0.001, &sweeps, "s", on).unwrap();
+        let (rise, rise_cal) = (
+            law(&target, 0.4, &corner).slew - law(&target, 0.01, &corner).slew,
+            law(&calibration, 0.4, "tt_025C_1v80").slew - law(&calibration, 0.01, "tt_025C_1v80").slew,
+        );
+        let found = features_at(&target, &arc, 0, 0.4, 0.001, &sweeps, "s", &corner).unwrap();
+        eprintln!("  at {corner}, 0.4 ns: the law rises {:.4} ps and the calibration {:.4} ps, K {:.4} ps", rise * 1e3, rise_cal * 1e3, found.slew_excess * 1e3);
+        assert!(rise != rise_cal);
+        assert!((found.slew_excess - (rise_cal - rise)).abs() < 1e-15, "{found:?}");
+        assert_eq!(found.slew_shift, slowest.slew_shift);
+
+        eprintln!("check an index of one slew leaves D no span and fails");
+        let mut single = arc.clone();
+        single.index_1 = vec![0.1];
+        let error = features_at(&calibration, &single, 0, 0.1, 0.001, &sweeps, "s", "tt_025C_1v80").unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("leaves no span for D"), "{error}");
+    }
+
     fn fit_with(runs: &[FitRun], wider: bool, delay_terms: &[CornerTerm]) -> (Vec<FitEntry>, Vec<String>) {
         let networks = networks();
         let sweeps = sweeps();
@@ -372,6 +526,9 @@ mod tests {
             basis: &basis,
             wider: wider.then_some(&cubic),
             delay_terms,
+            excess_terms: &[],
+            shift_terms: &[],
+            knee_slews: &[],
         };
         fit_arc(&fit, &buffer(), runs).unwrap()
     }
@@ -395,11 +552,11 @@ mod tests {
         let (entries, misses) = fit(&runs(|slew, _, vdd, _| 0.008 * slew * (vdd - 1.8) / 0.2), false);
         assert!(misses.is_empty(), "{misses:?}");
         let arc = buffer();
-        let value = residual_at(&entries, &arc, &arc.edges[0], "cell_rise", 0.1, 0.003, 1.6, 25.0, 0.4).unwrap();
+        let value = residual_at(&entries, &arc, &arc.edges[0], "cell_rise", 0.1, 0.003, 1.6, 25.0, 0.4, (0.0, 0.0)).unwrap();
         let hand = 0.008 * 0.1 * (1.6 - 1.8) / 0.2;
         eprintln!("  residual {:.6} ps against {:.6} ps by hand", value * 1e3, hand * 1e3);
         assert!((value - hand).abs() < 1e-9);
-        let error = residual_at(&entries, &arc, &arc.edges[0], "cell_fall", 0.1, 0.003, 1.6, 25.0, 0.4).unwrap_err();
+        let error = residual_at(&entries, &arc, &arc.edges[0], "cell_fall", 0.1, 0.003, 1.6, 25.0, 0.4, (0.0, 0.0)).unwrap_err();
         assert!(error.contains("no residual") && error.contains("cell_fall"), "{error}");
     }
 
@@ -436,14 +593,14 @@ mod tests {
         // off the fit corners at 1.62 V and 95 C
         let arc = buffer();
         let l = (3.0f64 * (1.8 - 1.62) - 0.012 * (95.0 - 25.0)).exp() - 1.0;
-        let value = residual_at(&entries, &arc, &arc.edges[0], "cell_rise", 0.3, 0.005, 1.62, 95.0, l).unwrap();
+        let value = residual_at(&entries, &arc, &arc.edges[0], "cell_rise", 0.3, 0.005, 1.62, 95.0, l, (0.0, 0.0)).unwrap();
         let hand = 0.003 * 0.3 * l * l;
         eprintln!("  residual {:.6} ps against {:.6} ps by hand", value * 1e3, hand * 1e3);
         assert!((value - hand).abs() < 1e-9);
 
         // the common basis alone cannot follow l^2 over the fit corners
         let (entries, _) = fit(&runs(extra), true);
-        let value = residual_at(&entries, &arc, &arc.edges[0], "cell_rise", 0.3, 0.005, 1.62, 95.0, l).unwrap();
+        let value = residual_at(&entries, &arc, &arc.edges[0], "cell_rise", 0.3, 0.005, 1.62, 95.0, l, (0.0, 0.0)).unwrap();
         eprintln!("  without l^2: {:.6} ps", value * 1e3);
         assert!((value - hand).abs() > 1e-6);
     }
@@ -467,6 +624,9 @@ mod tests {
             basis: &basis,
             wider: None,
             delay_terms: &[],
+            excess_terms: &[],
+            shift_terms: &[],
+            knee_slews: &[],
         };
         let error = fit_arc(&fit, &buffer(), &bad).unwrap_err();
         assert!(error.contains("no sweep at tt_099C_1v99"), "{error}");

@@ -138,16 +138,32 @@ pub fn scale_level2_at(
                 format!("{source}: arc {} -> {} ({}): {e}", arc.related_pin, arc.output, arc.timing_sense)
             })?;
 
-            // add the residual of each table
+            // add the residual of each table, with K and D of each entry's slew as the fit points have them
             if let Some(file) = &inputs.residual {
                 let (delay_table, slew_table) = calibrate::tables_of(edge)?;
                 for (i, &slew) in arc.index_1.iter().enumerate() {
                     for (j, &load) in arc.index_2.iter().enumerate() {
-                        let at = |table: &str| {
-                            calibrate::residual_at(&file.fits, arc, edge, table, slew, load, corner.vdd, corner.temp, l)
+                        let features =
+                            calibrate::features_at(&law, arc, edge_index, slew, load, sweep, sweep_file, &corner.name)
+                                .map_err(|e| {
+                                    format!("{source}: arc {} -> {}, {}: {e}", arc.related_pin, arc.output, stage::entry(arc, i, j))
+                                })?;
+                        let at = |table: &str, features: (f64, f64)| {
+                            calibrate::residual_at(
+                                &file.fits,
+                                arc,
+                                edge,
+                                table,
+                                slew,
+                                load,
+                                corner.vdd,
+                                corner.temp,
+                                l,
+                                features,
+                            )
                         };
-                        scaled.delay[i][j] += at(&delay_table)?;
-                        scaled.slew[i][j] += at(&slew_table)?;
+                        scaled.delay[i][j] += at(&delay_table, (0.0, 0.0))?;
+                        scaled.slew[i][j] += at(&slew_table, (features.slew_excess, features.slew_shift))?;
                         if !(scaled.slew[i][j] > 0.0) {
                             return Err(format!(
                                 "{source}: arc {} -> {}, input {}: slew {} ns with its residual at {}",

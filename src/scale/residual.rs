@@ -102,10 +102,12 @@ pub enum CornerTerm {
     Current,
     CurrentSupply,
     Current2,
+    /// 1, taken only by the excess term K, which vanishes at the calibration corner itself
+    Unit,
 }
 
 impl CornerTerm {
-    pub const ALL: [CornerTerm; 8] = [
+    pub const ALL: [CornerTerm; 9] = [
         CornerTerm::Supply,
         CornerTerm::Temperature,
         CornerTerm::SupplyTemperature,
@@ -114,6 +116,7 @@ impl CornerTerm {
         CornerTerm::Current,
         CornerTerm::CurrentSupply,
         CornerTerm::Current2,
+        CornerTerm::Unit,
     ];
 
     /// Corner terms of every table
@@ -133,6 +136,21 @@ impl CornerTerm {
     /// l where the crossover current is low, so the delay takes l^2 as well.
     pub const DELAY: [CornerTerm; 1] = [CornerTerm::Current2];
 
+    /// Corner terms of the excess term K of a transition table. K is the part of an
+    /// entry's rise over the fastest slew of its load that the law moves from the
+    /// calibration corner to the target. Where the input of the last stage is slower
+    /// than every ramp of its records, the law holds that stage at its fastest record
+    /// and moves the rise with the slow input to slower slews than ngspice does, and the
+    /// residual gives back a share of that move, taken with a slope in t and in v.
+    pub const EXCESS: [CornerTerm; 3] = [CornerTerm::Unit, CornerTerm::Temperature, CornerTerm::Supply];
+
+    /// Corner terms of the shift term D of a transition table. D is the slope of the
+    /// calibration table along the log of the slew, so D times a corner term moves the
+    /// table along the slew axis by a share that follows the corner. In ngspice the slew
+    /// at which a light load's transition starts to follow a slow input moves with the
+    /// supply and the temperature, and the time scaling of the law does not move it so.
+    pub const SHIFT: [CornerTerm; 7] = CornerTerm::COMMON;
+
     pub fn name(self) -> &'static str {
         match self {
             CornerTerm::Supply => "v",
@@ -143,6 +161,7 @@ impl CornerTerm {
             CornerTerm::Current => "l",
             CornerTerm::CurrentSupply => "l*v",
             CornerTerm::Current2 => "l^2",
+            CornerTerm::Unit => "1",
         }
     }
 
@@ -160,6 +179,7 @@ impl CornerTerm {
             CornerTerm::Current => l,
             CornerTerm::CurrentSupply => l * v,
             CornerTerm::Current2 => l * l,
+            CornerTerm::Unit => 1.0,
         }
     }
 }
@@ -184,13 +204,17 @@ pub fn load_term(load: f64) -> f64 {
 pub struct Basis {
     pub phi: Vec<SlewLoadTerm>,
     pub psi: Vec<CornerTerm>,
+    /// Corner terms that multiply the excess K of each point, after the products phi * psi
+    pub excess: Vec<CornerTerm>,
+    /// Corner terms that multiply the shift D of each point, after those of K
+    pub shift: Vec<CornerTerm>,
 }
 
 impl Basis {
     /// Six slew and load terms, with the three cubic ones on request, by the seven common corner terms
     pub fn new(cubic: bool) -> Basis {
         let count = if cubic { 9 } else { 6 };
-        Basis { phi: SlewLoadTerm::ALL[..count].to_vec(), psi: CornerTerm::COMMON.to_vec() }
+        Basis { phi: SlewLoadTerm::ALL[..count].to_vec(), psi: CornerTerm::COMMON.to_vec(), excess: Vec::new(), shift: Vec::new() }
     }
 
     /// The same slew and load terms by more corner terms, each taken once
@@ -201,12 +225,17 @@ impl Basis {
                 psi.push(*term);
             }
         }
-        Basis { phi: self.phi.clone(), psi }
+        Basis { psi, ..self.clone() }
+    }
+
+    /// The same terms with the excess K and the shift D by these corner terms
+    pub fn with_excess_and_shift(&self, excess: &[CornerTerm], shift: &[CornerTerm]) -> Basis {
+        Basis { excess: excess.to_vec(), shift: shift.to_vec(), ..self.clone() }
     }
 
     /// Number of coefficients
     pub fn size(&self) -> usize {
-        self.phi.len() * self.psi.len()
+        self.phi.len() * self.psi.len() + self.excess.len() + self.shift.len()
     }
 
     pub fn phi_values(&self, slew: f64, load: f64) -> Vec<f64> {
@@ -219,13 +248,25 @@ impl Basis {
         self.psi.iter().map(|term| term.value(v, t, l)).collect()
     }
 
-    /// Products phi[p] * psi[q] in the order p * psi.len() + q
+    pub fn excess_values(&self, vdd: f64, temp: f64, l: f64) -> Vec<f64> {
+        let (v, t) = (supply_term(vdd), temperature_term(temp));
+        self.excess.iter().map(|term| term.value(v, t, l)).collect()
+    }
+
+    pub fn shift_values(&self, vdd: f64, temp: f64, l: f64) -> Vec<f64> {
+        let (v, t) = (supply_term(vdd), temperature_term(temp));
+        self.shift.iter().map(|term| term.value(v, t, l)).collect()
+    }
+
+    /// Products phi[p] * psi[q] in the order p * psi.len() + q, then K * psi_K[k], then D * psi_D[k]
     fn row(&self, point: &FitPoint) -> Vec<f64> {
         let psi = self.psi_values(point.vdd, point.temp, point.l);
         let mut row = Vec::with_capacity(self.size());
         for phi in self.phi_values(point.slew, point.load) {
             row.extend(psi.iter().map(|value| phi * value));
         }
+        row.extend(self.excess_values(point.vdd, point.temp, point.l).iter().map(|value| point.excess * value));
+        row.extend(self.shift_values(point.vdd, point.temp, point.l).iter().map(|value| point.shift * value));
         row
     }
 
@@ -234,7 +275,17 @@ impl Basis {
         for phi in &self.phi {
             names.extend(self.psi.iter().map(|psi| format!("({})({})", phi.name(), psi.name())));
         }
+        names.extend(self.excess.iter().map(|psi| format!("(K)({})", psi.name())));
+        names.extend(self.shift.iter().map(|psi| format!("(D)({})", psi.name())));
         names
+    }
+
+    fn excess_names(&self) -> Vec<String> {
+        self.excess.iter().map(|term| term.name().to_string()).collect()
+    }
+
+    fn shift_names(&self) -> Vec<String> {
+        self.shift.iter().map(|term| term.name().to_string()).collect()
     }
 
     fn phi_names(&self) -> Vec<String> {
@@ -263,6 +314,11 @@ pub struct FitPoint {
     pub simulated: f64,
     /// Level-2 law without the residual (ns)
     pub law: f64,
+    /// K: the rise over the fastest slew of the index at this load, at the calibration
+    /// corner less that of the law at the point's corner (ns)
+    pub excess: f64,
+    /// D: the slope of the calibration law along ln S at this slew and load (ns)
+    pub shift: f64,
 }
 
 impl FitPoint {
@@ -280,6 +336,8 @@ impl FitPoint {
             ("load", self.load),
             ("simulated", self.simulated),
             ("law", self.law),
+            ("excess", self.excess),
+            ("shift", self.shift),
         ];
         if let Some((name, value)) = figures.iter().find(|(_, value)| !value.is_finite()) {
             return Some(format!("has {name} {value}"));
@@ -309,6 +367,8 @@ pub struct PointReport {
     pub load: f64,
     pub simulated: f64,
     pub law: f64,
+    pub excess: f64,
+    pub shift: f64,
     /// Law plus residual (ns)
     pub fitted: f64,
     pub error_pct: f64,
@@ -327,6 +387,8 @@ impl PointReport {
             load: point.load,
             simulated: point.simulated,
             law: point.law,
+            excess: point.excess,
+            shift: point.shift,
             fitted,
             error_pct: error_percent(error, point.simulated),
             error_ps: error * 1e3,
@@ -343,6 +405,8 @@ impl PointReport {
             load: self.load,
             simulated: self.simulated,
             law: self.law,
+            excess: self.excess,
+            shift: self.shift,
         }
     }
 
@@ -411,13 +475,19 @@ pub struct Residual {
     pub basis: Basis,
     /// c_pq, a row per slew and load term and a column per corner term
     pub coefficients: DMatrix<f64>,
+    /// Coefficients of K by each corner term of the basis's excess list
+    pub excess_coefficients: Vec<f64>,
+    /// Coefficients of D by each corner term of the basis's shift list
+    pub shift_coefficients: Vec<f64>,
     pub ridge: f64,
     /// Least over greatest singular value of the weighted design with unit columns
     pub conditioning: f64,
 }
 
 impl Residual {
-    pub fn value(&self, slew: f64, load: f64, vdd: f64, temp: f64, l: f64) -> f64 {
+    /// The residual at a point whose excess is K and whose shift is D (ns)
+    #[allow(clippy::too_many_arguments)]
+    pub fn value(&self, slew: f64, load: f64, vdd: f64, temp: f64, l: f64, excess: f64, shift: f64) -> f64 {
         let phi = self.basis.phi_values(slew, load);
         let psi = self.basis.psi_values(vdd, temp, l);
         let mut sum = 0.0;
@@ -425,6 +495,12 @@ impl Residual {
             for (q, psi_value) in psi.iter().enumerate() {
                 sum += self.coefficients[(p, q)] * phi_value * psi_value;
             }
+        }
+        for (c, psi_value) in self.excess_coefficients.iter().zip(self.basis.excess_values(vdd, temp, l)) {
+            sum += c * excess * psi_value;
+        }
+        for (c, psi_value) in self.shift_coefficients.iter().zip(self.basis.shift_values(vdd, temp, l)) {
+            sum += c * shift * psi_value;
         }
         sum
     }
@@ -443,7 +519,7 @@ impl Residual {
     }
 
     pub fn reports(&self, points: &[FitPoint]) -> Vec<PointReport> {
-        points.iter().map(|p| PointReport::new(p, p.law + self.value(p.slew, p.load, p.vdd, p.temp, p.l))).collect()
+        points.iter().map(|p| PointReport::new(p, p.law + self.value(p.slew, p.load, p.vdd, p.temp, p.l, p.excess, p.shift))).collect()
     }
 
     /// Least-squares coefficients without the check of the points
@@ -504,16 +580,25 @@ impl Residual {
             augmented.svd(true, true).solve(&right, 0.0).map_err(|e| format!("{label}: least squares failed: {e}"))?;
 
         // undo the column scaling
+        let products = basis.phi.len() * basis.psi.len();
         let mut coefficients = DMatrix::zeros(basis.phi.len(), basis.psi.len());
+        let mut excess_coefficients = vec![0.0; basis.excess.len()];
+        let mut shift_coefficients = vec![0.0; basis.shift.len()];
         for j in 0..columns {
             let value = scaled[j] / norms[j];
             if !value.is_finite() {
                 let name = &basis.column_names()[j];
                 return Err(format!("{label}: coefficient {name} came out as {value}"));
             }
-            coefficients[(j / basis.psi.len(), j % basis.psi.len())] = value;
+            if j < products {
+                coefficients[(j / basis.psi.len(), j % basis.psi.len())] = value;
+            } else if j < products + basis.excess.len() {
+                excess_coefficients[j - products] = value;
+            } else {
+                shift_coefficients[j - products - basis.excess.len()] = value;
+            }
         }
-        Ok(Residual { basis: basis.clone(), coefficients, ridge: RIDGE, conditioning })
+        Ok(Residual { basis: basis.clone(), coefficients, excess_coefficients, shift_coefficients, ridge: RIDGE, conditioning })
     }
 }
 
@@ -681,6 +766,14 @@ struct FitText {
     point_count: usize,
     reaches_points: bool,
     coefficients: Vec<Vec<f64>>,
+    #[serde(default)]
+    excess_psi: Vec<String>,
+    #[serde(default)]
+    excess_coefficients: Vec<f64>,
+    #[serde(default)]
+    shift_psi: Vec<String>,
+    #[serde(default)]
+    shift_coefficients: Vec<f64>,
     point: Vec<PointText>,
 }
 
@@ -695,6 +788,8 @@ struct PointText {
     load: f64,
     simulated: f64,
     law: f64,
+    excess: Option<f64>,
+    shift: Option<f64>,
     fitted: f64,
     error_pct: f64,
     error_ps: f64,
@@ -765,11 +860,29 @@ impl ResidualFile {
                 let _ = writeln!(text, "  [{}],", values.join(", "));
             }
             let _ = writeln!(text, "]");
+            let with_excess = !residual.basis.excess.is_empty();
+            if with_excess {
+                let values: Vec<String> = residual.excess_coefficients.iter().map(|v| number(*v)).collect();
+                let _ = writeln!(text, "# K of each point by each corner term (ns)");
+                let _ = writeln!(text, "excess_psi = [{}]", names(residual.basis.excess_names()));
+                let _ = writeln!(text, "excess_coefficients = [{}]", values.join(", "));
+            }
+            let with_shift = !residual.basis.shift.is_empty();
+            if with_shift {
+                let values: Vec<String> = residual.shift_coefficients.iter().map(|v| number(*v)).collect();
+                let _ = writeln!(text, "# D of each point by each corner term (ns)");
+                let _ = writeln!(text, "shift_psi = [{}]", names(residual.basis.shift_names()));
+                let _ = writeln!(text, "shift_coefficients = [{}]", values.join(", "));
+            }
             let _ = writeln!(text, "point = [");
             for r in &fit.reports {
+                let mut excess = if with_excess { format!(" excess = {},", number(r.excess)) } else { String::new() };
+                if with_shift {
+                    excess.push_str(&format!(" shift = {},", number(r.shift)));
+                }
                 let _ = writeln!(
                     text,
-                    "  {{ corner = {}, vdd = {}, temp = {}, l = {}, slew = {}, load = {}, simulated = {}, law = {}, fitted = {}, error_pct = {}, error_ps = {} }},",
+                    "  {{ corner = {}, vdd = {}, temp = {}, l = {}, slew = {}, load = {}, simulated = {}, law = {},{excess} fitted = {}, error_pct = {}, error_ps = {} }},",
                     quoted(&r.corner),
                     number(r.vdd),
                     number(r.temp),
@@ -879,7 +992,20 @@ fn read_fit(fit: FitText, limits: &Limits) -> Result<FitEntry, (String, String)>
         .iter()
         .map(|n| CornerTerm::from_name(n).ok_or_else(|| fail(format!("{n:?} is no corner term"))))
         .collect::<Result<Vec<_>, _>>()?;
-    let basis = Basis { phi, psi };
+    let excess = fit
+        .excess_psi
+        .iter()
+        .map(|n| CornerTerm::from_name(n).ok_or_else(|| fail(format!("{n:?} is no corner term of K"))))
+        .collect::<Result<Vec<_>, _>>()?;
+    let shift = fit
+        .shift_psi
+        .iter()
+        .map(|n| CornerTerm::from_name(n).ok_or_else(|| fail(format!("{n:?} is no corner term of D"))))
+        .collect::<Result<Vec<_>, _>>()?;
+    if let Some(term) = psi.iter().chain(&shift).find(|term| **term == CornerTerm::Unit) {
+        return Err(fail(format!("psi or shift_psi holds {:?}, which only K takes", term.name())));
+    }
+    let basis = Basis { phi, psi, excess, shift };
     if basis.size() == 0 {
         return Err(fail("the basis has no terms".to_string()));
     }
@@ -915,12 +1041,51 @@ fn read_fit(fit: FitText, limits: &Limits) -> Result<FitEntry, (String, String)>
     if !(fit.ridge.is_finite() && fit.ridge >= 0.0 && fit.conditioning.is_finite() && fit.conditioning >= 0.0) {
         return Err(fail(format!("ridge {} or conditioning {} is not a finite figure", fit.ridge, fit.conditioning)));
     }
+    if fit.excess_coefficients.len() != basis.excess.len() {
+        return Err(fail(format!(
+            "excess_coefficients has {} values for {} corner terms of K",
+            fit.excess_coefficients.len(),
+            basis.excess.len()
+        )));
+    }
+    if fit.shift_coefficients.len() != basis.shift.len() {
+        return Err(fail(format!(
+            "shift_coefficients has {} values for {} corner terms of D",
+            fit.shift_coefficients.len(),
+            basis.shift.len()
+        )));
+    }
+    if let Some(value) = fit.excess_coefficients.iter().chain(&fit.shift_coefficients).find(|v| !v.is_finite()) {
+        return Err(fail(format!("excess_coefficients or shift_coefficients holds {value}")));
+    }
     let coefficients = DMatrix::from_fn(basis.phi.len(), basis.psi.len(), |p, q| fit.coefficients[p][q]);
-    let residual = Residual { basis, coefficients, ridge: fit.ridge, conditioning: fit.conditioning };
+    let with_excess = !basis.excess.is_empty();
+    let with_shift = !basis.shift.is_empty();
+    let residual = Residual {
+        basis,
+        coefficients,
+        excess_coefficients: fit.excess_coefficients,
+        shift_coefficients: fit.shift_coefficients,
+        ridge: fit.ridge,
+        conditioning: fit.conditioning,
+    };
 
     // every point against the coefficients and the bound
     let mut reports = Vec::with_capacity(fit.point.len());
     for (index, stored) in fit.point.into_iter().enumerate() {
+        let place = format!("point {} ({} at {} ns and {} pF)", index + 1, stored.corner, stored.slew, stored.load);
+        let excess = match (stored.excess, with_excess) {
+            (Some(value), true) => value,
+            (None, false) => 0.0,
+            (None, true) => return Err(fail(format!("{place}: no excess, which the terms of K need"))),
+            (Some(_), false) => return Err(fail(format!("{place}: an excess, but the fit has no terms of K"))),
+        };
+        let shift = match (stored.shift, with_shift) {
+            (Some(value), true) => value,
+            (None, false) => 0.0,
+            (None, true) => return Err(fail(format!("{place}: no shift, which the terms of D need"))),
+            (Some(_), false) => return Err(fail(format!("{place}: a shift, but the fit has no terms of D"))),
+        };
         let report = PointReport {
             corner: stored.corner,
             vdd: stored.vdd,
@@ -930,18 +1095,19 @@ fn read_fit(fit: FitText, limits: &Limits) -> Result<FitEntry, (String, String)>
             load: stored.load,
             simulated: stored.simulated,
             law: stored.law,
+            excess,
+            shift,
             fitted: stored.fitted,
             error_pct: stored.error_pct,
             error_ps: stored.error_ps,
         };
         let point = report.point();
-        let place = format!("point {} ({})", index + 1, report.describe());
         if let Some(fault) = point.fault() {
             return Err(fail(format!("{place}: {fault}")));
         }
         let expected = PointReport::new(
             &point,
-            point.law + residual.value(point.slew, point.load, point.vdd, point.temp, point.l),
+            point.law + residual.value(point.slew, point.load, point.vdd, point.temp, point.l, point.excess, point.shift),
         );
         let stored_figures = [
             ("fitted", report.fitted, expected.fitted, STORED_TOLERANCE, "ns"),
@@ -1014,7 +1180,7 @@ mod tests {
     }
 
     fn residual_of(basis: &Basis, coefficients: DMatrix<f64>) -> Residual {
-        Residual { basis: basis.clone(), coefficients, ridge: 0.0, conditioning: 1.0 }
+        Residual { basis: basis.clone(), coefficients, excess_coefficients: Vec::new(), shift_coefficients: Vec::new(), ridge: 0.0, conditioning: 1.0 }
     }
 
     /// Points on the fit grid whose simulated value is the law plus the residual plus an extra
@@ -1026,9 +1192,9 @@ mod tests {
                     for load in LOADS {
                         let l = CURRENT_LOG[a][b];
                         let law = law(slew, load, *vdd, *temp);
-                        let simulated = law + truth.value(slew, load, *vdd, *temp, l) + extra(points.len());
+                        let simulated = law + truth.value(slew, load, *vdd, *temp, l, 0.0, 0.0) + extra(points.len());
                         let corner = corner_name(*vdd, *temp);
-                        points.push(FitPoint { corner, vdd: *vdd, temp: *temp, l, slew, load, simulated, law });
+                        points.push(FitPoint { corner, vdd: *vdd, temp: *temp, l, slew, load, simulated, law, excess: 0.0, shift: 0.0 });
                     }
                 }
             }
@@ -1036,12 +1202,30 @@ mod tests {
         points
     }
 
+    /// A stand-in K and D that differ from point to point and from every phi * psi (ns)
+    fn features(slew: f64, load: f64, vdd: f64, temp: f64) -> (f64, f64) {
+        let excess = 0.02 * slew * slew.sqrt() * (1.0 + 0.3 * (vdd - 1.8)) / (1.0 + 1e3 * load);
+        let shift = 0.01 * (slew / (0.3 + slew)) * (1.0 + 0.001 * temp);
+        (excess, shift)
+    }
+
+    /// The grid with K and D at each point, and a simulated value that holds their terms
+    fn grid_with_features(truth: &Residual) -> Vec<FitPoint> {
+        let mut points = grid(truth, |_| 0.0);
+        for point in &mut points {
+            (point.excess, point.shift) = features(point.slew, point.load, point.vdd, point.temp);
+            point.simulated = point.law
+                + truth.value(point.slew, point.load, point.vdd, point.temp, point.l, point.excess, point.shift);
+        }
+        points
+    }
+
     fn point(vdd: f64, temp: f64, slew: f64, load: f64, simulated: f64, law: f64) -> FitPoint {
-        FitPoint { corner: corner_name(vdd, temp), vdd, temp, l: 0.0, slew, load, simulated, law }
+        FitPoint { corner: corner_name(vdd, temp), vdd, temp, l: 0.0, slew, load, simulated, law, excess: 0.0, shift: 0.0 }
     }
 
     fn small_basis() -> Basis {
-        Basis { phi: vec![SlewLoadTerm::One], psi: vec![CornerTerm::Supply] }
+        Basis { phi: vec![SlewLoadTerm::One], psi: vec![CornerTerm::Supply], excess: Vec::new(), shift: Vec::new() }
     }
 
     #[test]
@@ -1088,6 +1272,38 @@ mod tests {
     }
 
     #[test]
+    fn fit_recovers_the_coefficients_of_k_and_d() {
+        let limits = signoff_limits();
+        for cubic in [false, true] {
+            let basis = Basis::new(cubic).with_excess_and_shift(&CornerTerm::EXCESS, &CornerTerm::SHIFT);
+            let mut truth = residual_of(&basis, known(&basis));
+            truth.excess_coefficients = vec![0.4, -0.3, 0.2];
+            truth.shift_coefficients = vec![0.05, -0.04, 0.03, -0.02, 0.01, -0.06, 0.07];
+            let points = grid_with_features(&truth);
+            eprintln!("fit {} coefficients, K and D among them, to {} exact points", basis.size(), points.len());
+            let (fitted, reports) = Residual::fit(&points, &basis, &limits, "exact data").unwrap();
+            let back = fitted.excess_coefficients.iter().chain(&fitted.shift_coefficients);
+            let want = truth.excess_coefficients.iter().chain(&truth.shift_coefficients);
+            let worst = back.zip(want).map(|(b, w)| (b - w).abs() / w.abs()).fold(0.0, f64::max);
+            let worst_ps = reports.iter().map(|r| r.error_ps.abs()).fold(0.0, f64::max);
+            eprintln!("  largest error of a K or D coefficient {worst:.2e} relative, largest point error {worst_ps:.2e} ps");
+            assert!(worst <= 1e-6, "{worst:e}");
+            assert!(worst_ps <= 1e-6, "{worst_ps:e}");
+            assert_eq!(basis.size(), basis.phi.len() * 7 + 3 + 7);
+            assert_eq!(basis.column_names()[basis.phi.len() * 7], "(K)(1)");
+            assert_eq!(basis.column_names()[basis.phi.len() * 7 + 3], "(D)(v)");
+        }
+
+        eprintln!("check a basis whose K is zero at every point is refused as singular");
+        let basis = Basis::new(false).with_excess_and_shift(&CornerTerm::EXCESS, &[]);
+        let truth = residual_of(&basis, known(&basis));
+        let points = grid(&truth, |_| 0.0);
+        let error = Residual::solve(&points, &basis, &limits, "no K").unwrap_err();
+        eprintln!("  {error}");
+        assert!(error.contains("do not determine the residual"), "{error}");
+    }
+
+    #[test]
     fn too_few_points_fail_naming_both_counts() {
         let basis = Basis::new(false);
         let truth = residual_of(&basis, known(&basis));
@@ -1099,7 +1315,7 @@ mod tests {
         assert!(error.starts_with("Y from A: 41 fit points for 42 coefficients"), "{error}");
 
         eprintln!("check one point against two coefficients, then two");
-        let basis = Basis { phi: vec![SlewLoadTerm::One], psi: vec![CornerTerm::Supply, CornerTerm::Temperature] };
+        let basis = Basis { phi: vec![SlewLoadTerm::One], psi: vec![CornerTerm::Supply, CornerTerm::Temperature], excess: Vec::new(), shift: Vec::new() };
         let first = point(2.0, 25.0, 0.1, 0.01, 0.1, 0.098);
         let error = Residual::fit(std::slice::from_ref(&first), &basis, &LIMITS, "two").unwrap_err();
         eprintln!("  {error}");
@@ -1110,7 +1326,7 @@ mod tests {
         assert!((fitted.coefficients[(0, 1)] + 0.003).abs() < 1e-12, "{}", fitted.coefficients);
 
         eprintln!("check an empty basis");
-        let empty = Basis { phi: Vec::new(), psi: CornerTerm::ALL.to_vec() };
+        let empty = Basis { phi: Vec::new(), psi: CornerTerm::ALL.to_vec(), excess: Vec::new(), shift: Vec::new() };
         assert!(Residual::fit(&points, &empty, &LIMITS, "empty").unwrap_err().contains("no terms"));
     }
 
@@ -1124,7 +1340,7 @@ mod tests {
         for slew in [0.01, 0.03, 0.1, 0.2, 0.5, 1.0, 1.5] {
             for load in [0.0005, 0.001, 0.003, 0.008, 0.02, 0.05, 0.12] {
                 let law = law(slew, load, 1.55, -45.0);
-                let simulated = law + truth.value(slew, load, 1.55, -45.0, 2.6);
+                let simulated = law + truth.value(slew, load, 1.55, -45.0, 2.6, 0.0, 0.0);
                 points.push(FitPoint { l: 2.6, ..point(1.55, -45.0, slew, load, simulated, law) });
             }
         }
@@ -1300,10 +1516,10 @@ mod tests {
         eprintln!("check {} coefficients give zero at 1.8 V, 25 C and l = 0", basis.size());
         for slew in SLEWS {
             for load in LOADS {
-                assert_eq!(residual.value(slew, load, 1.8, 25.0, 0.0), 0.0, "{slew} ns, {load} pF");
+                assert_eq!(residual.value(slew, load, 1.8, 25.0, 0.0, 0.0, 0.0), 0.0, "{slew} ns, {load} pF");
             }
         }
-        let off = residual.value(0.2, 0.008, 1.81, 25.0, 0.0);
+        let off = residual.value(0.2, 0.008, 1.81, 25.0, 0.0, 0.0, 0.0);
         eprintln!("  10 mV off the corner it is {off:.4e} ns");
         assert!(off.abs() > 1e-6);
     }
@@ -1323,10 +1539,10 @@ mod tests {
         let mut coefficients = DMatrix::zeros(6, 8);
         coefficients[(1, 7)] = 0.004;
         let residual = residual_of(&basis, coefficients);
-        let value = residual.value(0.3, 0.01, 1.6, 125.0, 0.7);
+        let value = residual.value(0.3, 0.01, 1.6, 125.0, 0.7, 0.0, 0.0);
         eprintln!("  {value:.8} ns");
         assert!((value - 0.000588).abs() < 1e-12, "{value}");
-        assert_eq!(residual.value(0.3, 0.01, 1.8, 25.0, 0.0), 0.0);
+        assert_eq!(residual.value(0.3, 0.01, 1.8, 25.0, 0.0, 0.0, 0.0), 0.0);
     }
 
     #[test]
@@ -1341,10 +1557,21 @@ mod tests {
         // At 0.3 ns, 10 fF (x = ln 10 = 2.302585), 1.6 V (v = -1), 125 C (t = 1) and l = 0.7:
         // 0.003 * 0.690776 * -1 - 0.002 * 0.7 + 0.0005 * 5.301898 * 1 = -0.00082138 ns
         eprintln!("check (S*x)(v*t), (1)(l) and (x^2)(v^2) against a sum by hand");
-        let value = residual.value(0.3, 0.01, 1.6, 125.0, 0.7);
+        let value = residual.value(0.3, 0.01, 1.6, 125.0, 0.7, 0.0, 0.0);
         eprintln!("  {value:.8} ns");
         assert!((value + 0.00082138).abs() < 1e-8, "{value}");
         assert_eq!(basis.column_names()[3 * 7 + 2], "(S*x)(v*t)");
+
+        // K = 4 ps and D = -3 ps by (K)(1) 0.5, (K)(t) 0.25 and (D)(v) 0.1 at the same point:
+        // 4 * (0.5 + 0.25 * 1) - 3 * 0.1 * -1 = 3.3 ps more
+        eprintln!("check (K)(1), (K)(t) and (D)(v) against a sum by hand");
+        let mut with = residual_of(&basis.with_excess_and_shift(&CornerTerm::EXCESS, &CornerTerm::SHIFT), residual.coefficients.clone());
+        with.excess_coefficients = vec![0.5, 0.25, 0.0];
+        with.shift_coefficients = vec![0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0];
+        let more = with.value(0.3, 0.01, 1.6, 125.0, 0.7, 0.004, -0.003) - value;
+        eprintln!("  {:.6} ps more", more * 1e3);
+        assert!((more - 0.0033).abs() < 1e-12, "{more}");
+        assert_eq!(with.value(0.3, 0.01, 1.6, 125.0, 0.7, 0.0, 0.0), value);
     }
 
     fn sample_file() -> ResidualFile {
@@ -1352,10 +1579,12 @@ mod tests {
         for (table, edge) in [("cell_fall", "rise"), ("fall_transition", "rise")] {
             let basis = match table {
                 "cell_fall" => Basis::new(true).with_corner_terms(&CornerTerm::DELAY),
-                _ => Basis::new(false),
+                _ => Basis::new(false).with_excess_and_shift(&CornerTerm::EXCESS, &CornerTerm::SHIFT),
             };
-            let truth = residual_of(&basis, known(&basis));
-            let points = grid(&truth, |_| 0.0);
+            let mut truth = residual_of(&basis, known(&basis));
+            truth.excess_coefficients = vec![0.1; basis.excess.len()];
+            truth.shift_coefficients = vec![-0.05; basis.shift.len()];
+            let points = if basis.excess.is_empty() { grid(&truth, |_| 0.0) } else { grid_with_features(&truth) };
             let (residual, reports) = Residual::fit(&points, &basis, &LIMITS, table).unwrap();
             fits.push(FitEntry {
                 output: "Y".into(),
@@ -1382,6 +1611,8 @@ mod tests {
         assert!(ResidualFile::path_beside(&folder.join(".stages.toml")).is_err());
 
         let file = sample_file();
+        assert_eq!(file.fits[1].residual.basis.excess, CornerTerm::EXCESS);
+        assert!(file.fits[1].reports.iter().all(|r| r.excess != 0.0 && r.shift != 0.0));
         eprintln!("write and read {}", path.display());
         file.write(&path, "lastcorner residual").unwrap();
         let text = std::fs::read_to_string(&path).unwrap();
@@ -1425,6 +1656,9 @@ mod tests {
         let one_value = row.split(", ").nth(1).unwrap().to_string();
         let point_line = tail.lines().find(|l| l.starts_with("  { corner")).unwrap().to_string();
         let fitted = point_line.split("fitted = ").nth(1).unwrap().split(',').next().unwrap().to_string();
+        let excess = format!(" excess = {},", point_line.split(" excess = ").nth(1).unwrap().split(',').next().unwrap());
+        let shift_list = tail.lines().find(|l| l.starts_with("shift_coefficients = [")).unwrap().to_string();
+        let fewer_shifts = shift_list.rsplit_once(", ").unwrap().0.to_string() + "]";
         let cases: Vec<(&str, String, &str)> = vec![
             ("missing coefficient", tail.replacen(&row, &shorter, 1), "fit 2 (Y from A (negative_unate), rise input, fall_transition): coefficients row 1 (1) has 6 values for 7 corner terms"),
             ("wrong point count", tail.replacen("point_count = 225", "point_count = 224", 1), "fit 2 (Y from A (negative_unate), rise input, fall_transition): point_count is 224 but 225 points"),
@@ -1435,6 +1669,10 @@ mod tests {
             ("wrong edge", tail.replacen("edge = \"rise\"", "edge = \"up\"", 1), "edge \"up\" is neither rise nor fall"),
             ("repeated entry", tail.replacen("fall_transition", "cell_fall", 1), "fit 2 (Y from A (negative_unate), rise input, cell_fall) repeats fit 1"),
             ("cut short", tail[..tail.len() / 2].to_string(), ": fit 2: "),
+            ("point without K", tail.replacen(&excess, "", 1), "point 1 (tt_n45C_1v55 at 0.01 ns and 0.0005 pF): no excess, which the terms of K need"),
+            ("missing coefficient of D", tail.replacen(&shift_list, &fewer_shifts, 1), "shift_coefficients has 6 values for 7 corner terms of D"),
+            ("1 among the corner terms", tail.replacen("psi = [\"v\"", "psi = [\"1\"", 1), "psi or shift_psi holds \"1\", which only K takes"),
+            ("unknown term of K", tail.replacen("excess_psi = [\"1\"", "excess_psi = [\"w\"", 1), "\"w\" is no corner term of K"),
         ];
         for (case, spoiled, says) in cases {
             assert_ne!(spoiled, tail, "{case}");

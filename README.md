@@ -56,7 +56,7 @@ Each stage also names its pull network, the devices that conduct from its net to
 
 The stage tables run past the Liberty tables in input slew. `stage_index_1` holds `index_1` and three stage-only slews (5 ps, 1.75 ns and 2 ns), which are simulated at every load of the table and written to the stages file only. Level-2 time scaling reads a stage at its input ramp divided by its network's derating factor, which lies between about 0.8 and 1.45 at the target corners, so it needs the stages from 6.9 ps to 1.9 ns. Level 1 reads the rows of `index_1` only. A stages file without networks or `stage_index_1` was written by an older `lastcorner`, and the scaler refuses it with an error that names the file. You write it again with `lastcorner characterize`.
 
-`make fit-runs` simulates the characterised cells (`FIT_RUN_CELLS`) at the nine fit corners, which are 1.55, 1.70 and 2.00 V by -45, 60 and 130 C. None of them is a corner of the limits file, and `lastcorner fit-runs` refuses one that is. Each arc runs at five slews by five loads. These are the smallest and largest index points of each axis of its calibration table and three points between them, at the quarter points of the axis on a log scale. A point that lands within a quarter of its index interval (on a log scale) of an index point is moved to that distance, so no fit point lies on the grid. The index points that the audit added (see below) move no fit point. Beside each slew that the audit added, the arc also runs at the log middles of the two index intervals on either side of it, at the three lightest loads of its axis, because there the residual has to follow the table between its former index points. One job is one cell and related pin. It loads the device models once and moves its bench from corner to corner by setting the supply parameter and `option temp`. At one entry of inv_1 at tt_n40C_1v60 (`tests/audit_entry.rs`), the moved bench, a bench loaded at that corner and a separate `ngspice -b` run agree within 0.01 %.
+`make fit-runs` simulates the characterised cells (`FIT_RUN_CELLS`) at the nine fit corners, which are 1.55, 1.70 and 2.00 V by -45, 60 and 130 C. None of them is a corner of the limits file, and `lastcorner fit-runs` refuses one that is. Each arc runs at five slews by five loads. These are the smallest and largest index points of each axis of its calibration table and three points between them, at the quarter points of the axis on a log scale. A point that lands within a quarter of its index interval (on a log scale) of an index point is moved to that distance, so no fit point lies on the grid. The index points that the audit added (see below) move no fit point. Beside each slew that the audit added, the arc also runs at the log middles of the two index intervals on either side of it, at the three lightest loads of its axis, because there the residual has to follow the table between its former index points. Beside the knee of each output slew, the first index slew at which the calibration output slew at the lightest load rises by more than 5 % over its value at the fastest slew, the arc runs at the log middles of the index intervals on either side of it, at the same three loads, and only the transition tables take those runs. One job is one cell and related pin. It loads the device models once and moves its bench from corner to corner by setting the supply parameter and `option temp`. At one entry of inv_1 at tt_n40C_1v60 (`tests/audit_entry.rs`), the moved bench, a bench loaded at that corner and a separate `ngspice -b` run agree within 0.01 %.
 
 `make scale-audit` runs every index point of every table of the audited cells (`SCALE_AUDIT_CELLS`, every characterised cell by default) at the nine target corners and at tt_000C_1v65 and tt_110C_1v85, which are neither target nor fit corners. At the nine target corners it also runs the points between the index, where OpenSTA reads a table by interpolation: the middle of each slew interval on each load of the index, the middle of each load interval on each slew of the index, and the centre of each cell. A table of n by m points gains (2n - 1)(2m - 1) - nm such points, so the audit at a target corner costs about four times the index alone. The runs use the characteriser's bench on the extracted netlist, with every side state of each arc, and each table takes the slowest of them. Each scaled level (`SCALE_AUDIT_LEVELS`, 1 and 2 by default) is compared with the same direct runs, so `make scale-audit SCALE_AUDIT_LEVELS=1` judges level 1 alone. The fragments are read from `build/VARIANT/scaled/levelLEVEL/CORNER/CELL.lib`. One job is one cell, related pin and corner, and writes `build/VARIANT/audit/CELL.PIN.CORNER.toml`. `lastcorner audit-report` then merges these parts. An entry holds within 5 % or 2 ps of its direct run, a point between entries holds when the table's bilinear value there does, and an arc holds at a corner when every entry and every point between entries of its four tables holds.
 

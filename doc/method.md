@@ -14,9 +14,9 @@ An arc without `when` holds the slowest of the side states that its function all
 
 Equation 5 splits a stage delay into a slope term, tau_in / (alpha + 1) * ((alpha - 1) / 2 + V_eff / V), and an output term. The slope term is the time that the input ramp takes from its 50 % point to the input voltage at which the stage switches. In level 2 that voltage is the stage's own switching threshold V_M from the DC sweep, so the threshold term g(V_M', V', tau') - g(V_M, V_nom, tau') is the slope term of level 2 and carries its move from the calibration corner to the target. Der * d(tau' / Der, C) holds the output term together with the part of the input ramp that scales with the pull network. The slope-term fault below drops g at the target and at calibration alike.
 
-The residual r(S, C, V, T) = sum of c_pq * phi_p(S, C) * psi_q(V, T) is added to each delay and slew table of each arc edge. S is the arc's input slew in ns and x = ln(C / 1 fF). The slew and load terms phi are 1, S, x, S*x, S^2 and x^2, and the corner terms psi are v, t, v*t, v^2, t^2, l and l*v, with v = (V - 1.8 V) / 0.2 V, t = (T - 25 C) / 100 C and l = ln(I_M,cal / I_M) of the last stage. A delay table takes l^2 as well. With a slow input into a light load the last stage switches only once its input has passed V_M by the overdrive that the load current needs, and where the crossover current I_M is low that overdrive grows faster than l. In the sample fit runs of commit 4311dae, the run less the law of inv_1 cell_fall at 1.5 ns and 0.5 fF over the nine fit corners follows 58 ps times l with an rms departure of 12.5 ps, and 6.3 ps once l^2 is added. The slew tables keep the seven terms. Every corner term vanishes at the calibration corner. `lastcorner residual` fits the coefficients by weighted least squares (weight 1 / max(5 % of the value, 2 ps), ridge 1e-8 on unit columns) on the fit runs less the law, and writes `CELL.residual.toml` beside the stages with every fit point. A table whose fit leaves a point outside 5 % or 2 ps is fitted again with S^3, S^2*x and S*x^2 added. A fit that still misses its own points stops the command with the arc named. `make residuals` passes `--keep-misses`, so that such a fit is written and marked, its level-2 fragments name it, and the audit judges it.
+The residual r(S, C, V, T) = sum of c_pq * phi_p(S, C) * psi_q(V, T) is added to each delay and slew table of each arc edge. S is the arc's input slew in ns and x = ln(C / 1 fF). The slew and load terms phi are 1, S, x, S*x, S^2 and x^2, and the corner terms psi are v, t, v*t, v^2, t^2, l and l*v, with v = (V - 1.8 V) / 0.2 V, t = (T - 25 C) / 100 C and l = ln(I_M,cal / I_M) of the last stage. A delay table takes l^2 as well. With a slow input into a light load the last stage switches only once its input has passed V_M by the overdrive that the load current needs, and where the crossover current I_M is low that overdrive grows faster than l. In the sample fit runs of commit 4311dae, the run less the law of inv_1 cell_fall at 1.5 ns and 0.5 fF over the nine fit corners follows 58 ps times l with an rms departure of 12.5 ps, and 6.3 ps once l^2 is added. A transition table takes two more terms, each the product of a figure of the point with corner terms of its own. K is the rise of the table over the fastest slew of its index at the same load, by the law at the calibration corner, less that rise by the law at the target, so K vanishes at the calibration corner; it is taken by 1, t and v. D is the slope of the law at the calibration corner along ln S, over a span from S / 1.2 to 1.2 S kept inside the index, and is taken by the seven corner terms. Both follow the slew at which a light load's transition starts to follow a slow input. With a slow internal node ahead of the last stage, as in mux2_1 from A0 and A1, the output slew stays at its fast-input value until the input slew passes a knee near 0.45 ns at the calibration corner. In ngspice that knee moves to faster slews when hot and to slower slews at low supply, while the law reads the last stage at a ramp divided by its derating and so moves it the other way, and where that ramp is faster than every record it holds the stage at its fastest record. A polynomial in S cannot follow a knee that moves. K gives back a share of the law's own move of the rise, and D moves the calibration table along the slew axis by a share that follows the corner. Every corner term vanishes at the calibration corner, but for the 1 of K, whose K vanishes there itself. `lastcorner residual` fits the coefficients by weighted least squares (weight 1 / max(5 % of the value, 2 ps), ridge 1e-8 on unit columns) on the fit runs less the law, and writes `CELL.residual.toml` beside the stages with every fit point. A table whose fit leaves a point outside 5 % or 2 ps is fitted again with S^3, S^2*x and S*x^2 added. A fit that still misses its own points stops the command with the arc named. `make residuals` passes `--keep-misses`, so that such a fit is written and marked, its level-2 fragments name it, and the audit judges it.
 
-The fit runs are transients of the extracted cell at 1.55, 1.70 and 2.00 V by -45, 60 and 130 C, none of them a target corner, on both input edges. Each arc runs at five slews by five loads that span its own index range (the smallest and largest index points and three between, off the index points), and at a block of three slews by three loads between the slowest and the lightest index points, where the delay follows the switching threshold and bends most with the corner. That is 34 points a corner, 612 transients an arc with one side state. Where the audit has added slews to an arc's index (`config/index_points/`), the arc also runs at the log middles of the two index intervals on either side of each added slew, at the three lightest loads of its axis. The fit points stay where the index without the added points puts them.
+The fit runs are transients of the extracted cell at 1.55, 1.70 and 2.00 V by -45, 60 and 130 C, none of them a target corner, on both input edges. Each arc runs at five slews by five loads that span its own index range (the smallest and largest index points and three between, off the index points), and at a block of three slews by three loads between the slowest and the lightest index points, where the delay follows the switching threshold and bends most with the corner. That is 34 points a corner, 612 transients an arc with one side state. Where the audit has added slews to an arc's index (`config/index_points/`), the arc also runs at the log middles of the two index intervals on either side of each added slew, at the three lightest loads of its axis. The fit points stay where the index without the added points puts them. Each arc also runs beside the knee of each output slew, where a light load's transition starts to follow a slow input: at the lightest load, the first index slew at which the calibration output slew of the slowest side state rises by more than 5 % over its value at the fastest slew. It runs at the log middles of the index intervals on either side of that slew, at the three lightest loads of its axis, and only the transition tables take these runs, so the delay residuals keep the points they had.
 
 ## Scaling faults
 
