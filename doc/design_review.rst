@@ -665,10 +665,9 @@ none of them eases a bound.
    * - R11
      - A corner library without an inverter cannot be used for mapping.
      - high
-     - inv_1 is left out at tt_n40C_1v60 (rise_transition 1.68 times the
-       bound) and tt_125C_1v95 (cell_fall 1.29 times), so those two
-       libraries hold no inverter and ABC stops on every design (status B).
-       The other eight sample libraries map the five designs of
+     - inv_1 is left out at tt_125C_1v95 (cell_fall 1.29 times the bound),
+       so that library holds no inverter and ABC stops on every design
+       (status B). The other nine sample libraries map the five designs of
        ``tests/cases/map`` and are proven equal to their source.
      - inv_1 must hold at every corner that is written. A probe at commit
        1c87660 fitted the residual's slew and load terms straight to the
@@ -686,9 +685,9 @@ none of them eases a bound.
        target corners.
      - ``make map`` in CI, which fails unless the libraries that fail are
        exactly those that the ``check:yosys_map`` row names.
-     - Open. Holding inv_1 and nand2_1 at tt_n40C_1v60 needs a law term
-       for a slow input that overlaps the output edge, beyond the slew and
-       load terms of the residual.
+     - Open at tt_125C_1v95. inv_1 holds at tt_n40C_1v60 in the audit of
+       commit 3026928, whose transition residuals take K and D (row R14);
+       nand2_1 still misses there.
    * - R12
      - The hash of a verdict broke between runs of one commit.
      - high
@@ -708,5 +707,12 @@ none of them eases a bound.
      - mux2_1 A1 fall_transition at tt_n40C_1v80, 620 ps and 6.15 fF: +5.59 %.
      - The audit judges middles and centres at target corners, and adds
        index points.
+     - ``tests/cases/gate/rows.toml``; the verdicts.
+     - Built.
+   * - R14
+     - A grown grid left out arcs that held.
+     - high
+     - mux2_1 A0 and A1 fall_transition, tt_125C_1v80, 1.094 ns: +6.2 %.
+     - Transition residuals take K and D; fit runs beside each knee.
      - ``tests/cases/gate/rows.toml``; the verdicts.
      - Built.

@@ -427,26 +427,37 @@ mod tests {
         fit_with(runs, wider, &[])
     }
 
+    /// The fit of the test buffer with one basis, no wider one, no delay terms, and K and D
+    fn buffer_fit<'a>(
+        networks: &'a Networks,
+        sweeps: &'a ThresholdFile,
+        limits: &'a Limits,
+        basis: &'a Basis,
+        knee_slews: &'a [f64],
+    ) -> ArcFit<'a> {
+        ArcFit {
+            networks,
+            calibration: Point { vdd: 1.8, theta: 298.15 },
+            ramp_per_slew: 1.0 / 0.6,
+            sweeps,
+            sweeps_file: "s",
+            limits,
+            basis,
+            wider: None,
+            delay_terms: &[],
+            excess_terms: &CornerTerm::EXCESS,
+            shift_terms: &CornerTerm::SHIFT,
+            knee_slews,
+        }
+    }
+
     #[test]
     fn runs_beside_the_knee_reach_the_transition_table_alone() {
         let (networks, sweeps, limits) = (networks(), sweeps(), limits());
         let basis = Basis::new(false);
         let all = runs(|_, _, _, _| 0.0);
         for knee_slews in [vec![], vec![0.2], vec![0.05, 0.35]] {
-            let fit = ArcFit {
-                networks: &networks,
-                calibration: Point { vdd: 1.8, theta: 298.15 },
-                ramp_per_slew: 1.0 / 0.6,
-                sweeps: &sweeps,
-                sweeps_file: "s",
-                limits: &limits,
-                basis: &basis,
-                wider: None,
-                delay_terms: &[],
-                excess_terms: &CornerTerm::EXCESS,
-                shift_terms: &CornerTerm::SHIFT,
-                knee_slews: &knee_slews,
-            };
+            let fit = buffer_fit(&networks, &sweeps, &limits, &basis, &knee_slews);
             let (delays, slews) = fit_points(&fit, &buffer(), 0, &all).unwrap();
             let beside = all.iter().filter(|run| knee_slews.contains(&run.slew)).count();
             eprintln!("knee slews {knee_slews:?}: {} delay points and {} slew points of {} runs", delays.len(), slews.len(), all.len());
@@ -614,20 +625,7 @@ mod tests {
         let sweeps = sweeps();
         let limits = limits();
         let basis = Basis::new(false);
-        let fit = ArcFit {
-            networks: &networks,
-            calibration: Point { vdd: 1.8, theta: 298.15 },
-            ramp_per_slew: 1.0 / 0.6,
-            sweeps: &sweeps,
-            sweeps_file: "s",
-            limits: &limits,
-            basis: &basis,
-            wider: None,
-            delay_terms: &[],
-            excess_terms: &[],
-            shift_terms: &[],
-            knee_slews: &[],
-        };
+        let fit = buffer_fit(&networks, &sweeps, &limits, &basis, &[]);
         let error = fit_arc(&fit, &buffer(), &bad).unwrap_err();
         assert!(error.contains("no sweep at tt_099C_1v99"), "{error}");
         assert!(bad[0].value("cell_middle").is_err());

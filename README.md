@@ -2,7 +2,7 @@
 
 lastcorner writes Liberty timing for sky130_fd_sc_hd cells at the supply and temperature corners that an automotive team signs off at. You characterise each cell once at tt_025C_1v80 with ngspice on its Magic extraction. lastcorner then fits the temperature and supply model of *Temperature Dependence in Low Power CMOS UDSM Process* to the N and P devices and scales every delay and slew table stage by stage to the other corners. The libraries are read by OpenSTA and Yosys and are checked against fresh ngspice runs at every corner.
 
-The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1, and so are the nine scaled corners of the same cells. The full variant (`make VARIANT=full library`) adds o2bb2ai_2, mux4_1, fa_2 and clkbuf_8 at the calibration corner, whose scaled corners are not written yet. `make scale-audit` judges every entry of every scaled table against ngspice, and at the target corners every point between entries where OpenSTA interpolates, and `make scale` writes an arc at a corner only where all of them hold 5 % or 2 ps. In the audit of commit 26e65bd that is 98 of the 117 arc and corner pairs (`reports/scale-audit.md`). The device fits are built, with the two-device pull networks of nand2_1, nor2_1, a21o_1 and mux2_1 fitted as devices of their own, and `reports/devices.md` gives them. `doc/device-fits.md` describes the stacks. `signoff/pending` lists every arc and cell that is left out at a corner, with its measured error, and everything not built yet.
+The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1, and so are the nine scaled corners of the same cells. The full variant (`make VARIANT=full library`) adds o2bb2ai_2, mux4_1, fa_2 and clkbuf_8 at the calibration corner, whose scaled corners are not written yet. `make scale-audit` judges every entry of every scaled table against ngspice, and at the target corners every point between entries where OpenSTA interpolates, and `make scale` writes an arc at a corner only where all of them hold 5 % or 2 ps. In the audit of commit 3026928 that is 106 of the 117 arc and corner pairs (`reports/scale-audit.md`). The device fits are built, with the two-device pull networks of nand2_1, nor2_1, a21o_1 and mux2_1 fitted as devices of their own, and `reports/devices.md` gives them. `doc/device-fits.md` describes the stacks. `signoff/pending` lists every arc and cell that is left out at a corner, with its measured error, and everything not built yet.
 
 ## On a fresh machine
 
@@ -72,15 +72,15 @@ The hash covers the `values` of cell_rise, cell_fall, rise_transition and fall_t
 
 `make scale` writes the library of each target corner with `lastcorner write-corner`. It reads the level-2 fragments of every characterised cell at that corner and `reports/verdicts/VARIANT.toml`, and keeps a timing group only when the level-2 verdict of its cell, arc and corner is a pass. It first hashes the values of every arc on its verdict's grid and compares the hash with the verdict's, so a fragment that changed after the audit stops the build with both hashes and the advice to run `make scale-audit` again. An arc with no level-2 verdict stops it too, and a verdict of level 1 is never taken in its place. A cell with no arc left is left out of that corner's library. The header comment names the verdicts file and its commit, lists what was left out and says that leakage and internal power are not scaled and are left out.
 
-Every arc that is left out at a target corner stands in `signoff/pending` as a row of its own with the worst entry or point between entries of its verdict, as in this row from the verdicts of the audit run of commit 26e65bd:
+Every arc that is left out at a target corner stands in `signoff/pending` as a row of its own with the worst entry or point between entries of its verdict, as in this row from the verdicts of the audit run of commit 3026928:
 
 ```
-arc:sky130_fd_sc_hd__mux2_1/A1->X/tt_100C_1v80   left out of the written library: worst point between index points, fall_transition at 1.093650821 ns and 0.77 fF, 72.14 ps against 68.65 ps in ngspice (+5.1 %, 1.02 times the bound)
+arc:sky130_fd_sc_hd__mux2_1/A0->X/tt_n40C_1v60   left out of the written library: worst point between index points, fall_transition at 0.9215172457 ns and 0.50 fF, 58.86 ps against 55.00 ps in ngspice (+7.0 %, 1.40 times the bound)
 ```
 
 Where one pin drives an output through arcs of two senses, the sense follows the output in the key (`S->X(positive_unate)`). `lastcorner check-pending --print` writes the rows that should stand. `make scale-check` writes every corner and then runs `lastcorner check-pending`, which fails when a left-out arc has no row, when a row stands for an arc that passes, and when a row gives other figures than its verdict. It compares the rows of the variant's own cells only. It also fails when the command of a `[[fault]]` entry of the variant's sign-off configuration names an arc (by `--cell`, `--arc` and `--corner`) that stands in the list, because a fault must damage an arc that the clean build writes.
 
-`make scale-gate` is the spot check that CI runs on the written libraries. For every cell of `SCALE_GATE_CELLS` (the characterised cells by default), each of its related pins and each of the nine target corners, `lastcorner gate` reads `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` and simulates every arc of that pin that the library holds at 13 points of its tables. These are the four grid corners, the centre, and the middle of the interval next to each corner along each axis. The centre of an axis with an odd count of points is its middle point, and with an even count the middle of its middle interval. On an axis of two points the intervals next to both ends are one interval, and a point that two rules give is simulated and counted once, so a table of 2 by 2 points is judged at 9 points and one of 2 by N at 11. An index point is compared with the entry as written, and a point between index points with the table's bilinear lookup, as OpenSTA reads it. The runs use the audit's bench with every side state of each arc, and each table takes the slowest state. Any point outside 5 % or 2 ps fails the job with the arc, table, point, both values, the error and its multiple of the bound, and a run that fails or cannot be measured fails the job too. A pin with no arc in the library at that corner has nothing to judge and passes, because `signoff/pending` lists the arcs that are left out. Each job runs in `build/VARIANT/run/gate/CELL/PIN/CORNER/`, writes every point to `build/VARIANT/gate/CELL.PIN.CORNER.toml`, and prints one line with its transients and wall time. `SCALE_GATE_JOBS=pin` makes one job of each cell and related pin instead, which moves its bench through the corners as `make fit-runs` does and writes the same files, so the device models are loaded once a pin rather than once a corner. `SCALE_GATE_LIB` names another library, with `{corner}` and `{cell}` replaced, so `make scale-gate SCALE_GATE_LIB='build/sample/scaled/level2/{corner}/{cell}.lib'` judges the level-2 fragments. Each job also judges the rows of `SCALE_GATE_ROWS` (`tests/cases/gate/rows.toml` by default) that name its cell, pin and corner. A row is a point where a written table once missed between its index points, read from the table by interpolation, and it stays in the file after the table is mended. A row whose arc the library leaves out fails the job, and `make scale-gate` fails unless every row was judged, so set `SCALE_GATE_ROWS=` for a run on fewer cells or corners. `lastcorner gate --arc 'A->Y' --table cell_rise` judges one arc and table, and fails when the library does not hold that arc. Without `--out` it prints the report of every point ahead of its verdict.
+`make scale-gate` is the spot check that CI runs on the written libraries. For every cell of `SCALE_GATE_CELLS` (the characterised cells by default), each of its related pins and each of the nine target corners, `lastcorner gate` reads `build/VARIANT/lib/CORNER/lastcorner__CORNER.lib` and simulates every arc of that pin that the library holds at 13 points of its tables. These are the four grid corners, the centre, and the middle of the interval next to each corner along each axis. The centre of an axis with an odd count of points is its middle point, and with an even count the middle of its middle interval. On an axis of two points the intervals next to both ends are one interval, and a point that two rules give is simulated and counted once, so a table of 2 by 2 points is judged at 9 points and one of 2 by N at 11. An index point is compared with the entry as written, and a point between index points with the table's bilinear lookup, as OpenSTA reads it. The runs use the audit's bench with every side state of each arc, and each table takes the slowest state. Any point outside 5 % or 2 ps fails the job with the arc, table, point, both values, the error and its multiple of the bound, and a run that fails or cannot be measured fails the job too. A pin with no arc in the library at that corner has nothing to judge and passes, because `signoff/pending` lists the arcs that are left out. Each job runs in `build/VARIANT/run/gate/CELL/PIN/CORNER/`, writes every point to `build/VARIANT/gate/CELL.PIN.CORNER.toml`, and prints one line with its transients and wall time. `SCALE_GATE_JOBS=pin` makes one job of each cell and related pin instead, which moves its bench through the corners as `make fit-runs` does and writes the same files, so the device models are loaded once a pin rather than once a corner. `SCALE_GATE_LIB` names another library, with `{corner}` and `{cell}` replaced, so `make scale-gate SCALE_GATE_LIB='build/sample/scaled/level2/{corner}/{cell}.lib'` judges the level-2 fragments. Each job also judges the rows of `SCALE_GATE_ROWS` (`tests/cases/gate/rows.toml` by default) that name its cell, pin and corner. A row is a point, on the index or between index points, where a written table once missed or where its arc was left out, read from the table by interpolation, and it stays in the file after the table is mended. A row whose arc the library leaves out fails the job, and `make scale-gate` fails unless every row was judged, so set `SCALE_GATE_ROWS=` for a run on fewer cells or corners. `lastcorner gate --arc 'A->Y' --table cell_rise` judges one arc and table, and fails when the library does not hold that arc. Without `--out` it prints the report of every point ahead of its verdict.
 
 `make map` checks that the written libraries can be used to map logic. It maps every design of `MAP_DESIGNS` (`tests/cases/map/*.v`, small combinational blocks of NAND, AND-OR, multiplexer, XOR and majority logic, each named as its top module) with every library of `MAP_LIBS` (the calibration library and the library of each target corner). Each job runs `tcl/map.tcl` in Yosys, which reads the design, runs `synth -flatten -top`, `abc -liberty`, `opt_clean` and `stat -liberty`, and then proves the mapped netlist equal to the source with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`. For the proof the library is read with `read_liberty` and no `-lib`, so each cell is the logic of its `function`. A job fails when Yosys or ABC fails or crashes, when any cell other than a library cell is left (a `$` cell of Yosys or a cell the library does not hold), when the design maps to no cell, or when the proof fails. A design with registers fails as well, because `dfflibmap` is not run until sdfxbp_1 is built. A library that ABC cannot map fails and is never skipped, for example the library of a corner where inv_1 is left out, which has no inverter. Each job runs in `build/VARIANT/map/LIBRARY/DESIGN/` and keeps `yosys.log`, `stat.json` and its result line there. `make map` prints one PASS or FAIL line per job, then a line per library with its designs mapped, cells and time. It fails unless every job passes, except in the libraries that the `check:yosys_map` row of `signoff/pending` names as `lastcorner__CORNER`, each of which must fail, so a library that starts or stops failing must be entered in or taken off that row. `MAP_PENDING` names another pending list. It reads the libraries as they are and builds none, so you run `make library` and `make scale` first. `make map MAP_LIBS=FILE` maps with any library.
 

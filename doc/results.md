@@ -166,53 +166,47 @@ A run of `cargo test --release --test threshold -- --include-ignored` at commit 
 
 ## Level-2 scaling of the six path cells
 
-`make scale-audit` compared every entry of the four tables of each arc, scaled to each corner by both levels, with direct ngspice runs of the extracted netlist at that corner, with every side state that the arc allows and each table taking the slowest. At the nine target corners it also compared each table read by interpolation, as OpenSTA reads it, at the middle of every index interval along both axes on each index line and at the centre of every cell. `reports/scale-audit.md` and `reports/verdicts/sample.toml` were written by the run of commit 26e65bd. Its direct runs come from the cache of the runs below, which simulated them on 8 cores from an empty cache on the same machine. The calibration stages and fit runs that it scaled from are those of a CI run of commit fcdd5ac from an empty cache. Those of the local build had been replayed from a cache that holds runs with other settling windows, and mux2_1's scaled values differed from a fresh build by more than the hash allows (CI failed at mux2_1 A0, tt_025C_1v60), while its verdicts came out the same.
+`make scale-audit` compared every entry of the four tables of each arc, scaled to each corner by both levels, with direct ngspice runs of the extracted netlist at that corner, with every side state that the arc allows and each table taking the slowest. At the nine target corners it also compared each table read by interpolation, as OpenSTA reads it, at the middle of every index interval along both axes on each index line and at the centre of every cell. `reports/scale-audit.md` and `reports/verdicts/sample.toml` were written by the run of commit 3026928 on 8 cores. Its calibration stages, switching thresholds and fit runs were built from an empty cache in the same session, and its 200,858 direct runs came from the cache of that session's audit of commit c8e4415, whose points are the same.
 
 | | level 1 | level 2 |
 |---|---|---|
-| entries within 5 % or 2 ps at the nine target corners | 66.7 % (54,545 of 81,756) | 99.7 % (81,507 of 81,756) |
-| points between entries within the bound, target corners | 66.9 % (148,276 of 221,544) | 99.8 % (221,053 of 221,544) |
-| entries within the bound at tt_000C_1v65 and tt_110C_1v85 | 65.7 % | 99.8 % (18,137 of 18,168) |
-| arc and corner pairs that hold on every entry and between entries, target corners | 0 of 117 | 98 of 117 |
-| arc and corner pairs that hold on every entry, off-set corners | 0 of 26 | 21 of 26 |
+| entries within 5 % or 2 ps at the nine target corners | 66.7 % (54,545 of 81,756) | 99.9 % (81,650 of 81,756) |
+| points between entries within the bound, target corners | 66.9 % (148,276 of 221,544) | 99.9 % (221,345 of 221,544) |
+| entries within the bound at tt_000C_1v65 and tt_110C_1v85 | 65.7 % | 99.9 % (18,151 of 18,168) |
+| arc and corner pairs that hold on every entry and between entries, target corners | 0 of 117 | 106 of 117 |
+| arc and corner pairs that hold on every entry, off-set corners | 0 of 26 | 24 of 26 |
 
-The 13 arcs (mux2_1 S counts once for each sense) by the nine target corners give 117 pairs. `make scale` writes the 98 that hold, and each of the other 19 stands in `signoff/pending` with its worst entry or point between entries. A number in the table below is that point's error in multiples of the bound, marked b where it lies between entries.
+The 13 arcs (mux2_1 S counts once for each sense) by the nine target corners give 117 pairs. `make scale` writes the 106 that hold, and each of the other 11 stands in `signoff/pending` with its worst entry or point between entries. A number in the table below is that point's error in multiples of the bound, marked b where it lies between entries.
 
 | cell | arc | tt_100C_1v80 | tt_n40C_1v60 | tt_025C_1v60 | tt_125C_1v60 | tt_n40C_1v80 | tt_125C_1v80 | tt_n40C_1v95 | tt_025C_1v95 | tt_125C_1v95 | written |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A -> Y | yes | 1.68 | yes | yes | yes | yes | yes | yes | 1.29 | 7 |
-| nand2_1 | A -> Y | yes | 1.63 | yes | yes | yes | yes | yes | yes | 1.07 | 7 |
-| nand2_1 | B -> Y | yes | 1.37 b | yes | yes | yes | yes | yes | yes | yes | 8 |
+| inv_1 | A -> Y | yes | yes | yes | yes | yes | yes | yes | yes | 1.29 | 8 |
+| nand2_1 | A -> Y | yes | 1.20 | yes | yes | yes | yes | yes | yes | yes | 8 |
+| nand2_1 | B -> Y | yes | 1.04 | yes | yes | yes | yes | yes | yes | yes | 8 |
 | nor2_1 | A -> Y | yes | yes | yes | yes | yes | yes | yes | yes | yes | 9 |
-| nor2_1 | B -> Y | yes | 1.50 | yes | yes | yes | yes | yes | yes | 1.24 b | 7 |
+| nor2_1 | B -> Y | yes | 1.29 | yes | yes | yes | yes | yes | yes | 1.07 | 7 |
 | a21o_1 | A1 -> X | yes | yes | yes | yes | yes | yes | yes | yes | yes | 9 |
 | a21o_1 | A2 -> X | yes | yes | yes | yes | yes | yes | yes | yes | yes | 9 |
-| a21o_1 | B1 -> X | yes | 1.44 | yes | yes | yes | yes | yes | yes | yes | 8 |
+| a21o_1 | B1 -> X | yes | yes | yes | yes | yes | yes | yes | yes | yes | 9 |
 | buf_1 | A -> X | yes | yes | yes | yes | yes | yes | yes | yes | yes | 9 |
-| mux2_1 | A0 -> X | yes | 1.13 b | yes | yes | yes | 1.23 | yes | yes | 1.23 | 6 |
-| mux2_1 | A1 -> X | 1.02 b | 1.12 b | yes | yes | yes | 1.27 | yes | yes | 1.23 | 5 |
-| mux2_1 | S -> X, negative_unate | yes | 3.77 b | 1.25 b | yes | 1.90 | yes | 1.30 | yes | yes | 5 |
+| mux2_1 | A0 -> X | yes | 1.40 b | yes | yes | yes | yes | yes | yes | yes | 8 |
+| mux2_1 | A1 -> X | yes | 1.53 b | yes | yes | yes | yes | yes | yes | yes | 8 |
+| mux2_1 | S -> X, negative_unate | yes | 4.00 | 1.09 | yes | 2.08 | yes | 1.41 | yes | yes | 5 |
 | mux2_1 | S -> X, positive_unate | yes | yes | yes | yes | yes | yes | yes | yes | yes | 9 |
 
-Every miss but one is a transition table. The single-stage arcs of inv_1, nand2_1 and nor2_1 miss on rise_transition at tt_n40C_1v60 at 0.92 ns to 1.09 ns and 6 fF to 14 fF (+6.9 % to +8.4 %), and nand2_1 A and nor2_1 B at tt_125C_1v95 on fast inputs into light loads (-6.0 % and -6.2 %). The two-stage arcs of a21o_1 B1 and mux2_1 A0 and A1 miss on fall_transition at tt_n40C_1v60, and mux2_1 A0 and A1 at tt_125C_1v80 and tt_125C_1v95 at 1.094 ns and light loads (+6.1 % to +6.3 %). mux2_1 S with a falling output misses by 3.77 times at tt_n40C_1v60 between its two fastest slews (46.71 ps against 57.56 ps), where its residual also misses 17 of its own 306 fit points. The one delay table that misses is inv_1 cell_fall at tt_125C_1v95 (1.297 ns and 3.28 fF, 46.63 ps against 43.80 ps). buf_1, nor2_1 A, a21o_1 A1 and A2 and mux2_1 S with a rising output hold every entry and every point between entries at all nine target corners.
+Every miss but two is a transition table. At tt_n40C_1v60 nand2_1 A and B and nor2_1 B miss on rise_transition at 0.155 ns to 0.219 ns and 0.5 fF (+5.2 % to +6.4 %), and mux2_1 A0 and A1 on fall_transition between entries at 0.922 ns and 0.5 fF (+7.0 % and +7.6 %). mux2_1 S with a falling output misses at tt_n40C_1v60, tt_n40C_1v80 and tt_n40C_1v95 at 0.155 ns and 0.94 fF, by 4.00 times at tt_n40C_1v60 (46.05 ps against 57.56 ps), and at tt_025C_1v60 at 0.478 ns and 1.75 fF (1.09 times); its residual also misses 14 of its own 306 fit points. The two delay tables that miss are inv_1 cell_fall at tt_125C_1v95 (1.297 ns and 3.28 fF, 46.63 ps against 43.80 ps) and nor2_1 B cell_fall there (1.297 ns and 3.55 fF, 39.20 ps against 37.05 ps). nor2_1 A, a21o_1 A1, A2 and B1, buf_1 and mux2_1 S with a rising output hold every entry and every point between entries at all nine target corners. At the off-set corners mux2_1 S misses at tt_000C_1v65 with both senses (1.50 and 1.07 times the bound, fall_transition at 0.478 ns and 0.749 ns).
 
-### Points between entries
+### Points between entries and the knee of a transition
 
-The first audit that judged points between entries ran on the grids and fits of commit 5079eb3, in 62.5 minutes on 8 cores (177,972 transients). On the index alone it gave the verdicts of that commit, 100 of 117 pairs, with the same hashes. Six of those pairs missed between entries, all mux2_1 fall_transition at light loads and slews from 0.33 ns to 0.68 ns: A0 and A1 at tt_100C_1v80 and tt_n40C_1v80 (A1 at tt_n40C_1v80, 0.613 ns and 6.15 fF: 1.11 times the bound), and S with a rising output at tt_100C_1v80 and tt_125C_1v80 (1.01 times). The point of `tests/cases/gate/rows.toml` (A1, 620 ps and 6.15 fF) read 80.65 ps against 76.40 ps there.
+The first audit that judged points between entries, on the grids and fits of commit 5079eb3, found six mux2_1 pairs that held on every entry and missed between them, all fall_transition at light loads and slews from 0.33 ns to 0.68 ns. The audit then added index points to mux2_1 (`config/index_points/sky130_fd_sc_hd__mux2_1.toml`), and the fit runs take the log middles beside each added slew. The row of `tests/cases/gate/rows.toml` at tt_n40C_1v80 (A1, 620 ps and 6.15 fF) read 80.65 ps against 76.40 ps at 5079eb3 and reads 78.70 ps against 76.40 ps (+3.02 %) in the written library of the run above. The audit of that run adds no index point.
 
-The audit then added index points to mux2_1 (`config/index_points/sky130_fd_sc_hd__mux2_1.toml`, 4 slews and 4 loads on A1, 3 and 2 on A0, 1 slew on S). With the fit runs unchanged, the scaled entries at the new slews missed too (A1 at tt_100C_1v80, 0.380 ns and 0.5 fF: 1.09 times the bound), so the miss came from the scaled model between the former index points and not from interpolation alone. Fit runs beside each added slew held those slews, and after them the audit added no point. The choice among fit points was made on audits at the target corners, so those corners are not unseen by it, though no fit uses them:
+A transition at a light load stays at its fast-input value until the input slew passes a knee, where it starts to follow the input. For mux2_1 A0 and A1 falling, behind the slow mux node, the knee lies near 0.45 ns at tt_025C_1v80. In the fit runs it lies near 0.40 ns at tt_130C_1v70 and, in the audit, near 0.65 ns at tt_025C_1v60, while the law moves it the other way: at tt_125C_1v80 the law holds A0 fall_transition at 51.63 ps to 51.66 ps from 0.155 ns to 0.749 ns at 0.5 fF and rises after, against 46.42 ps to 59.01 ps in ngspice. A residual that is a polynomial in S cannot follow that, and at commit c8e4415 it left a bump at the 1.094 ns index slew: 71.77 ps against 67.56 ps at 0.5 fF for A1, 1.23 to 1.27 times the bound, so A0 and A1 were left out at tt_125C_1v80 and tt_125C_1v95. The transition residuals now take K, the part of the law's move of the rise over the fastest slew that the fit gives back, and D, the slope of the calibration table along ln S, and the fit runs take points beside the knee of each output slew (see the method). The rows of `tests/cases/gate/rows.toml` at tt_125C_1v80 (1.094 ns, A0 at 0.61 fF and A1 at 0.72 fF) read 69.73 ps against 68.73 ps and 71.06 ps against 70.06 ps in the written library.
 
-| fit runs of mux2_1 | pairs of mux2_1 written, of 36 | pairs of mux2_1 that held on the index alone and miss |
-|---|---|---|
-| as before, with the added index points | 20 | 7: A0, A1 and S (rising output) fall_transition at 0.33 ns to 0.68 ns and light loads, at tt_025C_1v60, tt_100C_1v80, tt_125C_1v80 and (A1) tt_n40C_1v80 |
-| beside the added slews and loads | 22 | 6: A0 and A1 fall_transition at 1.094 ns and light loads at tt_100C_1v80 and tt_125C_1v80 (up to 1.30 times), and at 0.68 ns at tt_025C_1v60 |
-| beside the added slews, also at the loads of the block | 24 | 4: A0 and A1 at 1.094 ns at tt_100C_1v80 and tt_125C_1v80, up to 1.50 times |
-| beside the added slews, at the five loads of the axis | 25 | 3: A0 and A1 fall_transition at 1.094 ns and 0.5 fF to 0.8 fF at tt_125C_1v80 (1.24 and 1.27 times), and A1 at tt_100C_1v80 (1.02 times) |
-| beside the added slews, at the three lightest loads of the axis (taken) | 25 | 3: the same, at 1.23, 1.27 and 1.02 times |
+Against the audit of commit c8e4415, whose direct runs are the same, no pair that was written is left out. Eight pairs are written that were left out: mux2_1 A0 at tt_125C_1v80 and tt_125C_1v95, A1 at tt_100C_1v80, tt_125C_1v80 and tt_125C_1v95, inv_1 and a21o_1 B1 at tt_n40C_1v60, and nand2_1 A at tt_125C_1v95. At the off-set corners mux2_1 A0 and A1 at tt_000C_1v65 and tt_110C_1v85 hold now, and mux2_1 S with a rising output at tt_000C_1v65 misses (1.07 times, 0.92 before).
 
-Stage rows at the middle of every index interval above 0.25 ns were also tried, on the fit runs beside the added slews and loads. They left the miss at 1.094 ns in place (1.32 times) and made a21o_1 B1 (at tt_125C_1v60 and tt_125C_1v80) and nor2_1 A (at tt_125C_1v80) miss, so they were not taken. Along 0.5 fF at tt_125C_1v80 the level-2 A1 fall_transition reads 57.74 ps, 71.77 ps and 74.03 ps at 0.749 ns, 1.094 ns and 1.5 ns, against 59.08 ps, 67.56 ps and 75.55 ps in ngspice, so the miss is a bump of the scaled table at one index slew, which the residual's polynomial in the slew does not follow. Against the verdicts on the index alone, mux2_1 S with a rising output gains tt_125C_1v95, and three pairs that held are now left out: mux2_1 A0 at tt_125C_1v80 and A1 at tt_100C_1v80 and tt_125C_1v80. Each stands in `signoff/pending`. mux2_1 A0 at tt_n40C_1v80, which the path at 1.80 V goes through, is written, and the row of `tests/cases/gate/rows.toml` holds there (79.58 ps against 76.40 ps, +4.16 %).
+The ten-cell chain of the README goes through mux2_1 A0 with S low. OpenSTA on the written libraries of tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80 times it at 1046.25 ps, 1005.81 ps and 970.08 ps with a rising input and 1030.84 ps, 976.39 ps and 922.65 ps with a falling one, against 974.89 ps, 945.99 ps and 923.66 ps, and 956.52 ps, 916.30 ps and 875.66 ps in ngspice (+5.0 % to +7.8 %), so -40 C is worst in both tools on both edges at 1.80 V. These are the figures of `make path`, which times the scaler's whole output, because every arc of the chain is written at those corners.
 
-Two changes to the scaler came out of the audits of this issue, and both were chosen after seeing audit results that include the target corners, so the target corners are not unseen by the choice of the method (they stay unseen by every fit):
+The scaler's choices below were made after seeing audit results that include the target corners, so the target corners are not unseen by the choice of the method. No fit uses them.
 
 | audit run | change | pairs written | entries within the bound |
 |---|---|---|---|
@@ -220,12 +214,13 @@ Two changes to the scaler came out of the audits of this issue, and both were ch
 | commit 2ff6370 | a transition entry starts from the slowest state's calibration slew, not from the delay's stages | 86 of 117 | 99.6 % |
 | commit 5fe4756 | the delay residuals take l^2 beside the seven corner terms | 100 of 117 | 99.7 % |
 | commit 26e65bd | points between entries judged, index points added to mux2_1, fit runs beside the added slews | 98 of 117, judged between entries too | 99.7 % |
+| commit 3026928 | the transition residuals take K and D, and fit runs beside the knee of each output slew that only the transition tables take | 106 of 117, judged between entries too | 99.9 % |
 
-The first audit moved each transition entry by the ratio of the delay's own stages, which for an arc with several side states is another state than the one the table takes, and mux2_1 A0 and A1 then missed at every corner (rise_transition at tt_100C_1v80, 1.5 ns and 0.5 fF: 80.46 ps against 67.28 ps). On the fit points of inv_1 cell_fall at 1.5 ns and 0.5 fF of the build of commit 4311dae, the run less the law follows about 58 ps times l across the nine fit corners with 12.5 ps rms left over, and 6.3 ps once l^2 is added. In audit runs of the same build, l*t in place of l^2 fits the fit points as well and held 99 pairs, a denser block of fit points at the slowest slews held 87 with l^2 left out, and a 6 by 6 grid of fit points held 98 with it, so l^2 alone was kept.
+On the fit points of inv_1 cell_fall at 1.5 ns and 0.5 fF of the build of commit 4311dae, the run less the law follows about 58 ps times l across the nine fit corners with 12.5 ps rms left over, and 6.3 ps once l^2 is added.
 
-The residual fits reach their own fit points on every table but seven: rise_transition (fall input) of inv_1, nand2_1 A and B and nor2_1 B leave 2 or 3 of their 306 points outside the bound at tt_130C_2v00 and 0.127 ns (worst nor2_1 B, 1.51 times), fall_transition of mux2_1 S with a falling output leaves 17 (worst 1.83 times at tt_n45C_1v55), and fall_transition of mux2_1 A0 and A1 leave 1 of 441 and 1 of 468 at tt_060C_2v00, 0.327 ns and 0.5 fF (1.13 and 1.21 times). `make residuals` keeps and marks them, and they stand under their cells in `signoff/pending`.
+The residual fits reach their own fit points on every table but two, under 5 % or 2 ps: rise_transition (fall input) of nor2_1 B leaves 1 of its 414 points outside the bound (tt_n45C_1v55, 0.429 ns and 1.72 fF, 1.06 times), and fall_transition of mux2_1 S with a falling output leaves 14 of 306 (worst 1.82 times at tt_n45C_1v55). `make residuals` keeps and marks them, and they stand under their cells in `signoff/pending`.
 
-The fit runs made 613 to 622 transients an arc and side state, 10,461 for the six cells, in the build of commit 2ea0f22 on 8 cores. The audit on the index alone took 55,696 transients at eleven corners, about the cost of a direct characterisation of those corners on the same grids. The points between entries at the nine target corners raise that to 177,972.
+The fit runs made 613 to 622 transients an arc and side state, 10,461 for the six cells, in the build of commit 2ea0f22 on 8 cores. The runs beside the knee added 2,394 to the six cells in this session's build, 108 for buf_1 A to 648 for a21o_1 B1 with its three side states. The audit on the index alone took 55,696 transients at eleven corners, about the cost of a direct characterisation of those corners on the same grids. The points between entries at the nine target corners raise that to 177,972.
 
 ## Scaling faults
 

@@ -1,6 +1,6 @@
 # Scale audit
 
-`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 mux2_1 buf_1" SCALE_AUDIT_LEVELS="1 2"` at commit 26e65bd1b14e compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. At the target corners it also read each table by bilinear interpolation, as OpenSTA does, at the middle of each interval of both axes on each index line and at the centre of each cell, and compared that with a direct run there. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry or a point between entries holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry and every point between entries of its four tables holds.
+`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 buf_1 mux2_1" SCALE_AUDIT_LEVELS="1 2"` at commit 302692850a2d compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. At the target corners it also read each table by bilinear interpolation, as OpenSTA does, at the middle of each interval of both axes on each index line and at the centre of each cell, and compared that with a direct run there. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry or a point between entries holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry and every point between entries of its four tables holds.
 
 The corners tt_000C_1v65 and tt_110C_1v85 are not in the limits file. They are neither target corners nor fit corners of the residual.
 
@@ -8,7 +8,7 @@ The 132 jobs ran 0 transients and read 200858 points from the cache. `reports/ve
 
 ## Level 1
 
-At the target corners 66.7 % of entries hold (54544 of 81756) and 66.9 % of points between entries (148277 of 221544). 0 of 117 arc and corner pairs hold on every entry, and 0 also hold between entries. At the off-set corners 65.7 % of entries hold (11936 of 18168), and 0 of 26 pairs hold on every entry.
+At the target corners 66.7 % of entries hold (54545 of 81756) and 66.9 % of points between entries (148276 of 221544). 0 of 117 arc and corner pairs hold on every entry, and 0 also hold between entries. At the off-set corners 65.7 % of entries hold (11936 of 18168), and 0 of 26 pairs hold on every entry.
 
 Share of entries within the bound (%):
 
@@ -31,9 +31,9 @@ Share of entries within the bound (%):
 | inv_1 | all four | 66.3 | 54.4 | 57.7 | 64.0 | 59.0 | 58.9 | 73.4 | 74.8 | 61.8 | 60.7 | 63.0 |
 | mux2_1 | cell_rise | 95.4 | 50.0 | 68.1 | 89.1 | 75.4 | 88.8 | 82.0 | 64.9 | 56.6 | 63.0 | 70.3 |
 | mux2_1 | cell_fall | 97.5 | 65.3 | 64.4 | 70.6 | 96.8 | 96.4 | 70.1 | 73.0 | 84.5 | 76.0 | 93.1 |
-| mux2_1 | rise_transition | 44.1 | 50.7 | 75.4 | 40.4 | 52.3 | 38.8 | 55.5 | 99.5 | 39.0 | 63.5 | 40.6 |
+| mux2_1 | rise_transition | 44.1 | 50.7 | 75.4 | 40.4 | 52.3 | 38.8 | 55.7 | 99.5 | 39.0 | 63.5 | 40.6 |
 | mux2_1 | fall_transition | 69.8 | 30.2 | 77.2 | 65.8 | 67.6 | 58.4 | 72.4 | 100.0 | 52.0 | 66.5 | 59.1 |
-| mux2_1 | all four | 76.7 | 49.1 | 71.3 | 66.5 | 73.0 | 70.6 | 70.0 | 84.3 | 58.0 | 67.3 | 65.7 |
+| mux2_1 | all four | 76.7 | 49.1 | 71.3 | 66.5 | 73.0 | 70.6 | 70.1 | 84.3 | 58.0 | 67.3 | 65.7 |
 | nand2_1 | cell_rise | 69.5 | 72.7 | 81.8 | 70.1 | 74.1 | 65.7 | 100.0 | 83.3 | 62.9 | 77.8 | 66.3 |
 | nand2_1 | cell_fall | 81.6 | 45.5 | 58.9 | 55.5 | 68.9 | 77.3 | 65.7 | 55.3 | 54.7 | 55.7 | 69.3 |
 | nand2_1 | rise_transition | 59.7 | 51.5 | 52.3 | 100.0 | 58.7 | 48.5 | 100.0 | 74.6 | 41.9 | 52.8 | 54.0 |
@@ -122,23 +122,23 @@ Arc and corner pairs that miss, each with its worst entry or point between entri
 | inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | entry | 1.5 | 0.50 | -48.08 | -29.99 | -60.4 % | 9.05 |
 | inv_1 | A -> Y (negative_unate) | tt_000C_1v65 | cell_fall | entry | 1.5 | 0.50 | -8.45 | 55.22 | -115.3 % | 23.06 |
 | inv_1 | A -> Y (negative_unate) | tt_110C_1v85 | cell_fall | entry | 1.5 | 0.50 | -41.77 | -14.45 | -189.1 % | 13.66 |
-| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80 | rise_transition | between | 0.4287001514 | 0.50 | 37.47 | 44.26 | -15.3 % | 3.07 |
+| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80 | rise_transition | between | 0.4287001514 | 0.50 | 37.47 | 44.28 | -15.4 % | 3.08 |
 | mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | entry | 1.5 | 0.50 | 92.49 | 61.19 | +51.2 % | 10.23 |
 | mux2_1 | A0 -> X (positive_unate) | tt_025C_1v60 | cell_rise | entry | 1.5 | 0.50 | 339.13 | 427.68 | -20.7 % | 4.14 |
 | mux2_1 | A0 -> X (positive_unate) | tt_125C_1v60 | rise_transition | entry | 0.02037887906 | 0.50 | 33.97 | 41.13 | -17.4 % | 3.48 |
 | mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | entry | 0.7493836704 | 0.50 | 53.07 | 43.75 | +21.3 % | 4.26 |
-| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v80 | rise_transition | entry | 0.3798105187 | 0.50 | 35.28 | 43.44 | -18.8 % | 3.75 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v80 | rise_transition | entry | 0.3798105187 | 0.50 | 35.28 | 43.45 | -18.8 % | 3.76 |
 | mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | entry | 1.5 | 0.50 | 240.58 | 201.33 | +19.5 % | 3.90 |
 | mux2_1 | A0 -> X (positive_unate) | tt_025C_1v95 | cell_rise | entry | 1.5 | 0.50 | 234.33 | 184.20 | +27.2 % | 5.44 |
-| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | cell_rise | entry | 1.5 | 0.50 | 218.17 | 178.17 | +22.5 % | 4.49 |
+| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | cell_rise | entry | 1.5 | 0.50 | 218.17 | 178.17 | +22.4 % | 4.49 |
 | mux2_1 | A0 -> X (positive_unate) | tt_000C_1v65 | rise_transition | entry | 0.7493836704 | 0.50 | 60.02 | 49.60 | +21.0 % | 4.20 |
 | mux2_1 | A0 -> X (positive_unate) | tt_110C_1v85 | rise_transition | entry | 0.3798105187 | 0.50 | 34.65 | 41.63 | -16.8 % | 3.35 |
-| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80 | rise_transition | between | 0.4287001514 | 0.50 | 37.55 | 44.41 | -15.5 % | 3.09 |
+| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80 | rise_transition | between | 0.4287001514 | 0.50 | 37.55 | 44.42 | -15.5 % | 3.09 |
 | mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | rise_transition | entry | 1.5 | 0.50 | 92.66 | 61.12 | +51.6 % | 10.32 |
 | mux2_1 | A1 -> X (positive_unate) | tt_025C_1v60 | cell_rise | entry | 1.5 | 0.50 | 343.06 | 431.78 | -20.5 % | 4.11 |
 | mux2_1 | A1 -> X (positive_unate) | tt_125C_1v60 | rise_transition | between | 0.01518943953 | 0.50 | 34.05 | 41.30 | -17.6 % | 3.51 |
 | mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v80 | rise_transition | entry | 0.7493836704 | 0.50 | 53.16 | 43.76 | +21.5 % | 4.30 |
-| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v80 | rise_transition | entry | 0.3798105187 | 0.50 | 35.36 | 43.60 | -18.9 % | 3.78 |
+| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v80 | rise_transition | entry | 0.3798105187 | 0.50 | 35.36 | 43.62 | -18.9 % | 3.79 |
 | mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v95 | cell_rise | entry | 1.5 | 0.50 | 243.48 | 204.10 | +19.3 % | 3.86 |
 | mux2_1 | A1 -> X (positive_unate) | tt_025C_1v95 | cell_rise | entry | 1.5 | 0.50 | 237.54 | 187.26 | +26.9 % | 5.37 |
 | mux2_1 | A1 -> X (positive_unate) | tt_125C_1v95 | cell_rise | entry | 1.5 | 0.50 | 221.82 | 181.52 | +22.2 % | 4.44 |
@@ -217,11 +217,11 @@ Misses by input slew and load over every corner, as misses of entries:
 |---|---|---|---|
 | up to 80 ps | 2432 of 9768 (24.9 %) | 712 of 7568 (9.4 %) | 425 of 9020 (4.7 %) |
 | 80 ps to 0.5 ns | 8106 of 15136 (53.6 %) | 3615 of 11880 (30.4 %) | 879 of 13860 (6.3 %) |
-| above 0.5 ns | 8353 of 12364 (67.6 %) | 6003 of 9416 (63.8 %) | 2919 of 10912 (26.8 %) |
+| above 0.5 ns | 8353 of 12364 (67.6 %) | 6002 of 9416 (63.7 %) | 2919 of 10912 (26.8 %) |
 
 ## Level 2
 
-At the target corners 99.7 % of entries hold (81506 of 81756) and 99.8 % of points between entries (221054 of 221544). 98 of 117 arc and corner pairs hold on every entry, and 98 also hold between entries. At the off-set corners 99.8 % of entries hold (18136 of 18168), and 21 of 26 pairs hold on every entry.
+At the target corners 99.9 % of entries hold (81650 of 81756) and 99.9 % of points between entries (221345 of 221544). 106 of 117 arc and corner pairs hold on every entry, and 106 also hold between entries. At the off-set corners 99.9 % of entries hold (18151 of 18168), and 24 of 26 pairs hold on every entry.
 
 Share of entries within the bound (%):
 
@@ -230,8 +230,8 @@ Share of entries within the bound (%):
 | a21o_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | a21o_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | a21o_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| a21o_1 | fall_transition | 100.0 | 97.1 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| a21o_1 | all four | 100.0 | 99.3 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| a21o_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| a21o_1 | all four | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | buf_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | buf_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | buf_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
@@ -239,24 +239,24 @@ Share of entries within the bound (%):
 | buf_1 | all four | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | inv_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 98.4 | 100.0 | 100.0 |
 | inv_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 95.8 | 100.0 | 100.0 |
-| inv_1 | rise_transition | 100.0 | 91.2 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 95.8 | 100.0 | 100.0 |
+| inv_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | inv_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| inv_1 | all four | 100.0 | 97.8 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 97.5 | 100.0 | 100.0 |
+| inv_1 | all four | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 98.5 | 100.0 | 100.0 |
 | mux2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | mux2_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | mux2_1 | rise_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| mux2_1 | fall_transition | 99.3 | 90.2 | 98.6 | 100.0 | 96.4 | 98.4 | 98.6 | 100.0 | 97.9 | 95.9 | 98.4 |
-| mux2_1 | all four | 99.8 | 97.6 | 99.6 | 100.0 | 99.1 | 99.6 | 99.6 | 100.0 | 99.5 | 99.0 | 99.6 |
+| mux2_1 | fall_transition | 100.0 | 90.7 | 99.3 | 100.0 | 97.0 | 100.0 | 98.8 | 100.0 | 100.0 | 97.0 | 100.0 |
+| mux2_1 | all four | 100.0 | 97.7 | 99.8 | 100.0 | 99.2 | 100.0 | 99.7 | 100.0 | 100.0 | 99.2 | 100.0 |
 | nand2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nand2_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| nand2_1 | rise_transition | 100.0 | 91.9 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.8 | 100.0 | 100.0 |
+| nand2_1 | rise_transition | 100.0 | 99.6 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nand2_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| nand2_1 | all four | 100.0 | 98.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| nand2_1 | all four | 100.0 | 99.9 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nor2_1 | cell_rise | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nor2_1 | cell_fall | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.4 | 100.0 | 100.0 |
-| nor2_1 | rise_transition | 100.0 | 96.3 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.4 | 100.0 | 100.0 |
+| nor2_1 | rise_transition | 100.0 | 99.4 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | nor2_1 | fall_transition | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| nor2_1 | all four | 100.0 | 99.1 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.7 | 100.0 | 100.0 |
+| nor2_1 | all four | 100.0 | 99.8 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 99.8 | 100.0 | 100.0 |
 
 Arcs that hold on every entry and between entries, by corner:
 
@@ -264,51 +264,40 @@ Arcs that hold on every entry and between entries, by corner:
 |---|---|---|---|
 | a21o_1 | A1 -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
 | a21o_1 | A2 -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
-| a21o_1 | B1 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.2820312533 ns and 3.28 fF: 42.13 ps against 45.40 ps (-7.2 %, 1.44 times the bound) |
+| a21o_1 | B1 -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
 | buf_1 | A -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
-| inv_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 11.51 fF: 303.65 ps against 280.14 ps (+8.4 %, 1.68 times the bound) |
-| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | fall_transition at tt_125C_1v80, 1.093650821 ns and 0.61 fF: 72.98 ps against 68.75 ps (+6.2 %, 1.23 times the bound) |
-| mux2_1 | A1 -> X (positive_unate) | tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_n40C_1v95, tt_025C_1v95 | fall_transition at tt_125C_1v80, 1.093650821 ns and 0.72 fF: 74.50 ps against 70.06 ps (+6.3 %, 1.27 times the bound) |
-| mux2_1 | S -> X (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_125C_1v80, tt_025C_1v95, tt_125C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.01518943953 ns and 0.94 fF, between index points: 46.71 ps against 57.56 ps (-18.8 %, 3.77 times the bound) |
-| mux2_1 | S -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
-| nand2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 11.50 fF: 306.01 ps against 282.96 ps (+8.1 %, 1.63 times the bound) |
-| nand2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 1.093650821 ns and 13.95 fF, between index points: 360.92 ps against 337.71 ps (+6.9 %, 1.37 times the bound) |
+| inv_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | cell_fall at tt_125C_1v95, 1.296825411 ns and 3.28 fF: 46.63 ps against 43.80 ps (+6.4 %, 1.29 times the bound) |
+| mux2_1 | A0 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.9215172457 ns and 0.50 fF, between index points: 58.86 ps against 55.00 ps (+7.0 %, 1.40 times the bound) |
+| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.9215172457 ns and 0.50 fF, between index points: 58.96 ps against 54.78 ps (+7.6 %, 1.53 times the bound) |
+| mux2_1 | S -> X (negative_unate) | tt_100C_1v80, tt_125C_1v60, tt_125C_1v80, tt_025C_1v95, tt_125C_1v95, tt_110C_1v85 | fall_transition at tt_n40C_1v60, 0.155447605 ns and 0.94 fF: 46.05 ps against 57.56 ps (-20.0 %, 4.00 times the bound) |
+| mux2_1 | S -> X (positive_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_110C_1v85 | fall_transition at tt_000C_1v65, 0.7493836704 ns and 0.50 fF: 54.77 ps against 52.00 ps (+5.3 %, 1.07 times the bound) |
+| nand2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.155447605 ns and 0.50 fF: 47.20 ps against 44.54 ps (+6.0 %, 1.20 times the bound) |
+| nand2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.2187394292 ns and 0.50 fF: 59.51 ps against 56.56 ps (+5.2 %, 1.04 times the bound) |
 | nor2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
-| nor2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.9215172457 ns and 6.15 fF: 344.52 ps against 320.54 ps (+7.5 %, 1.50 times the bound) |
+| nor2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.2187394292 ns and 0.50 fF: 87.76 ps against 82.45 ps (+6.4 %, 1.29 times the bound) |
 
 Arc and corner pairs that miss, each with its worst entry or point between entries:
 
 | cell | arc | corner | table | point | slew (ns) | load (fF) | scaled (ps) | ngspice (ps) | error | times the bound |
 |---|---|---|---|---|---|---|---|---|---|---|
-| a21o_1 | B1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | entry | 0.2820312533 | 3.28 | 42.13 | 45.40 | -7.2 % | 1.44 |
-| inv_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.9215172457 | 11.51 | 303.65 | 280.14 | +8.4 % | 1.68 |
 | inv_1 | A -> Y (negative_unate) | tt_125C_1v95 | cell_fall | entry | 1.296825411 | 3.28 | 46.63 | 43.80 | +6.4 % | 1.29 |
-| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | between | 0.9215172457 | 6.15 | 98.76 | 93.48 | +5.6 % | 1.13 |
-| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v80 | fall_transition | entry | 1.093650821 | 0.61 | 72.98 | 68.75 | +6.2 % | 1.23 |
-| mux2_1 | A0 -> X (positive_unate) | tt_125C_1v95 | fall_transition | entry | 1.093650821 | 0.50 | 67.55 | 63.65 | +6.1 % | 1.23 |
-| mux2_1 | A0 -> X (positive_unate) | tt_000C_1v65 | fall_transition | entry | 0.6814351988 | 0.50 | 54.86 | 52.04 | +5.4 % | 1.08 |
-| mux2_1 | A0 -> X (positive_unate) | tt_110C_1v85 | fall_transition | entry | 1.093650821 | 0.72 | 71.14 | 67.19 | +5.9 % | 1.18 |
-| mux2_1 | A1 -> X (positive_unate) | tt_100C_1v80 | fall_transition | between | 1.093650821 | 0.77 | 72.14 | 68.65 | +5.1 % | 1.02 |
-| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | between | 0.9215172457 | 6.15 | 98.61 | 93.36 | +5.6 % | 1.12 |
-| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v80 | fall_transition | entry | 1.093650821 | 0.72 | 74.50 | 70.06 | +6.3 % | 1.27 |
-| mux2_1 | A1 -> X (positive_unate) | tt_125C_1v95 | fall_transition | entry | 1.093650821 | 0.61 | 68.93 | 64.94 | +6.1 % | 1.23 |
-| mux2_1 | A1 -> X (positive_unate) | tt_000C_1v65 | fall_transition | entry | 0.6814351988 | 0.50 | 54.75 | 51.88 | +5.5 % | 1.11 |
-| mux2_1 | A1 -> X (positive_unate) | tt_110C_1v85 | fall_transition | entry | 1.093650821 | 0.72 | 71.35 | 67.29 | +6.0 % | 1.21 |
-| mux2_1 | S -> X (negative_unate) | tt_n40C_1v60 | fall_transition | between | 0.01518943953 | 0.94 | 46.71 | 57.56 | -18.8 % | 3.77 |
-| mux2_1 | S -> X (negative_unate) | tt_025C_1v60 | fall_transition | between | 0.6134867272 | 1.75 | 67.61 | 63.63 | +6.3 % | 1.25 |
-| mux2_1 | S -> X (negative_unate) | tt_n40C_1v80 | fall_transition | entry | 0.08130131637 | 0.94 | 41.15 | 45.47 | -9.5 % | 1.90 |
-| mux2_1 | S -> X (negative_unate) | tt_n40C_1v95 | fall_transition | entry | 0.155447605 | 0.94 | 38.45 | 41.12 | -6.5 % | 1.30 |
-| mux2_1 | S -> X (negative_unate) | tt_000C_1v65 | fall_transition | entry | 0.7493836704 | 1.75 | 64.15 | 59.33 | +8.1 % | 1.62 |
-| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.9215172457 | 11.50 | 306.01 | 282.96 | +8.1 % | 1.63 |
-| nand2_1 | A -> Y (negative_unate) | tt_125C_1v95 | rise_transition | entry | 0.08130131637 | 0.94 | 33.90 | 36.05 | -6.0 % | 1.07 |
-| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | between | 1.093650821 | 13.95 | 360.92 | 337.71 | +6.9 % | 1.37 |
-| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.9215172457 | 6.15 | 344.52 | 320.54 | +7.5 % | 1.50 |
-| nor2_1 | B -> Y (negative_unate) | tt_125C_1v95 | rise_transition | between | 0.1369110329 | 0.68 | 62.63 | 66.76 | -6.2 % | 1.24 |
+| mux2_1 | A0 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | between | 0.9215172457 | 0.50 | 58.86 | 55.00 | +7.0 % | 1.40 |
+| mux2_1 | A1 -> X (positive_unate) | tt_n40C_1v60 | fall_transition | between | 0.9215172457 | 0.50 | 58.96 | 54.78 | +7.6 % | 1.53 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v60 | fall_transition | entry | 0.155447605 | 0.94 | 46.05 | 57.56 | -20.0 % | 4.00 |
+| mux2_1 | S -> X (negative_unate) | tt_025C_1v60 | fall_transition | entry | 0.4775897841 | 1.75 | 68.27 | 64.73 | +5.5 % | 1.09 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v80 | fall_transition | entry | 0.155447605 | 0.94 | 40.75 | 45.47 | -10.4 % | 2.08 |
+| mux2_1 | S -> X (negative_unate) | tt_n40C_1v95 | fall_transition | entry | 0.155447605 | 0.94 | 38.22 | 41.12 | -7.1 % | 1.41 |
+| mux2_1 | S -> X (negative_unate) | tt_000C_1v65 | fall_transition | entry | 0.4775897841 | 1.75 | 64.80 | 60.29 | +7.5 % | 1.50 |
+| mux2_1 | S -> X (positive_unate) | tt_000C_1v65 | fall_transition | entry | 0.7493836704 | 0.50 | 54.77 | 52.00 | +5.3 % | 1.07 |
+| nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.155447605 | 0.50 | 47.20 | 44.54 | +6.0 % | 1.20 |
+| nand2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.2187394292 | 0.50 | 59.51 | 56.56 | +5.2 % | 1.04 |
+| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.2187394292 | 0.50 | 87.76 | 82.45 | +6.4 % | 1.29 |
+| nor2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | entry | 1.296825411 | 3.55 | 39.20 | 37.05 | +5.8 % | 1.07 |
 
 Misses by input slew and load over every corner, as misses of entries:
 
 | input slew | load below 3.3 fF | 3.3 fF to 20 fF | above 20 fF |
 |---|---|---|---|
-| up to 80 ps | 34 of 9768 (0.3 %) | 3 of 7568 (0.0 %) | 3 of 9020 (0.0 %) |
-| 80 ps to 0.5 ns | 58 of 15136 (0.4 %) | 13 of 11880 (0.1 %) | 5 of 13860 (0.0 %) |
-| above 0.5 ns | 66 of 12364 (0.5 %) | 86 of 9416 (0.9 %) | 14 of 10912 (0.1 %) |
+| up to 80 ps | 26 of 9768 (0.3 %) | 3 of 7568 (0.0 %) | 3 of 9020 (0.0 %) |
+| 80 ps to 0.5 ns | 38 of 15136 (0.3 %) | 4 of 11880 (0.0 %) | 3 of 13860 (0.0 %) |
+| above 0.5 ns | 21 of 12364 (0.2 %) | 24 of 9416 (0.3 %) | 1 of 10912 (0.0 %) |
