@@ -321,7 +321,7 @@ The finder reads the code that `lastcorner scale --level 2` writes with. `finder
 | inv_1 cell_fall | 20.4 ps, 8.83 fF | 47.97, 51.53, 57.18 | 47.83, 51.69, 57.40 | 125 C |
 | buf_1 cell_rise | 20.4 ps, 18.47 fF | 321.03, 284.97, 253.29 | 319.83, 285.25, 253.40 | -40 C |
 
-The entry sits at the second slew of each table, where inv_1 cell_fall changes by 9.6 ps over the range. The middle entry of inv_1 (0.28 ns, 8.83 fF) was run first and also agreed (-40 C in both), but there ngspice gives 144.41, 144.28 and 144.27 ps, so -40 C is worst by 0.13 ps, just past the tie of 0.1 ps, and the tests take an entry whose temperatures lie further apart. These two tests need the 1.60 V point in the model, and the pending list leaves inv_1 out at tt_n40C_1v60, so they read a pending list without arc rows.
+The entry sits at the second slew of each table, where inv_1 cell_fall changes by 9.6 ps over the range. The middle entry of inv_1 (0.28 ns, 8.83 fF) was run first and also agreed (-40 C in both), but there ngspice gives 144.41, 144.28 and 144.27 ps, so -40 C is worst by 0.13 ps, just past the tie of 0.1 ps, and the tests take an entry whose temperatures lie further apart. These two tests need the 1.60 V point in the model, and they read a pending list without arc rows.
 
 Under `tests/faults/worst_selector.patch`, in a copy of the tree of commit 60d4fbf, `selector_picks_the_hottest_where_it_is_worst` names -40 C where 125 C is worst, listed coolest first and hottest first, and `selector_picks_the_coolest_where_it_is_worst` names 125 C in both orders. The tie and between tests fail too. Without the patch all ten tests of the selector pass. In that copy, on this machine with other jobs running, the fault's build took 40 s and its command 43 s, most of which is the build of the test binary.
 
@@ -329,23 +329,23 @@ The threshold sweeps set the cost. On this machine, one job at a time with other
 
 ## Timed path
 
-`make path` on the sample build of commit 78ef93b timed the ten-cell chain in OpenSTA on the whole level-2 output of each corner (the calibration library at tt_025C_1v80) and simulated it in ngspice. The input is an 800 ps full-swing ramp. Each delay runs from the input at 50 % to the output of the last a21o_1 at 50 %, and the error is OpenSTA's against ngspice's.
+`make path` on the sample build of commit 3026928 timed the ten-cell chain in OpenSTA on the whole level-2 output of each corner (the calibration library at tt_025C_1v80) and simulated it in ngspice. The input is an 800 ps full-swing ramp. Each delay runs from the input at 50 % to the output of the last a21o_1 at 50 %, and the error is OpenSTA's against ngspice's.
 
 | supply | temperature | rise input, OpenSTA (ps) | ngspice (ps) | error | fall input, OpenSTA (ps) | ngspice (ps) | error |
 |---|---|---|---|---|---|---|---|
-| 1.60 V | -40 C | 1454.00 | 1362.25 | +6.74 % | 1378.30 | 1264.62 | +8.99 % |
-| 1.60 V | 25 C | 1340.62 | 1263.87 | +6.07 % | 1262.67 | 1174.61 | +7.50 % |
-| 1.60 V | 125 C | 1222.07 | 1169.10 | +4.53 % | 1135.22 | 1076.85 | +5.42 % |
-| 1.80 V | -40 C | 1045.40 | 974.89 | +7.23 % | 1030.72 | 956.52 | +7.76 % |
+| 1.60 V | -40 C | 1456.48 | 1362.25 | +6.92 % | 1377.01 | 1264.62 | +8.89 % |
+| 1.60 V | 25 C | 1341.68 | 1263.87 | +6.16 % | 1261.77 | 1174.61 | +7.42 % |
+| 1.60 V | 125 C | 1221.73 | 1169.10 | +4.50 % | 1134.69 | 1076.85 | +5.37 % |
+| 1.80 V | -40 C | 1046.25 | 974.89 | +7.32 % | 1030.84 | 956.52 | +7.77 % |
 | 1.80 V | 25 C | 1005.81 | 945.99 | +6.32 % | 976.39 | 916.30 | +6.56 % |
-| 1.80 V | 125 C | 970.09 | 923.66 | +5.03 % | 923.46 | 875.66 | +5.46 % |
-| 1.95 V | -40 C | 864.21 | 805.33 | +7.31 % | 871.90 | 814.65 | +7.03 % |
-| 1.95 V | 25 C | 853.24 | 799.33 | +6.74 % | 844.22 | 793.84 | +6.35 % |
-| 1.95 V | 125 C | 846.92 | 804.73 | +5.24 % | 819.97 | 778.29 | +5.35 % |
+| 1.80 V | 125 C | 970.08 | 923.66 | +5.03 % | 922.65 | 875.66 | +5.37 % |
+| 1.95 V | -40 C | 864.28 | 805.33 | +7.32 % | 872.27 | 814.65 | +7.07 % |
+| 1.95 V | 25 C | 853.20 | 799.33 | +6.74 % | 844.23 | 793.84 | +6.35 % |
+| 1.95 V | 125 C | 847.46 | 804.73 | +5.31 % | 818.86 | 778.29 | +5.21 % |
 
-Every delay lies within the bound of 10 %, the largest error being +8.99 % (fall input at tt_n40C_1v60). The worst temperature is -40 C in both tools at every supply and on both edges, so all six agree. The narrowest is the rise input at 1.95 V, where ngspice's delay falls from -40 C to 25 C and rises again to 125 C, and -40 C is slower than 125 C by only 0.60 ps. OpenSTA's delay falls steadily there, by 17.3 ps over the range. The path is inverted at every supply, slower at -40 C than at 125 C, as the paper's process B is, and it flattens as the supply rises.
+Every delay lies within the bound of 10 %, the largest error being +8.89 % (fall input at tt_n40C_1v60). The worst temperature is -40 C in both tools at every supply and on both edges, so all six agree. The narrowest is the rise input at 1.95 V, where ngspice's delay falls from -40 C to 25 C and rises again to 125 C, and -40 C is slower than 125 C by only 0.60 ps. OpenSTA's delay falls steadily there, by 16.8 ps over the range. The path is inverted at every supply, slower at -40 C than at 125 C, as the paper's process B is, and it flattens as the supply rises.
 
-OpenSTA is slower than ngspice on every point, by 4.5 % to 9.0 %, and by 6.3 % and 6.6 % at the calibration corner, where no scaling is involved. The report's cell delays show where. At tt_025C_1v80 two cells give most of it: mux2_1 A0 -> X on the falling output (282.66 ps in OpenSTA against 244.95 ps in ngspice) and a21o_1 B1 -> X on the falling output (151.31 ps against 104.59 ps). The other eight cells lie within 8.1 ps of ngspice on both edges. Both arcs are characterised at their slowest side state, as the kit's tables are, while the path holds the mux's A1 low and both of the a21o_1's A1 and A2 low, the latter with its two parallel pull-up devices on. The same two cells give the largest difference at every corner (27.25 ps to 74.90 ps). The gap is thus the tables' pessimism against one side state, which scaling carries to every corner, not an error of the scaler.
+OpenSTA is slower than ngspice on every point, by 4.5 % to 8.9 %, and by 6.3 % and 6.6 % at the calibration corner, where no scaling is involved. The report's cell delays show where. At tt_025C_1v80 two cells give most of it: mux2_1 A0 -> X on the falling output (282.66 ps in OpenSTA against 244.95 ps in ngspice) and a21o_1 B1 -> X on the falling output (151.31 ps against 104.59 ps). The other eight cells lie within 8.1 ps of ngspice on both edges. Both arcs are characterised at their slowest side state, as the kit's tables are, while the path holds the mux's A1 low and both of the a21o_1's A1 and A2 low, the latter with its two parallel pull-up devices on. The same two cells give the largest difference at every corner (27.35 ps to 74.59 ps). The gap is thus the tables' pessimism against one side state, which scaling carries to every corner, not an error of the scaler.
 
 The paper's own path (section 4.B) gives, in its tables 8 and 10, Eldo against the model at a worst-case process and 1.08 V. These are listed for comparison only, with no bound:
 
