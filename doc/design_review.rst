@@ -686,7 +686,7 @@ none of them eases a bound.
      - ``make map`` in CI, which fails unless the libraries that fail are
        exactly those that the ``check:yosys_map`` row names.
      - Open at tt_125C_1v95. inv_1 holds at tt_n40C_1v60 in the audit of
-       commit 3026928, whose transition residuals take K and D (row R14);
+       commit e7a5e35, whose transition residuals take K and D (row R14);
        nand2_1 still misses there.
    * - R12
      - The hash of a verdict broke between runs of one commit.

@@ -2,7 +2,7 @@
 
 lastcorner writes Liberty timing for sky130_fd_sc_hd cells at the supply and temperature corners that an automotive team signs off at. You characterise each cell once at tt_025C_1v80 with ngspice on its Magic extraction. lastcorner then fits the temperature and supply model of *Temperature Dependence in Low Power CMOS UDSM Process* to the N and P devices and scales every delay and slew table stage by stage to the other corners. The libraries are read by OpenSTA and Yosys and are checked against fresh ngspice runs at every corner.
 
-The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1, and so are the nine scaled corners of the same cells. The full variant (`make VARIANT=full library`) adds o2bb2ai_2, mux4_1, fa_2 and clkbuf_8 at the calibration corner, whose scaled corners are not written yet. `make scale-audit` judges every entry of every scaled table against ngspice, and at the target corners every point between entries where OpenSTA interpolates, and `make scale` writes an arc at a corner only where all of them hold 5 % or 2 ps. In the audit of commit 3026928 that is 106 of the 117 arc and corner pairs (`reports/scale-audit.md`). The device fits are built, with the two-device pull networks of nand2_1, nor2_1, a21o_1 and mux2_1 fitted as devices of their own, and `reports/devices.md` gives them. `doc/device-fits.md` describes the stacks. `signoff/pending` lists every arc and cell that is left out at a corner, with its measured error, and everything not built yet.
+The calibration corner is built today for inv_1, buf_1, nand2_1, nor2_1, a21o_1 and mux2_1, and so are the nine scaled corners of the same cells. The full variant (`make VARIANT=full library`) adds o2bb2ai_2, mux4_1, fa_2 and clkbuf_8 at the calibration corner, whose scaled corners are not written yet. `make scale-audit` judges every entry of every scaled table against ngspice, and at the target corners every point between entries where OpenSTA interpolates, and `make scale` writes an arc at a corner only where all of them hold 5 % or 2 ps. In the audit of commit e7a5e35 that is 106 of the 117 arc and corner pairs (`reports/scale-audit.md`). The device fits are built, with the two-device pull networks of nand2_1, nor2_1, a21o_1 and mux2_1 fitted as devices of their own, and `reports/devices.md` gives them. `doc/device-fits.md` describes the stacks. `signoff/pending` lists every arc and cell that is left out at a corner, with its measured error, and everything not built yet.
 
 ## On a fresh machine
 
@@ -72,7 +72,7 @@ The hash covers the `values` of cell_rise, cell_fall, rise_transition and fall_t
 
 `make scale` writes the library of each target corner with `lastcorner write-corner`. It reads the level-2 fragments of every characterised cell at that corner and `reports/verdicts/VARIANT.toml`, and keeps a timing group only when the level-2 verdict of its cell, arc and corner is a pass. It first hashes the values of every arc on its verdict's grid and compares the hash with the verdict's, so a fragment that changed after the audit stops the build with both hashes and the advice to run `make scale-audit` again. An arc with no level-2 verdict stops it too, and a verdict of level 1 is never taken in its place. A cell with no arc left is left out of that corner's library. The header comment names the verdicts file and its commit, lists what was left out and says that leakage and internal power are not scaled and are left out.
 
-Every arc that is left out at a target corner stands in `signoff/pending` as a row of its own with the worst entry or point between entries of its verdict, as in this row from the verdicts of the audit run of commit 3026928:
+Every arc that is left out at a target corner stands in `signoff/pending` as a row of its own with the worst entry or point between entries of its verdict, as in this row from the verdicts of the audit run of commit e7a5e35:
 
 ```
 arc:sky130_fd_sc_hd__mux2_1/A0->X/tt_n40C_1v60   left out of the written library: worst point between index points, fall_transition at 0.9215172457 ns and 0.50 fF, 58.86 ps against 55.00 ps in ngspice (+7.0 %, 1.40 times the bound)

@@ -166,7 +166,7 @@ A run of `cargo test --release --test threshold -- --include-ignored` at commit 
 
 ## Level-2 scaling of the six path cells
 
-`make scale-audit` compared every entry of the four tables of each arc, scaled to each corner by both levels, with direct ngspice runs of the extracted netlist at that corner, with every side state that the arc allows and each table taking the slowest. At the nine target corners it also compared each table read by interpolation, as OpenSTA reads it, at the middle of every index interval along both axes on each index line and at the centre of every cell. `reports/scale-audit.md` and `reports/verdicts/sample.toml` were written by the run of commit 3026928 on 8 cores. Its calibration stages, switching thresholds and fit runs were built from an empty cache in the same session, and its 200,858 direct runs came from the cache of that session's audit of commit c8e4415, whose points are the same.
+`make scale-audit` compared every entry of the four tables of each arc, scaled to each corner by both levels, with direct ngspice runs of the extracted netlist at that corner, with every side state that the arc allows and each table taking the slowest. At the nine target corners it also compared each table read by interpolation, as OpenSTA reads it, at the middle of every index interval along both axes on each index line and at the centre of every cell. `reports/scale-audit.md` and `reports/verdicts/sample.toml` were written by the run of commit e7a5e35 on 8 cores, whose scaler is that of commit 3026928. Its calibration stages and switching thresholds were built from an empty cache in the same session, its fit runs are those of the CI run of commit d17a920 from an empty cache, and its 200,858 direct runs came from the cache of that session's audit of commit c8e4415, whose points are the same. The local fit runs had been replayed from a cache that holds runs with other settling windows, and inv_1 at tt_025C_1v60 then hashed off its verdict in that CI run.
 
 | | level 1 | level 2 |
 |---|---|---|
@@ -204,7 +204,7 @@ A transition at a light load stays at its fast-input value until the input slew 
 
 Against the audit of commit c8e4415, whose direct runs are the same, no pair that was written is left out. Eight pairs are written that were left out: mux2_1 A0 at tt_125C_1v80 and tt_125C_1v95, A1 at tt_100C_1v80, tt_125C_1v80 and tt_125C_1v95, inv_1 and a21o_1 B1 at tt_n40C_1v60, and nand2_1 A at tt_125C_1v95. At the off-set corners mux2_1 A0 and A1 at tt_000C_1v65 and tt_110C_1v85 hold now, and mux2_1 S with a rising output at tt_000C_1v65 misses (1.07 times, 0.92 before).
 
-The ten-cell chain of the README goes through mux2_1 A0 with S low. OpenSTA on the written libraries of tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80 times it at 1046.25 ps, 1005.81 ps and 970.08 ps with a rising input and 1030.84 ps, 976.39 ps and 922.65 ps with a falling one, against 974.89 ps, 945.99 ps and 923.66 ps, and 956.52 ps, 916.30 ps and 875.66 ps in ngspice (+5.0 % to +7.8 %), so -40 C is worst in both tools on both edges at 1.80 V. These are the figures of `make path`, which times the scaler's whole output, because every arc of the chain is written at those corners.
+The ten-cell chain of the README goes through mux2_1 A0 with S low. OpenSTA on the written libraries of tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80 times it at 1046.25 ps, 1005.81 ps and 970.08 ps with a rising input and 1030.84 ps, 976.39 ps and 922.66 ps with a falling one, against 974.89 ps, 945.99 ps and 923.66 ps, and 956.52 ps, 916.30 ps and 875.66 ps in ngspice (+5.0 % to +7.8 %), so -40 C is worst in both tools on both edges at 1.80 V. These are the figures of `make path`, which times the scaler's whole output, because every arc of the chain is written at those corners.
 
 The scaler's choices below were made after seeing audit results that include the target corners, so the target corners are not unseen by the choice of the method. No fit uses them.
 
@@ -214,7 +214,7 @@ The scaler's choices below were made after seeing audit results that include the
 | commit 2ff6370 | a transition entry starts from the slowest state's calibration slew, not from the delay's stages | 86 of 117 | 99.6 % |
 | commit 5fe4756 | the delay residuals take l^2 beside the seven corner terms | 100 of 117 | 99.7 % |
 | commit 26e65bd | points between entries judged, index points added to mux2_1, fit runs beside the added slews | 98 of 117, judged between entries too | 99.7 % |
-| commit 3026928 | the transition residuals take K and D, and fit runs beside the knee of each output slew that only the transition tables take | 106 of 117, judged between entries too | 99.9 % |
+| commit e7a5e35 | the transition residuals take K and D, and fit runs beside the knee of each output slew that only the transition tables take | 106 of 117, judged between entries too | 99.9 % |
 
 On the fit points of inv_1 cell_fall at 1.5 ns and 0.5 fF of the build of commit 4311dae, the run less the law follows about 58 ps times l across the nine fit corners with 12.5 ps rms left over, and 6.3 ps once l^2 is added.
 
@@ -329,19 +329,19 @@ The threshold sweeps set the cost. On this machine, one job at a time with other
 
 ## Timed path
 
-`make path` on the sample build of commit 3026928 timed the ten-cell chain in OpenSTA on the whole level-2 output of each corner (the calibration library at tt_025C_1v80) and simulated it in ngspice. The input is an 800 ps full-swing ramp. Each delay runs from the input at 50 % to the output of the last a21o_1 at 50 %, and the error is OpenSTA's against ngspice's.
+`make path` on the sample build of commit e7a5e35, with the fit runs of the CI run of commit d17a920, timed the ten-cell chain in OpenSTA on the whole level-2 output of each corner (the calibration library at tt_025C_1v80) and simulated it in ngspice. The input is an 800 ps full-swing ramp. Each delay runs from the input at 50 % to the output of the last a21o_1 at 50 %, and the error is OpenSTA's against ngspice's.
 
 | supply | temperature | rise input, OpenSTA (ps) | ngspice (ps) | error | fall input, OpenSTA (ps) | ngspice (ps) | error |
 |---|---|---|---|---|---|---|---|
-| 1.60 V | -40 C | 1456.48 | 1362.25 | +6.92 % | 1377.01 | 1264.62 | +8.89 % |
+| 1.60 V | -40 C | 1456.49 | 1362.25 | +6.92 % | 1377.02 | 1264.62 | +8.89 % |
 | 1.60 V | 25 C | 1341.68 | 1263.87 | +6.16 % | 1261.77 | 1174.61 | +7.42 % |
 | 1.60 V | 125 C | 1221.73 | 1169.10 | +4.50 % | 1134.69 | 1076.85 | +5.37 % |
 | 1.80 V | -40 C | 1046.25 | 974.89 | +7.32 % | 1030.84 | 956.52 | +7.77 % |
 | 1.80 V | 25 C | 1005.81 | 945.99 | +6.32 % | 976.39 | 916.30 | +6.56 % |
-| 1.80 V | 125 C | 970.08 | 923.66 | +5.03 % | 922.65 | 875.66 | +5.37 % |
+| 1.80 V | 125 C | 970.08 | 923.66 | +5.03 % | 922.66 | 875.66 | +5.37 % |
 | 1.95 V | -40 C | 864.28 | 805.33 | +7.32 % | 872.27 | 814.65 | +7.07 % |
-| 1.95 V | 25 C | 853.20 | 799.33 | +6.74 % | 844.23 | 793.84 | +6.35 % |
-| 1.95 V | 125 C | 847.46 | 804.73 | +5.31 % | 818.86 | 778.29 | +5.21 % |
+| 1.95 V | 25 C | 853.20 | 799.33 | +6.74 % | 844.24 | 793.84 | +6.35 % |
+| 1.95 V | 125 C | 847.46 | 804.73 | +5.31 % | 818.87 | 778.29 | +5.21 % |
 
 Every delay lies within the bound of 10 %, the largest error being +8.89 % (fall input at tt_n40C_1v60). The worst temperature is -40 C in both tools at every supply and on both edges, so all six agree. The narrowest is the rise input at 1.95 V, where ngspice's delay falls from -40 C to 25 C and rises again to 125 C, and -40 C is slower than 125 C by only 0.60 ps. OpenSTA's delay falls steadily there, by 16.8 ps over the range. The path is inverted at every supply, slower at -40 C than at 125 C, as the paper's process B is, and it flattens as the supply rises.
 

@@ -1,6 +1,6 @@
 # Scale audit
 
-`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 buf_1 mux2_1" SCALE_AUDIT_LEVELS="1 2"` at commit 302692850a2d compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. At the target corners it also read each table by bilinear interpolation, as OpenSTA does, at the middle of each interval of both axes on each index line and at the centre of each cell, and compared that with a direct run there. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry or a point between entries holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry and every point between entries of its four tables holds.
+`make scale-audit VARIANT=sample SCALE_AUDIT_CELLS="inv_1 nand2_1 nor2_1 a21o_1 buf_1 mux2_1" SCALE_AUDIT_LEVELS="1 2"` at commit e7a5e35deacc compared every index point of every table of a21o_1, buf_1, inv_1, mux2_1, nand2_1, nor2_1 with a direct ngspice run of the extracted netlist at each corner. At the target corners it also read each table by bilinear interpolation, as OpenSTA does, at the middle of each interval of both axes on each index line and at the centre of each cell, and compared that with a direct run there. The direct runs use the characteriser's bench, and each table takes the slowest of the side states that its arc allows, as the sign-off does. An entry or a point between entries holds when it is within 5 % or 2 ps of the direct run, and an arc holds at a corner when every entry and every point between entries of its four tables holds.
 
 The corners tt_000C_1v65 and tt_110C_1v85 are not in the limits file. They are neither target corners nor fit corners of the residual.
 
@@ -274,7 +274,7 @@ Arcs that hold on every entry and between entries, by corner:
 | nand2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.155447605 ns and 0.50 fF: 47.20 ps against 44.54 ps (+6.0 %, 1.20 times the bound) |
 | nand2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.2187394292 ns and 0.50 fF: 59.51 ps against 56.56 ps (+5.2 %, 1.04 times the bound) |
 | nor2_1 | A -> Y (negative_unate) | tt_100C_1v80, tt_n40C_1v60, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_125C_1v95, tt_000C_1v65, tt_110C_1v85 | none |
-| nor2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.2187394292 ns and 0.50 fF: 87.76 ps against 82.45 ps (+6.4 %, 1.29 times the bound) |
+| nor2_1 | B -> Y (negative_unate) | tt_100C_1v80, tt_025C_1v60, tt_125C_1v60, tt_n40C_1v80, tt_125C_1v80, tt_n40C_1v95, tt_025C_1v95, tt_000C_1v65, tt_110C_1v85 | rise_transition at tt_n40C_1v60, 0.2187394292 ns and 0.50 fF: 87.77 ps against 82.45 ps (+6.5 %, 1.29 times the bound) |
 
 Arc and corner pairs that miss, each with its worst entry or point between entries:
 
@@ -291,7 +291,7 @@ Arc and corner pairs that miss, each with its worst entry or point between entri
 | mux2_1 | S -> X (positive_unate) | tt_000C_1v65 | fall_transition | entry | 0.7493836704 | 0.50 | 54.77 | 52.00 | +5.3 % | 1.07 |
 | nand2_1 | A -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.155447605 | 0.50 | 47.20 | 44.54 | +6.0 % | 1.20 |
 | nand2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.2187394292 | 0.50 | 59.51 | 56.56 | +5.2 % | 1.04 |
-| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.2187394292 | 0.50 | 87.76 | 82.45 | +6.4 % | 1.29 |
+| nor2_1 | B -> Y (negative_unate) | tt_n40C_1v60 | rise_transition | entry | 0.2187394292 | 0.50 | 87.77 | 82.45 | +6.5 % | 1.29 |
 | nor2_1 | B -> Y (negative_unate) | tt_125C_1v95 | cell_fall | entry | 1.296825411 | 3.55 | 39.20 | 37.05 | +5.8 % | 1.07 |
 
 Misses by input slew and load over every corner, as misses of entries:
